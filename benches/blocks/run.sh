@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Run one block deck at one corner, in its own folder under build/blocks/.
+# Usage: benches/blocks/run.sh benches/blocks/DECK.sp [CORNER]
+# The folder gets header.spice (kit models at CORNER, the kit's sky130_fd_sc_hd SPICE and every
+# spice/*.sp block) and a copy of the deck, which includes header.spice; ngspice runs there in
+# batch mode and its log is run.log. Exits non-zero when ngspice fails or prints an error.
+set -euo pipefail
+deck=${1:?usage: run.sh DECK [CORNER]}
+corner=${2:-tt_025C_1v80}
+root=$(cd "$(dirname "$0")/../.." && pwd)
+name=$(basename "$deck" .sp)
+dir="$root/build/blocks/${name}_${corner}"
+rm -rf "$dir"; mkdir -p "$dir"
+python3 "$root/benches/corner_header.py" "$corner" > "$dir/header.spice"
+echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> "$dir/header.spice"
+shopt -s nullglob
+for f in "$root"/spice/tiavo_*.sp; do
+  [ "$(basename "$f")" = tiavo_analog.sp ] && continue
+  echo ".include $f" >> "$dir/header.spice"
+done
+# the deck names no models or blocks itself (as signoff wants): the header goes in after its title line
+{ head -n 1 "$deck"; echo ".include header.spice"; tail -n +2 "$deck"; } > "$dir/deck.sp"
+cd "$dir"
+rc=0
+ngspice -b deck.sp > run.log 2>&1 || rc=$?
+if [ $rc -ne 0 ] || grep -qiE '^(error|.*fatal)|simulation interrupted|no such vector|measure.*failed' run.log; then
+  echo "run.sh: $name at $corner failed (rc=$rc); see $dir/run.log" >&2
+  grep -iE 'error|fatal|failed' run.log | head -20 >&2
+  exit 1
+fi
+grep -E '^[a-z_0-9]+ += ' run.log || true

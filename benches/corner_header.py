@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Write an ngspice header for one corner of the specification, for work outside `signoff`.
+
+Usage: corner_header.py CORNER [SEED] > header.spice
+
+CORNER is one of the corner names of signoff/tiavo.limits.toml. The header loads the kit's
+combined sky130A models at that corner (process, resistor and capacitor corner), sets the
+temperature and the parameter vdd. Under
+`signoff` the benches read $SIGNOFF_HEADER instead; this file only serves block decks.
+"""
+import os
+import sys
+
+CORNERS = {
+    # name: (process, rescap file stem, temp C, vdd V)
+    "tt_025C_1v80": ("tt", "res_typical__cap_typical", 25, 1.80),
+    "ss_125C_1v71": ("ss", "res_high__cap_high", 125, 1.71),
+    "ff_n40C_1v89": ("ff", "res_low__cap_low", -40, 1.89),
+}
+
+
+def header(corner, seed=1):
+    if corner not in CORNERS:
+        raise SystemExit(f"corner_header: unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    proc, rescap, temp, vdd = CORNERS[corner]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("corner_header: PDK_ROOT is not set")
+    comb = f"{pdk}/sky130A/libs.tech/combined"
+    if not os.path.isdir(comb):
+        raise SystemExit(f"corner_header: no kit models at {comb}")
+    lines = [f"* {corner} (block decks; signoff writes its own header)",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {comb}/continuous/parameters_fet_{proc}.spice"]
+    res, cap = ("nom", "nom") if rescap.startswith("res_typical") else (
+        rescap.split("__")[0][4:], rescap.split("__")[1][4:])
+    lines += [f".include {comb}/continuous/parameters_res_{res}.spice",
+              f".include {comb}/continuous/parameters_cap_{cap}.spice"]
+    for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {comb}/continuous/models_{m}.spice")
+    lines += [f".include {comb}/corners/{proc}.spice",
+              f".include {comb}/corners/{proc}/specialized_cells.spice",
+              f".include {comb}/rescap/{rescap}.spice",
+              f".include {comb}/rescap/{rescap}__lin.spice",
+              f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        raise SystemExit(__doc__)
+    sys.stdout.write(header(sys.argv[1], int(sys.argv[2]) if len(sys.argv) > 2 else 1))

@@ -1,0 +1,435 @@
+#!/usr/bin/env python3
+"""Tiavo loop bench: the whole transistor loop at one corner, with the logic in d_cosim.
+
+Under `signoff` (bench `loop`) it reads SIGNOFF_HEADER (kit models at the corner),
+SIGNOFF_NETLIST (the eight blocks), SIGNOFF_DIR (its run folder) and SIGNOFF_CORNER/_VDD/_TEMP.
+Run by hand (`python3 benches/loop.py --corner tt_025C_1v80`) it writes the same header and
+netlist itself into build/loop/CORNER/. `--behav ring,pg,...` swaps named blocks for their
+behavioural stand-ins of benches/behav/ (loop bring-up only; never under signoff).
+
+Steps, all simulated in this run:
+ 1. tune: the analog core with injection off, the ring's band and code stepped in time through
+    the logic-interface buffers; the ring's frequency in each step gives f(band, code). The
+    band and code nearest 600 MHz and the fine LSB K (MHz per code) follow. This stands in
+    for the SAR calibration, which is not built yet.
+ 2. loop: the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
+    (rtl/tiavo_cosim.sv, Verilator through d_cosim) writing its registers from a stimulus
+    file: preset band and code, feed-forward gain 6.25 MHz per edge / K, then acquisition
+    from the PPI, injection, drift tracking; about 20 cycles to settle, 30 cycles in integer
+    mode, then the mean step held at -0.48 edge for 30 cycles. The REF phase is set so that
+    the ring stands half an edge off at the first injection, from the tune step's f at the
+    reset code and at the chosen code.
+ 3. measure (benches/measure.py): per-cycle edges and pre-injection phase errors (kept in
+    phase_errors.csv), the lock verdict, the reference spur of CLK_OUT after tracking has
+    converged, the analog supply power and the CLK_OUT duty in the integer window.
+
+Prints `locked`, `spur_dbc`, `power_mw`, `duty_pct` and a few more figures as "name = value".
+Exits non-zero when a simulation fails or a measurement can't be made.
+"""
+import argparse
+import csv
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import measure as ms  # noqa: E402
+
+BLOCKS = ["ring", "pg", "refbuf", "ppi", "bbpd", "div8", "outbuf", "bias"]
+F_REF = 50e6
+T_REF = 1.0 / F_REF
+N_DIV = 12
+F_TARGET = N_DIV * F_REF
+EDGES = 8 * N_DIV            # ring edges per reference period in integer mode
+MSTEP = -0.48                # the mean step held after the integer window
+MSTEP_CODE = int(round(MSTEP * 4096))
+RESET_BAND, RESET_CODE = 1, 512   # the PRESET register's reset value (0x0600)
+
+# cycle plan (reference cycles from the first REF rising edge)
+N_WRITE = 6                  # register writes
+N_SETTLE = 20                # after the first injection
+N_INT = 30                   # integer window
+N_STEP = 30                  # after the mean step
+C_OFF = 2                    # edge p + 2 crosses at the pulse centre at the PRC zero
+
+COSIM_LIB = os.path.join(ROOT, "build", "rtl", "tiavo_cosim.so")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(msg):
+    print(f"# {msg}", flush=True)
+
+
+# ----------------------------------------------------------------------------------------
+# set-up
+
+
+def setup(args):
+    """Return (run folder, header path, netlist path, vdd)."""
+    if os.environ.get("SIGNOFF_DIR"):
+        if args.behav:
+            raise BenchError("--behav is for bring-up only, never under signoff")
+        d = os.environ["SIGNOFF_DIR"]
+        hdr = os.environ["SIGNOFF_HEADER"]
+        net = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return d, hdr, net, vdd
+    sys.path.insert(0, HERE)
+    import corner_header as ch
+    corner = args.corner
+    d = os.path.join(ROOT, "build", "loop", corner + ("_behav" if args.behav else ""))
+    if os.path.isdir(d):
+        shutil.rmtree(d)
+    os.makedirs(d)
+    hdr = os.path.join(d, "header.spice")
+    with open(hdr, "w") as f:
+        f.write(ch.header(corner))
+    net = os.path.join(d, "cells.spice")
+    behav = set(BLOCKS) if args.behav == "all" else set(filter(None, (args.behav or "").split(",")))
+    unknown = behav - set(BLOCKS)
+    if unknown:
+        raise BenchError(f"unknown blocks for --behav: {sorted(unknown)}")
+    with open(net, "w") as f:
+        for b in BLOCKS:
+            src = os.path.join(HERE, "behav", f"tiavo_{b}.sp") if b in behav else \
+                os.path.join(ROOT, "spice", f"tiavo_{b}.sp")
+            if not os.path.isfile(src):
+                raise BenchError(f"missing block file {src}")
+            f.write(f"* {b}: {'behavioural stand-in' if b in behav else 'transistors'}\n")
+            with open(src) as g:
+                f.write(g.read() + "\n")
+    return d, hdr, net, ch.CORNERS[corner][3]
+
+
+def hd_spice():
+    p = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not os.path.isfile(p):
+        raise BenchError(f"missing kit cell SPICE {p}")
+    return p
+
+
+def run_ngspice(d, deck_name, text, timeout_s=None):
+    path = os.path.join(d, deck_name)
+    with open(path, "w") as f:
+        f.write(text)
+    logf = path.replace(".sp", ".log")
+    t0 = time.time()
+    with open(logf, "w") as lf:
+        rc = subprocess.call(["ngspice", "-b", deck_name], cwd=d, stdout=lf,
+                             stderr=subprocess.STDOUT, timeout=timeout_s)
+    dt = time.time() - t0
+    with open(logf) as lf:
+        txt = lf.read()
+    bad = [ln for ln in txt.splitlines()
+           if ln.lower().startswith("error") or "fatal" in ln.lower()
+           or "timestep too small" in ln.lower() or "simulation(s) aborted" in ln.lower()]
+    if rc != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck_name} (rc={rc}): {bad[:5]}; see {logf}")
+    return dt
+
+
+# ----------------------------------------------------------------------------------------
+# common deck parts
+
+CORE_PINS = ("vdda vddd 0 ref_in clk_out "
+             "l_band0 l_band1 " + " ".join(f"l_dac{k}" for k in range(10)) + " " +
+             " ".join(f"l_sel{k}" for k in range(8)) + " l_w0 l_w1 "
+             "l_ppi_en l_ring_en l_bias_en l_bias_fast "
+             "l_ref l_div8 l_early " + " ".join(f"l_ppi{k}" for k in range(8)))
+
+
+def deck_head(title, hdr, net, vdd):
+    return f"""{title}
+.include {hdr}
+.include {hd_spice()}
+.include {net}
+.include {os.path.join(ROOT, 'spice', 'tiavo_analog.sp')}
+.option method=trap
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+xcore {CORE_PINS} tiavo_core
+* CLK_OUT's load
+Cload clk_out 0 200f
+"""
+
+
+def ring_nodes():
+    return " ".join(f"xcore.ph{k}" for k in range(8))
+
+
+# ----------------------------------------------------------------------------------------
+# 1. tune
+
+
+def bits(v, n):
+    return [(v >> k) & 1 for k in range(n)]
+
+
+def tune_deck(hdr, net, vdd, steps, seg_ns):
+    """Core with injection off; band and code stepped every seg_ns through the buffers."""
+    lines = [deck_head("Tiavo loop bench: ring tuning with injection off", hdr, net, vdd)]
+    # static logic-side levels: no pulses, PPI idle, ring and bias on
+    for name, lvl in [("l_ppi_en", 0), ("l_ring_en", 1), ("l_bias_en", 1), ("l_bias_fast", 0),
+                      ("l_w0", 0), ("l_w1", 1)] + [(f"l_sel{k}", 0) for k in range(8)]:
+        lines.append(f"V{name} {name} 0 {vdd if lvl else 0}")
+    lines.append("Vref ref_in 0 0")
+    # band and code bits as PWL with 100 ps edges at segment boundaries
+    names = ["l_band0", "l_band1"] + [f"l_dac{k}" for k in range(10)]
+    for i, nm in enumerate(names):
+        pts = []
+        prev = None
+        for s, (b, c) in enumerate(steps):
+            lv = (bits(b, 2) + bits(c, 10))[i] * vdd
+            t = s * seg_ns
+            if prev is None:
+                pts.append(f"0 {lv}")
+            elif lv != prev:
+                pts.append(f"{t}n {prev} {t + 0.1}n {lv}")
+            prev = lv
+        lines.append(f"V{nm} {nm} 0 PWL({' '.join(pts)})")
+    tstop = len(steps) * seg_ns
+    lines.append(f".ic v(xcore.ph0)=0 v(xcore.ph4)={vdd}")
+    lines.append(f".tran 5p {tstop}n 0 10p")
+    lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                 "option numdgt=9\nrun\n"
+                 f"wrdata tune.dat {' '.join(f'v(xcore.ph{k})' for k in range(8))}\n"
+                 ".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag):
+    deck = tune_deck(hdr, net, vdd, corner_steps, seg_ns)
+    dt = run_ngspice(d, f"tune_{tag}.sp", deck)
+    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
+    w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
+                       [f"v(xcore.ph{k})" for k in range(8)])
+    t = w["time"]
+    out = []
+    for s, (b, c) in enumerate(corner_steps):
+        t0, t1 = (s * seg_ns + 0.3 * seg_ns) * 1e-9, (s + 1) * seg_ns * 1e-9
+        x = ms.diff_crossings(t, w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
+        x = x[(x >= t0) & (x <= t1)]
+        if len(x) < 3:
+            raise BenchError(f"tune: ring not oscillating at band {b} code {c} "
+                             f"({len(x)} crossings in {t0*1e9:.1f}-{t1*1e9:.1f} ns)")
+        f = (len(x) - 1) / (x[-1] - x[0])
+        out.append((b, c, f))
+    log(f"tune {tag}: " + ", ".join(f"b{b}/c{c}: {f/1e6:.2f} MHz" for b, c, f in out)
+        + f" ({dt:.0f} s)")
+    return out
+
+
+def choose_code(d, hdr, net, vdd):
+    coarse = [(b, c) for b in range(4) for c in (0, 1023)] + [(RESET_BAND, RESET_CODE)]
+    res = tune(d, hdr, net, vdd, coarse, 10, "coarse")
+    f_reset = res[-1][2]
+    best = None
+    for b in range(4):
+        f0 = res[2 * b][2]
+        f1 = res[2 * b + 1][2]
+        if f0 < F_TARGET < f1:
+            c_est = (F_TARGET - f0) / (f1 - f0) * 1023
+            margin = min(c_est, 1023 - c_est)
+            if best is None or margin > best[2]:
+                best = (b, c_est, margin)
+    if best is None:
+        raise BenchError("tune: no band reaches 600 MHz: " +
+                         ", ".join(f"{f/1e6:.1f}" for _, _, f in res))
+    b, c_est, _ = best
+    ca = max(0, int(round(c_est)) - 48)
+    cb = min(1023, int(round(c_est)) + 48)
+    fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine")
+    fa, fb = fine[0][2], fine[1][2]
+    k_hz = (fb - fa) / (cb - ca)
+    if k_hz <= 0:
+        raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
+    code = int(round(ca + (F_TARGET - fa) / k_hz))
+    code = max(0, min(1023, code))
+    f_code = fa + (code - ca) * k_hz
+    return b, code, k_hz, f_code, f_reset
+
+
+# ----------------------------------------------------------------------------------------
+# 2. loop
+
+
+def reg_writes(band, code, kff_q4):
+    """(REF edge, addr, data) register writes, each sampled at that REF rising edge.
+
+    rst_n is released 1.5 cycles after the first REF edge; the logic's internal reset ends
+    at the second rising edge after that (edge 3), so writes start at edge 4. CTRL comes
+    last, so the loop starts with everything set; the logic then enables the PPI, samples it
+    at the next edge and loads the pointer on that cycle's REF low."""
+    ctrl = 0x1 | 0x2 | 0x4 | 0x8 | 0x10       # run, inj, track, ff, acq
+    w = [(4, 1, (band << 10) | code),         # PRESET
+         (5, 3, kff_q4),                      # KFF
+         (6, 5, (0 << 3) | ((-C_OFF) % 8)),   # PTR: PPI offset -2, detector pointer 0
+         (7, 4, 8),                           # TRACK threshold
+         (8, 6, 2),                           # W nominal
+         (9, 0, ctrl)]                        # CTRL
+    n_inj = 11                                # first pulse: two edges after the CTRL write
+    n_step = n_inj + N_SETTLE + N_INT         # edge that samples CTRL.spread
+    w += [(n_step - 1, 2, MSTEP_CODE & 0xFFFF),     # MSTEP, no effect until spread is set
+          (n_step, 0, ctrl | 0x20)]                 # CTRL.spread: the mean step begins
+    return w, n_inj, n_step
+
+
+def stimulus(path, t0, writes):
+    """d_source file: rst_n, reg_addr[3:0], reg_wdata[15:0], reg_we (listed MSB first).
+
+    The bus of a write sampled at REF edge c is driven from half a cycle before that edge to
+    half a cycle after it; between writes it returns to zero."""
+    ev = {0.0: (0, 0, 0, 0), t0 + 1.5 * T_REF: (1, 0, 0, 0)}
+    for c, addr, data in writes:
+        ts = t0 + (c - 0.5) * T_REF
+        ev[round(ts, 15)] = (1, addr, data, 1)
+        te = round(ts + T_REF, 15)
+        ev.setdefault(te, (1, 0, 0, 0))
+    with open(path, "w") as f:
+        f.write("* time rst_n reg_addr[3:0] reg_wdata[15:0] reg_we, MSB first "
+                "(written by benches/loop.py)\n")
+        for t in sorted(ev):
+            rst, addr, data, we = ev[t]
+            vals = [we] + bits(data, 16)[::-1] + bits(addr, 4)[::-1] + [rst]
+            f.write(f"{t:.6e} " + " ".join(f"{v}s" for v in vals) + "\n")
+
+
+def loop_deck(hdr, net, vdd, t0, t_end, stim):
+    # d_cosim takes the first node of each list as the vector's top bit: din[32:0], dout[38:0]
+    din = (["dref", "drst", "ddiv8", "dearly"] + [f"dppi{k}" for k in range(8)] +
+           [f"daddr{k}" for k in range(4)] + [f"dwd{k}" for k in range(16)] + ["dwe"])[::-1]
+    dout = (["dband0", "dband1"] + [f"ddac{k}" for k in range(10)] + [f"dsel{k}" for k in range(8)]
+            + ["dw0", "dw1", "dinj_en", "dppi_en", "dring_en", "dbias_en", "dbias_fast",
+               "dlocked", "dcal_fail", "dring_dead", "dp0", "dp1", "dp2", "ds0", "ds1", "ds2",
+               "dacq", "dnc0", "dnc1"])
+    lout = (["l_band0", "l_band1"] + [f"l_dac{k}" for k in range(10)] + [f"l_sel{k}" for k in range(8)]
+            + ["l_w0", "l_w1", "l_inj_en", "l_ppi_en", "l_ring_en", "l_bias_en", "l_bias_fast",
+               "l_locked", "l_cal_fail", "l_ring_dead", "p0", "p1", "p2", "s0", "s1", "s2", "acq"])
+    lines = [deck_head("Tiavo loop bench: the transistor loop with its logic in d_cosim",
+                       hdr, net, vdd)]
+    lines.append(f"""* REF: 50 MHz, 200 ps edges, through 50 ohm and a 1 pF pad
+Vrefsrc refsrc 0 PULSE(0 {vdd} {t0 - 0.1e-9:.6e} 200p 200p {T_REF/2 - 200e-12:.6e} {T_REF:.6e})
+Rref refsrc ref_in 50
+Cpad ref_in 0 1p
+* logic side: block outputs into the logic
+Aadc [l_ref l_div8 l_early {' '.join(f'l_ppi{k}' for k in range(8))}] [dref ddiv8 dearly {' '.join(f'dppi{k}' for k in range(8))}] adcb
+.model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* register bus and reset from the SoC side
+Astim [dwe {' '.join(f'dwd{k}' for k in range(15, -1, -1))} {' '.join(f'daddr{k}' for k in range(3, -1, -1))} drst] stim
+.model stim d_source(input_file="{stim}")
+Alogic [{' '.join(din)}] [{' '.join(dout[::-1])}] tiavo_logic
+.model tiavo_logic d_cosim(simulation="{COSIM_LIB}" delay=100p)
+Adac [{' '.join(dout[:len(lout)])}] [{' '.join(lout)}] dacb
+.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)
+""")
+    # uic: no DC operating point. When the operating point needs source stepping, XSPICE's
+    # d_source outputs stay unknown for the whole run (docs/notes/loop-dsource-op.md); the
+    # core powers up from zero instead, with the ring held by en until the first REF edge.
+    lines.append(f".tran 5p {t_end:.6e} 0 10p uic")
+    vecs = ([f"v(xcore.ph{k})" for k in range(8)] +
+            ["v(xcore.ref_det)", "v(clk_out)", "i(vdda)", "v(p0)", "v(p1)", "v(p2)", "v(acq)"] +
+            [f"v(l_dac{k})" for k in range(10)])
+    lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                 "option numdgt=9\nrun\n"
+                 f"wrdata loop.dat {' '.join(vecs)}\n.endc\n.end\n")
+    return "\n".join(lines), vecs
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
+    ap.add_argument("--behav", default="", help="blocks to take as behavioural stand-ins")
+    args = ap.parse_args()
+    t_start = time.time()
+    d, hdr, net, vdd = setup(args)
+    if not os.path.isfile(COSIM_LIB):
+        raise BenchError(f"missing {COSIM_LIB}: build it first (make -C rtl cosim)")
+
+    band, code, k_hz, f_code, f_reset = choose_code(d, hdr, net, vdd)
+    kff = 6.25e6 / k_hz                     # codes per edge of mean step
+    kff_q4 = int(round(kff * 16))
+    if not 0 < kff_q4 < 65536:
+        raise BenchError(f"feed-forward gain out of range: {kff}")
+    print(f"cal_band = {band}")
+    print(f"cal_code = {code}")
+    print(f"cal_f_mhz = {f_code/1e6:.3f}")
+    print(f"lsb_mhz = {k_hz/1e6:.4f}")
+
+    writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4)
+    # REF phase: the ring runs at the reset code until PRESET is written (first rising edge
+    # plus the logic and buffer delay), then at the chosen code. Choose the first REF edge so
+    # the ring stands half an edge early of the pointer's target at the first injection.
+    t0 = 2e-9
+    n_end = n_step + N_STEP + 2
+    t_end = t0 + n_end * T_REF
+    stim = os.path.join(d, "stimulus.txt")
+    stimulus(stim, t0, writes)
+    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim)
+    dt = run_ngspice(d, "loop.sp", deck)
+    print(f"loop_sim_s = {dt:.0f}")
+
+    w = ms.read_wrdata(os.path.join(d, "loop.dat"), vecs)
+    t = w["time"]
+    ph = [w[f"v(xcore.ph{k})"] for k in range(8)]
+    events = ms.edge_events(t, ph)
+    t_ref = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
+    # pointer of each pulse: the probe at each pulse centre
+    def level(name, tt):
+        import numpy as np
+        return (np.interp(tt, t, w[name]) > vdd / 2).astype(int)
+    ptr = level("v(p0)", t_ref) + 2 * level("v(p1)", t_ref) + 4 * level("v(p2)", t_ref)
+    acq = level("v(acq)", t_ref)
+    n_first = next((n for n in range(len(t_ref)) if acq[n]), None)
+    if n_first is None:
+        raise BenchError("the logic never acquired the pointer")
+    # the pointer and sel load on a REF low; the first pulse to fire is the first whose
+    # centre sees the acquired flag
+    n_inj = n_first
+    steps = [((ptr[n + 1] - ptr[n] + 4) % 8) - 4 for n in range(len(t_ref) - 1)]
+    epc = ms.edges_per_cycle(events, t_ref)
+    err = ms.pre_injection_error(events, t_ref, ptr, C_OFF, 0.25e-9)
+    n_int0 = n_inj + N_SETTLE
+    n_int1 = n_int0 + N_INT
+    if n_inj != n_inj_plan:
+        log(f"first injection at cycle {n_inj}, planned {n_inj_plan}")
+    n_st0 = n_step
+    n_st1 = min(n_st0 + N_STEP, len(epc))
+    locked, info = ms.lock_verdict(epc, err, steps, (n_int0, n_int1), (n_st0, n_st1))
+    with open(os.path.join(d, "phase_errors.csv"), "w", newline="") as f:
+        cw = csv.writer(f)
+        cw.writerow(["cycle", "t_ref_ns", "pointer", "step", "edges", "pre_injection_error_edges"])
+        for n in range(len(epc)):
+            cw.writerow([n, f"{t_ref[n]*1e9:.4f}", ptr[n], steps[n], f"{epc[n]:.4f}",
+                         f"{err[n]:.4f}"])
+    print(f"init_err_edges = {err[n_inj]:.3f}")
+    print(f"locked = {locked}")
+    for k, v in info.items():
+        print(f"# lock detail {k}: {v}")
+    # spur, power, duty over the integer window after tracking has converged
+    ta, tb = t_ref[n_int0 + 10], t_ref[n_int1]
+    spur = ms.spur_dbc(t, w["v(clk_out)"], F_TARGET, F_REF, ta, tb)
+    pw = ms.power_mw(t, w["i(vdda)"], vdd, t_ref[n_int0], tb)
+    duty = ms.duty_pct(t[(t >= t_ref[n_int0]) & (t <= tb)],
+                       w["v(clk_out)"][(t >= t_ref[n_int0]) & (t <= tb)], vdd / 2)
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {pw:.3f}")
+    print(f"duty_pct = {duty:.2f}")
+    print(f"loop_run_s = {time.time() - t_start:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ms.MeasureError, subprocess.TimeoutExpired) as e:
+        print(f"loop bench failed: {e}", file=sys.stderr)
+        sys.exit(1)

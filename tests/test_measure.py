@@ -1,0 +1,417 @@
+"""Tests of benches/measure.py: each function on a signal with a known answer.
+
+Known answers are tight enough to catch a factor of 2, a swapped edge or a swapped sign;
+where a function picks a worst value it is tested with unequal values in both orders; a
+missing or garbled input must raise MeasureError.
+
+tests/cases/wrdata_small.txt is written by ngspice from tests/cases/wrdata_small.sp (its
+comments give the known answers); the other wrdata_*.txt cases are copies of its first rows,
+each broken in one way (a letter inside a number, a cut last row, a nan, no header line), and
+wrdata_pairs.txt holds the same first rows rewritten in the column-pair form that ngspice
+writes without wr_singlescale.
+"""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure as m  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+F = 600e6                 # ring frequency
+T = 1 / F
+F_REF = 50e6
+T_REF = 1 / F_REF
+rng = np.random.default_rng(12345)
+
+
+def grid(t_end, mean_dt=2e-12):
+    """A non-uniform time grid like ngspice's: steps from 0.5 to 1.5 times mean_dt."""
+    n = int(t_end / mean_dt * 1.05) + 10
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(0.5, 1.5, n) * mean_dt)))
+    return np.append(t[t < t_end - 0.1 * mean_dt], t_end)
+
+
+def ring(t, f=F, delay=0.0, pos=range(8)):
+    """Eight ring phases; the differential ph_k - ph_(k+4) rises through zero at
+    delay + (pos[k]/8 + j)/f. pos = 0..7 is a good ring."""
+    return [0.9 + 0.9 * np.tanh(3 * np.sin(2 * np.pi * (f * (t - delay) - p / 8))) for p in pos]
+
+
+def events_uniform(f, delay, n):
+    """Ideal edge events: edge j at delay + j/(8 f), label j mod 8."""
+    j = np.arange(n)
+    return delay + j / (8 * f), j % 8
+
+
+# ------------------------------------------------------------------ read_wrdata
+
+def test_read_wrdata_ngspice_file():
+    d = m.read_wrdata(os.path.join(CASES, "wrdata_small.txt"), ["ph0", "v(ph4)", "i(vdd)"])
+    assert set(d) == {"time", "ph0", "v(ph4)", "i(vdd)"}
+    assert d["time"].size == 117 and d["time"][-1] == pytest.approx(4e-9)
+    assert np.all(d["i(vdd)"] == -1e-3)
+    # first rising 50 % point of ph0 at 0.2 ns + 100 ps / 2, then every 1.66667 ns
+    tc = m.diff_crossings(d["time"], d["ph0"], d["v(ph4)"], "rise")
+    assert tc == pytest.approx([0.25e-9, 1.91667e-9, 3.58334e-9], abs=1e-14)
+    assert m.duty_pct(d["time"], d["ph0"], 0.9) == pytest.approx(48.0, abs=1e-3)
+    assert m.power_mw(d["time"], d["i(vdd)"], 1.8, 0.5e-9, 3.5e-9) == pytest.approx(1.8, rel=1e-9)
+
+
+def test_read_wrdata_column_pairs():
+    d = m.read_wrdata(os.path.join(CASES, "wrdata_pairs.txt"), ["v(ph0)", "i(vdd)"])
+    ref = m.read_wrdata(os.path.join(CASES, "wrdata_small.txt"), ["v(ph0)", "i(vdd)"])
+    n = d["time"].size
+    assert n == 11
+    for k in d:
+        assert np.array_equal(d[k], ref[k][:n])
+
+
+def test_read_wrdata_missing_file():
+    with pytest.raises(MeasureError, match="no such file"):
+        m.read_wrdata(os.path.join(CASES, "absent.txt"), ["ph0"])
+
+
+def test_read_wrdata_missing_column():
+    with pytest.raises(MeasureError, match="no column 'ph1'"):
+        m.read_wrdata(os.path.join(CASES, "wrdata_small.txt"), ["ph0", "ph1"])
+
+
+@pytest.mark.parametrize("case, what", [
+    ("wrdata_garbled.txt", "unparsable"),
+    ("wrdata_truncated.txt", "unparsable"),
+    ("wrdata_nan.txt", "non-finite value in column 'v\\(ph4\\)', data row 8"),
+    ("wrdata_noheader.txt", "no header"),
+])
+def test_read_wrdata_broken(case, what):
+    with pytest.raises(MeasureError, match=what):
+        m.read_wrdata(os.path.join(CASES, case), ["ph0"])
+
+
+def test_measure_error_is_value_error():
+    assert issubclass(MeasureError, ValueError)
+
+
+# ------------------------------------------------------------------ crossings
+
+def test_crossings_sine():
+    t = grid(10 * T)
+    v = np.sin(2 * np.pi * F * t)
+    a = np.arcsin(0.3) / (2 * np.pi * F)
+    rise = m.crossings(t, v, 0.3, "rise")
+    fall = m.crossings(t, v, 0.3, "fall")
+    assert rise == pytest.approx(a + T * np.arange(10), abs=5e-15)
+    assert fall == pytest.approx(T / 2 - a + T * np.arange(10), abs=5e-15)
+
+
+def test_crossings_hysteresis():
+    t = np.array([0, 1, 2, 3, 4, 5, 6.0])
+    v = np.array([-1, 0.1, -0.1, 0.1, -0.1, 1, 1.0])    # wiggles +/-0.1 V about zero
+    assert m.crossings(t, v, 0.0, "rise").size == 3
+    tc = m.crossings(t, v, 0.0, "rise", hyst=0.2)
+    assert tc == pytest.approx([4.0 + 0.1 / 1.1])        # the last zero crossing before +0.2 V
+
+
+def test_crossings_too_few_and_nan():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError, match="0 rise crossings"):
+        m.crossings(t, np.zeros_like(t), 0.9)
+    v = np.sin(2 * np.pi * F * t)
+    v[40] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        m.crossings(t, v, 0.0)
+
+
+def test_diff_crossings_sign():
+    t = grid(5 * T)
+    d = 0.1e-9
+    vp = 0.9 + 0.5 * np.sin(2 * np.pi * F * (t - d))
+    vn = 0.9 - 0.5 * np.sin(2 * np.pi * F * (t - d))
+    assert m.diff_crossings(t, vp, vn, "rise") == pytest.approx(d + T * np.arange(5), abs=5e-15)
+    # swapping the pair turns the rising crossings into falling ones
+    assert m.diff_crossings(t, vn, vp, "rise") == pytest.approx(d + T / 2 + T * np.arange(5), abs=5e-15)
+
+
+# ------------------------------------------------------------------ ring edges
+
+def test_edge_events_good_ring():
+    d = 37e-12
+    t = grid(6 * T)
+    times, labels = m.edge_events(t, ring(t, delay=d))
+    # edge k at d + k T/8; edges 4..7 of the period before start at d + (k-8) T/8 < 0
+    want = d + np.arange(times.size) * T / 8
+    assert labels[0] == 0 and np.array_equal(labels, np.arange(times.size) % 8)
+    assert times == pytest.approx(want, abs=0.05e-12)
+
+
+def test_edge_events_swapped_edges_raise():
+    t = grid(4 * T)
+    # edges 2 and 3 swapped in time (with their complements 6 and 7)
+    with pytest.raises(MeasureError, match="edge 1 is followed by edge 3, expected 2"):
+        m.edge_events(t, ring(t, pos=[0, 1, 3, 2, 4, 5, 7, 6]))
+    # ports ph2 and ph3 swapped alone: edges 2 and 3 both read ph2 + ph3 and coincide
+    ph = ring(t)
+    ph[2], ph[3] = ph[3], ph[2]
+    with pytest.raises(MeasureError, match="edge"):
+        m.edge_events(t, ph)
+    # edge 3 in order but on top of edge 2 (0.05 edge after it)
+    with pytest.raises(MeasureError, match="edges 2 and 3 coincide"):
+        m.edge_events(t, ring(t, pos=[0, 1, 2, 2.05, 4, 5, 6, 6.05]))
+
+
+def test_edge_events_too_few():
+    t = grid(1.5 * T)
+    with pytest.raises(MeasureError, match="ring edges found"):
+        m.edge_events(t, ring(t))
+
+
+def test_ring_phase_and_epc():
+    d = 0.05e-9
+    ev = events_uniform(F, d, 8 * 12 * 6)
+    tq = np.array([1e-9, 7.3e-9, 40e-9])
+    assert m.ring_phase(ev, tq) == pytest.approx((tq - d) * 8 * F, abs=1e-9)
+    assert np.array_equal(m.ring_phase(ev, ev[0][:16]) % 8, ev[1][:16])
+    t_ref = 3e-9 + T_REF * np.arange(5)
+    assert m.edges_per_cycle(ev, t_ref) == pytest.approx(96.0, abs=1e-9)
+    fast = events_uniform(F * (12 + 1 / 8) / 12, d, 8 * 12 * 6)     # one edge more a cycle
+    assert m.edges_per_cycle(fast, t_ref) == pytest.approx(97.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        m.ring_phase(ev, [200e-9])
+
+
+def test_epc_from_waveforms_with_steps():
+    # the ring's period changes at each reference instant so that cycle n holds 96 + i[n] edges
+    steps = np.array([0, 1, -1, -2, 0])
+    t_ref = T_REF * np.arange(steps.size + 1)
+    t = grid(t_ref[-1] + 2 * T)
+    cyc = np.minimum(np.searchsorted(t_ref, t, side="right") - 1, steps.size - 1)
+    phase_at_ref = np.concatenate(([0.0], np.cumsum(96.0 + steps)))
+    ph_edges = phase_at_ref[cyc] + (96.0 + steps[cyc]) * (t - t_ref[cyc]) / T_REF
+    th = 2 * np.pi * ph_edges / 8 + 0.4      # ring phase in radians, a little ahead of t = 0
+    ph = [0.9 + 0.9 * np.tanh(3 * np.sin(th - 2 * np.pi * k / 8)) for k in range(8)]
+    ev = m.edge_events(t, ph)
+    epc = m.edges_per_cycle(ev, t_ref[1:-1])
+    assert epc == pytest.approx(96.0 + steps[1:-1], abs=0.02)
+
+
+def test_pre_injection_error_sign_and_wrap():
+    t_ref = 5e-9 + T_REF * np.arange(4)
+    # edge 0 of each reference period comes 0.3 edge before t_ref: ring early, +0.3
+    ev = events_uniform(F, 5e-9 - 0.3 * T / 8 - 2 * T, 8 * 12 * 5)
+    zero = np.zeros(4)
+    assert m.pre_injection_error(ev, t_ref, zero, 0.0, 0.1e-9) == pytest.approx(0.3, abs=1e-9)
+    # late by 0.3 edge: -0.3
+    late = events_uniform(F, 5e-9 - 7.7 * T / 8 - 2 * T, 8 * 12 * 5)
+    assert m.pre_injection_error(late, t_ref, zero, 0.0, 0.1e-9) == pytest.approx(-0.3, abs=1e-9)
+    # pointer and offset subtract, and the result wraps into [-4, 4)
+    p = np.array([2, 2, 4, 4.0])
+    want = np.array([0.3 - 2.5, 0.3 - 2.5, 0.3 - 4.5 + 8, 0.3 - 4.5 + 8])
+    assert m.pre_injection_error(ev, t_ref, p, 0.5, 0.1e-9) == pytest.approx(want, abs=1e-9)
+
+
+def test_pre_injection_error_guard_and_frequency():
+    f = F * 1.002                                         # off frequency: the fit's slope matters
+    d = 1e-9
+    ev = events_uniform(f, d, 8 * 12 * 4)
+    t_ref = 5e-9 + T_REF * np.arange(3)
+    exact = m._wrap8((t_ref - d) * 8 * f)
+    guard = 0.25e-9
+    got = m.pre_injection_error(ev, t_ref, np.zeros(3), 0.0, guard)
+    assert got == pytest.approx(exact, abs=1e-6)
+    # edges inside the guard, disturbed by the injection, do not enter the fit
+    times = ev[0].copy()
+    inside = np.zeros(times.size, bool)
+    for tr in t_ref:
+        inside |= (times > tr - guard) & (times < tr + 0.5e-9)
+    times[inside] -= 40e-12
+    hit = (times, ev[1])
+    assert m.pre_injection_error(hit, t_ref, np.zeros(3), 0.0, guard) == pytest.approx(exact, abs=1e-6)
+    assert np.all(np.abs(m.pre_injection_error(hit, t_ref, np.zeros(3), 0.0, 0.0) - exact) > 0.05)
+
+
+def test_pre_injection_error_needs_edges():
+    ev = events_uniform(F, 1e-9, 40)                       # edges end at 1 ns + 39 T/8
+    with pytest.raises(MeasureError, match="ring edges before"):
+        m.pre_injection_error(ev, np.array([1.5e-9]), np.zeros(1), 0.0, 0.1e-9)
+    with pytest.raises(MeasureError, match="no ring edge after"):
+        m.pre_injection_error(ev, np.array([30e-9]), np.zeros(1), 0.0, 0.1e-9)
+
+
+# ------------------------------------------------------------------ lock_verdict
+
+def lock_case():
+    n = 60
+    steps = np.zeros(n)
+    steps[30:] = rng.choice([-2, -1, 0, 1], 30)
+    epc = 96.0 + steps
+    err = np.full(n, 0.2)
+    return epc, err, steps, (0, 30), (30, 60)
+
+
+def test_lock_verdict_clean():
+    epc, err, steps, wi, ws = lock_case()
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 1 and w["err_median"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.45), (0.45, 0.3)])
+def test_lock_verdict_worst_integer(first, second):
+    epc, err, steps, wi, ws = lock_case()
+    epc[5] += first
+    epc[20] -= second
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 1
+    assert w["int_epc_dev"] == pytest.approx(0.45)
+    assert w["int_epc_cycle"] == (5 if first > second else 20)
+    epc[12] += 0.55                                       # one bad cycle
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 0 and w["int_epc_cycle"] == 12
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.45), (-0.45, 0.3)])
+def test_lock_verdict_worst_error(first, second):
+    epc, err, steps, wi, ws = lock_case()
+    err[7] += first
+    err[25] += second
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 1 and w["err_dev"] == pytest.approx(0.45)
+    assert w["err_cycle"] == (7 if abs(first) > abs(second) else 25)
+    err[28] -= 0.6                                        # one bad cycle
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 0 and w["err_cycle"] == 28 and w["err_dev"] == pytest.approx(0.6)
+    # an error outside the integer window does not count there
+    epc, err, steps, wi, ws = lock_case()
+    err[40] = -3.0
+    assert m.lock_verdict(epc, err, steps, wi, ws)[0] == 1
+
+
+def test_lock_verdict_error_on_the_wrap():
+    epc, err, steps, wi, ws = lock_case()
+    err[0:30] = np.where(np.arange(30) % 2, 3.9, -3.95)   # 0.15 edge apart across +/-4
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 1 and w["err_dev"] < 0.1
+    # one cycle 3.9 edges off the rest, whose median lies across the wrap from it
+    err[0:30] = np.where(np.arange(30) % 3, 3.9, -3.95)
+    err[0] = 0.0
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 0 and w["err_cycle"] == 0 and w["err_dev"] == pytest.approx(3.9)
+
+
+@pytest.mark.parametrize("first, second", [(0.6, -0.9), (-0.9, 0.6)])
+def test_lock_verdict_worst_step(first, second):
+    epc, err, steps, wi, ws = lock_case()
+    epc[33] += first
+    epc[50] += second
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 1 and w["step_epc_dev"] == pytest.approx(0.9)
+    assert w["step_epc_cycle"] == (33 if abs(first) > abs(second) else 50)
+    epc[44] += 1.0                                        # one bad cycle: a slipped edge
+    locked, w = m.lock_verdict(epc, err, steps, wi, ws)
+    assert locked == 0 and w["step_epc_cycle"] == 44
+    # a step the ring did not take (96 edges where 97 were due) fails too
+    epc, err, steps, wi, ws = lock_case()
+    k = 30 + int(np.flatnonzero(steps[30:] != 0)[0])
+    epc[k] = 96.0
+    assert m.lock_verdict(epc, err, steps, wi, ws)[0] == 0
+
+
+def test_lock_verdict_bad_input():
+    epc, err, steps, wi, ws = lock_case()
+    with pytest.raises(MeasureError, match="window"):
+        m.lock_verdict(epc, err, steps, wi, (30, 61))
+    err[3] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        m.lock_verdict(epc, err, steps, wi, ws)
+
+
+# ------------------------------------------------------------------ duty, power
+
+def clock(t, duty, f=F, tr=50e-12, delay=0.2e-9):
+    """Trapezoid clock 0..1.8 V; 50 % points duty * T apart."""
+    ph = ((t - delay + tr) * f) % 1.0 / f - tr           # time from the rising 50 % point
+    hi = duty / f
+    up = np.clip(ph / tr + 0.5, 0, 1)
+    down = np.clip((ph - hi) / tr + 0.5, 0, 1)
+    return 1.8 * (up - down)
+
+
+def test_duty():
+    t = grid(20 * T)
+    v = clock(t, 0.40)
+    assert m.duty_pct(t, v, 0.9) == pytest.approx(40.0, abs=0.01)
+    assert m.duty_pct(t, 1.8 - v, 0.9) == pytest.approx(60.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        m.duty_pct(t[t < 0.9 * T], v[t < 0.9 * T], 0.9)
+
+
+def test_power():
+    t = grid(100e-9, 10e-12)
+    i = -1e-3 - 0.5e-3 * np.sin(2 * np.pi * F_REF * t)    # 1 mA mean out of the source
+    assert m.power_mw(t, i, 1.8, 0.0, 100e-9) == pytest.approx(1.8, rel=1e-4)
+    i = np.where(t < 50e-9, -1e-3, -3e-3)
+    # window 25..75 ns: half at 1 mA, half at 3 mA (the 10 ps step edge is off by < 1e-6)
+    assert m.power_mw(t, i, 1.8, 25e-9, 75e-9) == pytest.approx(3.6, rel=1e-3)
+    assert m.power_mw(t, i, np.full(t.size, 0.9), 25e-9, 75e-9) == pytest.approx(1.8, rel=1e-3)
+    with pytest.raises(MeasureError, match="outside"):
+        m.power_mw(t, i, 1.8, 50e-9, 120e-9)
+
+
+# ------------------------------------------------------------------ spur
+
+def pm_wave(t, beta, shape="sine"):
+    th = 2 * np.pi * F * t + beta * np.sin(2 * np.pi * F_REF * t)
+    if shape == "sine":
+        return 0.9 + 0.9 * np.cos(th)
+    if shape == "clock":
+        return 0.9 + 0.9 * np.tanh(8 * np.cos(th))       # a clock with 30 ps edges
+    return 0.9 + 0.9 * np.clip(100 * np.cos(th), -1, 1)   # 5 ps edges: harmonics far past fs/2
+
+
+@pytest.mark.parametrize("beta, shape", [(0.1, "sine"), (0.2, "sine"), (0.05, "clock"), (0.02, "clock"),
+                                         (0.05, "hard")])
+def test_spur_pm(beta, shape):
+    t = grid(25 * T_REF, 2e-12 if shape == "hard" else 5e-12)
+    v = pm_wave(t, beta, shape)
+    got = m.spur_dbc(t, v, F, F_REF, 1e-9, 1e-9 + 22 * T_REF)
+    assert got == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
+
+
+@pytest.mark.parametrize("lo, hi", [(0.003, 0.01), (0.01, 0.003)])
+def test_spur_picks_larger_side(lo, hi):
+    t = grid(22 * T_REF, 5e-12)
+    v = (np.cos(2 * np.pi * F * t) + lo * np.cos(2 * np.pi * (F - F_REF) * t)
+         + hi * np.cos(2 * np.pi * (F + F_REF) * t))
+    assert m.spur_dbc(t, v, F, F_REF, 0.0, 21 * T_REF) == pytest.approx(-40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("f_near", [637.3e6, 563.1e6])
+def test_spur_near_tone_does_not_leak(f_near):
+    # a strong tone between bins, 13 MHz from a spur bin, stays out of the -40 dBc spur
+    t = grid(22 * T_REF, 5e-12)
+    v = (np.cos(2 * np.pi * F * t) + 0.01 * np.cos(2 * np.pi * (F + F_REF) * t)
+         + 0.3 * np.cos(2 * np.pi * f_near * t))
+    assert m.spur_dbc(t, v, F, F_REF, 0.0, 21 * T_REF) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_carrier_between_bins():
+    # carrier 2.3 MHz (about one bin) above f_carrier: found within +/-2 bins, not scalloped
+    fc = F + 2.3e6
+    t = grid(22 * T_REF, 5e-12)
+    v = np.cos(2 * np.pi * fc * t) + 0.01 * np.cos(2 * np.pi * (fc - F_REF) * t)
+    assert m.spur_dbc(t, v, F, F_REF, 0.0, 22 * T_REF) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_window_and_carrier():
+    t = grid(25 * T_REF, 5e-12)
+    v = pm_wave(t, 0.1)
+    with pytest.raises(MeasureError, match="20 needed"):
+        m.spur_dbc(t, v, F, F_REF, 0.0, 19.5 * T_REF)
+    with pytest.raises(MeasureError, match="outside"):
+        m.spur_dbc(t, v, F, F_REF, 0.0, 30 * T_REF)
+    off = 0.9 + 0.9 * np.cos(2 * np.pi * 585e6 * t)      # ring 15 MHz off: no carrier at 600
+    with pytest.raises(MeasureError, match="no carrier"):
+        m.spur_dbc(t, off, F, F_REF, 0.0, 24 * T_REF)
