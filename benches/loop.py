@@ -28,6 +28,7 @@ Exits non-zero when a simulation fails or a measurement can't be made.
 """
 import argparse
 import csv
+import json
 import math
 import os
 import shutil
@@ -51,13 +52,22 @@ MSTEP_CODE = int(round(MSTEP * 4096))
 RESET_BAND, RESET_CODE = 1, 512   # the PRESET register's reset value (0x0600)
 
 # cycle plan (reference cycles from the first REF rising edge)
-N_WRITE = 6                  # register writes
 N_SETTLE = 20                # after the first injection
 N_INT = 30                   # integer window
 N_STEP = 30                  # after the mean step
-C_OFF = 2                    # edge p + 2 crosses at the pulse centre at the PRC zero
+C_OFF = 2                    # edge p + 2 is the detector's edge for pointer p
+# The ring's PRC zero (benches/blocks/ring_inject.sp) puts the pushed edge p 2.64 edges before
+# the pulse centre; the PPI decides 1 to 2 edges after its clock (benches/blocks/ppi_decode.sp):
+# its decoded edge is then about p + 4, so the pointer is the decoded edge - 4.
+PPI_OFS = 4
+P_DET = 0                    # the detector pair (ph2, ph6) is edge p + 2 for pointers 0 and 4
 
 COSIM_LIB = os.path.join(ROOT, "build", "rtl", "tiavo_cosim.so")
+
+# Nodes preset in the loop run from their mean in the tune run near the chosen code: the bias
+# outputs behind their filter, the bias core, and the ring's starved rails.
+PRESET_NODES = ["xcore.vbn", "xcore.vbp", "xcore.xbias.vbnc", "xcore.xbias.x",
+                "xcore.xring.vtop", "xcore.xring.vbot"]
 
 
 class BenchError(RuntimeError):
@@ -85,7 +95,7 @@ def setup(args):
     sys.path.insert(0, HERE)
     import corner_header as ch
     corner = args.corner
-    d = os.path.join(ROOT, "build", "loop", corner + ("_behav" if args.behav else ""))
+    d = rundir(args)
     if os.path.isdir(d):
         shutil.rmtree(d)
     os.makedirs(d)
@@ -107,6 +117,11 @@ def setup(args):
             with open(src) as g:
                 f.write(g.read() + "\n")
     return d, hdr, net, ch.CORNERS[corner][3]
+
+
+def rundir(args):
+    tag = ("_behav_" + args.behav.replace(",", "_")) if args.behav else ""
+    return os.path.join(ROOT, "build", "loop", args.corner + tag)
 
 
 def hd_spice():
@@ -174,11 +189,15 @@ def bits(v, n):
     return [(v >> k) & 1 for k in range(n)]
 
 
+TUNE_NODES = {}
+
+
 def tune_deck(hdr, net, vdd, steps, seg_ns):
     """Core with injection off; band and code stepped every seg_ns through the buffers."""
     lines = [deck_head("Tiavo loop bench: ring tuning with injection off", hdr, net, vdd)]
-    # static logic-side levels: no pulses, PPI idle, ring and bias on
-    for name, lvl in [("l_ppi_en", 0), ("l_ring_en", 1), ("l_bias_en", 1), ("l_bias_fast", 0),
+    # static logic-side levels: no pulses, PPI idle, ring and bias on, bias filter bypassed
+    # as in the loop run
+    for name, lvl in [("l_ppi_en", 0), ("l_ring_en", 1), ("l_bias_en", 1), ("l_bias_fast", 1),
                       ("l_w0", 0), ("l_w1", 1)] + [(f"l_sel{k}", 0) for k in range(8)]:
         lines.append(f"V{name} {name} 0 {vdd if lvl else 0}")
     lines.append("Vref ref_in 0 0")
@@ -201,7 +220,8 @@ def tune_deck(hdr, net, vdd, steps, seg_ns):
     lines.append(f".tran 5p {tstop}n 0 10p")
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\nrun\n"
-                 f"wrdata tune.dat {' '.join(f'v(xcore.ph{k})' for k in range(8))}\n"
+                 f"wrdata tune.dat {' '.join(f'v(xcore.ph{k})' for k in range(8))} "
+                 f"{' '.join(f'v({n})' for n in PRESET_NODES)}\n"
                  ".endc\n.end\n")
     return "\n".join(lines)
 
@@ -211,16 +231,23 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag):
     dt = run_ngspice(d, f"tune_{tag}.sp", deck)
     os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
     w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
-                       [f"v(xcore.ph{k})" for k in range(8)])
+                       [f"v(xcore.ph{k})" for k in range(8)] + [f"v({n})" for n in PRESET_NODES])
     t = w["time"]
     out = []
+    # mean of each preset node over the second half of the run (the last segment or two)
+    half = t >= t[-1] / 2
+    TUNE_NODES[tag] = {n: float(w[f"v({n})"][half].mean()) for n in PRESET_NODES}
     for s, (b, c) in enumerate(corner_steps):
         t0, t1 = (s * seg_ns + 0.3 * seg_ns) * 1e-9, (s + 1) * seg_ns * 1e-9
         x = ms.diff_crossings(t, w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
         x = x[(x >= t0) & (x <= t1)]
-        if len(x) < 3:
-            raise BenchError(f"tune: ring not oscillating at band {b} code {c} "
-                             f"({len(x)} crossings in {t0*1e9:.1f}-{t1*1e9:.1f} ns)")
+        if len(x) < 2:
+            # under one period in the window: slower than 1/(0.7 seg_ns), far from 600 MHz
+            if tag == "fine":
+                raise BenchError(f"tune: ring not oscillating at band {b} code {c} "
+                                 f"({len(x)} crossings in {t0*1e9:.1f}-{t1*1e9:.1f} ns)")
+            out.append((b, c, 0.0))
+            continue
         f = (len(x) - 1) / (x[-1] - x[0])
         out.append((b, c, f))
     log(f"tune {tag}: " + ", ".join(f"b{b}/c{c}: {f/1e6:.2f} MHz" for b, c, f in out)
@@ -230,7 +257,7 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag):
 
 def choose_code(d, hdr, net, vdd):
     coarse = [(b, c) for b in range(4) for c in (0, 1023)] + [(RESET_BAND, RESET_CODE)]
-    res = tune(d, hdr, net, vdd, coarse, 10, "coarse")
+    res = tune(d, hdr, net, vdd, coarse, 12, "coarse")
     f_reset = res[-1][2]
     best = None
     for b in range(4):
@@ -269,14 +296,16 @@ def reg_writes(band, code, kff_q4):
     at the second rising edge after that (edge 3), so writes start at edge 4. CTRL comes
     last, so the loop starts with everything set; the logic then enables the PPI, samples it
     at the next edge and loads the pointer on that cycle's REF low."""
-    ctrl = 0x1 | 0x2 | 0x4 | 0x8 | 0x10       # run, inj, track, ff, acq
-    w = [(4, 1, (band << 10) | code),         # PRESET
-         (5, 3, kff_q4),                      # KFF
-         (6, 5, (0 << 3) | ((-C_OFF) % 8)),   # PTR: PPI offset -2, detector pointer 0
-         (7, 4, 8),                           # TRACK threshold
-         (8, 6, 2),                           # W nominal
-         (9, 0, ctrl)]                        # CTRL
-    n_inj = 11                                # first pulse: two edges after the CTRL write
+    # run, inj, track, ff, acq, and fast: the bias filter bypassed for the whole run. With
+    # fast low the ring's switching moves the filtered vbn by about 2% over a microsecond
+    # (docs/notes/bias-ring-kick.md); that fix of the bias is open (signoff/pending)
+    ctrl = 0x1 | 0x2 | 0x4 | 0x8 | 0x10 | 0x80
+    # TRACK (threshold 8) and W (nominal width) keep their reset values
+    w = [(3, 1, (band << 10) | code),         # PRESET
+         (4, 3, kff_q4),                      # KFF
+         (5, 5, (P_DET << 3) | PPI_OFS),      # PTR
+         (6, 0, ctrl)]                        # CTRL
+    n_inj = 8                                 # first pulse: two edges after the CTRL write
     n_step = n_inj + N_SETTLE + N_INT         # edge that samples CTRL.spread
     w += [(n_step - 1, 2, MSTEP_CODE & 0xFFFF),     # MSTEP, no effect until spread is set
           (n_step, 0, ctrl | 0x20)]                 # CTRL.spread: the mean step begins
@@ -288,7 +317,9 @@ def stimulus(path, t0, writes):
 
     The bus of a write sampled at REF edge c is driven from half a cycle before that edge to
     half a cycle after it; between writes it returns to zero."""
-    ev = {0.0: (0, 0, 0, 0), t0 + 1.5 * T_REF: (1, 0, 0, 0)}
+    # rst_n: high at 0 and low 10 ps later, so the logic sees an asserting edge and puts out
+    # its reset values (bias and ring on) at once; released 1.5 cycles after the first REF edge
+    ev = {0.0: (1, 0, 0, 0), 10e-12: (0, 0, 0, 0), t0 + 1.5 * T_REF: (1, 0, 0, 0)}
     for c, addr, data in writes:
         ts = t0 + (c - 0.5) * T_REF
         ev[round(ts, 15)] = (1, addr, data, 1)
@@ -303,7 +334,7 @@ def stimulus(path, t0, writes):
             f.write(f"{t:.6e} " + " ".join(f"{v}s" for v in vals) + "\n")
 
 
-def loop_deck(hdr, net, vdd, t0, t_end, stim):
+def loop_deck(hdr, net, vdd, t0, t_end, stim, preset):
     # d_cosim takes the first node of each list as the vector's top bit: din[32:0], dout[38:0]
     din = (["dref", "drst", "ddiv8", "dearly"] + [f"dppi{k}" for k in range(8)] +
            [f"daddr{k}" for k in range(4)] + [f"dwd{k}" for k in range(16)] + ["dwe"])[::-1]
@@ -334,7 +365,13 @@ Adac [{' '.join(dout[:len(lout)])}] [{' '.join(lout)}] dacb
     # uic: no DC operating point. When the operating point needs source stepping, XSPICE's
     # d_source outputs stay unknown for the whole run (docs/notes/loop-dsource-op.md); the
     # core powers up from zero instead, with the ring held by en until the first REF edge.
-    lines.append(f".tran 5p {t_end:.6e} 0 10p uic")
+    # a 25 ps ceiling is 67 points a ring period (the kit notes ask at least 50 for frequency);
+    # KLU cuts the solve time of the ~900-device core (no .noise runs in this deck)
+    # preset voltages: the bias and the ring's rails start at their values near the chosen
+    # code (from the tune run), so the loop does not wait microseconds for the bias filter
+    lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in preset.items()))
+    lines.append(".option klu")
+    lines.append(f".tran 5p {t_end:.6e} 0 25p uic")
     vecs = ([f"v(xcore.ph{k})" for k in range(8)] +
             ["v(xcore.ref_det)", "v(clk_out)", "i(vdda)", "v(p0)", "v(p1)", "v(p2)", "v(acq)"] +
             [f"v(l_dac{k})" for k in range(10)])
@@ -348,8 +385,14 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
     ap.add_argument("--behav", default="", help="blocks to take as behavioural stand-ins")
+    ap.add_argument("--remeasure", action="store_true",
+                    help="bring-up only: measure the last run's waveforms again, no simulation")
     args = ap.parse_args()
     t_start = time.time()
+    if args.remeasure:
+        if os.environ.get("SIGNOFF_DIR"):
+            raise BenchError("--remeasure is for bring-up only, never under signoff")
+        return measure_run(rundir(args), json.load(open(os.path.join(rundir(args), "run.json"))))
     d, hdr, net, vdd = setup(args)
     if not os.path.isfile(COSIM_LIB):
         raise BenchError(f"missing {COSIM_LIB}: build it first (make -C rtl cosim)")
@@ -373,15 +416,33 @@ def main():
     t_end = t0 + n_end * T_REF
     stim = os.path.join(d, "stimulus.txt")
     stimulus(stim, t0, writes)
-    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim)
+    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim, TUNE_NODES["fine"])
     dt = run_ngspice(d, "loop.sp", deck)
     print(f"loop_sim_s = {dt:.0f}")
 
+    run = {"vdd": vdd, "vecs": vecs, "n_inj_plan": n_inj_plan, "n_step": n_step, "t0": t0,
+           "t_start": t_start}
+    with open(os.path.join(d, "run.json"), "w") as f:
+        json.dump(run, f)
+    return measure_run(d, run)
+
+
+def info_median(info):
+    return info["err_median"]
+
+
+def measure_run(d, run):
+    """Figures of one loop run from its waveforms (loop.dat)."""
+    vdd, vecs, n_inj_plan, n_step = run["vdd"], run["vecs"], run["n_inj_plan"], run["n_step"]
+    t_start = run["t_start"]
     w = ms.read_wrdata(os.path.join(d, "loop.dat"), vecs)
     t = w["time"]
     ph = [w[f"v(xcore.ph{k})"] for k in range(8)]
     events = ms.edge_events(t, ph)
     t_ref = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
+    # reference instants: REF edge n's pulse centre is t_ref[n]; a glitch of the buffers at
+    # power-up (before the first REF edge) is not one, and the edges must span each instant
+    t_ref = t_ref[(t_ref > run.get("t0", 2e-9)) & (t_ref < events[0][-1] - 1e-9)]
     # pointer of each pulse: the probe at each pulse centre
     def level(name, tt):
         import numpy as np
@@ -396,26 +457,34 @@ def main():
     n_inj = n_first
     steps = [((ptr[n + 1] - ptr[n] + 4) % 8) - 4 for n in range(len(t_ref) - 1)]
     epc = ms.edges_per_cycle(events, t_ref)
-    err = ms.pre_injection_error(events, t_ref, ptr, C_OFF, 0.25e-9)
+    # phase errors from the cycle before the first pulse on (the ring starts at the first
+    # REF edge, so earlier cycles have too few edges to fit)
+    k0 = n_inj - 1
+    err = ms.pre_injection_error(events, t_ref[k0:], ptr[k0:], C_OFF, 0.25e-9)
     n_int0 = n_inj + N_SETTLE
     n_int1 = n_int0 + N_INT
     if n_inj != n_inj_plan:
         log(f"first injection at cycle {n_inj}, planned {n_inj_plan}")
     n_st0 = n_step
     n_st1 = min(n_st0 + N_STEP, len(epc))
-    locked, info = ms.lock_verdict(epc, err, steps, (n_int0, n_int1), (n_st0, n_st1))
+    locked, info = ms.lock_verdict(epc[k0:], err, steps[k0:], (n_int0 - k0, n_int1 - k0),
+                                   (n_st0 - k0, n_st1 - k0))
+    info = {k: (v + k0 if k.endswith("_cycle") else v) for k, v in info.items()}
     with open(os.path.join(d, "phase_errors.csv"), "w", newline="") as f:
         cw = csv.writer(f)
         cw.writerow(["cycle", "t_ref_ns", "pointer", "step", "edges", "pre_injection_error_edges"])
-        for n in range(len(epc)):
+        for n in range(k0, len(epc)):
             cw.writerow([n, f"{t_ref[n]*1e9:.4f}", ptr[n], steps[n], f"{epc[n]:.4f}",
-                         f"{err[n]:.4f}"])
-    print(f"init_err_edges = {err[n_inj]:.3f}")
+                         f"{err[n - k0]:.4f}"])
+    # the first pulse's pre-injection error, and how far that is from the lock point the
+    # loop settles to (the integer window's median error)
+    print(f"init_err_edges = {err[n_inj - k0]:.3f}")
+    print(f"init_offset_edges = {float((err[n_inj - k0] - info_median(info) + 4) % 8 - 4):.3f}")
     print(f"locked = {locked}")
     for k, v in info.items():
         print(f"# lock detail {k}: {v}")
     # spur, power, duty over the integer window after tracking has converged
-    ta, tb = t_ref[n_int0 + 10], t_ref[n_int1]
+    ta, tb = t_ref[n_int0 + 8], t_ref[n_int1]
     spur = ms.spur_dbc(t, w["v(clk_out)"], F_TARGET, F_REF, ta, tb)
     pw = ms.power_mw(t, w["i(vdda)"], vdd, t_ref[n_int0], tb)
     duty = ms.duty_pct(t[(t >= t_ref[n_int0]) & (t <= tb)],
@@ -423,7 +492,8 @@ def main():
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {pw:.3f}")
     print(f"duty_pct = {duty:.2f}")
-    print(f"loop_run_s = {time.time() - t_start:.0f}")
+    if t_start:
+        print(f"loop_run_s = {time.time() - t_start:.0f}")
     return 0
 
 

@@ -3,7 +3,8 @@
 // feed-forward on the rising edge of ref_clk; pointer and sel on its falling edge.
 // rst_n asserts asynchronously and is released on the second rising edge of ref_clk.
 // Blocks not built yet (DIV8 Gray counter, SAR, sequencer, lock detector) leave
-// locked = cal_fail = ring_dead = 0 and bias_fast = 0; div8_clk is kept for the counter.
+// locked = cal_fail = ring_dead = 0; bias_fast = CTRL.fast while run (the sequencer's BIAS
+// state will drive it); div8_clk is kept for the counter.
 // Output timing against REF:
 //   sel          changes just after the falling edge (stable across the next rising edge)
 //   dac, band    change just after the rising edge (registers)
@@ -37,7 +38,7 @@ module tiavo_ctrl (
 );
   logic [1:0]  rst_sync;
   logic        rst_i;
-  logic [6:0]  ctrl;
+  logic [7:0]  ctrl;
   logic [11:0] preset;
   logic        preset_wr;
   logic signed [15:0] mstep, m;
@@ -49,7 +50,7 @@ module tiavo_ctrl (
   logic [9:0]  track_code;
 
   wire run = ctrl[0], inj = ctrl[1], track = ctrl[2], ff = ctrl[3];
-  wire acq = ctrl[4], spread = ctrl[5], dither = ctrl[6];
+  wire acq = ctrl[4], spread = ctrl[5], dither = ctrl[6], fast = ctrl[7];
 
   // reset: asynchronous assertion, release on the second rising edge
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -91,7 +92,7 @@ module tiavo_ctrl (
 
   assign ring_en   = run;
   assign bias_en   = run;
-  assign bias_fast = 1'b0;
+  assign bias_fast = run & fast;
   assign inj_en    = inj & acquired;
   assign locked    = 1'b0;
   assign cal_fail  = 1'b0;

@@ -4,7 +4,7 @@
 // reg_addr (combinational). A write outside a register's range, to a read-only or an
 // unmapped address is refused: the register keeps its value and STATUS bit 0 is set until
 // the next accepted write.
-//   0 CTRL   [0x0001] 0 run, 1 inj, 2 track, 3 ff, 4 acq, 5 spread, 6 dither
+//   0 CTRL   [0x0001] 0 run, 1 inj, 2 track, 3 ff, 4 acq, 5 spread, 6 dither, 7 fast
 //            (run is set at reset: bias and ring come up with the logic, as the sequencer's
 //            first state will have them, so presets of the loop bench are not lost)
 //   1 PRESET [0x0600] 9:0 DAC preset code, 11:10 band
@@ -25,7 +25,7 @@ module tiavo_regs (
   input  logic        we,
   output logic [15:0] rdata,
   // register fields
-  output logic [6:0]  ctrl,
+  output logic [7:0]  ctrl,
   output logic [11:0] preset,
   output logic        preset_wr,    // one-cycle strobe: PRESET written this edge
   output logic signed [15:0] mstep,
@@ -62,7 +62,7 @@ module tiavo_regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl      <= 7'd1;
+      ctrl      <= 8'd1;
       preset    <= 12'h600;
       preset_wr <= 1'b0;
       mstep     <= 16'sd0;
@@ -79,7 +79,7 @@ module tiavo_regs (
         refused <= bad;
         if (!bad) begin
           case (addr)
-            4'd0: ctrl    <= wdata[6:0];
+            4'd0: ctrl    <= wdata[7:0];
             4'd1: begin preset <= wdata[11:0]; preset_wr <= 1'b1; end
             4'd2: mstep   <= wdata;
             4'd3: kff     <= wdata;
@@ -96,7 +96,7 @@ module tiavo_regs (
 
   always_comb begin
     case (addr)
-      4'd0:    rdata = {9'd0, ctrl};
+      4'd0:    rdata = {8'd0, ctrl};
       4'd1:    rdata = {4'd0, preset};
       4'd2:    rdata = mstep;
       4'd3:    rdata = kff;

@@ -116,5 +116,55 @@ cw_injp7 injp7 vss 2.5f
 cw_clkout clk_out vss 8f
 
 * --- equal loading of the ring nodes ---
-* (added with the transistor readers)
+* Each reader's input devices are copied onto the nodes it does not read, so every ph node
+* carries one div8 input inverter, one outbuf input pair, one bbpd tracking switch and its
+* PPI flops (tiavo_ppi reads all eight). Gate-only dummies: drains and sources on the rail.
+* div8 input (nfet 0.42 / pfet 0.84, L 0.15) on every node but ph1
+xdd0n vss ph0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div8 input copy
+xdd0p vdda ph0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div8 input copy
+xdd2n vss ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div8 input copy
+xdd2p vdda ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div8 input copy
+xdd3n vss ph3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div8 input copy
+xdd3p vdda ph3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div8 input copy
+xdd4n vss ph4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div8 input copy
+xdd4p vdda ph4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div8 input copy
+xdd5n vss ph5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div8 input copy
+xdd5p vdda ph5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div8 input copy
+xdd6n vss ph6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div8 input copy
+xdd6p vdda ph6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div8 input copy
+xdd7n vss ph7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div8 input copy
+xdd7p vdda ph7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div8 input copy
+* outbuf input (nfet 0.6 / pfet 1.2, L 0.15) on every node but ph0 and ph4
+xdo1n vss ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ outbuf input copy
+xdo1p vdda ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ outbuf input copy
+xdo2n vss ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ outbuf input copy
+xdo2p vdda ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ outbuf input copy
+xdo3n vss ph3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ outbuf input copy
+xdo3p vdda ph3 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ outbuf input copy
+xdo5n vss ph5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ outbuf input copy
+xdo5p vdda ph5 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ outbuf input copy
+xdo6n vss ph6 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ outbuf input copy
+xdo6p vdda ph6 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ outbuf input copy
+xdo7n vss ph7 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ outbuf input copy
+xdo7p vdda ph7 vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ outbuf input copy
+* bbpd tracking switch (nfet_lvt 0.42 + pfet 0.42, on) into a 1 fF hold node, on every node
+* but ph2 and ph6
+xdb0n dh0 vdda ph0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+xdb0p dh0 vss ph0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+cdh0 dh0 vss 1f
+xdb1n dh1 vdda ph1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+xdb1p dh1 vss ph1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+cdh1 dh1 vss 1f
+xdb3n dh3 vdda ph3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+xdb3p dh3 vss ph3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+cdh3 dh3 vss 1f
+xdb4n dh4 vdda ph4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+xdb4p dh4 vss ph4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+cdh4 dh4 vss 1f
+xdb5n dh5 vdda ph5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+xdb5p dh5 vss ph5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+cdh5 dh5 vss 1f
+xdb7n dh7 vdda ph7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+xdb7p dh7 vss ph7 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd switch copy
+cdh7 dh7 vss 1f
 .ends tiavo_core

@@ -7,8 +7,9 @@
 + injn0 injn1 injn2 injn3 injn4 injn5 injn6 injn7 injp0 injp1 injp2 injp3 injp4 injp5 injp6 injp7
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 .param cn=10f gx=0.25
-* frequency-setting conductance: band steps 18%, the code spans 24% of the base
-Bg gnode vss V = 37.7u*(0.64 + 0.18*(u(v(b0)-0.9) + 2*u(v(b1)-0.9)) + 0.24*(u(v(d0)-0.9) + 2*u(v(d1)-0.9)
+* frequency-setting conductance (scaled for the transistor readers' load): band steps 18%,
+* the code spans 24% of the base
+Bg gnode vss V = 64u*(0.64 + 0.18*(u(v(b0)-0.9) + 2*u(v(b1)-0.9)) + 0.24*(u(v(d0)-0.9) + 2*u(v(d1)-0.9)
 + + 4*u(v(d2)-0.9) + 8*u(v(d3)-0.9) + 16*u(v(d4)-0.9) + 32*u(v(d5)-0.9) + 64*u(v(d6)-0.9) + 128*u(v(d7)-0.9)
 + + 256*u(v(d8)-0.9) + 512*u(v(d9)-0.9))/1023)*u(v(en)-0.9)
 * port order: ph0 = a0, ph1 = b1, ph2 = a2, ph3 = b3, ph4 = b0, ph5 = a1, ph6 = b2, ph7 = a3

@@ -1,0 +1,244 @@
+* tiavo_ring: four-stage pseudo-differential current-starved ring oscillator with injection
+*
+* Ports: vdd vss en vbn vbp b0 b1 d0..d9 injn0..7 injp0..7 ph0..7 (spice/README.md)
+*   Stage j: two inverters (a_j = NOT a_(j-1), b_j = NOT b_(j-1); a0 = NOT b3, b0 = NOT a3)
+*   and a cross-coupled inverter pair between a_j and b_j. Edge k is the k-th rising crossing:
+*   ph0 = a0, ph1 = b1, ph2 = a2, ph3 = b3, ph4 = b0, ph5 = a1, ph6 = b2, ph7 = a3;
+*   ph_(k+4) is the complement of ph_k.
+*   All sixteen inverters share two starved rails: vtop, fed from vdd by PMOS current legs
+*   (gate vbp), and vbot, drained to vss by NMOS current legs (gate vbn). Frequency rises with
+*   the rail current: base leg + band legs (b1 b0) + 10-bit binary DAC (d9..d0), all
+*   active-high. NMOS unit U: w=0.5 l=0.5; PMOS unit Up: w=1.5 l=0.5; tiavo_bias sets about
+*   1.6 uA at typical in each. Base 144 units, band bits 104 and 208, d3..d9 1..64 units;
+*   d2, d1, d0 are 2, 4 and 8 units in series (U/2, U/4, U/8): 584 units at full scale.
+*   The core inverters are LVT: the rails leave the current legs about 0.3 V each side, and
+*   standard-Vt inverters crowded them into triode near full scale (docs/notes/ring-headroom.md).
+*   en = 1 runs; en = 0 holds stage 0 apart (a0 low, b0 high) with full-rail devices.
+*   Injection for edge k: injp_k (active-low) pushes ph_k up, injn_k (active-high) pulls
+*   ph_(k+4) down, each through a switch and an always-on cascode from the full supply.
+*   Gate load per pulse input: injp_k one PMOS w=2.5 l=0.15, injn_k one NMOS w=1.25 l=0.15.
+*
+* Devices: w is the finger width; a k-finger device is written nf=1 m=k mult=k (mult scales the
+* kit's mismatch to the whole area). Junction areas from the finger count: k+1 diffusion
+* strips, the drain takes the inner ones (0.29 um long: area 0.29 w, perimeter 0.58), an end
+* strip is 0.46 um with its contact (0.46 w, perimeter w + 0.92); odd k gives one end strip to
+* each terminal; the totals are divided by k for the m=k line.
+
+.subckt tiavo_ring vdd vss en vbn vbp b0 b1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ injn0 injn1 injn2 injn3 injn4 injn5 injn6 injn7
++ injp0 injp1 injp2 injp3 injp4 injp5 injp6 injp7
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+
+* ---- ring core: stage j has outputs a_j, b_j (a0=ph0 a1=ph5 a2=ph2 a3=ph7, b0=ph4 b1=ph1
+* b2=ph6 b3=ph3); inverters run between the starved rails vtop and vbot
+* stage 0: a0 = NOT b3 (ph0 <- ph3), b0 = NOT a3 (ph4 <- ph7)
+XMNA0 ph0 ph3 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.605 pd=0.29 ps=1.605 m=4 mult=4  $ main inverter, LVT: 8 um sets the delay at the rail current; L 0.3 for flicker
+XMPA0 ph0 ph3 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.21 pd=0.29 ps=2.605 m=4 mult=4  $ 2x NMOS width: equal rise and fall; L 0.35, the LVT PMOS minimum
+XMNB0 ph4 ph7 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.605 pd=0.29 ps=1.605 m=4 mult=4  $ as MNA0
+XMPB0 ph4 ph7 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.21 pd=0.29 ps=2.605 m=4 mult=4  $ as MPA0
+XMNXA0 ph0 ph4 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ cross pair at half the main width: a = b unstable, still switchable
+XMPXA0 ph0 ph4 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MNXA0, 2x for PMOS
+XMNXB0 ph4 ph0 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNXA0
+XMPXB0 ph4 ph0 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPXA0
+* stage 1: a1 = NOT a0 (ph5 <- ph0), b1 = NOT b0 (ph1 <- ph4)
+XMNA1 ph5 ph0 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.605 pd=0.29 ps=1.605 m=4 mult=4  $ as MNA0
+XMPA1 ph5 ph0 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.21 pd=0.29 ps=2.605 m=4 mult=4  $ as MPA0
+XMNB1 ph1 ph4 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.605 pd=0.29 ps=1.605 m=4 mult=4  $ as MNA0
+XMPB1 ph1 ph4 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.21 pd=0.29 ps=2.605 m=4 mult=4  $ as MPA0
+XMNXA1 ph5 ph1 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNXA0
+XMPXA1 ph5 ph1 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPXA0
+XMNXB1 ph1 ph5 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNXA0
+XMPXB1 ph1 ph5 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPXA0
+* stage 2: a2 = NOT a1 (ph2 <- ph5), b2 = NOT b1 (ph6 <- ph1)
+XMNA2 ph2 ph5 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.605 pd=0.29 ps=1.605 m=4 mult=4  $ as MNA0
+XMPA2 ph2 ph5 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.21 pd=0.29 ps=2.605 m=4 mult=4  $ as MPA0
+XMNB2 ph6 ph1 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.605 pd=0.29 ps=1.605 m=4 mult=4  $ as MNA0
+XMPB2 ph6 ph1 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.21 pd=0.29 ps=2.605 m=4 mult=4  $ as MPA0
+XMNXA2 ph2 ph6 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNXA0
+XMPXA2 ph2 ph6 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPXA0
+XMNXB2 ph6 ph2 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNXA0
+XMPXB2 ph6 ph2 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPXA0
+* stage 3: a3 = NOT a2 (ph7 <- ph2), b3 = NOT b2 (ph3 <- ph6)
+XMNA3 ph7 ph2 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.605 pd=0.29 ps=1.605 m=4 mult=4  $ as MNA0
+XMPA3 ph7 ph2 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.21 pd=0.29 ps=2.605 m=4 mult=4  $ as MPA0
+XMNB3 ph3 ph6 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.605 pd=0.29 ps=1.605 m=4 mult=4  $ as MNA0
+XMPB3 ph3 ph6 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.21 pd=0.29 ps=2.605 m=4 mult=4  $ as MPA0
+XMNXA3 ph7 ph3 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNXA0
+XMPXA3 ph7 ph3 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPXA0
+XMNXB3 ph3 ph7 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNXA0
+XMPXB3 ph3 ph7 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPXA0
+
+* ---- enable: en = 0 holds stage 0 apart (a0 = ph0 low, b0 = ph4 high); every other ph
+* node carries an off device of each kind, so all eight see the same load
+XMNEI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ en inverter (drives two small gates)
+XMPEI enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ 2x for equal edges
+XMNH0 ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ hold: full-rail pull-down beats the starved PMOS
+XMPH0 ph0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
+XMNH1 ph1 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
+XMPH1 ph1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
+XMNH2 ph2 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
+XMPH2 ph2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
+XMNH3 ph3 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
+XMPH3 ph3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
+XMNH4 ph4 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
+XMPH4 ph4 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ hold: full-rail pull-up beats the starved NMOS
+XMNH5 ph5 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
+XMPH5 ph5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
+XMNH6 ph6 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
+XMPH6 ph6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
+XMNH7 ph7 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
+XMPH7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
+
+* ---- injection, edge k: injp_k low -> MPS_k + cascode MPC_k push ph_k up;
+* injn_k high -> MNS_k + cascode MNC_k pull ph_(k+4) down. The always-on cascode keeps
+* the switch's gate kick off the ring node and holds the switch's drain away from it.
+XMPS0 pi0 injp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ injection switch: beta about 0.5 with a 420 ps pulse (ring_inject.sp)
+XMPC0 ph0 vss pi0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ cascode, gate at vss: same width as the switch
+XMPS1 pi1 injp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
+XMPC1 ph1 vss pi1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
+XMPS2 pi2 injp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
+XMPC2 ph2 vss pi2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
+XMPS3 pi3 injp3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
+XMPC3 ph3 vss pi3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
+XMPS4 pi4 injp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
+XMPC4 ph4 vss pi4 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
+XMPS5 pi5 injp5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
+XMPC5 ph5 vss pi5 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
+XMPS6 pi6 injp6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
+XMPC6 ph6 vss pi6 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
+XMPS7 pi7 injp7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
+XMPC7 ph7 vss pi7 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
+XMNS0 ni0 injn0 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ injection switch: half the PMOS width for equal pull
+XMNC0 ph4 vdd ni0 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ cascode, gate at vdd: same width as the switch
+XMNS1 ni1 injn1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
+XMNC1 ph5 vdd ni1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
+XMNS2 ni2 injn2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
+XMNC2 ph6 vdd ni2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
+XMNS3 ni3 injn3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
+XMNC3 ph7 vdd ni3 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
+XMNS4 ni4 injn4 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
+XMNC4 ph0 vdd ni4 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
+XMNS5 ni5 injn5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
+XMNC5 ph1 vdd ni5 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
+XMNS6 ni6 injn6 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
+XMNC6 ph2 vdd ni6 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
+XMNS7 ni7 injn7 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
+XMNC7 ph3 vdd ni7 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
+
+* ---- current DAC: NMOS legs pull vbot down (units U, gate vbn), PMOS legs feed vtop (units
+* Up, gate vbp); NMOS switches take the active-high bits, PMOS switches their inversions
+XMNI_b0 b0_b b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ bit inverter for the PMOS switch
+XMPI_b0 b0_b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ 2x for equal edges
+XMNI_b1 b1_b b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_b1 b1_b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d0 d0_b d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d0 d0_b d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d1 d1_b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d1 d1_b d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d2 d2_b d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d2 d2_b d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d3 d3_b d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d3 d3_b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d4 d4_b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d4 d4_b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d5 d5_b d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d5 d5_b d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d6 d6_b d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d6 d6_b d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d7 d7_b d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d7 d7_b d7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d8 d8_b d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d8 d8_b d8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d9 d9_b d9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_d9 d9_b d9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNL_base nl_base vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07469 pd=0.29 ps=0.3057 m=144 mult=144  $ base: 144 U sets band 0, code 0 (f_min)
+XMNW_base vbot vdd nl_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07469 pd=0.29 ps=0.3057 m=144 mult=144  $ switch, one finger a unit
+XMPL_base pl_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2241 pd=0.29 ps=0.3196 m=144 mult=144  $ PMOS twin, Up units
+XMPW_base vtop vss pl_base vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2241 pd=0.29 ps=0.3196 m=144 mult=144  $ switch, one finger a unit
+XMNL_band0 nl_band0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07553 pd=0.29 ps=0.3117 m=104 mult=104  $ band bit 0: 104 U, one band step
+XMNW_band0 vbot b0 nl_band0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07553 pd=0.29 ps=0.3117 m=104 mult=104  $ switch, one finger a unit
+XMPL_band0 pl_band0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2266 pd=0.29 ps=0.331 m=104 mult=104  $ PMOS twin, Up units
+XMPW_band0 vtop b0_b pl_band0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2266 pd=0.29 ps=0.331 m=104 mult=104  $ switch, one finger a unit
+XMNL_band1 nl_band1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07401 pd=0.29 ps=0.3009 m=208 mult=208  $ band bit 1: 208 U, two band steps
+XMNW_band1 vbot b1 nl_band1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07401 pd=0.29 ps=0.3009 m=208 mult=208  $ switch, one finger a unit
+XMPL_band1 pl_band1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.222 pd=0.29 ps=0.3105 m=208 mult=208  $ PMOS twin, Up units
+XMPW_band1 vtop b1_b pl_band1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.222 pd=0.29 ps=0.3105 m=208 mult=208  $ switch, one finger a unit
+XMNL_dac9 nl_dac9 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ d9: 64 U
+XMNW_dac9 vbot d9 nl_dac9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ switch, one finger a unit
+XMPL_dac9 pl_dac9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2323 pd=0.29 ps=0.3566 m=64 mult=64  $ PMOS twin, Up units
+XMPW_dac9 vtop d9_b pl_dac9 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2323 pd=0.29 ps=0.3566 m=64 mult=64  $ switch, one finger a unit
+XMNL_dac8 nl_dac8 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.08234 pd=0.29 ps=0.3606 m=32 mult=32  $ d8: 32 U
+XMNW_dac8 vbot d8 nl_dac8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.08234 pd=0.29 ps=0.3606 m=32 mult=32  $ switch, one finger a unit
+XMPL_dac8 pl_dac8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ PMOS twin, Up units
+XMPW_dac8 vtop d8_b pl_dac8 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ switch, one finger a unit
+XMNL_dac7 nl_dac7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.09219 pd=0.29 ps=0.4312 m=16 mult=16  $ d7: 16 U
+XMNW_dac7 vbot d7 nl_dac7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.09219 pd=0.29 ps=0.4312 m=16 mult=16  $ switch, one finger a unit
+XMPL_dac7 pl_dac7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2766 pd=0.29 ps=0.5562 m=16 mult=16  $ PMOS twin, Up units
+XMPW_dac7 vtop d7_b pl_dac7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2766 pd=0.29 ps=0.5562 m=16 mult=16  $ switch, one finger a unit
+XMNL_dac6 nl_dac6 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.1119 pd=0.29 ps=0.5725 m=8 mult=8  $ d6: 8 U
+XMNW_dac6 vbot d6 nl_dac6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1119 pd=0.29 ps=0.5725 m=8 mult=8  $ switch, one finger a unit
+XMPL_dac6 pl_dac6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.3356 pd=0.29 ps=0.8225 m=8 mult=8  $ PMOS twin, Up units
+XMPW_dac6 vtop d6_b pl_dac6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.3356 pd=0.29 ps=0.8225 m=8 mult=8  $ switch, one finger a unit
+XMNL_dac5 nl_dac5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ d5: 4 U
+XMNW_dac5 vbot d5 nl_dac5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ switch, one finger a unit
+XMPL_dac5 pl_dac5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.4537 pd=0.29 ps=1.355 m=4 mult=4  $ PMOS twin, Up units
+XMPW_dac5 vtop d5_b pl_dac5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.4537 pd=0.29 ps=1.355 m=4 mult=4  $ switch, one finger a unit
+XMNL_dac4 nl_dac4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ d4: 2 U
+XMNW_dac4 vbot d4 nl_dac4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ switch, one finger a unit
+XMPL_dac4 pl_dac4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.69 pd=0.29 ps=2.42 m=2 mult=2  $ PMOS twin, Up units
+XMPW_dac4 vtop d4_b pl_dac4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.69 pd=0.29 ps=2.42 m=2 mult=2  $ switch, one finger a unit
+XMNL_dac3 nl_dac3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ d3: 1 U
+XMNW_dac3 vbot d3 nl_dac3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch, one finger a unit
+XMPL_dac3 pl_dac3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ PMOS twin, Up units
+XMPW_dac3 vtop d3_b pl_dac3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch, one finger a unit
+* d2: U/2 as 2 units in series (a series stack of one unit divides its current)
+XMNL_d2_0 nl_d2_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ stack of 2
+XMNL_d2_1 nl_d2_1 vbn nl_d2_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNW_d2 vbot d2 nl_d2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
+XMPL_d2_0 pl_d2_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 2
+XMPL_d2_1 pl_d2_1 vbp pl_d2_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPW_d2 vtop d2_b pl_d2_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch
+* d1: U/4 as 4 units in series (a series stack of one unit divides its current)
+XMNL_d1_0 nl_d1_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ stack of 4
+XMNL_d1_1 nl_d1_1 vbn nl_d1_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNL_d1_2 nl_d1_2 vbn nl_d1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNL_d1_3 nl_d1_3 vbn nl_d1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNW_d1 vbot d1 nl_d1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
+XMPL_d1_0 pl_d1_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 4
+XMPL_d1_1 pl_d1_1 vbp pl_d1_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPL_d1_2 pl_d1_2 vbp pl_d1_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPL_d1_3 pl_d1_3 vbp pl_d1_2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPW_d1 vtop d1_b pl_d1_3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch
+* d0: U/8 as 8 units in series (a series stack of one unit divides its current)
+XMNL_d0_0 nl_d0_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ stack of 8
+XMNL_d0_1 nl_d0_1 vbn nl_d0_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNL_d0_2 nl_d0_2 vbn nl_d0_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNL_d0_3 nl_d0_3 vbn nl_d0_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNL_d0_4 nl_d0_4 vbn nl_d0_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNL_d0_5 nl_d0_5 vbn nl_d0_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNL_d0_6 nl_d0_6 vbn nl_d0_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNL_d0_7 nl_d0_7 vbn nl_d0_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
+XMNW_d0 vbot d0 nl_d0_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
+XMPL_d0_0 pl_d0_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 8
+XMPL_d0_1 pl_d0_1 vbp pl_d0_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPL_d0_2 pl_d0_2 vbp pl_d0_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPL_d0_3 pl_d0_3 vbp pl_d0_2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPL_d0_4 pl_d0_4 vbp pl_d0_3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPL_d0_5 pl_d0_5 vbp pl_d0_4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPL_d0_6 pl_d0_6 vbp pl_d0_5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPL_d0_7 pl_d0_7 vbp pl_d0_6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
+XMPW_d0 vtop d0_b pl_d0_7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch
+
+* ---- rail decoupling and estimated wires
+XCR vtop vbot sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.51 pF: holds vtop - vbot through a cycle
+cw_vtop vtop vss 10f  $ vtop rail, about 100 um of metal 1/2 over the eight inverter pairs
+cw_vbot vbot vss 10f  $ vbot rail, about 100 um
+cw_ph0 ph0 vss 2f  $ ph0 inside the ring, about 20 um (stage to stage and to its injectors)
+cw_ph1 ph1 vss 2f  $ ph1 inside the ring, about 20 um (stage to stage and to its injectors)
+cw_ph2 ph2 vss 2f  $ ph2 inside the ring, about 20 um (stage to stage and to its injectors)
+cw_ph3 ph3 vss 2f  $ ph3 inside the ring, about 20 um (stage to stage and to its injectors)
+cw_ph4 ph4 vss 2f  $ ph4 inside the ring, about 20 um (stage to stage and to its injectors)
+cw_ph5 ph5 vss 2f  $ ph5 inside the ring, about 20 um (stage to stage and to its injectors)
+cw_ph6 ph6 vss 2f  $ ph6 inside the ring, about 20 um (stage to stage and to its injectors)
+cw_ph7 ph7 vss 2f  $ ph7 inside the ring, about 20 um (stage to stage and to its injectors)
+.ends tiavo_ring

@@ -1,0 +1,72 @@
+# Tiavo
+
+Tiavo is a 600 MHz spread-spectrum clock generator IP for SKY130 (1.8 V ± 5%, -40 to
+125 °C). A four-stage pseudo-differential ring oscillator is subharmonically injection-locked
+to a 50 MHz crystal reference (N = 12). Each reference cycle a pointer accumulator, stepped by
+a MASH 1-1 modulator, picks which of the ring's eight edges takes the injection pulse, so a
+reference period spans 12 + i/8 ring periods: i = 0 is integer mode (600 MHz), and a mean
+step down to -0.48 edge gives 0.5% down-spread (597 MHz at the bottom). The technique is
+delta-sigma-steered injection locking (thesis "Injection-locking techniques for multi-channel
+energy efficient transmitter", sections 4.2 and 4.5). The circuits are hand-written SPICE on
+the sky130A kit; the logic is synthesisable SystemVerilog, run inside ngspice through
+d_cosim (Verilator) and compiled in Icarus.
+
+```
+REF 50 MHz ─► refbuf ─┬─► pg[0..7] ──inj──► ring (4 pseudo-diff stages, 2-bit band, 10-bit DAC) ─ph[0..7]─┬─► outbuf ─► CLK_OUT
+                      ├─► ppi (8 SA flops) ◄──────────────────────────────────────────────────────────────┤
+                      └─► bbpd (strong-arm) ◄─────────────────────────────────────────────────────────────┤
+bias (kit R, MIM C) ─► vbn/vbp                                                                          └─► div8 (TSPC) ─► DIV8
+logic @REF: regs · MASH 1-1 · pointer · acquisition · drift track + feed-forward ─► band, dac, sel
+```
+
+## Results
+
+RESULTS_TABLE
+
+Random jitter, spread-mode jitter, spread deviation, peak reduction, lock time, tracking
+bandwidth and detector alignment come from the model and the jitter budget, which are not
+built yet: those rows stand open in `signoff/pending`.
+
+## Commands
+
+```
+make loop      # builds the logic's d_cosim library and runs the transistor loop at typical
+make test      # measurement tests, the logic's smoke bench in Icarus, `signoff run` on each
+               # configuration in signoff/, and the list of what is not met yet
+```
+
+`bash .ci/run` installs what the project uses and runs `make test`. `make loop CORNER=ss_125C_1v71`
+runs another corner.
+
+The project needs these tools on PATH: ngspice 45 (with d_cosim), Verilator, Icarus Verilog,
+Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. `signoff`
+judges every row of the specification; its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
+
+## What is built, and what is not
+
+Built: the eight analog blocks (`spice/`, one subcircuit a file, first cut, sized at typical),
+their wiring with the logic-interface cells (`spice/tiavo_analog.sp`), block decks
+(`benches/blocks/`), the ring bench (`benches/ring.sp`), the loop bench (`benches/loop.py`)
+with its measurement code (`benches/measure.py`, tests in `tests/`), the loop's logic
+(`rtl/`: registers, MASH 1-1, pointer, acquisition from the PPI with the walk to a detector
+edge, drift tracking with profile feed-forward) and its Icarus smoke bench (`tb/`).
+
+Not built yet (each stands in `signoff/pending`): the start-up sequencer, the SAR frequency
+calibration (the loop bench's tuning step stands in for it: it measures the ring's frequency
+over band and code in the same run and presets the code nearest 600 MHz), the Gray counter,
+the lock and loss-of-lock detector, the full register block, the triangle profile and the
+spread stop sequence, the real-number model and its benches, the random-jitter budget, the
+self-checking logic bench and Icarus reset test, the OpenROAD flow, the ring's layout, the
+four planted faults and the datasheet.
+
+Design failures met on the way, with cause and fix, are in `docs/notes/`. The design
+review's faults R1 to R12 and the test or run that covers each are in `docs/review.md`;
+later cases from a second reading are in `doc/design_review.rst`.
+
+## Layout of the repository
+
+`spice/` blocks · `benches/` decks, loop bench and measurement · `rtl/` logic · `tb/` logic
+benches · `tests/` measurement tests and their cases · `signoff/` the locked limits, the
+configuration and the pending list · `docs/` review table and notes.
