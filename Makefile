@@ -24,17 +24,23 @@ loop: cosim
 measure-tests:
 	python3 -m pytest -q tests
 
+# every configuration runs whole; the pending list is printed whatever the verdicts, and the
+# target fails when any verdict is FAIL or ERROR (signoff's exit code)
 signoff: cosim
-	@for c in $(CONFIGS); do \
+	@mkdir -p build; rc=0; \
+	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  signoff run $$c | tee build/signoff_$$(basename $$c .toml).log; \
-	done
+	  r=0; signoff run $$c > >(tee build/signoff_$$(basename $$c .toml).log) 2>&1 || r=$$?; \
+	  [ $$r -eq 0 ] || rc=$$r; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$rc
 
 pending:
 	@echo "== signoff/pending (every row not met and every part not built yet)"
 	@cat signoff/pending
 
-test: measure-tests icarus signoff pending
+test: measure-tests icarus signoff
 
 clean:
 	rm -rf build

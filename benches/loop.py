@@ -252,6 +252,8 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag):
         out.append((b, c, f))
     log(f"tune {tag}: " + ", ".join(f"b{b}/c{c}: {f/1e6:.2f} MHz" for b, c, f in out)
         + f" ({dt:.0f} s)")
+    with open(os.path.join(d, f"tune_{tag}.json"), "w") as f:
+        json.dump([{"band": b, "code": c, "f_hz": fr} for b, c, fr in out], f)
     return out
 
 
@@ -369,7 +371,10 @@ Adac [{' '.join(dout[:len(lout)])}] [{' '.join(lout)}] dacb
     # KLU cuts the solve time of the ~900-device core (no .noise runs in this deck)
     # preset voltages: the bias and the ring's rails start at their values near the chosen
     # code (from the tune run), so the loop does not wait microseconds for the bias filter
-    lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in preset.items()))
+    # (the ring's rails are recorded but not preset: with uic, rails held away from the
+    # inverters' state stopped the first time step, docs/notes/loop-swaps.md)
+    lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in preset.items()
+                                   if ".xring." not in n))
     lines.append(".option klu")
     lines.append(f".tran 5p {t_end:.6e} 0 25p uic")
     vecs = ([f"v(xcore.ph{k})" for k in range(8)] +
