@@ -85,8 +85,8 @@ def log(msg):
 def setup(args):
     """Return (run folder, header path, netlist path, vdd)."""
     if os.environ.get("SIGNOFF_DIR"):
-        if args.behav:
-            raise BenchError("--behav is for bring-up only, never under signoff")
+        if args.behav or args.tag or args.stop_cycle:
+            raise BenchError("--behav and --tag are for bring-up only, never under signoff")
         d = os.environ["SIGNOFF_DIR"]
         hdr = os.environ["SIGNOFF_HEADER"]
         net = os.environ["SIGNOFF_NETLIST"]
@@ -121,6 +121,7 @@ def setup(args):
 
 def rundir(args):
     tag = ("_behav_" + args.behav.replace(",", "_")) if args.behav else ""
+    tag += f"_{args.tag}" if args.tag else ""
     return os.path.join(ROOT, "build", "loop", args.corner + tag)
 
 
@@ -303,11 +304,13 @@ def reg_writes(band, code, kff_q4):
     # (docs/notes/bias-ring-kick.md); that fix of the bias is open (signoff/pending)
     ctrl = 0x1 | 0x2 | 0x4 | 0x8 | 0x10 | 0x80
     # TRACK (threshold 8) and W (nominal width) keep their reset values
-    w = [(3, 1, (band << 10) | code),         # PRESET
-         (4, 3, kff_q4),                      # KFF
-         (5, 5, (P_DET << 3) | PPI_OFS),      # PTR
-         (6, 0, ctrl)]                        # CTRL
-    n_inj = 8                                 # first pulse: two edges after the CTRL write
+    # the bias core restarts when its enable arrives with the first REF edge; it is back
+    # within 0.3 us (fast on), so CTRL, which starts acquisition, is written at edge 16
+    w = [(4, 1, (band << 10) | code),         # PRESET
+         (5, 3, kff_q4),                      # KFF
+         (6, 5, (P_DET << 3) | PPI_OFS),      # PTR
+         (16, 0, ctrl)]                       # CTRL
+    n_inj = 18                                # first pulse: two edges after the CTRL write
     n_step = n_inj + N_SETTLE + N_INT         # edge that samples CTRL.spread
     w += [(n_step - 1, 2, MSTEP_CODE & 0xFFFF),     # MSTEP, no effect until spread is set
           (n_step, 0, ctrl | 0x20)]                 # CTRL.spread: the mean step begins
@@ -319,9 +322,10 @@ def stimulus(path, t0, writes):
 
     The bus of a write sampled at REF edge c is driven from half a cycle before that edge to
     half a cycle after it; between writes it returns to zero."""
-    # rst_n: high at 0 and low 10 ps later, so the logic sees an asserting edge and puts out
-    # its reset values (bias and ring on) at once; released 1.5 cycles after the first REF edge
-    ev = {0.0: (1, 0, 0, 0), 10e-12: (0, 0, 0, 0), t0 + 1.5 * T_REF: (1, 0, 0, 0)}
+    # rst_n: low from 0, so the logic puts out its reset values (bias and ring on) at the
+    # first REF edge (d_cosim's model sees no edge of rst_n at time 0; an edge made a few ps
+    # in stopped the logic altogether); released 1.5 cycles after the first REF edge
+    ev = {0.0: (0, 0, 0, 0), t0 + 1.5 * T_REF: (1, 0, 0, 0)}
     for c, addr, data in writes:
         ts = t0 + (c - 0.5) * T_REF
         ev[round(ts, 15)] = (1, addr, data, 1)
@@ -379,7 +383,8 @@ Adac [{' '.join(dout[:len(lout)])}] [{' '.join(lout)}] dacb
     lines.append(f".tran 5p {t_end:.6e} 0 25p uic")
     vecs = ([f"v(xcore.ph{k})" for k in range(8)] +
             ["v(xcore.ref_det)", "v(clk_out)", "i(vdda)", "v(p0)", "v(p1)", "v(p2)", "v(acq)"] +
-            [f"v(l_dac{k})" for k in range(10)])
+            [f"v(l_dac{k})" for k in range(10)] + [f"v(l_ppi{k})" for k in range(8)] +
+            ["v(l_ppi_en)", "v(l_early)", "v(l_ref)"])
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\nrun\n"
                  f"wrdata loop.dat {' '.join(vecs)}\n.endc\n.end\n")
@@ -390,6 +395,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
     ap.add_argument("--behav", default="", help="blocks to take as behavioural stand-ins")
+    ap.add_argument("--stop-cycle", type=int, default=0,
+                    help="bring-up only: end the loop run after this many reference cycles")
+    ap.add_argument("--tag", default="", help="bring-up only: a suffix for the run folder")
     ap.add_argument("--remeasure", action="store_true",
                     help="bring-up only: measure the last run's waveforms again, no simulation")
     args = ap.parse_args()
@@ -416,8 +424,8 @@ def main():
     # REF phase: the ring runs at the reset code until PRESET is written (first rising edge
     # plus the logic and buffer delay), then at the chosen code. Choose the first REF edge so
     # the ring stands half an edge early of the pointer's target at the first injection.
-    t0 = 2e-9
-    n_end = n_step + N_STEP + 2
+    t0 = 1e-9           # first REF edge early: bias and ring come on at about 1.2 ns
+    n_end = args.stop_cycle or (n_step + N_STEP + 2)
     t_end = t0 + n_end * T_REF
     stim = os.path.join(d, "stimulus.txt")
     stimulus(stim, t0, writes)
@@ -461,10 +469,12 @@ def measure_run(d, run):
     # centre sees the acquired flag
     n_inj = n_first
     steps = [((ptr[n + 1] - ptr[n] + 4) % 8) - 4 for n in range(len(t_ref) - 1)]
-    epc = ms.edges_per_cycle(events, t_ref)
+    k0 = max(n_inj - 1, 0)
+    # edges per cycle from the cycle before the first pulse on (index n - k0 for cycle n)
+    epc_k = ms.edges_per_cycle(events, t_ref[k0:])
+    epc = [float("nan")] * k0 + list(epc_k)
     # phase errors from the cycle before the first pulse on (the ring starts at the first
     # REF edge, so earlier cycles have too few edges to fit)
-    k0 = n_inj - 1
     err = ms.pre_injection_error(events, t_ref[k0:], ptr[k0:], C_OFF, 0.25e-9)
     n_int0 = n_inj + N_SETTLE
     n_int1 = n_int0 + N_INT
@@ -472,7 +482,7 @@ def measure_run(d, run):
         log(f"first injection at cycle {n_inj}, planned {n_inj_plan}")
     n_st0 = n_step
     n_st1 = min(n_st0 + N_STEP, len(epc))
-    locked, info = ms.lock_verdict(epc[k0:], err, steps[k0:], (n_int0 - k0, n_int1 - k0),
+    locked, info = ms.lock_verdict(epc_k, err[:len(epc_k)], steps[k0:k0 + len(epc_k)], (n_int0 - k0, n_int1 - k0),
                                    (n_st0 - k0, n_st1 - k0))
     info = {k: (v + k0 if k.endswith("_cycle") else v) for k, v in info.items()}
     with open(os.path.join(d, "phase_errors.csv"), "w", newline="") as f:

@@ -4,9 +4,9 @@
 // reg_addr (combinational). A write outside a register's range, to a read-only or an
 // unmapped address is refused: the register keeps its value and STATUS bit 0 is set until
 // the next accepted write.
-//   0 CTRL   [0x0001] 0 run, 1 inj, 2 track, 3 ff, 4 acq, 5 spread, 6 dither, 7 fast
-//            (run is set at reset: bias and ring come up with the logic, as the sequencer's
-//            first state will have them, so presets of the loop bench are not lost)
+//   0 CTRL   [0x0081] 0 run, 1 inj, 2 track, 3 ff, 4 acq, 5 spread, 6 dither, 7 fast
+//            (run and fast are set at reset: bias and ring come up with the logic and the
+//            bias filter is bypassed, as the sequencer's first state, BIAS, will have them)
 //   1 PRESET [0x0600] 9:0 DAC preset code, 11:10 band
 //   2 MSTEP  [0x0000] signed mean step, 2^-12 edge, -4095..0
 //   3 KFF    [0x0000] feed-forward gain, DAC codes per edge, 4 fraction bits
@@ -62,7 +62,7 @@ module tiavo_regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl      <= 8'd1;
+      ctrl      <= 8'h81;
       preset    <= 12'h600;
       preset_wr <= 1'b0;
       mstep     <= 16'sd0;

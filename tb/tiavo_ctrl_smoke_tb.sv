@@ -124,11 +124,11 @@ module tiavo_ctrl_smoke_tb;
     mon_on = 1'b1;
     check(!$isunknown(outs), "no X on any output while rst_n is low");
     check(dac == 10'h200 && band == 2'b01 && sel == 8'h00 && w == 2'd2 && !inj_en && !ppi_en
-          && ring_en && bias_en && !bias_fast && !locked && !cal_fail && !ring_dead,
-          "reset output values (run set: bias and ring on)");
+          && ring_en && bias_en && bias_fast && !locked && !cal_fail && !ring_dead,
+          "reset output values (run and fast set: bias and ring on, filter bypassed)");
     #44 rst_n = 1'b1;
     cycles(3);
-    rdall(); check(r[0] == 16'h0001 && r[1] == 16'h0600 && r[2] == 16'h0000 && r[3] == 16'h0000 &&
+    rdall(); check(r[0] == 16'h0081 && r[1] == 16'h0600 && r[2] == 16'h0000 && r[3] == 16'h0000 &&
           r[4] == 16'h0008 && r[5] == 16'h0006 && r[6] == 16'h0002 && r[7] == 16'h000c,
           "register reset values");
 

@@ -15,6 +15,12 @@ refbuf_tree: tiavo_refbuf delays, PG tree skew, ref_det against the pulse centre
 *   pg_ref_to_centre_ps      tap t0 rising -> PG0 pulse centre
 *   refbuf_in_to_det_ps      ref_in rising -> ref_det rising
 *   det_vs_centre_ps         ref_det rising minus PG0 pulse centre (nominal trim)
+*   det_vs_prc_zero_ps       ref_det rising minus (PG0 pulse centre - prcz x T/8), T = 1/600 MHz,
+*                            prcz = 0.64 edge: the ring's stable PRC zero (ring_inject.sp, 2.64
+*                            edges before the centre at tt) less the two edges from the pushed
+*                            edge p to the detector's pair p + 2. ring_inject.sp gives 2.57 at
+*                            ss_125C_1v71 and 2.66 at ff_n40C_1v89 (prcz 0.57 and 0.66): against
+*                            those, add 0.07 x T/8 = 14.6 ps at ss, subtract 4.2 ps at ff.
 *   det_vs_centre_wNN_ps     the same against the PG at trim w1w0 = NN
 *   pg_injp_vs_injn_centre_ps  injp pulse centre minus injn pulse centre (PG0)
 *   refbuf_power_uw          refbuf supply, mean over 3 reference cycles
@@ -26,6 +32,9 @@ refbuf_tree: tiavo_refbuf delays, PG tree skew, ref_det against the pulse centre
 .csparam vlo={0.1*vdd}
 .csparam vhi={0.9*vdd}
 .csparam vdc={vdd}
+* detector target: prcz edges of T/8 at 600 MHz before the pulse centre
+.csparam prcz=0.64
+.csparam tedge={1/(600e6*8)}
 
 vdd vdd 0 {vdd}
 * supply ammeters: refbuf, PG0..PG7
@@ -199,6 +208,8 @@ foreach k 0 1 2 3
       let cpn = (cp - cn)*1e12
       echo "pg_ref_to_centre_ps = $&rc"
       echo "det_vs_centre_ps = $&off"
+      let offz = (tdet - (cn - prcz*tedge))*1e12
+      echo "det_vs_prc_zero_ps = $&offz"
       echo "pg_injp_vs_injn_centre_ps = $&cpn"
       echo "det_vs_centre_w10$sfx = $&off"
     end

@@ -7,7 +7,7 @@ project. "Not built yet" names what will cover it; every such item also stands i
 
 | fault | what it is | covered by | state |
 |---|---|---|---|
-| R1 | the detector's zero is not the injection's zero | `tiavo_bbpd` senses the fixed pair (ph2, ph6), clocked by `ref_det`, the mid-tap of a PG width replica in `tiavo_refbuf` (deck `benches/blocks/refbuf_tree.sp` prints `det_vs_centre_ps`); the loop bench uses its decisions for drift tracking. The figure `det_align_ps` (model bench, every trim) | partly built: the replica tap and the detector are in the transistor loop; `det_align_ps` waits for the model bench (pending) |
+| R1 | the detector's zero is not the injection's zero | `tiavo_bbpd` senses the fixed pair (ph2, ph6), clocked by `ref_det`, a tap of a PG width replica in `tiavo_refbuf` set at the ring's measured PRC zero (the pushed edge 2.64 edges before the pulse centre, `benches/blocks/ring_inject.sp`): `benches/blocks/refbuf_tree.sp` prints `det_vs_prc_zero_ps` (+2.9 ps at typical, -21 at ss, +27 at ff, schematic); the loop bench tracks on its decisions. The figure `det_align_ps` (model bench, every trim) | partly built: typical within 3 ps at nominal trim; the other corners and trims miss (the replica does not follow the trim) and `det_align_ps` waits for the model bench (pending) |
 | R2 | odd edges on the wrong rail | edge k defined once by port order in `spice/tiavo_ring.sp`; `benches/blocks/ring_inject.sp` fires each edge alone and checks that ph_k moves; `benches/ring.sp` gives `edge_err_ps` in port order, unsorted; the loop's measurement (`measure.edge_events`) fails when the rising crossings do not run 0..7 in port order | built |
 | R3 | tracking follows the spread ramp only through a phase offset | profile feed-forward `dac = track_code + round(m * K_ff)` in `rtl/tiavo_track.sv`, K measured in the loop bench's tuning step; the loop bench's mean step runs with it. The sign-sign LMS trim and the tracking-lag budget line | partly built: LMS trim and budget line not built yet |
 | R4 | "count exact" cannot be the lock rule | the lock detector (4-window total within 1536 +/- 1 in integer mode; each window within 1 of 384 + sum(i)/64 in spread) and the model assertion | not built yet (lock detector, model) |
