@@ -52,7 +52,8 @@ MSTEP_CODE = int(round(MSTEP * 4096))
 RESET_BAND, RESET_CODE = 1, 512   # the PRESET register's reset value (0x0600)
 
 # cycle plan (reference cycles from the first REF rising edge)
-N_SETTLE = 20                # after the first injection
+N_SETTLE = 36                # after the first injection: the walk to a detector-valid
+                             # edge takes up to two steps, one per 16 cycles, then settles
 N_INT = 30                   # integer window
 N_STEP = 30                  # after the mean step
 C_OFF = 2                    # edge p + 2 is the detector's edge for pointer p
@@ -275,15 +276,17 @@ def choose_code(d, hdr, net, vdd):
         raise BenchError("tune: no band reaches 600 MHz: " +
                          ", ".join(f"{f/1e6:.1f}" for _, _, f in res))
     b, c_est, _ = best
-    ca = max(0, int(round(c_est)) - 48)
-    cb = min(1023, int(round(c_est)) + 48)
-    fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine")
-    fa, fb = fine[0][2], fine[1][2]
-    k_hz = (fb - fa) / (cb - ca)
-    if k_hz <= 0:
-        raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
-    code = int(round(ca + (F_TARGET - fa) / k_hz))
-    code = max(0, min(1023, code))
+    # fine passes: the DAC is not linear across a band, so each pass measures two codes 2h
+    # apart around the estimate and moves the estimate; h shrinks 48, 16, 6 (three passes)
+    code = int(round(c_est))
+    for it, h in enumerate((48, 16, 6)):
+        ca, cb = max(0, code - h), min(1023, code + h)
+        fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine" if it == 2 else f"fine{it}")
+        fa, fb = fine[0][2], fine[1][2]
+        k_hz = (fb - fa) / (cb - ca)
+        if k_hz <= 0:
+            raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
+        code = max(0, min(1023, int(round(ca + (F_TARGET - fa) / k_hz))))
     f_code = fa + (code - ca) * k_hz
     return b, code, k_hz, f_code, f_reset
 
@@ -482,8 +485,17 @@ def measure_run(d, run):
         log(f"first injection at cycle {n_inj}, planned {n_inj_plan}")
     n_st0 = n_step
     n_st1 = min(n_st0 + N_STEP, len(epc))
-    locked, info = ms.lock_verdict(epc_k, err[:len(epc_k)], steps[k0:k0 + len(epc_k)], (n_int0 - k0, n_int1 - k0),
-                                   (n_st0 - k0, n_st1 - k0))
+    # spur, power, duty over the integer window (by time), after tracking has converged
+    ta, tb = t_ref[n_int0 + 8], t_ref[min(n_int1, len(t_ref) - 1)]
+    spur = ms.spur_dbc(t, w["v(clk_out)"], F_TARGET, F_REF, ta, tb)
+    pw = ms.power_mw(t, w["i(vdda)"], vdd, t_ref[n_int0], tb)
+    sel_t = (t >= t_ref[n_int0]) & (t <= tb)
+    duty = ms.duty_pct(t[sel_t], w["v(clk_out)"][sel_t], vdd / 2)
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {pw:.3f}")
+    print(f"duty_pct = {duty:.2f}")
+    locked, info = ms.lock_verdict(epc_k, err[:len(epc_k)], steps[k0:k0 + len(epc_k)],
+                                   (n_int0 - k0, n_int1 - k0), (n_st0 - k0, n_st1 - k0))
     info = {k: (v + k0 if k.endswith("_cycle") else v) for k, v in info.items()}
     with open(os.path.join(d, "phase_errors.csv"), "w", newline="") as f:
         cw = csv.writer(f)
@@ -498,15 +510,6 @@ def measure_run(d, run):
     print(f"locked = {locked}")
     for k, v in info.items():
         print(f"# lock detail {k}: {v}")
-    # spur, power, duty over the integer window after tracking has converged
-    ta, tb = t_ref[n_int0 + 8], t_ref[n_int1]
-    spur = ms.spur_dbc(t, w["v(clk_out)"], F_TARGET, F_REF, ta, tb)
-    pw = ms.power_mw(t, w["i(vdda)"], vdd, t_ref[n_int0], tb)
-    duty = ms.duty_pct(t[(t >= t_ref[n_int0]) & (t <= tb)],
-                       w["v(clk_out)"][(t >= t_ref[n_int0]) & (t <= tb)], vdd / 2)
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {pw:.3f}")
-    print(f"duty_pct = {duty:.2f}")
     if t_start:
         print(f"loop_run_s = {time.time() - t_start:.0f}")
     return 0

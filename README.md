@@ -27,6 +27,18 @@ Random jitter, spread-mode jitter, spread deviation, peak reduction, lock time, 
 bandwidth and detector alignment come from the model and the jitter budget, which are not
 built yet: those rows stand open in `signoff/pending`.
 
+The loop bench runs the whole core on transistors (every analog block, the kit's
+sky130_fd_sc_hd cells at the logic interface, REF through 50 ohm and a 1 pF pad with 200 ps
+edges, CLK_OUT into 200 fF) with the logic in d_cosim. It first measures the ring's
+frequency over band and code in the same run and presets the code nearest 600 MHz (a stand-in
+for the SAR calibration, which is not built yet), then acquires the pointer from the PPI,
+injects for 20 cycles to settle, 30 cycles in integer mode, and 30 cycles with the mean step
+held at -0.48 edge (feed-forward from the measured LSB, drift tracking on the detector).
+`locked` = 1 only when every reference period of the integer window holds 12 ring periods,
+the pre-injection phase error stays within half an edge of its median there, and through the
+step every reference period holds 96 + i edges within one edge. Per-cycle phase errors are
+kept in the run folder (`phase_errors.csv`).
+
 ## Commands
 
 ```
