@@ -276,18 +276,27 @@ def choose_code(d, hdr, net, vdd):
         raise BenchError("tune: no band reaches 600 MHz: " +
                          ", ".join(f"{f/1e6:.1f}" for _, _, f in res))
     b, c_est, _ = best
-    # fine passes: the DAC is not linear across a band, so each pass measures two codes 2h
-    # apart around the estimate and moves the estimate; h shrinks 48, 16, 6 (three passes)
+    # fine passes: the DAC is not linear across a band, so a first pass measures two codes 96
+    # apart around the estimate (this slope is K, the LSB that the feed-forward uses) and a
+    # second pass 32 apart around the new estimate refines the code; a second pass that does
+    # not rise with code (local DNL) leaves the first estimate standing
     code = int(round(c_est))
-    for it, h in enumerate((48, 16, 6)):
+    k_hz = None
+    for it, h in enumerate((48, 16)):
         ca, cb = max(0, code - h), min(1023, code + h)
-        fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine" if it == 2 else f"fine{it}")
+        fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine" if it == 1 else "fine0")
         fa, fb = fine[0][2], fine[1][2]
-        k_hz = (fb - fa) / (cb - ca)
-        if k_hz <= 0:
-            raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
-        code = max(0, min(1023, int(round(ca + (F_TARGET - fa) / k_hz))))
-    f_code = fa + (code - ca) * k_hz
+        k = (fb - fa) / (cb - ca)
+        if k <= 0:
+            if it == 0:
+                raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
+            log(f"tune: codes {ca}..{cb} do not rise ({fa/1e6:.3f} -> {fb/1e6:.3f} MHz); "
+                f"keeping code {code}")
+            break
+        if it == 0:
+            k_hz = k
+        code = max(0, min(1023, int(round(ca + (F_TARGET - fa) / k))))
+        f_code = fa + (code - ca) * k
     return b, code, k_hz, f_code, f_reset
 
 
