@@ -21,7 +21,25 @@ logic @REF: regs · MASH 1-1 · pointer · acquisition · drift track + feed-for
 
 ## Results
 
-RESULTS_TABLE
+Each figure names the run that made it; all are schematic simulations (no layout is drawn
+yet) or say otherwise. "CI" is `signoff run signoff/tiavo.toml` inside `bash .ci/run`.
+
+| figure | limit | value | run | source |
+|---|---|---|---|---|
+| free-running f at band 0, code 0 | at most 450 MHz | 336 to 392 MHz (10 mismatch samples, tt); 324 (ss), 404 (ff) | `benches/ring.sp` under `signoff sim` (tt) and block runs at ss/ff | schematic |
+| free-running f at band 3, code 1023 | at least 650 MHz | 801 to 885 MHz (10 samples, tt); 726 (ss), 962 (ff) | as above | schematic |
+| edge spacing error at the 600 MHz code | at most 20 ps | 2.9 to 7.2 ps (10 samples, tt); 0.6 (ss, ff, no mismatch) | as above | schematic |
+| ring starts from the latched state / a supply ramp | oscillates | 322 to 383 / 329 to 390 MHz (10 samples, tt) | `benches/ring.sp` | schematic |
+| fine LSB near 600 MHz | at most 0.2 MHz | 0.136 (tt), 0.101 (ss), 0.179 (ff) | `benches/blocks/ring_tune.sp` | schematic |
+| injection realignment beta | 0.4 to 0.5 (plan) | 0.53 (tt), 0.30 (ss), 0.74 (ff) | `benches/blocks/ring_inject.sp` | schematic |
+| detector clock against the PRC zero | at most 25 ps (det_align) | +2.9 ps (tt), -21 (ss), +27 (ff), nominal trim | `benches/blocks/refbuf_tree.sp` | schematic |
+| loop: lock (integer window and mean step) | 1 | see "Loop runs" below | loop bench | schematic |
+| loop: reference spur in integer mode | at most -30 dBc | see "Loop runs" below | loop bench | schematic |
+| loop: analog power at typical | at most 12 mW | see "Loop runs" below | loop bench | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55% | see "Loop runs" below | loop bench | schematic |
+| model against transistors on the mean step | at most 20% | not built yet (no model) | - | - |
+| random jitter, spread jitter, spread, peak reduction, lock time, tracking bandwidth | see the specification | not built yet | model and budget | - |
+
 
 Random jitter, spread-mode jitter, spread deviation, peak reduction, lock time, tracking
 bandwidth and detector alignment come from the model and the jitter budget, which are not
@@ -38,6 +56,16 @@ held at -0.48 edge (feed-forward from the measured LSB, drift tracking on the de
 the pre-injection phase error stays within half an edge of its median there, and through the
 step every reference period holds 96 + i edges within one edge. Per-cycle phase errors are
 kept in the run folder (`phase_errors.csv`).
+
+### Loop runs
+
+LOOP_RUNS
+
+![lock](docs/plots/lock_run5e.png) ![tuning](docs/plots/tuning_run5e.png)
+
+The plots are drawn by `docs/plots/make_plots.py` from the bring-up run 5e of
+docs/notes/loop-swaps.md (typical, all blocks on transistors, `locked = 0`: the ring settled
+2.4 edges off the detector's edge and slipped one edge when the pointer walked).
 
 ## Commands
 

@@ -13,4 +13,8 @@ time, at typical. What each step showed, and what had to change:
 | 2 | div8, outbuf | stand-in ring too slow to reach 600 MHz | the transistor readers load each ph node with about 4 fF more than the stand-ins did. Fix: the behavioural ring's conductance scaled up; the tune step accepts a band that is too slow to measure |
 | 3 | + pg, refbuf | `locked = 1`, spur -35.8 dBc, 0.59 mW | a REF buffer glitch at power-up (uic) gave a false reference instant at 0.09 ns. Fix: reference instants are taken after the first REF edge |
 | 4 | + ppi, bbpd | see the README's record of runs | |
-| 5 | + ring, bias (all transistors) | see the README's record of runs | the tune step read 551 MHz at a code the ring bench puts near 580 MHz: the bias was still settling behind its filter (fast low). Fix: the loop presets the bias outputs, the bias core and the ring's rails from the tune run, and the logic asserts reset at 10 ps so bias and ring are on from the start |
+| 5a | + ring, bias (all transistors) | tune step inconsistent | the tune step read 551 MHz at a code the coarse step put at 581 MHz: the filtered vbn drifts by 2% while the ring switches (fast low, docs/notes/bias-ring-kick.md). Fix: the tune and the loop run with the bias filter bypassed (CTRL.fast), the loop presets the bias from the tune run |
+| 5b | all transistors | first time step failed | the ring's rails preset by .ic under uic, away from the inverters' state, stopped the solver at 0.05 ps. Fix: the rails are not preset |
+| 5c | all transistors | the logic never acquired | a reset edge made 10 ps into the run stopped the logic in d_cosim altogether, and writes sampled on the edge where the internal reset ends were lost. Fix: rst_n low from 0, writes from edge 4 |
+| 5d | all transistors | the ring was dead for 0.1 us and 2 MHz slow for the next microsecond | with the first REF edge at 1 ns the bias enable came 1.2 ns late, its clamps switched the preset core off, and the core restarted slowly. Fix: CTRL resets to run and fast; the first REF edge at 0.15 ns; acquisition at edge 16 |
+| 5e | all transistors | `locked = 0`: the ring settled 2.4 edges off the detector's edge, then slipped an edge when the pointer walked | the ring ran about 2.5 MHz below its calibrated frequency (5d) and the calibration's code came from a far extrapolation. Fix: two fine calibration passes; the settle window covers the walk (36 cycles) |
