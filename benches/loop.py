@@ -496,13 +496,13 @@ def measure_run(d, run):
     n_st1 = min(n_st0 + N_STEP, len(epc))
     # spur, power, duty over the integer window (by time), after tracking has converged
     ta, tb = t_ref[n_int0 + 8], t_ref[min(n_int1, len(t_ref) - 1)]
-    spur = ms.spur_dbc(t, w["v(clk_out)"], F_TARGET, F_REF, ta, tb)
     pw = ms.power_mw(t, w["i(vdda)"], vdd, t_ref[n_int0], tb)
     sel_t = (t >= t_ref[n_int0]) & (t <= tb)
     duty = ms.duty_pct(t[sel_t], w["v(clk_out)"][sel_t], vdd / 2)
-    print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {pw:.3f}")
     print(f"duty_pct = {duty:.2f}")
+    spur = ms.spur_dbc(t, w["v(clk_out)"], F_TARGET, F_REF, ta, tb)
+    print(f"spur_dbc = {spur:.2f}")
     locked, info = ms.lock_verdict(epc_k, err[:len(epc_k)], steps[k0:k0 + len(epc_k)],
                                    (n_int0 - k0, n_int1 - k0), (n_st0 - k0, n_st1 - k0))
     info = {k: (v + k0 if k.endswith("_cycle") else v) for k, v in info.items()}
