@@ -59,7 +59,16 @@ kept in the run folder (`phase_errors.csv`).
 
 ### Loop runs
 
-LOOP_RUNS
+Bring-up runs of `benches/loop.py` at typical, all blocks on transistors (schematic), are
+recorded with their failures in docs/notes/loop-swaps.md. The last complete one (run 5e:
+calibrated band 1, code 947, LSB 0.12 MHz) gave `locked = 0` (the ring settled 2.4 edges off
+the detector's edge, then slipped one edge when the pointer walked), reference spur
+-21.6 dBc, analog power 1.99 mW, CLK_OUT duty 51.3%; through the mean step every cycle held
+96 + i edges within 0.76 edge. Its loop simulation took 36 minutes with three other runs
+beside it. `lock_tt`, `lock_corners` and `ref_spur` stand open in signoff/pending; power and
+duty are judged by CI at every corner. Two sign-off runs with three loop corners each, side
+by side on eight cores, ran past the 45-minute bench time-out; the loop bench's time-out is
+now 90 minutes (R11: the two-run form is planned if a corner stays over 30 minutes).
 
 ![lock](docs/plots/lock_run5e.png) ![tuning](docs/plots/tuning_run5e.png)
 
