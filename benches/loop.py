@@ -15,7 +15,7 @@ Steps, all simulated in this run:
  2. loop: the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
     (rtl/tiavo_cosim.sv, Verilator through d_cosim) writing its registers from a stimulus
     file: preset band and code, feed-forward gain 6.25 MHz per edge / K, then acquisition
-    from the PPI, injection, drift tracking; about 20 cycles to settle, 30 cycles in integer
+    from the PPI, injection, drift tracking; 36 cycles to settle (covering the walk to a detector-valid edge), 30 cycles in integer
     mode, then the mean step held at -0.48 edge for 30 cycles. The REF phase is set so that
     the ring stands half an edge off at the first injection, from the tune step's f at the
     reset code and at the chosen code.

@@ -50,7 +50,7 @@ sky130_fd_sc_hd cells at the logic interface, REF through 50 ohm and a 1 pF pad 
 edges, CLK_OUT into 200 fF) with the logic in d_cosim. It first measures the ring's
 frequency over band and code in the same run and presets the code nearest 600 MHz (a stand-in
 for the SAR calibration, which is not built yet), then acquires the pointer from the PPI,
-injects for 20 cycles to settle, 30 cycles in integer mode, and 30 cycles with the mean step
+injects for 36 cycles to settle (the walk to a detector-valid edge takes up to two steps, one per 16 cycles), 30 cycles in integer mode, and 30 cycles with the mean step
 held at -0.48 edge (feed-forward from the measured LSB, drift tracking on the detector).
 `locked` = 1 only when every reference period of the integer window holds 12 ring periods,
 the pre-injection phase error stays within half an edge of its median there, and through the
