@@ -16,9 +16,9 @@ Steps, all simulated in this run:
     (rtl/tiavo_cosim.sv, Verilator through d_cosim) writing its registers from a stimulus
     file: preset band and code, feed-forward gain 6.25 MHz per edge / K, then acquisition
     from the PPI, injection, drift tracking; 36 cycles to settle (covering the walk to a detector-valid edge), 30 cycles in integer
-    mode, then the mean step held at -0.48 edge for 30 cycles. The REF phase is set so that
-    the ring stands half an edge off at the first injection, from the tune step's f at the
-    reset code and at the chosen code.
+    mode, then the mean step held at -0.48 edge for 30 cycles. The ring is not preset half
+    an edge off: it starts when the logic enables it, and the first pulse's error is printed
+    (init_err_edges; an open item in signoff/pending, loop_preset).
  3. measure (benches/measure.py): per-cycle edges and pre-injection phase errors (kept in
     phase_errors.csv), the lock verdict, the reference spur of CLK_OUT after tracking has
     converged, the analog supply power and the CLK_OUT duty in the integer window.
