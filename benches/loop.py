@@ -366,7 +366,7 @@ def loop_deck(hdr, net, vdd, t0, t_end, stim, preset):
     lines = [deck_head("Tiavo loop bench: the transistor loop with its logic in d_cosim",
                        hdr, net, vdd)]
     lines.append(f"""* REF: 50 MHz, 200 ps edges, through 50 ohm and a 1 pF pad
-Vrefsrc refsrc 0 PULSE(0 {vdd} {t0 - 0.1e-9:.6e} 200p 200p {T_REF/2 - 200e-12:.6e} {T_REF:.6e})
+Vrefsrc refsrc 0 PULSE(0 {vdd} {max(t0 - 0.1e-9, 0):.6e} 200p 200p {T_REF/2 - 200e-12:.6e} {T_REF:.6e})
 Rref refsrc ref_in 50
 Cpad ref_in 0 1p
 * logic side: block outputs into the logic
@@ -436,7 +436,11 @@ def main():
     # REF phase: the ring runs at the reset code until PRESET is written (first rising edge
     # plus the logic and buffer delay), then at the chosen code. Choose the first REF edge so
     # the ring stands half an edge early of the pointer's target at the first injection.
-    t0 = 1e-9           # first REF edge early: bias and ring come on at about 1.2 ns
+    # first REF edge at once: the logic's reset values (bias and ring on, fast) arrive about
+    # 0.3 ns later, before the bias clamps can discharge the preset bias core; with the first
+    # edge at 1 ns the core went off and took 0.3 us to restart, with a tail of about 2 MHz
+    # over the next microsecond (docs/notes/loop-swaps.md, run 5d)
+    t0 = 0.15e-9
     n_end = args.stop_cycle or (n_step + N_STEP + 2)
     t_end = t0 + n_end * T_REF
     stim = os.path.join(d, "stimulus.txt")
