@@ -9,9 +9,11 @@ behavioural stand-ins of benches/behav/ (loop bring-up only; never under signoff
 
 Steps, all simulated in this run:
  1. tune: the analog core with injection off, the ring's band and code stepped in time through
-    the logic-interface buffers; the ring's frequency in each step gives f(band, code). The
-    band and code nearest 600 MHz and the fine LSB K (MHz per code) follow. This stands in
-    for the SAR calibration, which is not built yet.
+    the logic-interface buffers; the ring's frequency in each step gives f(band, code). A
+    coarse pass picks the band, a short pass the code near 600 MHz, and a settled pass (160 ns
+    at that code, 80 ns at 32 codes above) gives the fine LSB K (MHz per code) and the code for
+    600 MHz, one step along K (cal_f_mhz is that step's estimate). This stands in for the SAR
+    calibration, which is not built yet.
  2. loop: the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
     (rtl/tiavo_cosim.sv, Verilator through d_cosim) writing its registers from a stimulus
     file: preset band and code, feed-forward gain 6.25 MHz per edge / K, then acquisition
@@ -50,6 +52,8 @@ EDGES = 8 * N_DIV            # ring edges per reference period in integer mode
 MSTEP = -0.48                # the mean step held after the integer window
 MSTEP_CODE = int(round(MSTEP * 4096))
 RESET_BAND, RESET_CODE = 1, 512   # the PRESET register's reset value (0x0600)
+T_SETTLE, T_STEP, T_WIN = 160, 80, 24   # ns: settled tune pass (choose_code)
+TUNE_DC = 32                 # codes between the settled pass's two steps
 
 # cycle plan (reference cycles from the first REF rising edge)
 N_SETTLE = 36                # after the first injection: the walk to a detector-valid
@@ -194,8 +198,22 @@ def bits(v, n):
 TUNE_NODES = {}
 
 
+# the loop's time step: the simulated ring's frequency depends on it (at typical, 0.67 MHz
+# lower at 25 ps than at 10 ps), so the tune runs at the step the loop runs at
+MAX_STEP = "25p"
+
+
+def seg_bounds(steps, seg_ns):
+    """Start and end (ns) of each step; seg_ns is one length for all or a list, one a step."""
+    lens = seg_ns if isinstance(seg_ns, (list, tuple)) else [seg_ns] * len(steps)
+    if len(lens) != len(steps):
+        raise BenchError("tune: one segment length a step")
+    ends = [sum(lens[:i + 1]) for i in range(len(lens))]
+    return [(e - ln, e) for e, ln in zip(ends, lens)]
+
+
 def tune_deck(hdr, net, vdd, steps, seg_ns):
-    """Core with injection off; band and code stepped every seg_ns through the buffers."""
+    """Core with injection off; band and code stepped at segment ends through the buffers."""
     lines = [deck_head("Tiavo loop bench: ring tuning with injection off", hdr, net, vdd)]
     # static logic-side levels: no pulses, PPI idle, ring and bias on, bias filter bypassed
     # as in the loop run
@@ -205,21 +223,23 @@ def tune_deck(hdr, net, vdd, steps, seg_ns):
     lines.append("Vref ref_in 0 0")
     # band and code bits as PWL with 100 ps edges at segment boundaries
     names = ["l_band0", "l_band1"] + [f"l_dac{k}" for k in range(10)]
+    bounds = seg_bounds(steps, seg_ns)
     for i, nm in enumerate(names):
         pts = []
         prev = None
         for s, (b, c) in enumerate(steps):
             lv = (bits(b, 2) + bits(c, 10))[i] * vdd
-            t = s * seg_ns
+            t = bounds[s][0]
             if prev is None:
                 pts.append(f"0 {lv}")
             elif lv != prev:
                 pts.append(f"{t}n {prev} {t + 0.1}n {lv}")
             prev = lv
         lines.append(f"V{nm} {nm} 0 PWL({' '.join(pts)})")
-    tstop = len(steps) * seg_ns
+    tstop = bounds[-1][1]
+    lines.append(".option klu")
     lines.append(f".ic v(xcore.ph0)=0 v(xcore.ph4)={vdd}")
-    lines.append(f".tran 5p {tstop}n 0 10p")
+    lines.append(f".tran 5p {tstop}n 0 {MAX_STEP}")
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\nrun\n"
                  f"wrdata tune.dat {' '.join(f'v(xcore.ph{k})' for k in range(8))} "
@@ -228,19 +248,23 @@ def tune_deck(hdr, net, vdd, steps, seg_ns):
     return "\n".join(lines)
 
 
-def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag):
+def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
+    """f of the ring in each step: over the last 70% of each segment, or its last win_ns."""
     deck = tune_deck(hdr, net, vdd, corner_steps, seg_ns)
+    bounds = seg_bounds(corner_steps, seg_ns)
     dt = run_ngspice(d, f"tune_{tag}.sp", deck)
     os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
     w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
                        [f"v(xcore.ph{k})" for k in range(8)] + [f"v({n})" for n in PRESET_NODES])
     t = w["time"]
     out = []
-    # mean of each preset node over the second half of the run (the last segment or two)
-    half = t >= t[-1] / 2
-    TUNE_NODES[tag] = {n: float(w[f"v({n})"][half].mean()) for n in PRESET_NODES}
+    # mean of each preset node over the first segment's measuring window
     for s, (b, c) in enumerate(corner_steps):
-        t0, t1 = (s * seg_ns + 0.3 * seg_ns) * 1e-9, (s + 1) * seg_ns * 1e-9
+        a, e = bounds[s]
+        t0, t1 = (e - win_ns if win_ns else a + 0.3 * (e - a)) * 1e-9, e * 1e-9
+        if s == 0:
+            win = (t >= t0) & (t <= t1)
+            TUNE_NODES[tag] = {n: float(w[f"v({n})"][win].mean()) for n in PRESET_NODES}
         x = ms.diff_crossings(t, w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
         x = x[(x >= t0) & (x <= t1)]
         if len(x) < 2:
@@ -276,27 +300,31 @@ def choose_code(d, hdr, net, vdd):
         raise BenchError("tune: no band reaches 600 MHz: " +
                          ", ".join(f"{f/1e6:.1f}" for _, _, f in res))
     b, c_est, _ = best
-    # fine passes: the DAC is not linear across a band, so a first pass measures two codes 96
-    # apart around the estimate (this slope is K, the LSB that the feed-forward uses) and a
-    # second pass 32 apart around the new estimate refines the code; a second pass that does
-    # not rise with code (local DNL) leaves the first estimate standing
+    # The ring's frequency settles slowly after start-up and after a code step (the starved
+    # rails and the bias: a tail of about 25 ns at typical and 40 ns at ss, 5 MHz from
+    # start-up, 0.8 MHz after a 32-code step; docs/notes/tune-settling.md). A short first
+    # pass, two codes 96 apart around the coarse estimate, finds the code near 600 MHz; the
+    # settled pass then holds that code for T_SETTLE and the code 32 above it for T_STEP and
+    # measures each over the last T_WIN. Their slope is K, the LSB that the feed-forward uses,
+    # and one step along it gives the code.
     code = int(round(c_est))
-    k_hz = None
-    for it, h in enumerate((48, 16)):
-        ca, cb = max(0, code - h), min(1023, code + h)
-        fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine" if it == 1 else "fine0")
-        fa, fb = fine[0][2], fine[1][2]
-        k = (fb - fa) / (cb - ca)
-        if k <= 0:
-            if it == 0:
-                raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
-            log(f"tune: codes {ca}..{cb} do not rise ({fa/1e6:.3f} -> {fb/1e6:.3f} MHz); "
-                f"keeping code {code}")
-            break
-        if it == 0:
-            k_hz = k
-        code = max(0, min(1023, int(round(ca + (F_TARGET - fa) / k))))
-        f_code = fa + (code - ca) * k
+    ca, cb = max(0, code - 48), min(1023, code + 48)
+    fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine0")
+    fa, fb = fine[0][2], fine[1][2]
+    if fb <= fa:
+        raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
+    c1 = int(round(ca + (F_TARGET - fa) / ((fb - fa) / (cb - ca))))
+    c1 = max(0, min(1023 - TUNE_DC, c1))
+    fine = tune(d, hdr, net, vdd, [(b, c1), (b, c1 + TUNE_DC)], [T_SETTLE, T_STEP], "fine",
+                win_ns=T_WIN)
+    f1, f2 = fine[0][2], fine[1][2]
+    k_hz = (f2 - f1) / TUNE_DC
+    if k_hz <= 0:
+        raise BenchError(f"tune: settled frequency does not rise with code ({f1} -> {f2})")
+    code = int(round(c1 + (F_TARGET - f1) / k_hz))
+    if not 0 <= code <= 1023:
+        raise BenchError(f"tune: band {b} does not reach 600 MHz when settled (code {code})")
+    f_code = f1 + (code - c1) * k_hz
     return b, code, k_hz, f_code, f_reset
 
 
