@@ -445,7 +445,9 @@ def main():
     if args.remeasure:
         if os.environ.get("SIGNOFF_DIR"):
             raise BenchError("--remeasure is for bring-up only, never under signoff")
-        return measure_run(rundir(args), json.load(open(os.path.join(rundir(args), "run.json"))))
+        run = json.load(open(os.path.join(rundir(args), "run.json")))
+        run["t_start"] = 0          # no run time: the simulation was an earlier run's
+        return measure_run(rundir(args), run)
     d, hdr, net, vdd = setup(args)
     if not os.path.isfile(COSIM_LIB):
         raise BenchError(f"missing {COSIM_LIB}: build it first (make -C rtl cosim)")
@@ -512,7 +514,9 @@ def measure_run(d, run):
     # the pointer and sel load on a REF low; the first pulse to fire is the first whose
     # centre sees the acquired flag
     n_inj = n_first
-    steps = [((ptr[n + 1] - ptr[n] + 4) % 8) - 4 for n in range(len(t_ref) - 1)]
+    # the step inside each period: pulse n acts just after t_ref[n] (the detector's clock
+    # at the PRC zero comes before the pulse centre), so period n holds 96 + ptr[n] - ptr[n-1]
+    steps = ms.period_steps(ptr)
     k0 = max(n_inj - 1, 0)
     # edges per cycle from the cycle before the first pulse on (index n - k0 for cycle n)
     epc_k = ms.edges_per_cycle(events, t_ref[k0:])

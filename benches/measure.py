@@ -238,6 +238,20 @@ def edges_per_cycle(events, t_ref):
     return np.diff(ring_phase(events, t_ref))
 
 
+def period_steps(ptr):
+    """Pointer step taken inside each reference period [t_ref[n], t_ref[n+1]), in edges.
+
+    The injection pulse of reference edge n acts just after its reference instant t_ref[n]
+    (the detector's clock sits at the PRC zero, before the pulse centre), so period n holds
+    96 + (ptr[n] - ptr[n-1]) edges, the difference wrapped into [-4, 4). Period 0 has no
+    earlier pointer and gets nan. ptr: pointers 0..7, one a reference instant.
+    """
+    ptr = _finite("ptr", ptr)
+    if ptr.size < 2 or np.any(ptr != np.round(ptr)) or np.any((ptr < 0) | (ptr >= EDGES)):
+        raise MeasureError("ptr: need at least two pointers, each an integer 0..7")
+    return np.concatenate(([np.nan], _wrap8(np.diff(ptr))))
+
+
 def _wrap8(x):
     return (np.asarray(x, float) + EDGES / 2) % EDGES - EDGES / 2
 

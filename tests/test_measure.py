@@ -241,6 +241,38 @@ def test_pre_injection_error_needs_edges():
         m.pre_injection_error(ev, np.array([30e-9]), np.zeros(1), 0.0, 0.1e-9)
 
 
+def test_period_steps_known_and_wrap():
+    got = m.period_steps([3, 3, 2, 1, 1, 0, 7, 0, 4])
+    assert np.isnan(got[0])
+    assert got[1:] == pytest.approx([0, -1, -1, 0, -1, -1, 1, -4])
+
+
+def test_period_steps_pair_with_the_pulse_after_the_instant():
+    # the ring's phase takes each pointer step as a 0.3 ns ramp starting 0.3 ns after its
+    # reference instant (in the loop the pull shows 0.1 to 0.35 ns after it, typical): period n
+    # then holds 96 + period_steps[n]
+    ptr = np.array([0, 0, 7, 6, 6, 5, 5, 4, 3, 3, 2])
+    s = m.period_steps(ptr)
+    t_ref = 4e-9 + T_REF * np.arange(ptr.size)
+    t = np.linspace(0, t_ref[-1] + 3e-9, 400001)
+    phi = 8 * F * t
+    for n in range(1, ptr.size):
+        phi += s[n] * np.clip((t - t_ref[n] - 0.3e-9) / 0.3e-9, 0, 1)
+    k = np.arange(np.ceil(phi[0]), np.floor(phi[-1]) + 1)
+    ev = (np.interp(k, phi, t), k.astype(int) % 8)
+    epc = m.edges_per_cycle(ev, t_ref)
+    assert epc[1:] == pytest.approx(96 + s[1:-1], abs=0.02)
+    # the next instant's step (the pairing one period late) misses by a whole edge
+    nxt = np.diff(ptr)[1:]
+    assert np.max(np.abs(epc[1:] - (96 + ((nxt + 4) % 8 - 4)))) > 0.9
+
+
+@pytest.mark.parametrize("ptr", [[1], [0, 8], [0, -1], [0, 1.5], [0, float("nan")], []])
+def test_period_steps_bad_input(ptr):
+    with pytest.raises(MeasureError):
+        m.period_steps(ptr)
+
+
 # ------------------------------------------------------------------ lock_verdict
 
 def lock_case():
