@@ -546,7 +546,7 @@ def measure_run(d, run):
         cw = csv.writer(f)
         cw.writerow(["cycle", "t_ref_ns", "pointer", "step", "edges", "pre_injection_error_edges"])
         for n in range(k0, len(epc)):
-            cw.writerow([n, f"{t_ref[n]*1e9:.4f}", ptr[n], steps[n], f"{epc[n]:.4f}",
+            cw.writerow([n, f"{t_ref[n]*1e9:.4f}", ptr[n], int(steps[n]), f"{epc[n]:.4f}",
                          f"{err[n - k0]:.4f}"])
     # the first pulse's pre-injection error, and how far that is from the lock point the
     # loop settles to (the integer window's median error)

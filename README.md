@@ -33,10 +33,10 @@ yet) or say otherwise. "CI" is `signoff run signoff/tiavo.toml` inside `bash .ci
 | fine LSB near 600 MHz | at most 0.2 MHz | 0.136 (tt), 0.101 (ss), 0.179 (ff) | `benches/blocks/ring_tune.sp` | schematic |
 | injection realignment beta | 0.4 to 0.5 (plan) | 0.53 (tt), 0.30 (ss), 0.74 (ff) | `benches/blocks/ring_inject.sp` | schematic |
 | detector clock against the PRC zero | at most 25 ps (det_align) | +2.9 ps (tt), -21 (ss), +27 (ff), nominal trim | `benches/blocks/refbuf_tree.sp` | schematic |
-| loop: lock (integer window and mean step) | 1 | see "Loop runs" below | loop bench | schematic |
-| loop: reference spur in integer mode | at most -30 dBc | see "Loop runs" below | loop bench | schematic |
-| loop: analog power at typical | at most 12 mW | see "Loop runs" below | loop bench | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55% | see "Loop runs" below | loop bench | schematic |
+| loop: lock (integer window and mean step) | 1 at every corner | 1 (tt), 1 (ss), 1 (ff) | loop bench, run t2 | schematic |
+| loop: reference spur in integer mode | at most -30 dBc | -31.3 (tt), -34.3 (ss), -28.0 (ff: not met) | loop bench, run t2 | schematic |
+| loop: analog power at typical | at most 12 mW | 2.01 (tt); 2.24 (ss), 1.94 (ff) | loop bench, run t2 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55% | 51.5 (tt), 50.8 (ss), 51.8 (ff) | loop bench, run t2 | schematic |
 | model against transistors on the mean step | at most 20% | not built yet (no model) | - | - |
 | random jitter, spread jitter, spread, peak reduction, lock time, tracking bandwidth | see the specification | not built yet | model and budget | - |
 
@@ -48,33 +48,43 @@ built yet: those rows stand open in `signoff/pending`.
 The loop bench runs the whole core on transistors (every analog block, the kit's
 sky130_fd_sc_hd cells at the logic interface, REF through 50 ohm and a 1 pF pad with 200 ps
 edges, CLK_OUT into 200 fF) with the logic in d_cosim. It first measures the ring's
-frequency over band and code in the same run and presets the code nearest 600 MHz (a stand-in
+frequency over band and code in the same run (coarse passes, then a settled pass of 160 ns
+and 80 ns near 600 MHz at the loop's time step) and presets the code for 600 MHz (a stand-in
 for the SAR calibration, which is not built yet), then acquires the pointer from the PPI,
 injects for 36 cycles to settle (the walk to a detector-valid edge takes up to two steps, one per 16 cycles), 30 cycles in integer mode, and 30 cycles with the mean step
 held at -0.48 edge (feed-forward from the measured LSB, drift tracking on the detector).
 `locked` = 1 only when every reference period of the integer window holds 12 ring periods,
 the pre-injection phase error stays within half an edge of its median there, and through the
-step every reference period holds 96 + i edges within one edge. Per-cycle phase errors are
+step every reference period holds 96 + i edges within one edge, i being the pointer step of
+the pulse inside that period (each pulse acts just after its reference instant). Per-cycle phase errors are
 kept in the run folder (`phase_errors.csv`).
 
 ### Loop runs
 
-Bring-up runs of `benches/loop.py` at typical, all blocks on transistors (schematic), are
-recorded with their failures in docs/notes/loop-swaps.md. The last complete one (run 5e:
-calibrated band 1, code 947, LSB 0.12 MHz) gave `locked = 0` (the ring settled 2.4 edges off
-the detector's edge, then slipped one edge when the pointer walked), reference spur
--21.6 dBc, analog power 1.99 mW, CLK_OUT duty 51.3%; through the mean step every cycle held
-96 + i edges within 0.76 edge. Its loop simulation took 36 minutes with three other runs
-beside it. `lock_tt`, `lock_corners` and `ref_spur` stand open in signoff/pending; power and
-duty are judged by CI at every corner. Two sign-off runs with three loop corners each, side
-by side on eight cores, ran past the 45-minute bench time-out; the loop bench's time-out is
-now 90 minutes (R11: the two-run form is planned if a corner stays over 30 minutes).
+Run t2 is `benches/loop.py` at each corner from this tree's bench (the three side by side on
+eight cores; schematic, all blocks on transistors). Lock detail is the worst value in each
+window against its tolerance:
 
-![lock](docs/plots/lock_run5e.png) ![tuning](docs/plots/tuning_run5e.png)
+| corner | band / code | LSB (MHz) | locked | integer count (< 0.5) | phase wander (<= 0.5 edge) | count through the step (< 1 edge) | spur (dBc) | power (mW) | duty (%) | run time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1 / 994 | 0.121 | 1 | 0.29 | 0.35 | 0.49 | -31.34 | 2.01 | 51.45 | 2155 |
+| ss_125C_1v71 | 2 / 904 | 0.086 | 1 | 0.22 | 0.25 | 0.52 | -34.26 | 2.24 | 50.83 | 1948 |
+| ff_n40C_1v89 | 1 / 417 | 0.157 | 1 | 0.21 | 0.16 | 0.83 | -27.98 | 1.94 | 51.83 | 2518 |
 
-The plots are drawn by `docs/plots/make_plots.py` from the bring-up run 5e of
-docs/notes/loop-swaps.md (typical, all blocks on transistors, `locked = 0`: the ring settled
-2.4 edges off the detector's edge and slipped one edge when the pointer walked).
+The earlier bring-up runs and what failed in each are in docs/notes/loop-swaps.md; the two
+faults of the bench found on the way to run t2 are in docs/notes/tune-settling.md (the tune
+read the ring before it had settled: 5 MHz high at typical, the code clamped at ss) and
+docs/notes/measure-step-pairing.md (each period's count was held to the next pulse's
+pointer step). The reference spur at ff and a corner's run time over 30 minutes
+(docs/notes/loop-runtime.md) stand open in signoff/pending. The last CI run on record, of the
+bench before these fixes, took 2912 s in all.
+
+![lock](docs/plots/lock_run6.png) ![tuning](docs/plots/tuning_run6.png)
+
+The plots are drawn by `docs/plots/make_plots.py` from run t2 at typical: the pre-injection
+phase error and the count error each reference cycle (the mean step is written at cycle 84), and the
+ring's frequency over band and code from the tune (the coarse points are 12 ns reads, before
+the ring has settled; the two points near 600 MHz are the settled pass).
 
 ## Commands
 
