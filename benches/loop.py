@@ -464,9 +464,9 @@ def main():
 
     writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4)
     # REF phase: the ring runs at the reset code until PRESET is written (first rising edge
-    # plus the logic and buffer delay), then at the chosen code. Choose the first REF edge so
-    # the ring stands half an edge early of the pointer's target at the first injection.
-    # first REF edge at once: the logic's reset values (bias and ring on, fast) arrive about
+    # plus the logic and buffer delay), then at the chosen code; the first pulse meets
+    # whatever phase error that leaves (not a half-edge preset: loop_preset in pending).
+    # First REF edge at once: the logic's reset values (bias and ring on, fast) arrive about
     # 0.3 ns later, before the bias clamps can discharge the preset bias core; with the first
     # edge at 1 ns the core went off and took 0.3 us to restart, with a tail of about 2 MHz
     # over the next microsecond (docs/notes/loop-swaps.md, run 5d)
