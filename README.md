@@ -76,8 +76,12 @@ faults of the bench found on the way to run t2 are in docs/notes/tune-settling.m
 read the ring before it had settled: 5 MHz high at typical, the code clamped at ss) and
 docs/notes/measure-step-pairing.md (each period's count was held to the next pulse's
 pointer step). The reference spur at ff and a corner's run time over 30 minutes
-(docs/notes/loop-runtime.md) stand open in signoff/pending. The last CI run on record, of the
-bench before these fixes, took 2912 s in all.
+(docs/notes/loop-runtime.md) stand open in signoff/pending. `bash .ci/run` in a fresh clone with an empty HOME (eight cores, the
+three loop corners side by side) took 42 min 52 s, 2555 s of it in `signoff run`, and ended
+`SIGNOFF OPEN`; its loop runs gave locked = 1 at every corner and spurs of -31.42 (tt),
+-33.62 (ss) and -29.75 dBc (ff): the ff spur differs from run t2's by 1.8 dB, the tune
+there having chosen code 412 against 417 (and 917 against 904 at ss): signoff writes its
+own netlist of the same devices, and the cause of the difference was not traced.
 
 ![lock](docs/plots/lock_run6.png) ![tuning](docs/plots/tuning_run6.png)
 
