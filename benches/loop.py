@@ -268,8 +268,9 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
         x = ms.diff_crossings(t, w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
         x = x[(x >= t0) & (x <= t1)]
         if len(x) < 2:
-            # under one period in the window: slower than 1/(0.7 seg_ns), far from 600 MHz
-            if tag == "fine":
+            # under one period in the window: slower than 1/(0.7 seg_ns), far from 600 MHz;
+            # only the coarse pass may meet such a band (it reads 0 and is not chosen)
+            if tag != "coarse":
                 raise BenchError(f"tune: ring not oscillating at band {b} code {c} "
                                  f"({len(x)} crossings in {t0*1e9:.1f}-{t1*1e9:.1f} ns)")
             out.append((b, c, 0.0))
@@ -466,10 +467,11 @@ def main():
     # REF phase: the ring runs at the reset code until PRESET is written (first rising edge
     # plus the logic and buffer delay), then at the chosen code; the first pulse meets
     # whatever phase error that leaves (not a half-edge preset: loop_preset in pending).
-    # First REF edge at once: the logic's reset values (bias and ring on, fast) arrive about
-    # 0.3 ns later, before the bias clamps can discharge the preset bias core; with the first
-    # edge at 1 ns the core went off and took 0.3 us to restart, with a tail of about 2 MHz
-    # over the next microsecond (docs/notes/loop-swaps.md, run 5d)
+    # First REF edge at once, so that the logic's reset values (bias and ring on, fast) reach
+    # the core within its first nanosecond: with the first edge at 1 ns the bias clamps
+    # switched the preset core off, and it took 0.3 us to restart, with a tail of about 2 MHz
+    # over the next microsecond (docs/notes/loop-swaps.md, run 5d). Run t2 does not save the
+    # bias nodes, so that the core stays on from the start is not shown there.
     t0 = 0.15e-9
     n_end = args.stop_cycle or (n_step + N_STEP + 2)
     t_end = t0 + n_end * T_REF

@@ -249,7 +249,7 @@ def test_period_steps_known_and_wrap():
 
 def test_period_steps_pair_with_the_pulse_after_the_instant():
     # the ring's phase takes each pointer step as a 0.3 ns ramp starting 0.3 ns after its
-    # reference instant (in the loop the pull shows 0.1 to 0.35 ns after it, typical): period n
+    # reference instant (in the loop the pull shows 0 to 0.35 ns after it, typical): period n
     # then holds 96 + period_steps[n]
     ptr = np.array([0, 0, 7, 6, 6, 5, 5, 4, 3, 3, 2])
     s = m.period_steps(ptr)

@@ -1,7 +1,7 @@
 # loop bench: the tune step read the ring before it had settled
 
 **Failure.** The loop bench's tune step chose code 945 in band 1 at typical for 600 MHz
-(cal_f_mhz 599.98), but that code held for 300 ns settled at 594.75 MHz: the ring ran 0.9%
+(cal_f_mhz 599.98), but that code held for 300 ns (10 ps step, as that tune ran) settled at 594.75 MHz: the ring ran 0.9%
 slow, about 0.84 edge a reference cycle, and the drift tracking spent the settle window
 walking the DAC up. At ss_125C_1v71 the second fine pass read only 0.08 MHz across 32 codes,
 its extrapolation clamped the code to 0, and the loop did not lock (spur +7.6 dBc). The
