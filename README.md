@@ -77,8 +77,9 @@ read the ring before it had settled: 5 MHz high at typical, the code clamped at 
 docs/notes/measure-step-pairing.md (each period's count was held to the next pulse's
 pointer step). The reference spur at ff and a corner's run time over 30 minutes
 (docs/notes/loop-runtime.md) stand open in signoff/pending. `bash .ci/run` in a fresh clone with an empty HOME (eight cores, the
-three loop corners side by side) took 42 min 52 s, 2555 s of it in `signoff run`, and ended
-`SIGNOFF OPEN`; its loop runs gave locked = 1 at every corner and spurs of -31.42 (tt),
+three loop corners side by side) took 42 min 52 s and, run again on the review's mends,
+47 min 36 s (2840 s in `signoff run`, corners 2397 s tt, 2239 s ss, 2772 s ff), and ended
+`SIGNOFF OPEN` both times with the same loop figures; its loop runs gave locked = 1 at every corner and spurs of -31.42 (tt),
 -33.62 (ss) and -29.75 dBc (ff): the ff spur differs from run t2's by 1.8 dB, the tune
 there having chosen code 412 against 417 (and 917 against 904 at ss): signoff writes its
 own netlist of the same devices, and the cause of the difference was not traced.

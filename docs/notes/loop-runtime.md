@@ -5,8 +5,8 @@ two-run form serves. Loop bench run t2 (all blocks on transistors, schematic, 25
 step, about 116 reference cycles: 18 before the first pulse, 36 to settle, 30 integer, 30
 after the mean step, plus the tune passes) took 2155 s at tt_025C_1v80, 1948 s at
 ss_125C_1v71 and 2518 s at ff_n40C_1v89, the three run side by side on eight cores; the
-tune passes are about 4 minutes of that. The sign-off run of the previous loop bench took
-2912 s whole in CI.
+tune passes are about 4 minutes of that. In the last CI sign-off run the corners took 2397 s (tt),
+2239 s (ss) and 2772 s (ff), and `bash .ci/run` 47 min 36 s in all.
 
 **Cause.** About 1,000 BSIM4 devices and the logic in d_cosim at a 25 ps step cost about
 15 to 20 s a reference cycle; the settle window is 36 cycles because the pointer's walk to a
