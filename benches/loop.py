@@ -303,7 +303,7 @@ def choose_code(d, hdr, net, vdd):
     b, c_est, _ = best
     # The ring's frequency settles slowly after start-up and after a code step (the starved
     # rails and the bias: a tail of about 25 ns at typical and 40 ns at ss, 5 MHz from
-    # start-up, 0.8 MHz after a 32-code step; docs/notes/tune-settling.md). A short first
+    # start-up, 0.8 MHz after a 32-code step; doc/notes/tune-settling.md). A short first
     # pass, two codes 96 apart around the coarse estimate, finds the code near 600 MHz; the
     # settled pass then holds that code for T_SETTLE and the code 32 above it for T_STEP and
     # measures each over the last T_WIN. Their slope is K, the LSB that the feed-forward uses,
@@ -342,7 +342,7 @@ def reg_writes(band, code, kff_q4):
     at the next edge and loads the pointer on that cycle's REF low."""
     # run, inj, track, ff, acq, and fast: the bias filter bypassed for the whole run. With
     # fast low the ring's switching moves the filtered vbn by about 2% over a microsecond
-    # (docs/notes/bias-ring-kick.md); that fix of the bias is open (signoff/pending)
+    # (doc/notes/bias-ring-kick.md); that fix of the bias is open (signoff/pending)
     ctrl = 0x1 | 0x2 | 0x4 | 0x8 | 0x10 | 0x80
     # TRACK (threshold 8) and W (nominal width) keep their reset values
     # the bias core restarts when its enable arrives with the first REF edge; it is back
@@ -410,14 +410,14 @@ Adac [{' '.join(dout[:len(lout)])}] [{' '.join(lout)}] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)
 """)
     # uic: no DC operating point. When the operating point needs source stepping, XSPICE's
-    # d_source outputs stay unknown for the whole run (docs/notes/loop-dsource-op.md); the
+    # d_source outputs stay unknown for the whole run (doc/notes/loop-dsource-op.md); the
     # core powers up from zero instead, with the ring held by en until the first REF edge.
     # a 25 ps ceiling is 67 points a ring period (the kit notes ask at least 50 for frequency);
     # KLU cuts the solve time of the ~900-device core (no .noise runs in this deck)
     # preset voltages: the bias and the ring's rails start at their values near the chosen
     # code (from the tune run), so the loop does not wait microseconds for the bias filter
     # (the ring's rails are recorded but not preset: with uic, rails held away from the
-    # inverters' state stopped the first time step, docs/notes/loop-swaps.md)
+    # inverters' state stopped the first time step, doc/notes/loop-swaps.md)
     lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in preset.items()
                                    if ".xring." not in n))
     lines.append(".option klu")
@@ -470,7 +470,7 @@ def main():
     # First REF edge at once, so that the logic's reset values (bias and ring on, fast) reach
     # the core within its first nanosecond: with the first edge at 1 ns the bias clamps
     # switched the preset core off, and it took 0.3 us to restart, with a tail of about 2 MHz
-    # over the next microsecond (docs/notes/loop-swaps.md, run 5d). Run t2 does not save the
+    # over the next microsecond (doc/notes/loop-swaps.md, run 5d). Run t2 does not save the
     # bias nodes, so that the core stays on from the start is not shown there.
     t0 = 0.15e-9
     n_end = args.stop_cycle or (n_step + N_STEP + 2)

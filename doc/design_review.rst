@@ -3,7 +3,7 @@ Tiavo: cases from a second reading of the plan
 
 Three cases were found by reading the plan and the specification again, without simulation.
 Each held for the plan as written. The first review's faults R1 to R12 and their tests are in
-``docs/review.md``; these cases extend it. Each case below says where it stands; every one
+``doc/review.md``; these cases extend it. Each case below says where it stands; every one
 that is not closed stands in ``signoff/pending`` under the key given.
 
 1. The lock rule cannot see a slipping ring

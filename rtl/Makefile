@@ -20,7 +20,7 @@ all: lint icarus cosim
 # The installed shim shifts an int (1 << bit) to address port bits: for ports wider than
 # 31 bits (din is 33, dout 39) that is undefined and, on x86, writes din[32] into din[0].
 # The build uses a copy with 64-bit shifts, found first on ngspice's sourcepath through a
-# .spiceinit in the build folder (docs/notes/rtl-cosim-wide-ports.md).
+# .spiceinit in the build folder (doc/notes/rtl-cosim-wide-ports.md).
 # vlnggen names its output after the first *.v argument; with *.sv sources it writes ".so".
 cosim: $(BUILD)/tiavo_cosim.so
 

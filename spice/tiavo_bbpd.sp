@@ -14,11 +14,11 @@
 * Why a sampling front end: a strong-arm clocked straight from clk integrates its inputs for
 * 60-100 ps after the edge (input common mode near 0.9 V, small overdrive), so its decision
 * instant sat 70-110 ps after clk and moved 35 ps with the ring's edge rate
-* (docs/notes/bbpd-late-decision.md). Transmission gates in front fix the instant to their
+* (doc/notes/bbpd-late-decision.md). Transmission gates in front fix the instant to their
 * turn-off, 15-35 ps after clk. The strong-arm fires on clk itself, before they open, so its
 * tail's common-mode kick lands on the ring node (which restores it) instead of on the
 * floating hold node (which, kicked 0.3 V down, left the pair nearly off and decisions 3 ns
-* slow: docs/notes/bbpd-nmos-switch.md); the held values then finish the decision.
+* slow: doc/notes/bbpd-nmos-switch.md); the held values then finish the decision.
 * The strong-arm resets while clk is low (10 ns); the NAND2 SR latch holds its decision from
 * about 0.3-0.6 ns after the clk edge (bbpd_tdec_m50_ps; several ns within a few ps of the
 * flip) until the next clk edge, and the retiming flop, a static transmission-gate
@@ -38,7 +38,7 @@
 * ---- sampling switches: track while clk is low, hold from the clk rising edge ----
 * Transmission gates: at the crossing (about 0.9 V) both halves conduct only weakly (body
 * effect), so neither alone tracks a 600 MHz edge (a regular NMOS alone lagged about 30 ps
-* and cut off above 1.2 V: docs/notes/bbpd-nmos-switch.md). The NMOS half is low-Vt for
+* and cut off above 1.2 V: doc/notes/bbpd-nmos-switch.md). The NMOS half is low-Vt for
 * more drive at no extra load (the kit's low-Vt PMOS has no bin at l = 0.15 um).
 XT1  hp  ckb inp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ TG NMOS, low Vt: minimum, the ring-node load is set by the switches
 XT2  hp  cki inp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ TG PMOS, gate on cki (clk two gates late): opens after the NMOS

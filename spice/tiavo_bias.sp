@@ -12,7 +12,7 @@
 * in strong inversion; the cells run in moderate inversion, so RB is set by simulation
 * for about 1.6 uA a unit cell at typical (Ib near 52 uA; bias_settle.sp prints the unit-leg
 * currents and the supply current). 32 units in the diodes keep 1/gm low: the ring's start
-* kicks vbn/vbp through its mirror Cgd (docs/notes/bias-ring-kick.md).
+* kicks vbn/vbp through its mirror Cgd (doc/notes/bias-ring-kick.md).
 * Start-up: st = en AND (vbnc low) turns MNST on, which pulls the PMOS gate x low until
 * vbnc rises; the weak long pull-up MPS1 keeps st near vss in operation.
 * Filters: RFN/RFP (xhigh_po) into MIM CFN/CFP plus the ring's mirror gates; corner about

@@ -21,7 +21,7 @@
 * (input common mode near 0.9 V), and the clock gate adds about 50 ps: the q pattern is the
 * ideal comparison about 150-250 ps (about one edge) after the clk port's edge (printed by
 * benches/blocks/ppi_decode.sp as ppi_q against ppi_exp). Sampling switches in front, which
-* pull the instant to the clk edge, failed here (docs/notes/ppi-nmos-switch.md).
+* pull the instant to the clk edge, failed here (doc/notes/ppi-nmos-switch.md).
 *
 * Devices: kit sky130_fd_pr__nfet_01v8 / __pfet_01v8, all at l = 0.15 um (speed, no analog
 * matching need beyond the 104 ps half-edge resolution of the decode). Junction areas from

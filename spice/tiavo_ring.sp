@@ -12,7 +12,7 @@
 *   1.6 uA at typical in each. Base 144 units, band bits 104 and 208, d3..d9 1..64 units;
 *   d2, d1, d0 are 2, 4 and 8 units in series (U/2, U/4, U/8): 584 units at full scale.
 *   The core inverters are LVT: the rails leave the current legs about 0.3 V each side, and
-*   standard-Vt inverters crowded them into triode near full scale (docs/notes/ring-headroom.md).
+*   standard-Vt inverters crowded them into triode near full scale (doc/notes/ring-headroom.md).
 *   en = 1 runs; en = 0 holds stage 0 apart (a0 low, b0 high) with full-rail devices.
 *   Injection for edge k: injp_k (active-low) pushes ph_k up, injn_k (active-high) pulls
 *   ph_(k+4) down, each through a switch and an always-on cascode from the full supply.

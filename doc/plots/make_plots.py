@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Draw the README's plots from one loop bench run folder (generator of docs/plots/*.png).
+"""Draw the README's plots from one loop bench run folder (generator of doc/plots/*.png).
 
-Usage: python3 docs/plots/make_plots.py build/loop/tt_025C_1v80 [tag]
+Usage: python3 doc/plots/make_plots.py build/loop/tt_025C_1v80 [tag]
 
 Reads tune_coarse.json and tune_fine.json (the ring's frequency at each band and code, from
 the loop bench's tuning step) and phase_errors.csv (per-cycle edges and pre-injection phase
-errors of the transistor loop), and writes docs/plots/tuning_TAG.png and lock_TAG.png.
+errors of the transistor loop), and writes doc/plots/tuning_TAG.png and lock_TAG.png.
 The figures are schematic simulations of that run; the PNGs say which run in their titles.
 """
 import csv

@@ -71,12 +71,12 @@ window against its tolerance:
 | ss_125C_1v71 | 2 / 904 | 0.086 | 1 | 0.22 | 0.25 | 0.52 | -34.26 | 2.24 | 50.83 | 1948 |
 | ff_n40C_1v89 | 1 / 417 | 0.157 | 1 | 0.21 | 0.16 | 0.83 | -27.98 | 1.94 | 51.83 | 2518 |
 
-The earlier bring-up runs and what failed in each are in docs/notes/loop-swaps.md; the two
-faults of the bench found on the way to run t2 are in docs/notes/tune-settling.md (the tune
+The earlier bring-up runs and what failed in each are in doc/notes/loop-swaps.md; the two
+faults of the bench found on the way to run t2 are in doc/notes/tune-settling.md (the tune
 read the ring before it had settled: 5 MHz high at typical, the code clamped at ss) and
-docs/notes/measure-step-pairing.md (each period's count was held to the next pulse's
+doc/notes/measure-step-pairing.md (each period's count was held to the next pulse's
 pointer step). The reference spur at ff and a corner's run time over 30 minutes
-(docs/notes/loop-runtime.md) stand open in signoff/pending. `bash .ci/run` in a fresh clone with an empty HOME (eight cores, the
+(doc/notes/loop-runtime.md) stand open in signoff/pending. `bash .ci/run` in a fresh clone with an empty HOME (eight cores, the
 three loop corners side by side) took 42 min 52 s and, run again on the review's mends,
 47 min 36 s (2840 s in `signoff run`, corners 2397 s tt, 2239 s ss, 2772 s ff), and ended
 `SIGNOFF OPEN` both times with the same loop figures; its loop runs gave locked = 1 at every corner and spurs of -31.42 (tt),
@@ -84,9 +84,9 @@ three loop corners side by side) took 42 min 52 s and, run again on the review's
 there having chosen code 412 against 417 (and 917 against 904 at ss): signoff writes its
 own netlist of the same devices, and the cause of the difference was not traced.
 
-![lock](docs/plots/lock_run6.png) ![tuning](docs/plots/tuning_run6.png)
+![lock](doc/plots/lock_run6.png) ![tuning](doc/plots/tuning_run6.png)
 
-The plots are drawn by `docs/plots/make_plots.py` from run t2 at typical: the pre-injection
+The plots are drawn by `doc/plots/make_plots.py` from run t2 at typical: the pre-injection
 phase error and the count error each reference cycle (the mean step is written at cycle 84), and the
 ring's frequency over band and code from the tune (the coarse points are 12 ns reads, before
 the ring has settled; the two points near 600 MHz are the settled pass).
@@ -125,12 +125,12 @@ spread stop sequence, the real-number model and its benches, the random-jitter b
 self-checking logic bench and Icarus reset test, the OpenROAD flow, the ring's layout, the
 four planted faults and the datasheet.
 
-Design failures met on the way, with cause and fix, are in `docs/notes/`. The design
-review's faults R1 to R12 and the test or run that covers each are in `docs/review.md`;
+Design failures met on the way, with cause and fix, are in `doc/notes/`. The design
+review's faults R1 to R12 and the test or run that covers each are in `doc/review.md`;
 later cases from a second reading are in `doc/design_review.rst`.
 
 ## Layout of the repository
 
 `spice/` blocks · `benches/` decks, loop bench and measurement · `rtl/` logic · `tb/` logic
 benches · `tests/` measurement tests and their cases · `signoff/` the locked limits, the
-configuration and the pending list · `docs/` review table and notes.
+configuration and the pending list · `doc/` review table and notes.

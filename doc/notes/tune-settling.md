@@ -8,7 +8,7 @@ its extrapolation clamped the code to 0, and the loop did not lock (spur +7.6 dB
 tune's segments were 12 and 14 ns long; after start-up the ring's frequency falls by about
 5 MHz with a tail of about 25 ns at typical (40 ns at ss), and after a 32-code step it jumps
 by the full step and then gives back about 0.8 MHz over a similar tail (the starved rails and
-the bias core, as in docs/notes/bias-ring-kick.md). A second cause: the tune ran at a 10 ps
+the bias core, as in doc/notes/bias-ring-kick.md). A second cause: the tune ran at a 10 ps
 time step and the loop at 25 ps, and the simulated ring is 0.67 MHz slower at 25 ps
 (typical, code 989: 599.96 MHz at 10 ps, 599.29 MHz at 25 ps, 200 ns runs).
 

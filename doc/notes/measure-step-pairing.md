@@ -1,6 +1,6 @@
 # loop bench: each period's count was held to the next pulse's pointer step
 
-**Failure.** With the settled tune (docs/notes/tune-settling.md) the loop locked at all three
+**Failure.** With the settled tune (doc/notes/tune-settling.md) the loop locked at all three
 corners, but through the mean step the worst count error read 0.83 edge (tt), 0.66 (ss) and
 0.98 (ff) against the one-edge tolerance, and the counts followed the pointer one period
 late: period n held 96 + (ptr[n] - ptr[n-1]) edges within about 0.2, not the

@@ -14,7 +14,7 @@ half-size trim capacitors on its replica line (two gate capacitors and two NMOS 
 that ref_det moves by half of each width step. Until then, trims 01, 10 and 11 stay within
 about 19 ps and 00 should not be used with the detector.
 
-**Since then.** ref_det was moved to the ring's PRC zero (docs/notes/refbuf-det-prc-zero.md):
+**Since then.** ref_det was moved to the ring's PRC zero (doc/notes/refbuf-det-prc-zero.md):
 at typical it now sits 130 ps before the pulse centre at nominal trim, and the offsets per
 trim read -94 / -112 / -130 / -148 ps for w1 w0 = 00 / 01 / 10 / 11 against the centre
 (benches/blocks/refbuf_tree.sp, schematic). The replica still does not follow the trim, so

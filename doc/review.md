@@ -17,5 +17,5 @@ project. "Not built yet" names what will cover it; every such item also stands i
 | R8 | the PPI sampled at the wrong instant | PPI clocked by `ref_det`, the detector's instant; the logic loads the decoded pointer and `sel` on the same REF low (`rtl/tiavo_acq.sv`, `rtl/tiavo_pointer.sv`), so the first pulse lands at the next REF edge; the loop bench acquires through the transistor PPI. A model case with an edge on the decision boundary | partly built: the model case is not built yet |
 | R9 | the bias still settling when calibration starts | `tiavo_bias` fast-settle bypass while `fast` is high; `benches/blocks/bias_settle.sp` prints the settling time to 0.05%; the sequencer waits twice that; the model's ring follows the bias step | partly built: sequencer and model not built yet |
 | R10 | spur budget added coherent tones as powers; LSB too coarse | 2-bit band plus 10-bit DAC in `tiavo_ring`, fine LSB printed by `benches/blocks/ring_tune.sp` and by the loop bench (`lsb_mhz`); spur measured in the loop bench after tracking has converged (`spur_dbc`) | built at typical; other corners in pending |
-| R11 | the transistor loop ran 25 to 75 min a corner | 36 settle, 30 integer and 30 step cycles; the loop bench prints its run time (`loop_run_s`), recorded per corner in the README: 32 to 42 min (run t2), docs/notes/loop-runtime.md | still open (and listed as loop_runtime): over 30 min a corner; the two-run form needs the model, not built yet |
+| R11 | the transistor loop ran 25 to 75 min a corner | 36 settle, 30 integer and 30 step cycles; the loop bench prints its run time (`loop_run_s`), recorded per corner in the README: 32 to 42 min (run t2), doc/notes/loop-runtime.md | still open (and listed as loop_runtime): over 30 min a corner; the two-run form needs the model, not built yet |
 | R12 | PRC measured over less range than the loop uses | `benches/blocks/ring_inject.sp` sweeps the injection offset over +/-4 edges; the model bench's PRC at 0.25-edge steps at every corner and the hold-range line of the budget | partly built: the model bench and budget are not built yet |
