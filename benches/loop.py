@@ -8,19 +8,21 @@ netlist itself into build/loop/CORNER/. `--behav ring,pg,...` swaps named blocks
 behavioural stand-ins of benches/behav/ (loop bring-up only; never under signoff).
 
 Steps, all simulated in this run:
- 1. tune: the analog core with injection off, the ring's band and code stepped in time through
-    the logic-interface buffers; the ring's frequency in each step gives f(band, code). A
-    coarse pass picks the band, a short pass the code near 600 MHz, and a settled pass (160 ns
-    at that code, 80 ns at 32 codes above) gives the fine LSB K (MHz per code) and the code for
-    600 MHz, one step along K (cal_f_mhz is that step's estimate). This stands in for the SAR
-    calibration, which is not built yet.
+ 1. tune: the analog core with injection off and the bias filter in use, the ring's band and
+    code stepped in time through the logic-interface buffers. A coarse pass reads every
+    band at code 256 and keeps the highest below 600 MHz, a short pass finds the code near
+    600 MHz, and a settled pass (120 ns at that code, 64 ns at 32 codes above) gives the fine
+    LSB K (MHz per code) and the code for 600 MHz. This stands in for the SAR calibration,
+    which the transistor run cannot afford. A start pass then releases the ring at that code
+    against a running REF and gives the release delay that puts the ring half an edge early
+    on the detector's pair at the first pulse.
  2. loop: the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
-    (rtl/tiavo_cosim.sv, Verilator through d_cosim) writing its registers from a stimulus
-    file: preset band and code, feed-forward gain 6.25 MHz per edge / K, then acquisition
-    from the PPI, injection, drift tracking; 36 cycles to settle (covering the walk to a detector-valid edge), 30 cycles in integer
-    mode, then the mean step held at -0.48 edge for 30 cycles. The ring is not preset half
-    an edge off: it starts when the logic enables it, and the first pulse's error is printed
-    (init_err_edges; an open item in signoff/pending, loop_preset).
+    (rtl/tiavo_cosim.sv, Verilator through d_cosim) in manual mode writing its registers from
+    a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
+    pointer preset on a detector-valid edge; the ring held by the bench and released at its
+    preset instant; injection and drift tracking with the bias filter in use; 12 cycles to
+    settle, 20 in integer mode, then the mean step held at -0.48 edge for 24 cycles. The run
+    stops one cycle before injection when the logic does not drive the written band and code.
  3. measure (benches/measure.py): per-cycle edges and pre-injection phase errors (kept in
     phase_errors.csv), the lock verdict, the reference spur of CLK_OUT after tracking has
     converged, the analog supply power and the CLK_OUT duty in the integer window.
@@ -51,15 +53,19 @@ F_TARGET = N_DIV * F_REF
 EDGES = 8 * N_DIV            # ring edges per reference period in integer mode
 MSTEP = -0.48                # the mean step held after the integer window
 MSTEP_CODE = int(round(MSTEP * 4096))
-RESET_BAND, RESET_CODE = 1, 512   # the PRESET register's reset value (0x0600)
-T_SETTLE, T_STEP, T_WIN = 160, 80, 24   # ns: settled tune pass (choose_code)
+BANDS = 8
+BAND_CODE = 256              # the band is chosen with the DAC here, as the SAR does
+T_SETTLE, T_STEP, T_WIN = 120, 64, 24   # ns: settled tune pass (choose_code)
 TUNE_DC = 32                 # codes between the settled pass's two steps
 
 # cycle plan (reference cycles from the first REF rising edge)
-N_SETTLE = 36                # after the first injection: the walk to a detector-valid
-                             # edge takes up to two steps, one per 16 cycles, then settles
-N_INT = 30                   # integer window
-N_STEP = 30                  # after the mean step
+N_SETTLE = 12                # after the first pulse: the ring starts half an edge off
+N_INT = 20                   # integer window
+N_STEP = 24                  # after the mean step
+N_ARM = 8                    # REF edge of the CTRL write that starts injection
+N_RELEASE = 3                # ring released this many REF cycles before the first pulse
+PRESET_ERR = 0.5             # edges: the ring's phase error at the first pulse
+BIAS_FAST_LOCK = 0           # bias filter in use (fast low) once injection starts
 C_OFF = 2                    # edge p + 2 is the detector's edge for pointer p
 # The ring's PRC zero (benches/blocks/ring_inject.sp) puts the pushed edge p 2.64 edges before
 # the pulse centre; the PPI decides 1 to 2 edges after its clock (benches/blocks/ppi_decode.sp):
@@ -68,6 +74,8 @@ PPI_OFS = 4
 P_DET = 0                    # the detector pair (ph2, ph6) is edge p + 2 for pointers 0 and 4
 
 COSIM_LIB = os.path.join(ROOT, "build", "rtl", "tiavo_cosim.so")
+CTRL_RUN, CTRL_INJ, CTRL_TRACK, CTRL_FF = 0x1, 0x2, 0x4, 0x8
+CTRL_SPREAD, CTRL_FAST = 0x20, 0x80
 
 # Nodes preset in the loop run from their mean in the tune run near the chosen code: the bias
 # outputs behind their filter, the bias core, and the ring's starved rails.
@@ -162,7 +170,7 @@ def run_ngspice(d, deck_name, text, timeout_s=None):
 # common deck parts
 
 CORE_PINS = ("vdda vddd 0 ref_in clk_out "
-             "l_band0 l_band1 " + " ".join(f"l_dac{k}" for k in range(10)) + " " +
+             "l_band0 l_band1 l_band2 " + " ".join(f"l_dac{k}" for k in range(10)) + " " +
              " ".join(f"l_sel{k}" for k in range(8)) + " l_w0 l_w1 "
              "l_ppi_en l_ring_en l_bias_en l_bias_fast "
              "l_ref l_div8 l_early " + " ".join(f"l_ppi{k}" for k in range(8)))
@@ -195,9 +203,6 @@ def bits(v, n):
     return [(v >> k) & 1 for k in range(n)]
 
 
-TUNE_NODES = {}
-
-
 # the loop's time step: the simulated ring's frequency depends on it (at typical, 0.67 MHz
 # lower at 25 ps than at 10 ps), so the tune runs at the step the loop runs at
 MAX_STEP = "25p"
@@ -212,23 +217,37 @@ def seg_bounds(steps, seg_ns):
     return [(e - ln, e) for e, ln in zip(ends, lens)]
 
 
-def tune_deck(hdr, net, vdd, steps, seg_ns):
-    """Core with injection off; band and code stepped at segment ends through the buffers."""
+def ref_source(vdd, t0):
+    """REF: 50 MHz, 200 ps edges, through 50 ohm and a 1 pF pad."""
+    return (f"Vrefsrc refsrc 0 PULSE(0 {vdd} {max(t0 - 0.1e-9, 0):.6e} 200p 200p "
+            f"{T_REF/2 - 200e-12:.6e} {T_REF:.6e})\nRref refsrc ref_in 50\nCpad ref_in 0 1p")
+
+
+def tune_deck(hdr, net, vdd, steps, seg_ns, start=None):
+    """Core with injection off; band and code stepped at segment ends through the buffers.
+
+    With start = (t0, t_en), REF runs from t0 and the ring is held until t_en, as in the
+    loop run, so that its edges after the release can be placed against REF."""
     lines = [deck_head("Tiavo loop bench: ring tuning with injection off", hdr, net, vdd)]
-    # static logic-side levels: no pulses, PPI idle, ring and bias on, bias filter bypassed
-    # as in the loop run
-    for name, lvl in [("l_ppi_en", 0), ("l_ring_en", 1), ("l_bias_en", 1), ("l_bias_fast", 1),
+    # static logic-side levels: no pulses, PPI idle, bias on with its filter as in lock
+    for name, lvl in [("l_ppi_en", 0), ("l_bias_en", 1), ("l_bias_fast", BIAS_FAST_LOCK),
                       ("l_w0", 0), ("l_w1", 1)] + [(f"l_sel{k}", 0) for k in range(8)]:
         lines.append(f"V{name} {name} 0 {vdd if lvl else 0}")
-    lines.append("Vref ref_in 0 0")
+    if start:
+        t0, t_en = start
+        lines.append(ref_source(vdd, t0))
+        lines.append(f"Vl_ring_en l_ring_en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {vdd})")
+    else:
+        lines.append("Vref ref_in 0 0")
+        lines.append(f"Vl_ring_en l_ring_en 0 {vdd}")
     # band and code bits as PWL with 100 ps edges at segment boundaries
-    names = ["l_band0", "l_band1"] + [f"l_dac{k}" for k in range(10)]
+    names = [f"l_band{k}" for k in range(3)] + [f"l_dac{k}" for k in range(10)]
     bounds = seg_bounds(steps, seg_ns)
     for i, nm in enumerate(names):
         pts = []
         prev = None
         for s, (b, c) in enumerate(steps):
-            lv = (bits(b, 2) + bits(c, 10))[i] * vdd
+            lv = (bits(b, 3) + bits(c, 10))[i] * vdd
             t = bounds[s][0]
             if prev is None:
                 pts.append(f"0 {lv}")
@@ -238,12 +257,14 @@ def tune_deck(hdr, net, vdd, steps, seg_ns):
         lines.append(f"V{nm} {nm} 0 PWL({' '.join(pts)})")
     tstop = bounds[-1][1]
     lines.append(".option klu")
-    lines.append(f".ic v(xcore.ph0)=0 v(xcore.ph4)={vdd}")
+    if not start:
+        lines.append(f".ic v(xcore.ph0)=0 v(xcore.ph4)={vdd}")
     lines.append(f".tran 5p {tstop}n 0 {MAX_STEP}")
+    extra = " v(xcore.ref_det)" if start else ""
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\nrun\n"
                  f"wrdata tune.dat {' '.join(f'v(xcore.ph{k})' for k in range(8))} "
-                 f"{' '.join(f'v({n})' for n in PRESET_NODES)}\n"
+                 f"{' '.join(f'v({n})' for n in PRESET_NODES)}{extra}\n"
                  ".endc\n.end\n")
     return "\n".join(lines)
 
@@ -258,13 +279,9 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
                        [f"v(xcore.ph{k})" for k in range(8)] + [f"v({n})" for n in PRESET_NODES])
     t = w["time"]
     out = []
-    # mean of each preset node over the first segment's measuring window
     for s, (b, c) in enumerate(corner_steps):
         a, e = bounds[s]
         t0, t1 = (e - win_ns if win_ns else a + 0.3 * (e - a)) * 1e-9, e * 1e-9
-        if s == 0:
-            win = (t >= t0) & (t <= t1)
-            TUNE_NODES[tag] = {n: float(w[f"v({n})"][win].mean()) for n in PRESET_NODES}
         x = ms.diff_crossings(t, w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
         x = x[(x >= t0) & (x <= t1)]
         if len(x) < 2:
@@ -285,22 +302,17 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
 
 
 def choose_code(d, hdr, net, vdd):
-    coarse = [(b, c) for b in range(4) for c in (0, 1023)] + [(RESET_BAND, RESET_CODE)]
+    # band: the highest whose frequency at code 256 is below 600 MHz, so the code lands in
+    # the DAC's middle half; one band is half the DAC's span
+    coarse = [(b, BAND_CODE) for b in range(BANDS)]
     res = tune(d, hdr, net, vdd, coarse, 12, "coarse")
-    f_reset = res[-1][2]
-    best = None
-    for b in range(4):
-        f0 = res[2 * b][2]
-        f1 = res[2 * b + 1][2]
-        if f0 < F_TARGET < f1:
-            c_est = (F_TARGET - f0) / (f1 - f0) * 1023
-            margin = min(c_est, 1023 - c_est)
-            if best is None or margin > best[2]:
-                best = (b, c_est, margin)
-    if best is None:
-        raise BenchError("tune: no band reaches 600 MHz: " +
+    below = [b for b, _, f in res if 0 < f < F_TARGET]
+    if not below or below[-1] == BANDS - 1:
+        raise BenchError("tune: no band brackets 600 MHz at code 256: " +
                          ", ".join(f"{f/1e6:.1f}" for _, _, f in res))
-    b, c_est, _ = best
+    b = below[-1]
+    f_lo, f_hi = res[b][2], res[b + 1][2]
+    c_est = BAND_CODE + (F_TARGET - f_lo) / ((f_hi - f_lo) / 512)
     # The ring's frequency settles slowly after start-up and after a code step (the starved
     # rails and the bias: a tail of about 25 ns at typical and 40 ns at ss, 5 MHz from
     # start-up, 0.8 MHz after a 32-code step; doc/notes/tune-settling.md). A short first
@@ -308,8 +320,8 @@ def choose_code(d, hdr, net, vdd):
     # settled pass then holds that code for T_SETTLE and the code 32 above it for T_STEP and
     # measures each over the last T_WIN. Their slope is K, the LSB that the feed-forward uses,
     # and one step along it gives the code.
-    code = int(round(c_est))
-    ca, cb = max(0, code - 48), min(1023, code + 48)
+    code = int(round(min(max(c_est, 48), 1023 - 48)))
+    ca, cb = code - 48, code + 48
     fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine0")
     fa, fb = fine[0][2], fine[1][2]
     if fb <= fa:
@@ -326,7 +338,38 @@ def choose_code(d, hdr, net, vdd):
     if not 0 <= code <= 1023:
         raise BenchError(f"tune: band {b} does not reach 600 MHz when settled (code {code})")
     f_code = f1 + (code - c1) * k_hz
-    return b, code, k_hz, f_code, f_reset
+    return b, code, k_hz, f_code
+
+
+def start_pass(d, hdr, net, vdd, band, code, t0, n_first):
+    """The ring released at the chosen code against a running REF, injection off.
+
+    Returns the delay of the loop's release after this run's that puts the ring PRESET_ERR
+    edges early against the detector's pair at the first pulse (REF edge n_first), and the
+    mean of each preset node over the cycle before the release."""
+    t_en = t0 + (n_first - N_RELEASE) * T_REF
+    t_stop = t0 + (n_first + 2) * T_REF
+    deck = tune_deck(hdr, net, vdd, [(band, code)], t_stop * 1e9, start=(t0, t_en))
+    dt = run_ngspice(d, "tune_start.sp", deck)
+    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, "tune_start.dat"))
+    names = ([f"v(xcore.ph{k})" for k in range(8)] + [f"v({n})" for n in PRESET_NODES] +
+             ["v(xcore.ref_det)"])
+    w = ms.read_wrdata(os.path.join(d, "tune_start.dat"), names)
+    t = w["time"]
+    held = (t >= t_en - T_REF) & (t <= t_en)
+    preset = {n: float(w[f"v({n})"][held].mean()) for n in PRESET_NODES}
+    events = ms.edge_events(t, [w[f"v(xcore.ph{k})"] for k in range(8)], t0=t_en + 2e-9)
+    t_ref = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
+    t_ref = t_ref[t_ref > t0]
+    if len(t_ref) < n_first + 1:
+        raise BenchError(f"tune start: {len(t_ref)} detector clock edges, {n_first + 1} needed")
+    t_first = t_ref[n_first]
+    delay = ms.release_delay(events, t_first, P_DET + C_OFF + PRESET_ERR)
+    x = events[0][events[0] > t_first - 2 * T_REF]
+    f_start = (len(x) - 1) / (x[-1] - x[0]) / 8
+    log(f"tune start: release {(t_en)*1e9:.3f} ns, {f_start/1e6:.2f} MHz over the last two "
+        f"cycles, loop release {delay*1e12:.0f} ps later ({dt:.0f} s)")
+    return delay, preset, f_start
 
 
 # ----------------------------------------------------------------------------------------
@@ -337,24 +380,19 @@ def reg_writes(band, code, kff_q4):
     """(REF edge, addr, data) register writes, each sampled at that REF rising edge.
 
     rst_n is released 1.5 cycles after the first REF edge; the logic's internal reset ends
-    at the second rising edge after that (edge 3), so writes start at edge 4. CTRL comes
-    last, so the loop starts with everything set; the logic then enables the PPI, samples it
-    at the next edge and loads the pointer on that cycle's REF low."""
-    # run, inj, track, ff, acq, and fast: the bias filter bypassed for the whole run. With
-    # fast low the ring's switching moves the filtered vbn by about 2% over a microsecond
-    # (doc/notes/bias-ring-kick.md); that fix of the bias is open (signoff/pending)
-    ctrl = 0x1 | 0x2 | 0x4 | 0x8 | 0x10 | 0x80
-    # TRACK (threshold 8) and W (nominal width) keep their reset values
-    # the bias core restarts when its enable arrives with the first REF edge; it is back
-    # within 0.3 us (fast on), so CTRL, which starts acquisition, is written at edge 16
-    w = [(4, 1, (band << 10) | code),         # PRESET
-         (5, 3, kff_q4),                      # KFF
-         (6, 5, (P_DET << 3) | PPI_OFS),      # PTR
-         (16, 0, ctrl)]                       # CTRL
-    n_inj = 18                                # first pulse: two edges after the CTRL write
-    n_step = n_inj + N_SETTLE + N_INT         # edge that samples CTRL.spread
-    w += [(n_step - 1, 2, MSTEP_CODE & 0xFFFF),     # MSTEP, no effect until spread is set
-          (n_step, 0, ctrl | 0x20)]                 # CTRL.spread: the mean step begins
+    at the second rising edge after that (edge 3), so writes start at edge 4. The first
+    write leaves the sequencer for manual mode with the bias on; the CTRL write at N_ARM
+    starts injection with the pointer preset to P_DET, so the first pulse is at N_ARM + 1."""
+    ctrl = CTRL_RUN | CTRL_INJ | CTRL_TRACK | CTRL_FF | (CTRL_FAST if BIAS_FAST_LOCK else 0)
+    w = [(4, 0, CTRL_RUN | CTRL_FAST),                 # manual, bias on, filter bypassed
+         (5, 1, (band << 10) | code),                  # PRESET
+         (6, 3, kff_q4),                               # KFF
+         (7, 5, (P_DET << 3) | PPI_OFS),               # PTR
+         (N_ARM, 0, ctrl)]                             # CTRL: injection from P_DET
+    n_inj = N_ARM + 1
+    n_step = n_inj + N_SETTLE + N_INT                  # edge that samples CTRL.spread
+    w += [(n_step - 1, 2, MSTEP_CODE & 0xFFFF),       # MSTEP, no effect until spread is set
+          (n_step, 0, ctrl | CTRL_SPREAD)]            # CTRL.spread: the mean step begins
     return w, n_inj, n_step
 
 
@@ -381,23 +419,28 @@ def stimulus(path, t0, writes):
             f.write(f"{t:.6e} " + " ".join(f"{v}s" for v in vals) + "\n")
 
 
-def loop_deck(hdr, net, vdd, t0, t_end, stim, preset):
-    # d_cosim takes the first node of each list as the vector's top bit: din[32:0], dout[38:0]
+# tiavo_cosim's dout, bit 0 first (its header comment gives the layout); None is a spare
+DOUT = ([f"band{k}" for k in range(3)] + [f"dac{k}" for k in range(10)] +
+        [f"sel{k}" for k in range(8)] + ["w0", "w1", "inj_en", "ppi_en", "ring_en", "bias_en",
+        "bias_fast", "locked", "cal_fail", "ring_dead", "p0", "p1", "p2", "s0", "s1", "s2",
+        "acq"] + [f"rd{k}" for k in range(16)])
+# outputs that reach the core through the interface buffers; ring_en does not: the bench
+# holds the ring itself until its preset release
+TO_CORE = {f"band{k}" for k in range(3)} | {f"dac{k}" for k in range(10)} | \
+    {f"sel{k}" for k in range(8)} | {"w0", "w1", "ppi_en", "bias_en", "bias_fast"}
+
+
+def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code):
+    # d_cosim takes the first node of each list as the vector's top bit
     din = (["dref", "drst", "ddiv8", "dearly"] + [f"dppi{k}" for k in range(8)] +
            [f"daddr{k}" for k in range(4)] + [f"dwd{k}" for k in range(16)] + ["dwe"])[::-1]
-    dout = (["dband0", "dband1"] + [f"ddac{k}" for k in range(10)] + [f"dsel{k}" for k in range(8)]
-            + ["dw0", "dw1", "dinj_en", "dppi_en", "dring_en", "dbias_en", "dbias_fast",
-               "dlocked", "dcal_fail", "dring_dead", "dp0", "dp1", "dp2", "ds0", "ds1", "ds2",
-               "dacq", "dnc0", "dnc1"])
-    lout = (["l_band0", "l_band1"] + [f"l_dac{k}" for k in range(10)] + [f"l_sel{k}" for k in range(8)]
-            + ["l_w0", "l_w1", "l_inj_en", "l_ppi_en", "l_ring_en", "l_bias_en", "l_bias_fast",
-               "l_locked", "l_cal_fail", "l_ring_dead", "p0", "p1", "p2", "s0", "s1", "s2", "acq"])
+    dout = [f"d_{n}" for n in DOUT]
+    lout = [f"l_{n}" if n in TO_CORE else n for n in DOUT]
     lines = [deck_head("Tiavo loop bench: the transistor loop with its logic in d_cosim",
                        hdr, net, vdd)]
-    lines.append(f"""* REF: 50 MHz, 200 ps edges, through 50 ohm and a 1 pF pad
-Vrefsrc refsrc 0 PULSE(0 {vdd} {max(t0 - 0.1e-9, 0):.6e} 200p 200p {T_REF/2 - 200e-12:.6e} {T_REF:.6e})
-Rref refsrc ref_in 50
-Cpad ref_in 0 1p
+    lines.append(ref_source(vdd, t0))
+    lines.append(f"""* ring held by the bench until its preset release, through the core's en buffer
+Vl_ring_en l_ring_en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {vdd})
 * logic side: block outputs into the logic
 Aadc [l_ref l_div8 l_early {' '.join(f'l_ppi{k}' for k in range(8))}] [dref ddiv8 dearly {' '.join(f'dppi{k}' for k in range(8))}] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -406,17 +449,17 @@ Astim [dwe {' '.join(f'dwd{k}' for k in range(15, -1, -1))} {' '.join(f'daddr{k}
 .model stim d_source(input_file="{stim}")
 Alogic [{' '.join(din)}] [{' '.join(dout[::-1])}] tiavo_logic
 .model tiavo_logic d_cosim(simulation="{COSIM_LIB}" delay=100p)
-Adac [{' '.join(dout[:len(lout)])}] [{' '.join(lout)}] dacb
+Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)
 """)
     # uic: no DC operating point. When the operating point needs source stepping, XSPICE's
     # d_source outputs stay unknown for the whole run (doc/notes/loop-dsource-op.md); the
-    # core powers up from zero instead, with the ring held by en until the first REF edge.
+    # core powers up from zero instead, with the ring held until its release.
     # a 25 ps ceiling is 67 points a ring period (the kit notes ask at least 50 for frequency);
     # KLU cuts the solve time of the ~900-device core (no .noise runs in this deck)
-    # preset voltages: the bias and the ring's rails start at their values near the chosen
-    # code (from the tune run), so the loop does not wait microseconds for the bias filter
-    # (the ring's rails are recorded but not preset: with uic, rails held away from the
+    # preset voltages: the bias and its filter start at their values in the tune's start
+    # pass, held ring, so the loop does not wait microseconds for the bias filter (the
+    # ring's rails are recorded but not preset: with uic, rails held away from the
     # inverters' state stopped the first time step, doc/notes/loop-swaps.md)
     lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in preset.items()
                                    if ".xring." not in n))
@@ -426,8 +469,19 @@ Adac [{' '.join(dout[:len(lout)])}] [{' '.join(lout)}] dacb
             ["v(xcore.ref_det)", "v(clk_out)", "i(vdda)", "v(p0)", "v(p1)", "v(p2)", "v(acq)"] +
             [f"v(l_dac{k})" for k in range(10)] + [f"v(l_ppi{k})" for k in range(8)] +
             ["v(l_ppi_en)", "v(l_early)", "v(l_ref)"])
+    # The logic must have taken its writes before injection starts: the DAC and band it
+    # drives are checked one cycle ahead, and the run ends there when they are wrong.
+    want = bits(code, 10) + bits(band, 3)
+    nodes = [f"l_dac{k}" for k in range(10)] + [f"l_band{k}" for k in range(3)]
+    check = [f"meas tran chk_{n} find v({n}) at={t_check:.6e}" for n in nodes]
+    cond = " | ".join(f"(chk_{n} {'<' if v else '>'} {vdd/2})" for n, v in zip(nodes, want))
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-                 "option numdgt=9\nrun\n"
+                 "option numdgt=9\n"
+                 f"stop when time > {t_check + 0.2e-9:.6e}\nrun\n" + "\n".join(check) + "\n"
+                 f"if {cond}\n  echo \"logic_check: the logic did not drive the written "
+                 f"band {band} and code {code}\"\n  quit\nend\n"
+                 "echo \"logic_check: band and code as written\"\n"
+                 "delete all\nresume\n"
                  f"wrdata loop.dat {' '.join(vecs)}\n.endc\n.end\n")
     return "\n".join(lines), vecs
 
@@ -453,7 +507,7 @@ def main():
     if not os.path.isfile(COSIM_LIB):
         raise BenchError(f"missing {COSIM_LIB}: build it first (make -C rtl cosim)")
 
-    band, code, k_hz, f_code, f_reset = choose_code(d, hdr, net, vdd)
+    band, code, k_hz, f_code = choose_code(d, hdr, net, vdd)
     kff = 6.25e6 / k_hz                     # codes per edge of mean step
     kff_q4 = int(round(kff * 16))
     if not 0 < kff_q4 < 65536:
@@ -463,22 +517,26 @@ def main():
     print(f"cal_f_mhz = {f_code/1e6:.3f}")
     print(f"lsb_mhz = {k_hz/1e6:.4f}")
 
-    writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4)
-    # REF phase: the ring runs at the reset code until PRESET is written (first rising edge
-    # plus the logic and buffer delay), then at the chosen code; the first pulse meets
-    # whatever phase error that leaves (not a half-edge preset: loop_preset in pending).
-    # First REF edge at once, so that the logic's reset values (bias and ring on, fast) reach
-    # the core within its first nanosecond: with the first edge at 1 ns the bias clamps
-    # switched the preset core off, and it took 0.3 us to restart, with a tail of about 2 MHz
-    # over the next microsecond (doc/notes/loop-swaps.md, run 5d). Run t2 does not save the
-    # bias nodes, so that the core stays on from the start is not shown there.
+    # First REF edge at once, so that the logic's reset values (bias on, fast) reach the
+    # core within its first nanosecond (doc/notes/loop-swaps.md, run 5d).
     t0 = 0.15e-9
+    writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4)
+    delay, preset, f_start = start_pass(d, hdr, net, vdd, band, code, t0, n_inj_plan)
+    print(f"start_f_mhz = {f_start/1e6:.3f}")
+    t_en = t0 + (n_inj_plan - N_RELEASE) * T_REF + delay
+    t_check = t0 + (N_ARM - 0.25) * T_REF
     n_end = args.stop_cycle or (n_step + N_STEP + 2)
     t_end = t0 + n_end * T_REF
     stim = os.path.join(d, "stimulus.txt")
     stimulus(stim, t0, writes)
-    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim, TUNE_NODES["fine"])
+    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code)
     dt = run_ngspice(d, "loop.sp", deck)
+    with open(os.path.join(d, "loop.log")) as f:
+        logtext = f.read()
+    if "logic_check: band and code as written" not in logtext:
+        bad = [ln for ln in logtext.splitlines() if ln.startswith("logic_check")]
+        raise BenchError("the logic did not answer its register writes within "
+                         f"{t_check*1e9:.0f} ns: {bad or 'no check line in loop.log'}")
     print(f"loop_sim_s = {dt:.0f}")
 
     run = {"vdd": vdd, "vecs": vecs, "n_inj_plan": n_inj_plan, "n_step": n_step, "t0": t0,

@@ -230,6 +230,28 @@ def ring_phase(events, t):
     return np.interp(t, times, phase)
 
 
+def release_delay(events, t_at, target):
+    """Delay of a ring's start that puts its phase at t_at on target (mod 8 edges).
+
+    events are the ring's edges in a run started at some instant; the same ring started
+    delta later has phase ring_phase(events, t_at - delta) at t_at. The smallest delta >= 0
+    with that phase equal to target + 8 m (m an integer) is returned, in seconds.
+    """
+    times, phase = _unwrapped(events)
+    t_at = float(t_at)
+    if not np.isfinite(t_at) or not np.isfinite(target):
+        raise MeasureError("release_delay: t_at and target must be finite")
+    if not times[0] <= t_at <= times[-1]:
+        raise MeasureError(f"release_delay: {t_at:.6e} s is outside the edges "
+                           f"[{times[0]:.6e}, {times[-1]:.6e}] s")
+    now = float(np.interp(t_at, times, phase))
+    want = target + EDGES * np.floor((now - target) / EDGES)
+    if want < phase[0]:
+        raise MeasureError("release_delay: the run starts less than one ring period "
+                           "before t_at")
+    return t_at - float(np.interp(want, phase, times))
+
+
 def edges_per_cycle(events, t_ref):
     """Ring edges between consecutive reference instants (96 in integer mode)."""
     t_ref = _finite("t_ref", t_ref)

@@ -447,3 +447,41 @@ def test_spur_window_and_carrier():
     off = 0.9 + 0.9 * np.cos(2 * np.pi * 585e6 * t)      # ring 15 MHz off: no carrier at 600
     with pytest.raises(MeasureError, match="no carrier"):
         m.spur_dbc(t, off, F, F_REF, 0.0, 24 * T_REF)
+
+
+# ---------------------------------------------------------------------------- release_delay
+
+def test_release_delay_known_phase():
+    # ring starting with edge 0 at 1 ns, 600 MHz: at 10 ns its phase is 9 ns * 8 / T edges
+    t = grid(20e-9)
+    ev = m.edge_events(t, ring(t, delay=1e-9))
+    t_at = 10e-9
+    now = (t_at - 1e-9) / (T / 8)
+    for target in (0.5, 3.25, 6.5):
+        d = m.release_delay(ev, t_at, target)
+        assert 0 <= d < T
+        # the phase the delayed ring has at t_at is the target, mod 8
+        got = m.ring_phase(ev, np.array([t_at - d]))[0]
+        assert abs(((got - target + 4) % 8) - 4) < 0.02
+        # and the delay is the phase difference over the edge rate
+        assert abs(d - ((now - target) % 8) * T / 8) < 0.02 * T / 8
+
+
+def test_release_delay_sign():
+    # a target just below the present phase needs a short delay, not a period less one edge
+    t = grid(20e-9)
+    ev = m.edge_events(t, ring(t, delay=1e-9))
+    now = float(m.ring_phase(ev, np.array([10e-9]))[0])
+    assert m.release_delay(ev, 10e-9, now - 0.5) == pytest.approx(0.5 * T / 8, rel=0.05)
+    assert m.release_delay(ev, 10e-9, now + 0.5) == pytest.approx(7.5 * T / 8, rel=0.05)
+
+
+def test_release_delay_bad_inputs():
+    t = grid(20e-9)
+    ev = m.edge_events(t, ring(t, delay=1e-9))
+    with pytest.raises(MeasureError):
+        m.release_delay(ev, 30e-9, 0.5)          # after the last edge
+    with pytest.raises(MeasureError):
+        m.release_delay(ev, 10e-9, float("nan"))
+    with pytest.raises(MeasureError):
+        m.release_delay(ev, ev[0][1] + 1e-12, 0.5)   # under a period of run before it
