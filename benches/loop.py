@@ -75,7 +75,7 @@ P_DET = 0                    # the detector pair (ph2, ph6) is edge p + 2 for po
 
 COSIM_LIB = os.path.join(ROOT, "build", "rtl", "tiavo_cosim.so")
 CTRL_RUN, CTRL_INJ, CTRL_TRACK, CTRL_FF = 0x1, 0x2, 0x4, 0x8
-CTRL_SPREAD, CTRL_FAST = 0x20, 0x80
+CTRL_ACQ, CTRL_SPREAD, CTRL_FAST, CTRL_PRESET_PTR = 0x10, 0x20, 0x80, 0x800
 
 # Nodes preset in the loop run from their mean in the tune run near the chosen code: the bias
 # outputs behind their filter, the bias core, and the ring's starved rails.
@@ -383,7 +383,8 @@ def reg_writes(band, code, kff_q4):
     at the second rising edge after that (edge 3), so writes start at edge 4. The first
     write leaves the sequencer for manual mode with the bias on; the CTRL write at N_ARM
     starts injection with the pointer preset to P_DET, so the first pulse is at N_ARM + 1."""
-    ctrl = CTRL_RUN | CTRL_INJ | CTRL_TRACK | CTRL_FF | (CTRL_FAST if BIAS_FAST_LOCK else 0)
+    ctrl = (CTRL_RUN | CTRL_INJ | CTRL_TRACK | CTRL_FF | CTRL_ACQ | CTRL_PRESET_PTR |
+            (CTRL_FAST if BIAS_FAST_LOCK else 0))
     w = [(4, 0, CTRL_RUN | CTRL_FAST),                 # manual, bias on, filter bypassed
          (5, 1, (band << 10) | code),                  # PRESET
          (6, 3, kff_q4),                               # KFF
@@ -420,10 +421,10 @@ def stimulus(path, t0, writes):
 
 
 # tiavo_cosim's dout, bit 0 first (its header comment gives the layout); None is a spare
-DOUT = ([f"band{k}" for k in range(3)] + [f"dac{k}" for k in range(10)] +
-        [f"sel{k}" for k in range(8)] + ["w0", "w1", "inj_en", "ppi_en", "ring_en", "bias_en",
-        "bias_fast", "locked", "cal_fail", "ring_dead", "p0", "p1", "p2", "s0", "s1", "s2",
-        "acq"] + [f"rd{k}" for k in range(16)])
+DOUT = (["band0", "band1"] + [f"dac{k}" for k in range(10)] + [f"sel{k}" for k in range(8)] +
+        ["w0", "w1", "inj_en", "ppi_en", "ring_en", "bias_en", "bias_fast", "locked",
+         "cal_fail", "ring_dead", "p0", "p1", "p2", "s0", "s1", "s2", "acq", "band2"] +
+        [f"rd{k}" for k in range(16)])
 # outputs that reach the core through the interface buffers; ring_en does not: the bench
 # holds the ring itself until its preset release
 TO_CORE = {f"band{k}" for k in range(3)} | {f"dac{k}" for k in range(10)} | \

@@ -1,32 +1,34 @@
 `timescale 1ns/1ps
-// Pointer acquisition from the PPI, and the walk to a detector-valid edge (R8).
-// ppi_en is high while acquiring (acq, inj and run set, pointer not acquired). ppi_seen
-// records, on each rising edge of REF, that ppi_en was already high before that edge, i.e.
-// that the PPI sampled at that edge; on the following REF low, load_now asks the pointer to
-// load decoded + offset (and sel), so the first pulse lands on that edge at the next rising
-// edge.
-// Decode: q_k = 1 when ph_k was above ph_(k+4); ideally four ones in a circular run
-// q_(e-3)..q_e, where e is the most recent edge to cross. Each candidate e is scored
-// 2 * (bits matching that pattern) + (q_e & ~q_(e+1)); the best score wins, the lowest e on
-// a tie. One bubble inside the run or a stray one away from it leaves the true e at 7
-// matches and every other candidate at 5. A fifth one just after the run decodes as e+1, a
-// missing last one as e-1: in both the pair (e+1, e+5) or (e, e+4) is at its crossing.
-// Walk: in integer mode (spread = 0), once acquired, with the pointer on neither P_det nor
-// P_det + 4, a step of +/-1 toward the nearer of them is issued once every 16 cycles
-// (i_walk lasts one cycle; +1 when the distance forward is 1 or 2 edges, else -1).
+// ============================================================================
+// tiavo_acq.sv : pointer acquisition from the PPI, walk to a valid edge
+// ============================================================================
+// acquiring is high while acq, inj and run are set and the pointer is not acquired.
+// ppi_seen records that acquiring was already high before a rising edge, so the PPI sampled
+// there; on the following REF low load_now loads decoded + offset and sel, and the first
+// pulse lands on that edge at the next rising edge.
+// Decode: q_k = 1 when ph_k was above ph_(k+4), ideally four ones q_(e-3)..q_e, where e is
+// the most recent edge to cross. Each candidate e scores 2 * (bits matching) +
+// (q_e & ~q_(e+1)), and the lowest e wins a tie. One bubble inside the run or a stray one
+// away from it leaves the true e at 7 matches and every other at 5.
+// With preset set (manual mode only) the pointer loads P_det at the first REF low, without
+// waiting for a PPI sample: the transistor loop bench starts its ring on a known edge.
+// The walk steps +/-1 once every 16 cycles toward the nearer of P_det and P_det + 4, in
+// integer mode only.
 module tiavo_acq (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              run,
   input  logic              inj,
   input  logic              acq,
+  input  logic              preset,
   input  logic              spread,
   input  logic              acquired,
   input  logic [7:0]        ppi,
   input  logic [2:0]        ppi_off,
   input  logic [2:0]        p_det,
   input  logic [2:0]        pointer,
-  output logic              ppi_en,
+  output logic              acquiring,
+  output logic [2:0]        dec,
   output logic              load_now,   // REF-low domain: load the pointer on this falling edge
   output logic [2:0]        load_p,     // decoded edge + offset, mod 8
   output logic              walking,
@@ -34,11 +36,10 @@ module tiavo_acq (
 );
   logic       ppi_seen;
   logic [3:0] wcnt;
-  logic [2:0] dec;
   logic [2:0] gap;  // P_det - pointer, mod 4, in 0..3
 
-  assign ppi_en   = run & inj & acq & ~acquired;
-  assign load_now = ppi_en & ppi_seen;
+  assign acquiring = run & inj & acq & ~acquired;
+  assign load_now  = acquiring & (ppi_seen | preset);
 
   // best score of the four-ones pattern, lowest e on a tie
   function automatic logic [2:0] decode(input logic [7:0] q);
@@ -61,11 +62,11 @@ module tiavo_acq (
   endfunction
 
   assign dec    = decode(ppi);
-  assign load_p = dec + ppi_off;
+  assign load_p = preset ? p_det : dec + ppi_off;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) ppi_seen <= 1'b0;
-    else        ppi_seen <= ppi_en;
+    else        ppi_seen <= acquiring;
 
   assign gap    = {1'b0, 2'(p_det - pointer)};
   assign walking = run & inj & acq & acquired & ~spread & (gap != 3'd0);

@@ -1,12 +1,11 @@
 `timescale 1ns/1ps
-// Injection pointer, REF-low domain (falling edge of ref_clk).
-// On each falling edge: p <= (p + i) mod 8, or p <= load_p on acquisition; sel <= one-hot of
-// the new p when inj and acquired, else 0. sel is therefore stable from just after the
-// falling edge to the next one: the pulse generators' latches (transparent while REF is
-// low) pass it to the next rising edge, where the pulse lands on edge p.
-// pulse_p / pulse_on keep the pointer and the firing of the pulse just launched (the one at
-// the rising edge before this falling edge): the detector decision about that pulse is
-// retimed on this REF low and read by tracking at the next rising edge.
+// ============================================================================
+// tiavo_pointer.sv : injection pointer and one-hot sel, REF low
+// ============================================================================
+// sel is loaded on the falling edge and held to the next one, so the pulse generators'
+// latches pass it to the next rising edge, where the pulse lands on edge p.
+// pulse_p and pulse_on keep the pulse just launched, whose detector decision is retimed on
+// this REF low and read by tracking at the next rising edge.
 module tiavo_pointer (
   input  logic              clk,        // ref_clk; this block uses its falling edge
   input  logic              rst_n,

@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
-// Self-checking Icarus smoke bench of tiavo_ctrl (and of the tiavo_cosim packing).
-// REF is 50 MHz: rising edges at 20k ns, falling edges at 20k + 10 ns. The bench drives the
-// register bus on falling edges and samples outputs 2 ns after each edge. Pointer, step and
-// acquired are read through hierarchical references. The last line printed is
-// "N passed, M failed".
+// ============================================================================
+// tiavo_ctrl_smoke_tb.sv : manual-mode smoke bench of tiavo_ctrl
+// ============================================================================
+// REF rises at 20k + 10 ns. The bus changes on falling edges, and outputs are sampled 2 ns
+// after an edge. The last line printed is "N passed, M failed".
 module tiavo_ctrl_smoke_tb;
   logic        rst_n;            // X until the bench drives it low at t = 0
   logic        ref_clk = 1'b0, div8_clk = 1'b0, bb_early = 1'b0, reg_we = 1'b0;
@@ -11,11 +11,12 @@ module tiavo_ctrl_smoke_tb;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic [15:0] reg_rdata;
-  logic [1:0]  band, w;
+  logic [2:0]  band;
+  logic [1:0]  w;
   logic [9:0]  dac;
   logic [7:0]  sel;
   logic        inj_en, ppi_en, ring_en, bias_en, bias_fast, locked, cal_fail, ring_dead;
-  logic [38:0] dout;
+  logic [53:0] dout;
 
   tiavo_ctrl dut (.*);
   tiavo_cosim cos (.din({reg_we, reg_wdata, reg_addr, ppi, bb_early, div8_clk, rst_n, ref_clk}),
@@ -36,7 +37,7 @@ module tiavo_ctrl_smoke_tb;
   wire [2:0]        ptr  = dut.p;
   wire signed [2:0] step = dut.i;
   wire              acqd = dut.acquired;
-  wire [35:0] outs = {reg_rdata, band, dac, sel, w, inj_en, ppi_en, ring_en, bias_en,
+  wire [36:0] outs = {reg_rdata, band, dac, sel, w, inj_en, ppi_en, ring_en, bias_en,
                       bias_fast, locked, cal_fail, ring_dead};
 
   // --- continuous monitors: no X after reset, cosim packing equal to the top's outputs
@@ -46,13 +47,19 @@ module tiavo_ctrl_smoke_tb;
     #2;
     n_mon++;
     if ($isunknown(outs) || $isunknown(dout)) n_x++;
-    if (dout !== {2'b00, acqd, step, ptr, ring_dead, cal_fail, locked, bias_fast, bias_en,
-                  ring_en, ppi_en, inj_en, w, sel, dac, band}) n_pack++;
+    if (dout !== {reg_rdata, band[2], acqd, step, ptr, ring_dead, cal_fail, locked, bias_fast,
+                  bias_en, ring_en, ppi_en, inj_en, w, sel, dac, band[1:0]}) n_pack++;
   end
 
   // n rising edges, then 2 ns for the registers to settle
   task automatic cycles(input int n);
     repeat (n) @(posedge ref_clk);
+    #2;
+  endtask
+
+  // the next falling edge, where dac and band move
+  task automatic ref_low();
+    @(negedge ref_clk);
     #2;
   endtask
 
@@ -123,14 +130,18 @@ module tiavo_ctrl_smoke_tb;
     #1;
     mon_on = 1'b1;
     check(!$isunknown(outs), "no X on any output while rst_n is low");
-    check(dac == 10'h200 && band == 2'b01 && sel == 8'h00 && w == 2'd2 && !inj_en && !ppi_en
+    check(dac == 10'h200 && band == 3'd2 && sel == 8'h00 && w == 2'd2 && !inj_en && !ppi_en
           && ring_en && bias_en && bias_fast && !locked && !cal_fail && !ring_dead,
-          "reset output values (run and fast set: bias and ring on, filter bypassed)");
+          "reset output values (BIAS: bias and ring on, filter bypassed)");
     #44 rst_n = 1'b1;
     cycles(3);
-    rdall(); check(r[0] == 16'h0081 && r[1] == 16'h0600 && r[2] == 16'h0000 && r[3] == 16'h0000 &&
-          r[4] == 16'h0008 && r[5] == 16'h0006 && r[6] == 16'h0002 && r[7] == 16'h000c,
+    rdall(); check(r[0] == 16'h0581 && r[1] == 16'h0a00 && r[2] == 16'h0000 && r[3] == 16'h0000 &&
+          r[4] == 16'h0008 && r[5] == 16'h0006 && r[6] == 16'h0002 && r[7] == 16'h000c &&
+          r[8] == 16'd1966 && r[9] == 16'd1600 && r[10] == 16'd500 && r[11] == 16'd0,
           "register reset values");
+    check(r[15][7:5] == 3'd0 && bias_fast, "sequencer in BIAS after reset");
+    wr(0, 16'(RUN));
+    rdall(); check(r[15][7:5] == 3'd6 && !bias_fast && ring_en, "CTRL.auto = 0: manual mode");
 
     // ---------------- refused writes
     wr(2, 16'd1);            rdall(); check(r[2] == 16'h0000 && r[15][0], "MSTEP = +1 refused");
@@ -139,6 +150,14 @@ module tiavo_ctrl_smoke_tb;
     wr(4, 16'd0);            rdall(); check(r[4] == 16'h0008 && r[15][0], "TRACK T = 0 refused");
     wr(15, 16'hffff);        rdall(); check(r[15][0], "write to STATUS refused");
     wr(6, 16'd3);            rdall(); check(r[6] == 16'd3 && w == 2'd3 && !r[15][0], "W taken, status cleared");
+    wr(7, 16'd13);           rdall(); check(r[7] == 16'd12 && r[15][0], "N = 13 refused");
+    wr(9, 16'd1601);         rdall(); check(r[9] == 16'd1600 && r[15][0], "odd PERIOD refused");
+    wr(9, 16'd62);           rdall(); check(r[9] == 16'd1600 && r[15][0], "PERIOD = 62 refused");
+    wr(8, 16'd4096);         rdall(); check(r[8] == 16'd1966 && r[15][0], "DEPTH = 4096 refused");
+    wr(10, 16'd0);           rdall(); check(r[10] == 16'd500 && r[15][0], "BWAIT = 0 refused");
+    wr(11, 16'd5);           rdall(); check(r[11] == 16'd0 && r[15][0], "write to LOSS refused");
+    wr(6, 16'd4);            rdall(); check(r[6] == 16'd3 && r[15][0], "W = 4 refused");
+    wr(0, 16'h1000);         rdall(); check(r[0] == 16'(RUN) && r[15][0], "CTRL bit 12 refused");
     wr(6, 16'd2);
     wr(0, 16'(RUN));  #2     check(ring_en && bias_en && !inj_en && sel == 8'h00, "run: ring_en, bias_en");
 
@@ -153,6 +172,20 @@ module tiavo_ctrl_smoke_tb;
     acquire(run_of(6) | 8'(1 << 0),  (6 + 6) % 8, "stray one at e+2");
     acquire(run_of(2) | 8'(1 << 5),  (2 + 6) % 8, "stray one at e+3");
     acquire(run_of(3) | 8'(1 << 4),  (4 + 6) % 8, "fifth one at e+1 (pair at its crossing)");
+
+    // ---------------- preset pointer (CTRL[11]): P_det loads on the REF low after the write
+    wr(0, 16'd0);
+    wr(5, 16'((3 << 3) | 6));
+    @(negedge ref_clk); #2;
+    ppi = run_of(0);
+    @(negedge ref_clk);
+    reg_addr = 4'd0; reg_wdata = 16'(RUN | INJ | ACQ | 16'h0800); reg_we = 1'b1;
+    @(posedge ref_clk);
+    @(negedge ref_clk); reg_we = 1'b0; #2;
+    check(acqd === 1'b1 && ptr == 3'd3 && sel === 8'h08,
+          $sformatf("preset pointer: P_det 3 loaded on the first REF low (pointer %0d, sel %b)", ptr, sel));
+    wr(0, 16'd0);
+    wr(5, 16'h0006);
 
     // ---------------- integer mode: walk to a detector-valid edge (P_det = 0: edges 0, 4)
     walk(run_of(5), 3, 4, 1, "walk 3 -> 4");
@@ -196,8 +229,11 @@ module tiavo_ctrl_smoke_tb;
     wr(5, 16'((4 << 3) | 6));                       // P_det = 4: pointer valid as is
     cycles(40);
     check(ptr == 3'd4, "pointer on P_det = 4");
+    d0 = dac;
     wr(1, 16'h0400 | 16'd500);  cycles(2);
-    rdall(); check(dac == 10'd500 && band == 2'd1 && r[14] == 16'd500, "PRESET write loads track code and dac");
+    check(d0 != 10'd500 && dac == d0, "dac holds through the rising edge");
+    ref_low();
+    rdall(); check(dac == 10'd500 && band == 3'd1 && r[14] == 16'd500, "PRESET write loads track code and dac");
     wr(0, 16'(RUN | INJ | ACQ | TRK));
     bb_early = 1'b1; cycles(80); bb_early = 1'b0;
     wr(0, 16'(RUN | INJ | ACQ)); cycles(2);
@@ -208,7 +244,7 @@ module tiavo_ctrl_smoke_tb;
     check(dac > d0, $sformatf("80 late decisions on P_det: dac %0d -> %0d (up)", d0, dac));
     // P_det + 4: decision inverted
     wr(5, 16'((0 << 3) | 6));                       // P_det = 0: pointer 4 = P_det + 4
-    d0 = dac;
+    #1 d0 = dac;
     wr(0, 16'(RUN | INJ | ACQ | TRK));
     bb_early = 1'b1; cycles(80); bb_early = 1'b0;
     wr(0, 16'(RUN | INJ | ACQ)); cycles(2);
@@ -216,13 +252,13 @@ module tiavo_ctrl_smoke_tb;
     // invalid pointer: spread with m = 0 holds the pointer (i = 0, no walk) on 4; P_det = 2
     wr(2, 16'd0);
     wr(5, 16'((2 << 3) | 6));
-    d0 = dac;
+    #1 d0 = dac;
     wr(0, 16'(RUN | INJ | ACQ | SPR | TRK));
     bb_early = 1'b1; cycles(80); bb_early = 1'b0;
     check(ptr == 3'd4 && dac == d0, $sformatf("80 early decisions on an invalid pointer ignored (dac %0d)", dac));
     // threshold: T = 2 gives one LSB per 2 decisions
     wr(4, 16'd2); wr(5, 16'((4 << 3) | 6)); wr(0, 16'(RUN | INJ | ACQ | TRK));
-    d0 = dac; bb_early = 1'b1; cycles(20); bb_early = 1'b0;
+    #1 d0 = dac; bb_early = 1'b1; cycles(20); bb_early = 1'b0;
     wr(0, 16'(RUN | INJ | ACQ)); cycles(2);
     check(d0 - dac >= 9 && d0 - dac <= 11, $sformatf("T = 2: 20 early decisions -> dac down %0d", d0 - dac));
 
@@ -234,7 +270,7 @@ module tiavo_ctrl_smoke_tb;
     wr(3, 16'h0068);                                // 6.5 codes per edge: -3.12 -> -3
     cycles(2);
     check(dac == 10'd497, $sformatf("feed-forward: dac = 500 + round(-0.48 * 6.5) = %0d", dac));
-    wr(1, 16'h0400 | 16'd1); cycles(2);
+    wr(1, 16'h0400 | 16'd1); cycles(2); ref_low();
     check(dac == 10'd0, "feed-forward: clamp at 0");
     wr(0, 16'd0); cycles(2);
     check(sel == 8'h00 && !inj_en && !ring_en, "CTRL = 0 stops pulses and the ring");
