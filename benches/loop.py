@@ -341,14 +341,17 @@ def choose_code(d, hdr, net, vdd):
     return b, code, k_hz, f_code
 
 
-def start_pass(d, hdr, net, vdd, band, code, t0, n_first):
+def start_pass(d, hdr, net, vdd, band, code, t0):
     """The ring released at the chosen code against a running REF, injection off.
 
-    Returns the delay of the loop's release after this run's that puts the ring PRESET_ERR
-    edges early against the detector's pair at the first pulse (REF edge n_first), and the
-    mean of each preset node over the cycle before the release."""
+    The ring is released N_RELEASE cycles before REF edge n_first here, as in the loop, and
+    only the phase between the two matters, so the run starts two cycles before the
+    release. Returns the delay of the loop's release after this run's that puts the ring
+    PRESET_ERR edges early against the detector's pair at the first pulse, the mean of each
+    preset node over the half cycle before the release, and the ring's frequency then."""
+    n_first = 2 + N_RELEASE
     t_en = t0 + (n_first - N_RELEASE) * T_REF
-    t_stop = t0 + (n_first + 2) * T_REF
+    t_stop = t0 + (n_first + 1) * T_REF
     deck = tune_deck(hdr, net, vdd, [(band, code)], t_stop * 1e9, start=(t0, t_en))
     dt = run_ngspice(d, "tune_start.sp", deck)
     os.replace(os.path.join(d, "tune.dat"), os.path.join(d, "tune_start.dat"))
@@ -356,7 +359,7 @@ def start_pass(d, hdr, net, vdd, band, code, t0, n_first):
              ["v(xcore.ref_det)"])
     w = ms.read_wrdata(os.path.join(d, "tune_start.dat"), names)
     t = w["time"]
-    held = (t >= t_en - T_REF) & (t <= t_en)
+    held = (t >= t_en - T_REF / 2) & (t <= t_en)
     preset = {n: float(w[f"v({n})"][held].mean()) for n in PRESET_NODES}
     events = ms.edge_events(t, [w[f"v(xcore.ph{k})"] for k in range(8)], t0=t_en + 2e-9)
     t_ref = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
@@ -365,10 +368,10 @@ def start_pass(d, hdr, net, vdd, band, code, t0, n_first):
         raise BenchError(f"tune start: {len(t_ref)} detector clock edges, {n_first + 1} needed")
     t_first = t_ref[n_first]
     delay = ms.release_delay(events, t_first, P_DET + C_OFF + PRESET_ERR)
-    x = events[0][events[0] > t_first - 2 * T_REF]
+    x = events[0][events[0] > t_first - T_REF]
     f_start = (len(x) - 1) / (x[-1] - x[0]) / 8
-    log(f"tune start: release {(t_en)*1e9:.3f} ns, {f_start/1e6:.2f} MHz over the last two "
-        f"cycles, loop release {delay*1e12:.0f} ps later ({dt:.0f} s)")
+    log(f"tune start: release {(t_en)*1e9:.3f} ns, {f_start/1e6:.2f} MHz over the cycle before "
+        f"edge {n_first}, loop release {delay*1e12:.0f} ps later ({dt:.0f} s)")
     return delay, preset, f_start
 
 
@@ -385,7 +388,8 @@ def reg_writes(band, code, kff_q4):
     starts injection with the pointer preset to P_DET, so the first pulse is at N_ARM + 1."""
     ctrl = (CTRL_RUN | CTRL_INJ | CTRL_TRACK | CTRL_FF | CTRL_ACQ | CTRL_PRESET_PTR |
             (CTRL_FAST if BIAS_FAST_LOCK else 0))
-    w = [(4, 0, CTRL_RUN | CTRL_FAST),                 # manual, bias on, filter bypassed
+    fast = CTRL_FAST if BIAS_FAST_LOCK else 0
+    w = [(4, 0, CTRL_RUN | fast),                      # manual, bias on, filter as in lock
          (5, 1, (band << 10) | code),                  # PRESET
          (6, 3, kff_q4),                               # KFF
          (7, 5, (P_DET << 3) | PPI_OFS),               # PTR
@@ -522,7 +526,7 @@ def main():
     # core within its first nanosecond (doc/notes/loop-swaps.md, run 5d).
     t0 = 0.15e-9
     writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4)
-    delay, preset, f_start = start_pass(d, hdr, net, vdd, band, code, t0, n_inj_plan)
+    delay, preset, f_start = start_pass(d, hdr, net, vdd, band, code, t0)
     print(f"start_f_mhz = {f_start/1e6:.3f}")
     t_en = t0 + (n_inj_plan - N_RELEASE) * T_REF + delay
     t_check = t0 + (N_ARM - 0.25) * T_REF

@@ -1,39 +1,43 @@
-Tiavo ring: free-running range, edge spacing at the 600 MHz code, start from the latched state and from a supply ramp
-* Cells: tiavo_ring, tiavo_bias (no models or block files are included here: signoff, or
-* benches/blocks/run.sh for local runs, puts the corner header after this title line).
+Tiavo ring: free-running range, 600 MHz code, edge spacing, supply step and start-up
+* Cells: tiavo_ring, tiavo_bias; the corner header comes from signoff, or from
+* benches/blocks/run.sh after this title line. tiavo_ring_load is a bench model, not a cell,
+* so the deck includes it by path (ROOT must name the project root, as signoff sets it).
 * Everything runs from the parameter vdd. Band, code and en reach the ring through
-* sky130_fd_sc_hd__buf_1 cells fed from ideal levels; every ph node carries an inverter-gate
-* replica (nfet 0.42/0.15 + pfet 0.84/0.15) plus 2 fF; injection inputs idle.
-* Runs (one transient each, trap, step at most 25 ps: over 60 steps a period up to 650 MHz):
-*   fmin: band 0, code 0; fmax: band 3, code 1023 (en released at 0.5 ns, f over 3 periods
-*   from 20 ns, once the bias has taken up the kick of the ring start);
-*   600 MHz code: band 1 code 512, then the band whose middle is nearest, then a second code
-*   and a linear interpolation to the code nearest 600 MHz; at that code the eight rising
-*   crossings at vdd/2 after 20 ns give edge_err_ps = max_k |t_k - t_0 - k T/8|, port order;
-*   latch: band 0, code 0, en = 1 from t = 0, started from a_k = b_k (.ic);
-*   ramp: band 0, code 0, every source (supply, en, levels) ramps from 0 V to vdd in 1 us;
-*   the .ic values are then all 0 V, which is the operating point at t = 0 itself, so no
-*   state is imposed; f over 3 periods from 1.045 us.
+* sky130_fd_sc_hd__buf_1 cells fed from ideal levels; ph0..ph7 carry tiavo_ring_load;
+* injection inputs idle. The bias runs with fast = 1.
+* f is taken over 3 periods of ph0 from 20 ns (en released at 0.5 ns), once the bias has
+* taken up the kick of the ring start.
+* The 600 MHz code is found as the logic finds it: band by SAR at code 256 (largest band with
+* f <= 600 MHz), then code by two secant steps from codes 256 and 768 of that band. At that
+* code: the eight rising crossings at vdd/2 after 20 ns give edge_err_ps = max_k |t_k - t_0 -
+* k T/8| in port order; lsb_mhz is the mean step over codes 256..768; then the ring and bias
+* supply drops 50 mV in 1 ns at 30 ns and df_dvdd_mhz_per_v compares f over 3 periods from
+* 32 ns with f before the step.
+* latch: band 0, code 0, en high from t = 0, started from a_k = b_k (.ic on stage 0);
+* ramp: band 0, code 0, every source ramps from 0 V to vdd in 1 us, no state imposed; f over
+* 3 periods from 1.045 us.
 * A figure is printed only when its crossings were found (a ring that does not oscillate
 * prints nothing for it and the bench fails).
+.include $ROOT/spice/tiavo_ring_load.sp
 .option method=trap
-.param band=0 code=0 ramp=0 latch=0
+.param band=0 code=0 ramp=0 latch=0 dstep=0
 .csparam vdd0={vdd}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
-.func lvl(on) {vdd*on}
-* supply: DC, or a 0 -> vdd ramp over 1 us (ramp = 1)
+
+* ---- supplies: DC, or a 0 -> vdd ramp over 1 us (ramp = 1); ring and bias step by dstep
 Vsup vdd_s 0 PWL(0 {vdd*(1-ramp)} 1u {vdd})
-Vring vdd_s vdd_r 0
-Vbias vdd_s vdd_b 0
+Vring vdd_s vdd_r PWL(0 0 30n 0 31n {dstep})
+Vbias vdd_s vdd_b PWL(0 0 30n 0 31n {dstep})
 Vlog vdd_s vdd_l 0
-* ideal levels, scaled from the (ramping) supply, into kit buffers; the bias is enabled
-* from t = 0 (fast = 1); ring en released at 0.5 ns
-* unless the run starts latched (en high from t = 0) or ramps (en follows the supply)
+
+* ---- ideal levels into kit buffers
+* en released at 0.5 ns, unless the run starts latched or ramps (en follows the supply)
 Bben ben_i 0 V = v(vdd_s)
 Ben en_i 0 V = v(vdd_s) * ((ramp + latch > 0) ? 1 : min(max((time - 0.5n)/50p, 0), 1))
 Bfast fast 0 V = v(vdd_s)
 Bb0 b0_i 0 V = v(vdd_s) * bit(band, 0)
 Bb1 b1_i 0 V = v(vdd_s) * bit(band, 1)
+Bb2 b2_i 0 V = v(vdd_s) * bit(band, 2)
 Bd0 d0_i 0 V = v(vdd_s) * bit(code, 0)
 Bd1 d1_i 0 V = v(vdd_s) * bit(code, 1)
 Bd2 d2_i 0 V = v(vdd_s) * bit(code, 2)
@@ -48,6 +52,7 @@ Xuen en_i 0 0 vdd_l vdd_l en sky130_fd_sc_hd__buf_1
 Xuben ben_i 0 0 vdd_l vdd_l ben sky130_fd_sc_hd__buf_1
 Xub0 b0_i 0 0 vdd_l vdd_l b0 sky130_fd_sc_hd__buf_1
 Xub1 b1_i 0 0 vdd_l vdd_l b1 sky130_fd_sc_hd__buf_1
+Xub2 b2_i 0 0 vdd_l vdd_l b2 sky130_fd_sc_hd__buf_1
 Xud0 d0_i 0 0 vdd_l vdd_l d0 sky130_fd_sc_hd__buf_1
 Xud1 d1_i 0 0 vdd_l vdd_l d1 sky130_fd_sc_hd__buf_1
 Xud2 d2_i 0 0 vdd_l vdd_l d2 sky130_fd_sc_hd__buf_1
@@ -58,39 +63,17 @@ Xud6 d6_i 0 0 vdd_l vdd_l d6 sky130_fd_sc_hd__buf_1
 Xud7 d7_i 0 0 vdd_l vdd_l d7 sky130_fd_sc_hd__buf_1
 Xud8 d8_i 0 0 vdd_l vdd_l d8 sky130_fd_sc_hd__buf_1
 Xud9 d9_i 0 0 vdd_l vdd_l d9 sky130_fd_sc_hd__buf_1
+
+* ---- ring, bias and the core's load
 Xbias vdd_b 0 ben fast vbn vbp tiavo_bias
-Xring vdd_r 0 en vbn vbp b0 b1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+Xring vdd_r 0 en vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + 0 0 0 0 0 0 0 0
 + vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring
-* next-stage replica on every ph node
-XLN0 0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XLP0 vdd_l ph0 vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-CL0 ph0 0 2f
-XLN1 0 ph1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XLP1 vdd_l ph1 vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-CL1 ph1 0 2f
-XLN2 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XLP2 vdd_l ph2 vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-CL2 ph2 0 2f
-XLN3 0 ph3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XLP3 vdd_l ph3 vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-CL3 ph3 0 2f
-XLN4 0 ph4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XLP4 vdd_l ph4 vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-CL4 ph4 0 2f
-XLN5 0 ph5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XLP5 vdd_l ph5 vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-CL5 ph5 0 2f
-XLN6 0 ph6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XLP6 vdd_l ph6 vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-CL6 ph6 0 2f
-XLN7 0 ph7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XLP7 vdd_l ph7 vdd_l vdd_l sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-CL7 ph7 0 2f
-* start state, set on stage 0 only (the operating point carries it down the ring): latch = 1
-* gives a0 = b0 high, hence a_k = b_k in every stage; otherwise a0 low, b0 high (the en = 0
-* state); 0 V in a ramp run
+Xload vdd_r 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring_load
+
+* ---- start state on stage 0 only: latch = 1 gives a0 = b0 high (a_k = b_k in every
+* stage), otherwise the en = 0 state; 0 V in a ramp run
 .param hi={vdd*(1-ramp)}
 .ic v(ph0)={hi*latch} v(ph4)={hi}
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
@@ -101,27 +84,36 @@ let vh = $&vdd0/2
 let fr = 0
 let ta = 0
 let tb = 0
+let fnow = 0
 let fmin = 0
 let fmax = 0
 let f1 = 0
 let f2 = 0
+let f3 = 0
 let c1 = 0
 let c2 = 0
-let bsel = 1
+let c3 = 0
+let bsel = 0
+let btry = 0
+let bbit = 4
+let fsel = -1
 let cbest = 0
 let per = 0
 let eerr = 0
 let tk = 0
-let tz = 0
 let dk = 0
 let k = 0
 let ok = 0
-let tdk = 0
+let lsb = 0
+let fstep = 0
+let dfdv = 0
+let nrun = 0
+
 * ---- fmin: band 0, code 0
 alterparam band = 0
 alterparam code = 0
 reset
-tran 25p 33n 0 25p
+tran 25p 36n 0 25p
 let ta = -1
 let tb = -1
 meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
@@ -130,8 +122,9 @@ if (ta > 0) & (tb > ta)
   let fmin = 3/(tb - ta)/1e6
   echo fmin_mhz = $&fmin
 end
-* ---- fmax: band 3, code 1023
-alterparam band = 3
+
+* ---- fmax: band 7, code 1023
+alterparam band = 7
 alterparam code = 1023
 reset
 tran 25p 30n 0 25p
@@ -143,47 +136,47 @@ if (ta > 0) & (tb > ta)
   let fmax = 3/(tb - ta)/1e6
   echo fmax_mhz = $&fmax
 end
-* ---- 600 MHz code: band 1 code 512 first
-alterparam band = 1
-alterparam code = 512
-reset
-tran 25p 30n 0 25p
-let ta = -1
-let tb = -1
-meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
-meas tran tb when v(ph0)=$&vh rise=4 td=20n > /dev/null
-let f1 = -1
-if (ta > 0) & (tb > ta)
-  let f1 = 3/(tb - ta)/1e6
-end
-let c1 = 512
-let bsel = 1
-* a band spans about 150 MHz at 0.15 MHz a code: move one band when 600 MHz is far off
-if (f1 > 0) & (f1 < 540)
-  let bsel = 2
-end
-if f1 > 660
-  let bsel = 0
-end
-if bsel <> 1
-  alterparam band = $&bsel
+
+* ---- band by SAR at code 256: keep a bit while f stays at or below 600 MHz
+alterparam code = 256
+while bbit >= 1
+  let btry = bsel + bbit
+  alterparam band = $&btry
   reset
-  tran 25p 30n 0 25p
+  tran 25p 36n 0 25p
   let ta = -1
   let tb = -1
   meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
   meas tran tb when v(ph0)=$&vh rise=4 td=20n > /dev/null
-  let f1 = -1
+  let fnow = -1
   if (ta > 0) & (tb > ta)
-    let f1 = 3/(tb - ta)/1e6
+    let fnow = 3/(tb - ta)/1e6
+  end
+  if (fnow > 0) & (fnow <= 600)
+    let bsel = btry
+    let fsel = fnow
+  end
+  let bbit = floor(bbit/2)
+end
+alterparam band = $&bsel
+if fsel < 0
+  reset
+  tran 25p 36n 0 25p
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
+  meas tran tb when v(ph0)=$&vh rise=4 td=20n > /dev/null
+  if (ta > 0) & (tb > ta)
+    let fsel = 3/(tb - ta)/1e6
   end
 end
-* second point 256 codes toward 600 MHz, then the interpolated code
+echo band600 = $&bsel
+
+* ---- code: secant from codes 256 and 768, twice
+let c1 = 256
+let f1 = fsel
 let c2 = 768
-if f1 > 600
-  let c2 = 256
-end
-alterparam code = $&c2
+alterparam code = 768
 reset
 tran 25p 30n 0 25p
 let ta = -1
@@ -194,22 +187,59 @@ let f2 = -1
 if (ta > 0) & (tb > ta)
   let f2 = 3/(tb - ta)/1e6
 end
-if (f1 > 0) & (f2 > 0)
-  let cbest = floor(c1 + (600 - f1)*(c2 - c1)/(f2 - f1) + 0.5)
-  if cbest < 0
-    let cbest = 0
+if (f1 > 0) & (f2 > f1)
+  let lsb = (f2 - f1)/512
+  echo lsb_mhz = $&lsb
+  let c3 = floor(c1 + (600 - f1)/lsb + 0.5)
+  if c3 < 0
+    let c3 = 0
   end
-  if cbest > 1023
-    let cbest = 1023
+  if c3 > 1023
+    let c3 = 1023
   end
-  alterparam code = $&cbest
+  alterparam code = $&c3
   reset
   tran 25p 30n 0 25p
   let ta = -1
   let tb = -1
   meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
   meas tran tb when v(ph0)=$&vh rise=4 td=20n > /dev/null
+  let f3 = -1
   if (ta > 0) & (tb > ta)
+    let f3 = 3/(tb - ta)/1e6
+  end
+  * second secant step through the nearer of the two first points
+  let cbest = c3
+  if f3 > 0
+    if abs(600 - f1) < abs(600 - f2)
+      let c2 = c1
+      let f2 = f1
+    end
+    if abs(c3 - c2) > 0
+      let cbest = floor(c3 + (600 - f3)*(c3 - c2)/(f3 - f2) + 0.5)
+    end
+    if cbest < 0
+      let cbest = 0
+    end
+    if cbest > 1023
+      let cbest = 1023
+    end
+  end
+
+  * ---- final run at the 600 MHz code, with the 50 mV supply step at 30 ns
+  alterparam code = $&cbest
+  alterparam dstep = 0.05
+  reset
+  tran 25p 40n 0 25p
+  alterparam dstep = 0
+  echo code600 = $&cbest
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
+  meas tran tb when v(ph0)=$&vh rise=4 td=20n > /dev/null
+  if (ta > 0) & (tb > ta) & (tb < 30n)
+    let fnow = 3/(tb - ta)/1e6
+    echo f600_mhz = $&fnow
     let per = (tb - ta)/3
     let eerr = 0
     let ok = 1
@@ -231,14 +261,24 @@ if (f1 > 0) & (f2 > 0)
       let eerr = eerr*1e12
       echo edge_err_ps = $&eerr
     end
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ph0)=$&vh rise=1 td=32n > /dev/null
+    meas tran tb when v(ph0)=$&vh rise=4 td=32n > /dev/null
+    if (ta > 0) & (tb > ta)
+      let fstep = 3/(tb - ta)/1e6
+      let dfdv = (fnow - fstep)/0.05
+      echo df_dvdd_mhz_per_v = $&dfdv
+    end
   end
 end
+
 * ---- latch: band 0, code 0, started from a_k = b_k with en high
 alterparam band = 0
 alterparam code = 0
 alterparam latch = 1
 reset
-tran 25p 33n 0 25p
+tran 25p 36n 0 25p
 let ta = -1
 let tb = -1
 meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
@@ -247,11 +287,12 @@ if (ta > 0) & (tb > ta)
   let fr = 3/(tb - ta)/1e6
   echo latch_start_mhz = $&fr
 end
+
 * ---- ramp: band 0, code 0, supply from 0 V over 1 us, no state imposed
 alterparam latch = 0
 alterparam ramp = 1
 reset
-tran 40p 1.06u 0 40p
+tran 40p 1.07u 0 40p
 let ta = -1
 let tb = -1
 meas tran ta when v(ph0)=$&vh rise=1 td=1.045u > /dev/null

@@ -13,7 +13,7 @@
 * ppi reads all eight. Dummy input loads (section "equal loading") give every ph node the same
 * load, so that edge spacing is the ring's own.
 .subckt tiavo_core vdda vddd vss ref_in clk_out
-+ l_band0 l_band1 l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9
++ l_band0 l_band1 l_band2 l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9
 + l_sel0 l_sel1 l_sel2 l_sel3 l_sel4 l_sel5 l_sel6 l_sel7 l_w0 l_w1
 + l_ppi_en l_ring_en l_bias_en l_bias_fast
 + l_ref l_div8 l_early l_ppi0 l_ppi1 l_ppi2 l_ppi3 l_ppi4 l_ppi5 l_ppi6 l_ppi7
@@ -21,6 +21,7 @@
 * --- logic interface: tiavo_ctrl outputs enter through kit buffers (one buf_1 a line) ---
 xib0 l_band0 vss vss vddd vddd b0 sky130_fd_sc_hd__buf_1
 xib1 l_band1 vss vss vddd vddd b1 sky130_fd_sc_hd__buf_1
+xib2 l_band2 vss vss vddd vddd b2 sky130_fd_sc_hd__buf_1
 xid0 l_dac0 vss vss vddd vddd d0 sky130_fd_sc_hd__buf_1
 xid1 l_dac1 vss vss vddd vddd d1 sky130_fd_sc_hd__buf_1
 xid2 l_dac2 vss vss vddd vddd d2 sky130_fd_sc_hd__buf_1
@@ -62,7 +63,7 @@ xoq7 q7 vss vss vddd vddd l_ppi7 sky130_fd_sc_hd__buf_1
 
 * --- analog blocks ---
 xbias vdda vss bias_en bias_fast vbn vbp tiavo_bias
-xref vdda vss ref_in ref_pg ref_det tiavo_refbuf
+xref vdda vss ref_in ref_pg ref_det w0 w1 tiavo_refbuf
 * the bbpd retimes on REF low: rclk is REF inverted (one kit inverter beside the detector)
 xrclk ref_pg vss vss vdda vdda rclk sky130_fd_sc_hd__inv_1
 xpg0 vdda vss ref_pg sel0 w0 w1 injn0 injp0 tiavo_pg
@@ -73,7 +74,7 @@ xpg4 vdda vss ref_pg sel4 w0 w1 injn4 injp4 tiavo_pg
 xpg5 vdda vss ref_pg sel5 w0 w1 injn5 injp5 tiavo_pg
 xpg6 vdda vss ref_pg sel6 w0 w1 injn6 injp6 tiavo_pg
 xpg7 vdda vss ref_pg sel7 w0 w1 injn7 injp7 tiavo_pg
-xring vdda vss ring_en vbn vbp b0 b1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+xring vdda vss ring_en vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + injn0 injn1 injn2 injn3 injn4 injn5 injn6 injn7 injp0 injp1 injp2 injp3 injp4 injp5 injp6 injp7
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring
 xppi vdda vss ref_det ppi_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 q0 q1 q2 q3 q4 q5 q6 q7 tiavo_ppi

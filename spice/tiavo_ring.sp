@@ -1,22 +1,22 @@
-* tiavo_ring: four-stage pseudo-differential current-starved ring oscillator with injection
-*
-* Ports: vdd vss en vbn vbp b0 b1 d0..d9 injn0..7 injp0..7 ph0..7 (spice/README.md)
-*   Stage j: two inverters (a_j = NOT a_(j-1), b_j = NOT b_(j-1); a0 = NOT b3, b0 = NOT a3)
-*   and a cross-coupled inverter pair between a_j and b_j. Edge k is the k-th rising crossing:
-*   ph0 = a0, ph1 = b1, ph2 = a2, ph3 = b3, ph4 = b0, ph5 = a1, ph6 = b2, ph7 = a3;
-*   ph_(k+4) is the complement of ph_k.
-*   All sixteen inverters share two starved rails: vtop, fed from vdd by PMOS current legs
-*   (gate vbp), and vbot, drained to vss by NMOS current legs (gate vbn). Frequency rises with
-*   the rail current: base leg + band legs (b1 b0) + 10-bit binary DAC (d9..d0), all
-*   active-high. NMOS unit U: w=0.5 l=0.5; PMOS unit Up: w=1.5 l=0.5; tiavo_bias sets about
-*   1.6 uA at typical in each. Base 144 units, band bits 104 and 208, d3..d9 1..64 units;
-*   d2, d1, d0 are 2, 4 and 8 units in series (U/2, U/4, U/8): 584 units at full scale.
-*   The core inverters are LVT: the rails leave the current legs about 0.3 V each side, and
-*   standard-Vt inverters crowded them into triode near full scale (doc/notes/ring-headroom.md).
-*   en = 1 runs; en = 0 holds stage 0 apart (a0 low, b0 high) with full-rail devices.
-*   Injection for edge k: injp_k (active-low) pushes ph_k up, injn_k (active-high) pulls
-*   ph_(k+4) down, each through a switch and an always-on cascode from the full supply.
-*   Gate load per pulse input: injp_k one PMOS w=2.5 l=0.15, injn_k one NMOS w=1.25 l=0.15.
+* ==============================================================================
+* tiavo_ring.sp: four-stage injection-locked current-starved ring
+* ==============================================================================
+* Stage j drives a_j = NOT a_(j-1) and b_j = NOT b_(j-1), crossed at the ends (a0 = NOT b3,
+* b0 = NOT a3), with a cross-coupled pair between a_j and b_j. Edge k is the k-th rising
+* crossing, fixed by port order: ph0 = a0, ph1 = b1, ph2 = a2, ph3 = b3, ph4 = b0, ph5 = a1,
+* ph6 = b2, ph7 = a3, and ph_(k+4) is the complement of ph_k.
+* The sixteen LVT inverters run between two starved rails, vtop fed by PMOS legs (gate vbp)
+* and vbot drained by NMOS legs (gate vbn). The legs are units U (nfet w=0.5 l=0.5) and Up
+* (pfet w=1.5 l=0.5) of about 1.6 uA each from tiavo_bias: a 120-unit base, band bits b0 b1
+* b2 of 64, 128 and 256 units (half the DAC span a step) and the DAC d9..d0 of 64 units down
+* to U/8, 696 units at full scale. LVT inverters leave the legs about 0.3 V each side
+* (doc/notes/ring-headroom.md).
+* en = 0 holds stage 0 apart (a0 low, b0 high) with full-rail devices.
+* Injection on edge k: injp_k low pushes ph_k up, injn_k high pulls ph_(k+4) down, each
+* through a switch and a current limit from the full supply. The limits mirror a copy of the
+* ring's base and band legs, so the pulse current follows the ring's own current and beta
+* holds over the corners (doc/notes/ring-inject-corners.md). Gate load per pulse input:
+* injp_k a PMOS of 2 x 4 um, injn_k an NMOS of 2 x 2 um, L 0.15.
 *
 * Devices: w is the finger width; a k-finger device is written nf=1 m=k mult=k (mult scales the
 * kit's mismatch to the whole area). Junction areas from the finger count: k+1 diffusion
@@ -24,7 +24,7 @@
 * strip is 0.46 um with its contact (0.46 w, perimeter w + 0.92); odd k gives one end strip to
 * each terminal; the totals are divided by k for the m=k line.
 
-.subckt tiavo_ring vdd vss en vbn vbp b0 b1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+.subckt tiavo_ring vdd vss en vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + injn0 injn1 injn2 injn3 injn4 injn5 injn6 injn7
 + injp0 injp1 injp2 injp3 injp4 injp5 injp6 injp7
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
@@ -89,41 +89,66 @@ XMPH6 ph6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd
 XMNH7 ph7 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
 XMPH7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
 
-* ---- injection, edge k: injp_k low -> MPS_k + cascode MPC_k push ph_k up;
-* injn_k high -> MNS_k + cascode MNC_k pull ph_(k+4) down. The always-on cascode keeps
-* the switch's gate kick off the ring node and holds the switch's drain away from it.
-XMPS0 pi0 injp0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ injection switch: beta about 0.5 with a 420 ps pulse (ring_inject.sp)
-XMPC0 ph0 vss pi0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ cascode, gate at vss: same width as the switch
-XMPS1 pi1 injp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
-XMPC1 ph1 vss pi1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
-XMPS2 pi2 injp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
-XMPC2 ph2 vss pi2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
-XMPS3 pi3 injp3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
-XMPC3 ph3 vss pi3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
-XMPS4 pi4 injp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
-XMPC4 ph4 vss pi4 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
-XMPS5 pi5 injp5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
-XMPC5 ph5 vss pi5 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
-XMPS6 pi6 injp6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
-XMPC6 ph6 vss pi6 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
-XMPS7 pi7 injp7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPS0
-XMPC7 ph7 vss pi7 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=1.15 as=1.15 pd=3.42 ps=3.42  $ as MPC0
-XMNS0 ni0 injn0 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ injection switch: half the PMOS width for equal pull
-XMNC0 ph4 vdd ni0 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ cascode, gate at vdd: same width as the switch
-XMNS1 ni1 injn1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
-XMNC1 ph5 vdd ni1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
-XMNS2 ni2 injn2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
-XMNC2 ph6 vdd ni2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
-XMNS3 ni3 injn3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
-XMNC3 ph7 vdd ni3 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
-XMNS4 ni4 injn4 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
-XMNC4 ph0 vdd ni4 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
-XMNS5 ni5 injn5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
-XMNC5 ph1 vdd ni5 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
-XMNS6 ni6 injn6 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
-XMNC6 ph2 vdd ni6 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
-XMNS7 ni7 injn7 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNS0
-XMNC7 ph3 vdd ni7 vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.575 as=0.575 pd=2.17 ps=2.17  $ as MNC0
+* ---- injection, edge k: injp_k low -> MPS_k pushes ph_k up through the limit MPJ_k;
+* injn_k high -> MNS_k pulls ph_(k+4) down through MNJ_k. The switch sits on the ring node so
+* that only the limit sets the current (a cascode there left the current to the switch chain
+* at ss, where beta fell to 0.3).
+XMPJ0 lp0 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPS0 ph0 injp0 lp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ injection switch: 2 fingers on a shared drain, wide enough that MPJ limits at ss
+XMPJ1 lp1 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPS1 ph1 injp1 lp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
+XMPJ2 lp2 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPS2 ph2 injp2 lp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
+XMPJ3 lp3 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPS3 ph3 injp3 lp3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
+XMPJ4 lp4 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPS4 ph4 injp4 lp4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
+XMPJ5 lp5 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPS5 ph5 injp5 lp5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
+XMPJ6 lp6 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPS6 ph6 injp6 lp6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
+XMPJ7 lp7 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPS7 ph7 injp7 lp7 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
+XMNJ0 ln0 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNS0 ph4 injn0 ln0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ injection switch: half the PMOS width, as MPS0
+XMNJ1 ln1 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNS1 ph5 injn1 ln1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
+XMNJ2 ln2 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNS2 ph6 injn2 ln2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
+XMNJ3 ln3 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNS3 ph7 injn3 ln3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
+XMNJ4 ln4 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNS4 ph0 injn4 ln4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
+XMNJ5 ln5 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNS5 ph1 injn5 ln5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
+XMNJ6 ln6 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNS6 ph2 injn6 ln6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
+XMNJ7 ln7 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNS7 ph3 injn7 ln7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
+
+* ---- injection current reference: a copy of the base (13 U with the DAC's middle)
+* and of the band legs (6, 12, 24 U), into short-L diodes that the limits mirror 5.5x. The pulse current
+* then follows the ring's own current at its band, so beta holds over the corners.
+XMNR_base nr_base vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.08462 as=0.08462 pd=0.3769 ps=0.3769 m=13 mult=13  $ base and DAC middle
+XMNRW_base vpi vdd nr_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.08462 as=0.08462 pd=0.3769 ps=0.3769 m=13 mult=13  $ switch
+XMPR_base pr_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2538 as=0.2538 pd=0.4538 ps=0.4538 m=13 mult=13  $ PMOS twin
+XMPRW_base vni vss pr_base vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2538 as=0.2538 pd=0.4538 ps=0.4538 m=13 mult=13  $ switch
+XMNR_band0 nr_band0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6  $ band bit 0 copy: 6 U
+XMNRW_band0 vpi b0 nr_band0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6  $ switch
+XMPR_band0 pr_band0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.375 pd=0.29 ps=1 m=6 mult=6  $ PMOS twin
+XMPRW_band0 vni b0_b pr_band0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.375 pd=0.29 ps=1 m=6 mult=6  $ switch
+XMNR_band1 nr_band1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.09875 pd=0.29 ps=0.4783 m=12 mult=12  $ band bit 1 copy: 12 U
+XMNRW_band1 vpi b1 nr_band1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.09875 pd=0.29 ps=0.4783 m=12 mult=12  $ switch
+XMPR_band1 pr_band1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2962 pd=0.29 ps=0.645 m=12 mult=12  $ PMOS twin
+XMPRW_band1 vni b1_b pr_band1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2962 pd=0.29 ps=0.645 m=12 mult=12  $ switch
+XMNR_band2 nr_band2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.08563 pd=0.29 ps=0.3842 m=24 mult=24  $ band bit 2 copy: 24 U
+XMNRW_band2 vpi b2 nr_band2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.08563 pd=0.29 ps=0.3842 m=24 mult=24  $ switch
+XMPR_band2 pr_band2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2569 pd=0.29 ps=0.4675 m=24 mult=24  $ PMOS twin
+XMPRW_band2 vni b2_b pr_band2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2569 pd=0.29 ps=0.4675 m=24 mult=24  $ switch
+XMPD vpi vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ diode: XMPJ_k is 5.5x
+XMND vni vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.46 pd=0.29 ps=1.92 m=2 mult=2  $ diode: XMNJ_k is 5.5x
+XMCPI vdd vpi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ about 0.14 pF: holds vpi through a pulse
+XMCNI vss vni vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ about 0.14 pF: holds vni through a pulse
 
 * ---- current DAC: NMOS legs pull vbot down (units U, gate vbn), PMOS legs feed vtop (units
 * Up, gate vbp); NMOS switches take the active-high bits, PMOS switches their inversions
@@ -131,6 +156,8 @@ XMNI_b0 b0_b b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=
 XMPI_b0 b0_b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ 2x for equal edges
 XMNI_b1 b1_b b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
 XMPI_b1 b1_b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_b2 b2_b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
+XMPI_b2 b2_b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
 XMNI_d0 d0_b d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
 XMPI_d0 d0_b d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
 XMNI_d1 d1_b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
@@ -151,18 +178,22 @@ XMNI_d8 d8_b d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=
 XMPI_d8 d8_b d8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
 XMNI_d9 d9_b d9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
 XMPI_d9 d9_b d9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
-XMNL_base nl_base vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07469 pd=0.29 ps=0.3057 m=144 mult=144  $ base: 144 U sets band 0, code 0 (f_min)
-XMNW_base vbot vdd nl_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07469 pd=0.29 ps=0.3057 m=144 mult=144  $ switch, one finger a unit
-XMPL_base pl_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2241 pd=0.29 ps=0.3196 m=144 mult=144  $ PMOS twin, Up units
-XMPW_base vtop vss pl_base vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2241 pd=0.29 ps=0.3196 m=144 mult=144  $ switch, one finger a unit
-XMNL_band0 nl_band0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07553 pd=0.29 ps=0.3117 m=104 mult=104  $ band bit 0: 104 U, one band step
-XMNW_band0 vbot b0 nl_band0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07553 pd=0.29 ps=0.3117 m=104 mult=104  $ switch, one finger a unit
-XMPL_band0 pl_band0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2266 pd=0.29 ps=0.331 m=104 mult=104  $ PMOS twin, Up units
-XMPW_band0 vtop b0_b pl_band0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2266 pd=0.29 ps=0.331 m=104 mult=104  $ switch, one finger a unit
-XMNL_band1 nl_band1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07401 pd=0.29 ps=0.3009 m=208 mult=208  $ band bit 1: 208 U, two band steps
-XMNW_band1 vbot b1 nl_band1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07401 pd=0.29 ps=0.3009 m=208 mult=208  $ switch, one finger a unit
-XMPL_band1 pl_band1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.222 pd=0.29 ps=0.3105 m=208 mult=208  $ PMOS twin, Up units
-XMPW_band1 vtop b1_b pl_band1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.222 pd=0.29 ps=0.3105 m=208 mult=208  $ switch, one finger a unit
+XMNL_base nl_base vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07513 pd=0.29 ps=0.3088 m=120 mult=120  $ base: 120 U sets band 0, code 0 (f_min below 420 MHz at ff)
+XMNW_base vbot vdd nl_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07513 pd=0.29 ps=0.3088 m=120 mult=120  $ switch, one finger a unit
+XMPL_base pl_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2254 pd=0.29 ps=0.3255 m=120 mult=120  $ PMOS twin, Up units
+XMPW_base vtop vss pl_base vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2254 pd=0.29 ps=0.3255 m=120 mult=120  $ switch, one finger a unit
+XMNL_band0 nl_band0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ band bit 0: 64 U, half the DAC span
+XMNW_band0 vbot b0 nl_band0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ switch, one finger a unit
+XMPL_band0 pl_band0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2323 pd=0.29 ps=0.3566 m=64 mult=64  $ PMOS twin, Up units
+XMPW_band0 vtop b0_b pl_band0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2323 pd=0.29 ps=0.3566 m=64 mult=64  $ switch, one finger a unit
+XMNL_band1 nl_band1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07496 pd=0.29 ps=0.3077 m=128 mult=128  $ band bit 1: 128 U
+XMNW_band1 vbot b1 nl_band1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07496 pd=0.29 ps=0.3077 m=128 mult=128  $ switch, one finger a unit
+XMPL_band1 pl_band1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2249 pd=0.29 ps=0.3233 m=128 mult=128  $ PMOS twin, Up units
+XMPW_band1 vtop b1_b pl_band1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2249 pd=0.29 ps=0.3233 m=128 mult=128  $ switch, one finger a unit
+XMNL_band2 nl_band2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07373 pd=0.29 ps=0.2988 m=256 mult=256  $ band bit 2: 256 U
+XMNW_band2 vbot b2 nl_band2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07373 pd=0.29 ps=0.2988 m=256 mult=256  $ switch, one finger a unit
+XMPL_band2 pl_band2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2212 pd=0.29 ps=0.3066 m=256 mult=256  $ PMOS twin, Up units
+XMPW_band2 vtop b2_b pl_band2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2212 pd=0.29 ps=0.3066 m=256 mult=256  $ switch, one finger a unit
 XMNL_dac9 nl_dac9 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ d9: 64 U
 XMNW_dac9 vbot d9 nl_dac9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ switch, one finger a unit
 XMPL_dac9 pl_dac9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2323 pd=0.29 ps=0.3566 m=64 mult=64  $ PMOS twin, Up units

@@ -324,8 +324,9 @@ module tiavo_logic_tb;
     end
     for (int a = 0; a < 11; a++) begin
       rd(a, new_value[a]);
-      check(new_value[a] == old_value[a], $sformatf("register %0d changed %0h -> %0h by a refused write",
-                                             a, old_value[a], new_value[a]));
+      check(new_value[a] == old_value[a],
+            $sformatf("register %0d changed %0h -> %0h by a refused write", a, old_value[a],
+                      new_value[a]));
     end
     check(locked, "lock lost by refused writes");
     wr(TRACK, old_value[TRACK]);

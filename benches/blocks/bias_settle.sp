@@ -1,11 +1,11 @@
 Tiavo bias settling: time from en rising to the ring's leg current within 0.05 %
 * Run: benches/blocks/run.sh benches/blocks/bias_settle.sp [CORNER]
 * tiavo_bias, en and fast driven through sky130_fd_sc_hd__buf_1 cells from ideal levels.
-* Load: a kit-device replica of the ring's current legs at the 600 MHz code (band 1, code
-* about 576: 320 of the 584 unit legs on). On legs: NMOS U (w=0.5 l=0.5) m=320 with the drain
-* at the vbot rail (0.33 V), PMOS Up (w=1.5 l=0.5) m=320 with the drain at the vtop rail
-* (1.35 V at 1.8 V supply); off legs: m=264 each with drain at their source (the gate load of
-* a leg whose switch is open).
+* Load: a kit-device replica of the ring's current legs at the typical 600 MHz code (about
+* 341 of the 696 unit legs on, plus 25 of the 55 units of the injection current reference).
+* On legs: NMOS U (w=0.5 l=0.5) m=366 with the drain at the vbot rail (0.33 V), PMOS Up
+* (w=1.5 l=0.5) m=366 with the drain at the vtop rail (1.35 V at 1.8 V supply); off legs:
+* m=385 each with drain at their source (the gate load of a leg whose switch is open).
 * en rises at 0.1 us; fast is high until 1.1 us (filters bypassed), then low.
 * Prints: ileg_n_ua and ileg_p_ua (final currents of the on legs), ib_core_ua (bias supply
 * current), settle_n_us and settle_p_us (time after en rises of the last excursion beyond
@@ -24,10 +24,10 @@ Xbias vdd_b 0 en fast vbn vbp tiavo_bias
 * ring leg replica
 Vin vbot dn 0
 Vip sp vtop 0
-XNon dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.0725 pd=0.29 ps=0.29 m=320 mult=320
-XNoff 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.0725 pd=0.29 ps=0.29 m=264 mult=264
-XPon sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=0.29 ps=0.29 m=320 mult=320
-XPoff vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=0.29 ps=0.29 m=264 mult=264
+XNon dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.0725 pd=0.29 ps=0.29 m=366 mult=366
+XNoff 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.0725 pd=0.29 ps=0.29 m=385 mult=385
+XPon sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=0.29 ps=0.29 m=366 mult=366
+XPoff vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=0.29 ps=0.29 m=385 mult=385
 .control
 set num_threads=1
 let ien = 0

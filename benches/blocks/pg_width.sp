@@ -32,7 +32,7 @@ vsrc src 0 pulse(0 {vdd} 2n 200p 200p 9.8n 20n)
 rsrc src ref_in 50
 cpad ref_in 0 1p
 
-xrb vdd 0 ref_in ref_pg ref_det tiavo_refbuf
+xrb vdd 0 ref_in ref_pg ref_det 0 vdd tiavo_refbuf
 
 * ref_det load, kit devices: tiavo_ppi clock input (as tiavo_ppi.sp: about 1.8 um NMOS and
 * 1.8 um PMOS gate), tiavo_bbpd strong-arm clock (assumed: 2 um NMOS tail, four 0.42 um PMOS

@@ -16,12 +16,13 @@ refbuf_tree: tiavo_refbuf delays, PG tree skew, ref_det against the pulse centre
 *   refbuf_in_to_det_ps      ref_in rising -> ref_det rising
 *   det_vs_centre_ps         ref_det rising minus PG0 pulse centre (nominal trim)
 *   det_vs_prc_zero_ps       ref_det rising minus (PG0 pulse centre - prcz x T/8), T = 1/600 MHz,
-*                            prcz = 0.64 edge: the ring's stable PRC zero (ring_inject.sp, 2.64
-*                            edges before the centre at tt) less the two edges from the pushed
-*                            edge p to the detector's pair p + 2. ring_inject.sp gives 2.57 at
-*                            ss_125C_1v71 and 2.66 at ff_n40C_1v89 (prcz 0.57 and 0.66): against
-*                            those, add 0.07 x T/8 = 14.6 ps at ss, subtract 4.2 ps at ff.
-*   det_vs_centre_wNN_ps     the same against the PG at trim w1w0 = NN
+*                            prcz = 0.52 edge: the ring's stable PRC zero at tt (ring_inject.sp,
+*                            2.52 edges before the centre with the current injector) less the
+*                            two edges from the pushed edge p to the detector's pair p + 2.
+*                            det_align.sp gives the figure per trim, with the detector's offset
+*   det_vs_centre_wNN_ps     the same against the PG at trim w1w0 = NN, with ref_det at the
+*                            nominal trim: the spread the trim would leave if tiavo_refbuf did
+*                            not follow it (det_align.sp runs each trim with both on it)
 *   pg_injp_vs_injn_centre_ps  injp pulse centre minus injn pulse centre (PG0)
 *   refbuf_power_uw          refbuf supply, mean over 3 reference cycles
 *   pg_power_uw              the core's case: one PG firing (PG0) plus seven idle (7 x PG4)
@@ -33,7 +34,7 @@ refbuf_tree: tiavo_refbuf delays, PG tree skew, ref_det against the pulse centre
 .csparam vhi={0.9*vdd}
 .csparam vdc={vdd}
 * detector target: prcz edges of T/8 at 600 MHz before the pulse centre
-.csparam prcz=0.64
+.csparam prcz=0.52
 .csparam tedge={1/(600e6*8)}
 
 vdd vdd 0 {vdd}
@@ -53,7 +54,8 @@ vsrc src 0 pulse(0 {vdd} 2n 200p 200p 9.8n 20n)
 rsrc src ref_in 50
 cpad ref_in 0 1p
 
-xrb vdd_rb 0 ref_in ref_pg ref_det tiavo_refbuf
+* refbuf at the nominal trim (w1 w0 = 10), as PG0
+xrb vdd_rb 0 ref_in ref_pg ref_det 0 vdd tiavo_refbuf
 
 * ref_det load, kit devices: tiavo_ppi clock input (as tiavo_ppi.sp: about 1.8 um NMOS and
 * 1.8 um PMOS gate), tiavo_bbpd strong-arm clock (assumed: 2 um NMOS tail, four 0.42 um PMOS

@@ -1,20 +1,22 @@
 Tiavo ring injection: phase response curve and edge map
 * Run: benches/blocks/run.sh benches/blocks/ring_inject.sp [CORNER]
-* tiavo_ring + tiavo_bias free-running at the 600 MHz code of typical (band 1, code 630; ring_tune.sp),
-* inputs through sky130_fd_sc_hd__buf_1, each ph node loaded by an inverter-gate replica plus
-* 2 fF. One injection pulse (about 420 ps, PWL through one sky130_fd_sc_hd__inv_4 per
-* polarity) on one edge; the phase it leaves is read from ph0 near 19 ns, about 5 ns later, against an
+* tiavo_ring + tiavo_bias (fast = 1) free-running at the corner's own 600 MHz code, found
+* first as benches/ring.sp finds it (band by SAR at code 256, code by two secant steps from
+* 256 and 768); inputs through sky130_fd_sc_hd__buf_1; ph0..ph7 carry tiavo_ring_load.
+* One injection pulse (about 420 ps, PWL through one sky130_fd_sc_hd__inv_4 per polarity)
+* on one edge; the phase it leaves is read from ph0 near 19 ns, about 5 ns later, against an
 * uninjected run.
 * Offset x (edges) = (pulse centre at the injn pin - natural rising crossing of ph_k) / (T/8).
 * Phase shift (edges, + = advanced) = (t_ref - t_inj) / (T/8).
-* Prints: period_ps, prc_x<i> / prc_s<i> pairs (edge 0, x from -4 to +4 in 0.5 steps),
-* prc_zero_edges (stable zero: shift falls through 0; the edge crosses this far before the
-* pulse centre), prc_zero_ps, beta (minus the slope there, from two more runs 0.25 edge either
-* side of the interpolated zero), prc_peak_edges (largest |shift| of the sweep), and
-* edge_k_ok (1 when, at the centre of a pulse on edge k fired one edge early, ph_k has risen
-* most and ph_(k+4) fallen most against the uninjected run).
+* Prints: band600, code600, period_ps, prc_x<i> / prc_s<i> pairs (edge 0, x from -4 to +4 in
+* 0.25 steps), prc_zero_edges (stable zero: shift falls through 0; the edge crosses this far
+* before the pulse centre), prc_zero_ps, beta (minus the slope there, from two more runs 0.25
+* edge either side of the interpolated zero), prc_peak_edges (largest |shift| of the sweep),
+* prc_adv_edges and prc_ret_edges (largest advance and largest retard), and edge_k_ok (1 when,
+* at the centre of a pulse on edge k fired one edge early, ph_k has risen most and ph_(k+4)
+* fallen most against the uninjected run).
 .option method=trap
-.param band=1 code=630
+.param band=0 code=256
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
 Vring vdd_r 0 {vdd}
 Vbias vdd_b 0 {vdd}
@@ -24,6 +26,7 @@ Vfast fast 0 {vdd}
 Ven en_i 0 {vdd}
 Vb0 b0_i 0 {vdd*bit(band,0)}
 Vb1 b1_i 0 {vdd*bit(band,1)}
+Vb2 b2_i 0 {vdd*bit(band,2)}
 Vd0 d0_i 0 {vdd*bit(code,0)}
 Vd1 d1_i 0 {vdd*bit(code,1)}
 Vd2 d2_i 0 {vdd*bit(code,2)}
@@ -37,6 +40,7 @@ Vd9 d9_i 0 {vdd*bit(code,9)}
 Xuen en_i 0 0 vdd_l vdd_l en sky130_fd_sc_hd__buf_1
 Xub0 b0_i 0 0 vdd_l vdd_l b0 sky130_fd_sc_hd__buf_1
 Xub1 b1_i 0 0 vdd_l vdd_l b1 sky130_fd_sc_hd__buf_1
+Xub2 b2_i 0 0 vdd_l vdd_l b2 sky130_fd_sc_hd__buf_1
 Xud0 d0_i 0 0 vdd_l vdd_l d0 sky130_fd_sc_hd__buf_1
 Xud1 d1_i 0 0 vdd_l vdd_l d1 sky130_fd_sc_hd__buf_1
 Xud2 d2_i 0 0 vdd_l vdd_l d2 sky130_fd_sc_hd__buf_1
@@ -48,24 +52,11 @@ Xud7 d7_i 0 0 vdd_l vdd_l d7 sky130_fd_sc_hd__buf_1
 Xud8 d8_i 0 0 vdd_l vdd_l d8 sky130_fd_sc_hd__buf_1
 Xud9 d9_i 0 0 vdd_l vdd_l d9 sky130_fd_sc_hd__buf_1
 Xbias vdd_b 0 en fast vbn vbp tiavo_bias
-Xring vdd_r 0 en vbn vbp b0 b1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+Xring vdd_r 0 en vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + injn0 injn1 injn2 injn3 injn4 injn5 injn6 injn7
 + injp0 injp1 injp2 injp3 injp4 injp5 injp6 injp7
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring
-* next-stage replica on every ph node: a small inverter gate plus 2 fF of wire
-.subckt phload n vdd
-XN 0 n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XP vdd n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-C1 n 0 2f
-.ends
-XL0 ph0 vdd_l phload
-XL1 ph1 vdd_l phload
-XL2 ph2 vdd_l phload
-XL3 ph3 vdd_l phload
-XL4 ph4 vdd_l phload
-XL5 ph5 vdd_l phload
-XL6 ph6 vdd_l phload
-XL7 ph7 vdd_l phload
+Xload vdd_r 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring_load
 * injection pulses: one PWL pair per edge into a sky130_fd_sc_hd__inv_4 each (the pulse
 * generator's output stage); edge k fires when tc<k> falls inside the run (default: never)
 .param wp=420p tr=60p tc0=1 tc1=1 tc2=1 tc3=1 tc4=1 tc5=1 tc6=1 tc7=1
@@ -126,8 +117,8 @@ let t0 = 12e-9
 let trefv = 0
 let tnat = vector(8)
 let vref = vector(64)
-let xs = vector(17)
-let ss = vector(17)
+let xs = vector(33)
+let ss = vector(33)
 let okv = vector(8)
 let per = 0
 let edge = 0
@@ -153,6 +144,7 @@ let tdr = 0
 let xv = 0
 let sv = 0
 let found = 0
+let tries = 0
 let slope = 0
 let x0 = 0
 let beta = 0
@@ -169,7 +161,106 @@ let dly = 0
 let m = 0
 let xr = vector(2)
 let sr = vector(2)
+* ---- the corner's 600 MHz code: band by SAR at code 256, code by two secant steps
+let fa = 0
+let fb = 0
+let fc = 0
+let ca = 256
+let cb = 768
+let cc = 0
+let bsel = 0
+let btry = 0
+let bbit = 4
+let fsel = -1
+let fnow = 0
+let lsb = 0
+alterparam code = 256
+while bbit >= 1
+  let btry = bsel + bbit
+  alterparam band = $&btry
+  reset
+  tran 25p 36n 0 25p
+  let pa = -1
+  let pb = -1
+  meas tran pa when v(ph0)=0.9 rise=1 td=20n > /dev/null
+  meas tran pb when v(ph0)=0.9 rise=4 td=20n > /dev/null
+  let fnow = -1
+  if (pa > 0) & (pb > pa)
+    let fnow = 3/(pb - pa)/1e6
+  end
+  if (fnow > 0) & (fnow <= 600)
+    let bsel = btry
+    let fsel = fnow
+  end
+  let bbit = floor(bbit/2)
+end
+alterparam band = $&bsel
+if fsel < 0
+  reset
+  tran 25p 33n 0 25p
+  let pa = -1
+  let pb = -1
+  meas tran pa when v(ph0)=0.9 rise=1 td=20n > /dev/null
+  meas tran pb when v(ph0)=0.9 rise=4 td=20n > /dev/null
+  if (pa > 0) & (pb > pa)
+    let fsel = 3/(pb - pa)/1e6
+  end
+end
+let fa = fsel
+alterparam code = 768
+reset
+tran 25p 30n 0 25p
+let pa = -1
+let pb = -1
+meas tran pa when v(ph0)=0.9 rise=1 td=20n > /dev/null
+meas tran pb when v(ph0)=0.9 rise=4 td=20n > /dev/null
+let fb = -1
+if (pa > 0) & (pb > pa)
+  let fb = 3/(pb - pa)/1e6
+end
+if (fa <= 0) | (fb <= fa)
+  echo "ring_inject: no 600 MHz code found"
+  quit 1
+end
+let lsb = (fb - fa)/512
+let cc = floor(ca + (600 - fa)/lsb + 0.5)
+if cc < 0
+  let cc = 0
+end
+if cc > 1023
+  let cc = 1023
+end
+alterparam code = $&cc
+reset
+tran 25p 30n 0 25p
+let pa = -1
+let pb = -1
+meas tran pa when v(ph0)=0.9 rise=1 td=20n > /dev/null
+meas tran pb when v(ph0)=0.9 rise=4 td=20n > /dev/null
+let fc = -1
+if (pa > 0) & (pb > pa)
+  let fc = 3/(pb - pa)/1e6
+end
+if fc > 0
+  if abs(600 - fa) < abs(600 - fb)
+    let cb = ca
+    let fb = fa
+  end
+  if abs(cc - cb) > 0
+    let cc = floor(cc + (600 - fc)*(cc - cb)/(fc - fb) + 0.5)
+  end
+  if cc < 0
+    let cc = 0
+  end
+  if cc > 1023
+    let cc = 1023
+  end
+end
+alterparam code = $&cc
+echo band600 = $&bsel
+echo code600 = $&cc
 * ---- reference run: no pulse
+reset
 tran 15p 21n 0 15p
 let pa = -1
 let pb = -1
@@ -211,20 +302,30 @@ while k < 8
 end
 * ---- phase response on edge 0
 let i = 0
-while i < 17
-  let xi = -4 + 0.5*i
+while i < 33
+  let xi = -4 + 0.25*i
   let tc = tnat[0] + xi*edge
-  alterparam tc0 = $&tc
-  reset
-  tran 15p 21n 0 15p
+  * a run that stops on a time-step failure is repeated once with the pulse 2 ps later
+  let tries = 0
   let n1 = -1
-  let n2 = -1
-  let ti = -1
-  let tdc = tc - 0.4e-9
-  meas tran n1 when v(injn0)=0.9 rise=1 td=$&tdc > /dev/null
-  meas tran n2 when v(injn0)=0.9 fall=1 td=$&tdc > /dev/null
-  let tdr = trefv - per/2
-  meas tran ti when v(ph0)=0.9 rise=1 td=$&tdr > /dev/null
+  while (n1 < 0) & (tries < 2)
+    alterparam tc0 = $&tc
+    reset
+    tran 15p 21n 0 15p
+    let n1 = -1
+    let n2 = -1
+    let ti = -1
+    let tdc = tc - 0.4e-9
+    meas tran n1 when v(injn0)=0.9 rise=1 td=$&tdc > /dev/null
+    meas tran n2 when v(injn0)=0.9 fall=1 td=$&tdc > /dev/null
+    let tdr = trefv - per/2
+    meas tran ti when v(ph0)=0.9 rise=1 td=$&tdr > /dev/null
+    if (n1 < 0) | (n2 <= n1) | (ti < 0)
+      let n1 = -1
+      let tc = tc + 2e-12
+    end
+    let tries = tries + 1
+  end
   if (n1 > 0) & (n2 > n1) & (ti > 0)
     let xs[i] = ((n1 + n2)/2 - tnat[0])/edge
     let ss[i] = (trefv - ti)/edge
@@ -242,11 +343,11 @@ alterparam tc0 = 1
 * stable zero: shift goes from + to - as x increases
 let found = 0
 let i = 0
-while i < 16
+while i < 32
   if (found = 0) & (ss[i] > 0) & (ss[i+1] <= 0)
     let slope = (ss[i+1] - ss[i])/(xs[i+1] - xs[i])
     let x0 = xs[i] - ss[i]/slope
-    let dly = xs[i] - (-4 + 0.5*i)
+    let dly = xs[i] - (-4 + 0.25*i)
     let found = 1
   end
   let i = i + 1
@@ -260,17 +361,27 @@ let m = 0
 while m < 2
   let xi = x0 - dly - 0.25 + 0.5*m
   let tc = tnat[0] + xi*edge
-  alterparam tc0 = $&tc
-  reset
-  tran 15p 21n 0 15p
+  * a run that stops on a time-step failure is repeated once with the pulse 2 ps later
+  let tries = 0
   let n1 = -1
-  let n2 = -1
-  let ti = -1
-  let tdc = tc - 0.4e-9
-  meas tran n1 when v(injn0)=0.9 rise=1 td=$&tdc > /dev/null
-  meas tran n2 when v(injn0)=0.9 fall=1 td=$&tdc > /dev/null
-  let tdr = trefv - per/2
-  meas tran ti when v(ph0)=0.9 rise=1 td=$&tdr > /dev/null
+  while (n1 < 0) & (tries < 2)
+    alterparam tc0 = $&tc
+    reset
+    tran 15p 21n 0 15p
+    let n1 = -1
+    let n2 = -1
+    let ti = -1
+    let tdc = tc - 0.4e-9
+    meas tran n1 when v(injn0)=0.9 rise=1 td=$&tdc > /dev/null
+    meas tran n2 when v(injn0)=0.9 fall=1 td=$&tdc > /dev/null
+    let tdr = trefv - per/2
+    meas tran ti when v(ph0)=0.9 rise=1 td=$&tdr > /dev/null
+    if (n1 < 0) | (n2 <= n1) | (ti < 0)
+      let n1 = -1
+      let tc = tc + 2e-12
+    end
+    let tries = tries + 1
+  end
   if (n1 > 0) & (n2 > n1) & (ti > 0)
     let xr[m] = ((n1 + n2)/2 - tnat[0])/edge
     let sr[m] = (trefv - ti)/edge
@@ -289,14 +400,24 @@ echo "prc_zero_edges = $&x0"
 echo "prc_zero_ps = $&x0ps"
 echo "beta = $&beta"
 let pk = 0
+let padv = 0
+let pret = 0
 let i = 0
-while i < 17
+while i < 33
   if abs(ss[i]) > pk
     let pk = abs(ss[i])
+  end
+  if ss[i] > padv
+    let padv = ss[i]
+  end
+  if -ss[i] > pret
+    let pret = -ss[i]
   end
   let i = i + 1
 end
 echo "prc_peak_edges = $&pk"
+echo "prc_adv_edges = $&padv"
+echo "prc_ret_edges = $&pret"
 * ---- edge map: fire each edge alone, one edge before its natural crossing
 let k = 0
 while k < 8

@@ -1,15 +1,15 @@
 Tiavo ring tuning: f versus band and code, LSB and ring power near 600 MHz
 * Run: benches/blocks/run.sh benches/blocks/ring_tune.sp [CORNER]
 * tiavo_ring + tiavo_bias; band, code and en driven through sky130_fd_sc_hd__buf_1 cells from
-* ideal levels; each ph node loaded by an inverter-gate replica (nfet 0.42/0.15, pfet
-* 0.84/0.15) plus 2 fF; injection inputs idle (injp at vdd, injn at vss). The bias runs
-* with fast = 1 (filters bypassed) so each run starts settled.
+* ideal levels; ph0..ph7 carry tiavo_ring_load; injection inputs idle (injp at vdd, injn at
+* vss). The bias runs with fast = 1 (filters bypassed) so each run starts settled.
 * f over 3 periods from 20 ns (the bias takes up the kick of the ring start by then).
-* Prints f_b<band>_c<code>_mhz for five codes a band; then, in the band whose range holds
-* 600 MHz nearest its middle, band600 and code600 (piecewise-linear interpolation), f600_mhz
-* at code600 with ring_mw and bias_mw (mean supply power over 8 periods), the ph0 swing
-* (ph_high_v, ph_low_v) and its 20-80% rise time (rise_20_80_ps), and lsb_mhz from
-* f at code600 -/+ 16 (8 periods each).
+* Prints f_b<band>_c<code>_mhz for five codes in each of the eight bands; then band600 (the
+* largest band with f <= 600 MHz at code 256, as the SAR decides it) and code600
+* (piecewise-linear interpolation), f600_mhz at code600 with ring_mw and bias_mw (mean supply
+* power over 8 periods), the ph0 swing (ph_high_v, ph_low_v) and its 20-80% rise time
+* (rise_20_80_ps), lsb_mhz from f at code600 -/+ 16 (8 periods each), and the headroom of
+* band600 both ways, up_mhz = f(1023) - 600 and down_mhz = 600 - f(0).
 .option method=trap
 .param band=0 code=0
 .csparam vdd0={vdd}
@@ -22,6 +22,7 @@ Vfast fast 0 {vdd}
 Ven en_i 0 {vdd}
 Vb0 b0_i 0 {vdd*bit(band,0)}
 Vb1 b1_i 0 {vdd*bit(band,1)}
+Vb2 b2_i 0 {vdd*bit(band,2)}
 Vd0 d0_i 0 {vdd*bit(code,0)}
 Vd1 d1_i 0 {vdd*bit(code,1)}
 Vd2 d2_i 0 {vdd*bit(code,2)}
@@ -35,6 +36,7 @@ Vd9 d9_i 0 {vdd*bit(code,9)}
 Xuen en_i 0 0 vdd_l vdd_l en sky130_fd_sc_hd__buf_1
 Xub0 b0_i 0 0 vdd_l vdd_l b0 sky130_fd_sc_hd__buf_1
 Xub1 b1_i 0 0 vdd_l vdd_l b1 sky130_fd_sc_hd__buf_1
+Xub2 b2_i 0 0 vdd_l vdd_l b2 sky130_fd_sc_hd__buf_1
 Xud0 d0_i 0 0 vdd_l vdd_l d0 sky130_fd_sc_hd__buf_1
 Xud1 d1_i 0 0 vdd_l vdd_l d1 sky130_fd_sc_hd__buf_1
 Xud2 d2_i 0 0 vdd_l vdd_l d2 sky130_fd_sc_hd__buf_1
@@ -46,24 +48,11 @@ Xud7 d7_i 0 0 vdd_l vdd_l d7 sky130_fd_sc_hd__buf_1
 Xud8 d8_i 0 0 vdd_l vdd_l d8 sky130_fd_sc_hd__buf_1
 Xud9 d9_i 0 0 vdd_l vdd_l d9 sky130_fd_sc_hd__buf_1
 Xbias vdd_b 0 en fast vbn vbp tiavo_bias
-Xring vdd_r 0 en vbn vbp b0 b1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+Xring vdd_r 0 en vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + 0 0 0 0 0 0 0 0
 + vdd_r vdd_r vdd_r vdd_r vdd_r vdd_r vdd_r vdd_r
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring
-* next-stage replica on every ph node: a small inverter gate plus 2 fF of wire
-.subckt phload n vdd
-XN 0 n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.193 as=0.193 pd=1.34 ps=1.34
-XP vdd n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.386 as=0.386 pd=1.76 ps=1.76
-C1 n 0 2f
-.ends
-XL0 ph0 vdd_l phload
-XL1 ph1 vdd_l phload
-XL2 ph2 vdd_l phload
-XL3 ph3 vdd_l phload
-XL4 ph4 vdd_l phload
-XL5 ph5 vdd_l phload
-XL6 ph6 vdd_l phload
-XL7 ph7 vdd_l phload
+Xload vdd_r 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring_load
 .ic v(ph0)=0 v(ph4)={vdd}
 .save v(ph0) v(ph4) i(vring) i(vbias)
 .control
@@ -75,11 +64,13 @@ let codes[1] = 256
 let codes[2] = 512
 let codes[3] = 768
 let codes[4] = 1023
-let ftab = vector(20)
+let ftab = vector(40)
 let fnow = 0
 let vh = $&vdd0/2
 let bsel = -1
 let dbest = 1e9
+let up = 0
+let down = 0
 let c600 = 0
 let dmid = 0
 let fa = 0
@@ -104,14 +95,14 @@ let c = 0
 let cv = 0
 let t1 = 0
 let t2 = 0
-while b < 4
+while b < 8
   let c = 0
   while c < 5
     let cv = codes[c]
     alterparam band = $&b
     alterparam code = $&cv
     reset
-    tran 25p 33n 0 25p
+    tran 25p 36n 0 25p
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(ph0)=$&vh rise=1 td=20n > /dev/null
@@ -126,22 +117,25 @@ while b < 4
   end
   let b = b + 1
 end
-* band whose range holds 600 MHz nearest its middle
+* band as the SAR decides it: the largest with f <= 600 MHz at code 256
 let b = 0
-while b < 4
-  if (ftab[5*b] > 0) & (ftab[5*b] <= 600) & (ftab[5*b+4] >= 600)
-    let dmid = abs(600 - (ftab[5*b] + ftab[5*b+4])/2)
-    if dmid < dbest
-      let dbest = dmid
-      let bsel = b
-    end
+while b < 8
+  if (ftab[5*b+1] > 0) & (ftab[5*b+1] <= 600)
+    let bsel = b
   end
   let b = b + 1
 end
 if bsel < 0
-  echo "ring_tune: no band holds 600 MHz"
+  let bsel = 0
+end
+if (ftab[5*bsel] > 600) | (ftab[5*bsel+4] < 600)
+  echo "ring_tune: band $&bsel does not hold 600 MHz"
   quit 1
 end
+let up = ftab[5*bsel+4] - 600
+let down = 600 - ftab[5*bsel]
+echo up_mhz = $&up
+echo down_mhz = $&down
 let c = 0
 while c < 4
   let fa = ftab[5*bsel+c]

@@ -1,0 +1,637 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# model.py: block decks at the corner, then the real-number model
+# ===========================================================================
+"""Tiavo model bench.
+
+Under `signoff` (bench `model`) it reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_CORNER/_VDD/_TEMP/_SEED. By hand, `python3 benches/model.py --corner tt_025C_1v80`
+writes the header and netlist itself into build/model/CORNER/. benches/loop.py calls
+run(run_dir, header_path, netlist_path, corner, vdd, temp, seed).
+
+Every figure printed comes from this run: the block decks are simulated at the corner, their
+figures become the model's parameter file (model_params.txt), and the model
+(build/model/tiavo_model_run, `make -C model`) runs the real logic from reset. Nothing is
+kept between runs. A figure that a deck should print and did not print stops the bench.
+"""
+import argparse
+import fcntl
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+# one core a bench: numpy's BLAS would take every core for the profile fit
+for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_var, "1")
+import numpy as np  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import spectrum as sp  # noqa: E402
+
+BLOCKS = ["ring", "pg", "refbuf", "ppi", "bbpd", "div8", "outbuf", "bias"]
+MODEL_BIN = os.path.join(ROOT, "build", "model", "tiavo_model_run")
+T_EDGE_PS = sp.T_EDGE_PS
+TRIMS = ["00", "01", "10", "11"]
+
+# register map (auto mode)
+CTRL_AUTO = 0x0581
+SPREAD_ON = 1 << 9
+PERIOD = 1600
+LOCK_LIMIT_CYCLES = 22500         # 450 us, three times the limit: a slow lock still prints
+INTEGER_CYCLES = 4096
+SPREAD_CYCLES = 10 * PERIOD
+DRIFT_LSB = 8                     # size of the drift step for the tracking bandwidth
+RJ_STAND_IN_PS = 10.0             # the integer-mode random-jitter limit, when no budget ran
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(msg):
+    print(f"# {msg}", flush=True)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+BAD = re.compile(r"^(error|.*fatal)|simulation interrupted|no such vector|measure.*failed",
+                 re.IGNORECASE)
+MEASURE_MISS = re.compile(r"^Error: measure\s+\S+\s+.*out of interval")
+
+
+def hd_spice():
+    p = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not os.path.isfile(p):
+        raise BenchError(f"missing kit cell SPICE {p}")
+    return p
+
+
+def child_cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+REUSE = False      # --params-only --reuse: take a deck's earlier log in the run folder
+
+
+def run_deck(run_dir, deck, hdr, net, params=None):
+    """Run one deck with the corner header and blocks; returns (figures, CPU seconds)."""
+    src = os.path.join(ROOT, deck)
+    if not os.path.isfile(src):
+        raise BenchError(f"missing deck {deck}")
+    name = os.path.splitext(os.path.basename(deck))[0]
+    d = os.path.join(run_dir, "blocks", name)
+    if REUSE and os.path.isfile(os.path.join(d, "run.log")):
+        figures = read_deck_log(deck, d, 0)
+        log(f"{deck}: {len(figures)} figures from the earlier log in {d}")
+        return figures, 0.0
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+
+    # header.spice: kit models, kit cells, the blocks, and the ring's bench load
+    lines = [f".include {hdr}", f".include {hd_spice()}", f".include {net}"]
+    with open(net) as f:
+        has_load = re.search(r"^\.subckt\s+tiavo_ring_load\b", f.read(), re.M | re.I)
+    load = os.path.join(ROOT, "spice", "tiavo_ring_load.sp")
+    if not has_load and os.path.isfile(load):
+        lines.append(f".include {load}")
+    with open(os.path.join(d, "header.spice"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+    with open(src) as f:
+        text = f.read().splitlines()
+    body = text[1:]
+    for key, value in (params or {}).items():
+        pat = re.compile(rf"^\.param\s+{key}\s*=", re.I)
+        hits = [i for i, ln in enumerate(body) if pat.match(ln)]
+        if len(hits) != 1:
+            raise BenchError(f"{deck}: expected one '.param {key} =' line, found {len(hits)}")
+        body[hits[0]] = f".param {key} = {value}"
+    with open(os.path.join(d, "deck.sp"), "w") as f:
+        f.write("\n".join([text[0], ".include header.spice"] + body) + "\n")
+
+    env = dict(os.environ, ROOT=ROOT)
+    cpu0 = child_cpu()
+    with open(os.path.join(d, "run.log"), "w") as lf:
+        rc = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=d, stdout=lf,
+                             stderr=subprocess.STDOUT, env=env)
+    cpu = child_cpu() - cpu0
+    figures = read_deck_log(deck, d, rc)
+    log(f"{deck}: {len(figures)} figures, {cpu:.0f} s CPU")
+    return figures, cpu
+
+
+def read_deck_log(deck, d, rc):
+    with open(os.path.join(d, "run.log")) as lf:
+        out = lf.read().splitlines()
+    # a deck that checks its own measures still gets ngspice's "Error: measure ..." line for
+    # each one that failed; the figures it needs are checked by name below instead
+    bad = [ln for ln in out if BAD.search(ln) and not MEASURE_MISS.match(ln)]
+    # a deck that stops with `quit 1` prints no note that its control section ran through
+    ran = any("Simulation executed from .control section" in ln for ln in out)
+    if rc != 0 or bad or not ran:
+        raise BenchError(f"{deck} failed (rc={rc}): {bad[:3]}; see {d}/run.log")
+    figures = {}
+    for ln in out:
+        m = FIGURE.match(ln.strip())
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    return figures
+
+
+def need(figures, names, deck):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise BenchError(f"{deck} did not print {', '.join(missing)}")
+    return [figures[n] for n in names]
+
+
+def find_deck(figure):
+    """The block deck that prints a figure, for decks whose file name is not fixed."""
+    folder = os.path.join(ROOT, "benches", "blocks")
+    hits = []
+    for fn in sorted(os.listdir(folder)):
+        if fn.endswith(".sp"):
+            with open(os.path.join(folder, fn)) as f:
+                if re.search(rf"echo\s+\"?{figure}\s+=", f.read()):
+                    hits.append(os.path.join("benches", "blocks", fn))
+    if len(hits) != 1:
+        raise BenchError(f"no single block deck prints {figure} (found {hits})")
+    return hits[0]
+
+
+# ---------------------------------------------------------------------------
+# Block figures at the corner
+# ---------------------------------------------------------------------------
+STEP_FIGURES = ["step_up_tau_ns", "step_dn_tau_ns", "step_up_kick_edges", "step_dn_kick_edges",
+                "step1_up_kick_edges", "step1_dn_kick_edges"]
+STEP_KEYS = ["tau_up_ns", "tau_dn_ns", "kick_up_edges", "kick_dn_edges", "kick1_up_edges",
+             "kick1_dn_edges"]
+STEP_CODES = 24                 # the larger step of benches/blocks/ring_step.sp
+FAST_TAU_NS = 600.0             # ring_fast.sp reads f five filter time constants after 3 us
+
+# Typed-in stand-ins for the parameter files of the logic bench (--params-only) while no deck
+# prints them; the bench itself never uses them. From doc/notes/tune-settling.md (loop bench
+# tune runs, schematic): a code step settles with a tail of about 25 ns at typical and 40 ns
+# at ss. The kick of a code step made on REF low and the step when fast falls are taken as 0.
+TYPED_IN = {
+    "tau_up_ns": {"tt": 25.0, "ss": 40.0, "ff": 25.0},
+    "tau_dn_ns": {"tt": 25.0, "ss": 40.0, "ff": 25.0},
+    "kick_up_edges": 0.0, "kick_dn_edges": 0.0, "kick1_up_edges": 0.0, "kick1_dn_edges": 0.0,
+    "fast_step_lsb": 0.0,
+}
+
+
+def typed_in(key, corner):
+    v = TYPED_IN[key]
+    return v[corner[:2]] if isinstance(v, dict) else v
+
+
+def measure_blocks(run_dir, hdr, net, corner, strict=True):
+    """Simulate the block decks; returns (parameters for the model, CPU seconds by deck).
+
+    strict=False (parameter files only) takes TYPED_IN for a deck that does not exist yet,
+    and lists what it took in p["typed_in"]."""
+    cpu = {}
+    p = {"typed_in": []}
+
+    fig, cpu["ring"] = run_deck(run_dir, "benches/ring.sp", hdr, net)
+    p["edge_err_ps"], p["dfdv_mhz_per_v"] = need(fig, ["edge_err_ps", "df_dvdd_mhz_per_v"],
+                                                 "benches/ring.sp")
+
+    deck = "benches/blocks/ring_tune.sp"
+    fig, cpu["ring_tune"] = run_deck(run_dir, deck, hdr, net)
+    p["band600"], p["code600"], p["lsb_mhz"] = need(fig, ["band600", "code600", "lsb_mhz"], deck)
+    table = {}
+    for name, value in fig.items():
+        m = re.match(r"f_b(\d)_c(\d+)_mhz$", name)
+        if m:
+            table.setdefault(int(m.group(1)), []).append((int(m.group(2)), value))
+    short = [b for b in range(8) if len(table.get(b, [])) < 2]
+    if short:
+        raise BenchError(f"{deck}: bands {short} have fewer than two measured codes")
+    p["f_tab"] = {b: sorted(v) for b, v in table.items()}
+
+    deck = "benches/blocks/ring_inject.sp"
+    fig, cpu["ring_inject"] = run_deck(run_dir, deck, hdr, net)
+    p["prc_zero_edges"], p["prc_zero_ps"], p["beta"], p["prc_peak_edges"] = need(
+        fig, ["prc_zero_edges", "prc_zero_ps", "beta", "prc_peak_edges"], deck)
+    pts = []
+    i = 0
+    while f"prc_x{i}" in fig:
+        pts.append(tuple(need(fig, [f"prc_x{i}", f"prc_s{i}"], deck)))
+        i += 1
+    if len(pts) < 17 or min(x for x, _ in pts) > -3.5 or max(x for x, _ in pts) < 3.5:
+        raise BenchError(f"{deck}: the PRC does not cover +/-4 edges ({len(pts)} points)")
+    p["prc"] = sorted(pts)
+
+    deck = "benches/blocks/ring_step.sp"
+    if strict or os.path.isfile(os.path.join(ROOT, deck)):
+        fig, cpu["ring_step"] = run_deck(run_dir, deck, hdr, net)
+        for key, value in zip(STEP_KEYS, need(fig, STEP_FIGURES, deck)):
+            p[key] = value
+    else:
+        for key in STEP_KEYS:
+            p[key] = typed_in(key, corner)
+            p["typed_in"].append(key)
+
+    try:
+        deck = find_deck("fast_step_lsb")
+    except BenchError:
+        if strict:
+            raise
+        deck = None
+    if deck:
+        fig, cpu["fast_step"] = run_deck(run_dir, deck, hdr, net)
+        p["fast_step_lsb"], = need(fig, ["fast_step_lsb"], deck)
+    else:
+        p["fast_step_lsb"] = typed_in("fast_step_lsb", corner)
+        p["typed_in"].append("fast_step_lsb")
+
+    deck = "benches/blocks/bias_settle.sp"
+    fig, cpu["bias_settle"] = run_deck(run_dir, deck, hdr, net)
+    p["bias_settle_us"], = need(fig, ["bias_settle_us"], deck)
+
+    deck = "benches/blocks/bbpd_sign.sp"
+    fig, cpu["bbpd_sign"] = run_deck(run_dir, deck, hdr, net)
+    p["bbpd_flip_ps"], p["det_latency_ps"] = need(fig, ["bbpd_flip_ps", "bbpd_trclk_early_ps"],
+                                                  deck)
+
+    deck = "benches/blocks/det_align.sp"
+    fig, cpu["det_align"] = run_deck(run_dir, deck, hdr, net,
+                                     {"prc_zero_ps": f"{p['prc_zero_ps']:.3f}",
+                                      "bbpd_flip_ps": f"{p['bbpd_flip_ps']:.3f}"})
+    p["det_align_ps"], = need(fig, ["det_align_ps"], deck)
+    p["det_align_w"] = need(fig, [f"det_align_w{t}_ps" for t in TRIMS], deck)
+    p["det_to_centre_w"] = need(fig, [f"det_to_centre_w{t}_ps" for t in TRIMS], deck)
+
+    deck = "benches/blocks/ppi_decode.sp"
+    fig, cpu["ppi_decode"] = run_deck(run_dir, deck, hdr, net)
+    lag_min, lag_max, p["ppi_tcq_ps"], ok = need(
+        fig, ["ppi_lag_min_edges", "ppi_lag_max_edges", "ppi_tcq_max_ps", "ppi_ok"], deck)
+    if ok != 1:
+        raise BenchError(f"{deck}: ppi_ok = {ok}")
+    p["ppi_lag_edges"] = 0.5 * (lag_min + lag_max)
+
+    deck = "benches/blocks/div8_count.sp"
+    fig, cpu["div8_count"] = run_deck(run_dir, deck, hdr, net)
+    p["div8_tco_ps"], ratio = need(fig, ["div8_tco_ps_600", "div8_ratio_600"], deck)
+    if abs(ratio - 8.0) > 0.01:
+        raise BenchError(f"{deck}: divides by {ratio} at 600 MHz")
+    return p, cpu
+
+
+# ---------------------------------------------------------------------------
+# Model parameters
+# ---------------------------------------------------------------------------
+T_PULSE_PS = 500.0      # REF edge to the pulse centre: only the detector's lead on it matters
+
+
+def write_params(path, p, vdd, source):
+    """The model's parameter file. The pulse centre is put at T_PULSE_PS after the REF edge
+    and the detector at the deck's det_to_centre for each trim, so the two keep their measured
+    spacing."""
+    lines = [f"# {source}", f"vdd_nom {vdd}"]
+    for b in sorted(p["f_tab"]):
+        for code, f in p["f_tab"][b]:
+            lines.append(f"f_tab {b} {code} {f:.4f}")
+    for x, s in p["prc"]:
+        lines.append(f"prc {x:.4f} {s:.5f}")
+    # the ring bench gives the largest spacing error only: it is put on the odd edges
+    for k in range(8):
+        lines.append(f"edge_err_ps {k} {p['edge_err_ps'] if k % 2 else 0.0:.3f}")
+    for k, lead in enumerate(p["det_to_centre_w"]):
+        lines.append(f"t_det_ps {k} {T_PULSE_PS + lead:.3f}")
+    # the bench brackets the detector's flip to 1 ps: that is its aperture here, and the PPI's
+    lines += [
+        f"dfdv_mhz_per_v {p['dfdv_mhz_per_v']:.4f}",
+        f"tau_up_ns {p['tau_up_ns']:.4f}",
+        f"tau_dn_ns {p['tau_dn_ns']:.4f}",
+        f"kick_up_edges {p['kick_up_edges']:.5f}",
+        f"kick_dn_edges {p['kick_dn_edges']:.5f}",
+        f"kick1_up_edges {p['kick1_up_edges']:.5f}",
+        f"kick1_dn_edges {p['kick1_dn_edges']:.5f}",
+        f"kick_codes {STEP_CODES}",
+        f"bias_settle_us {p['bias_settle_us']:.4f}",
+        f"fast_step_mhz {p['fast_step_lsb'] * p['lsb_mhz']:.5f}",
+        f"fast_tau_ns {FAST_TAU_NS:.1f}",
+        f"t_pulse_ps {T_PULSE_PS:.1f}",
+        f"det_offset_ps {p['bbpd_flip_ps']:.3f}",
+        "det_aperture_ps 1.0",
+        f"det_latency_ps {p['det_latency_ps']:.2f}",
+        "det_pair 2",
+        f"ppi_lag_edges {p['ppi_lag_edges']:.3f}",
+        "ppi_aperture_ps 1.0",
+        f"ppi_tcq_ps {p['ppi_tcq_ps']:.2f}",
+        f"div8_tco_ps {p['div8_tco_ps']:.2f}",
+        "ring_dead 0",
+        "end",
+    ]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def ppi_offset(p):
+    """PTR's PPI offset: at lock the detector sees edge p + 2, and the PPI decodes that
+    ppi_lag_edges later, so the pointer is the decoded edge - 2 - lag, taken half an edge in
+    because the decoder reports the last edge crossed."""
+    return int(math.floor(-1.5 - p["ppi_lag_edges"] + 0.5)) % 8
+
+
+# ---------------------------------------------------------------------------
+# Model run
+# ---------------------------------------------------------------------------
+def script_auto(p, rj_ps, drift_mhz):
+    ptr = ppi_offset(p)
+    return [
+        "2 rst 1", "0 mark 0", f"0 rj {rj_ps:.3f}", f"1 write 5 {ptr}",
+        f"0 wait_locked {LOCK_LIMIT_CYCLES}", "0 mark 1",
+        f"{INTEGER_CYCLES} mark 2",
+        f"0 write 0 {CTRL_AUTO | SPREAD_ON}", "0 mark 3",
+        f"{SPREAD_CYCLES + PERIOD // 2} mark 4",
+        f"0 write 0 {CTRL_AUTO}",
+        f"{PERIOD + 600} mark 5", f"0 drift {drift_mhz:.4f}",
+        "3000 mark 6", "0 end"]
+
+
+def read_log(path):
+    rows, marks, asserts, end = [], {}, None, None
+    with open(path) as f:
+        for ln in f:
+            w = ln.split()
+            if not w:
+                continue
+            if w[0] == "c" and len(w) == 12:
+                rows.append([float(x) for x in w[1:]])
+            elif w[0] == "mark" and len(w) >= 3:
+                marks[int(w[2])] = int(w[1])
+            elif w[0] == "assert_failures":
+                asserts = int(w[1])
+            elif w[0] == "end":
+                end = int(w[1])
+            elif w[0] not in ("read", "locked"):
+                raise BenchError(f"{path}: garbled line {ln.strip()[:60]!r}")
+    if end is None or asserts is None or not rows:
+        raise BenchError(f"{path}: the model run did not finish")
+    a = np.array(rows)
+    cols = ["cycle", "t_ns", "phase", "offset", "pulse", "pointer", "dac", "band", "locked",
+            "cal_fail", "ring_dead"]
+    return {c: a[:, i] for i, c in enumerate(cols)}, marks, asserts
+
+
+def run_model(run_dir, params_path, script, seed):
+    run_dir, params_path = os.path.abspath(run_dir), os.path.abspath(params_path)
+    # make is a no-op when the build is current; the lock keeps corners run side by side
+    # from building the same binary at once
+    os.makedirs(os.path.dirname(MODEL_BIN), exist_ok=True)
+    with open(MODEL_BIN + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        subprocess.check_call(["make", "-s", "-C", os.path.join(ROOT, "model")],
+                              stdout=subprocess.DEVNULL)
+    spath = os.path.join(run_dir, "model_script.txt")
+    with open(spath, "w") as f:
+        f.write("\n".join(script) + "\n")
+    lpath = os.path.join(run_dir, "model_log.txt")
+    cpu0 = child_cpu()
+    with open(os.path.join(run_dir, "model_run.log"), "w") as lf:
+        rc = subprocess.call([MODEL_BIN, f"+params={params_path}", f"+script={spath}",
+                              f"+log={lpath}", f"+seed={seed}"], cwd=run_dir, stdout=lf,
+                             stderr=subprocess.STDOUT)
+    cpu = child_cpu() - cpu0
+    with open(os.path.join(run_dir, "model_run.log")) as lf:
+        out = lf.read()
+    if rc != 0 or "MODEL ERROR" in out:
+        raise BenchError(f"model run failed (rc={rc}); see {run_dir}/model_run.log")
+    for ln in out.splitlines():
+        if ln.startswith("ASSERT"):
+            log(ln)
+    return read_log(lpath), cpu
+
+
+def window(rec, marks, a, b):
+    if a not in marks or b not in marks:
+        raise BenchError(f"the model run has no marks {a} and {b}")
+    c = rec["cycle"]
+    return (c > marks[a]) & (c <= marks[b])
+
+
+def model_figures(rec, marks, drift_step_cycle):
+    """Figures of one auto-mode run."""
+    fig = {}
+    c = rec["cycle"]
+    t = rec["t_ns"]
+    start = marks[0] + 1
+    locked = np.flatnonzero((rec["locked"] > 0) & (c > start))
+    if locked.size == 0 or c[locked[0]] > start + LOCK_LIMIT_CYCLES:
+        raise BenchError("the model never locked within 450 us of reset")
+    fig["lock_us"] = (t[locked[0]] - t[c == start][0]) * 1e-3
+
+    w_int = window(rec, marks, 1, 2)
+    w_spr = window(rec, marks, 3, 4)
+    for name, w in (("integer", w_int), ("spread", w_spr)):
+        if not np.all(rec["locked"][w] > 0):
+            raise BenchError(f"the model lost lock in its {name} window")
+    peak_int, _ = sp.peak_in_rbw_db(rec["phase"][w_int])
+    phase = rec["phase"][w_spr]
+    peak_spr, _ = sp.peak_in_rbw_db(phase)
+    fig["peak_reduction_db"] = peak_int - peak_spr
+    top, depth, _, res = sp.fit_profile(phase, PERIOD)
+    fig["spread_pct"] = sp.spread_pct(top, depth)
+    fig["jitter_spread_ps"] = sp.jitter_ps(res)
+
+    w_trk = window(rec, marks, 5, 6)
+    k = int(np.flatnonzero(w_trk)[0])
+    code = rec["dac"][k - 400:k + int(w_trk.sum())]
+    fig["track_bw_mhz"] = sp.track_bw_mhz(code, 400)
+    return fig
+
+
+# ---------------------------------------------------------------------------
+# The bench
+# ---------------------------------------------------------------------------
+def rj_budget(run_dir, hdr, net, corner, p):
+    """rj_integer_ps from model/rj_budget.py, or None when it is absent or fails."""
+    script = os.path.join(ROOT, "model", "rj_budget.py")
+    if not os.path.isfile(script):
+        log("model/rj_budget.py is absent: rj_integer_ps is not printed")
+        return None, 0.0
+    d = os.path.join(run_dir, "rj")
+    os.makedirs(d, exist_ok=True)
+    band, code = int(p["band600"]), int(p["code600"])
+    cpu0 = child_cpu()
+    r = subprocess.run([sys.executable, script, "--dir", d, "--header", hdr, "--netlist", net,
+                        "--corner", corner, "--band", str(band), "--code", str(code),
+                        "--beta", f"{p['beta']:.4f}"], capture_output=True, text=True)
+    cpu = child_cpu() - cpu0
+    with open(os.path.join(d, "rj_budget.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    m = re.search(r"^rj_integer_ps = ([-+0-9.eE]+)\s*$", r.stdout, re.M)
+    if r.returncode != 0 or not m:
+        log(f"model/rj_budget.py exited {r.returncode} without rj_integer_ps: "
+            f"rj_integer_ps is not printed (see {d}/rj_budget.log)")
+        return None, cpu
+    return float(m.group(1)), cpu
+
+
+def run(run_dir, header_path, netlist_path, corner, vdd, temp, seed):
+    """Block decks, fit, model run; prints and returns the model bench's figures."""
+    t0 = time.time()
+    p, cpu = measure_blocks(run_dir, header_path, netlist_path, corner)
+    rj, cpu["rj_budget"] = rj_budget(run_dir, header_path, netlist_path, corner, p)
+    rj_model = rj if rj is not None else RJ_STAND_IN_PS
+    if rj is None:
+        log(f"the spread run carries {RJ_STAND_IN_PS} ps rms of random jitter, the "
+            "integer-mode limit, in place of the budget")
+
+    params = os.path.join(run_dir, "model_params.txt")
+    write_params(params, p, vdd, f"written by benches/model.py, model bench run at {corner} "
+                                 f"({temp} C, {vdd} V, seed {seed}, "
+                                 f"{time.strftime('%Y-%m-%d %H:%M')}), schematic")
+    (rec, marks, asserts), cpu["model"] = run_model(
+        run_dir, params, script_auto(p, rj_model, DRIFT_LSB * p["lsb_mhz"]), seed)
+
+    fig = {"det_align_ps": abs(p["det_align_ps"])}
+    for t, v in zip(TRIMS, p["det_align_w"]):
+        fig[f"det_align_w{t}_ps"] = v
+    fig["beta"] = p["beta"]
+    fig["prc_peak_edges"] = p["prc_peak_edges"]
+    if rj is not None:
+        fig["rj_integer_ps"] = rj
+    fig["model_assert_failures"] = asserts
+    for k, v in fig.items():
+        print(f"{k} = {v:.4g}")
+    fig.update(model_figures(rec, marks, marks.get(5)))
+    for k in ("lock_us", "spread_pct", "peak_reduction_db", "jitter_spread_ps", "track_bw_mhz"):
+        print(f"{k} = {fig[k]:.4g}")
+    for k, v in cpu.items():
+        log(f"CPU {k}: {v:.1f} s")
+    total = sum(cpu.values())
+    print(f"model_cpu_s = {total:.0f}")
+    log(f"wall {time.time() - t0:.0f} s")
+    if asserts:
+        raise BenchError(f"{asserts} model assertions failed (see model_run.log)")
+    return fig
+
+
+def model_only(params, corner, seed, rj_ps):
+    """Bring-up: the model on a parameter file that an earlier run wrote."""
+    d = os.path.join(ROOT, "build", "model", f"{corner}_params")
+    os.makedirs(d, exist_ok=True)
+    lsb = lsb_from_params(params)
+    (rec, marks, asserts), cpu = run_model(d, params, script_auto(
+        {"ppi_lag_edges": ppi_lag_from_params(params)}, rj_ps, DRIFT_LSB * lsb), seed)
+    fig = model_figures(rec, marks, marks.get(5))
+    fig["model_assert_failures"] = asserts
+    for k, v in fig.items():
+        print(f"{k} = {v:.4g}")
+    log(f"model on {params} with {rj_ps} ps rms of random jitter: {cpu:.1f} s CPU")
+    return 1 if asserts else 0
+
+
+def _param_lines(params):
+    with open(params) as f:
+        return [ln.split() for ln in f if ln.strip() and not ln.startswith("#")]
+
+
+def ppi_lag_from_params(params):
+    for w in _param_lines(params):
+        if w[0] == "ppi_lag_edges":
+            return float(w[1])
+    raise BenchError(f"{params}: no ppi_lag_edges")
+
+
+def lsb_from_params(params):
+    """The fine LSB at the 600 MHz point of the f table, in MHz (bands half a DAC span
+    apart, as the ring steps them)."""
+    pts = sorted((int(w[1]) * 512 + float(w[2]), float(w[3]))
+                 for w in _param_lines(params) if w[0] == "f_tab")
+    for (xa, fa), (xb, fb) in zip(pts, pts[1:]):
+        if fa <= 600.0 <= fb and xb > xa:
+            return (fb - fa) / (xb - xa)
+    raise BenchError(f"{params}: the f table does not hold 600 MHz")
+
+
+def setup(corner, wipe=True):
+    """Run folder, header and netlist for a hand run."""
+    sys.path.insert(0, HERE)
+    import corner_header as ch
+    if corner not in ch.CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    d = os.path.join(ROOT, "build", "model", corner)
+    if wipe:
+        shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d, exist_ok=True)
+    hdr = os.path.join(d, "header.spice")
+    with open(hdr, "w") as f:
+        f.write(ch.header(corner))
+    net = os.path.join(d, "cells.spice")
+    with open(net, "w") as f:
+        for b in BLOCKS:
+            with open(os.path.join(ROOT, "spice", f"tiavo_{b}.sp")) as g:
+                f.write(g.read() + "\n")
+    proc, _, temp, vdd = ch.CORNERS[corner]
+    return d, hdr, net, vdd, temp
+
+
+def main():
+    ap = argparse.ArgumentParser(description="Tiavo model bench")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
+    ap.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED", "1")))
+    ap.add_argument("--params-only", metavar="FILE",
+                    help="run the decks and write the model's parameter file only (logic "
+                         "bench cases); decks not written yet are replaced by typed-in figures")
+    ap.add_argument("--reuse", action="store_true",
+                    help="with --params-only: take each deck's log from an earlier run in the "
+                         "same folder where there is one")
+    ap.add_argument("--params", metavar="FILE",
+                    help="bring-up: run the model on this parameter file, no decks (never "
+                         "under signoff; rj_integer_ps and det_align_ps are then not printed)")
+    ap.add_argument("--rj", type=float, default=RJ_STAND_IN_PS,
+                    help="with --params: random jitter in ps rms added in the model")
+    args = ap.parse_args()
+    if args.params:
+        if os.environ.get("SIGNOFF_DIR") or args.params_only:
+            raise BenchError("--params is for bring-up only, never under signoff")
+        return model_only(args.params, args.corner, args.seed, args.rj)
+    if args.params_only:
+        if os.environ.get("SIGNOFF_DIR"):
+            raise BenchError("--params-only is never run under signoff")
+        global REUSE
+        REUSE = args.reuse
+        d, hdr, net, vdd, temp = setup(args.corner, wipe=not args.reuse)
+        cpu0 = child_cpu()
+        p, _ = measure_blocks(d, hdr, net, args.corner, strict=False)
+        source = (f"written by benches/model.py --params-only{' --reuse' if args.reuse else ''}"
+                  f" from its block decks at {args.corner} (run folder "
+                  f"build/model/{args.corner}, {time.strftime('%Y-%m-%d %H:%M')}), schematic")
+        if p["typed_in"]:
+            source += f"; typed in (no deck yet): {', '.join(p['typed_in'])}"
+        write_params(args.params_only, p, vdd, source)
+        log(f"{args.params_only}: {child_cpu() - cpu0:.0f} s CPU")
+        return 0
+    if os.environ.get("SIGNOFF_DIR"):
+        d = os.environ["SIGNOFF_DIR"]
+        hdr, net = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    else:
+        d, hdr, net, vdd, temp = setup(args.corner)
+    run(d, hdr, net, args.corner, vdd, temp, args.seed)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, sp.ModelFigureError, subprocess.CalledProcessError) as e:
+        print(f"model bench failed: {e}", file=sys.stderr)
+        sys.exit(1)

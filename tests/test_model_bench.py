@@ -1,0 +1,98 @@
+# ===========================================================================
+# test_model_bench.py: tests of the model bench's readers and parameters
+# ===========================================================================
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model as mb  # noqa: E402
+
+GOOD_LOG = """c 1 12.000 10.5 2.6 1 0 300 3 0 0 0
+mark 1 7
+c 2 32.000 106.4 2.6 1 0 301 3 1 0 0
+read 2 15 132
+locked 2 1
+assert_failures 0
+end 2
+"""
+
+
+def write(tmp_path, text, name="log.txt"):
+    p = tmp_path / name
+    p.write_text(text)
+    return str(p)
+
+
+# ---------------------------------------------------------------------------
+# Model log
+# ---------------------------------------------------------------------------
+def test_log_columns_and_marks(tmp_path):
+    rec, marks, asserts = mb.read_log(write(tmp_path, GOOD_LOG))
+    assert list(rec["cycle"]) == [1, 2]
+    assert rec["phase"][1] == pytest.approx(106.4)
+    assert rec["dac"][1] == 301 and rec["locked"][1] == 1
+    assert marks == {7: 1}
+    assert asserts == 0
+
+
+@pytest.mark.parametrize("bad", [
+    GOOD_LOG.replace("c 2 32.000", "c 2 3x.000"),
+    GOOD_LOG.replace("mark 1 7", "garbage here"),
+    GOOD_LOG.replace("end 2\n", ""),
+    GOOD_LOG.replace("assert_failures 0\n", ""),
+    "",
+])
+def test_garbled_or_unfinished_logs_fail(tmp_path, bad):
+    with pytest.raises((mb.BenchError, ValueError)):
+        mb.read_log(write(tmp_path, bad))
+
+
+# ---------------------------------------------------------------------------
+# Deck figures
+# ---------------------------------------------------------------------------
+def test_figure_lines():
+    assert mb.FIGURE.match("det_align_ps = -12.5").groups() == ("det_align_ps", "-12.5")
+    assert mb.FIGURE.match("f_b3_c256_mhz = 5.78406e+02").group(2) == "5.78406e+02"
+    assert mb.FIGURE.match("tin                 =  4.214761e-08") is None
+    assert mb.FIGURE.match("rn = 4.2e-08 from= 1e-09 to= 2e-09") is None
+
+
+def test_a_missing_figure_stops_the_bench():
+    with pytest.raises(mb.BenchError, match="det_align_w11_ps"):
+        mb.need({"det_align_w00_ps": 1.0}, ["det_align_w00_ps", "det_align_w11_ps"], "deck")
+
+
+def test_measure_miss_is_told_from_other_errors():
+    assert mb.MEASURE_MISS.match("Error: measure  tb  when(WHEN) : out of interval")
+    assert not mb.MEASURE_MISS.match("Error: unknown subckt: tiavo_ring")
+    assert mb.BAD.search("Error: unknown subckt: tiavo_ring")
+
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("lag,offset", [(1.5, 5), (2.0, 5), (1.0, 6), (0.0, 7)])
+def test_ppi_offset(lag, offset):
+    # at lock the detector sees edge p + 2 and the PPI reports it lag edges later
+    assert mb.ppi_offset({"ppi_lag_edges": lag}) == offset
+
+
+def test_parameter_file_names_its_source_first(tmp_path):
+    p = {"f_tab": {b: [(0, 400.0 + 50 * b), (1023, 500.0 + 50 * b)] for b in range(8)},
+         "prc": [(-4 + 0.5 * i, 0.1) for i in range(17)], "edge_err_ps": 0.6,
+         "det_to_centre_w": [-94.0, -111.6, -130.4, -147.8], "dfdv_mhz_per_v": 140.0,
+         "tau_up_ns": 25.0, "tau_dn_ns": 25.0, "kick_up_edges": 0.02, "kick_dn_edges": -0.03,
+         "kick1_up_edges": 0.004, "kick1_dn_edges": -0.005, "bias_settle_us": 2.0,
+         "fast_step_lsb": 1.0, "lsb_mhz": 0.11, "bbpd_flip_ps": -2.5, "det_latency_ps": 150.0,
+         "ppi_lag_edges": 1.5, "ppi_tcq_ps": 200.0, "div8_tco_ps": 150.0}
+    path = str(tmp_path / "p.txt")
+    mb.write_params(path, p, 1.8, "written by a test")
+    lines = open(path).read().splitlines()
+    assert lines[0] == "# written by a test"
+    assert lines[-1] == "end"
+    assert "t_det_ps 2 369.600" in lines
+    assert "edge_err_ps 1 0.600" in lines and "edge_err_ps 0 0.000" in lines
+    assert "fast_step_mhz 0.11000" in lines
+    assert "kick_dn_edges -0.03000" in lines and "kick_codes 24" in lines

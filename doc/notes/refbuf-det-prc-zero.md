@@ -24,10 +24,25 @@ capacitor removed. With the full gate chain the RC is the only term that can giv
 | ss_125C_1v71 | -139.9 | -6.6 | -21.2 (0.57) |
 | ff_n40C_1v89 | -110.8 | +22.5 | +26.7 (0.66) |
 
-**Open.** The tap is now the gate chain alone and does not follow the PG's 11 kohm line, so it
-drifts against the centre by -9 ps at ss and +20 ps at ff; the PRC zero moves the other way
-(0.57 edge at ss, 0.66 at ff; ring_inject.sp ran those at the typical code, 534 and 687 MHz,
-see ring-inject-corners.md). A variant that kept the 6 fF capacitor and 2.0 um of line and
-dropped r4 and the NAND3 met tt (-0.3 ps, in a copy of the deck) but gave -20.9 ps at ss and +19.0 ps at ff against
-0.64 edge, and was not taken. The trim offsets of refbuf-det-trim.md (about 17.6 ps a step)
-are unchanged and now add to -130 ps at tt.
+**Since then.** That tap was the gate chain alone. It did not follow the PG's line or trim,
+and it drifted against the centre by -9 ps at ss and +20 ps at ff. ref_det now comes from a
+copy of the PG's width line on the PG's own trim, followed by the PG's NAND3 and an output
+stage (refbuf-det-trim.md, refbuf-det-corner-lead.md). With the injector that follows the
+ring's bias, ring_inject.sp put the stable zero at 2.52 edges before the centre at tt (period
+1662.5 ps, beta 0.46), so the copy's fixed lead was cut by 20 ps with one trim unit on its
+NAND3 output. benches/blocks/det_align.sp runs each trim with tiavo_refbuf and all eight PGs
+on it, loaded by the real tiavo_ppi and tiavo_bbpd, and prints det_align against a PRC zero
+and a detector offset that it takes as parameters. The table gives the runs against the tt
+zero (523.9 ps), each with its corner's bbpd_sign.sp offset (schematic).
+
+| corner | bbpd_flip_ps | det_to_centre_ps, trims 00 / 01 / 10 / 11 | det_align_ps (worst trim) |
+|---|---|---|---|
+| tt_025C_1v80 | -2.5 | -104.9 / -106.4 / -104.8 / -106.6 | 1.9 |
+| ss_125C_1v71 | -4.5 | -114.7 / -115.9 / -113.6 / -115.6 | 13.2 |
+| ff_n40C_1v89 | -10.0 | -96.3 / -97.7 / -96.7 / -98.3 | 1.1 |
+
+**Open.** The ring's own PRC zero at ss and ff is not in these figures. The model bench must
+pass its ring_inject.sp prc_zero_ps and its bbpd_sign.sp bbpd_flip_ps into det_align.sp at
+the corner. Every 0.01 edge that the zero at a corner lies below the tt zero moves that row
+by -2.1 ps: at ss the zero may lie up to 0.057 edge below it, and at ff up to 0.115 edge
+below or 0.115 above, before det_align exceeds 25 ps.

@@ -1,21 +1,30 @@
-# refbuf: ref_det does not follow the width trim (open)
+# refbuf: ref_det did not follow the width trim
 
-**Failure.** ref_det is a replica of the PG width path at nominal trim (w1w0 = 10). At the
-other trims the pulse centre moves by half the width change, and refbuf_tree.sp prints
-det_vs_centre of +35 (00), +18 (01), -1 (10), -18 (11) ps at tt, and +37/+18/-1/-19 (ss),
-+32/+16/-1/-17 (ff). The detector's limit det_align (25 ps, at every trim) is exceeded at
-w1w0 = 00 by this offset alone.
+**Failure.** ref_det came from a replica of the PG width path fixed at the nominal trim
+(w1 w0 = 10). The pulse centre moves by half of every width change (about 17.6 ps a trim
+step), so refbuf_tree.sp read det_vs_centre of +35, +18, -1 and -18 ps at trims 00, 01, 10
+and 11 at tt (+37 to -19 at ss_125C_1v71, +32 to -17 at ff_n40C_1v89). With the 25 ps
+det_align limit at every trim, trim 00 failed on this offset alone.
 
-**Cause.** The refbuf ports (vdd vss ref_in ref_pg ref_det) carry no trim, so the replica's
-capacitance is fixed at the nominal one; each trim step is about 35 ps of width.
+**Cause.** tiavo_refbuf had no trim inputs, so its replica carried the nominal capacitance
+whatever the PGs were set to.
 
-**Fix (not made; needs a port change).** Give tiavo_refbuf the w0 w1 inputs and switch
-half-size trim capacitors on its replica line (two gate capacitors and two NMOS switches), so
-that ref_det moves by half of each width step. Until then, trims 01, 10 and 11 stay within
-about 19 ps and 00 should not be used with the detector.
+**Fix.** tiavo_refbuf now takes w0 w1 (ports vdd vss ref_in ref_pg ref_det w0 w1) and copies
+the PG's width line on them: two of each PG trim unit on a line of R/4.5, so that each step
+moves ref_det by half the width step. The ratio was set by det_align.sp at tt, because the
+copy does not scale as plain RC would. The PG's threshold inverter i3 sees a slow edge and
+adds delay at each step, and the copy's r3 sees a fast one. The table gives the spread of
+det_to_centre over the four trims (largest minus smallest, tt, before the lead trim unit
+of refbuf-det-prc-zero.md was added).
 
-**Since then.** ref_det was moved to the ring's PRC zero (doc/notes/refbuf-det-prc-zero.md):
-at typical it now sits 130 ps before the pulse centre at nominal trim, and the offsets per
-trim read -94 / -112 / -130 / -148 ps for w1 w0 = 00 / 01 / 10 / 11 against the centre
-(benches/blocks/refbuf_tree.sp, schematic). The replica still does not follow the trim, so
-det_align stays open at the trims other than nominal.
+| copy | spread over the trims (ps) |
+|---|---|
+| R/4, 2x units, switches 4x | 8.4 (84% of the half step) |
+| R/3.8, 2x units, switches 4x | 11.2 |
+| R/3.8, 2x units, switches 8x | 6.2 |
+| R/5, 2x units, switches 8x | 5.9 (112%) |
+| R/4.5, 2x units, switches 8x (kept) | 1.9 |
+| R/3.8, 5x units | 99 (the off units load the line) |
+
+With the copy kept, det_to_centre stays within 1.9 ps (tt), 2.3 ps (ss_125C_1v71) and 2.1 ps
+(ff_n40C_1v89) over the four trims (det_align.sp, schematic).
