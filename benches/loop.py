@@ -4,8 +4,7 @@
 Under `signoff` (bench `loop`) it reads SIGNOFF_HEADER (kit models at the corner),
 SIGNOFF_NETLIST (the eight blocks), SIGNOFF_DIR (its run folder) and SIGNOFF_CORNER/_VDD/_TEMP.
 Run by hand (`python3 benches/loop.py --corner tt_025C_1v80`) it writes the same header and
-netlist itself into build/loop/CORNER/. `--behav ring,pg,...` swaps named blocks for their
-behavioural stand-ins of benches/behav/ (loop bring-up only; never under signoff).
+netlist itself into build/loop/CORNER/.
 
 Steps, all simulated in this run:
  1. tune: the analog core with injection off and the bias filter in use, the ring's band and
@@ -98,8 +97,8 @@ def log(msg):
 def setup(args):
     """Return (run folder, header path, netlist path, vdd)."""
     if os.environ.get("SIGNOFF_DIR"):
-        if args.behav or args.tag or args.stop_cycle:
-            raise BenchError("--behav and --tag are for bring-up only, never under signoff")
+        if args.tag or args.stop_cycle:
+            raise BenchError("--tag and --stop-cycle are for bring-up only, never under signoff")
         d = os.environ["SIGNOFF_DIR"]
         hdr = os.environ["SIGNOFF_HEADER"]
         net = os.environ["SIGNOFF_NETLIST"]
@@ -116,25 +115,19 @@ def setup(args):
     with open(hdr, "w") as f:
         f.write(ch.header(corner))
     net = os.path.join(d, "cells.spice")
-    behav = set(BLOCKS) if args.behav == "all" else set(filter(None, (args.behav or "").split(",")))
-    unknown = behav - set(BLOCKS)
-    if unknown:
-        raise BenchError(f"unknown blocks for --behav: {sorted(unknown)}")
     with open(net, "w") as f:
         for b in BLOCKS:
-            src = os.path.join(HERE, "behav", f"tiavo_{b}.sp") if b in behav else \
-                os.path.join(ROOT, "spice", f"tiavo_{b}.sp")
+            src = os.path.join(ROOT, "spice", f"tiavo_{b}.sp")
             if not os.path.isfile(src):
                 raise BenchError(f"missing block file {src}")
-            f.write(f"* {b}: {'behavioural stand-in' if b in behav else 'transistors'}\n")
+            f.write(f"* {b}\n")
             with open(src) as g:
                 f.write(g.read() + "\n")
     return d, hdr, net, ch.CORNERS[corner][3]
 
 
 def rundir(args):
-    tag = ("_behav_" + args.behav.replace(",", "_")) if args.behav else ""
-    tag += f"_{args.tag}" if args.tag else ""
+    tag = f"_{args.tag}" if args.tag else ""
     return os.path.join(ROOT, "build", "loop", args.corner + tag)
 
 
@@ -494,7 +487,6 @@ Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
-    ap.add_argument("--behav", default="", help="blocks to take as behavioural stand-ins")
     ap.add_argument("--stop-cycle", type=int, default=0,
                     help="bring-up only: end the loop run after this many reference cycles")
     ap.add_argument("--tag", default="", help="bring-up only: a suffix for the run folder")

@@ -156,20 +156,6 @@ def need(figures, names, deck):
     return [figures[n] for n in names]
 
 
-def find_deck(figure):
-    """The block deck that prints a figure, for decks whose file name is not fixed."""
-    folder = os.path.join(ROOT, "benches", "blocks")
-    hits = []
-    for fn in sorted(os.listdir(folder)):
-        if fn.endswith(".sp"):
-            with open(os.path.join(folder, fn)) as f:
-                if re.search(rf"echo\s+\"?{figure}\s+=", f.read()):
-                    hits.append(os.path.join("benches", "blocks", fn))
-    if len(hits) != 1:
-        raise BenchError(f"no single block deck prints {figure} (found {hits})")
-    return hits[0]
-
-
 # ---------------------------------------------------------------------------
 # Block figures at the corner
 # ---------------------------------------------------------------------------
@@ -180,30 +166,10 @@ STEP_KEYS = ["tau_up_ns", "tau_dn_ns", "kick_up_edges", "kick_dn_edges", "kick1_
 STEP_CODES = 24                 # the larger step of benches/blocks/ring_step.sp
 FAST_TAU_NS = 600.0             # ring_fast.sp reads f five filter time constants after 3 us
 
-# Typed-in stand-ins for the parameter files of the logic bench (--params-only) while no deck
-# prints them; the bench itself never uses them. From doc/notes/tune-settling.md (loop bench
-# tune runs, schematic): a code step settles with a tail of about 25 ns at typical and 40 ns
-# at ss. The kick of a code step made on REF low and the step when fast falls are taken as 0.
-TYPED_IN = {
-    "tau_up_ns": {"tt": 25.0, "ss": 40.0, "ff": 25.0},
-    "tau_dn_ns": {"tt": 25.0, "ss": 40.0, "ff": 25.0},
-    "kick_up_edges": 0.0, "kick_dn_edges": 0.0, "kick1_up_edges": 0.0, "kick1_dn_edges": 0.0,
-    "fast_step_lsb": 0.0,
-}
-
-
-def typed_in(key, corner):
-    v = TYPED_IN[key]
-    return v[corner[:2]] if isinstance(v, dict) else v
-
-
-def measure_blocks(run_dir, hdr, net, corner, strict=True):
-    """Simulate the block decks; returns (parameters for the model, CPU seconds by deck).
-
-    strict=False (parameter files only) takes TYPED_IN for a deck that does not exist yet,
-    and lists what it took in p["typed_in"]."""
+def measure_blocks(run_dir, hdr, net):
+    """Simulate the block decks; returns (parameters for the model, CPU seconds by deck)."""
     cpu = {}
-    p = {"typed_in": []}
+    p = {}
 
     fig, cpu["ring"] = run_deck(run_dir, "benches/ring.sp", hdr, net)
     p["edge_err_ps"], p["dfdv_mhz_per_v"] = need(fig, ["edge_err_ps", "df_dvdd_mhz_per_v"],
@@ -236,27 +202,13 @@ def measure_blocks(run_dir, hdr, net, corner, strict=True):
     p["prc"] = sorted(pts)
 
     deck = "benches/blocks/ring_step.sp"
-    if strict or os.path.isfile(os.path.join(ROOT, deck)):
-        fig, cpu["ring_step"] = run_deck(run_dir, deck, hdr, net)
-        for key, value in zip(STEP_KEYS, need(fig, STEP_FIGURES, deck)):
-            p[key] = value
-    else:
-        for key in STEP_KEYS:
-            p[key] = typed_in(key, corner)
-            p["typed_in"].append(key)
+    fig, cpu["ring_step"] = run_deck(run_dir, deck, hdr, net)
+    for key, value in zip(STEP_KEYS, need(fig, STEP_FIGURES, deck)):
+        p[key] = value
 
-    try:
-        deck = find_deck("fast_step_lsb")
-    except BenchError:
-        if strict:
-            raise
-        deck = None
-    if deck:
-        fig, cpu["fast_step"] = run_deck(run_dir, deck, hdr, net)
-        p["fast_step_lsb"], = need(fig, ["fast_step_lsb"], deck)
-    else:
-        p["fast_step_lsb"] = typed_in("fast_step_lsb", corner)
-        p["typed_in"].append("fast_step_lsb")
+    deck = "benches/blocks/ring_fast.sp"
+    fig, cpu["ring_fast"] = run_deck(run_dir, deck, hdr, net)
+    p["fast_step_lsb"], = need(fig, ["fast_step_lsb"], deck)
 
     deck = "benches/blocks/bias_settle.sp"
     fig, cpu["bias_settle"] = run_deck(run_dir, deck, hdr, net)
@@ -486,7 +438,7 @@ def rj_budget(run_dir, hdr, net, corner, p):
 def run(run_dir, header_path, netlist_path, corner, vdd, temp, seed):
     """Block decks, fit, model run; prints and returns the model bench's figures."""
     t0 = time.time()
-    p, cpu = measure_blocks(run_dir, header_path, netlist_path, corner)
+    p, cpu = measure_blocks(run_dir, header_path, netlist_path)
     rj, cpu["rj_budget"] = rj_budget(run_dir, header_path, netlist_path, corner, p)
     rj_model = rj if rj is not None else RJ_STAND_IN_PS
     if rj is None:
@@ -588,8 +540,8 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
     ap.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED", "1")))
     ap.add_argument("--params-only", metavar="FILE",
-                    help="run the decks and write the model's parameter file only (logic "
-                         "bench cases); decks not written yet are replaced by typed-in figures")
+                    help="run the decks and write the model's parameter file only (the logic "
+                         "bench's cases)")
     ap.add_argument("--reuse", action="store_true",
                     help="with --params-only: take each deck's log from an earlier run in the "
                          "same folder where there is one")
@@ -610,12 +562,10 @@ def main():
         REUSE = args.reuse
         d, hdr, net, vdd, temp = setup(args.corner, wipe=not args.reuse)
         cpu0 = child_cpu()
-        p, _ = measure_blocks(d, hdr, net, args.corner, strict=False)
+        p, _ = measure_blocks(d, hdr, net)
         source = (f"written by benches/model.py --params-only{' --reuse' if args.reuse else ''}"
                   f" from its block decks at {args.corner} (run folder "
                   f"build/model/{args.corner}, {time.strftime('%Y-%m-%d %H:%M')}), schematic")
-        if p["typed_in"]:
-            source += f"; typed in (no deck yet): {', '.join(p['typed_in'])}"
         write_params(args.params_only, p, vdd, source)
         log(f"{args.params_only}: {child_cpu() - cpu0:.0f} s CPU")
         return 0

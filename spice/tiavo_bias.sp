@@ -41,8 +41,8 @@ XMP4 vbnc x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.247 
 * off state (en = 0): PMOS gates high, NMOS gates low, outputs clamped
 XMPOFF x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ pulls x to vdd: core off
 XMNOFF vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ pulls vbnc to vss: core off
-XMPOFO vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ clamps the filtered vbp high
-XMNOFO vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ clamps the filtered vbn low
+XMPOFO vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ clamps the filtered vbp high; L 1: at L 0.15 its leakage through RFP moved vbp 0.27 mV at ss 125 C
+XMNOFO vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ clamps the filtered vbn low; L 1 for low leakage, as MPOFO
 * start-up: st high while en = 1 and vbnc below about 0.35 V
 XMPS2 sm enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ start-up allowed only while en = 1
 XMPS1 st vbnc sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ weak long pull-up: low trip point

@@ -2,12 +2,13 @@
 * tiavo_refbuf.sp  reference receiver, PG tree driver, detector clock
 * ------------------------------------------------------------------------------------------
 * ref_det clocks the detector and the PPI. It must rise where the detector's pair crosses
-* when the ring sits at the injection's PRC zero: 0.52 edge (108 ps at 600 MHz) before the
-* injn pulse centre at tt, less the detector's own offset. The centre moves by half of every width
-* step, so ref_det comes from a copy of the PG's width line on the same w0 w1, at about a
-* quarter of its RC, followed by the gates of the PG's pulse start (NAND3 stack, output).
-* The lead left between them (105 ps at typical) is the fixed part, and it scales with
-* the corner as the pulse-start gates do. Figures: benches/blocks/det_align.sp.
+* when the ring sits at the injection's PRC zero, about half an edge (0.43 to 0.58 edge, 90
+* to 120 ps at 600 MHz) before the injn pulse centre, less the detector's own offset. The
+* centre moves by half of every width step, so ref_det comes from a copy of the PG's width
+* line on the same w0 w1, at about a quarter of its RC, followed by the gates of the PG's
+* pulse start (NAND3 stack, output). The lead left between them (95 ps at typical) is the
+* fixed part, and it scales with the corner as the pulse-start gates do.
+* Figures: benches/blocks/det_align.sp.
 *
 * Junctions: strips 0.29 um long, ad = as = (nf+1)/2 * (w/nf) * 0.29, pd = ps = (nf+1) *
 * (w/nf + 0.29) (um, um^2).
@@ -31,8 +32,8 @@ XIBP ref_pg ra vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.61 as=2.61 
 XR1N rb ref_pg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87  as=0.87  pd=6.87  ps=6.87
 XR1P rb ref_pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.45  as=1.45  pd=11.45 ps=11.45
 * line: four of the PG's resistors and one of twice the length in parallel (R/4.5). With the
-* trim units at 2x this moves ref_det by half of each width step: R/4 gave 84% of it and R/5
-* 112%, because the PG's i3 sees a slower edge and adds delay at every step
+* trim units at 2x this moves ref_det by half of each width step: R/4 gave 84% of it (switches
+* at 4x) and R/5 112%, because the PG's i3 sees a slower edge and adds delay at every step
 XRRA rb xr vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.8
 XRRB rb xr vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.8
 XRRC rb xr vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.8
@@ -62,15 +63,16 @@ XRN3 ru2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435
 XRP1 rq  rd  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=2 ad=0.435  as=0.435  pd=3.87 ps=3.87
 XRP2 rq  vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP3 rq  vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lead trim: the PG's w1 trim unit (10 fF gate) on rq makes ref_det 38 ps later at tt, and
-* more at ss, as the NAND3's fall. It sets the fixed lead to the ring's PRC zero, which lies
-* 2.52 edges before the centre at tt and 2.43 at ss (ring_inject.sp, current injector)
-XRCL vss rq vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output into about 35 fF (PPI and detector clocks, 16 fF of wire): two units of N 1.5 / P 3.
-* A third unit loads rq enough to make ref_det 11 ps later. One wide device of 2.5 um fingers
-* fell into a kit bin that ran this stage at half speed at ff_n40C_1v89
-XONN ref_det rq vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 m=2 mult=2 ad=0.3262 as=0.3262 pd=3.12 ps=3.12
-XONP ref_det rq vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=2 m=2 mult=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+* lead trim: one PG w0 trim unit (5 fF gate) on rq makes ref_det 20 ps later at tt, and more
+* at ss, as the NAND3's fall. With the three output units below it sets the fixed lead to the
+* ring's PRC zero, 2.52 edges before the centre at tt, 2.43 at ss and 2.58 at ff
+* (ring_inject.sp, current injector): one 10 fF unit put ff 26 ps late, none put ss 32 ps early
+XRCL vss rq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* output into about 35 fF (PPI and detector clocks, 16 fF of wire): three units of N 1.5 / P 3,
+* whose gates also load rq. One wide device of 2.5 um fingers fell into a kit bin that ran
+* this stage at half speed at ff_n40C_1v89
+XONN ref_det rq vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 m=3 mult=3 ad=0.3262 as=0.3262 pd=3.12 ps=3.12
+XONP ref_det rq vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=2 m=3 mult=3 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
 
 * ------------------------------------------------------------------------------------------
 * wires

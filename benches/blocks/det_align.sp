@@ -12,7 +12,8 @@ det_align: detector decision instant against the injection's PRC zero, every PG 
 *                 ref_det's edge plus this)
 * The defaults are the tt_025C_1v80 figures (ring_inject.sp 2.52 edges of a 1662.5 ps period,
 * bbpd_sign.sp -2.5 ps), so a run at another corner through run.sh alone is judged against
-* typical's zero and typical's detector.
+* typical's zero and typical's detector. prc_zero_ps is used as printed: the ring's period
+* in that run is within 0.3% of 600 MHz, about 1 ps here.
 *
 * The detector senses the pair p + 2, two edges (T/4 at 600 MHz) after the pushed edge p:
 *   det_align_wNN_ps = (ref_det rise + bbpd_flip_ps) - (injn0 centre - prc_zero_ps + T/4)

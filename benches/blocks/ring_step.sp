@@ -7,12 +7,13 @@ Tiavo ring: response to DAC code steps with the bias filtered
 * steps run about the carry m = 64 floor((c600 + 32)/64) next to it, so every step flips the
 * bits below m: fast falls at 0.2 us, then the code goes m-1 -> m (0.45 us) -> m-1 (0.6 us)
 * -> m+23 (0.75 us) -> m-1 (0.9 us), 150 ns a step.
-* Each step is read from the rising crossings of ph0: f before (16 periods ending 3 ns before
-* the step) and after (the last 16 periods of the window); tau_ns, the time from the step to
-* the first period whose frequency has moved 63% of the way; the lag in edges at the end of
-* the window against a ring that took the new frequency at once, from the first crossing
-* after the step; kick_edges = 8 (f_after - f_before) tau - lag (edges, + = ahead of a
-* first-order response of that tau).
+* Two runs: one holds the code (the drift of the bias after fast falls), one steps; every
+* figure is the stepped run minus the held one. Each step is read from the rising crossings
+* of ph0: f before (16 periods ending 3 ns before the step) and after (the last 16 periods of
+* the window); tau_ns, the time from the step to the end of the first period whose frequency
+* has moved 63% of the way; the lag in edges at the end of the window against a ring that
+* took the new frequency at once; kick_edges = 8 (f_after - f_before) tau - lag (edges,
+* + = ahead of a first-order response of that tau).
 * Prints, for the 24-code steps: step_up_mhz, step_up_tau_ns, step_up_kick_edges,
 * step_dn_mhz, step_dn_tau_ns, step_dn_kick_edges; the same with step1_ for the 1-code steps;
 * code600, carry_code, lsb_mhz.
@@ -81,6 +82,12 @@ let m = 0
 let cm1 = 0
 let cp23 = 0
 let tsv = vector(4)
+let fref = vector(240)
+let fst = vector(240)
+let dref = vector(4)
+let lref = vector(4)
+let fbref = vector(4)
+let r = 0
 let kv = vector(4)
 let j = 0
 let ts = 0
@@ -213,81 +220,110 @@ end
 let cm1 = m - 1
 let cp23 = m + 23
 echo carry_code = $&m
-alterparam code = $&cm1
-alterparam s1 = $&m
-alterparam s2 = $&cm1
-alterparam s3 = $&cp23
-alterparam s4 = $&cm1
-alterparam tfall = 0.2u
-alterparam t1 = 0.45u
-alterparam t2 = 0.6u
-alterparam t3 = 0.75u
-alterparam t4 = 0.9u
-reset
-tran 25p 1.05u 0 25p
-let tsv[0] = 0.45u
-let tsv[1] = 0.6u
-let tsv[2] = 0.75u
-let tsv[3] = 0.9u
-let j = 0
-while j < 4
-  let ts = tsv[j] + 0.05n
-  let tdq = ts - 30n
-  let pa = -1
-  let pb = -1
-  meas tran pa when v(ph0)=0.9 rise=1 td=$&tdq > /dev/null
-  meas tran pb when v(ph0)=0.9 rise=17 td=$&tdq > /dev/null
-  let fbf = 16/(pb - pa)
-  let tdq = ts + 120n
-  let pa = -1
-  let pb = -1
-  meas tran pa when v(ph0)=0.9 rise=1 td=$&tdq > /dev/null
-  meas tran pb when v(ph0)=0.9 rise=17 td=$&tdq > /dev/null
-  let faf = 16/(pb - pa)
-  let dfm = (faf - fbf)/1e6
-  let t0 = -1
-  meas tran t0 when v(ph0)=0.9 rise=1 td=$&ts > /dev/null
-  * per-period frequency after the step until it has moved 63% of the way
-  let taun = -1
-  let n = 1
-  let tn = t0
-  let tq = t0 + 0.1n
-  while (taun < 0) & (n < 80)
-    let tn1 = -1
-    meas tran tn1 when v(ph0)=0.9 rise=$&n td=$&tq > /dev/null
-    let fq = 1/(tn1 - tn)
-    if (fq - fbf)/(faf - fbf) >= 0.632
-      let taun = (tn + tn1)/2 - ts
+* run 0 holds the code at m-1 (the drift of the filtered bias alone), run 1 steps; each
+* figure is the stepped run minus run 0
+let r = 0
+while r < 2
+  alterparam code = $&cm1
+  if r = 0
+    alterparam s1 = $&cm1
+    alterparam s3 = $&cm1
+  else
+    alterparam s1 = $&m
+    alterparam s3 = $&cp23
+  end
+  alterparam s2 = $&cm1
+  alterparam s4 = $&cm1
+  alterparam tfall = 0.2u
+  alterparam t1 = 0.45u
+  alterparam t2 = 0.6u
+  alterparam t3 = 0.75u
+  alterparam t4 = 0.9u
+  reset
+  tran 25p 1.05u 0 25p
+  let tsv[0] = 0.45u
+  let tsv[1] = 0.6u
+  let tsv[2] = 0.75u
+  let tsv[3] = 0.9u
+  let j = 0
+  while j < 4
+    let ts = tsv[j] + 0.05n
+    let tdq = ts - 30n
+    let pa = -1
+    let pb = -1
+    meas tran pa when v(ph0)=0.9 rise=1 td=$&tdq > /dev/null
+    meas tran pb when v(ph0)=0.9 rise=17 td=$&tdq > /dev/null
+    let fbf = 16/(pb - pa)
+    let tdq = ts + 120n
+    let pa = -1
+    let pb = -1
+    meas tran pa when v(ph0)=0.9 rise=1 td=$&tdq > /dev/null
+    meas tran pb when v(ph0)=0.9 rise=17 td=$&tdq > /dev/null
+    let faf = 16/(pb - pa)
+    let t0 = -1
+    meas tran t0 when v(ph0)=0.9 rise=1 td=$&ts > /dev/null
+    let nmax = floor((pb - t0)*faf + 0.5)
+    let lag = ((pb - t0) - nmax/faf)*8*faf
+    * per-period frequency over the first 60 periods after the step
+    let n = 1
+    let tn = t0
+    let tq = t0 + 0.1n
+    while n <= 60
+      let tn1 = -1
+      meas tran tn1 when v(ph0)=0.9 rise=$&n td=$&tq > /dev/null
+      let fq = 1/(tn1 - tn)
+      if r = 0
+        let fref[60*j + n - 1] = fq
+      else
+        let fst[60*j + n - 1] = fq
+      end
+      let tn = tn1
+      let n = n + 1
     end
-    let tn = tn1
-    let n = n + 1
+    if r = 0
+      let dref[j] = faf - fbf
+      let lref[j] = lag
+    else
+      let dfm = (faf - fbf) - dref[j]
+      let lag = lag - lref[j]
+      let taun = -1
+      let n = 1
+      while (taun < 0) & (n <= 60)
+        if ((fst[60*j + n - 1] - fref[60*j + n - 1]) - (fbf - fbref[j]))/dfm >= 0.632
+          let taun = n/faf
+        end
+        let n = n + 1
+      end
+      let kick = 8*dfm*taun - lag
+      let tau = taun*1e9
+      let dfm = dfm/1e6
+      if j = 0
+        echo step1_up_mhz = $&dfm
+        echo step1_up_tau_ns = $&tau
+        echo step1_up_kick_edges = $&kick
+      end
+      if j = 1
+        echo step1_dn_mhz = $&dfm
+        echo step1_dn_tau_ns = $&tau
+        echo step1_dn_kick_edges = $&kick
+      end
+      if j = 2
+        echo step_up_mhz = $&dfm
+        echo step_up_tau_ns = $&tau
+        echo step_up_kick_edges = $&kick
+      end
+      if j = 3
+        echo step_dn_mhz = $&dfm
+        echo step_dn_tau_ns = $&tau
+        echo step_dn_kick_edges = $&kick
+      end
+    end
+    if r = 0
+      let fbref[j] = fbf
+    end
+    let j = j + 1
   end
-  * lag at the end of the window (pb: 17 periods after the window's first crossing)
-  let nmax = floor((pb - t0)*faf + 0.5)
-  let lag = ((pb - t0) - nmax/faf)*8*faf
-  let kick = 8*(faf - fbf)*taun - lag
-  let tau = taun*1e9
-  if j = 0
-    echo step1_up_mhz = $&dfm
-    echo step1_up_tau_ns = $&tau
-    echo step1_up_kick_edges = $&kick
-  end
-  if j = 1
-    echo step1_dn_mhz = $&dfm
-    echo step1_dn_tau_ns = $&tau
-    echo step1_dn_kick_edges = $&kick
-  end
-  if j = 2
-    echo step_up_mhz = $&dfm
-    echo step_up_tau_ns = $&tau
-    echo step_up_kick_edges = $&kick
-  end
-  if j = 3
-    echo step_dn_mhz = $&dfm
-    echo step_dn_tau_ns = $&tau
-    echo step_dn_kick_edges = $&kick
-  end
-  let j = j + 1
+  let r = r + 1
 end
 .endc
 .end

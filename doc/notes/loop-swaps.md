@@ -20,3 +20,5 @@ time, at typical. What each step showed, and what had to change:
 | 5e | all transistors | `locked = 0`: the ring settled 2.4 edges off the detector's edge, then slipped an edge when the pointer walked | the ring ran about 2.5 MHz below its calibrated frequency (5d) and the calibration's code came from a far extrapolation. Fix: two fine calibration passes; the settle window covers the walk (36 cycles) |
 | 5f | all transistors | `locked = 1` at typical, spur -20.9 dBc | the bench of 5e with the 36-cycle settle window: the ring settled 2.6 edges off the pointer's edge, 0.13 edge inside the phase-wander tolerance; the tune's code ran 5 MHz low once settled (doc/notes/tune-settling.md). Fix: a settled tune pass at the loop's time step, the first REF edge at 0.15 ns |
 | t2 | all transistors, three corners | `locked = 1` at tt, ss and ff; spur -31.3, -34.3, -28.0 dBc | the count through the step was held to the next pulse's pointer step (doc/notes/measure-step-pairing.md). Fix: `measure.period_steps`; figures in the README |
+
+The behavioural stand-ins were removed once the real-number model (model/) took their place.

@@ -14,7 +14,7 @@ The copy's inverters (one of them on a slow RC edge, one into 35 fF) moved only 
 
 **Fix.** After the line and its threshold inverter the copy has the PG's own NAND3 (the
 switching input on top of the stack, as ref in the PG) and the output into ref_det. The line
-runs at about a quarter of the PG's RC so that the whole path still lands about 105 ps
+runs at about a quarter of the PG's RC so that the whole path still lands about 95 ps
 before the centre. A copy of the whole start path (NAND3, single-to-differential stage,
 output) was 100 ps too late, and driving the line from ref_in instead of ref_pg put ref_det
 ahead of the tree driver, whose delay then entered the lead with the wrong sign (-69 ps at

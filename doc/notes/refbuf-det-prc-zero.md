@@ -28,21 +28,25 @@ capacitor removed. With the full gate chain the RC is the only term that can giv
 and it drifted against the centre by -9 ps at ss and +20 ps at ff. ref_det now comes from a
 copy of the PG's width line on the PG's own trim, followed by the PG's NAND3 and an output
 stage (refbuf-det-trim.md, refbuf-det-corner-lead.md). With the injector that follows the
-ring's bias, ring_inject.sp put the stable zero at 2.52 edges before the centre at tt (period
-1662.5 ps, beta 0.46), so the copy's fixed lead was cut by 20 ps with one trim unit on its
-NAND3 output. benches/blocks/det_align.sp runs each trim with tiavo_refbuf and all eight PGs
-on it, loaded by the real tiavo_ppi and tiavo_bbpd, and prints det_align against a PRC zero
-and a detector offset that it takes as parameters. The table gives the runs against the tt
-zero (523.9 ps), each with its corner's bbpd_sign.sp offset (schematic).
+ring's bias, ring_inject.sp puts the stable zero 2.52 edges before the centre at tt, 2.43 at
+ss and 2.58 at ff (prc_zero_ps 523.9, 505.3, 535.6; beta 0.46, 0.46, 0.44), a spread of
+31 ps that the copy's lead does not follow. The lead was set between them with one 5 fF
+trim unit on the NAND3 output and a third output unit. With one 10 fF unit, ff read 25.9 ps
+(against 535.6) and with the 5 fF unit alone ss read -31.8 ps (against 505.3).
 
-| corner | bbpd_flip_ps | det_to_centre_ps, trims 00 / 01 / 10 / 11 | det_align_ps (worst trim) |
-|---|---|---|---|
-| tt_025C_1v80 | -2.5 | -104.9 / -106.4 / -104.8 / -106.6 | 1.9 |
-| ss_125C_1v71 | -4.5 | -114.7 / -115.9 / -113.6 / -115.6 | 13.2 |
-| ff_n40C_1v89 | -10.0 | -96.3 / -97.7 / -96.7 / -98.3 | 1.1 |
+benches/blocks/det_align.sp runs each trim with tiavo_refbuf and all eight PGs on it, loaded
+by the real tiavo_ppi and tiavo_bbpd, and prints det_align against a PRC zero and a
+detector offset that it takes as parameters. The table gives the runs, each against its
+corner's prc_zero_ps and bbpd_sign.sp offset (schematic).
 
-**Open.** The ring's own PRC zero at ss and ff is not in these figures. The model bench must
-pass its ring_inject.sp prc_zero_ps and its bbpd_sign.sp bbpd_flip_ps into det_align.sp at
-the corner. Every 0.01 edge that the zero at a corner lies below the tt zero moves that row
-by -2.1 ps: at ss the zero may lie up to 0.057 edge below it, and at ff up to 0.115 edge
-below or 0.115 above, before det_align exceeds 25 ps.
+| corner | prc_zero_ps | bbpd_flip_ps | det_to_centre_ps, trims 00 / 01 / 10 / 11 | det_align_ps |
+|---|---|---|---|---|
+| tt_025C_1v80 | 523.9 | -2.5 | -95.2 / -96.6 / -95.0 / -96.9 | 9.8 |
+| ss_125C_1v71 | 505.3 | -4.5 | -99.7 / -100.9 / -98.6 / -100.5 | 16.8 |
+| ff_n40C_1v89 | 535.6 | -10.0 | -90.5 / -92.0 / -90.9 / -92.6 | 18.4 |
+
+**Open.** The margin is 6.6 ps at ff and 8.2 ps at ss. The zero moves with the injector:
+every 0.01 edge that a corner's zero moves shifts that row by 2.1 ps, so the model bench
+must pass its own ring_inject.sp prc_zero_ps and bbpd_sign.sp bbpd_flip_ps into det_align.sp
+at each corner. A lead that follows the zero itself, rather than the pulse-start gates, is
+not built.

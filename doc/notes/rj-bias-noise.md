@@ -1,4 +1,4 @@
-# rj: the bias's noise sets the integer-mode jitter, 12 to 22 ps against 10 (open)
+# rj: the bias's noise sets the integer-mode jitter, 10 to 22 ps against 10 (open)
 
 **Failure.** model/rj_budget.py at each corner's own 600 MHz code, beta 0.4, the bias filter
 in (`fast` low, as in lock), schematic, ring loaded by tiavo_ring_load. The table gives the
@@ -7,11 +7,15 @@ integrated random jitter, 10 kHz to 25 MHz, by source (ps rms).
 | corner       | ring | reference | bias and DAC | of which the DAC legs | total | bias and DAC, `fast` high |
 |--------------|------|-----------|--------------|-----------------------|-------|---------------------------|
 | tt_025C_1v80 | 0.87 | 0.37      | 17.54        | 2.72                  | 17.57 | 24.57                     |
-| ss_125C_1v71 | 0.84 | 0.37      | 12.39        | 1.72                  | 12.42 | 17.58                     |
-| ff_n40C_1v89 | 0.88 | 0.37      | 21.70        | 3.78                  | 21.72 | 29.40                     |
+| ss_125C_1v71 | 0.79 | 0.37      | 12.25        | 1.68                  | 12.28 | 17.42                     |
+| ff_n40C_1v89 | 0.97 | 0.37      | 21.73        | 3.79                  | 21.76 | 29.43                     |
+
+With beta from ring_inject.sp at the corner (0.465 at tt_025C_1v80, 0.458 at ss_125C_1v71,
+0.436 at ff_n40C_1v89, each at the code that deck finds for itself) the totals are 14.55,
+10.37 and 19.57 ps.
 
 The plan gave the DAC and bias line 3 ps of a 7.1 ps total. The ring's own noise is well
-inside its line: free-running L(1 MHz) is -108.5, -108.8 and -108.3 dBc/Hz against -95.
+inside its line: free-running L(1 MHz) is -108.4, -109.4 and -107.5 dBc/Hz against -95.
 
 **Cause.** The ring's frequency follows vbn and vbp closely (3.3 GHz/V and -1.17 GHz/V at
 typical, from 5 mV offsets), and tiavo_bias passes its own noise to them below its filter

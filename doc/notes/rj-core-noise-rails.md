@@ -14,5 +14,5 @@ out, it overstated the ring's flicker, whose noise the rail largely takes back.
 **Fix.** Each core device's noise is weighted by its ph node's ISF less its rail's. The
 rail ISF is the frequency change per unit of leg current, from the ring's measured gain to
 vbn (vbp) divided by the legs' transconductance, read from the same held-rail .noise run.
-With it the ring gives L(1 MHz) = -108.7 dBc/Hz, 0.85 ps and a corner of 162 kHz at
+With it the ring gives L(1 MHz) = -108.4 dBc/Hz, 0.87 ps and a corner of 166 kHz at
 typical. tests/test_rj_budget.py checks the rail term's sign and its effect on the mean.
