@@ -165,7 +165,7 @@ module tiavo_model (
     integer_cycles = (locked && !spread_req) ? integer_cycles + 1 : 0;
     if (integer_cycles > period + 64) begin
       if (step != 0) fail($sformatf("integer mode, but step %0d", step));
-      if (pointer != int'(p_det) && pointer != int'(p_det + 3'd4))
+      if (pointer != int'(p_det) && pointer != (int'(p_det) + 4) % 8)
         fail($sformatf("integer mode, but pointer %0d is not a detector-valid edge", pointer));
     end
   end

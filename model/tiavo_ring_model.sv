@@ -73,7 +73,7 @@ module tiavo_ring_model (
   task automatic load(input string path);
     integer fd, n, b, k;
     reg [8*32-1:0] key;
-    reg [8*256-1:0] line;
+    reg [8*1024-1:0] line;
     int unknown;
     real v, x;
 

@@ -223,7 +223,7 @@ module tiavo_logic_tb;
   // the ring pushed past the injection's hold range for 200 cycles: the slips must drop
   // locked, and the loop must lock again (C1)
   task automatic case_slip(input bit spread);
-    int waited, st, loss0, loss1, fell;
+    int waited, loss0, loss1, fell;
     start(spread ? "slip_spread" : "slip_integer", "model_tt.txt", 15 + spread);
     cold_lock(12, waited);
     if (spread) begin
