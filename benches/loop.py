@@ -126,6 +126,12 @@ def setup(args):
     return d, hdr, net, ch.CORNERS[corner][3]
 
 
+def ch_temp(corner):
+    sys.path.insert(0, HERE)
+    import corner_header as ch
+    return ch.CORNERS[corner][2]
+
+
 def rundir(args):
     tag = f"_{args.tag}" if args.tag else ""
     return os.path.join(ROOT, "build", "loop", args.corner + tag)
@@ -487,6 +493,9 @@ Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
+    ap.add_argument("--bench", choices=["loop", "model"], default="loop",
+                    help="model: the block decks and the real-number model only "
+                         "(benches/model.py); loop: the transistor loop")
     ap.add_argument("--stop-cycle", type=int, default=0,
                     help="bring-up only: end the loop run after this many reference cycles")
     ap.add_argument("--tag", default="", help="bring-up only: a suffix for the run folder")
@@ -501,6 +510,13 @@ def main():
         run["t_start"] = 0          # no run time: the simulation was an earlier run's
         return measure_run(rundir(args), run)
     d, hdr, net, vdd = setup(args)
+    if args.bench == "model":
+        import model
+        temp = float(os.environ.get("SIGNOFF_TEMP", ch_temp(args.corner)))
+        model.run(d, hdr, net, args.corner, vdd, temp,
+                  int(os.environ.get("SIGNOFF_SEED", "1")))
+        print(f"model_run_s = {time.time() - t_start:.0f}")
+        return 0
     if not os.path.isfile(COSIM_LIB):
         raise BenchError(f"missing {COSIM_LIB}: build it first (make -C rtl cosim)")
 
@@ -620,6 +636,7 @@ def measure_run(d, run):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ms.MeasureError, subprocess.TimeoutExpired) as e:
+    except (BenchError, ms.MeasureError, subprocess.TimeoutExpired,
+            subprocess.CalledProcessError, RuntimeError, ValueError) as e:
         print(f"loop bench failed: {e}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,11 @@
 // ============================================================================
 // tiavo_cal.sv : SAR frequency calibration and K measurement
 // ============================================================================
-// The band is decided on 64-cycle windows at code 256, so 600 MHz lands at codes 256..767.
+// The band is decided on 64-cycle windows at code 256. A band is kept only when its count
+// there is at least one below target: with the count's phase free it reads 6.25 MHz either
+// way, and a band kept on an equal count can run above 600 MHz at code 256 and land the code
+// below 256. 600 MHz then lands at codes 256..(768 + 6.25 MHz / LSB), inside the 128..895
+// that the K measurement needs.
 // The code is searched on 256-cycle windows by ten signed steps (256 .. 1) with one
 // redundant 32, then a last window takes one LSB back if the count is not below target.
 // K comes from two windows at +/-128 codes, as K_ff = 64 * span / (count difference) in
@@ -125,7 +129,7 @@ module tiavo_cal (
         timer    <= SETTLE;
         case (st)
           C_BAND: begin
-            if (res > t64) band[bidx] <= 1'b0;
+            if (res >= t64) band[bidx] <= 1'b0;
             if (bidx == 2'd0) begin
               st <= C_FINE; fidx <= '0; code <= 10'd512;
             end else begin

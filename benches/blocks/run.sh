@@ -8,6 +8,7 @@ set -euo pipefail
 deck=${1:?usage: run.sh DECK [CORNER]}
 corner=${2:-tt_025C_1v80}
 root=$(cd "$(dirname "$0")/../.." && pwd)
+export ROOT="$root"
 name=$(basename "$deck" .sp)
 dir="$root/build/blocks/${name}_${corner}"
 rm -rf "$dir"; mkdir -p "$dir"
