@@ -159,24 +159,18 @@ def need(figures, names, deck):
 # ---------------------------------------------------------------------------
 # Block figures at the corner
 # ---------------------------------------------------------------------------
+RING_DECK = "benches/blocks/ring_model.sp"
 STEP_FIGURES = ["step_up_tau_ns", "step_dn_tau_ns", "step_up_kick_edges", "step_dn_kick_edges",
                 "step1_up_kick_edges", "step1_dn_kick_edges"]
 STEP_KEYS = ["tau_up_ns", "tau_dn_ns", "kick_up_edges", "kick_dn_edges", "kick1_up_edges",
              "kick1_dn_edges"]
-STEP_CODES = 24                 # the larger step of benches/blocks/ring_step.sp
-FAST_TAU_NS = 600.0             # ring_fast.sp reads f five filter time constants after 3 us
+STEP_CODES = 24                 # the larger step of the ring deck
 
-def measure_blocks(run_dir, hdr, net):
-    """Simulate the block decks; returns (parameters for the model, CPU seconds by deck)."""
-    cpu = {}
+
+def ring_figures(fig, deck):
+    """The model's ring parameters from the ring deck's figures."""
     p = {}
-
-    fig, cpu["ring"] = run_deck(run_dir, "benches/ring.sp", hdr, net)
-    p["edge_err_ps"], p["dfdv_mhz_per_v"] = need(fig, ["edge_err_ps", "df_dvdd_mhz_per_v"],
-                                                 "benches/ring.sp")
-
-    deck = "benches/blocks/ring_tune.sp"
-    fig, cpu["ring_tune"] = run_deck(run_dir, deck, hdr, net)
+    p["edge_err_ps"], p["dfdv_mhz_per_v"] = need(fig, ["edge_err_ps", "df_dvdd_mhz_per_v"], deck)
     p["band600"], p["code600"], p["lsb_mhz"] = need(fig, ["band600", "code600", "lsb_mhz"], deck)
     table = {}
     for name, value in fig.items():
@@ -188,8 +182,6 @@ def measure_blocks(run_dir, hdr, net):
         raise BenchError(f"{deck}: bands {short} have fewer than two measured codes")
     p["f_tab"] = {b: sorted(v) for b, v in table.items()}
 
-    deck = "benches/blocks/ring_inject.sp"
-    fig, cpu["ring_inject"] = run_deck(run_dir, deck, hdr, net)
     p["prc_zero_edges"], p["prc_zero_ps"], p["beta"], p["prc_peak_edges"] = need(
         fig, ["prc_zero_edges", "prc_zero_ps", "beta", "prc_peak_edges"], deck)
     pts = []
@@ -201,14 +193,26 @@ def measure_blocks(run_dir, hdr, net):
         raise BenchError(f"{deck}: the PRC does not cover +/-4 edges ({len(pts)} points)")
     p["prc"] = sorted(pts)
 
-    deck = "benches/blocks/ring_step.sp"
-    fig, cpu["ring_step"] = run_deck(run_dir, deck, hdr, net)
     for key, value in zip(STEP_KEYS, need(fig, STEP_FIGURES, deck)):
         p[key] = value
 
-    deck = "benches/blocks/ring_fast.sp"
-    fig, cpu["ring_fast"] = run_deck(run_dir, deck, hdr, net)
-    p["fast_step_lsb"], = need(fig, ["fast_step_lsb"], deck)
+    # the fall's tail fitted where the deck resolved it, else the step read 300 ns after it
+    if "fast_settled_mhz" in fig and "fast_tau_ns" in fig:
+        p["fast_step_mhz"], p["fast_tau_ns"] = fig["fast_settled_mhz"], fig["fast_tau_ns"]
+    else:
+        p["fast_step_mhz"], = need(fig, ["fast_step_mhz"], deck)
+        p["fast_tau_ns"] = None
+    return p
+
+
+def measure_blocks(run_dir, hdr, net):
+    """Simulate the block decks; returns (parameters for the model, CPU seconds by deck)."""
+    cpu = {}
+    p = {}
+
+    deck = RING_DECK
+    fig, cpu["ring_model"] = run_deck(run_dir, deck, hdr, net)
+    p.update(ring_figures(fig, deck))
 
     deck = "benches/blocks/bias_settle.sp"
     fig, cpu["bias_settle"] = run_deck(run_dir, deck, hdr, net)
@@ -275,8 +279,7 @@ def write_params(path, p, vdd, source):
         f"kick1_dn_edges {p['kick1_dn_edges']:.5f}",
         f"kick_codes {STEP_CODES}",
         f"bias_settle_us {p['bias_settle_us']:.4f}",
-        f"fast_step_mhz {p['fast_step_lsb'] * p['lsb_mhz']:.5f}",
-        f"fast_tau_ns {FAST_TAU_NS:.1f}",
+        f"fast_step_mhz {p['fast_step_mhz']:.5f}",
         f"t_pulse_ps {T_PULSE_PS:.1f}",
         f"det_offset_ps {p['bbpd_flip_ps']:.3f}",
         "det_aperture_ps 1.0",
@@ -287,8 +290,11 @@ def write_params(path, p, vdd, source):
         f"ppi_tcq_ps {p['ppi_tcq_ps']:.2f}",
         f"div8_tco_ps {p['div8_tco_ps']:.2f}",
         "ring_dead 0",
-        "end",
     ]
+    # without a resolved tail the model takes the fall at the down step's time constant
+    if p.get("fast_tau_ns") is not None:
+        lines.append(f"fast_tau_ns {p['fast_tau_ns']:.1f}")
+    lines.append("end")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 

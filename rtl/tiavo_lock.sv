@@ -4,8 +4,12 @@
 // ============================================================================
 // Each 256-cycle window's DIV8 count is compared with 384 * N / 12 + sum(i) / 64, in
 // 1/64 count. Lock needs four windows: in integer mode their total within one count, in
-// spread each window within one count, and no run of PPI misses. A loss is two windows in
-// a row outside one count, or four PPI misses in a row.
+// spread each window within one count, and no PPI misses beyond the loss rule. A loss is
+// two windows in a row outside one count, or four PPI misses (decoded edge more than two
+// edges from the pointer's) in a row or within one window.
+// Misses are counted over the window as well as in a row because the decoded edge wraps
+// mod 8: a ring slipping one to three edges a cycle is back within two edges on five
+// cycles of eight, so its misses seldom run four long. A ring in lock shows none.
 module tiavo_lock (
   input  logic              clk,
   input  logic              rst_n,
@@ -21,6 +25,7 @@ module tiavo_lock (
   output logic              loss
 );
   localparam logic [2:0] MISS_LOSS = 3'd4;
+  localparam logic [2:0] MISS_WIN  = 3'd4;
 
   logic signed [2:0]  i_d1, i_d2, i_d3;
   logic               started;
@@ -34,7 +39,8 @@ module tiavo_lock (
   logic [3:0]         spr_win;
   logic               spr_now;
   logic [1:0]         out_run;
-  logic [2:0]         miss_run;
+  logic [2:0]         miss_run, miss_win;
+  logic               miss_now;
   logic               ppi_bad_now, ppi_bad_last;
   logic               in_win, end_now, miss_loss;
 
@@ -50,7 +56,9 @@ module tiavo_lock (
   assign diff     = $signed({2'b00, wc, 6'd0}) - target - {{7{isum_all[10]}}, isum_all};
   assign in_win   = within1(diff);
   assign sum4     = {{2{d0[17]}}, d0} + {{2{d1[17]}}, d1} + {{2{d2[17]}}, d2} + {{2{d3[17]}}, d3};
-  assign miss_loss = ppi_check && !ppi_hit && (miss_run == MISS_LOSS - 3'd1);
+  assign miss_now  = ppi_check && !ppi_hit;
+  assign miss_loss = miss_now && ((miss_run == MISS_LOSS - 3'd1) ||
+                                  (!end_now && miss_win == MISS_WIN - 3'd1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -64,11 +72,11 @@ module tiavo_lock (
     if (!rst_n) begin
       started <= 1'b0; wcnt <= '0; c_start <= '0; isum <= '0; spr_now <= 1'b0;
       d0 <= '0; d1 <= '0; d2 <= '0; d3 <= '0; nwin <= '0; spr_win <= '0; out_run <= '0;
-      miss_run <= '0; ppi_bad_now <= 1'b0; ppi_bad_last <= 1'b0;
+      miss_run <= '0; miss_win <= '0; ppi_bad_now <= 1'b0; ppi_bad_last <= 1'b0;
     end else if (!en) begin
       started <= 1'b0; wcnt <= '0; c_start <= '0; isum <= '0; spr_now <= 1'b0;
       d0 <= '0; d1 <= '0; d2 <= '0; d3 <= '0; nwin <= '0; spr_win <= '0; out_run <= '0;
-      miss_run <= '0; ppi_bad_now <= 1'b0; ppi_bad_last <= 1'b0;
+      miss_run <= '0; miss_win <= '0; ppi_bad_now <= 1'b0; ppi_bad_last <= 1'b0;
     end else begin
       // windows
       if (!started) begin
@@ -90,9 +98,11 @@ module tiavo_lock (
 
       // PPI misses
       if (ppi_check) begin
-        if (ppi_hit)                              miss_run <= '0;
-        else if (miss_run != MISS_LOSS)       miss_run <= miss_run + 3'd1;
+        if (ppi_hit)                    miss_run <= '0;
+        else if (miss_run != MISS_LOSS) miss_run <= miss_run + 3'd1;
       end
+      if (end_now)                                miss_win <= {2'b00, miss_now};
+      else if (miss_now && miss_win != MISS_WIN)  miss_win <= miss_win + 3'd1;
       if (end_now) begin
         ppi_bad_last <= ppi_bad_now | miss_loss;
         ppi_bad_now  <= 1'b0;
@@ -107,7 +117,7 @@ module tiavo_lock (
 
   always_comb begin
     lock_ok = (nwin == 3'd4) && !ppi_bad_last && !ppi_bad_now &&
-              (miss_run < MISS_LOSS);
+              (miss_run < MISS_LOSS) && (miss_win < MISS_WIN);
     if (spr_win != 4'd0)
       lock_ok = lock_ok && within1(d0) && within1(d1) && within1(d2) && within1(d3);
     else

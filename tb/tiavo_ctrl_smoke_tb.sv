@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // ============================================================================
-// tiavo_ctrl_smoke_tb.sv : manual-mode smoke bench of tiavo_ctrl
+// tiavo_ctrl_smoke_tb.sv : manual-mode smoke bench of tiavo_ctrl, lock detector
 // ============================================================================
 // REF rises at 20k + 10 ns. The bus changes on falling edges, and outputs are sampled 2 ns
 // after an edge. The last line printed is "N passed, M failed".
@@ -117,6 +117,44 @@ module tiavo_ctrl_smoke_tb;
     end
     check(ptr == 3'(p1) && steps == n && bad == 0 && sel == 8'(1 << p1),
           $sformatf("%s: pointer %0d after %0d steps of +/-1, 16 cycles apart", what, ptr, steps));
+  endtask
+
+  // --- lock detector on its own: exact window counts, PPI hits and misses by hand
+  logic       lu_en = 1'b0, lu_check = 1'b0, lu_hit = 1'b1;
+  logic [9:0] lu_count = 10'd0;
+  logic       lu_ok, lu_end, lu_loss;
+  int         lu_half = 0;
+
+  tiavo_lock u_lock_unit (
+    .clk(ref_clk), .rst_n(rst_n), .en(lu_en), .n16(1'b0), .count(lu_count), .i(3'sd0),
+    .spread(1'b0), .ppi_check(lu_check), .ppi_hit(lu_hit), .lock_ok(lu_ok),
+    .win_end(lu_end), .loss(lu_loss));
+
+  // a ring in lock gives 1.5 DIV8 counts a cycle
+  always @(negedge ref_clk) begin
+    lu_half  = lu_half + 3;
+    lu_count = 10'(lu_half / 2);
+  end
+
+  // n cycles; cycle k misses when k mod period < 8 and miss_pat[k mod period] is set
+  task automatic lock_drive(input int n, input int period, input logic [7:0] miss_pat,
+                            output int n_loss, output int first);
+    int k, phase;
+    n_loss = 0;
+    first  = -1;
+    for (k = 0; k < n; k++) begin
+      @(negedge ref_clk);
+      phase    = k % period;
+      lu_check = 1'b1;
+      lu_hit   = !(phase < 8 && miss_pat[phase]);
+      #5;
+      if (lu_loss) begin
+        n_loss++;
+        if (first < 0) first = k;
+      end
+    end
+    lu_check = 1'b0;
+    lu_hit   = 1'b1;
   endtask
 
   int sum_i, n_i, imin, imax, p_prev, errs_sum, errs_hot;
@@ -274,6 +312,30 @@ module tiavo_ctrl_smoke_tb;
     check(dac == 10'd0, "feed-forward: clamp at 0");
     wr(0, 16'd0); cycles(2);
     check(sel == 8'h00 && !inj_en && !ring_en, "CTRL = 0 stops pulses and the ring");
+
+    // ---------------- lock detector: a slipping ring's misses alternate with hits
+    begin
+      int n_loss, first;
+      lu_en = 1'b1;
+      lock_drive(1100, 8, 8'h00, n_loss, first);
+      check(lu_ok && n_loss == 0, "lock detector: four clean windows give lock, no loss");
+      lock_drive(1024, 100, 8'h01, n_loss, first);
+      check(lu_ok && n_loss == 0, "lock detector: one miss in 100 cycles is no loss");
+      // misses at 0, 3 and 4 of every 8 cycles, never more than two in a row
+      lock_drive(64, 8, 8'b0001_1001, n_loss, first);
+      check(n_loss > 0 && first >= 0 && first < 16,
+            $sformatf("lock detector: slipping ring is a loss within 16 cycles (first %0d)",
+                      first));
+      check(!lu_ok, "lock detector: no lock_ok while slipping");
+      lu_en = 1'b0;
+      cycles(2);
+      lu_en = 1'b1;
+      lock_drive(1100, 8, 8'h00, n_loss, first);
+      lock_drive(64, 8, 8'b0000_1111, n_loss, first);
+      check(n_loss > 0 && first == 3, $sformatf("lock detector: four misses in a row (first %0d)",
+                                                first));
+      lu_en = 1'b0;
+    end
 
     // ---------------- monitors
     mon_on = 1'b0;

@@ -139,7 +139,8 @@ module tiavo_logic_tb;
     kt = kff_true(field(cal, 12, 10), code);
     check(field(st, 7, 5) == ST_LOCKED, $sformatf("state %0d, not LOCKED", field(st, 7, 5)));
     check(!cal_fail && !ring_dead, "cal_fail or ring_dead with the ring locked");
-    check(code >= 256 && code <= 767, $sformatf("calibrated code %0d outside 256..767", code));
+    // A band is kept below 600 MHz at code 256, and K needs 128 codes either side.
+    check(code >= 256 && code <= 895, $sformatf("calibrated code %0d outside 256..895", code));
     check(real'(km) > 0.75 * kt && real'(km) < 1.25 * kt,
           $sformatf("K_ff measured %0d, the ring's %.0f", km, kt));
     edges_per_cycle(256, epc);
@@ -194,14 +195,15 @@ module tiavo_logic_tb;
     finish_case();
   endtask
 
-  // the next band up reads 600 MHz + one DIV8 count of a 64-cycle window at code 256 (R5)
+  // the next band up reads 0.1 MHz above the keep limit at code 256, one DIV8 count of a
+  // 64-cycle window under 600 MHz, so the count lands on either side of it (R5)
   task automatic case_sar_threshold();
     int waited, b;
     start("sar_threshold", "model_tt.txt", 14);
     b = 0;
     while (b < 6 && u_model.u_ring.f_table(b + 1, 256.0) <= 600.0) b++;
-    drift_mhz = 600.0 + 6.25 + 0.1 - u_model.u_ring.f_table(b + 1, 256.0);
-    $display("  sar_threshold: band %0d at code 256 moved by %.2f MHz to 606.35", b + 1,
+    drift_mhz = 600.0 - 6.25 + 0.1 - u_model.u_ring.f_table(b + 1, 256.0);
+    $display("  sar_threshold: band %0d at code 256 moved by %.2f MHz to 593.85", b + 1,
              drift_mhz);
     cold_lock(12, waited);
     finish_case();
@@ -311,18 +313,21 @@ module tiavo_logic_tb;
   task automatic case_refused();
     int waited, old_value [16], new_value [16], st;
     int bad_addr [8], bad_data [8];
+    // Icarus 13 (vvp) crashes on an index declared in the for statement of an automatic
+    // task once a called task has waited, so the indices are declared here.
+    int a, k;
     start("refused_writes", "model_tt.txt", 19);
     cold_lock(12, waited);
     bad_addr = '{N, PERIOD, PERIOD, DEPTH, TRACK, MSTEP, STATUS, LOSS};
     bad_data = '{13, 63, 1601, 4096, 0, 5, 0, 7};
-    for (int a = 0; a < 11; a++) rd(a, old_value[a]);
-    for (int k = 0; k < 8; k++) begin
+    for (a = 0; a < 11; a++) rd(a, old_value[a]);
+    for (k = 0; k < 8; k++) begin
       wr(bad_addr[k], bad_data[k]);
       rd(STATUS, st);
       check(field(st, 0, 0) == 1, $sformatf("write of %0d to %0d not refused", bad_data[k],
                                              bad_addr[k]));
     end
-    for (int a = 0; a < 11; a++) begin
+    for (a = 0; a < 11; a++) begin
       rd(a, new_value[a]);
       check(new_value[a] == old_value[a],
             $sformatf("register %0d changed %0h -> %0h by a refused write", a, old_value[a],

@@ -85,7 +85,7 @@ def test_parameter_file_names_its_source_first(tmp_path):
          "det_to_centre_w": [-94.0, -111.6, -130.4, -147.8], "dfdv_mhz_per_v": 140.0,
          "tau_up_ns": 25.0, "tau_dn_ns": 25.0, "kick_up_edges": 0.02, "kick_dn_edges": -0.03,
          "kick1_up_edges": 0.004, "kick1_dn_edges": -0.005, "bias_settle_us": 2.0,
-         "fast_step_lsb": 1.0, "lsb_mhz": 0.11, "bbpd_flip_ps": -2.5, "det_latency_ps": 150.0,
+         "fast_step_mhz": 0.11, "fast_tau_ns": 480.0, "lsb_mhz": 0.11, "bbpd_flip_ps": -2.5, "det_latency_ps": 150.0,
          "ppi_lag_edges": 1.5, "ppi_tcq_ps": 200.0, "div8_tco_ps": 150.0}
     path = str(tmp_path / "p.txt")
     mb.write_params(path, p, 1.8, "written by a test")
@@ -94,5 +94,73 @@ def test_parameter_file_names_its_source_first(tmp_path):
     assert lines[-1] == "end"
     assert "t_det_ps 2 369.600" in lines
     assert "edge_err_ps 1 0.600" in lines and "edge_err_ps 0 0.000" in lines
-    assert "fast_step_mhz 0.11000" in lines
+    assert "fast_step_mhz 0.11000" in lines and "fast_tau_ns 480.0" in lines
     assert "kick_dn_edges -0.03000" in lines and "kick_codes 24" in lines
+
+
+def test_an_unresolved_fall_leaves_its_time_constant_to_the_model(tmp_path):
+    p = {"f_tab": {b: [(0, 400.0), (1023, 500.0)] for b in range(8)},
+         "prc": [(-4 + 0.5 * i, 0.1) for i in range(17)], "edge_err_ps": 0.6,
+         "det_to_centre_w": [-94.0, -111.6, -130.4, -147.8], "dfdv_mhz_per_v": 140.0,
+         "tau_up_ns": 25.0, "tau_dn_ns": 25.0, "kick_up_edges": 0.02, "kick_dn_edges": -0.03,
+         "kick1_up_edges": 0.004, "kick1_dn_edges": -0.005, "bias_settle_us": 2.0,
+         "fast_step_mhz": -0.05, "fast_tau_ns": None, "lsb_mhz": 0.11, "bbpd_flip_ps": -2.5,
+         "det_latency_ps": 150.0, "ppi_lag_edges": 1.5, "ppi_tcq_ps": 200.0,
+         "div8_tco_ps": 150.0}
+    path = str(tmp_path / "p.txt")
+    mb.write_params(path, p, 1.8, "written by a test")
+    lines = open(path).read().splitlines()
+    assert lines[-1] == "end"
+    assert not [ln for ln in lines if ln.startswith("fast_tau_ns")]
+
+
+# ---------------------------------------------------------------------------
+# Ring deck figures
+# ---------------------------------------------------------------------------
+def ring_fig(prc_points=33, fast_tail=True):
+    fig = {"edge_err_ps": 0.7, "df_dvdd_mhz_per_v": 160.0, "band600": 2, "code600": 745,
+           "lsb_mhz": 0.136, "prc_zero_edges": 2.5, "prc_zero_ps": 520.0, "beta": 0.46,
+           "prc_peak_edges": 0.87, "step_up_tau_ns": 3.5, "step_dn_tau_ns": 2.7,
+           "step_up_kick_edges": 0.17, "step_dn_kick_edges": -0.01,
+           "step1_up_kick_edges": -0.2, "step1_dn_kick_edges": 0.07, "fast_step_mhz": -0.06}
+    if fast_tail:
+        fig.update({"fast_settled_mhz": -0.08, "fast_tau_ns": 450.0})
+    for b in range(8):
+        for c in (256, 512, 768):
+            fig[f"f_b{b}_c{c}_mhz"] = 360.0 + 35.0 * (2 * b + c / 256 - 1)
+    # points given out of order, as the one-transient PRC gives them
+    for i in range(prc_points):
+        x = -4 + 8 * ((i * 0.1875 * 8) % 8) / 8
+        fig[f"prc_x{i}"] = x
+        fig[f"prc_s{i}"] = -0.46 * (x - 2.5)
+    return fig
+
+
+def test_ring_figures_sort_the_prc_and_keep_the_table():
+    p = mb.ring_figures(ring_fig(), "deck")
+    xs = [x for x, _ in p["prc"]]
+    assert xs == sorted(xs) and len(xs) == 33
+    assert p["f_tab"][2] == [(256, 500.0), (512, 535.0), (768, 570.0)]
+    assert p["tau_dn_ns"] == 2.7 and p["kick1_up_edges"] == -0.2
+    assert p["fast_step_mhz"] == -0.08 and p["fast_tau_ns"] == 450.0
+
+
+def test_ring_figures_without_a_resolved_tail_take_the_read_step():
+    p = mb.ring_figures(ring_fig(fast_tail=False), "deck")
+    assert p["fast_step_mhz"] == -0.06 and p["fast_tau_ns"] is None
+
+
+def test_a_short_prc_stops_the_bench():
+    with pytest.raises(mb.BenchError, match="PRC"):
+        mb.ring_figures(ring_fig(prc_points=12), "deck")
+
+
+@pytest.mark.parametrize("name", ["beta", "f_b5_c512_mhz", "step1_dn_kick_edges",
+                                  "fast_step_mhz", "edge_err_ps"])
+def test_a_missing_ring_figure_stops_the_bench(name):
+    fig = ring_fig(fast_tail=False)
+    del fig[name]
+    if name == "f_b5_c512_mhz":
+        del fig["f_b5_c768_mhz"]
+    with pytest.raises(mb.BenchError):
+        mb.ring_figures(fig, "deck")

@@ -1,0 +1,594 @@
+Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in three runs
+* ===========================================================================
+* ring_model.sp: every ring figure the model bench fits, three transients
+* ===========================================================================
+* Run: benches/blocks/run.sh benches/blocks/ring_model.sp [CORNER]
+* tiavo_ring + tiavo_bias (enabled from the start, as the sequencer does, with the ring
+* released at 0.5 ns); band, code, en and fast reach the ring through
+* sky130_fd_sc_hd__buf_1 cells fed from ideal levels; ph0..ph7 carry tiavo_ring_load. The
+* pulses on edge 0 come through one sky130_fd_sc_hd__inv_4 per polarity; the other seven
+* injection inputs idle.
+*
+* Run 1 (map, fast high): after a 24 ns start the setting steps every 12 ns through codes
+* 256, 512 and 768 of bands 0..7 (each step moves f by about 35 MHz, and band b code 768 is
+* band b+1 code 256 to 0.1 MHz). f is read over the whole periods that end before the
+* next step, after the first 4 ns of each
+* (at least two). band600 is the largest band whose code 256 is not
+* above 600 MHz (the SAR's rule), code600 the code interpolated in that band, lsb_mhz the
+* mean step over codes 256..768.
+*
+* Run 2 (code steps, fast falls), in band600 about the carry m = 64 round(code600/64): the
+* code is held at m-1 with fast high, edge_err_ps is read from the eight rising crossings
+* after 20 ns, the ring and bias supplies drop 50 mV at 30 ns for 10 ns (df_dvdd_mhz_per_v
+* from 3 periods from 32 ns), fast falls at 60 ns and the filter's tail is read in three
+* contiguous 48-period windows, then the code goes m-1 -> m+23 (t1) -> m-1 (t2) -> m (t3)
+* -> m-1 (t4). Each step is read as f before (16 periods ending 3 ns before it), per-period f
+* after, and three contiguous windows ending at the next step. A response of the form
+* f_end + a exp(-t/tau_slow) fits the windows; step_*_mhz is f at the end of the window
+* minus f before, step_*_settled_mhz the fitted final value minus f before.
+*
+* Run 3 (PRC, fast high, code600): pulses of about 420 ps on edge 0 every 5 periods plus 1.5
+* edges, so that the pulse walks over all eight edges faster than the injection can pull it.
+* Offset x (edges) = (pulse centre at injn0 - the natural crossing of ph0 that the last
+* settled crossing predicts) / (T/8); shift (edges, + = advanced) from the first ph0 crossing
+* 3 periods after the pulse.
+.option method=trap
+.param mode=1 band=0 code=256 cstep=0 t1=1 t2=2 t3=3 t4=4 s1=256 s2=256 s3=256 s4=256
+.param tfall=1 dstep=0 tdrop=1 tpulse=1 ppulse=10n
+.param mpre=24n mdw=12n
+.func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
+.func mapk(t) {min(max(floor((t - mpre)/mdw) + 1, 0), 23)}
+.func mapband(t) {floor(mapk(t)/3)}
+.func mapcode(t) {256*(1 + mapk(t) - 3*floor(mapk(t)/3))}
+
+* ---- supplies; the ring and bias drop by dstep for 10 ns at tdrop
+Vsup vdd_s 0 {vdd}
+Vring vdd_s vdd_r PWL(0 0 {tdrop} 0 {tdrop+1n} {dstep} {tdrop+10n} {dstep} {tdrop+11n} 0)
+Vbias vdd_s vdd_b PWL(0 0 {tdrop} 0 {tdrop+1n} {dstep} {tdrop+10n} {dstep} {tdrop+11n} 0)
+Vlog vdd_l 0 {vdd}
+
+* ---- ideal levels into kit buffers
+* code steps: cs is the code as a level, stepping in 20 ps at t1..t4
+Vcs cs 0 PWL(0 {code} {t1} {code} {t1+20p} {s1} {t2} {s1} {t2+20p} {s2} {t3} {s2}
++ {t3+20p} {s3} {t4} {s3} {t4+20p} {s4})
+Ven en_i 0 PWL(0 0 0.5n 0 0.55n {vdd})
+Vfa fast_i 0 PWL(0 {vdd} {tfall} {vdd} {tfall + 50p} 0)
+Bb0 b0_i 0 V = {vdd}*bit(mode == 1 ? mapband(time) : band, 0)
+Bb1 b1_i 0 V = {vdd}*bit(mode == 1 ? mapband(time) : band, 1)
+Bb2 b2_i 0 V = {vdd}*bit(mode == 1 ? mapband(time) : band, 2)
+Bd0 d0_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 0)
+Bd1 d1_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 1)
+Bd2 d2_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 2)
+Bd3 d3_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 3)
+Bd4 d4_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 4)
+Bd5 d5_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 5)
+Bd6 d6_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 6)
+Bd7 d7_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 7)
+Bd8 d8_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 8)
+Bd9 d9_i 0 V = {vdd}*bit(mode == 1 ? mapcode(time) : floor(v(cs) + 0.5), 9)
+Xuen en_i 0 0 vdd_l vdd_l en sky130_fd_sc_hd__buf_1
+Xufa fast_i 0 0 vdd_l vdd_l fast sky130_fd_sc_hd__buf_1
+Xub0 b0_i 0 0 vdd_l vdd_l b0 sky130_fd_sc_hd__buf_1
+Xub1 b1_i 0 0 vdd_l vdd_l b1 sky130_fd_sc_hd__buf_1
+Xub2 b2_i 0 0 vdd_l vdd_l b2 sky130_fd_sc_hd__buf_1
+Xud0 d0_i 0 0 vdd_l vdd_l d0 sky130_fd_sc_hd__buf_1
+Xud1 d1_i 0 0 vdd_l vdd_l d1 sky130_fd_sc_hd__buf_1
+Xud2 d2_i 0 0 vdd_l vdd_l d2 sky130_fd_sc_hd__buf_1
+Xud3 d3_i 0 0 vdd_l vdd_l d3 sky130_fd_sc_hd__buf_1
+Xud4 d4_i 0 0 vdd_l vdd_l d4 sky130_fd_sc_hd__buf_1
+Xud5 d5_i 0 0 vdd_l vdd_l d5 sky130_fd_sc_hd__buf_1
+Xud6 d6_i 0 0 vdd_l vdd_l d6 sky130_fd_sc_hd__buf_1
+Xud7 d7_i 0 0 vdd_l vdd_l d7 sky130_fd_sc_hd__buf_1
+Xud8 d8_i 0 0 vdd_l vdd_l d8 sky130_fd_sc_hd__buf_1
+Xud9 d9_i 0 0 vdd_l vdd_l d9 sky130_fd_sc_hd__buf_1
+
+* ---- injection pulses on edge 0, one every ppulse from tpulse
+Vpn0 pn0 0 PULSE({vdd} 0 {tpulse} 60p 60p 360p {ppulse})
+Vpp0 pp0 0 PULSE(0 {vdd} {tpulse} 60p 60p 360p {ppulse})
+Xin0 pn0 0 0 vdd_l vdd_l injn0 sky130_fd_sc_hd__inv_4
+Xip0 pp0 0 0 vdd_l vdd_l injp0 sky130_fd_sc_hd__inv_4
+cw_inj0 injn0 0 5f  $ pulse wire, about 50 um
+cw_inp0 injp0 0 5f  $ pulse wire, about 50 um
+
+* ---- ring, bias and the core's load
+Xbias vdd_b 0 vdd_l fast vbn vbp tiavo_bias
+Xring vdd_r 0 en vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ injn0 0 0 0 0 0 0 0
++ injp0 vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring
+Xload vdd_r 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring_load
+.ic v(ph0)=0 v(ph4)={vdd}
+.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(injn0)
+.control
+set num_threads=1
+* bookkeeping in the const plot, so that it lives across runs
+let vh = 0.9
+let fail = 0
+let fmap = vector(24)
+let f1 = vector(6)
+let k = 0
+let b = 0
+let c = 0
+let ts = 0
+let te = 0
+let ta = 0
+let tb = 0
+let tk = 0
+let dk = 0
+let fnow = 0
+let bsel = -1
+let c600 = -1
+let lsb = 0
+let fa = 0
+let fb = 0
+let m = 0
+let per = 0
+let eerr = 0
+let fdrop = 0
+let dfdv = 0
+let fref = 0
+let w = vector(3)
+let j = 0
+let r = 0
+let fin = 0
+let tau = 0
+let tsv = vector(4)
+let csv = vector(5)
+let fbf = 0
+let fend = 0
+let fset = 0
+let tau63 = 0
+let lag = 0
+let kick = 0
+let n = 0
+let tn = 0
+let tn1 = 0
+let t0 = 0
+let nmax = 0
+let dfm = 0
+let d1 = 0
+let d2 = 0
+let ws = 0
+let wl = 0
+
+* ===========================================================================
+* Run 1: f map
+* ===========================================================================
+alterparam mode = 1
+reset
+tran 25p 312n 0 25p
+let k = 0
+while k < 24
+  let b = floor(k/3)
+  let c = 256*(1 + k - 3*b)
+  let ts = 24n + (k - 1)*12n + 4n
+  if k = 0
+    let ts = 16n
+  end
+  let te = 24n + k*12n
+  let ta = -1
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&ts > /dev/null
+  * every whole period from ts to the last crossing before te
+  let fnow = -1
+  let n = 1
+  let tn = -1
+  let tn1 = ta
+  while (tn1 > 0) & (tn1 < te)
+    let tn = tn1
+    let n = n + 1
+    let tn1 = -1
+    meas tran tn1 when v(ph0)=$&vh rise=$&n td=$&ts > /dev/null
+  end
+  if (n > 3) & (ta > 0)
+    let fnow = (n - 2)/(tn - ta)/1e6
+  end
+  if fnow < 0
+    echo "ring_model: no frequency in band $&b code $&c"
+    quit 1
+  end
+  let fmap[k] = fnow
+  echo f_b{$&b}_c{$&c}_mhz = $&fnow
+  let k = k + 1
+end
+* band by the SAR's rule at code 256, code by interpolation in that band
+let b = 0
+while b < 8
+  if fmap[3*b] <= 600
+    let bsel = b
+  end
+  let b = b + 1
+end
+if bsel < 0
+  let bsel = 0
+end
+let fa = fmap[3*bsel]
+let fb = fmap[3*bsel + 2]
+let lsb = (fb - fa)/512
+if lsb <= 0
+  echo "ring_model: f does not rise with code in band $&bsel"
+  quit 1
+end
+if 600 <= fmap[3*bsel + 1]
+  let c600 = 256 + 256*(600 - fa)/(fmap[3*bsel + 1] - fa)
+else
+  let c600 = 512 + 256*(600 - fmap[3*bsel + 1])/(fb - fmap[3*bsel + 1])
+end
+let c600 = floor(c600 + 0.5)
+if (c600 < 0) | (c600 > 1023)
+  echo "ring_model: band $&bsel does not hold 600 MHz"
+  quit 1
+end
+echo band600 = $&bsel
+echo code600 = $&c600
+echo lsb_mhz = $&lsb
+
+* ===========================================================================
+* Run 2: supply step, fast fall and code steps about the carry next to code600
+* ===========================================================================
+let m = 64*floor(c600/64 + 0.5)
+if m < 64
+  let m = 64
+end
+if m > 960
+  let m = 960
+end
+let csv[0] = m - 1
+let csv[1] = m + 23
+let csv[2] = m - 1
+let csv[3] = m
+let csv[4] = m - 1
+let tsv[0] = 380n
+let tsv[1] = 680n
+let tsv[2] = 980n
+let tsv[3] = 1130n
+echo carry_code = $&m
+alterparam mode = 2
+alterparam band = $&bsel
+let cs0 = csv[0]
+let cs1 = csv[1]
+let cs3 = csv[3]
+alterparam code = $&cs0
+alterparam s1 = $&cs1
+alterparam s2 = $&cs0
+alterparam s3 = $&cs3
+alterparam s4 = $&cs0
+alterparam t1 = 380n
+alterparam t2 = 680n
+alterparam t3 = 980n
+alterparam t4 = 1130n
+alterparam tdrop = 30n
+alterparam dstep = 0.05
+alterparam tfall = 60n
+reset
+tran 25p 1280n 0 25p
+
+* edge spacing and f at m-1, fast high
+let ta = -1
+let tb = -1
+meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
+meas tran tb when v(ph0)=$&vh rise=4 td=20n > /dev/null
+if (ta < 0) | (tb <= ta) | (tb > 30n)
+  echo "ring_model: no edge spacing at code m-1"
+  quit 1
+end
+let fref = 3/(tb - ta)
+let per = 1/fref
+let k = 1
+while k < 8
+  let tk = -1
+  meas tran tk when v(ph$&k)=$&vh rise=1 td=$&ta > /dev/null
+  if tk < 0
+    echo "ring_model: ph$&k does not cross"
+    quit 1
+  end
+  let dk = abs(tk - ta - k*per/8)
+  if dk > eerr
+    let eerr = dk
+  end
+  let k = k + 1
+end
+let eerr = eerr*1e12
+echo edge_err_ps = $&eerr
+let ta = -1
+let tb = -1
+meas tran ta when v(ph0)=$&vh rise=1 td=32n > /dev/null
+meas tran tb when v(ph0)=$&vh rise=4 td=32n > /dev/null
+if (ta < 0) | (tb <= ta) | (tb > 40n)
+  echo "ring_model: no frequency after the supply step"
+  quit 1
+end
+let fdrop = 3/(tb - ta)
+let dfdv = (fref - fdrop)/0.05/1e6
+echo df_dvdd_mhz_per_v = $&dfdv
+
+* fast high before the fall (48 to 58 ns), then three 48-period windows from 80 ns
+let ta = -1
+let tb = -1
+meas tran ta when v(ph0)=$&vh rise=1 td=48n > /dev/null
+meas tran tb when v(ph0)=$&vh rise=6 td=48n > /dev/null
+if (ta < 0) | (tb <= ta) | (tb > 60n)
+  echo "ring_model: no frequency before fast falls"
+  quit 1
+end
+let fbf = 5/(tb - ta)
+let j = 0
+let tk = 80n
+while j < 3
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&tk > /dev/null
+  meas tran tb when v(ph0)=$&vh rise=49 td=$&tk > /dev/null
+  if (ta < 0) | (tb <= ta) | (tb > 378n)
+    echo "ring_model: fast-fall window $&j failed"
+    quit 1
+  end
+  let w[j] = 48/(tb - ta)
+  let ws = tb - ta
+  let tk = tb - 0.1n
+  let j = j + 1
+end
+let fnow = (w[2] - fbf)/1e6
+echo fast_step_mhz = $&fnow
+let fnow = fnow/lsb
+echo fast_step_lsb = $&fnow
+let d1 = w[1] - w[0]
+let d2 = w[2] - w[1]
+if (d1*d2 > 0) & (abs(d2) < abs(d1))
+  let r = d2/d1
+  let tau = -ws/ln(r)*1e9
+  let fin = (w[2] + d2*r/(1 - r) - fbf)/1e6
+  echo fast_settled_mhz = $&fin
+  echo fast_tau_ns = $&tau
+end
+
+* code steps
+let j = 0
+while j < 4
+  let ts = tsv[j] + 0.01n
+  let te = 1280n
+  if j < 3
+    let te = tsv[j+1]
+  end
+  let tk = ts - 30n
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&tk > /dev/null
+  meas tran tb when v(ph0)=$&vh rise=17 td=$&tk > /dev/null
+  if (ta < 0) | (tb <= ta) | (tb > ts)
+    echo "ring_model: no frequency before step $&j"
+    quit 1
+  end
+  let fbf = 16/(tb - ta)
+  * three contiguous windows of a third of the time left after 10 ns each
+  let wl = (te - ts - 12n)/3
+  let tk = ts + 10n
+  let k = 0
+  while k < 3
+    let n = floor(wl*fbf)
+    let nmax = n + 1
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ph0)=$&vh rise=1 td=$&tk > /dev/null
+    meas tran tb when v(ph0)=$&vh rise=$&nmax td=$&tk > /dev/null
+    if (ta < 0) | (tb <= ta) | (tb > te)
+      echo "ring_model: window $&k of step $&j failed"
+      quit 1
+    end
+    let w[k] = n/(tb - ta)
+    let ws = tb - ta
+    let tk = tb - 0.1n
+    let k = k + 1
+  end
+  let fend = w[2]
+  let dfm = fend - fbf
+  * lag against a ring that took f_end at once, at the end of the last window
+  let t0 = -1
+  meas tran t0 when v(ph0)=$&vh rise=1 td=$&ts > /dev/null
+  let nmax = floor((tb - t0)*fend + 0.5)
+  let lag = ((tb - t0) - nmax/fend)*8*fend
+  * tau: the first period after the step whose f has moved 63% of the way to f_end
+  let tau63 = -1
+  let n = 1
+  let tn = t0
+  let tq = t0 + 0.1n
+  while (tau63 < 0) & (n <= 60)
+    let tn1 = -1
+    meas tran tn1 when v(ph0)=$&vh rise=$&n td=$&tq > /dev/null
+    if tn1 > 0
+      if (1/(tn1 - tn) - fbf)/dfm >= 0.632
+        let tau63 = tn1 - ts
+      end
+      let tn = tn1
+    end
+    let n = n + 1
+  end
+  if tau63 < 0
+    echo "ring_model: step $&j did not reach 63% within 60 periods"
+    quit 1
+  end
+  let kick = 8*dfm*tau63 - lag
+  let tau = tau63*1e9
+  let dfm = dfm/1e6
+  let fin = -1e9
+  let d1 = w[1] - w[0]
+  let d2 = w[2] - w[1]
+  if (d1*d2 > 0) & (abs(d2) < abs(d1))
+    let r = d2/d1
+    let fin = (w[2] + d2*r/(1 - r) - fbf)/1e6
+    let taus = -ws/ln(r)*1e9
+  end
+  if j = 0
+    echo step_up_mhz = $&dfm
+    echo step_up_tau_ns = $&tau
+    echo step_up_kick_edges = $&kick
+    if fin > -1e8
+      echo step_up_settled_mhz = $&fin
+      echo step_up_slow_tau_ns = $&taus
+    end
+  end
+  if j = 1
+    echo step_dn_mhz = $&dfm
+    echo step_dn_tau_ns = $&tau
+    echo step_dn_kick_edges = $&kick
+    if fin > -1e8
+      echo step_dn_settled_mhz = $&fin
+      echo step_dn_slow_tau_ns = $&taus
+    end
+  end
+  if j = 2
+    echo step1_up_mhz = $&dfm
+    echo step1_up_tau_ns = $&tau
+    echo step1_up_kick_edges = $&kick
+    if fin > -1e8
+      echo step1_up_settled_mhz = $&fin
+      echo step1_up_slow_tau_ns = $&taus
+    end
+  end
+  if j = 3
+    echo step1_dn_mhz = $&dfm
+    echo step1_dn_tau_ns = $&tau
+    echo step1_dn_kick_edges = $&kick
+    if fin > -1e8
+      echo step1_dn_settled_mhz = $&fin
+      echo step1_dn_slow_tau_ns = $&taus
+    end
+  end
+  let j = j + 1
+end
+
+* ===========================================================================
+* Run 3: PRC in one transient
+* ===========================================================================
+alterparam mode = 3
+alterparam code = $&c600
+alterparam t1 = 1
+alterparam t2 = 2
+alterparam t3 = 3
+alterparam t4 = 4
+alterparam dstep = 0
+alterparam tdrop = 1
+alterparam tfall = 1
+alterparam tpulse = 20n
+let tk = 4.1875/(fmap[3*bsel] + (c600 - 256)*lsb*1e6)
+alterparam ppulse = $&tk
+reset
+tran 15p 290n 0 15p
+let ta = -1
+let tb = -1
+meas tran ta when v(ph0)=$&vh rise=1 td=11n > /dev/null
+meas tran tb when v(ph0)=$&vh rise=5 td=11n > /dev/null
+if (ta < 0) | (tb <= ta) | (tb > 19n)
+  echo "ring_model: the ring does not run before the pulses"
+  quit 1
+end
+let per = (tb - ta)/4
+let edge = per/8
+let per_ps = per*1e12
+echo period_ps = $&per_ps
+let np = floor((290n - 20n - 4*per)/tk)
+let xs = vector(np)
+let ss = vector(np)
+let i = 0
+while i < np
+  let tq = 20n + i*tk - 0.3n
+  let n1 = -1
+  let n2 = -1
+  meas tran n1 when v(injn0)=$&vh rise=1 td=$&tq > /dev/null
+  meas tran n2 when v(injn0)=$&vh fall=1 td=$&tq > /dev/null
+  let tc = (n1 + n2)/2
+  let ta = -1
+  let tq = tc - 1.25*per
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&tq > /dev/null
+  let tb = -1
+  let tq = tc + 2.5*per
+  meas tran tb when v(ph0)=$&vh rise=1 td=$&tq > /dev/null
+  if (n1 < 0) | (n2 <= n1) | (ta < 0) | (tb < 0) | (ta > tc)
+    echo "ring_model: PRC pulse $&i failed"
+    quit 1
+  end
+  let xv = (tc - ta)/edge
+  if xv >= 4
+    let xv = xv - 8
+  end
+  let n = floor((tb - ta)/per + 0.5)
+  let sv = (ta + n*per - tb)/edge
+  let xs[i] = xv
+  let ss[i] = sv
+  echo prc_x$&i = $&xv
+  echo prc_s$&i = $&sv
+  let i = i + 1
+end
+* stable zero: between a point with s > 0 and its right neighbour in x with s <= 0
+let found = 0
+let i = 0
+while i < np
+  let jn = -1
+  let dx = 9
+  let j = 0
+  while j < np
+    if (xs[j] > xs[i]) & (xs[j] - xs[i] < dx)
+      let dx = xs[j] - xs[i]
+      let jn = j
+    end
+    let j = j + 1
+  end
+  if jn >= 0
+    if (ss[i] > 0) & (ss[jn] <= 0)
+      let x0 = xs[i] + ss[i]*dx/(ss[i] - ss[jn])
+      let found = found + 1
+    end
+  end
+  let i = i + 1
+end
+if found <> 1
+  echo "ring_model: $&found stable zeros in the PRC"
+  quit 1
+end
+* beta: minus the least-squares slope of the points within 0.5 edge of the zero
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let nz = 0
+let i = 0
+while i < np
+  if abs(xs[i] - x0) < 0.5
+    let sx = sx + xs[i]
+    let sy = sy + ss[i]
+    let sxx = sxx + xs[i]*xs[i]
+    let sxy = sxy + xs[i]*ss[i]
+    let nz = nz + 1
+  end
+  let i = i + 1
+end
+if nz < 3
+  echo "ring_model: $&nz PRC points within 0.5 edge of the zero"
+  quit 1
+end
+let beta = -(nz*sxy - sx*sy)/(nz*sxx - sx*sx)
+let x0ps = x0*edge*1e12
+echo prc_zero_edges = $&x0
+echo prc_zero_ps = $&x0ps
+echo beta = $&beta
+echo prc_zero_points = $&nz
+let pk = 0
+let padv = 0
+let pret = 0
+let i = 0
+while i < np
+  if abs(ss[i]) > pk
+    let pk = abs(ss[i])
+  end
+  if ss[i] > padv
+    let padv = ss[i]
+  end
+  if -ss[i] > pret
+    let pret = -ss[i]
+  end
+  let i = i + 1
+end
+echo prc_peak_edges = $&pk
+echo prc_adv_edges = $&padv
+echo prc_ret_edges = $&pret
+.endc
+.end

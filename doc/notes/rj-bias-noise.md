@@ -1,37 +1,56 @@
-# rj: the bias's noise sets the integer-mode jitter, 10 to 22 ps against 10 (open)
+# rj: the bias's noise set the integer-mode jitter, 10 to 20 ps against 10
 
-**Failure.** model/rj_budget.py at each corner's own 600 MHz code, beta 0.4, the bias filter
-in (`fast` low, as in lock), schematic, ring loaded by tiavo_ring_load. The table gives the
-integrated random jitter, 10 kHz to 25 MHz, by source (ps rms).
+**Failure.** model/rj_budget.py at each corner's own 600 MHz code and beta from ring_inject.sp,
+the bias filter in (`fast` low, as in lock), schematic, ring loaded by tiavo_ring_load, gave
+the integrated random jitter below (10 kHz to 25 MHz, ps rms, runs build/rjfix/before_*).
 
-| corner       | ring | reference | bias and DAC | of which the DAC legs | total | bias and DAC, `fast` high |
-|--------------|------|-----------|--------------|-----------------------|-------|---------------------------|
-| tt_025C_1v80 | 0.87 | 0.37      | 17.54        | 2.72                  | 17.57 | 24.57                     |
-| ss_125C_1v71 | 0.79 | 0.37      | 12.25        | 1.68                  | 12.28 | 17.42                     |
-| ff_n40C_1v89 | 0.97 | 0.37      | 21.73        | 3.79                  | 21.76 | 29.43                     |
+| corner       | band, code | beta  | ring | reference | bias and DAC | of which the DAC legs | total |
+|--------------|------------|-------|------|-----------|--------------|-----------------------|-------|
+| tt_025C_1v80 | 2, 745     | 0.465 | 0.77 | 0.40      | 14.50        | 2.34                  | 14.53 |
+| ss_125C_1v71 | 4, 340     | 0.458 | 0.70 | 0.40      | 10.34        | 1.48                  | 10.37 |
+| ff_n40C_1v89 | 1, 747     | 0.436 | 0.90 | 0.39      | 19.50        | 3.48                  | 19.53 |
 
-With beta from ring_inject.sp at the corner (0.465 at tt_025C_1v80, 0.458 at ss_125C_1v71,
-0.436 at ff_n40C_1v89, each at the code that deck finds for itself) the totals are 14.55,
-10.37 and 19.57 ps.
+At beta 0.4 the totals were 17.6, 12.3 and 21.8 ps. The ring's own noise is well inside its
+line: free-running L(1 MHz) is about -108 dBc/Hz against -95.
 
-The plan gave the DAC and bias line 3 ps of a 7.1 ps total. The ring's own noise is well
-inside its line: free-running L(1 MHz) is -108.4, -109.4 and -107.5 dBc/Hz against -95.
+**Cause.** The ring's frequency follows vbn and vbp closely (3.3 GHz/V and -1.15 GHz/V at
+typical), and tiavo_bias passed its own noise to them below a filter corner of about
+300 kHz. Flicker of the diode MN1 gave 82% of the frequency noise at 10 kHz, and the thermal
+noise of RFN (about 310 kohm) 62% at 1 MHz. The injection removes frequency noise only as a
+first-order high-pass at its bandwidth (about 4 MHz), so below it the output phase noise is
+the frequency noise times (2 pi (1 - beta/2) / (beta f_ref))^2, flat from 10 kHz up to the
+filter corner.
 
-**Cause.** The ring's frequency follows vbn and vbp closely (3.3 GHz/V and -1.17 GHz/V at
-typical, from 5 mV offsets), and tiavo_bias passes its own noise to them below its filter
-corner of about 300 kHz. At typical the frequency noise is 1.1 kHz/sqrt(Hz) at 10 kHz and
-430 Hz/sqrt(Hz) at 100 kHz. Flicker of the 32-unit diode MN1 (8 um^2 of gate) gives 82% of
-it at 10 kHz and 64% at 100 kHz, and the thermal noise of RFN (about 310 kohm) 25% at
-100 kHz and 62% at 1 MHz. The injection lock removes frequency noise only as a first-order
-high-pass at its bandwidth (4.1 MHz at beta 0.4), so below it the output phase noise is the
-frequency noise times (2 pi (1 - beta/2) / (beta f_ref))^2, flat from 10 kHz to the filter
-corner: -74 dBc/Hz at 10 kHz at typical. A higher beta helps only as that factor: 0.5 gives
-about three quarters of the jitter.
+**Fix.** The filter corner is moved below the band, near 4 kHz on vbn and 6 kHz on vbp, with
+more capacitance and more resistance. Once the corner is under 10 kHz, the in-band noise of
+the resistor falls as 1/(R C^2) and the core's flicker as the square of the corner.
 
-**Fix (not done).** The bias needs about 17 dB less frequency noise from 10 kHz to 1 MHz to
-bring its own part near 3 ps at ff_n40C_1v89. A filter corner near 10 kHz would do it (the
-lock sequence already bypasses the filter while settling), reached with more capacitance
-rather than more resistance, whose thermal noise then sets the floor. Several times the
-gate area in MN1, MN2 and the PMOS mirror would cut their flicker. The DAC legs' own noise
-(2.7 ps at typical, 3.8 ps at ff_n40C_1v89) is in the same line and is then the larger
-part: at ff it alone exceeds the line's 3 ps, so the legs need more gate area as well.
+| node | resistor (xhigh_po, w 0.35)   | MIM             | MOS gate under the MIM       | ring gates | total   |
+|------|-------------------------------|-----------------|------------------------------|------------|---------|
+| vbn  | 4 x 100 um, about 2.7 Mohm    | 4.7 pF, 2304 um2 | NMOS 40 x 5/5, about 7 pF   | 1.2 pF     | 13 pF   |
+| vbp  | 4 x 100 um, about 2.7 Mohm    | 2.3 pF, 1152 um2 | PMOS 24 x 5/5, about 4.5 pF | 3.7 pF     | 10.5 pF |
+
+The MIM grows from 968 to 3456 um2 (2488 um2 added). The MOS capacitors sit under the MIM and
+take no area of their own. The bypass is also closed while en is low, so the output clamps
+MNOFO and MPOFO are gone: their leakage through megohms would have moved vbn by more than a
+fine LSB at ss_125C_1v71. The core is unchanged, and the DC operating point with the filter in
+moves by at most 23 uV on vbn and vbp, with leg currents within 0.03% at every corner.
+
+The table gives the figures after the fix (runs build/rjfix/after2_*, same codes and beta).
+
+| corner       | ring | reference | bias and DAC | of which the DAC legs | total |
+|--------------|------|-----------|--------------|-----------------------|-------|
+| tt_025C_1v80 | 0.82 | 0.40      | 3.64         | 2.53                  | 3.76  |
+| ss_125C_1v71 | 0.79 | 0.40      | 2.45         | 1.65                  | 2.60  |
+| ff_n40C_1v89 | 0.92 | 0.39      | 5.24         | 3.62                  | 5.33  |
+
+With the MIM alone (no MOS capacitors, runs build/rjfix/after1_*) the totals were 5.60, 3.76
+and 8.18 ps. The DAC legs' own noise is now as large as what is left of the bias, and at
+ff_n40C_1v89 it alone exceeds the 3 ps line of the budget. Assuming it is flicker, about three
+times the legs' gate area would bring it near 2 ps. The legs belong to the ring, whose sizes
+the loop is tuned on, so they are unchanged.
+
+Note that rj_budget reads the ring's gains 8 ns after the ring starts, with the bias still
+recovering from the start kick through the larger capacitance. The gain to vbp it printed fell
+from -1154 to -892 MHz/V at typical and the gain to vbn rose from 3327 to 3603 MHz/V, so the
+split between vbn and vbp is less certain than the total.
