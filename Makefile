@@ -1,16 +1,28 @@
-# Tiavo: build the logic for ngspice, run the loop, run the tests and the sign-off.
-#   make loop          builds the logic's d_cosim library and runs the transistor loop at
-#                      CORNER (default typical), printing its figures
-#   make test          measurement tests, the logic's smoke bench in Icarus, then
-#                      `signoff run` on each configuration in signoff/, and signoff/pending
+# ============================================================================
+# Makefile : set-up, the model at typical, tests and sign-off
+# ============================================================================
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PIP := python3 -m pip install -q --disable-pip-version-check
 
-.PHONY: all cosim icarus loop test measure-tests signoff pending clean
+.PHONY: all setup run model cosim icarus reset-test logic loop supply-step test \
+        measure-tests signoff pending clean
 
-all: cosim
+all: cosim model
+
+# pinned Python packages, in both commands
+setup:
+	$(PIP) -r requirements.txt
+
+# main job: the model from reset through calibration, lock and spread at typical, on the
+# typical parameter set of tests/cases (a recorded model-bench run of the block decks)
+run: setup model
+	python3 benches/model.py --params tests/cases/model_tt.txt --corner tt_025C_1v80
+
+model:
+	$(MAKE) -s -C model
 
 cosim:
 	$(MAKE) -C rtl cosim
@@ -18,7 +30,14 @@ cosim:
 icarus:
 	$(MAKE) -C rtl icarus
 
-loop: cosim
+reset-test:
+	$(MAKE) -C rtl reset-test
+
+logic: model
+	bash benches/logic.sh
+
+# the transistor loop at CORNER (about 25 minutes of CPU)
+loop: setup cosim
 	python3 benches/loop.py --corner $(CORNER)
 
 measure-tests:
@@ -26,7 +45,7 @@ measure-tests:
 
 # every configuration runs whole; the pending list is printed whatever the verdicts, and the
 # target fails when any verdict is FAIL or ERROR (signoff's exit code)
-signoff: cosim
+signoff: cosim model
 	@mkdir -p build; rc=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -40,7 +59,7 @@ pending:
 	@echo "== signoff/pending (every row not met and every part not built yet)"
 	@cat signoff/pending
 
-test: measure-tests icarus signoff
+test: setup measure-tests icarus reset-test logic signoff
 
 clean:
 	rm -rf build

@@ -76,10 +76,37 @@ COSIM_LIB = os.path.join(ROOT, "build", "rtl", "tiavo_cosim.so")
 CTRL_RUN, CTRL_INJ, CTRL_TRACK, CTRL_FF = 0x1, 0x2, 0x4, 0x8
 CTRL_ACQ, CTRL_SPREAD, CTRL_FAST, CTRL_PRESET_PTR = 0x10, 0x20, 0x80, 0x800
 
-# Nodes preset in the loop run from their mean in the tune run near the chosen code: the bias
-# outputs behind their filter, the bias core, and the ring's starved rails.
-PRESET_NODES = ["xcore.vbn", "xcore.vbp", "xcore.xbias.vbnc", "xcore.xbias.x",
-                "xcore.xring.vtop", "xcore.xring.vbot"]
+def bias_nodes():
+    """Every node of tiavo_bias but its supplies and inputs, as seen from the bench."""
+    path = os.path.join(ROOT, "spice", "tiavo_bias.sp")
+    nodes, ports = [], None
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if not w or w[0].startswith("*"):
+                continue
+            if w[0].lower() == ".subckt":
+                ports = w[2:]
+                continue
+            if w[0].lower().startswith(".ends"):
+                break
+            if ports is None or not w[0].upper().startswith("X"):
+                continue
+            # terminals run up to the kit device's name
+            end = next((i for i, t in enumerate(w) if t.startswith("sky130_fd_pr__")), None)
+            if end is None:
+                raise BenchError(f"tiavo_bias: no kit device on line {line.strip()!r}")
+            for n in w[1:end]:
+                if n not in ports and n not in nodes:
+                    nodes.append(n)
+    if ports is None or not nodes:
+        raise BenchError(f"no tiavo_bias subcircuit in {path}")
+    return ["xcore.vbn", "xcore.vbp"] + [f"xcore.xbias.{n}" for n in nodes]
+
+
+# Nodes preset in the loop run from their mean in the tune's start pass, held ring: every node
+# of the bias, whose filter holds its state for tens of microseconds.
+PRESET_NODES = bias_nodes()
 
 
 class BenchError(RuntimeError):
@@ -463,10 +490,12 @@ Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
     # KLU cuts the solve time of the ~900-device core (no .noise runs in this deck)
     # preset voltages: the bias and its filter start at their values in the tune's start
     # pass, held ring, so the loop does not wait microseconds for the bias filter (the
-    # ring's rails are recorded but not preset: with uic, rails held away from the
-    # inverters' state stopped the first time step, doc/notes/loop-swaps.md)
-    lines.append(".ic " + " ".join(f"v({n})={v:.5f}" for n, v in preset.items()
-                                   if ".xring." not in n))
+    # ring's rails are not preset: with uic, rails held away from the inverters' state
+    # stopped the first time step, doc/notes/loop-swaps.md)
+    # the supplies are preset too: with uic a node without .ic starts at 0 V, and a filter
+    # capacitor to vdda would then jump with the supply
+    lines.append(f".ic v(vdda)={vdd} v(vddd)={vdd} " +
+                 " ".join(f"v({n})={v:.5f}" for n, v in preset.items()))
     lines.append(".option klu")
     lines.append(f".tran 5p {t_end:.6e} 0 25p uic")
     vecs = ([f"v(xcore.ph{k})" for k in range(8)] +

@@ -263,7 +263,7 @@ def write_params(path, p, vdd, source):
             lines.append(f"f_tab {b} {code} {f:.4f}")
     for x, s in p["prc"]:
         lines.append(f"prc {x:.4f} {s:.5f}")
-    # the ring bench gives the largest spacing error only: it is put on the odd edges
+    # the ring deck gives the largest spacing error only: it is put on the odd edges
     for k in range(8):
         lines.append(f"edge_err_ps {k} {p['edge_err_ps'] if k % 2 else 0.0:.3f}")
     for k, lead in enumerate(p["det_to_centre_w"]):

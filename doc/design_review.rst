@@ -1,49 +1,275 @@
-Tiavo: cases from a second reading of the plan
-==============================================
+.. ===========================================================================
+.. design_review.rst : review faults and the runs that cover them
+.. ===========================================================================
 
-Three cases were found by reading the plan and the specification again, without simulation.
-Each held for the plan as written. The first review's faults R1 to R12 and their tests are in
-``doc/review.md``; these cases extend it. Each case below says where it stands; every one
-that is not closed stands in ``signoff/pending`` under the key given.
+Tiavo design review
+===================
 
-1. The lock rule cannot see a slipping ring
+1. Scope
+--------
+
+The plan was reviewed three times: before any circuit (R1 to R12, and cases C1 to C3 from a
+second reading), after the first transistor loop (R13 to R21 and R27 to R29) and after the
+revision that followed (R22 to R26). Each entry below gives the failing case in short, its
+severity, the fix, and the deck, bench or test that covers it. Severity is *high* where the
+case breaks lock or a binding row, *medium* where it removes the margin of a row, and *low*
+where it costs run time or clarity. Every entry that is not closed also stands in
+``signoff/pending`` under the key given in its state.
+
+2. Faults of the plan (R1 to R12)
+---------------------------------
+
+The table lists the faults found before any circuit was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - entry
+     - failing case
+     - severity
+     - fix
+     - covered by, state
+   * - R1
+     - The detector clocked at the pulse start reads early at the true lock point, and
+       tracking pulls the ring 1.8 to 4.8 MHz off (spur -29 to -20 dBc).
+     - high
+     - The detector senses one fixed pair (ph2, ph6), clocked by ``ref_det`` at the PRC zero.
+     - ``benches/blocks/det_align.sp`` (detector instant against each corner's PRC zero, all
+       four trims); ``det_align_ps`` from the model bench. Met at typical in the model bench
+       run (17.9 ps), see R15.
+   * - R2
+     - "PG k to stage k mod 4" injects odd edges four edges away.
+     - high
+     - Edge k is defined once by port order in ``tiavo_ring.sp``.
+     - ``ring_inject.sp`` fires each edge alone (``edge_k_ok``); ``ring.sp`` gives
+       ``edge_err_ps`` in port order; ``measure.edge_events`` fails on a break in the
+       order. Closed.
+   * - R3
+     - Tracking follows the spread ramp only through a phase offset (27 to 43 ps rms).
+     - high
+     - Profile feed-forward ``dac = track_code + round(m K_ff)``, K from calibration,
+       sign-sign LMS trim.
+     - ``rtl/tiavo_track.sv``, LMS in ``rtl/tiavo_ctrl.sv``; the model's spread run and the
+       logic bench's ``spread_on_off`` case. Built; the tracking-lag budget line is the
+       model's ``jitter_spread_ps``.
+   * - R4
+     - An exact count cannot be the lock rule in spread or at a synchroniser's aperture.
+     - high
+     - Integer: 4-window total within 1536 +/- 1; spread: each window within 1 of
+       384 + sum(i)/64; the PPI within two edges (C1).
+     - ``rtl/tiavo_lock.sv``; model assertion ``locked implies the lock rule``; logic bench.
+       Closed.
+   * - R5
+     - SAR bits decided at 6.25 MHz resolution are never undone.
+     - high
+     - Band on 64-cycle windows kept only one count below target, 10 fine bits on 256, one
+       redundant step, PPI fine step.
+     - ``rtl/tiavo_cal.sv``; logic bench ``sar_threshold`` (band at the keep limit) and
+       ``counter_phases_0..3``. Closed.
+   * - R6
+     - Switching spread off leaves the pointer off the detector's edges.
+     - high
+     - At m = 0 clear both accumulators and the dither, force i = 0, walk to a valid edge;
+       on a loss restore the code saved at m = 0.
+     - ``rtl/tiavo_profile.sv``, ``rtl/tiavo_seq.sv``; model assertion; logic bench
+       ``spread_on_off`` and ``loss_recovery``. Closed.
+   * - R7
+     - The ring latches at power-up; a dead ring reads as unreachable.
+     - high
+     - Ring ``en`` holds stage 0 apart, cross pair unstable at both code ends; a zero count
+       is ``ring_dead``.
+     - ``benches/ring.sp`` (``latch_start_mhz``, ``ramp_start_mhz`` at every corner);
+       logic bench ``ring_dead``. Closed.
+   * - R8
+     - The PPI sampled two cycles before the first pulse.
+     - medium
+     - PPI clocked at the detector's instant, result and ``sel`` on the same REF low.
+     - ``rtl/tiavo_acq.sv``; model PPI with lag and aperture; logic bench ``ppi_bubbles``.
+       Closed.
+   * - R9
+     - The bias still settling when calibration starts.
+     - medium
+     - Fast-settle bypass during BIAS; the sequencer waits twice the settling time.
+     - ``benches/blocks/bias_settle.sp`` (``bias_settle_us``); BWAIT register; the model's
+       bias step. Closed.
+   * - R10
+     - Spur terms added as powers; LSB too coarse for the range.
+     - medium
+     - Band plus 10-bit DAC, LSB at most 0.2 MHz; spur terms added as amplitudes (R26).
+     - ``ring.sp``/``ring_tune.sp`` print the LSB at every corner; loop bench ``spur_dbc``.
+   * - R11
+     - The transistor loop ran 25 to 75 min a corner.
+     - low
+     - Short windows, faults on short benches (R20).
+     - Loop bench ``loop_run_s``; see R20.
+   * - R12
+     - The PRC measured over less range than the loop uses.
+     - medium
+     - PRC over +/-4 edges.
+     - ``ring_inject.sp`` (33 points in 0.25-edge steps at each corner's own code); the
+       model takes the table.
+
+3. Cases from the second reading (C1 to C3)
 -------------------------------------------
 
-A slip moves the ring by one period, an eighth of a DIV8 count. The window rule (each
-256-cycle window within one count of its expected value) lets through a ring that slips once
-every 64 reference cycles (half a count a window), and in integer mode a ring 0.2 MHz off
-that injection no longer holds (about half a count over four windows). The flag stays high
-while the output phase walks away. A model assertion written as "locked implies the window
-rule" inherits the same blind spot.
+The table lists the cases found by reading the plan again.
 
-Rule for the lock detector (not built yet): the PPI keeps sampling after acquisition; in
-lock, its decoded edge must stay within two edges of the pointer's expected edge, and
-repeated larger differences count as loss of lock, beside the window counts. The logic bench
-gets a slipping-ring case (integer and spread). Pending key: ``lock_detector``.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
 
-2. A count-based LSB is too coarse for the spread feed-forward
---------------------------------------------------------------
+   * - entry
+     - failing case
+     - severity
+     - fix
+     - covered by, state
+   * - C1
+     - The window rule lets through a ring that slips once every 64 cycles.
+     - high
+     - The PPI keeps sampling in lock; its edge must stay within two edges of the pointer;
+       four misses in a row or in one window are a loss.
+     - ``rtl/tiavo_lock.sv``; logic bench ``slip_integer`` and ``slip_spread`` (a ring at
+       twice the hold range for 200 cycles); smoke bench's lock-detector section. Closed.
+   * - C2
+     - K from counts 32 codes apart reads half its value.
+     - high
+     - K over +/-128 codes on 256-cycle windows.
+     - ``rtl/tiavo_cal.sv``; logic bench ``counter_phases_0..3`` on the slow set (smallest
+       LSB). Closed.
+   * - C3
+     - Error against a fixed clock hides the agreement row.
+     - medium
+     - e is taken against the commanded mean phase (96 + m edges a cycle), same MASH
+       sequence on both sides.
+     - ``step_err_pct`` in the loop bench: not built yet (``tiavo:spec:agreement``).
 
-One DIV8 count over a 256-cycle window is 1.56 MHz. Codes +/-16 apart differ by about
-3.2 MHz at a 0.1 MHz LSB, so their counts can differ by one instead of two: K reads half its
-true value and K_ff doubles, an error of about 3 MHz at the bottom of the profile, more than
-tracking can take up. The outcome depends on the counter's starting phase.
+4. Faults of the first transistor loop (R13 to R21, R27 to R29)
+---------------------------------------------------------------
 
-Rule for the SAR's K measurement (not built yet): measure K over at least +/-128 codes, or
-over windows long enough for the same resolution within the lock-time budget; the logic
-bench runs the worst counter phases at the smallest LSB. The loop bench's tuning step,
-which stands in for calibration now, takes K from simulated ring periods over +/-48 codes,
-not from counts. Pending key: ``sar``.
+The table lists the faults found in the first loop on transistors.
 
-3. "Against the ideal clock" leaves the agreement row blind
------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
 
-If the error e of the agreement row is taken against a fixed 600 MHz clock, the mean step of
--0.48 edge adds a common ramp of 14.4 edges over 30 cycles to both the model and the
-transistors; the 20% limit then admits nearly three edges of difference, and a model with
-half the true injection strength passes.
+   * - entry
+     - failing case
+     - severity
+     - fix
+     - covered by, state
+   * - R13
+     - With ``fast`` low the ring's switching moves vbn by 2% (250 LSB).
+     - high
+     - Off-state clamps of the bias at L = 1 (their leakage at 125 C), large diodes; the loop
+       runs with the filter in use.
+     - ``benches/blocks/ring_fast.sp`` (``fast_step_lsb``: -0.43, -0.86, -0.38 LSB at tt, ss,
+       ff); the loop bench writes ``fast`` low. Closed.
+   * - R14
+     - Injection strength 0.30 to 0.74 over the corners; spur -28 dBc at ff.
+     - high
+     - Injector current limited by a mirror of the ring's own base and band legs.
+     - ``ring_inject.sp`` at each corner's own code: beta 0.465, 0.458, 0.436. Closed.
+   * - R15
+     - The detector's instant is an open-loop replica, 21 to 37 ps off.
+     - high
+     - ``ref_det`` from a copy of the PG's width line on the same trim, with a fixed lead.
+     - ``det_align.sp``: 9.8, 16.8, 18.4 ps at tt, ss, ff over the four trims. Closed with
+       thin margin at ss and ff.
+   * - R16
+     - The bands barely overlap; 600 MHz at code 994 of 1023.
+     - high
+     - 3-bit band in steps of half the DAC span, band decided at code 256.
+     - ``ring_tune.sp`` and the loop bench print band and code; headroom at the chosen band
+       (``ring.sp`` run): 34.6/105.5, 61.5/34.0, 44.2/140.9 MHz up/down. Closed.
+   * - R17
+     - No range left for the layout.
+     - high
+     - fmin(ff) at most 420 MHz, fmax(ss) 700 to 780 MHz with the core's load.
+     - ``ring.sp`` with ``tiavo_ring_load``: fmin(ff) 343 MHz, fmax(ss) 776 MHz. The drawn
+       ring is later work (``layout``).
+   * - R18
+     - DAC updates kick the phase by 0.08 to 0.30 edge.
+     - high
+     - DAC and band change on REF low.
+     - ``rtl/tiavo_track.sv``; ``ring_step.sp`` measures the code-step response. The loop's
+       ``dac_kick_edges`` is not printed yet.
+   * - R19
+     - Block benches do not load the ring as the core does.
+     - high
+     - One ``tiavo_ring_load`` with the core's exact load; decks at each corner's own code.
+     - ``spice/tiavo_ring_load.sp`` in ``ring.sp``, ``ring_tune.sp``, ``ring_inject.sp``,
+       ``ring_fast.sp``, ``ring_step.sp`` and the budget's decks. Closed.
+   * - R20
+     - The transistor loop overflows CI (32 to 87 min a corner).
+     - high
+     - Ring released half an edge off, windows of 12, 20 and 24 cycles.
+     - Loop bench ``loop_run_s``.
+   * - R21
+     - The README's commands do not set up a fresh machine.
+     - medium
+     - ``make setup`` (pinned packages) runs first in both commands.
+     - ``.ci/run`` from an empty HOME.
+   * - R27
+     - A 50 mV supply step in lock slips cycles.
+     - high
+     - The ring's supply sensitivity at most a third of the hold range; tracking that speeds
+       up while one-sided.
+     - ``ring.sp`` prints ``df_dvdd_mhz_per_v`` (160 to 171 MHz/V, 8 MHz for 50 mV against a
+       third of the hold range, 1.1 to 1.4 MHz: not met); logic bench ``supply_step``
+       fails (listed). Open (``supply_step``).
+   * - R28
+     - The logic in d_cosim took none of its writes in one whole sign-off run.
+     - high
+     - The build proves the patched shim was compiled, runs the library's smoke deck and
+       deletes a library that fails it; the loop bench checks the DAC and band the logic
+       drives one cycle before injection and stops there.
+     - ``make -C rtl cosim`` (``smoke_failures``); loop bench ``logic_check``. The exact
+       cause of the recorded stall is not known (``doc/notes/rtl-cosim-stall.md``).
+   * - R29
+     - The ring's range was held at typical only.
+     - medium
+     - Rows ``ring_*_corners`` at every corner.
+     - ``benches/ring.sp`` under ``signoff run`` at tt, ss and ff. Closed.
 
-Rule for the agreement figure (``step_err_pct``, waiting for the model): e is the ring's
-phase against the commanded mean phase, which advances 96 + m edges (12 + m/8 ring periods)
-each reference cycle, so the common ramp cancels; the transistor side is measured on the same
-MASH sequence as the model. Pending key: ``tiavo:spec:agreement``.
+5. Faults of the revised plan (R22 to R26)
+------------------------------------------
+
+The table lists the faults found in the revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - entry
+     - failing case
+     - severity
+     - fix
+     - covered by, state
+   * - R22
+     - With fmax(ss) above 800 MHz the unreachable case converges.
+     - high
+     - fmax(ss) within 700 to 780 MHz.
+     - ``ring.sp`` at ss (775.6 MHz); logic bench ``unreachable_800`` on the slow set.
+       Closed.
+   * - R23
+     - The model had no code-step response.
+     - high
+     - The ring deck measures the response and kick of code steps of both signs.
+     - ``ring_step.sp``; the model applies them. Its figures are not yet settled values
+       (``doc/notes/ring-step-*.md``).
+   * - R24
+     - A threshold band decision puts the code in the DAC's upper half.
+     - medium
+     - Band decided at code 256.
+     - ``rtl/tiavo_cal.sv``; logic bench code-range check (256 to 895). Closed.
+   * - R25
+     - The loop bench could not meet its 25 minutes with the full block set.
+     - medium
+     - The loop bench measures only what its comparison uses.
+     - Loop bench ``loop_run_s``.
+   * - R26
+     - The spur budget was summed wrongly.
+     - medium
+     - Terms of -45 dBc each beside the -48 dBc residual, as amplitudes (-33.6 dBc).
+     - Loop bench ``spur_dbc`` with ``fast`` low at every corner.

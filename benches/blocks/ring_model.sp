@@ -9,35 +9,48 @@ Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in t
 * pulses on edge 0 come through one sky130_fd_sc_hd__inv_4 per polarity; the other seven
 * injection inputs idle.
 *
-* Run 1 (map, fast high): after a 24 ns start the setting steps every 12 ns through codes
-* 256, 512 and 768 of bands 0..7 (each step moves f by about 35 MHz, and band b code 768 is
-* band b+1 code 256 to 0.1 MHz). f is read over the whole periods that end before the
-* next step, after the first 4 ns of each
-* (at least two). band600 is the largest band whose code 256 is not
-* above 600 MHz (the SAR's rule), code600 the code interpolated in that band, lsb_mhz the
-* mean step over codes 256..768.
+* Run 1 (map, fast high): band 0 code 256 for 24 ns from the start, band 0 code 512 for
+* 100 ns, then every 12 ns the next of codes 256, 512 and 768 of bands 0..7 (each step
+* moves f by 25 to 50 MHz upward). Each setting is read over the whole periods from 4 ns
+* after its step to the next (12 to 24 ns for the first, 4 to 16 ns for the second, whose
+* periods are long at ss). A code step with fast high leaves
+* a slow part behind it: the 100 ns hold gives its size at the read (map_slow_frac, of the
+* step) and its time constant (map_slow_tau_ns) from three 28 ns windows, and every reading
+* is corrected for its own step's part and the decayed parts of the earlier ones
+* (fread_* are the raw readings, f_b<band>_c<code>_mhz the corrected ones). band600 is the
+* largest band whose code 256 is not above 600 MHz (the SAR's rule), code600 the code
+* interpolated in that band, lsb_mhz the mean step over codes 256..768.
 *
-* Run 2 (code steps, fast falls), in band600 about the carry m = 64 round(code600/64): the
-* code is held at m-1 with fast high, edge_err_ps is read from the eight rising crossings
-* after 20 ns, the ring and bias supplies drop 50 mV at 30 ns for 10 ns (df_dvdd_mhz_per_v
-* from 3 periods from 32 ns), fast falls at 60 ns and the filter's tail is read in three
-* contiguous 48-period windows, then the code goes m-1 -> m+23 (t1) -> m-1 (t2) -> m (t3)
-* -> m-1 (t4). Each step is read as f before (16 periods ending 3 ns before it), per-period f
-* after, and three contiguous windows ending at the next step. A response of the form
-* f_end + a exp(-t/tau_slow) fits the windows; step_*_mhz is f at the end of the window
-* minus f before, step_*_settled_mhz the fitted final value minus f before.
+* Run 2 (band600, about the carry m = 64 round(code600/64)): the code is held at m-1 with
+* fast high; edge_err_ps from the eight rising crossings after 20 ns; the ring and bias
+* supplies drop 50 mV at 30 ns for 10 ns (df_dvdd_mhz_per_v from 3 periods from 32 ns);
+* fast falls at 60 ns and its tail is read in three contiguous 40 ns windows from 70 ns
+* (fast_step_mhz to the last one, fast_settled_mhz and fast_tau_ns from the fit where the
+* windows resolve a decay: the first difference above 0.01 MHz, the ratio of the two
+* between 0.05 and 0.8). Then the code goes m-1 -> m+23 (200 ns) -> m-1 (300 ns) -> m
+* (400 ns) -> m-1 (460 ns), fast low. Each step is read as f before (16 periods ending before it),
+* per-period f after, and three contiguous windows from 10 ns after it to the next step.
+* step_*_mhz is f in the last window minus f before; tau_ns the time to the end of the
+* first period that has moved 63% of the way; kick_edges = 8 df tau - lag (edges, + = ahead
+* of a first-order response of that tau), the lag taken at the end of the last window; and
+* where the windows resolve a decay (as for the fall), step_*_settled_mhz and
+* step_*_slow_tau_ns from the fit.
 *
-* Run 3 (PRC, fast high, code600): pulses of about 420 ps on edge 0 every 5 periods plus 1.5
-* edges, so that the pulse walks over all eight edges faster than the injection can pull it.
-* Offset x (edges) = (pulse centre at injn0 - the natural crossing of ph0 that the last
-* settled crossing predicts) / (T/8); shift (edges, + = advanced) from the first ph0 crossing
-* 3 periods after the pulse.
+* Run 3 (PRC, fast high, code600): pulses of about 420 ps on edge 0, one in each 10 ns slot,
+* placed 8 frac(k/phi) edges of 600 MHz into slot k: a pulse train of fixed spacing is
+* pulled in by the injection and samples two or three offsets only. Offset x (edges) = (pulse centre at injn0 - the natural crossing
+* of ph0 that the last crossing before the pulse predicts) / (T/8), with T read before the
+* first pulse; shift (edges, + = advanced) from the first ph0 crossing 3.5 periods after the
+* pulse. The stable zero lies between a point with shift > 0 and its right neighbour in x
+* with shift <= 0, where the points within 1 edge of it (three at least, one either side)
+* fall with x; beta is minus their least-squares slope.
+* Every figure is printed only when its crossings were found; a missing one stops the deck.
 .option method=trap
 .param mode=1 band=0 code=256 cstep=0 t1=1 t2=2 t3=3 t4=4 s1=256 s2=256 s3=256 s4=256
-.param tfall=1 dstep=0 tdrop=1 tpulse=1 ppulse=10n
-.param mpre=24n mdw=12n
+.param tfall=1 dstep=0 tdrop=1 tpulse=1
+.param mpre=24n mlong=100n mdw=12n
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
-.func mapk(t) {min(max(floor((t - mpre)/mdw) + 1, 0), 23)}
+.func mapk(t) {t < mpre ? 0 : t < mpre + mlong ? 1 : min(floor((t - mpre - mlong)/mdw) + 2, 23)}
 .func mapband(t) {floor(mapk(t)/3)}
 .func mapcode(t) {256*(1 + mapk(t) - 3*floor(mapk(t)/3))}
 
@@ -82,9 +95,13 @@ Xud7 d7_i 0 0 vdd_l vdd_l d7 sky130_fd_sc_hd__buf_1
 Xud8 d8_i 0 0 vdd_l vdd_l d8 sky130_fd_sc_hd__buf_1
 Xud9 d9_i 0 0 vdd_l vdd_l d9 sky130_fd_sc_hd__buf_1
 
-* ---- injection pulses on edge 0, one every ppulse from tpulse
-Vpn0 pn0 0 PULSE({vdd} 0 {tpulse} 60p 60p 360p {ppulse})
-Vpp0 pp0 0 PULSE(0 {vdd} {tpulse} 60p 60p 360p {ppulse})
+* ---- injection pulses on edge 0: one in each 10 ns slot from tpulse, at 8 frac(k/phi)
+* edges of 600 MHz into slot k, so that the offsets fall apart from the injection's pull
+.func pslot(t) {floor((t - tpulse)/10n)}
+.func pstart(t) {tpulse + 10n*pslot(t) + 1.6667n*(pslot(t)*0.618034 - floor(pslot(t)*0.618034))}
+.func pwave(t) {(t > tpulse)*min(max((t - pstart(t))/60p, 0), 1)*min(max((pstart(t) + 480p - t)/60p, 0), 1)}
+Bpn0 pn0 0 V = {vdd}*(1 - pwave(time))
+Bpp0 pp0 0 V = {vdd}*pwave(time)
 Xin0 pn0 0 0 vdd_l vdd_l injn0 sky130_fd_sc_hd__inv_4
 Xip0 pp0 0 0 vdd_l vdd_l injp0 sky130_fd_sc_hd__inv_4
 cw_inj0 injn0 0 5f  $ pulse wire, about 50 um
@@ -105,6 +122,13 @@ set num_threads=1
 let vh = 0.9
 let fail = 0
 let fmap = vector(24)
+let fread = vector(24)
+let trd = vector(24)
+let sacc = 0
+let alpha = 0
+let tauk = 0
+let tauk_ns = 0
+let fq = 0
 let f1 = vector(6)
 let k = 0
 let b = 0
@@ -156,16 +180,22 @@ let wl = 0
 * ===========================================================================
 alterparam mode = 1
 reset
-tran 25p 312n 0 25p
+tran 25p 388n 0 25p
 let k = 0
 while k < 24
   let b = floor(k/3)
   let c = 256*(1 + k - 3*b)
-  let ts = 24n + (k - 1)*12n + 4n
+  let ts = 124n + (k - 2)*12n + 4n
+  let te = ts + 8n
   if k = 0
-    let ts = 16n
+    let ts = 12n
+    let te = 24n
   end
-  let te = 24n + k*12n
+  if k = 1
+    let ts = 28n
+    let te = 40n
+  end
+  let trd[k] = (ts + te)/2
   let ta = -1
   meas tran ta when v(ph0)=$&vh rise=1 td=$&ts > /dev/null
   * every whole period from ts to the last crossing before te
@@ -180,16 +210,77 @@ while k < 24
     meas tran tn1 when v(ph0)=$&vh rise=$&n td=$&ts > /dev/null
   end
   if (n > 3) & (ta > 0)
-    let fnow = (n - 2)/(tn - ta)/1e6
+    let fnow = (n - 2)/(tn - ta)
   end
   if fnow < 0
     echo "ring_model: no frequency in band $&b code $&c"
     quit 1
   end
-  let fmap[k] = fnow
-  echo f_b{$&b}_c{$&c}_mhz = $&fnow
+  let fread[k] = fnow
   let k = k + 1
 end
+
+* the slow part of a step, from the 100 ns hold of band 0 code 512: three 28 ns windows
+let j = 0
+let tk = 40n
+while j < 3
+  let ta = -1
+  let tb = -1
+  let n = floor(28n*fread[1]) + 1
+  meas tran ta when v(ph0)=$&vh rise=1 td=$&tk > /dev/null
+  meas tran tb when v(ph0)=$&vh rise=$&n td=$&tk > /dev/null
+  if (ta < 0) | (tb <= ta) | (tb > 124n)
+    echo "ring_model: map hold window $&j failed"
+    quit 1
+  end
+  let w[j] = (n - 1)/(tb - ta)
+  let ws = tb - ta
+  let tk = tb - 0.1n
+  let j = j + 1
+end
+let d1 = w[1] - w[0]
+let d2 = w[2] - w[1]
+let alpha = 0
+let tauk = 1
+let fset = w[2]
+if (d1*d2 > 0) & (abs(d2) < abs(d1))
+  let r = d2/d1
+  let tauk = -ws/ln(r)
+  let fset = w[2] + d2*r/(1 - r)
+end
+if abs(d1) > 2e4
+  if (d1*d2 <= 0) | (abs(d2) >= abs(d1))
+    echo "ring_model: the map's slow part is not a decay"
+    quit 1
+  end
+end
+let alpha = (fread[1] - fset)/(fset - fread[0])
+let tauk_ns = tauk*1e9
+echo map_slow_frac = $&alpha
+echo map_slow_tau_ns = $&tauk_ns
+
+* every reading carries alpha of its own step and the decayed share of the earlier ones
+let fmap[0] = fread[0]
+let fmap[1] = fset
+let sacc = 0
+let k = 2
+while k < 24
+  let sacc = (sacc + alpha*(fmap[k-1] - fmap[k-2]))*exp(-(trd[k] - trd[k-1])/tauk)
+  let fmap[k] = (fread[k] - sacc + alpha*fmap[k-1])/(1 + alpha)
+  let k = k + 1
+end
+let k = 0
+while k < 24
+  let b = floor(k/3)
+  let c = 256*(1 + k - 3*b)
+  let fnow = fmap[k]/1e6
+  let fmap[k] = fnow
+  let fq = fread[k]/1e6
+  echo f_b{$&b}_c{$&c}_mhz = $&fnow
+  echo fread_b{$&b}_c{$&c}_mhz = $&fq
+  let k = k + 1
+end
+
 * band by the SAR's rule at code 256, code by interpolation in that band
 let b = 0
 while b < 8
@@ -237,10 +328,10 @@ let csv[1] = m + 23
 let csv[2] = m - 1
 let csv[3] = m
 let csv[4] = m - 1
-let tsv[0] = 380n
-let tsv[1] = 680n
-let tsv[2] = 980n
-let tsv[3] = 1130n
+let tsv[0] = 200n
+let tsv[1] = 300n
+let tsv[2] = 400n
+let tsv[3] = 460n
 echo carry_code = $&m
 alterparam mode = 2
 alterparam band = $&bsel
@@ -252,15 +343,15 @@ alterparam s1 = $&cs1
 alterparam s2 = $&cs0
 alterparam s3 = $&cs3
 alterparam s4 = $&cs0
-alterparam t1 = 380n
-alterparam t2 = 680n
-alterparam t3 = 980n
-alterparam t4 = 1130n
+alterparam t1 = 200n
+alterparam t2 = 300n
+alterparam t3 = 400n
+alterparam t4 = 460n
 alterparam tdrop = 30n
 alterparam dstep = 0.05
 alterparam tfall = 60n
 reset
-tran 25p 1280n 0 25p
+tran 25p 520n 0 25p
 
 * edge spacing and f at m-1, fast high
 let ta = -1
@@ -301,28 +392,29 @@ let fdrop = 3/(tb - ta)
 let dfdv = (fref - fdrop)/0.05/1e6
 echo df_dvdd_mhz_per_v = $&dfdv
 
-* fast high before the fall (48 to 58 ns), then three 48-period windows from 80 ns
+* fast high before the fall (10 periods ending before 58 ns), then three 40 ns windows from
+* 70 ns
 let ta = -1
 let tb = -1
-meas tran ta when v(ph0)=$&vh rise=1 td=48n > /dev/null
-meas tran tb when v(ph0)=$&vh rise=6 td=48n > /dev/null
-if (ta < 0) | (tb <= ta) | (tb > 60n)
+meas tran ta when v(ph0)=$&vh rise=1 td=41n > /dev/null
+meas tran tb when v(ph0)=$&vh rise=11 td=41n > /dev/null
+if (ta < 0) | (tb <= ta) | (tb > 58n)
   echo "ring_model: no frequency before fast falls"
   quit 1
 end
-let fbf = 5/(tb - ta)
+let fbf = 10/(tb - ta)
 let j = 0
-let tk = 80n
+let tk = 70n
 while j < 3
   let ta = -1
   let tb = -1
   meas tran ta when v(ph0)=$&vh rise=1 td=$&tk > /dev/null
-  meas tran tb when v(ph0)=$&vh rise=49 td=$&tk > /dev/null
-  if (ta < 0) | (tb <= ta) | (tb > 378n)
+  meas tran tb when v(ph0)=$&vh rise=25 td=$&tk > /dev/null
+  if (ta < 0) | (tb <= ta) | (tb > 198n)
     echo "ring_model: fast-fall window $&j failed"
     quit 1
   end
-  let w[j] = 48/(tb - ta)
+  let w[j] = 24/(tb - ta)
   let ws = tb - ta
   let tk = tb - 0.1n
   let j = j + 1
@@ -333,7 +425,7 @@ let fnow = fnow/lsb
 echo fast_step_lsb = $&fnow
 let d1 = w[1] - w[0]
 let d2 = w[2] - w[1]
-if (d1*d2 > 0) & (abs(d2) < abs(d1))
+if (d1*d2 > 0) & (abs(d2) < 0.8*abs(d1)) & (abs(d2) > 0.05*abs(d1)) & (abs(d1) > 1e4)
   let r = d2/d1
   let tau = -ws/ln(r)*1e9
   let fin = (w[2] + d2*r/(1 - r) - fbf)/1e6
@@ -345,7 +437,7 @@ end
 let j = 0
 while j < 4
   let ts = tsv[j] + 0.01n
-  let te = 1280n
+  let te = 520n
   if j < 3
     let te = tsv[j+1]
   end
@@ -412,7 +504,7 @@ while j < 4
   let fin = -1e9
   let d1 = w[1] - w[0]
   let d2 = w[2] - w[1]
-  if (d1*d2 > 0) & (abs(d2) < abs(d1))
+  if (d1*d2 > 0) & (abs(d2) < 0.8*abs(d1)) & (abs(d2) > 0.05*abs(d1)) & (abs(d1) > 1e4)
     let r = d2/d1
     let fin = (w[2] + d2*r/(1 - r) - fbf)/1e6
     let taus = -ws/ln(r)*1e9
@@ -469,10 +561,9 @@ alterparam dstep = 0
 alterparam tdrop = 1
 alterparam tfall = 1
 alterparam tpulse = 20n
-let tk = 4.1875/(fmap[3*bsel] + (c600 - 256)*lsb*1e6)
-alterparam ppulse = $&tk
+let tk = 10n
 reset
-tran 15p 290n 0 15p
+tran 25p 272n 0 25p
 let ta = -1
 let tb = -1
 meas tran ta when v(ph0)=$&vh rise=1 td=11n > /dev/null
@@ -485,7 +576,7 @@ let per = (tb - ta)/4
 let edge = per/8
 let per_ps = per*1e12
 echo period_ps = $&per_ps
-let np = floor((290n - 20n - 4*per)/tk)
+let np = floor((272n - 20n - 4*per)/tk)
 let xs = vector(np)
 let ss = vector(np)
 let i = 0
@@ -500,7 +591,7 @@ while i < np
   let tq = tc - 1.25*per
   meas tran ta when v(ph0)=$&vh rise=1 td=$&tq > /dev/null
   let tb = -1
-  let tq = tc + 2.5*per
+  let tq = tc + 3.5*per
   meas tran tb when v(ph0)=$&vh rise=1 td=$&tq > /dev/null
   if (n1 < 0) | (n2 <= n1) | (ta < 0) | (tb < 0) | (ta > tc)
     echo "ring_model: PRC pulse $&i failed"
@@ -518,8 +609,11 @@ while i < np
   echo prc_s$&i = $&sv
   let i = i + 1
 end
-* stable zero: between a point with s > 0 and its right neighbour in x with s <= 0
-let found = 0
+* stable zero: between a point with s > 0 and its right neighbour in x with s <= 0, where
+* the points within 1 edge (three at least, one either side) fall with x; beta is minus
+* their least-squares slope
+let xc = vector(np)
+let nc = 0
 let i = 0
 while i < np
   let jn = -1
@@ -534,43 +628,55 @@ while i < np
   end
   if jn >= 0
     if (ss[i] > 0) & (ss[jn] <= 0)
-      let x0 = xs[i] + ss[i]*dx/(ss[i] - ss[jn])
-      let found = found + 1
+      let xc[nc] = xs[i] + ss[i]*dx/(ss[i] - ss[jn])
+      let nc = nc + 1
     end
   end
   let i = i + 1
 end
-if found <> 1
-  echo "ring_model: $&found stable zeros in the PRC"
-  quit 1
-end
-* beta: minus the least-squares slope of the points within 0.5 edge of the zero
-let sx = 0
-let sy = 0
-let sxx = 0
-let sxy = 0
-let nz = 0
-let i = 0
-while i < np
-  if abs(xs[i] - x0) < 0.5
-    let sx = sx + xs[i]
-    let sy = sy + ss[i]
-    let sxx = sxx + xs[i]*xs[i]
-    let sxy = sxy + xs[i]*ss[i]
-    let nz = nz + 1
+let found = 0
+let c = 0
+while c < nc
+  let sx = 0
+  let sy = 0
+  let sxx = 0
+  let sxy = 0
+  let nz = 0
+  let nl = 0
+  let i = 0
+  while i < np
+    if abs(xs[i] - xc[c]) < 1
+      if xs[i] < xc[c]
+        let nl = nl + 1
+      end
+      let sx = sx + xs[i]
+      let sy = sy + ss[i]
+      let sxx = sxx + xs[i]*xs[i]
+      let sxy = sxy + xs[i]*ss[i]
+      let nz = nz + 1
+    end
+    let i = i + 1
   end
-  let i = i + 1
+  if (nl >= 1) & (nz - nl >= 1) & (nz >= 3)
+    let slope = (nz*sxy - sx*sy)/(nz*sxx - sx*sx)
+    if slope < 0
+      let x0 = xc[c]
+      let beta = -slope
+      let nzb = nz
+      let found = found + 1
+    end
+  end
+  let c = c + 1
 end
-if nz < 3
-  echo "ring_model: $&nz PRC points within 0.5 edge of the zero"
+if found <> 1
+  echo "ring_model: $&found stable zeros in the PRC ($&nc sign changes)"
   quit 1
 end
-let beta = -(nz*sxy - sx*sy)/(nz*sxx - sx*sx)
 let x0ps = x0*edge*1e12
 echo prc_zero_edges = $&x0
 echo prc_zero_ps = $&x0ps
 echo beta = $&beta
-echo prc_zero_points = $&nz
+echo prc_zero_points = $&nzb
 let pk = 0
 let padv = 0
 let pret = 0

@@ -1,31 +1,45 @@
-# model bench: the block decks take three times the bench's CPU budget
+# model bench: the block decks took three times the bench's CPU budget
 
-**Failure.** The model bench must stay within about 15 minutes of CPU a corner. Its block
-decks alone took 3293 s at tt_025C_1v80 (model bench run of 20 December,
-build/model/tt_025C_1v80) and 2681 s at ss_125C_1v71 (`--params-only` run of the same day,
-build/model/ss_125C_1v71), schematic, one core each, before the random-jitter budget and
-the model (about 2 s). The table gives each deck's CPU time.
+**Failure.** The model bench must stay within about 900 s of CPU a corner, because CI runs
+three corners side by side beside the transistor loop. Its block decks took 3293 s at
+tt_025C_1v80 (model bench run of 20 December, schematic, one core each), 2300 s of them in
+five ring decks: benches/ring.sp (191 s), ring_tune.sp (476 s), ring_inject.sp (1143 s),
+ring_step.sp (450 s) and ring_fast.sp (623 s).
 
-| deck | tt (s) | ss (s) | what the model takes from it |
-|---|---|---|---|
-| benches/ring.sp | 191 | 215 | edge_err_ps, df_dvdd_mhz_per_v |
-| benches/blocks/ring_tune.sp | 476 | 517 | f at five codes in each of eight bands |
-| benches/blocks/ring_inject.sp | 1143 | 758 | PRC over +/-4 edges, its zero, beta |
-| benches/blocks/ring_step.sp | 450 | 349 | tau and kick of 1-code and 24-code steps |
-| benches/blocks/ring_fast.sp | 623 | 440 | fast_step_lsb |
-| benches/blocks/bias_settle.sp | 3 | 3 | bias_settle_us |
-| benches/blocks/bbpd_sign.sp | 36 | 29 | bbpd_flip_ps, bbpd_trclk_early_ps |
-| benches/blocks/det_align.sp | 140 | 108 | det_align_ps and each trim's lead on the pulse centre |
-| benches/blocks/ppi_decode.sp | 152 | 152 | ppi_lag_min/max_edges, ppi_tcq_max_ps |
-| benches/blocks/div8_count.sp | 79 | 110 | div8_tco_ps_600, div8_ratio_600 |
+**Cause.** Each ring deck searched the corner's 600 MHz code again in runs of its own, every
+setting and every PRC point was a separate transient from the ring's start (40 settings,
+33 PRC points and two refinements, eight edge-map runs), and ring_fast.sp ran 3.3 us of
+ring to read a step that settles within 10 ns once the start's tail is gone. A ring
+transient costs about 0.4 s of CPU a nanosecond at a 25 ps step, and each run reloads the
+deck (about 3 s).
 
-**Cause.** Five ring decks each search the corner's 600 MHz code again, ring_tune.sp
-simulates 40 settings of which 14 repeat (the bands overlap by half a span, so band b at
-code 0 is band b-1 at code 512 to within 0.01 MHz at typical), and ring_fast.sp runs 3.3 us
-of ring to read the filter's settled step.
+**Fix.** One deck, benches/blocks/ring_model.sp, gives the model every ring figure in three
+transients: the f map as a staircase of 24 settings in one run, with its slow part measured
+and removed; the supply step, edge spacing, fast fall and four code steps about the carry
+next to the 600 MHz code in a second run; and the PRC in a third, from 24 pulses placed at
+spread offsets in one transient (a train of fixed spacing was pulled in by the injection
+and sampled two or three offsets only). The old decks stay runnable by
+benches/blocks/run.sh; the model bench no longer runs them, nor benches/ring.sp, nor the
+edge map, which the model does not use. The table gives the CPU time of each deck in the
+model bench at tt_025C_1v80 (schematic, one core each).
 
-**Fix.** Not made here, because the decks belong to the ring's own work: one ring deck that
-finds the code once and prints the f table (26 distinct settings), edge_err, df_dvdd, the
-code steps and the fast step in one run would remove about 1000 s, and the PRC at 0.5-edge
-steps with the refinement runs would take about half of ring_inject.sp. Until then the bench runs over its budget, and
-each run prints model_cpu_s.
+| deck | before (s) | after (s) |
+|---|---|---|
+| the five ring decks, now benches/blocks/ring_model.sp | 2883 | RINGCPU |
+| benches/blocks/bias_settle.sp | 3 | BIASCPU |
+| benches/blocks/bbpd_sign.sp | 36 | BBPDCPU |
+| benches/blocks/det_align.sp | 140 | DETCPU |
+| benches/blocks/ppi_decode.sp | 152 | PPICPU |
+| benches/blocks/div8_count.sp | 79 | DIVCPU |
+| model/rj_budget.py | 129 | RJCPU |
+| the model | 2 | MODELCPU |
+| total (model_cpu_s) | 3423 | TOTALCPU |
+
+**Still open.** The map reads each setting 4 to 12 ns after its step and removes the slow
+part with one time constant. Against a 400 ns hold of band 2 code 768 with fast high
+(599.8 MHz at its end), the corrected reading is 604.4 MHz, the raw one 608.4 MHz and an
+isolated run from the ring's start (ring_tune.sp) 602.5 MHz: the slow part of a step with
+fast high has a longer component (near 110 ns) that one 100 ns hold does not resolve.
+df_dvdd_mhz_per_v reads 79.5 at code 703 in this deck against 159.7 at code 745 in
+benches/ring.sp at tt_025C_1v80; the two decks drop the same supplies in the same way, and
+the cause of the factor of two was not found.

@@ -50,7 +50,12 @@ ff_n40C_1v89 it alone exceeds the 3 ps line of the budget. Assuming it is flicke
 times the legs' gate area would bring it near 2 ps. The legs belong to the ring, whose sizes
 the loop is tuned on, so they are unchanged.
 
+The larger capacitance has two side effects, each in its own note: a DAC step kicks the
+filtered bias for tens of microseconds (doc/notes/bias-dac-kick.md), and the bypassed bias
+recovers slowly from the ring's start (doc/notes/bias-start-recovery.md).
+
 Note that rj_budget reads the ring's gains 8 ns after the ring starts, with the bias still
 recovering from the start kick through the larger capacitance. The gain to vbp it printed fell
-from -1154 to -892 MHz/V at typical and the gain to vbn rose from 3327 to 3603 MHz/V, so the
-split between vbn and vbp is less certain than the total.
+from -1154 to -892 MHz/V at typical and the gain to vbn rose from 3327 to 3603 MHz/V. With the
+gains held at the values of the runs before the fix (runs build/rjfix/kfix_*), the totals are
+3.61, 2.50 and 5.21 ps, so the result does not hang on that reading.
