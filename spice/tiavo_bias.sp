@@ -1,9 +1,8 @@
-* ==============================================================================
-* tiavo_bias.sp: constant-gm bias for the ring, filtered below 10 kHz
-* ==============================================================================
+* tiavo_bias: constant-gm bias reference for the Tiavo ring (vbn, vbp)
+*
 * Ports: vdd vss en fast vbn vbp
 *   en = 1 runs, en = 0 turns it off (vbn low, vbp high, no core current).
-*   fast = 1 (or en = 0) shorts the output RC filters; fast = 0 leaves them filtering.
+*   fast = 1 shorts the output RC filters (fast settle); fast = 0 leaves them filtering.
 *   vbn: gate voltage of an NMOS unit cell U (w=0.5 l=0.5) carrying Ib/32;
 *   vbp: gate voltage of a PMOS unit cell Up (w=1.5 l=0.5) carrying Ib/32.
 *   The ring's current DAC legs are U / Up multiples mirrored from these nodes.
@@ -16,14 +15,10 @@
 * kicks vbn/vbp through its mirror Cgd (doc/notes/bias-ring-kick.md).
 * Start-up: st = en AND (vbnc low) turns MNST on, which pulls the PMOS gate x low until
 * vbnc rises; the weak long pull-up MPS1 keeps st near vss in operation.
-* Filters: RFN/RFP (xhigh_po, four segments each, about 2.7 Mohm) into MIM, MOS gate
-* capacitors under the MIM and the ring's mirror gates: about 13 pF on vbn (4.7 MIM, 7 NMOS,
-* 1.2 ring) and 10.5 pF on vbp (2.3 MIM, 4.5 PMOS, 3.7 ring), corners near 4.6 and 5.6 kHz
-* estimated from R and C. Below 10 kHz the in-band noise of the resistors falls as 1/(R C^2)
-* and the core's flicker as the square of the corner (doc/notes/rj-bias-noise.md).
-* Transmission gates across RFN/RFP bypass them while fast = 1 and while en = 0, so the
-* filtered outputs need no clamps of their own: a clamp's leakage through megohms would move
-* vbn by more than a fine LSB at ss 125 C.
+* Filters: RFN/RFP (xhigh_po) into MIM CFN/CFP plus the ring's mirror gates; corner about
+* 300 kHz estimated from R and C (RFN 240 kohm with 1 pF MIM + about 1.2 pF of NMOS gates;
+* RFP 114 kohm with 1 pF + about 3.7 pF of PMOS gates), not measured by a deck;
+* transmission gates across RFN/RFP bypass them while fast = 1.
 *
 * Devices: w is the finger width; a k-finger device is written nf=1 m=k mult=k (mult scales
 * the kit's mismatch to the whole area). Junction areas from the finger count: k+1 diffusion
@@ -32,45 +27,35 @@
 * each terminal; the totals are divided by k for the m=k line.
 
 .subckt tiavo_bias vdd vss en fast vbn vbp
-* control logic (logic level, minimum size)
-XMNI1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ en inverter, drives 5 small gates
+* control inverters (logic level, minimum size)
+XMNI1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ en inverter, drives 3 small gates
 XMPI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ 2x for equal edges
-XMPN1 bm fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ bypb = NOR(fast, enb): series PMOS
-XMPN2 bypb enb bm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76
-XMNN1 bypb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ parallel NMOS
-XMNN2 bypb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34
-XMNI2 byp bypb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ byp = fast OR enb: bypass on
-XMPI2 byp bypb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ 2x for equal edges
+XMNI2 fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ fast inverter for the PMOS bypass gates
+XMPI2 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ 2x for equal edges
 * beta-multiplier core
 XMN1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.08234 pd=0.29 ps=0.3606 m=32 mult=32  $ 32 U diode: vbnc is the ring's NMOS unit bias; 32 U keeps 1/gm low for the ring's kicks
 XMN2 x vbnc s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07496 pd=0.29 ps=0.3077 m=128 mult=128  $ 128 U: K = 4 sets the gm ratio
 XRB s2 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2  $ sets Ib near 52 uA (about 3.0 squares)
 XMP3 x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ 32 Up diode: x is the ring's PMOS unit bias
 XMP4 vbnc x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ 32 Up mirror into MN1
-* off state (en = 0): PMOS gates high, NMOS gates low; the bypass carries it to vbn and vbp
+* off state (en = 0): PMOS gates high, NMOS gates low, outputs clamped
 XMPOFF x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ pulls x to vdd: core off
 XMNOFF vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ pulls vbnc to vss: core off
+XMPOFO vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ clamps the filtered vbp high; L 1: at L 0.15 its leakage through RFP moved vbp 0.27 mV at ss 125 C
+XMNOFO vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ clamps the filtered vbn low; L 1 for low leakage, as MPOFO
 * start-up: st high while en = 1 and vbnc below about 0.35 V
 XMPS2 sm enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ start-up allowed only while en = 1
 XMPS1 st vbnc sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ weak long pull-up: low trip point
 XMNS1 st vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ pulls st low once vbnc is up
 XMNS2 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ holds st low while en = 0
 XMNST x st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ start-up kick: pulls the PMOS gates (pF with the ring) low in ns
-* output filters and bypass
-XRFN1 vbnc fn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100  $ RFN, 4 x 100 um: about 2.7 Mohm, corner near 4.6 kHz with 13 pF
-XRFN2 fn1 fn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRFN3 fn2 fn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRFN4 fn3 vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XCFN vbn vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=4  $ 4 x 1.17 pF MIM (2304 um2): the resistor's kT/C and the kicks on vbn scale as 1/C
-XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=2.3 as=2.3 pd=10.92 ps=10.92 m=40 mult=40  $ NMOS gate cap under CFN, about 7 pF at vbn's 0.73 V: more C in the same area
-XMNBN vbn byp vbnc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ bypass of RFN while fast = 1 or en = 0
-XMPBN vbn bypb vbnc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ bypass of RFN, PMOS half
-XRFP1 x fp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100  $ RFP, 4 x 100 um: about 2.7 Mohm
-XRFP2 fp1 fp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRFP3 fp2 fp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRFP4 fp3 vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XCFP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=2  $ 2 x 1.17 pF MIM to vdd (PMOS gate reference); the ring's 3.7 pF of PMOS gates add to it
-XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=2.3 as=2.3 pd=10.92 ps=10.92 m=24 mult=24  $ PMOS gate cap under CFP, about 4.5 pF (Vsg near 1 V)
-XMNBP vbp byp x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ bypass of RFP while fast = 1 or en = 0
-XMPBP vbp bypb x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ bypass of RFP, PMOS half
+* output filters and fast-settle bypass
+XRFN vbnc vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=42  $ about 240 kohm: filter corner with CFN + ring NMOS gates
+XCFN vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 0.97 pF MIM
+XMNBN vbn fast vbnc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ bypass of RFN while fast = 1
+XMPBN vbn fastb vbnc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ bypass of RFN, PMOS half
+XRFP x vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=20  $ about 114 kohm: filter corner with CFP + ring PMOS gates
+XCFP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 0.97 pF MIM to vdd (PMOS gate reference)
+XMNBP vbp fast x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ bypass of RFP while fast = 1
+XMPBP vbp fastb x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ bypass of RFP, PMOS half
 .ends tiavo_bias

@@ -36,17 +36,17 @@ Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in t
 * where the windows resolve a decay (as for the fall), step_*_settled_mhz and
 * step_*_slow_tau_ns from the fit.
 *
-* Run 3 (PRC, fast high, code600): pulses of about 420 ps on edge 0, one in each 10 ns slot,
-* placed 8 frac(k/phi) edges of 600 MHz into slot k: a pulse train of fixed spacing is
-* pulled in by the injection and samples two or three offsets only. Offset x (edges) = (pulse centre at injn0 - the natural crossing
-* of ph0 that the last crossing before the pulse predicts) / (T/8), with T read before the
-* first pulse; shift (edges, + = advanced) from the first ph0 crossing 3.5 periods after the
+* Run 3 (PRC, fast high, code600): 35 pulses of about 420 ps on edge 0, one in each 10 ns
+* slot, placed 8 frac(k/phi) edges of 600 MHz into slot k (a pulse train of fixed spacing
+* is pulled in by the injection and samples two or three offsets only). Offset x (edges) =
+* (pulse centre at injn0 - the natural crossing of ph0 that the last crossing before the
+* pulse predicts) / (T/8), with T read before the first pulse; shift (edges, + = advanced) from the first ph0 crossing 3.5 periods after the
 * pulse. The stable zero lies between a point with shift > 0 and its right neighbour in x
 * with shift <= 0, where the points within 1 edge of it (three at least, one either side)
 * fall with x; beta is minus their least-squares slope.
 * Every figure is printed only when its crossings were found; a missing one stops the deck.
 .option method=trap
-.param mode=1 band=0 code=256 cstep=0 t1=1 t2=2 t3=3 t4=4 s1=256 s2=256 s3=256 s4=256
+.param mode=1 band=0 code=256 t1=1 t2=2 t3=3 t4=4 s1=256 s2=256 s3=256 s4=256
 .param tfall=1 dstep=0 tdrop=1 tpulse=1
 .param mpre=24n mlong=100n mdw=12n
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
@@ -392,17 +392,17 @@ let fdrop = 3/(tb - ta)
 let dfdv = (fref - fdrop)/0.05/1e6
 echo df_dvdd_mhz_per_v = $&dfdv
 
-* fast high before the fall (10 periods ending before 58 ns), then three 40 ns windows from
-* 70 ns
+* fast high before the fall (5 periods from 46 ns, after the supply is back), then three
+* 40 ns windows from 70 ns
 let ta = -1
 let tb = -1
-meas tran ta when v(ph0)=$&vh rise=1 td=41n > /dev/null
-meas tran tb when v(ph0)=$&vh rise=11 td=41n > /dev/null
+meas tran ta when v(ph0)=$&vh rise=1 td=46n > /dev/null
+meas tran tb when v(ph0)=$&vh rise=6 td=46n > /dev/null
 if (ta < 0) | (tb <= ta) | (tb > 58n)
   echo "ring_model: no frequency before fast falls"
   quit 1
 end
-let fbf = 10/(tb - ta)
+let fbf = 5/(tb - ta)
 let j = 0
 let tk = 70n
 while j < 3
@@ -563,7 +563,7 @@ alterparam tfall = 1
 alterparam tpulse = 20n
 let tk = 10n
 reset
-tran 25p 272n 0 25p
+tran 25p 382n 0 25p
 let ta = -1
 let tb = -1
 meas tran ta when v(ph0)=$&vh rise=1 td=11n > /dev/null
@@ -576,7 +576,7 @@ let per = (tb - ta)/4
 let edge = per/8
 let per_ps = per*1e12
 echo period_ps = $&per_ps
-let np = floor((272n - 20n - 4*per)/tk)
+let np = floor((382n - 20n - 4*per)/tk)
 let xs = vector(np)
 let ss = vector(np)
 let i = 0

@@ -1,5 +1,8 @@
 # bias: a DAC step kicks the slow filter for tens of microseconds
 
+This was met with the low-corner filter of attempt 2 in doc/notes/rj-bias-noise.md, which
+was not kept; the bias in use has the 300 kHz filter.
+
 **Failure.** With the filter corners near 4 and 6 kHz (doc/notes/rj-bias-noise.md), switching
 on d9 (64 units, 512 fine LSBs) with `fast` low moves the filtered bias for tens of
 microseconds. The table gives vbn and vbp after the switch, from a deck of tiavo_bias with a

@@ -17,7 +17,6 @@ running. The clamps are L 1, which brings the ss step to -0.86 LSB (vbp 0.01 mV)
 kick is still slow to clear with fast high: f at the 600 MHz code is about 1% lower 0.2 us
 after the start than over 20 to 25 ns, where the ring decks read it.
 
-The filter resistors have since grown to about 2.7 Mohm (doc/notes/rj-bias-noise.md), through
-which the L 1 clamps' leakage (about 27 pA at ss_125C_1v71 by .op) would move vbn by about
-70 uV, nearly 2 LSB. The clamps are removed, and the bypass is closed while en is low, so the
-core's own off-state devices pull vbn and vbp.
+With the low-corner filter of attempt 2 in doc/notes/rj-bias-noise.md (about 2.7 Mohm), the
+L 1 clamps' leakage (about 27 pA at ss_125C_1v71 by .op) would have moved vbn by about 70 uV,
+so that attempt removed them. It was not kept, and the L 1 clamps stand.

@@ -1,5 +1,8 @@
 # bias: the larger filter capacitance slows the bypassed bias after the ring starts (open)
 
+This was met with the low-corner filter of attempt 2 in doc/notes/rj-bias-noise.md, which
+was not kept; the bias in use has the 300 kHz filter.
+
 **Failure.** With the filter of doc/notes/rj-bias-noise.md, ring_fast.sp reads a step of
 -3.01 fine LSBs at ss_125C_1v71 (vbn -0.088 mV), against a limit of 2. It reads -1.73 at
 tt_025C_1v80 and -1.47 at ff_n40C_1v89. The same deck with the MIM alone (no MOS

@@ -9,37 +9,42 @@ ring_step.sp (450 s) and ring_fast.sp (623 s).
 **Cause.** Each ring deck searched the corner's 600 MHz code again in runs of its own, every
 setting and every PRC point was a separate transient from the ring's start (40 settings,
 33 PRC points and two refinements, eight edge-map runs), and ring_fast.sp ran 3.3 us of
-ring to read a step that settles within 10 ns once the start's tail is gone. A ring
+ring to read a step that had reached its final value 10 ns after the fall in a run whose
+start had 150 ns to clear. A ring
 transient costs about 0.4 s of CPU a nanosecond at a 25 ps step, and each run reloads the
 deck (about 3 s).
 
 **Fix.** One deck, benches/blocks/ring_model.sp, gives the model every ring figure in three
 transients: the f map as a staircase of 24 settings in one run, with its slow part measured
 and removed; the supply step, edge spacing, fast fall and four code steps about the carry
-next to the 600 MHz code in a second run; and the PRC in a third, from 24 pulses placed at
-spread offsets in one transient (a train of fixed spacing was pulled in by the injection
-and sampled two or three offsets only). The old decks stay runnable by
-benches/blocks/run.sh; the model bench no longer runs them, nor benches/ring.sp, nor the
-edge map, which the model does not use. The table gives the CPU time of each deck in the
-model bench at tt_025C_1v80 (schematic, one core each).
+next to the 600 MHz code in a second run; and the PRC in a third, from 35 pulses at spread
+offsets in one transient (a train of fixed spacing was pulled in by the injection and
+sampled two or three offsets only). The old decks stay runnable by benches/blocks/run.sh;
+the model bench no longer runs them, nor benches/ring.sp, nor the edge map, which the model
+does not use. The table gives the CPU time of each deck at tt_025C_1v80 (schematic, one
+core each). The other decks' times are from a whole model bench run of 20 December that
+used an earlier state of ring_model.sp (527 s, with a longer second run).
 
 | deck | before (s) | after (s) |
 |---|---|---|
 | the five ring decks, now benches/blocks/ring_model.sp | 2883 | RINGCPU |
-| benches/blocks/bias_settle.sp | 3 | BIASCPU |
-| benches/blocks/bbpd_sign.sp | 36 | BBPDCPU |
-| benches/blocks/det_align.sp | 140 | DETCPU |
-| benches/blocks/ppi_decode.sp | 152 | PPICPU |
-| benches/blocks/div8_count.sp | 79 | DIVCPU |
-| model/rj_budget.py | 129 | RJCPU |
-| the model | 2 | MODELCPU |
-| total (model_cpu_s) | 3423 | TOTALCPU |
+| benches/blocks/bias_settle.sp | 3 | 4 |
+| benches/blocks/bbpd_sign.sp | 36 | 34 |
+| benches/blocks/det_align.sp | 140 | 126 |
+| benches/blocks/ppi_decode.sp | 152 | 129 |
+| benches/blocks/div8_count.sp | 79 | 105 |
+| model/rj_budget.py | 129 | 151 |
+| the model | 2 | 1 |
+| total | 3423 | TOTALCPU |
 
-**Still open.** The map reads each setting 4 to 12 ns after its step and removes the slow
-part with one time constant. Against a 400 ns hold of band 2 code 768 with fast high
-(599.8 MHz at its end), the corrected reading is 604.4 MHz, the raw one 608.4 MHz and an
-isolated run from the ring's start (ring_tune.sp) 602.5 MHz: the slow part of a step with
-fast high has a longer component (near 110 ns) that one 100 ns hold does not resolve.
+**Still open.** The bench is still over its 900 s: the ring deck costs about 0.4 s of CPU a
+nanosecond of ring, and the decks outside it take about 550 s. The PRC points are about a
+third of an edge apart, so beta, the least-squares slope of the points within one edge of
+the zero, reads low where the PRC bends (0.343 at tt against 0.465 from the 0.25-edge sweep
+of ring_inject.sp at code 745). The map reads each setting 4 to 12 ns after its step and
+removes the slow part with one time constant. Against a 400 ns hold of band 2 code 768
+with fast high (599.8 MHz at its end), the corrected reading is 604.4 MHz, the raw one
+608.4 MHz and an isolated run from the ring's start (ring_tune.sp) 602.5 MHz.
 df_dvdd_mhz_per_v reads 79.5 at code 703 in this deck against 159.7 at code 745 in
 benches/ring.sp at tt_025C_1v80; the two decks drop the same supplies in the same way, and
 the cause of the factor of two was not found.

@@ -1,4 +1,4 @@
-# rj: the bias's noise set the integer-mode jitter, 10 to 20 ps against 10
+# rj: the bias's noise sets the integer-mode jitter, 10 to 20 ps against 10 (open)
 
 **Failure.** model/rj_budget.py at each corner's own 600 MHz code and beta from ring_inject.sp,
 the bias filter in (`fast` low, as in lock), schematic, ring loaded by tiavo_ring_load, gave
@@ -21,7 +21,7 @@ first-order high-pass at its bandwidth (about 4 MHz), so below it the output pha
 the frequency noise times (2 pi (1 - beta/2) / (beta f_ref))^2, flat from 10 kHz up to the
 filter corner.
 
-**Fix.** The filter corner is moved below the band, near 4 kHz on vbn and 6 kHz on vbp, with
+**Attempt 2 (not kept).** The filter corner was moved below the band, near 4 kHz on vbn and 6 kHz on vbp, with
 more capacitance and more resistance. Once the corner is under 10 kHz, the in-band noise of
 the resistor falls as 1/(R C^2) and the core's flicker as the square of the corner.
 
@@ -30,13 +30,13 @@ the resistor falls as 1/(R C^2) and the core's flicker as the square of the corn
 | vbn  | 4 x 100 um, about 2.7 Mohm    | 4.7 pF, 2304 um2 | NMOS 40 x 5/5, about 7 pF   | 1.2 pF     | 13 pF   |
 | vbp  | 4 x 100 um, about 2.7 Mohm    | 2.3 pF, 1152 um2 | PMOS 24 x 5/5, about 4.5 pF | 3.7 pF     | 10.5 pF |
 
-The MIM grows from 968 to 3456 um2 (2488 um2 added). The MOS capacitors sit under the MIM and
-take no area of their own. The bypass is also closed while en is low, so the output clamps
-MNOFO and MPOFO are gone: their leakage through megohms would have moved vbn by more than a
-fine LSB at ss_125C_1v71. The core is unchanged, and the DC operating point with the filter in
-moves by at most 23 uV on vbn and vbp, with leg currents within 0.03% at every corner.
+The MIM grew from 968 to 3456 um2 (2488 um2 added). The MOS capacitors sit under the MIM and
+take no area of their own. The bypass was also closed while en is low, and the output clamps
+MNOFO and MPOFO were removed: their leakage through megohms would have moved vbn by more than a
+fine LSB at ss_125C_1v71. The core was unchanged, and the DC operating point with the filter in
+moved by at most 23 uV on vbn and vbp, with leg currents within 0.03% at every corner.
 
-The table gives the figures after the fix (runs build/rjfix/after2_*, same codes and beta).
+The table gives the figures with that filter (runs build/rjfix/after2_*, same codes and beta).
 
 | corner       | ring | reference | bias and DAC | of which the DAC legs | total |
 |--------------|------|-----------|--------------|-----------------------|-------|
@@ -50,7 +50,7 @@ ff_n40C_1v89 it alone exceeds the 3 ps line of the budget. Assuming it is flicke
 times the legs' gate area would bring it near 2 ps. The legs belong to the ring, whose sizes
 the loop is tuned on, so they are unchanged.
 
-The larger capacitance has two side effects, each in its own note: a DAC step kicks the
+The larger capacitance had side effects, each in its own note: a DAC step kicks the
 filtered bias for tens of microseconds (doc/notes/bias-dac-kick.md), and the bypassed bias
 recovers slowly from the ring's start (doc/notes/bias-start-recovery.md).
 
@@ -59,3 +59,12 @@ recovering from the start kick through the larger capacitance. The gain to vbp i
 from -1154 to -892 MHz/V at typical and the gain to vbn rose from 3327 to 3603 MHz/V. With the
 gains held at the values of the runs before the fix (runs build/rjfix/kfix_*), the totals are
 3.61, 2.50 and 5.21 ps, so the result does not hang on that reading.
+
+**Why it was not kept.** With the low-corner filter, the ring bench's supply-ramp start
+(benches/ring.sp, `ramp_start_mhz`, R7) found no oscillation 1.045 us into the run at
+ss_125C_1v71 (run.sh run, schematic), so the locked ring rows could not be measured, and the
+ring's frequency step when `fast` falls 0.3 us after the start was -3.01 LSB at ss against 2
+(benches/blocks/ring_fast.sp). The bias was returned to the 300 kHz filter of attempt 1, whose
+figures above stand. The row stays open in signoff/pending. A third attempt has to keep the
+start from a supply ramp: for example the low corner only on vbn with the bypass held through
+calibration, or a filter whose resistor is switched in after the bias has settled.
