@@ -15,7 +15,7 @@ Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in t
 * after its step to the next (12 to 24 ns for the first, 4 to 16 ns for the second, whose
 * periods are long at ss). A code step with fast high leaves
 * a slow part behind it: the 100 ns hold gives its size at the read (map_slow_frac, of the
-* step) and its time constant (map_slow_tau_ns) from three 28 ns windows, and every reading
+* step) and its time constant (map_slow_tau_ns) from three 26 ns windows, and every reading
 * is corrected for its own step's part and the decayed parts of the earlier ones
 * (fread_* are the raw readings, f_b<band>_c<code>_mhz the corrected ones). band600 is the
 * largest band whose code 256 is not above 600 MHz (the SAR's rule), code600 the code
@@ -220,13 +220,13 @@ while k < 24
   let k = k + 1
 end
 
-* the slow part of a step, from the 100 ns hold of band 0 code 512: three 28 ns windows
+* the slow part of a step, from the 100 ns hold of band 0 code 512: three 26 ns windows
 let j = 0
 let tk = 40n
 while j < 3
   let ta = -1
   let tb = -1
-  let n = floor(28n*fread[1]) + 1
+  let n = floor(26n*fread[1]) + 1
   meas tran ta when v(ph0)=$&vh rise=1 td=$&tk > /dev/null
   meas tran tb when v(ph0)=$&vh rise=$&n td=$&tk > /dev/null
   if (ta < 0) | (tb <= ta) | (tb > 124n)
@@ -611,7 +611,7 @@ while i < np
 end
 * stable zero: between a point with s > 0 and its right neighbour in x with s <= 0, where
 * the points within 1 edge (three at least, one either side) fall with x; beta is minus
-* their least-squares slope
+* their least-squares slope, and the steepest such zero is kept
 let xc = vector(np)
 let nc = 0
 let i = 0
@@ -635,6 +635,7 @@ while i < np
   let i = i + 1
 end
 let found = 0
+let best = 0
 let c = 0
 while c < nc
   let sx = 0
@@ -660,18 +661,24 @@ while c < nc
   if (nl >= 1) & (nz - nl >= 1) & (nz >= 3)
     let slope = (nz*sxy - sx*sy)/(nz*sxx - sx*sx)
     if slope < 0
-      let x0 = xc[c]
-      let beta = -slope
-      let nzb = nz
+      if -slope > best
+        let x0 = xc[c]
+        let beta = -slope
+        let nzb = nz
+        let best = -slope
+      end
       let found = found + 1
     end
   end
   let c = c + 1
 end
-if found <> 1
-  echo "ring_model: $&found stable zeros in the PRC ($&nc sign changes)"
+* a sign change that noise makes near the unstable zero can pass as a second falling zero;
+* the steepest one is the injection's lock point
+if found < 1
+  echo "ring_model: no stable zero in the PRC ($&nc sign changes)"
   quit 1
 end
+echo prc_falling_zeros = $&found
 let x0ps = x0*edge*1e12
 echo prc_zero_edges = $&x0
 echo prc_zero_ps = $&x0ps

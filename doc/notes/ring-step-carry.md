@@ -29,6 +29,13 @@ step at the map's reading, with fitted time constants of 23 to 108 ns, and a com
 near 110 ns in a 400 ns hold of band 2 code 768 at tt (599.8 MHz at its end against
 601.3 MHz over its first 20 ns).
 
+These figures were taken with spice/tiavo_bias.sp as it stood before its filter was
+changed for noise at 23:42 on 20 December. A block run of the same deck at tt_025C_1v80
+with the changed bias read 703 -> 704 as -2.279 MHz and 704 -> 703 as +2.471 MHz, the
+24-code steps as +3.716 and -3.851 MHz, and the fall of fast as -0.707 MHz (fitted -0.717,
+65 ns): the large one-code step returns with the new filter, and whether it is the DAC's
+step or charge on the filtered lines was not settled.
+
 **Fix.** The model takes the 63% times and phase kicks of the 24-code and one-code steps
 from the ring deck at the corner's own carry, fast low. The step size still comes from the
 f table, which is linear between codes 256, 512 and 768 and so carries no carry
