@@ -182,16 +182,7 @@ def ring_figures(fig, deck):
         raise BenchError(f"{deck}: bands {short} have fewer than two measured codes")
     p["f_tab"] = {b: sorted(v) for b, v in table.items()}
 
-    p["prc_zero_edges"], p["prc_zero_ps"], p["beta"], p["prc_peak_edges"] = need(
-        fig, ["prc_zero_edges", "prc_zero_ps", "beta", "prc_peak_edges"], deck)
-    pts = []
-    i = 0
-    while f"prc_x{i}" in fig:
-        pts.append(tuple(need(fig, [f"prc_x{i}", f"prc_s{i}"], deck)))
-        i += 1
-    if len(pts) < 17 or min(x for x, _ in pts) > -3.5 or max(x for x, _ in pts) < 3.5:
-        raise BenchError(f"{deck}: the PRC does not cover +/-4 edges ({len(pts)} points)")
-    p["prc"] = sorted(pts)
+    p.update(prc_figures(fig, deck))
 
     for key, value in zip(STEP_KEYS, need(fig, STEP_FIGURES, deck)):
         p[key] = value
@@ -205,6 +196,22 @@ def ring_figures(fig, deck):
     return p
 
 
+def prc_figures(fig, deck):
+    """The injection's PRC, its zero, beta and peak from a PRC deck's figures."""
+    p = {}
+    p["prc_zero_edges"], p["prc_zero_ps"], p["beta"], p["prc_peak_edges"] = need(
+        fig, ["prc_zero_edges", "prc_zero_ps", "beta", "prc_peak_edges"], deck)
+    pts = []
+    i = 0
+    while f"prc_x{i}" in fig:
+        pts.append(tuple(need(fig, [f"prc_x{i}", f"prc_s{i}"], deck)))
+        i += 1
+    if len(pts) < 17 or min(x for x, _ in pts) > -3.5 or max(x for x, _ in pts) < 3.5:
+        raise BenchError(f"{deck}: the PRC does not cover +/-4 edges ({len(pts)} points)")
+    p["prc"] = sorted(pts)
+    return p
+
+
 def measure_blocks(run_dir, hdr, net):
     """Simulate the block decks; returns (parameters for the model, CPU seconds by deck)."""
     cpu = {}
@@ -213,6 +220,14 @@ def measure_blocks(run_dir, hdr, net):
     deck = RING_DECK
     fig, cpu["ring_model"] = run_deck(run_dir, deck, hdr, net)
     p.update(ring_figures(fig, deck))
+
+    # The PRC of one transient reads beta near 0.23 against 0.44 to 0.47 from separate
+    # settled runs (doc/notes/model-bench-cpu.md), so the PRC comes from ring_inject.sp, in
+    # 0.5-edge steps and without its edge map.
+    deck = "benches/blocks/ring_inject.sp"
+    fig, cpu["ring_inject"] = run_deck(run_dir, deck, hdr, net,
+                                       {"prc_pts": "17", "edge_map": "0"})
+    p.update(prc_figures(fig, deck))
 
     deck = "benches/blocks/bias_settle.sp"
     fig, cpu["bias_settle"] = run_deck(run_dir, deck, hdr, net)

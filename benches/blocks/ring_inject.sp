@@ -17,6 +17,10 @@ Tiavo ring injection: phase response curve and edge map
 * fallen most against the uninjected run).
 .option method=trap
 .param band=0 code=256
+* PRC points over +/-4 edges (33: 0.25-edge steps), and the edge map on or off
+.param prc_pts=33 edge_map=1
+.csparam npts={prc_pts}
+.csparam emap={edge_map}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
 Vring vdd_r 0 {vdd}
 Vbias vdd_b 0 {vdd}
@@ -117,8 +121,9 @@ let t0 = 12e-9
 let trefv = 0
 let tnat = vector(8)
 let vref = vector(64)
-let xs = vector(33)
-let ss = vector(33)
+let xs = vector(npts)
+let ss = vector(npts)
+let xstep = 8/(npts - 1)
 let okv = vector(8)
 let per = 0
 let edge = 0
@@ -302,8 +307,8 @@ while k < 8
 end
 * ---- phase response on edge 0
 let i = 0
-while i < 33
-  let xi = -4 + 0.25*i
+while i < npts
+  let xi = -4 + xstep*i
   let tc = tnat[0] + xi*edge
   * a run that stops on a time-step failure is repeated once with the pulse 2 ps later
   let tries = 0
@@ -343,11 +348,11 @@ alterparam tc0 = 1
 * stable zero: shift goes from + to - as x increases
 let found = 0
 let i = 0
-while i < 32
+while i < npts - 1
   if (found = 0) & (ss[i] > 0) & (ss[i+1] <= 0)
     let slope = (ss[i+1] - ss[i])/(xs[i+1] - xs[i])
     let x0 = xs[i] - ss[i]/slope
-    let dly = xs[i] - (-4 + 0.25*i)
+    let dly = xs[i] - (-4 + xstep*i)
     let found = 1
   end
   let i = i + 1
@@ -403,7 +408,7 @@ let pk = 0
 let padv = 0
 let pret = 0
 let i = 0
-while i < 33
+while i < npts
   if abs(ss[i]) > pk
     let pk = abs(ss[i])
   end
@@ -420,6 +425,9 @@ echo "prc_adv_edges = $&padv"
 echo "prc_ret_edges = $&pret"
 * ---- edge map: fire each edge alone, one edge before its natural crossing
 let k = 0
+if emap = 0
+  let k = 8
+end
 while k < 8
   let tc = tnat[k] - edge
   alterparam tc$&k = $&tc

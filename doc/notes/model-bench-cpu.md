@@ -35,7 +35,7 @@ used an earlier state of ring_model.sp (527 s, with a longer second run).
 | benches/blocks/div8_count.sp | 79 | 105 |
 | model/rj_budget.py | 129 | 151 |
 | the model | 2 | 1 |
-| total | 3423 | TOTALCPU |
+| total | 3423 | about 1000 (runs m1 at tt, ss, ff: 984, 997, 1008 s wall) |
 
 **Still open.** The bench is still over its 900 s: the ring deck costs about 0.4 s of CPU a
 nanosecond of ring, and the decks outside it take about 550 s. The PRC points are about a
@@ -48,3 +48,11 @@ with fast high (599.8 MHz at its end), the corrected reading is 604.4 MHz, the r
 df_dvdd_mhz_per_v reads 79.5 at code 703 in this deck against 159.7 at code 745 in
 benches/ring.sp at tt_025C_1v80; the two decks drop the same supplies in the same way, and
 the cause of the factor of two was not found.
+
+**PRC taken back from separate runs.** With the PRC of one transient the whole bench (runs
+m1, schematic) read beta 0.226, 0.203 and 0.245 at tt, ss and ff against 0.465, 0.458 and
+0.436 from ring_inject.sp, and a PRC zero far enough off that det_align_ps read 64, 327 and
+74 ps against 9.8, 16.8 and 18.4 ps with the sweep's zero. The slot of 10 ns leaves the
+ring too little time to settle between pulses. The bench now takes its PRC, beta and zero
+from ring_inject.sp in 0.5-edge steps (17 points, no edge map), and the one-transient PRC
+of ring_model.sp is printed but not used.
