@@ -455,10 +455,12 @@ DOUT = (["band0", "band1"] + [f"dac{k}" for k in range(10)] + [f"sel{k}" for k i
         ["w0", "w1", "inj_en", "ppi_en", "ring_en", "bias_en", "bias_fast", "locked",
          "cal_fail", "ring_dead", "p0", "p1", "p2", "s0", "s1", "s2", "acq", "band2"] +
         [f"rd{k}" for k in range(16)])
-# outputs that reach the core through the interface buffers; ring_en does not: the bench
-# holds the ring itself until its preset release
+# outputs that reach the core through the interface buffers. ring_en and bias_en do not: the
+# bench holds the ring until its preset release and keeps the preset bias on from t = 0,
+# because the logic in d_cosim puts out nothing before its first REF edges, and a bias
+# enable at 0 for those nanoseconds lets the preset bias core collapse
 TO_CORE = {f"band{k}" for k in range(3)} | {f"dac{k}" for k in range(10)} | \
-    {f"sel{k}" for k in range(8)} | {"w0", "w1", "ppi_en", "bias_en", "bias_fast"}
+    {f"sel{k}" for k in range(8)} | {"w0", "w1", "ppi_en", "bias_fast"}
 
 
 def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code):
@@ -470,8 +472,10 @@ def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code)
     lines = [deck_head("Tiavo loop bench: the transistor loop with its logic in d_cosim",
                        hdr, net, vdd)]
     lines.append(ref_source(vdd, t0))
-    lines.append(f"""* ring held by the bench until its preset release, through the core's en buffer
+    lines.append(f"""* ring held by the bench until its preset release, bias on from the start, through the
+* core's enable buffers
 Vl_ring_en l_ring_en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {vdd})
+Vl_bias_en l_bias_en 0 {vdd}
 * logic side: block outputs into the logic
 Aadc [l_ref l_div8 l_early {' '.join(f'l_ppi{k}' for k in range(8))}] [dref ddiv8 dearly {' '.join(f'dppi{k}' for k in range(8))}] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -632,8 +636,9 @@ def measure_run(d, run):
         log(f"first injection at cycle {n_inj}, planned {n_inj_plan}")
     n_st0 = n_step
     n_st1 = min(n_st0 + N_STEP, len(epc))
-    # spur, power, duty over the integer window (by time), after tracking has converged
-    ta, tb = t_ref[n_int0 + 8], t_ref[min(n_int1, len(t_ref) - 1)]
+    # spur, power, duty over the integer window (by time); the spur's window starts one cycle
+    # earlier, so that it holds 21 whole reference periods and never falls a hair under 20
+    ta, tb = t_ref[n_int0 - 1], t_ref[min(n_int1, len(t_ref) - 1)]
     pw = ms.power_mw(t, w["i(vdda)"], vdd, t_ref[n_int0], tb)
     sel_t = (t >= t_ref[n_int0]) & (t <= tb)
     duty = ms.duty_pct(t[sel_t], w["v(clk_out)"][sel_t], vdd / 2)

@@ -18,7 +18,8 @@ Tiavo ring injection: phase response curve and edge map
 .option method=trap
 .param band=0 code=256
 * PRC points over +/-4 edges (33: 0.25-edge steps), and the edge map on or off
-.param prc_pts=33 edge_map=1
+.param prc_pts=33
+.param edge_map=1
 .csparam npts={prc_pts}
 .csparam emap={edge_map}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
