@@ -187,6 +187,11 @@ def run_ngspice(d, deck_name, text, timeout_s=None):
     bad = [ln for ln in txt.splitlines()
            if ln.lower().startswith("error") or "fatal" in ln.lower()
            or "timestep too small" in ln.lower() or "simulation(s) aborted" in ln.lower()]
+    if (rc != 0 or bad) and ".option klu" in text:
+        # KLU once stopped a tune pass at ss_125C_1v71 on an overflow inside a device model
+        # ("out of range for ^"); the deck is run once more with the default solver
+        log(f"{deck_name}: ngspice failed with KLU ({bad[:1]}), run again without it")
+        return dt + run_ngspice(d, deck_name, text.replace(".option klu\n", ""), timeout_s)
     if rc != 0 or bad:
         raise BenchError(f"ngspice failed on {deck_name} (rc={rc}): {bad[:5]}; see {logf}")
     return dt
