@@ -33,9 +33,16 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | edge spacing error at the 600 MHz code | ≤ 20 ps | 0.75 | 0.39 | 0.83 | R1 | schematic |
 | fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.136 | 0.093 | 0.180 | R1 | schematic |
 | injection strength beta | 0.4 to 0.5 (plan) | 0.465 | 0.458 | 0.436 | B1 | schematic |
-| detector against the PRC zero, worst trim | ≤ 25 ps | 9.8 | 16.8 | 18.4 | B2 | schematic |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 14.5 | 10.4 | 19.5 | B3 | estimate |
-| RESULTS_LOOP_AND_MODEL |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 9.6 | 16.7 | 18.4 | M2 | schematic |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 14.6 | 10.8 | 19.6 | M2 | estimate (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 34.8 | 37.1 | 35.7 | M2 | model |
+| spread deviation | 0.45 to 0.55 % down | 0.4999 | 0.4997 | 0.5000 | M2 | model |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.85 | 11.84 | 11.89 | M2 | model |
+| lock from reset | ≤ 150 µs | 105.1 | 105.1 | 105.4 | M2 | model |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.21 | 0.21 | 0.30 | M2 | model |
+| logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | L | model and logic |
+| unknown outputs after reset | 0 | 0 | | | L | Icarus |
+RESULTS_LOOP |
 
 ## 2. Runs
 
@@ -47,7 +54,9 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | B1 | `benches/blocks/ring_inject.sp` at each corner's own 600 MHz code, 33 PRC points | schematic |
 | B2 | `benches/blocks/det_align.sp` at each corner against that corner's PRC zero | schematic |
 | B3 | `model/rj_budget.py` at each corner's own code, beta from B1, bias filter in use | estimate |
-| RUNS_LOOP_AND_MODEL |
+| M2 | the model bench (`benches/loop.py --bench model`) at each corner: block decks, then the model around the real logic; about 1650 s of CPU a corner | schematic decks, model |
+| L | `bash benches/logic.sh`: the logic bench in Verilator and the reset test in Icarus | model, logic |
+RUNS_LOOP |
 
 ## 3. Commands
 
