@@ -204,7 +204,8 @@ The table lists the faults found in the first loop on transistors.
      - The transistor loop overflows CI (32 to 87 min a corner).
      - high
      - Ring released half an edge off, windows of 12, 20 and 24 cycles.
-     - Loop bench ``loop_run_s``.
+     - Loop bench ``loop_run_s``: about 40 minutes a corner with three corners side by side
+       (runs l3), over the budget. Open (``loop_runtime``).
    * - R21
      - The README's commands do not set up a fresh machine.
      - medium
@@ -225,7 +226,9 @@ The table lists the faults found in the first loop on transistors.
        deletes a library that fails it; the loop bench checks the DAC and band the logic
        drives one cycle before injection and stops there.
      - ``make -C rtl cosim`` (``smoke_failures``); loop bench ``logic_check``. The exact
-       cause of the recorded stall is not known (``doc/notes/rtl-cosim-stall.md``).
+       cause of the recorded stall is not known (``doc/notes/rtl-cosim-stall.md``). The
+       logic in d_cosim puts out nothing before its first REF edges, so the loop bench keeps
+       the preset bias enabled itself (``doc/notes/loop-bias-start.md``).
    * - R29
      - The ring's range was held at typical only.
      - medium
