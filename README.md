@@ -42,7 +42,14 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | drift-tracking bandwidth | ≤ 5 MHz | 0.21 | 0.21 | 0.30 | M2 | model |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | L | model and logic |
 | unknown outputs after reset | 0 | 0 | | | L | Icarus |
-RESULTS_LOOP |
+| loop: lock (integer window and mean step) | 1 | 0 | run not finished | run not finished | l3 | schematic |
+| loop: reference spur, integer mode | ≤ -30 dBc | -27.65 | | | l3 | schematic |
+| loop: analog power | ≤ 12 mW | 2.09 | | | l3 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 52.55 | | | l3 | schematic |
+
+The transistor loop did not lock at typical in run l3 (doc/notes/loop-settle-l3.md); the runs at
+ss and ff had not finished when these figures were written, and `bash .ci/run` was not run on
+this tree.
 
 ## 2. Runs
 
@@ -56,7 +63,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | B3 | `model/rj_budget.py` at each corner's own code, beta from B1, bias filter in use | estimate |
 | M2 | the model bench (`benches/loop.py --bench model`) at each corner: block decks, then the model around the real logic; about 1650 s of CPU a corner | schematic decks, model |
 | L | `bash benches/logic.sh`: the logic bench in Verilator and the reset test in Icarus | model, logic |
-RUNS_LOOP |
+| l3 | `benches/loop.py` at each corner, three side by side: tune, start pass, then 69 cycles of the whole core with the logic in d_cosim; 2818 s at tt | schematic |
 
 ## 3. Commands
 
