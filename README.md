@@ -42,14 +42,14 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | drift-tracking bandwidth | ≤ 5 MHz | 0.21 | 0.21 | 0.30 | M2 | model |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | L | model and logic |
 | unknown outputs after reset | 0 | 0 | | | L | Icarus |
-| loop: lock (integer window and mean step) | 1 | 0 | run not finished | run not finished | l3 | schematic |
+| loop: lock (integer window and mean step) | 1 | 0 | bench failed (edge order broke at 25.7 ns in the tune's start) | no lock (CLK_OUT at 592.5 MHz) | l3 | schematic |
 | loop: reference spur, integer mode | ≤ -30 dBc | -27.65 | | | l3 | schematic |
-| loop: analog power | ≤ 12 mW | 2.09 | | | l3 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 52.55 | | | l3 | schematic |
+| loop: analog power | ≤ 12 mW | 2.09 | | 1.99 | l3 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 52.55 | | 52.81 | l3 | schematic |
 
-The transistor loop did not lock at typical in run l3 (doc/notes/loop-settle-l3.md); the runs at
-ss and ff had not finished when these figures were written, and `bash .ci/run` was not run on
-this tree.
+The transistor loop did not lock in run l3 at any corner (doc/notes/loop-settle-l3.md): at
+typical the phase wandered 0.81 edge, at ff the output ran at 592.5 MHz, and at ss the bench
+stopped on a break in the ring's edge order. `bash .ci/run` was not run on this tree.
 
 ## 2. Runs
 

@@ -18,3 +18,9 @@ settle window of 12 cycles leaves no room for the start's frequency tail (2 MHz 
 stands. Next: measure the kick of a tracking step with `fast` low on the ring deck, release
 the ring earlier or preset its phase from a settled run, and decide between the filter in use
 with a slower tracking step and the bypass in lock.
+
+The same run at ff_n40C_1v89 found no carrier at 600 MHz in the integer window (the largest
+tone near it at 592.5 MHz, so the ring was not held), and at ss_125C_1v71 the bench stopped
+when the ring's edge order broke 25.7 ns into the run, in the tune's start pass or the loop
+deck (not traced); the tune's fine pass at ss had first failed under KLU on an overflow in a
+device model and was run again with the default solver.
