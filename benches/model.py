@@ -461,7 +461,11 @@ def run(run_dir, header_path, netlist_path, corner, vdd, temp, seed):
     t0 = time.time()
     p, cpu = measure_blocks(run_dir, header_path, netlist_path)
     rj, cpu["rj_budget"] = rj_budget(run_dir, header_path, netlist_path, corner, p)
-    rj_model = rj if rj is not None else RJ_STAND_IN_PS
+    if rj is None:
+        # jitter_spread_ps would then carry an assumed random jitter, not this run's budget
+        raise BenchError("model/rj_budget.py gave no rj_integer_ps: the spread jitter "
+                         "cannot include this run's random jitter")
+    rj_model = rj
     if rj is None:
         log(f"the spread run carries {RJ_STAND_IN_PS} ps rms of random jitter, the "
             "integer-mode limit, in place of the budget")
