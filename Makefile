@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP := python3 -m pip install -q --disable-pip-version-check
 
 .PHONY: all setup run model cosim icarus reset-test logic loop supply-step test \
-        measure-tests signoff pending clean
+        measure-tests signoff pending crossings clean
 
 all: cosim model
 
@@ -58,6 +58,11 @@ signoff: cosim model
 pending:
 	@echo "== signoff/pending (every row not met and every part not built yet)"
 	@cat signoff/pending
+
+# each block's shortest deck at the four corner crossings, two runs at a time, outside CI
+# (about 30 minutes); figures and failures go to build/crossings/summary.txt
+crossings:
+	bash benches/crossings.sh
 
 test: setup measure-tests icarus reset-test logic signoff
 

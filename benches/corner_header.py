@@ -3,9 +3,9 @@
 
 Usage: corner_header.py CORNER [SEED] > header.spice
 
-CORNER is one of the corner names of signoff/tiavo.limits.toml. The header loads the kit's
-combined sky130A models at that corner (process, resistor and capacitor corner), sets the
-temperature and the parameter vdd. Under
+CORNER is one of the corner names of signoff/tiavo.limits.toml, or one of the four crossings
+that `make crossings` runs. The header loads the kit's combined sky130A models at that corner
+(process, resistor and capacitor corner), sets the temperature and the parameter vdd. Under
 `signoff` the benches read $SIGNOFF_HEADER instead; this file only serves block decks.
 """
 import os
@@ -16,6 +16,12 @@ CORNERS = {
     "tt_025C_1v80": ("tt", "res_typical__cap_typical", 25, 1.80),
     "ss_125C_1v71": ("ss", "res_high__cap_high", 125, 1.71),
     "ff_n40C_1v89": ("ff", "res_low__cap_low", -40, 1.89),
+
+    # crossings, run once outside CI (benches/crossings.sh)
+    "ss_n40C_1v71": ("ss", "res_typical__cap_typical", -40, 1.71),
+    "ff_125C_1v71": ("ff", "res_typical__cap_typical", 125, 1.71),
+    "ss_025C_1v80_rclow": ("ss", "res_low__cap_low", 25, 1.80),
+    "ff_025C_1v80_rchigh": ("ff", "res_high__cap_high", 25, 1.80),
 }
 
 

@@ -7,21 +7,24 @@ Run by hand (`python3 benches/loop.py --corner tt_025C_1v80`) it writes the same
 netlist itself into build/loop/CORNER/.
 
 Steps, all simulated in this run:
- 1. tune: the analog core with injection off and the bias filter in use, the ring's band and
-    code stepped in time through the logic-interface buffers. A coarse pass reads every
-    band at code 256 and keeps the highest below 600 MHz, a short pass finds the code near
-    600 MHz, and a settled pass (120 ns at that code, 64 ns at 32 codes above) gives the fine
-    LSB K (MHz per code) and the code for 600 MHz. This stands in for the SAR calibration,
-    which the transistor run cannot afford. A start pass then releases the ring at that code
-    against a running REF and gives the release delay that puts the ring half an edge early
-    on the detector's pair at the first pulse.
+ 1. tune: the analog core with injection off and the bias filter bypassed, the ring's band
+    and code stepped in time through the logic-interface buffers. A coarse pass reads every
+    band at code 256 and keeps the highest below 600 MHz, and a short pass at two codes 96
+    apart gives the fine LSB K (MHz per code) and a first code for 600 MHz. This stands in
+    for the SAR calibration, which the transistor run cannot afford. A start pass then runs
+    the loop's first periods with injection off: the ring released at that code against a
+    running REF, fast falling as in the loop. Its frequency before the first pulse moves
+    the code along K, and its edges give the release delay that puts the ring half an edge
+    early on the detector's pair at the first pulse.
  2. loop: the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
     (rtl/tiavo_cosim.sv, Verilator through d_cosim) in manual mode writing its registers from
     a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
-    pointer preset on a detector-valid edge; the ring held by the bench and released at its
-    preset instant; injection and drift tracking with the bias filter in use; 12 cycles to
-    settle, 20 in integer mode, then the mean step held at -0.48 edge for 24 cycles. The run
-    stops one cycle before injection when the logic does not drive the written band and code.
+    pointer preset on a detector-valid edge; the bias and the held ring preset from the
+    start pass, the ring released by the bench at its preset instant with the bias filter
+    bypassed, fast falling two periods before injection; injection and drift tracking with
+    the bias filter in use; 12 cycles to settle, 20 in integer mode, then the mean step held
+    at -0.48 edge for 24 cycles. The run stops one cycle before injection when the logic does
+    not drive the written band and code.
  3. measure (benches/measure.py): per-cycle edges and pre-injection phase errors (kept in
     phase_errors.csv), the lock verdict, the reference spur of CLK_OUT after tracking has
     converged, the analog supply power and the CLK_OUT duty in the integer window.
@@ -54,17 +57,22 @@ MSTEP = -0.48                # the mean step held after the integer window
 MSTEP_CODE = int(round(MSTEP * 4096))
 BANDS = 8
 BAND_CODE = 256              # the band is chosen with the DAC here, as the SAR does
-T_SETTLE, T_STEP, T_WIN = 120, 64, 24   # ns: settled tune pass (choose_code)
-TUNE_DC = 32                 # codes between the settled pass's two steps
 
 # cycle plan (reference cycles from the first REF rising edge)
 N_SETTLE = 12                # after the first pulse: the ring starts half an edge off
 N_INT = 20                   # integer window
 N_STEP = 24                  # after the mean step
-N_ARM = 8                    # REF edge of the CTRL write that starts injection
-N_RELEASE = 3                # ring released this many REF cycles before the first pulse
+N_ARM = 16                   # REF edge of the CTRL write that starts injection
+N_RELEASE = 5                # ring released this many REF cycles before the first pulse
+N_FAST = 14                  # REF edge of the CTRL write that lets fast fall
+START_SHIFT = 4              # the start pass's REF edge m is the loop's edge m + START_SHIFT
+# tiavo_ctrl's band and DAC after reset; the PRESET write of edge 5 replaces them on the REF
+# low that follows, and that step kicks the bias (about 6 mV on vbn at ss_125C_1v71), which
+# the bypassed filter needs about 170 ns to shed before fast may fall
+BAND_RESET, CODE_RESET = 2, 512
+T_CODE = 5.5                 # REF edges: the preset band and code reach the core
 PRESET_ERR = 0.5             # edges: the ring's phase error at the first pulse
-BIAS_FAST_LOCK = 0           # bias filter in use (fast low) once injection starts
+BIAS_FAST_LOCK = 0           # bias filter in use (fast low) from N_FAST on, injection included
 C_OFF = 2                    # edge p + 2 is the detector's edge for pointer p
 # The ring's PRC zero (benches/blocks/ring_inject.sp) puts the pushed edge p 2.64 edges before
 # the pulse centre; the PPI decides 1 to 2 edges after its clock (benches/blocks/ppi_decode.sp):
@@ -76,37 +84,55 @@ COSIM_LIB = os.path.join(ROOT, "build", "rtl", "tiavo_cosim.so")
 CTRL_RUN, CTRL_INJ, CTRL_TRACK, CTRL_FF = 0x1, 0x2, 0x4, 0x8
 CTRL_ACQ, CTRL_SPREAD, CTRL_FAST, CTRL_PRESET_PTR = 0x10, 0x20, 0x80, 0x800
 
-def bias_nodes():
-    """Every node of tiavo_bias but its supplies and inputs, as seen from the bench."""
-    path = os.path.join(ROOT, "spice", "tiavo_bias.sp")
-    nodes, ports = [], None
+def block_nodes(block, inst):
+    """Every node inside one block (not its ports), as seen from the bench: xcore.INST.NODE."""
+    path = os.path.join(ROOT, "spice", f"tiavo_{block}.sp")
+    lines = []
     with open(path) as f:
         for line in f:
-            w = line.split()
-            if not w or w[0].startswith("*"):
-                continue
-            if w[0].lower() == ".subckt":
-                ports = w[2:]
-                continue
-            if w[0].lower().startswith(".ends"):
-                break
-            if ports is None or not w[0].upper().startswith("X"):
-                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].split("$")[0]
+            else:
+                lines.append(line.split("$")[0])
+    nodes, ports = [], None
+    for line in lines:
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            ports = w[2:]
+            continue
+        if w[0].lower().startswith(".ends"):
+            break
+        if ports is None:
+            continue
+        if w[0][0] in "Xx":
             # terminals run up to the kit device's name
             end = next((i for i, t in enumerate(w) if t.startswith("sky130_fd_pr__")), None)
             if end is None:
-                raise BenchError(f"tiavo_bias: no kit device on line {line.strip()!r}")
-            for n in w[1:end]:
-                if n not in ports and n not in nodes:
-                    nodes.append(n)
+                raise BenchError(f"tiavo_{block}: no kit device on line {line.strip()!r}")
+            terms = w[1:end]
+        elif w[0][0] in "Cc":
+            terms = w[1:3]
+        else:
+            raise BenchError(f"tiavo_{block}: unexpected element {w[0]}")
+        for n in terms:
+            if n not in ports and n not in nodes:
+                nodes.append(n)
     if ports is None or not nodes:
-        raise BenchError(f"no tiavo_bias subcircuit in {path}")
-    return ["xcore.vbn", "xcore.vbp"] + [f"xcore.xbias.{n}" for n in nodes]
+        raise BenchError(f"no tiavo_{block} subcircuit in {path}")
+    return [f"xcore.{inst}.{n}" for n in nodes]
 
 
-# Nodes preset in the loop run from their mean in the tune's start pass, held ring: every node
-# of the bias, whose filter holds its state for tens of microseconds.
-PRESET_NODES = bias_nodes()
+# Nodes preset in the loop run from their mean in the tune's start pass, held ring: every
+# node of the bias, whose filter holds its state for tens of microseconds, and of the held
+# ring with its eight outputs, so that the loop's ring waits for its release in the state
+# the start pass released it from (with uic a node left out starts at 0 V).
+PRESET_NODES = (["xcore.vbn", "xcore.vbp"] + block_nodes("bias", "xbias") +
+                block_nodes("ring", "xring") + [f"xcore.ph{k}" for k in range(8)])
+# vectors of the tune decks: the ring's eight nodes first, then the other preset nodes
+TUNE_VECS = [f"v(xcore.ph{k})" for k in range(8)] + [
+    f"v({n})" for n in PRESET_NODES if not n.startswith("xcore.ph")]
 
 
 class BenchError(RuntimeError):
@@ -257,20 +283,25 @@ def ref_source(vdd, t0):
 def tune_deck(hdr, net, vdd, steps, seg_ns, start=None):
     """Core with injection off; band and code stepped at segment ends through the buffers.
 
-    With start = (t0, t_en), REF runs from t0 and the ring is held until t_en, as in the
-    loop run, so that its edges after the release can be placed against REF."""
+    The bias filter is bypassed (fast high), so the ring's start does not leave charge on
+    the filtered lines. With start = (t0, t_en, t_fast), REF runs from t0, the ring is held
+    until t_en and fast falls at t_fast, as in the loop run, so that the ring's edges after
+    the release can be placed against REF."""
     lines = [deck_head("Tiavo loop bench: ring tuning with injection off", hdr, net, vdd)]
-    # static logic-side levels: no pulses, PPI idle, bias on with its filter as in lock
-    for name, lvl in [("l_ppi_en", 0), ("l_bias_en", 1), ("l_bias_fast", BIAS_FAST_LOCK),
+    # static logic-side levels: no pulses, PPI idle, bias on
+    for name, lvl in [("l_ppi_en", 0), ("l_bias_en", 1),
                       ("l_w0", 0), ("l_w1", 1)] + [(f"l_sel{k}", 0) for k in range(8)]:
         lines.append(f"V{name} {name} 0 {vdd if lvl else 0}")
     if start:
-        t0, t_en = start
+        t0, t_en, t_fast = start
         lines.append(ref_source(vdd, t0))
         lines.append(f"Vl_ring_en l_ring_en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {vdd})")
+        lines.append(f"Vl_bias_fast l_bias_fast 0 PWL(0 {vdd} {t_fast:.6e} {vdd} "
+                     f"{t_fast + 50e-12:.6e} {vdd if BIAS_FAST_LOCK else 0})")
     else:
         lines.append("Vref ref_in 0 0")
         lines.append(f"Vl_ring_en l_ring_en 0 {vdd}")
+        lines.append(f"Vl_bias_fast l_bias_fast 0 {vdd}")
     # band and code bits as PWL with 100 ps edges at segment boundaries
     names = [f"l_band{k}" for k in range(3)] + [f"l_dac{k}" for k in range(10)]
     bounds = seg_bounds(steps, seg_ns)
@@ -295,7 +326,7 @@ def tune_deck(hdr, net, vdd, steps, seg_ns, start=None):
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\nrun\n"
                  f"wrdata tune.dat {' '.join(f'v(xcore.ph{k})' for k in range(8))} "
-                 f"{' '.join(f'v({n})' for n in PRESET_NODES)}{extra}\n"
+                 f"{' '.join(TUNE_VECS[8:])}{extra}\n"
                  ".endc\n.end\n")
     return "\n".join(lines)
 
@@ -307,7 +338,7 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
     dt = run_ngspice(d, f"tune_{tag}.sp", deck)
     os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
     w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
-                       [f"v(xcore.ph{k})" for k in range(8)] + [f"v({n})" for n in PRESET_NODES])
+                       TUNE_VECS)
     t = w["time"]
     out = []
     for s, (b, c) in enumerate(corner_steps):
@@ -344,51 +375,50 @@ def choose_code(d, hdr, net, vdd):
     b = below[-1]
     f_lo, f_hi = res[b][2], res[b + 1][2]
     c_est = BAND_CODE + (F_TARGET - f_lo) / ((f_hi - f_lo) / 512)
-    # The ring's frequency settles slowly after start-up and after a code step (the starved
-    # rails and the bias: a tail of about 25 ns at typical and 40 ns at ss, 5 MHz from
-    # start-up, 0.8 MHz after a 32-code step; doc/notes/tune-settling.md). A short first
-    # pass, two codes 96 apart around the coarse estimate, finds the code near 600 MHz; the
-    # settled pass then holds that code for T_SETTLE and the code 32 above it for T_STEP and
-    # measures each over the last T_WIN. Their slope is K, the LSB that the feed-forward uses,
-    # and one step along it gives the code.
+    # A short pass, two codes 96 apart around the coarse estimate, gives K (MHz a code) and a
+    # first code for 600 MHz. Its readings still carry the start's tail (about 25 ns at
+    # typical, doc/notes/tune-settling.md), so the code is only a start: the start pass reads
+    # the ring at it as the loop runs it and moves the code along K.
     code = int(round(min(max(c_est, 48), 1023 - 48)))
     ca, cb = code - 48, code + 48
     fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine0")
     fa, fb = fine[0][2], fine[1][2]
     if fb <= fa:
         raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
-    c1 = int(round(ca + (F_TARGET - fa) / ((fb - fa) / (cb - ca))))
-    c1 = max(0, min(1023 - TUNE_DC, c1))
-    fine = tune(d, hdr, net, vdd, [(b, c1), (b, c1 + TUNE_DC)], [T_SETTLE, T_STEP], "fine",
-                win_ns=T_WIN)
-    f1, f2 = fine[0][2], fine[1][2]
-    k_hz = (f2 - f1) / TUNE_DC
-    if k_hz <= 0:
-        raise BenchError(f"tune: settled frequency does not rise with code ({f1} -> {f2})")
-    code = int(round(c1 + (F_TARGET - f1) / k_hz))
+    k_hz = (fb - fa) / (cb - ca)
+    code = int(round(ca + (F_TARGET - fa) / k_hz))
     if not 0 <= code <= 1023:
-        raise BenchError(f"tune: band {b} does not reach 600 MHz when settled (code {code})")
-    f_code = f1 + (code - c1) * k_hz
-    return b, code, k_hz, f_code
+        raise BenchError(f"tune: band {b} does not reach 600 MHz (code {code})")
+    return b, code, k_hz, fa + (code - ca) * k_hz
 
 
-def start_pass(d, hdr, net, vdd, band, code, t0):
+def start_pass(d, hdr, net, vdd, band, code, t0, tag="start"):
     """The ring released at the chosen code against a running REF, injection off.
 
-    The ring is released N_RELEASE cycles before REF edge n_first here, as in the loop, and
-    only the phase between the two matters, so the run starts two cycles before the
-    release. Returns the delay of the loop's release after this run's that puts the ring
-    PRESET_ERR edges early against the detector's pair at the first pulse, the mean of each
-    preset node over the half cycle before the release, and the ring's frequency then."""
-    n_first = 2 + N_RELEASE
+    This run is the loop run's first cycles shifted by START_SHIFT reference periods: the
+    logic's reset band and code until the preset reaches the core, the ring released
+    N_RELEASE cycles before REF edge n_first with fast high, and fast falling at the loop's
+    N_FAST edge. Only the phase between the ring and REF matters, so the run starts at the
+    loop's edge START_SHIFT, before the preset's step. Returns the ring's edges, the first pulse's
+    instant, the release, the mean of each preset node over the half cycle before the
+    release, and the ring's frequency over the two reference periods before the first
+    pulse."""
+    n_first = N_ARM + 1 - START_SHIFT
     t_en = t0 + (n_first - N_RELEASE) * T_REF
+    # the logic's outputs follow the REF pin's edges by about 0.6 ns (buffers, d_cosim)
+    t_fast = t0 + (N_FAST - START_SHIFT) * T_REF + 0.6e-9
+    t_code = t0 + (T_CODE - START_SHIFT) * T_REF + 0.6e-9
     t_stop = t0 + (n_first + 1) * T_REF
-    deck = tune_deck(hdr, net, vdd, [(band, code)], t_stop * 1e9, start=(t0, t_en))
-    dt = run_ngspice(d, "tune_start.sp", deck)
-    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, "tune_start.dat"))
-    names = ([f"v(xcore.ph{k})" for k in range(8)] + [f"v({n})" for n in PRESET_NODES] +
+    if not t0 < t_code < t_en < t_fast < t0 + (n_first - 1) * T_REF:
+        raise BenchError("start pass: code, release, fall of fast and first pulse out of order")
+    # the logic's reset band and code until the preset reaches the core, as in the loop
+    deck = tune_deck(hdr, net, vdd, [(BAND_RESET, CODE_RESET), (band, code)],
+                     [t_code * 1e9, (t_stop - t_code) * 1e9], start=(t0, t_en, t_fast))
+    dt = run_ngspice(d, f"tune_{tag}.sp", deck)
+    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
+    names = (TUNE_VECS +
              ["v(xcore.ref_det)"])
-    w = ms.read_wrdata(os.path.join(d, "tune_start.dat"), names)
+    w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"), names)
     t = w["time"]
     held = (t >= t_en - T_REF / 2) & (t <= t_en)
     preset = {n: float(w[f"v({n})"][held].mean()) for n in PRESET_NODES}
@@ -398,12 +428,26 @@ def start_pass(d, hdr, net, vdd, band, code, t0):
     if len(t_ref) < n_first + 1:
         raise BenchError(f"tune start: {len(t_ref)} detector clock edges, {n_first + 1} needed")
     t_first = t_ref[n_first]
-    delay = ms.release_delay(events, t_first, P_DET + C_OFF + PRESET_ERR)
-    x = events[0][events[0] > t_first - T_REF]
+    # the two reference periods before the first pulse, after the fall of fast and the
+    # start's own tail (about 25 ns at typical)
+    x = events[0][(events[0] > t_first - 2 * T_REF) & (events[0] <= t_first)]
+    if t_first - 2 * T_REF < t_fast or len(x) < 8 * 20:
+        raise BenchError(f"tune start: {len(x)} ring edges in the two periods before the "
+                         "first pulse, or fast falls inside them")
     f_start = (len(x) - 1) / (x[-1] - x[0]) / 8
-    log(f"tune start: release {(t_en)*1e9:.3f} ns, {f_start/1e6:.2f} MHz over the cycle before "
-        f"edge {n_first}, loop release {delay*1e12:.0f} ps later ({dt:.0f} s)")
-    return delay, preset, f_start
+    log(f"tune {tag}: release {t_en*1e9:.3f} ns, fast falls {t_fast*1e9:.3f} ns, "
+        f"{f_start/1e6:.3f} MHz over the two periods before edge {n_first} ({dt:.0f} s)")
+    return {"events": events, "t_first": t_first, "t_en": t_en, "preset": preset,
+            "f": f_start}
+
+
+def preset_delay(start, df):
+    """Delay of the loop's release after the start pass's that puts the ring PRESET_ERR edges
+    early against the detector's pair at the first pulse, for a ring df (Hz) faster than the
+    start pass's: from its release on it gains 8 df (t_first - t_en) edges by then."""
+    gain = 8 * df * (start["t_first"] - start["t_en"])
+    return ms.release_delay(start["events"], start["t_first"],
+                            P_DET + C_OFF + PRESET_ERR - gain)
 
 
 # ----------------------------------------------------------------------------------------
@@ -415,17 +459,21 @@ def reg_writes(band, code, kff_q4):
 
     rst_n is released 1.5 cycles after the first REF edge; the logic's internal reset ends
     at the second rising edge after that (edge 3), so writes start at edge 4. The first
-    write leaves the sequencer for manual mode with the bias on; the CTRL write at N_ARM
-    starts injection with the pointer preset to P_DET, so the first pulse is at N_ARM + 1."""
+    write leaves the sequencer for manual mode with the bias on and its filter bypassed, as
+    the sequencer starts the ring; fast falls at N_FAST, and the CTRL write at N_ARM starts
+    injection with the pointer preset to P_DET, so the first pulse is at N_ARM + 1."""
     ctrl = (CTRL_RUN | CTRL_INJ | CTRL_TRACK | CTRL_FF | CTRL_ACQ | CTRL_PRESET_PTR |
             (CTRL_FAST if BIAS_FAST_LOCK else 0))
     fast = CTRL_FAST if BIAS_FAST_LOCK else 0
-    w = [(4, 0, CTRL_RUN | fast),                      # manual, bias on, filter as in lock
-         (5, 1, (band << 10) | code),                  # PRESET
-         (6, 3, kff_q4),                               # KFF
-         (7, 5, (P_DET << 3) | PPI_OFS),               # PTR
+    w = [(4, 0, CTRL_RUN | CTRL_FAST),                 # manual, bias on and bypassed
+         (int(T_CODE), 1, (band << 10) | code),        # PRESET
+         (6, 5, (P_DET << 3) | PPI_OFS),               # PTR
+         (N_FAST, 0, CTRL_RUN | fast),                 # CTRL: fast falls, the filter in use
+         (N_FAST + 1, 3, kff_q4),                      # KFF
          (N_ARM, 0, ctrl)]                             # CTRL: injection from P_DET
     n_inj = N_ARM + 1
+    if len({c for c, _, _ in w}) != len(w) or N_FAST + 1 >= N_ARM:
+        raise BenchError("register writes: one write an edge, KFF before the arming write")
     n_step = n_inj + N_SETTLE + N_INT                  # edge that samples CTRL.spread
     w += [(n_step - 1, 2, MSTEP_CODE & 0xFFFF),       # MSTEP, no effect until spread is set
           (n_step, 0, ctrl | CTRL_SPREAD)]            # CTRL.spread: the mean step begins
@@ -503,8 +551,8 @@ Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
     # stopped the first time step, doc/notes/loop-swaps.md)
     # the supplies are preset too: with uic a node without .ic starts at 0 V, and a filter
     # capacitor to vdda would then jump with the supply
-    lines.append(f".ic v(vdda)={vdd} v(vddd)={vdd} " +
-                 " ".join(f"v({n})={v:.5f}" for n, v in preset.items()))
+    ics = [f"v(vdda)={vdd}", f"v(vddd)={vdd}"] + [f"v({n})={v:.5f}" for n, v in preset.items()]
+    lines.append(".ic " + "\n+ ".join(" ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)))
     lines.append(".option klu")
     lines.append(f".tran 5p {t_end:.6e} 0 25p uic")
     vecs = ([f"v(xcore.ph{k})" for k in range(8)] +
@@ -559,10 +607,6 @@ def main():
         raise BenchError(f"missing {COSIM_LIB}: build it first (make -C rtl cosim)")
 
     band, code, k_hz, f_code = choose_code(d, hdr, net, vdd)
-    kff = 6.25e6 / k_hz                     # codes per edge of mean step
-    kff_q4 = int(round(kff * 16))
-    if not 0 < kff_q4 < 65536:
-        raise BenchError(f"feed-forward gain out of range: {kff}")
     print(f"cal_band = {band}")
     print(f"cal_code = {code}")
     print(f"cal_f_mhz = {f_code/1e6:.3f}")
@@ -571,9 +615,35 @@ def main():
     # First REF edge at once, so that the logic's reset values (bias on, fast) reach the
     # core within its first nanosecond (doc/notes/loop-swaps.md, run 5d).
     t0 = 0.15e-9
+    start = start_pass(d, hdr, net, vdd, band, code, t0)
+    print(f"start_f_mhz = {start['f']/1e6:.3f}")
+    # The tune reads the ring with its filter bypassed, REF off and the start's tail in its
+    # readings; the start pass reads it as the loop will run it, REF on and fast low. The
+    # code moves along K by the difference, and the release moves by the phase that the
+    # ring gains at the new code between its release and the first pulse.
+    shift = int(round((F_TARGET - start["f"]) / k_hz))
+    if abs(shift) > 16:
+        # K from the short pass can be some percent off, so a move of more than 16 codes
+        # is checked by a second start pass at the moved code, whose slope gives K again
+        code2 = min(max(code + shift, 0), 1023)
+        start2 = start_pass(d, hdr, net, vdd, band, code2, t0, "start2")
+        print(f"start2_f_mhz = {start2['f']/1e6:.3f}")
+        if code2 != code and start2["f"] != start["f"]:
+            k_start = (start2["f"] - start["f"]) / (code2 - code)
+            if k_start > 0:
+                k_hz = k_start
+        start, code = start2, code2
+        shift = int(round((F_TARGET - start["f"]) / k_hz))
+    code = min(max(code + shift, 0), 1023)
+    delay = preset_delay(start, shift * k_hz)
+    preset = start["preset"]
+    print(f"loop_code = {code}")
+    print(f"loop_lsb_mhz = {k_hz/1e6:.4f}")
+    kff = 6.25e6 / k_hz                     # codes per edge of mean step
+    kff_q4 = int(round(kff * 16))
+    if not 0 < kff_q4 < 65536:
+        raise BenchError(f"feed-forward gain out of range: {kff}")
     writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4)
-    delay, preset, f_start = start_pass(d, hdr, net, vdd, band, code, t0)
-    print(f"start_f_mhz = {f_start/1e6:.3f}")
     t_en = t0 + (n_inj_plan - N_RELEASE) * T_REF + delay
     t_check = t0 + (N_ARM - 0.25) * T_REF
     n_end = args.stop_cycle or (n_step + N_STEP + 2)
@@ -591,7 +661,7 @@ def main():
     print(f"loop_sim_s = {dt:.0f}")
 
     run = {"vdd": vdd, "vecs": vecs, "n_inj_plan": n_inj_plan, "n_step": n_step, "t0": t0,
-           "t_start": t_start}
+           "t_en": t_en, "t_start": t_start}
     with open(os.path.join(d, "run.json"), "w") as f:
         json.dump(run, f)
     return measure_run(d, run)
@@ -608,7 +678,11 @@ def measure_run(d, run):
     w = ms.read_wrdata(os.path.join(d, "loop.dat"), vecs)
     t = w["time"]
     ph = [w[f"v(xcore.ph{k})"] for k in range(8)]
-    events = ms.edge_events(t, ph)
+    # the ring's edges from its release on: while it is held its nodes settle from the
+    # run's start (uic), and at ss_125C_1v71 that settling crossed two of them out of order
+    if "t_en" not in run:
+        raise BenchError("run.json has no release time t_en")
+    events = ms.edge_events(t, ph, t0=run["t_en"] + 2e-9)
     t_ref = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
     # reference instants: REF edge n's pulse centre is t_ref[n]; a glitch of the buffers at
     # power-up (before the first REF edge) is not one, and the edges must span each instant
@@ -665,6 +739,18 @@ def measure_run(d, run):
     print(f"init_err_edges = {err[n_inj - k0]:.3f}")
     print(f"init_offset_edges = {float((err[n_inj - k0] - info_median(info) + 4) % 8 - 4):.3f}")
     print(f"locked = {locked}")
+    # phase kick of each tracking step of the DAC, from the first pulse to the integer
+    # window's end (the feed-forward's step at the mean step is the step window's own)
+    codes = sum(level(f"v(l_dac{k})", t_ref[k0:k0 + len(err)]) << k for k in range(10))
+    kicks = ms.dac_kicks(err, codes, (n_inj + 1 - k0, n_int1 - 1 - k0))
+    print(f"dac_steps = {len(kicks)}")
+    if kicks:
+        n_k, dc_k, kick = max(kicks, key=lambda x: abs(x[2]))
+        print(f"dac_kick_edges = {abs(kick):.3f}")
+        log(f"largest DAC kick {kick:+.3f} edge at a step of {dc_k:+d} codes in cycle {n_k + k0}")
+    else:
+        log("no DAC step between the first pulse and the integer window's end: "
+            "dac_kick_edges not measured")
     for k, v in info.items():
         print(f"# lock detail {k}: {v}")
     if t_start:

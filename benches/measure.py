@@ -351,6 +351,37 @@ def lock_verdict(epc, err, steps, integer_window, step_window, tol_err=0.5, tol_
     return (1 if ok else 0), worst
 
 
+def dac_kicks(err, codes, window):
+    """Phase kick of each DAC step inside window, in edges.
+
+    err[n] is the pre-injection error at reference instant n and codes[n] the DAC code there.
+    A step lies in period n when codes[n + 1] != codes[n]; its kick is the change of error
+    over that period, err[n + 1] - err[n] (wrapped), less the mean change over the nearest
+    periods before and after it without a step, inside the window. Returns a list of
+    (period, code step, kick); a step with no step-free period on either side raises.
+    """
+    err = _finite("err", err)
+    codes = _finite("codes", codes)
+    if err.size != codes.size:
+        raise MeasureError(f"err has {err.size} values for {codes.size} codes")
+    a, b = window
+    if not 0 <= a < b <= err.size - 1:
+        raise MeasureError(f"kick window [{a}, {b}) outside periods [0, {err.size - 1})")
+    diff = _wrap8(np.diff(err))
+    step = np.diff(codes) != 0
+    out = []
+    for n in range(a, b):
+        if not step[n]:
+            continue
+        before = next((k for k in range(n - 1, a - 1, -1) if not step[k]), None)
+        after = next((k for k in range(n + 1, b) if not step[k]), None)
+        base = [diff[k] for k in (before, after) if k is not None]
+        if not base:
+            raise MeasureError(f"period {n}: no period without a DAC step beside it")
+        out.append((n, int(codes[n + 1] - codes[n]), float(diff[n] - np.mean(base))))
+    return out
+
+
 # ---------------------------------------------------------------------------- clock, power
 
 def duty_pct(t, v, level, hyst=0.0):

@@ -182,7 +182,8 @@ def ring_figures(fig, deck):
         raise BenchError(f"{deck}: bands {short} have fewer than two measured codes")
     p["f_tab"] = {b: sorted(v) for b, v in table.items()}
 
-    p.update(prc_figures(fig, deck))
+    # the deck's own one-transient PRC is not taken: it samples the offsets unevenly and
+    # reads beta low, and the model's PRC comes from ring_inject.sp (measure_blocks)
 
     for key, value in zip(STEP_KEYS, need(fig, STEP_FIGURES, deck)):
         p[key] = value

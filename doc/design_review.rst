@@ -80,7 +80,8 @@ The table lists the faults found before any circuit was drawn.
      - Ring ``en`` holds stage 0 apart, cross pair unstable at both code ends; a zero count
        is ``ring_dead``.
      - ``benches/ring.sp`` (``latch_start_mhz``, ``ramp_start_mhz`` at every corner);
-       logic bench ``ring_dead``. Closed.
+       logic bench ``ring_dead``. The hold devices at w = 1 let the ring run on while held
+       at ss_125C_1v71 and were widened four times (``doc/notes/ring-hold-ss.md``). Closed.
    * - R8
      - The PPI sampled two cycles before the first pulse.
      - medium
@@ -164,7 +165,10 @@ The table lists the faults found in the first loop on transistors.
      - Off-state clamps of the bias at L = 1 (their leakage at 125 C), large diodes; the loop
        runs with the filter in use.
      - ``benches/blocks/ring_fast.sp`` (``fast_step_lsb``: -0.43, -0.86, -0.38 LSB at tt, ss,
-       ff); the loop bench writes ``fast`` low. Closed.
+       ff). The loop bench starts the ring with ``fast`` high, as the sequencer does, and
+       writes it low five periods before injection: a start with the filter in use left
+       2.7 mV on vbn and the ring 9 MHz fast for microseconds
+       (``doc/notes/loop-start-kick.md``). Closed.
    * - R14
      - Injection strength 0.30 to 0.74 over the corners; spur -28 dBc at ff.
      - high
@@ -192,8 +196,11 @@ The table lists the faults found in the first loop on transistors.
      - DAC updates kick the phase by 0.08 to 0.30 edge.
      - high
      - DAC and band change on REF low.
-     - ``rtl/tiavo_track.sv``; ``ring_step.sp`` measures the code-step response. The loop's
-       ``dac_kick_edges`` is not printed yet.
+     - ``rtl/tiavo_track.sv``; ``ring_step.sp`` measures the code-step response. With the
+       filter in use a one-code step still kicked the ring by several LSB through the
+       filtered bias; the six low bits now steer their current to a dump instead of
+       switching it off (``doc/notes/ring-dac-dump.md``). The loop bench prints
+       ``dac_kick_edges``, the largest phase kick at a tracking step.
    * - R19
      - Block benches do not load the ring as the core does.
      - high
@@ -274,5 +281,8 @@ The table lists the faults found in the revision.
    * - R26
      - The spur budget was summed wrongly.
      - medium
-     - Terms of -45 dBc each beside the -48 dBc residual, as amplitudes (-33.6 dBc).
+     - Terms of -45 dBc each beside the -48 dBc residual, as amplitudes (-33.6 dBc). A
+       further term: the detector's sampling switches and the PPI's flops load the ring
+       differently in each half of REF (about -36.7 dBc each, opposite in sign, about
+       -56 dBc together while the PPI runs; ``doc/notes/spur-ref-load.md``).
      - Loop bench ``spur_dbc`` with ``fast`` low at every corner.

@@ -72,22 +72,22 @@ XMPXB3 ph3 ph7 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1
 * node carries an off device of each kind, so all eight see the same load
 XMNEI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ en inverter (drives two small gates)
 XMPEI enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ 2x for equal edges
-XMNH0 ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ hold: full-rail pull-down beats the starved PMOS
-XMPH0 ph0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
-XMNH1 ph1 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
-XMPH1 ph1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
-XMNH2 ph2 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
-XMPH2 ph2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
-XMNH3 ph3 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
-XMPH3 ph3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
-XMNH4 ph4 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
-XMPH4 ph4 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ hold: full-rail pull-up beats the starved NMOS
-XMNH5 ph5 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
-XMPH5 ph5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
-XMNH6 ph6 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
-XMPH6 ph6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
-XMNH7 ph7 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.46 as=0.46 pd=1.92 ps=1.92  $ off dummy of MNH0 (equal load)
-XMPH7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.92 as=0.92 pd=2.92 ps=2.92  $ off dummy of MPH4 (equal load)
+XMNH0 ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ hold: sinks the whole rail current; at w 1 the ring ran on while held at ss 125 C
+XMPH0 ph0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
+XMNH1 ph1 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
+XMPH1 ph1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
+XMNH2 ph2 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
+XMPH2 ph2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
+XMNH3 ph3 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
+XMPH3 ph3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
+XMNH4 ph4 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
+XMPH4 ph4 en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ hold: 2x MNH0, as MNH0
+XMNH5 ph5 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
+XMPH5 ph5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
+XMNH6 ph6 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
+XMPH6 ph6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
+XMNH7 ph7 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
+XMPH7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
 
 * ---- injection, edge k: injp_k low -> MPS_k pushes ph_k up through the limit MPJ_k;
 * injn_k high -> MNS_k pulls ph_(k+4) down through MNJ_k. The switch sits on the ring node so
@@ -212,34 +212,44 @@ XMPL_dac6 pl_dac6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175
 XMPW_dac6 vtop d6_b pl_dac6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.3356 pd=0.29 ps=0.8225 m=8 mult=8  $ switch, one finger a unit
 XMNL_dac5 nl_dac5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ d5: 4 U
 XMNW_dac5 vbot d5 nl_dac5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ switch, one finger a unit
+XMND_dac5 vdd d5_b nl_dac5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ dump: the leg's current goes to vdd while d5 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
 XMPL_dac5 pl_dac5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.4537 pd=0.29 ps=1.355 m=4 mult=4  $ PMOS twin, Up units
 XMPW_dac5 vtop d5_b pl_dac5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.4537 pd=0.29 ps=1.355 m=4 mult=4  $ switch, one finger a unit
+XMPD_dac5 vss d5 pl_dac5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.4537 pd=0.29 ps=1.355 m=4 mult=4  $ dump of the PMOS twin to vss while d5 is low, as XMND_dac5
 XMNL_dac4 nl_dac4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ d4: 2 U
 XMNW_dac4 vbot d4 nl_dac4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ switch, one finger a unit
+XMND_dac4 vdd d4_b nl_dac4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ dump: the leg's current goes to vdd while d4 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
 XMPL_dac4 pl_dac4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.69 pd=0.29 ps=2.42 m=2 mult=2  $ PMOS twin, Up units
 XMPW_dac4 vtop d4_b pl_dac4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.69 pd=0.29 ps=2.42 m=2 mult=2  $ switch, one finger a unit
+XMPD_dac4 vss d4 pl_dac4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.69 pd=0.29 ps=2.42 m=2 mult=2  $ dump of the PMOS twin to vss while d4 is low, as XMND_dac4
 XMNL_dac3 nl_dac3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ d3: 1 U
 XMNW_dac3 vbot d3 nl_dac3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch, one finger a unit
+XMND_dac3 vdd d3_b nl_dac3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d3 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
 XMPL_dac3 pl_dac3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ PMOS twin, Up units
 XMPW_dac3 vtop d3_b pl_dac3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch, one finger a unit
+XMPD_dac3 vss d3 pl_dac3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ dump of the PMOS twin to vss while d3 is low, as XMND_dac3
 * d2: U/2 as 2 units in series (a series stack of one unit divides its current)
 XMNL_d2_0 nl_d2_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ stack of 2
 XMNL_d2_1 nl_d2_1 vbn nl_d2_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNW_d2 vbot d2 nl_d2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
+XMND_d2 vdd d2_b nl_d2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d2 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
 XMPL_d2_0 pl_d2_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 2
 XMPL_d2_1 pl_d2_1 vbp pl_d2_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPW_d2 vtop d2_b pl_d2_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch
+XMPD_d2 vss d2 pl_d2_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ dump of the PMOS twin to vss while d2 is low, as XMND_d2
 * d1: U/4 as 4 units in series (a series stack of one unit divides its current)
 XMNL_d1_0 nl_d1_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ stack of 4
 XMNL_d1_1 nl_d1_1 vbn nl_d1_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNL_d1_2 nl_d1_2 vbn nl_d1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNL_d1_3 nl_d1_3 vbn nl_d1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNW_d1 vbot d1 nl_d1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
+XMND_d1 vdd d1_b nl_d1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d1 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
 XMPL_d1_0 pl_d1_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 4
 XMPL_d1_1 pl_d1_1 vbp pl_d1_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPL_d1_2 pl_d1_2 vbp pl_d1_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPL_d1_3 pl_d1_3 vbp pl_d1_2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPW_d1 vtop d1_b pl_d1_3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch
+XMPD_d1 vss d1 pl_d1_3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ dump of the PMOS twin to vss while d1 is low, as XMND_d1
 * d0: U/8 as 8 units in series (a series stack of one unit divides its current)
 XMNL_d0_0 nl_d0_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ stack of 8
 XMNL_d0_1 nl_d0_1 vbn nl_d0_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
@@ -250,6 +260,7 @@ XMNL_d0_5 nl_d0_5 vbn nl_d0_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.
 XMNL_d0_6 nl_d0_6 vbn nl_d0_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNL_d0_7 nl_d0_7 vbn nl_d0_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNW_d0 vbot d0 nl_d0_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
+XMND_d0 vdd d0_b nl_d0_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d0 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
 XMPL_d0_0 pl_d0_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 8
 XMPL_d0_1 pl_d0_1 vbp pl_d0_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPL_d0_2 pl_d0_2 vbp pl_d0_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
@@ -259,6 +270,7 @@ XMPL_d0_5 pl_d0_5 vbp pl_d0_4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.
 XMPL_d0_6 pl_d0_6 vbp pl_d0_5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPL_d0_7 pl_d0_7 vbp pl_d0_6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPW_d0 vtop d0_b pl_d0_7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch
+XMPD_d0 vss d0 pl_d0_7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ dump of the PMOS twin to vss while d0 is low, as XMND_d0
 
 * ---- rail decoupling and estimated wires
 XCR vtop vbot sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.51 pF: holds vtop - vbot through a cycle

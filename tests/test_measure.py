@@ -485,3 +485,61 @@ def test_release_delay_bad_inputs():
         m.release_delay(ev, 10e-9, float("nan"))
     with pytest.raises(MeasureError):
         m.release_delay(ev, ev[0][1] + 1e-12, 0.5)   # under a period of run before it
+
+
+# ---------------------------------------------------------------------------- DAC kicks
+
+def kick_case():
+    n = 30
+    err = -1.0 + 0.01 * np.arange(n)            # a slow drift the kick is taken against
+    codes = np.full(n, 700.0)
+    return err, codes
+
+
+def test_dac_kicks_known():
+    err, codes = kick_case()
+    codes[11:] += 1                              # a step in period 10
+    err[11:] += 0.2                              # and a phase kick of 0.2 edge with it
+    kicks = m.dac_kicks(err, codes, (2, 28))
+    assert len(kicks) == 1
+    n, dc, k = kicks[0]
+    assert n == 10 and dc == 1 and k == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, -0.3), (-0.3, 0.1)])
+def test_dac_kicks_each_step_and_sign(first, second):
+    err, codes = kick_case()
+    codes[8:] += 1
+    err[8:] += first
+    codes[20:] -= 2
+    err[20:] += second
+    kicks = m.dac_kicks(err, codes, (2, 28))
+    assert [(n, dc) for n, dc, _ in kicks] == [(7, 1), (19, -2)]
+    assert [k for _, _, k in kicks] == pytest.approx([first, second])
+    worst = max(kicks, key=lambda x: abs(x[2]))
+    assert worst[2] == pytest.approx(-0.3)
+
+
+def test_dac_kicks_wrap_and_outside_window():
+    err, codes = kick_case()
+    err[:] = 3.9
+    err[16:] = -3.95                             # 0.15 edge across the wrap
+    codes[16:] += 1
+    codes[27:] += 1                              # outside the window: not counted
+    kicks = m.dac_kicks(err, codes, (2, 25))
+    assert len(kicks) == 1 and kicks[0][2] == pytest.approx(0.15)
+
+
+def test_dac_kicks_bad_input():
+    err, codes = kick_case()
+    with pytest.raises(MeasureError, match="window"):
+        m.dac_kicks(err, codes, (2, 30))
+    with pytest.raises(MeasureError, match="values"):
+        m.dac_kicks(err[:-1], codes, (2, 20))
+    codes[3:] += np.arange(27)                   # a step in every period: no baseline
+    with pytest.raises(MeasureError, match="without a DAC step"):
+        m.dac_kicks(err, codes, (3, 20))
+    err, codes = kick_case()
+    err[5] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        m.dac_kicks(err, codes, (2, 20))

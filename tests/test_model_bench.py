@@ -136,10 +136,16 @@ def ring_fig(prc_points=33, fast_tail=True):
     return fig
 
 
-def test_ring_figures_sort_the_prc_and_keep_the_table():
-    p = mb.ring_figures(ring_fig(), "deck")
+def test_prc_figures_sort_the_prc():
+    p = mb.prc_figures(ring_fig(), "deck")
     xs = [x for x, _ in p["prc"]]
     assert xs == sorted(xs) and len(xs) == 33
+    assert p["beta"] == 0.46
+
+
+def test_ring_figures_keep_the_table():
+    p = mb.ring_figures(ring_fig(), "deck")
+    assert "prc" not in p and "beta" not in p
     assert p["f_tab"][2] == [(256, 500.0), (512, 535.0), (768, 570.0)]
     assert p["tau_dn_ns"] == 2.7 and p["kick1_up_edges"] == -0.2
     assert p["fast_step_mhz"] == -0.08 and p["fast_tau_ns"] == 450.0
@@ -152,10 +158,17 @@ def test_ring_figures_without_a_resolved_tail_take_the_read_step():
 
 def test_a_short_prc_stops_the_bench():
     with pytest.raises(mb.BenchError, match="PRC"):
-        mb.ring_figures(ring_fig(prc_points=12), "deck")
+        mb.prc_figures(ring_fig(prc_points=12), "deck")
 
 
-@pytest.mark.parametrize("name", ["beta", "f_b5_c512_mhz", "step1_dn_kick_edges",
+def test_a_missing_beta_stops_the_bench():
+    fig = ring_fig()
+    del fig["beta"]
+    with pytest.raises(mb.BenchError):
+        mb.prc_figures(fig, "deck")
+
+
+@pytest.mark.parametrize("name", ["f_b5_c512_mhz", "step1_dn_kick_edges",
                                   "fast_step_mhz", "edge_err_ps"])
 def test_a_missing_ring_figure_stops_the_bench(name):
     fig = ring_fig(fast_tail=False)

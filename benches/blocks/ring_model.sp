@@ -566,13 +566,15 @@ reset
 tran 25p 382n 0 25p
 let ta = -1
 let tb = -1
+* three periods from 11 ns end by 18.1 ns at 600 MHz whatever the ring's phase (four, as
+* this read once was, end after the 19 ns check at some phases)
 meas tran ta when v(ph0)=$&vh rise=1 td=11n > /dev/null
-meas tran tb when v(ph0)=$&vh rise=5 td=11n > /dev/null
+meas tran tb when v(ph0)=$&vh rise=4 td=11n > /dev/null
 if (ta < 0) | (tb <= ta) | (tb > 19n)
   echo "ring_model: the ring does not run before the pulses"
   quit 1
 end
-let per = (tb - ta)/4
+let per = (tb - ta)/3
 let edge = per/8
 let per_ps = per*1e12
 echo period_ps = $&per_ps

@@ -77,7 +77,9 @@ make test      # sets up, runs the measurement tests, the logic's smoke, reset a
 
 Both commands install their pinned Python packages (`requirements.txt`) first. `bash .ci/run`
 installs what the project uses and runs `make test`. `make loop CORNER=ss_125C_1v71` runs the
-transistor loop at a corner, and `python3 benches/model.py --corner C` the whole model bench.
+transistor loop at a corner, `python3 benches/loop.py --bench model --corner C` the whole
+model bench, and `make crossings` each block's shortest deck at the four corner crossings
+(outside CI, results in `doc/crossings.md`).
 
 The project needs these tools on PATH: ngspice 45 (with d_cosim), Verilator, Icarus Verilog,
 Python 3, and `signoff`, the project's sign-off command. `signoff` judges every row of the
@@ -93,11 +95,13 @@ the ring bench, the model bench and the transistor loop bench (one script,
 registers, sequencer, SAR, Gray counter, lock detector, profile with its stop sequence, MASH
 1-1, pointer, tracking with feed-forward and LMS), its smoke and reset benches in Icarus, the
 real-number model (`model/`) with the self-checking logic bench (`tb/tiavo_logic_tb.sv`), the
-random-jitter budget (`model/rj_budget.py`) and three planted faults (`tests/faults/`).
+random-jitter budget (`model/rj_budget.py`), three planted faults (`tests/faults/`) and the
+corner-crossing run (`benches/crossings.sh`).
 
 Not built yet, each in `signoff/pending`: the loop bench's comparison with the model
 (`step_err_pct`), the logic's OpenROAD flow, the ring's layout with its configuration of kind
-analog and its fault, the corner crossings, the transistor supply-step run and the datasheet.
+analog and its fault, the transistor supply-step run and the datasheet. The misses found at
+the corner crossings are listed there too.
 
 Design failures met on the way, with cause and fix, are in `doc/notes/`. The design review's
 faults R1 to R29 and cases C1 to C3, with the test or run that covers each, are in

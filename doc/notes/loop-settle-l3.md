@@ -24,3 +24,7 @@ tone near it at 592.5 MHz, so the ring was not held), and at ss_125C_1v71 the be
 when the ring's edge order broke 25.7 ns into the run, in the tune's start pass or the loop
 deck (not traced); the tune's fine pass at ss had first failed under KLU on an overflow in a
 device model and was run again with the default solver.
+
+The cause was shown afterwards: the ring's start with `fast` low left its bias kicked for
+microseconds (doc/notes/loop-start-kick.md), and one-code DAC steps kicked the filtered bias
+as well (doc/notes/ring-dac-dump.md).
