@@ -211,8 +211,8 @@ The table lists the faults found in the first loop on transistors.
      - The transistor loop overflows CI (32 to 87 min a corner).
      - high
      - Ring released half an edge off, windows of 12, 20 and 24 cycles.
-     - Loop bench ``loop_run_s``: about 40 minutes a corner with three corners side by side
-       (runs l3), over the budget. Open (``loop_runtime``).
+     - Loop bench ``loop_run_s``: 50 to 61 minutes a corner with three corners side by side
+       (run l6), over the budget. Open (``loop_runtime``).
    * - R21
      - The README's commands do not set up a fresh machine.
      - medium
@@ -285,4 +285,5 @@ The table lists the faults found in the revision.
        further term: the detector's sampling switches and the PPI's flops load the ring
        differently in each half of REF (about -36.7 dBc each, opposite in sign, about
        -56 dBc together while the PPI runs; ``doc/notes/spur-ref-load.md``).
-     - Loop bench ``spur_dbc`` with ``fast`` low at every corner.
+     - Loop bench ``spur_dbc`` with ``fast`` low at every corner: -33.98, -34.44 and
+       -34.34 dBc at tt, ss and ff (run l6). Closed.

@@ -28,28 +28,37 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 
 | row | limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run | source |
 |---|---|---|---|---|---|---|
-| free-running f, band 0 code 0 | ≤ 450 MHz | 307.9 | 282.7 | 343.2 | R1 | schematic |
-| free-running f, band 7 code 1023 | ≥ 650 MHz | 891.8 | 775.6 | 1026.4 | R1 | schematic |
-| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.75 | 0.39 | 0.83 | R1 | schematic |
-| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.136 | 0.093 | 0.180 | R1 | schematic |
-| injection strength beta | 0.4 to 0.5 (plan) | 0.465 | 0.458 | 0.436 | B1 | schematic |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 9.6 | 16.7 | 18.4 | M2 | schematic |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 14.6 | 10.8 | 19.6 | M2 | estimate (not met) |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 34.8 | 37.1 | 35.7 | M2 | model |
-| spread deviation | 0.45 to 0.55 % down | 0.4999 | 0.4997 | 0.5000 | M2 | model |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.85 | 11.84 | 11.89 | M2 | model |
-| lock from reset | ≤ 150 µs | 105.1 | 105.1 | 105.4 | M2 | model |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.21 | 0.21 | 0.30 | M2 | model |
+| free-running f, band 0 code 0 | ≤ 450 MHz | 291.6 | 267.9 | 326.0 | R2 | schematic |
+| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 740.4 | 983.1 | R2 | schematic |
+| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.52 | 0.46 | 0.99 | R2 | schematic |
+| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | R2 | schematic |
+| injection strength beta | 0.4 to 0.5 (plan) | 0.501 | 0.399 | 0.497 | M3 | schematic |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 12.7 | 23.4 | 23.9 | M3 | schematic |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 12.8 | 11.9 | 16.1 | M3 | estimate (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 36.1 | 34.6 | 36.9 | M3 | model |
+| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.4996 | 0.4999 | M3 | model |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.89 | 11.84 | 11.91 | M3 | model |
+| lock from reset | ≤ 150 µs | 105.1 | 104.8 | 105.1 | M3 | model |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.19 | 0.20 | 0.17 | M3 | model |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | L | model and logic |
 | unknown outputs after reset | 0 | 0 | | | L | Icarus |
-| loop: lock (integer window and mean step) | 1 | 0 | bench failed (edge order broke at 25.7 ns in the tune's start) | no lock (CLK_OUT at 592.5 MHz) | l3 | schematic |
-| loop: reference spur, integer mode | ≤ -30 dBc | -27.65 | | | l3 | schematic |
-| loop: analog power | ≤ 12 mW | 2.09 | | 1.99 | l3 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 52.55 | | 52.81 | l3 | schematic |
+| loop: lock (integer window and mean step) | 1 | 1 | 1 | 1 | l6 | schematic |
+| loop: reference spur, integer mode | ≤ -30 dBc | -33.98 | -34.44 | -34.34 | l6 | schematic |
+| loop: analog power | ≤ 12 mW (typical) | 2.26 | 2.56 | 2.18 | l6 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.45 | 50.90 | 51.63 | l6 | schematic |
+| loop: largest phase kick at a tracking step | (R18) | 0.045 edge | 0.009 edge | 0.012 edge | l6 | schematic |
 
-The transistor loop did not lock in run l3 at any corner (doc/notes/loop-settle-l3.md): at
-typical the phase wandered 0.81 edge, at ff the output ran at 592.5 MHz, and at ss the bench
-stopped on a break in the ring's edge order. `bash .ci/run` was not run on this tree.
+The transistor loop locked at every corner in run l6 (doc/plots/lock.png). The ring meets
+its first pulse 0.57, 0.83 and 0.65 edge early on the detector's edge at tt, ss and ff (the
+preset aims at half an edge), the bias filter is in use from three periods before the first
+pulse, and the
+pre-injection error then wanders at most 0.17, 0.15 and 0.06 edge from its median over the
+20-period integer window. Each corner's loop bench took 3313, 3024 and 3655 s with three
+corners side by side, over the 30-minute mark (`loop_runtime` in `signoff/pending`). The
+model and the transistors are not yet compared on the mean step (`step_err_pct`), and the
+random-jitter estimate misses its limit at every corner.
+
+![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 
 ## 2. Runs
 
@@ -57,13 +66,11 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 
 | run | what | where |
 |---|---|---|
-| R1 | `benches/ring.sp` at each corner (`benches/blocks/run.sh`), ring with its bias and the core's load (`tiavo_ring_load`) | schematic |
-| B1 | `benches/blocks/ring_inject.sp` at each corner's own 600 MHz code, 33 PRC points | schematic |
-| B2 | `benches/blocks/det_align.sp` at each corner against that corner's PRC zero | schematic |
-| B3 | `model/rj_budget.py` at each corner's own code, beta from B1, bias filter in use | estimate |
-| M2 | the model bench (`benches/loop.py --bench model`) at each corner: block decks, then the model around the real logic; about 1650 s of CPU a corner | schematic decks, model |
+| R2 | `benches/ring.sp` at each corner (`benches/blocks/run.sh`), ring with its bias and the core's load (`tiavo_ring_load`), after the hold and DAC changes | schematic |
+| M3 | the model bench (`benches/loop.py --bench model`) at each corner: block decks, then the model around the real logic; 1540 to 1660 s of CPU a corner | schematic decks, model |
 | L | `bash benches/logic.sh`: the logic bench in Verilator and the reset test in Icarus | model, logic |
-| l3 | `benches/loop.py` at each corner, three side by side: tune, start pass, then 69 cycles of the whole core with the logic in d_cosim; 2818 s at tt | schematic |
+| l6 | `benches/loop.py` at each corner, three side by side: tune, start pass, then 75 periods of the whole core with the logic in d_cosim | schematic |
+| X | `make crossings`: each block's shortest deck at four corner crossings (`doc/crossings.md`), before the ring's hold and DAC changes | schematic |
 
 ## 3. Commands
 
