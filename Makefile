@@ -36,7 +36,7 @@ reset-test:
 logic: model
 	bash benches/logic.sh
 
-# the transistor loop at CORNER (about 25 minutes of CPU)
+# the transistor loop at CORNER (50 to 60 minutes of CPU)
 loop: setup cosim
 	python3 benches/loop.py --corner $(CORNER)
 
