@@ -599,8 +599,10 @@ def main():
     if args.bench == "model":
         import model
         temp = float(os.environ.get("SIGNOFF_TEMP", ch_temp(args.corner)))
+        # signoff leaves SIGNOFF_SEED empty outside its mismatch samples; the model's own
+        # random draws then take seed 1
         model.run(d, hdr, net, args.corner, vdd, temp,
-                  int(os.environ.get("SIGNOFF_SEED", "1")))
+                  int(os.environ.get("SIGNOFF_SEED") or 1))
         print(f"model_run_s = {time.time() - t_start:.0f}")
         return 0
     if not os.path.isfile(COSIM_LIB):

@@ -564,7 +564,7 @@ def setup(corner, wipe=True):
 def main():
     ap = argparse.ArgumentParser(description="Tiavo model bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
-    ap.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED", "1")))
+    ap.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
     ap.add_argument("--params-only", metavar="FILE",
                     help="run the decks and write the model's parameter file only (the logic "
                          "bench's cases)")
