@@ -72,7 +72,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | l6 | `benches/loop.py` at each corner, three side by side: tune, start pass, then 75 periods of the whole core with the logic in d_cosim | schematic |
 | X | `make crossings`: each block's shortest deck at four corner crossings (`doc/crossings.md`), before the ring's hold and DAC changes | schematic |
 | C1 | `bash .ci/run` in a fresh clone with an empty HOME, commit 81f61e9 (the code of run l6): 5001 s. `SIGNOFF FAIL`: the model bench stopped at every corner on an empty SIGNOFF_SEED (mended afterwards, `doc/notes/model-bench-seed.md`), so no model row had a figure and the detector-clock fault caught nothing. Its loop bench gave locked = 1 at tt, ss and ff, spur -33.96, -33.71 and -34.31 dBc, 4089, 3504 and 3972 s a corner | schematic |
-| S1 | `signoff sim signoff/tiavo.toml model` at each corner after that mend | schematic decks, model |
+| S1 | `signoff sim signoff/tiavo.toml model` at each corner after that mend: every model row met but rj_integer (det_align 11.82, 22.85, 23.13 ps; rj_integer 12.79, 12.03, 15.81 ps at tt, ss, ff) | schematic decks, model |
 
 ## 3. Commands
 
