@@ -630,10 +630,12 @@ def main():
         code2 = min(max(code + shift, 0), 1023)
         start2 = start_pass(d, hdr, net, vdd, band, code2, t0, "start2")
         print(f"start2_f_mhz = {start2['f']/1e6:.3f}")
-        if code2 != code and start2["f"] != start["f"]:
-            k_start = (start2["f"] - start["f"]) / (code2 - code)
-            if k_start > 0:
-                k_hz = k_start
+        if code2 == code:
+            raise BenchError(f"start pass: code {code} cannot move by {shift} codes")
+        k_hz = (start2["f"] - start["f"]) / (code2 - code)
+        if k_hz <= 0:
+            raise BenchError(f"start pass: the ring does not speed up from code {code} to "
+                             f"{code2} ({start['f']:.0f} -> {start2['f']:.0f} Hz)")
         start, code = start2, code2
         shift = int(round((F_TARGET - start["f"]) / k_hz))
     code = min(max(code + shift, 0), 1023)

@@ -212,19 +212,19 @@ XMPL_dac6 pl_dac6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175
 XMPW_dac6 vtop d6_b pl_dac6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.3356 pd=0.29 ps=0.8225 m=8 mult=8  $ switch, one finger a unit
 XMNL_dac5 nl_dac5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ d5: 4 U
 XMNW_dac5 vbot d5 nl_dac5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ switch, one finger a unit
-XMND_dac5 vdd d5_b nl_dac5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ dump: the leg's current goes to vdd while d5 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
+XMND_dac5 vdd d5_b nl_dac5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ dump: the leg's current goes to vdd while d5 is low, so the leg keeps conducting and a code step moves only its drain (doc/notes/ring-dac-dump.md)
 XMPL_dac5 pl_dac5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.4537 pd=0.29 ps=1.355 m=4 mult=4  $ PMOS twin, Up units
 XMPW_dac5 vtop d5_b pl_dac5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.4537 pd=0.29 ps=1.355 m=4 mult=4  $ switch, one finger a unit
 XMPD_dac5 vss d5 pl_dac5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.4537 pd=0.29 ps=1.355 m=4 mult=4  $ dump of the PMOS twin to vss while d5 is low, as XMND_dac5
 XMNL_dac4 nl_dac4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ d4: 2 U
 XMNW_dac4 vbot d4 nl_dac4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ switch, one finger a unit
-XMND_dac4 vdd d4_b nl_dac4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ dump: the leg's current goes to vdd while d4 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
+XMND_dac4 vdd d4_b nl_dac4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.23 pd=0.29 ps=1.42 m=2 mult=2  $ dump: the leg's current goes to vdd while d4 is low, so the leg keeps conducting and a code step moves only its drain (doc/notes/ring-dac-dump.md)
 XMPL_dac4 pl_dac4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.69 pd=0.29 ps=2.42 m=2 mult=2  $ PMOS twin, Up units
 XMPW_dac4 vtop d4_b pl_dac4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.69 pd=0.29 ps=2.42 m=2 mult=2  $ switch, one finger a unit
 XMPD_dac4 vss d4 pl_dac4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.69 pd=0.29 ps=2.42 m=2 mult=2  $ dump of the PMOS twin to vss while d4 is low, as XMND_dac4
 XMNL_dac3 nl_dac3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ d3: 1 U
 XMNW_dac3 vbot d3 nl_dac3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch, one finger a unit
-XMND_dac3 vdd d3_b nl_dac3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d3 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
+XMND_dac3 vdd d3_b nl_dac3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d3 is low, so the leg keeps conducting and a code step moves only its drain (doc/notes/ring-dac-dump.md)
 XMPL_dac3 pl_dac3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ PMOS twin, Up units
 XMPW_dac3 vtop d3_b pl_dac3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch, one finger a unit
 XMPD_dac3 vss d3 pl_dac3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ dump of the PMOS twin to vss while d3 is low, as XMND_dac3
@@ -232,7 +232,7 @@ XMPD_dac3 vss d3 pl_dac3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 a
 XMNL_d2_0 nl_d2_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ stack of 2
 XMNL_d2_1 nl_d2_1 vbn nl_d2_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNW_d2 vbot d2 nl_d2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
-XMND_d2 vdd d2_b nl_d2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d2 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
+XMND_d2 vdd d2_b nl_d2_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d2 is low, so the leg keeps conducting and a code step moves only its drain (doc/notes/ring-dac-dump.md)
 XMPL_d2_0 pl_d2_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 2
 XMPL_d2_1 pl_d2_1 vbp pl_d2_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPW_d2 vtop d2_b pl_d2_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch
@@ -243,7 +243,7 @@ XMNL_d1_1 nl_d1_1 vbn nl_d1_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.
 XMNL_d1_2 nl_d1_2 vbn nl_d1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNL_d1_3 nl_d1_3 vbn nl_d1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNW_d1 vbot d1 nl_d1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
-XMND_d1 vdd d1_b nl_d1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d1 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
+XMND_d1 vdd d1_b nl_d1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d1 is low, so the leg keeps conducting and a code step moves only its drain (doc/notes/ring-dac-dump.md)
 XMPL_d1_0 pl_d1_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 4
 XMPL_d1_1 pl_d1_1 vbp pl_d1_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPL_d1_2 pl_d1_2 vbp pl_d1_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
@@ -260,7 +260,7 @@ XMNL_d0_5 nl_d0_5 vbn nl_d0_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.
 XMNL_d0_6 nl_d0_6 vbn nl_d0_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNL_d0_7 nl_d0_7 vbn nl_d0_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42
 XMNW_d0 vbot d0 nl_d0_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ switch
-XMND_d0 vdd d0_b nl_d0_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d0 is low, so the leg never leaves saturation and a code step leaves no charge on vbn
+XMND_d0 vdd d0_b nl_d0_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.23 as=0.23 pd=1.42 ps=1.42  $ dump: the leg's current goes to vdd while d0 is low, so the leg keeps conducting and a code step moves only its drain (doc/notes/ring-dac-dump.md)
 XMPL_d0_0 pl_d0_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ stack of 8
 XMPL_d0_1 pl_d0_1 vbp pl_d0_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
 XMPL_d0_2 pl_d0_2 vbp pl_d0_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42
