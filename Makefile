@@ -36,9 +36,20 @@ reset-test:
 logic: model
 	bash benches/logic.sh
 
-# the transistor loop at CORNER (50 to 60 minutes of CPU)
-loop: setup cosim
+# the loop bench at CORNER: the model run and the transistor run (about an hour of CPU)
+loop: setup cosim model
 	python3 benches/loop.py --corner $(CORNER)
+
+# the transistor loop at typical in integer mode through a 50 mV step of both supplies,
+# down and up, two runs side by side (about 25 minutes); results in build/supply_step_*.out
+supply-step: setup cosim
+	@mkdir -p build; \
+	python3 benches/loop.py --corner tt_025C_1v80 --tag supply_dn --supply-step -0.05 \
+	  > build/supply_step_dn.out 2>&1 & p1=$$!; \
+	python3 benches/loop.py --corner tt_025C_1v80 --tag supply_up --supply-step 0.05 \
+	  > build/supply_step_up.out 2>&1 & p2=$$!; \
+	r=0; wait $$p1 || r=1; wait $$p2 || r=1; \
+	cat build/supply_step_dn.out build/supply_step_up.out; exit $$r
 
 measure-tests:
 	python3 -m pytest -q tests

@@ -6,28 +6,39 @@ SIGNOFF_NETLIST (the eight blocks), SIGNOFF_DIR (its run folder) and SIGNOFF_COR
 Run by hand (`python3 benches/loop.py --corner tt_025C_1v80`) it writes the same header and
 netlist itself into build/loop/CORNER/.
 
+It runs the specification's two-run form: the whole loop on transistors takes 25 to 40
+seconds a reference cycle on one core (run l6), so the transistor run keeps short windows
+and the model, fitted in this run at this corner, runs the plan's full ones on the same
+register writes. Each figure below names its run.
+
 Steps, all simulated in this run:
- 1. tune: the analog core with injection off and the bias filter bypassed, the ring's band
+ 1. model (run M): the model bench's block decks at the corner (benches/model.py), their
+    figures fitted into the real-number model, which then runs the real logic from reset
+    through the loop's register writes at its own 600 MHz code: 12 cycles to settle, 20 in
+    integer mode, the mean step held at -0.48 edge for 24 cycles. Prints locked_model.
+ 2. tune: the analog core with injection off and the bias filter bypassed, the ring's band
     and code stepped in time through the logic-interface buffers. A coarse pass reads every
-    band at code 256 and keeps the highest below 600 MHz, and a short pass at two codes 96
-    apart gives the fine LSB K (MHz per code) and a first code for 600 MHz. This stands in
-    for the SAR calibration, which the transistor run cannot afford. A start pass then runs
-    the loop's first periods with injection off: the ring released at that code against a
-    running REF, fast falling as in the loop. Its frequency before the first pulse moves
-    the code along K, and its edges give the release delay that puts the ring half an edge
-    early on the detector's pair at the first pulse.
- 2. loop: the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
+    band at code 256 and keeps the highest below 600 MHz, and a pass at two codes 96 apart
+    gives the fine LSB K (MHz per code) and the code for 600 MHz. This stands in for the SAR
+    calibration, which the transistor run cannot afford. A start check then releases the
+    ring at that code against a running REF with fast falling, as the loop will, and its
+    frequency there moves the code along K. The held ring's operating point at the code is
+    the transistor run's preset.
+ 3. loop (run T): the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
     (rtl/tiavo_cosim.sv, Verilator through d_cosim) in manual mode writing its registers from
     a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
-    pointer preset on a detector-valid edge; the bias and the held ring preset from the
-    start pass, the ring released by the bench at its preset instant with the bias filter
-    bypassed, fast falling two periods before injection; injection and drift tracking with
-    the bias filter in use; 12 cycles to settle, 20 in integer mode, then the mean step held
-    at -0.48 edge for 24 cycles. The run stops one cycle before injection when the logic does
-    not drive the written band and code.
- 3. measure (benches/measure.py): per-cycle edges and pre-injection phase errors (kept in
-    phase_errors.csv), the lock verdict, the reference spur of CLK_OUT after tracking has
-    converged, the analog supply power and the CLK_OUT duty in the integer window.
+    pointer preset on a detector-valid edge; the bias and the held ring preset, the ring
+    released by the bench with the bias filter bypassed, fast falling three periods before
+    injection. The run stops after the arming write, times the ring and delays REF's phase so
+    that the ring is half an edge early on the detector's pair at the first pulse, then runs
+    injection and drift tracking with the bias filter in use: 6 cycles to settle, 20 in
+    integer mode, the mean step for 10 cycles. It ends at the arming write when the logic
+    does not drive the written band and code.
+ 4. measure (benches/measure.py): per-cycle edges and pre-injection phase errors of run T
+    (kept in phase_errors.csv), its lock verdict, the reference spur of CLK_OUT, the analog
+    supply power and the CLK_OUT duty in its integer window; locked = 1 when run T and run M
+    both hold lock; step_err_pct, model against transistors on the error against the
+    commanded mean phase over run T's step window, on the same MASH sequence.
 
 Prints `locked`, `spur_dbc`, `power_mw`, `duty_pct` and a few more figures as "name = value".
 Exits non-zero when a simulation fails or a measurement can't be made.
@@ -41,6 +52,11 @@ import shutil
 import subprocess
 import sys
 import time
+
+# one core a bench: numpy's BLAS would take every core
+for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_var, "1")
+import numpy as np  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -58,27 +74,36 @@ MSTEP_CODE = int(round(MSTEP * 4096))
 BANDS = 8
 BAND_CODE = 256              # the band is chosen with the DAC here, as the SAR does
 
-# cycle plan (reference cycles from the first REF rising edge)
-N_SETTLE = 12                # after the first pulse: the ring starts half an edge off
-N_INT = 20                   # integer window
-N_STEP = 24                  # after the mean step
+# cycle plan (reference cycles from the first REF rising edge). The transistor run is the
+# short one of the specification's two-run form: its windows are cut to fit the bench's
+# budget, and the model run on the same register writes takes the plan's full windows.
+N_SETTLE = 6                 # transistors: after the first pulse, the ring half an edge off
+N_INT = 20                   # transistors: integer window (the spur's 20 periods)
+N_STEP = 10                  # transistors: after the mean step
+M_SETTLE = 12                # model: after the first pulse
+M_INT = 20                   # model: integer window
+M_STEP = 24                  # model: after the mean step
+N_SUPPLY = 14                # make supply-step: cycles after the supply step
+M_BIAS = 200                 # model: cycles in reset, bias on (over 10 of its time constants)
 N_ARM = 16                   # REF edge of the CTRL write that starts injection
-N_RELEASE = 5                # ring released this many REF cycles before the first pulse
+N_RELEASE = 4.75             # ring released this many REF cycles before the first pulse
 N_FAST = 14                  # REF edge of the CTRL write that lets fast fall
-START_SHIFT = 4              # the start pass's REF edge m is the loop's edge m + START_SHIFT
-# tiavo_ctrl's band and DAC after reset; the PRESET write of edge 5 replaces them on the REF
-# low that follows, and that step kicks the bias (about 6 mV on vbn at ss_125C_1v71), which
-# the bypassed filter needs about 170 ns to shed before fast may fall
-BAND_RESET, CODE_RESET = 2, 512
+T_ALIGN = 16.3               # REF cycles: the run stops here to place the first pulse
+CHECK_FROM = 11              # the start check begins at the loop's REF edge 11
+# tiavo_ctrl drives band 2 and code 512 after reset; the PRESET write of edge 5 replaces them
+# on the REF low that follows, and that step kicks the bias (about 6 mV on vbn at
+# ss_125C_1v71), which the bypassed filter needs about 170 ns to shed before fast may fall
 T_CODE = 5.5                 # REF edges: the preset band and code reach the core
 PRESET_ERR = 0.5             # edges: the ring's phase error at the first pulse
 BIAS_FAST_LOCK = 0           # bias filter in use (fast low) from N_FAST on, injection included
 C_OFF = 2                    # edge p + 2 is the detector's edge for pointer p
+N_PER = 13                   # ring periods timed before the stop at T_ALIGN
 # The ring's PRC zero (benches/blocks/ring_inject.sp) puts the pushed edge p 2.64 edges before
 # the pulse centre; the PPI decides 1 to 2 edges after its clock (benches/blocks/ppi_decode.sp):
 # its decoded edge is then about p + 4, so the pointer is the decoded edge - 4.
 PPI_OFS = 4
 P_DET = 0                    # the detector pair (ph2, ph6) is edge p + 2 for pointers 0 and 4
+N_REF_ERR = 6                # cycles before the mean step that set each side's lock point
 
 COSIM_LIB = os.path.join(ROOT, "build", "rtl", "tiavo_cosim.so")
 CTRL_RUN, CTRL_INJ, CTRL_TRACK, CTRL_FF = 0x1, 0x2, 0x4, 0x8
@@ -124,10 +149,9 @@ def block_nodes(block, inst):
     return [f"xcore.{inst}.{n}" for n in nodes]
 
 
-# Nodes preset in the loop run from their mean in the tune's start pass, held ring: every
-# node of the bias, whose filter holds its state for tens of microseconds, and of the held
-# ring with its eight outputs, so that the loop's ring waits for its release in the state
-# the start pass released it from (with uic a node left out starts at 0 V).
+# Nodes preset in the loop run from the held ring's operating point (preset_op): every node
+# of the bias, whose filter holds its state for tens of microseconds, and of the held ring
+# with its eight outputs (with uic a node left out starts at 0 V).
 PRESET_NODES = (["xcore.vbn", "xcore.vbp"] + block_nodes("bias", "xbias") +
                 block_nodes("ring", "xring") + [f"xcore.ph{k}" for k in range(8)])
 # vectors of the tune decks: the ring's eight nodes first, then the other preset nodes
@@ -150,8 +174,9 @@ def log(msg):
 def setup(args):
     """Return (run folder, header path, netlist path, vdd)."""
     if os.environ.get("SIGNOFF_DIR"):
-        if args.tag or args.stop_cycle:
-            raise BenchError("--tag and --stop-cycle are for bring-up only, never under signoff")
+        if args.tag or args.stop_cycle or args.supply_step:
+            raise BenchError("--tag, --stop-cycle and --supply-step are for bring-up and make "
+                             "targets only, never under signoff")
         d = os.environ["SIGNOFF_DIR"]
         hdr = os.environ["SIGNOFF_HEADER"]
         net = os.environ["SIGNOFF_NETLIST"]
@@ -375,10 +400,9 @@ def choose_code(d, hdr, net, vdd):
     b = below[-1]
     f_lo, f_hi = res[b][2], res[b + 1][2]
     c_est = BAND_CODE + (F_TARGET - f_lo) / ((f_hi - f_lo) / 512)
-    # A short pass, two codes 96 apart around the coarse estimate, gives K (MHz a code) and a
-    # first code for 600 MHz. Its readings still carry the start's tail (about 25 ns at
-    # typical, doc/notes/tune-settling.md), so the code is only a start: the start pass reads
-    # the ring at it as the loop runs it and moves the code along K.
+    # A short pass, two codes 96 apart around the coarse estimate, gives K (MHz a code) and
+    # the code for 600 MHz with the filter bypassed and REF off; the start check then reads
+    # the ring at that code as the loop runs it and moves the code along K.
     code = int(round(min(max(c_est, 48), 1023 - 48)))
     ca, cb = code - 48, code + 48
     fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine0")
@@ -392,70 +416,65 @@ def choose_code(d, hdr, net, vdd):
     return b, code, k_hz, fa + (code - ca) * k_hz
 
 
-def start_pass(d, hdr, net, vdd, band, code, t0, tag="start"):
-    """The ring released at the chosen code against a running REF, injection off.
-
-    This run is the loop run's first cycles shifted by START_SHIFT reference periods: the
-    logic's reset band and code until the preset reaches the core, the ring released
-    N_RELEASE cycles before REF edge n_first with fast high, and fast falling at the loop's
-    N_FAST edge. Only the phase between the ring and REF matters, so the run starts at the
-    loop's edge START_SHIFT, before the preset's step. Returns the ring's edges, the first pulse's
-    instant, the release, the mean of each preset node over the half cycle before the
-    release, and the ring's frequency over the two reference periods before the first
-    pulse."""
-    n_first = N_ARM + 1 - START_SHIFT
-    t_en = t0 + (n_first - N_RELEASE) * T_REF
-    # the logic's outputs follow the REF pin's edges by about 0.6 ns (buffers, d_cosim)
-    t_fast = t0 + (N_FAST - START_SHIFT) * T_REF + 0.6e-9
-    t_code = t0 + (T_CODE - START_SHIFT) * T_REF + 0.6e-9
-    t_stop = t0 + (n_first + 1) * T_REF
-    if not t0 < t_code < t_en < t_fast < t0 + (n_first - 1) * T_REF:
-        raise BenchError("start pass: code, release, fall of fast and first pulse out of order")
-    # the logic's reset band and code until the preset reaches the core, as in the loop
-    deck = tune_deck(hdr, net, vdd, [(BAND_RESET, CODE_RESET), (band, code)],
-                     [t_code * 1e9, (t_stop - t_code) * 1e9], start=(t0, t_en, t_fast))
-    dt = run_ngspice(d, f"tune_{tag}.sp", deck)
-    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
-    names = (TUNE_VECS +
-             ["v(xcore.ref_det)"])
-    w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"), names)
+def start_check(d, hdr, net, vdd, band, code):
+    """The ring at the chosen code as the loop runs it before its first pulse, injection off:
+    REF running, the ring released from its held operating point with the filter bypassed,
+    fast falling 1.75 cycles later, as at the loop's edges 12.25 and 14. Returns its
+    frequency over the 1.5 reference periods that end where the loop's first pulse comes."""
+    t0 = 0.15e-9
+    t_en = t0 + (N_ARM + 1 - N_RELEASE - CHECK_FROM) * T_REF
+    t_fast = t0 + (N_FAST - CHECK_FROM) * T_REF + 0.6e-9
+    t_stop = t0 + (N_ARM + 1 - CHECK_FROM) * T_REF
+    deck = tune_deck(hdr, net, vdd, [(band, code)], [t_stop * 1e9], start=(t0, t_en, t_fast))
+    dt = run_ngspice(d, "tune_start.sp", deck)
+    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, "tune_start.dat"))
+    w = ms.read_wrdata(os.path.join(d, "tune_start.dat"), TUNE_VECS + ["v(xcore.ref_det)"])
     t = w["time"]
-    held = (t >= t_en - T_REF / 2) & (t <= t_en)
-    preset = {n: float(w[f"v({n})"][held].mean()) for n in PRESET_NODES}
-    events = ms.edge_events(t, [w[f"v(xcore.ph{k})"] for k in range(8)], t0=t_en + 2e-9)
-    t_ref = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
-    t_ref = t_ref[t_ref > t0]
-    if len(t_ref) < n_first + 1:
-        raise BenchError(f"tune start: {len(t_ref)} detector clock edges, {n_first + 1} needed")
-    t_first = t_ref[n_first]
-    # the two reference periods before the first pulse, after the fall of fast and the
-    # start's own tail (about 25 ns at typical)
-    x = events[0][(events[0] > t_first - 2 * T_REF) & (events[0] <= t_first)]
-    if t_first - 2 * T_REF < t_fast or len(x) < 8 * 20:
-        raise BenchError(f"tune start: {len(x)} ring edges in the two periods before the "
-                         "first pulse, or fast falls inside them")
-    f_start = (len(x) - 1) / (x[-1] - x[0]) / 8
-    log(f"tune {tag}: release {t_en*1e9:.3f} ns, fast falls {t_fast*1e9:.3f} ns, "
-        f"{f_start/1e6:.3f} MHz over the two periods before edge {n_first} ({dt:.0f} s)")
-    return {"events": events, "t_first": t_first, "t_en": t_en, "preset": preset,
-            "f": f_start}
+    x = ms.diff_crossings(t, w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
+    x = x[x >= t_stop - 1.5 * T_REF]
+    if len(x) < 16:
+        raise BenchError(f"start check: {len(x)} ring periods in its last 1.5 reference periods")
+    f = (len(x) - 1) / (x[-1] - x[0])
+    log(f"start check: band {band} code {code}, {f/1e6:.3f} MHz with fast low and REF "
+        f"running ({dt:.0f} s)")
+    return f
 
 
-def preset_delay(start, df):
-    """Delay of the loop's release after the start pass's that puts the ring PRESET_ERR edges
-    early against the detector's pair at the first pulse, for a ring df (Hz) faster than the
-    start pass's: from its release on it gains 8 df (t_first - t_en) edges by then."""
-    gain = 8 * df * (start["t_first"] - start["t_en"])
-    return ms.release_delay(start["events"], start["t_first"],
-                            P_DET + C_OFF + PRESET_ERR - gain)
+def preset_op(d, hdr, net, vdd, band, code):
+    """DC operating point of the core with the ring held at the chosen band and code, the
+    bias on with its filter bypassed and REF low: the values the loop run starts from."""
+    lines = [deck_head("Tiavo loop bench: the held ring's operating point", hdr, net, vdd)]
+    for name, lvl in [("l_ppi_en", 0), ("l_bias_en", 1), ("l_ring_en", 0), ("l_bias_fast", 1),
+                      ("l_w0", 0), ("l_w1", 1)] + [(f"l_sel{k}", 0) for k in range(8)]:
+        lines.append(f"V{name} {name} 0 {vdd if lvl else 0}")
+    lines.append("Vref ref_in 0 0")
+    names = [f"l_band{k}" for k in range(3)] + [f"l_dac{k}" for k in range(10)]
+    for nm, lv in zip(names, bits(band, 3) + bits(code, 10)):
+        lines.append(f"V{nm} {nm} 0 {lv * vdd}")
+    lines.append(".option klu")
+    lines.append(".control\nset num_threads=1\nop\n" +
+                 "\n".join(f"print v({n})" for n in PRESET_NODES) + "\n.endc\n.end\n")
+    dt = run_ngspice(d, "preset_op.sp", "\n".join(lines))
+    got = {}
+    with open(os.path.join(d, "preset_op.log")) as f:
+        for ln in f:
+            w = ln.split()
+            if len(w) == 3 and w[1] == "=" and w[0].startswith("v(") and w[0].endswith(")"):
+                got[w[0][2:-1].lower()] = float(w[2])
+    missing = [n for n in PRESET_NODES if n.lower() not in got]
+    if missing:
+        raise BenchError(f"preset_op: no value for {missing[:3]} (see preset_op.log)")
+    log(f"preset: the held ring's operating point at band {band} code {code} ({dt:.0f} s)")
+    return {n: got[n.lower()] for n in PRESET_NODES}
 
 
 # ----------------------------------------------------------------------------------------
 # 2. loop
 
 
-def reg_writes(band, code, kff_q4):
-    """(REF edge, addr, data) register writes, each sampled at that REF rising edge.
+def reg_writes(band, code, kff_q4, n_settle, n_int):
+    """(REF edge, addr, data) register writes, each sampled at that REF rising edge; the mean
+    step begins n_settle + n_int cycles after the first pulse.
 
     rst_n is released 1.5 cycles after the first REF edge; the logic's internal reset ends
     at the second rising edge after that (edge 3), so writes start at edge 4. The first
@@ -474,7 +493,7 @@ def reg_writes(band, code, kff_q4):
     n_inj = N_ARM + 1
     if len({c for c, _, _ in w}) != len(w) or N_FAST + 1 >= N_ARM:
         raise BenchError("register writes: one write an edge, KFF before the arming write")
-    n_step = n_inj + N_SETTLE + N_INT                  # edge that samples CTRL.spread
+    n_step = n_inj + n_settle + n_int                  # edge that samples CTRL.spread
     w += [(n_step - 1, 2, MSTEP_CODE & 0xFFFF),       # MSTEP, no effect until spread is set
           (n_step, 0, ctrl | CTRL_SPREAD)]            # CTRL.spread: the mean step begins
     return w, n_inj, n_step
@@ -516,7 +535,31 @@ TO_CORE = {f"band{k}" for k in range(3)} | {f"dac{k}" for k in range(10)} | \
     {f"sel{k}" for k in range(8)} | {"w0", "w1", "ppi_en", "bias_fast"}
 
 
-def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code):
+def align_script(vdd, t0):
+    """Control lines run where the loop stops at T_ALIGN, after the REF edge of the arming
+    write and before REF falls: they read the ring's period after fast's fall and its last
+    edge 0, and delay REF from its next fall on by the part of a ring period that puts the ring
+    PRESET_ERR edges early on the detector's pair (edge P_DET + C_OFF) at the first pulse.
+    Only REF's phase moves; the ring, its bias and the logic run on as they are."""
+    t_per0 = t0 + (N_FAST + 1) * T_REF          # one cycle after fast falls
+    td = max(t0 - 0.1e-9, 0)
+    target = (P_DET + C_OFF + PRESET_ERR) / 8
+    return (
+        "let dph = v(xcore.ph0) - v(xcore.ph4)\n"
+        "meas tran al_ta when dph=0 rise=last\n"
+        f"meas tran al_tb when dph=0 rise=1 td={t_per0:.6e}\n"
+        f"meas tran al_tc when dph=0 rise={1 + N_PER} td={t_per0:.6e}\n"
+        f"meas tran al_tr when v(xcore.ref_det)={vdd / 2} rise=last\n"
+        f"let al_per = (al_tc - al_tb) / {N_PER}\n"
+        f"let al_x = {target} * al_per - (al_tr + {T_REF:.6e} - al_ta)\n"
+        "let al_delta = al_x - al_per * floor(al_x / al_per)\n"
+        f"let al_td = {td:.6e} + al_delta\n"
+        "echo \"align: period $&al_per ref_det $&al_tr edge0 $&al_ta delay $&al_delta\"\n"
+        f"alter @vrefsrc[pulse] = [ 0 {vdd} $&al_td 200p 200p {T_REF / 2 - 200e-12:.6e} "
+        f"{T_REF:.6e} ]\n")
+
+
+def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code, supply=None):
     # d_cosim takes the first node of each list as the vector's top bit
     din = (["dref", "drst", "ddiv8", "dearly"] + [f"dppi{k}" for k in range(8)] +
            [f"daddr{k}" for k in range(4)] + [f"dwd{k}" for k in range(16)] + ["dwe"])[::-1]
@@ -524,6 +567,14 @@ def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code)
     lout = [f"l_{n}" if n in TO_CORE else n for n in DOUT]
     lines = [deck_head("Tiavo loop bench: the transistor loop with its logic in d_cosim",
                        hdr, net, vdd)]
+    if supply:
+        # make supply-step: both supplies step by dv at t_s with a 1 ns edge
+        t_s, dv = supply
+        pwl = f"PWL(0 {vdd} {t_s:.6e} {vdd} {t_s + 1e-9:.6e} {vdd + dv})"
+        lines[0] = (lines[0].replace(f"Vdda vdda 0 {vdd}\n", f"Vdda vdda 0 {pwl}\n")
+                    .replace(f"Vddd vddd 0 {vdd}\n", f"Vddd vddd 0 {pwl}\n"))
+        if pwl not in lines[0]:
+            raise BenchError("supply step: no supply sources in the deck's head")
     lines.append(ref_source(vdd, t0))
     lines.append(f"""* ring held by the bench until its preset release, bias on from the start, through the
 * core's enable buffers
@@ -567,13 +618,97 @@ Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
     cond = " | ".join(f"(chk_{n} {'<' if v else '>'} {vdd/2})" for n, v in zip(nodes, want))
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\n"
-                 f"stop when time > {t_check + 0.2e-9:.6e}\nrun\n" + "\n".join(check) + "\n"
+                 f"stop when time > {t0 + T_ALIGN * T_REF:.6e}\nrun\n" + "\n".join(check) + "\n"
                  f"if {cond}\n  echo \"logic_check: the logic did not drive the written "
                  f"band {band} and code {code}\"\n  quit\nend\n"
-                 "echo \"logic_check: band and code as written\"\n"
+                 "echo \"logic_check: band and code as written\"\n" +
+                 align_script(vdd, t0) +
                  "delete all\nresume\n"
                  f"wrdata loop.dat {' '.join(vecs)}\n.endc\n.end\n")
     return "\n".join(lines), vecs
+
+
+# ----------------------------------------------------------------------------------------
+# 3. the model run of the two-run form
+
+
+def model_script(writes):
+    """tiavo_model_run's script for the loop's register writes; returns (lines, the model
+    cycle that samples each write). The model holds its reset for M_BIAS cycles, with the
+    bias on, as the loop run starts with the bias preset; model cycle c + M_BIAS - 1 is then
+    the loop's REF edge c. A write takes a whole cycle of its bus, so writes on consecutive
+    edges are spread two cycles apart, and every later write moves with them."""
+    lines = [f"{M_BIAS} rst 1", "0 rj 0"]
+    now, shift, at = M_BIAS, M_BIAS - 1, []
+    for c, addr, data in writes:
+        s = max(c + shift, now + 2)
+        shift = s - c
+        lines.append(f"{s - now - 1} write {addr} {data}")
+        at.append(s)
+        now = s
+    return lines, at
+
+
+def model_rows(rec):
+    """Per-cycle arrays of a model log from its first pulse on: (cycle, phase, err, ptr)."""
+    cyc = rec["cycle"].astype(int)
+    if np.any(np.diff(cyc) != 1):
+        raise BenchError("the model log skips cycles")
+    first = np.flatnonzero(rec["pulse"] > 0)
+    if first.size == 0:
+        raise BenchError("the model run never fired an injection pulse")
+    k0 = int(first[0])
+    if np.any(rec["pulse"][k0:] <= 0) or np.any(rec["pointer"][k0:] < 0):
+        raise BenchError("the model's pulses stop after the first")
+    return cyc[k0:], rec["phase"][k0:], rec["offset"][k0:], rec["pointer"][k0:]
+
+
+def model_compare(d, hdr, net, vdd, corner):
+    """The settling run of the two-run form: the model bench's block decks at this corner, in
+    this run, fitted into the model (benches/model.py), then the model from reset through the
+    loop's register writes at its own 600 MHz code, K and PPI offset, with the plan's full
+    windows (M_SETTLE, M_INT, M_STEP) and no random jitter. Writes model_run.json: its lock
+    verdict and its error against the commanded mean phase after the mean step."""
+    import model
+    md = os.path.join(d, "model")
+    os.makedirs(md, exist_ok=True)
+    p, cpu = model.measure_blocks(md, hdr, net)
+    params = os.path.join(md, "model_params.txt")
+    model.write_params(params, p, vdd, f"written by benches/loop.py, loop bench run at "
+                                       f"{corner} ({vdd} V), schematic")
+    band, code = int(p["band600"]), int(p["code600"])
+    kff_q4 = int(round(6.25 / p["lsb_mhz"] * 16))
+    writes, _, _ = reg_writes(band, code, kff_q4, M_SETTLE, M_INT)
+    writes = [(c, a, (P_DET << 3) | model.ppi_offset(p) if a == 5 else v) for c, a, v in writes]
+    lines, at = model_script(writes)
+    n_step = at[-1]
+    lines += [f"{M_STEP + 2} mark 1", "0 end"]
+    (rec, marks, asserts), cpu["model"] = model.run_model(md, params, lines, 1)
+    if asserts:
+        raise BenchError(f"{asserts} model assertions failed (see {md}/model_run.log)")
+    cyc, phase, err, ptr = model_rows(rec)
+    n_inj = int(cyc[0])
+    k_int0, k_step = M_SETTLE, n_step - n_inj      # indices from the first pulse
+    if k_step - k_int0 < M_INT or k_step + M_STEP + 1 > len(cyc):
+        raise BenchError(f"model run: first pulse at cycle {n_inj}, mean step at {n_step}, "
+                         f"{len(cyc)} cycles from the first pulse")
+    epc = np.diff(phase)
+    # the first pulse has no earlier pointer: its period lies before both windows
+    steps = np.nan_to_num(ms.period_steps(ptr), nan=0.0)
+    locked, info = ms.lock_verdict(epc, err[:-1], steps[:-1], (k_int0, k_step),
+                                   (k_step, k_step + M_STEP))
+    e, k1 = ms.mean_phase_error(err, ptr, k_step, MSTEP_CODE / 4096, N_REF_ERR)
+    moves = np.cumsum(ms.period_steps(ptr[k_step:])[1:])
+    out = {"locked": locked, "n_inj": n_inj, "n_step": n_step, "band": band, "code": code,
+           "kff_q4": kff_q4, "e": list(map(float, e[:M_STEP])), "k1": k1,
+           "moves": list(map(float, moves[:M_STEP])),
+           "info": {k: float(v) for k, v in info.items()},
+           "cpu_s": float(sum(cpu.values()))}
+    with open(os.path.join(d, "model_run.json"), "w") as f:
+        json.dump(out, f, indent=1)
+    log(f"model run: first pulse at its cycle {n_inj}, mean step at {n_step}, locked = "
+        f"{locked}, {out['cpu_s']:.0f} s CPU (block decks and model)")
+    return out
 
 
 def main():
@@ -587,6 +722,9 @@ def main():
     ap.add_argument("--tag", default="", help="bring-up only: a suffix for the run folder")
     ap.add_argument("--remeasure", action="store_true",
                     help="bring-up only: measure the last run's waveforms again, no simulation")
+    ap.add_argument("--supply-step", type=float, default=0.0, metavar="VOLTS",
+                    help="make supply-step only: no model run and no mean step; both supplies "
+                         "step by VOLTS (1 ns edge) where the mean step would begin")
     args = ap.parse_args()
     t_start = time.time()
     if args.remeasure:
@@ -614,47 +752,42 @@ def main():
     print(f"cal_f_mhz = {f_code/1e6:.3f}")
     print(f"lsb_mhz = {k_hz/1e6:.4f}")
 
+    # the model's run on the same register writes (the two-run form's settling run)
+    temp = float(os.environ.get("SIGNOFF_TEMP", ch_temp(args.corner)))
+    if not args.supply_step:
+        model_compare(d, hdr, net, vdd, f"{args.corner} ({temp} C)")
+
+    # The tune reads the ring with its filter bypassed and REF off; the start check reads it
+    # as the loop runs it, and the code moves along K by the difference.
+    f_start = start_check(d, hdr, net, vdd, band, code)
+    shift = int(round((F_TARGET - f_start) / k_hz))
+    if abs(shift) > 64:
+        raise BenchError(f"start check: {f_start/1e6:.3f} MHz is {shift} codes from 600 MHz")
+    code = min(max(code + shift, 0), 1023)
+    print(f"loop_code = {code}")
+
     # First REF edge at once, so that the logic's reset values (bias on, fast) reach the
     # core within its first nanosecond (doc/notes/loop-swaps.md, run 5d).
     t0 = 0.15e-9
-    start = start_pass(d, hdr, net, vdd, band, code, t0)
-    print(f"start_f_mhz = {start['f']/1e6:.3f}")
-    # The tune reads the ring with its filter bypassed, REF off and the start's tail in its
-    # readings; the start pass reads it as the loop will run it, REF on and fast low. The
-    # code moves along K by the difference, and the release moves by the phase that the
-    # ring gains at the new code between its release and the first pulse.
-    shift = int(round((F_TARGET - start["f"]) / k_hz))
-    if abs(shift) > 16:
-        # K from the short pass can be some percent off, so a move of more than 16 codes
-        # is checked by a second start pass at the moved code, whose slope gives K again
-        code2 = min(max(code + shift, 0), 1023)
-        start2 = start_pass(d, hdr, net, vdd, band, code2, t0, "start2")
-        print(f"start2_f_mhz = {start2['f']/1e6:.3f}")
-        if code2 == code:
-            raise BenchError(f"start pass: code {code} cannot move by {shift} codes")
-        k_hz = (start2["f"] - start["f"]) / (code2 - code)
-        if k_hz <= 0:
-            raise BenchError(f"start pass: the ring does not speed up from code {code} to "
-                             f"{code2} ({start['f']:.0f} -> {start2['f']:.0f} Hz)")
-        start, code = start2, code2
-        shift = int(round((F_TARGET - start["f"]) / k_hz))
-    code = min(max(code + shift, 0), 1023)
-    delay = preset_delay(start, shift * k_hz)
-    preset = start["preset"]
-    print(f"loop_code = {code}")
-    print(f"loop_lsb_mhz = {k_hz/1e6:.4f}")
+    preset = preset_op(d, hdr, net, vdd, band, code)
     kff = 6.25e6 / k_hz                     # codes per edge of mean step
     kff_q4 = int(round(kff * 16))
     if not 0 < kff_q4 < 65536:
         raise BenchError(f"feed-forward gain out of range: {kff}")
-    writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4)
-    t_en = t0 + (n_inj_plan - N_RELEASE) * T_REF + delay
+    writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4, N_SETTLE, N_INT)
+    supply = None
+    if args.supply_step:
+        # integer mode throughout: the supplies step where the mean step would begin
+        writes = writes[:-2]
+        supply = (t0 + n_step * T_REF + 0.25 * T_REF, args.supply_step)
+    t_en = t0 + (n_inj_plan - N_RELEASE) * T_REF
     t_check = t0 + (N_ARM - 0.25) * T_REF
-    n_end = args.stop_cycle or (n_step + N_STEP + 2)
+    n_end = args.stop_cycle or (n_step + (N_SUPPLY if args.supply_step else N_STEP) + 2)
     t_end = t0 + n_end * T_REF
     stim = os.path.join(d, "stimulus.txt")
     stimulus(stim, t0, writes)
-    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code)
+    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code,
+                           supply)
     dt = run_ngspice(d, "loop.sp", deck)
     with open(os.path.join(d, "loop.log")) as f:
         logtext = f.read()
@@ -663,9 +796,17 @@ def main():
         raise BenchError("the logic did not answer its register writes within "
                          f"{t_check*1e9:.0f} ns: {bad or 'no check line in loop.log'}")
     print(f"loop_sim_s = {dt:.0f}")
+    align = [ln.split() for ln in logtext.splitlines() if ln.startswith("align:")]
+    if len(align) != 1 or len(align[0]) != 9:
+        raise BenchError(f"no alignment line in loop.log: {align}")
+    per, delta = float(align[0][2]), float(align[0][8])
+    if not (0.9 / F_TARGET < per < 1.1 / F_TARGET and 0 <= delta < per):
+        raise BenchError(f"alignment: ring period {per:.4e} s, REF delay {delta:.4e} s")
+    print(f"start_f_mhz = {1e-6 / per:.3f}")
+    print(f"ref_delay_ps = {delta * 1e12:.1f}")
 
     run = {"vdd": vdd, "vecs": vecs, "n_inj_plan": n_inj_plan, "n_step": n_step, "t0": t0,
-           "t_en": t_en, "t_start": t_start}
+           "t_en": t_en, "t_start": t_start, "supply_step": args.supply_step}
     with open(os.path.join(d, "run.json"), "w") as f:
         json.dump(run, f)
     return measure_run(d, run)
@@ -673,6 +814,50 @@ def main():
 
 def info_median(info):
     return info["err_median"]
+
+
+def codes_at(w, t, vdd, t_ref, k0, n):
+    """The DAC code at reference instants k0 .. k0 + n - 1, from the logic's DAC lines."""
+    tt = t_ref[k0:k0 + n]
+    return sum((np.interp(tt, t, w[f"v(l_dac{k})"]) > vdd / 2).astype(int) << k
+               for k in range(10))
+
+
+def measure_supply(run, epc, err, codes, n_int0, n_int1, n_s0, k0, t_start):
+    """make supply-step: the loop in integer mode through a step of both supplies at cycle
+    n_s0; epc, err and codes are indexed from cycle k0. Prints the step, the cycles after it
+    whose edge count is off 96 by half an edge or more, the slips (the error against the
+    pointer wrapping round the ring), the largest move of the phase error from the integer
+    window's lock point, the DAC's move, and the lock verdicts of the integer window alone
+    and through the cycles after the step."""
+    n_s1 = min(n_s0 + N_SUPPLY, k0 + len(epc))
+    e = np.asarray(epc[n_s0 - k0:n_s1 - k0])
+    x = np.asarray(err[n_s0 - k0:n_s1 - k0 + 1])
+    ref = np.asarray(err[n_int0 - k0:n_int1 - k0])
+    x0 = ref[0] + float(np.median(ms._wrap8(ref - ref[0])))
+    moved = ms._wrap8(x - x0)
+    off = [n_s0 + i for i, v in enumerate(e) if abs(v - ms.EDGES_PER_REF) >= 0.5]
+    # a slip: the error against the pointer wraps round the ring (a jump over 4 edges)
+    slips = int(np.sum(np.abs(np.diff(x)) > ms.EDGES / 2))
+    flat = np.zeros(len(epc))
+    w_int = (n_int0 - k0, n_int1 - k0)
+    locked_int, _ = ms.lock_verdict(epc, err[:len(epc)], flat, w_int, w_int)
+    locked, info = ms.lock_verdict(epc, err[:len(epc)], flat, w_int, (n_s0 - k0, n_s1 - k0))
+    print(f"supply_step_mv = {run['supply_step'] * 1e3:.0f}")
+    print(f"supply_off_cycles = {len(off)}")
+    print(f"supply_slips = {slips}")
+    print(f"supply_err_move_edges = {float(np.max(np.abs(moved))):.3f}")
+    print(f"supply_dac_move = {int(codes[n_s1 - k0 - 1] - codes[n_s0 - k0])}")
+    print(f"locked_integer = {locked_int}")
+    print(f"locked_through_step = {locked}")
+    log("edges a cycle after the step: " + " ".join(f"{v:.2f}" for v in e))
+    log("phase error after the step (edges, from the lock point): " +
+        " ".join(f"{v:+.3f}" for v in moved))
+    if off:
+        log(f"cycles off 96 edges by half an edge or more: {off}")
+    if t_start:
+        print(f"loop_run_s = {time.time() - t_start:.0f}")
+    return 0
 
 
 def measure_run(d, run):
@@ -693,7 +878,6 @@ def measure_run(d, run):
     t_ref = t_ref[(t_ref > run.get("t0", 2e-9)) & (t_ref < events[0][-1] - 1e-9)]
     # pointer of each pulse: the probe at each pulse centre
     def level(name, tt):
-        import numpy as np
         return (np.interp(tt, t, w[name]) > vdd / 2).astype(int)
     ptr = level("v(p0)", t_ref) + 2 * level("v(p1)", t_ref) + 4 * level("v(p2)", t_ref)
     acq = level("v(acq)", t_ref)
@@ -720,7 +904,7 @@ def measure_run(d, run):
     n_st0 = n_step
     n_st1 = min(n_st0 + N_STEP, len(epc))
     # spur, power, duty over the integer window (by time); the spur's window starts one cycle
-    # earlier, so that it holds 21 whole reference periods and never falls a hair under 20
+    # earlier, so that it holds N_INT + 1 whole reference periods and never falls a hair short
     ta, tb = t_ref[n_int0 - 1], t_ref[min(n_int1, len(t_ref) - 1)]
     pw = ms.power_mw(t, w["i(vdda)"], vdd, t_ref[n_int0], tb)
     sel_t = (t >= t_ref[n_int0]) & (t <= tb)
@@ -742,10 +926,35 @@ def measure_run(d, run):
     # loop settles to (the integer window's median error)
     print(f"init_err_edges = {err[n_inj - k0]:.3f}")
     print(f"init_offset_edges = {float((err[n_inj - k0] - info_median(info) + 4) % 8 - 4):.3f}")
-    print(f"locked = {locked}")
+    if run.get("supply_step"):
+        return measure_supply(run, epc_k, err, codes_at(w, t, vdd, t_ref, k0, len(err)),
+                              n_int0, n_int1, n_st0, k0, t_start)
+    # the two-run form: the transistor run's windows and the model's full ones
+    mpath = os.path.join(d, "model_run.json")
+    if not os.path.isfile(mpath):
+        raise BenchError("no model_run.json: the model run of the two-run form is missing")
+    with open(mpath) as f:
+        mod = json.load(f)
+    print(f"locked_transistors = {locked}")
+    print(f"locked_model = {mod['locked']}")
+    print(f"locked = {1 if locked and mod['locked'] else 0}")
+    # agreement (C3): e against the commanded mean phase after the mean step, both sides on
+    # the same MASH sequence, each from its own lock point
+    m_step = MSTEP_CODE / 4096
+    e_tr, k1 = ms.mean_phase_error(err, ptr[k0:k0 + len(err)], n_step - k0, m_step, N_REF_ERR)
+    moves = list(np.cumsum(ms.period_steps(ptr[n_step:k0 + len(err)])[1:]))
+    n_cmp = min(N_STEP, len(e_tr), len(mod["e"]))
+    if k1 != mod["k1"] or moves[:n_cmp - 1] != mod["moves"][:n_cmp - 1]:
+        raise BenchError("model and transistors do not step on the same MASH sequence: "
+                         f"first move {mod['k1']} and {k1} cycles after the step, moves "
+                         f"{mod['moves'][:n_cmp - 1]} and {moves[:n_cmp - 1]}")
+    e_mod = np.array(mod["e"][:n_cmp])
+    print(f"step_err_pct = {ms.step_err_pct(e_mod, e_tr[:n_cmp]):.1f}")
+    log("e after the mean step, transistors: " + " ".join(f"{x:+.3f}" for x in e_tr[:n_cmp]))
+    log("e after the mean step, model:       " + " ".join(f"{x:+.3f}" for x in e_mod))
     # phase kick of each tracking step of the DAC, from the first pulse to the integer
     # window's end (the feed-forward's step at the mean step is the step window's own)
-    codes = sum(level(f"v(l_dac{k})", t_ref[k0:k0 + len(err)]) << k for k in range(10))
+    codes = codes_at(w, t, vdd, t_ref, k0, len(err))
     kicks = ms.dac_kicks(err, codes, (n_inj + 1 - k0, n_int1 - 1 - k0))
     print(f"dac_steps = {len(kicks)}")
     if kicks:

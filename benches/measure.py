@@ -230,28 +230,6 @@ def ring_phase(events, t):
     return np.interp(t, times, phase)
 
 
-def release_delay(events, t_at, target):
-    """Delay of a ring's start that puts its phase at t_at on target (mod 8 edges).
-
-    events are the ring's edges in a run started at some instant; the same ring started
-    delta later has phase ring_phase(events, t_at - delta) at t_at. The smallest delta >= 0
-    with that phase equal to target + 8 m (m an integer) is returned, in seconds.
-    """
-    times, phase = _unwrapped(events)
-    t_at = float(t_at)
-    if not np.isfinite(t_at) or not np.isfinite(target):
-        raise MeasureError("release_delay: t_at and target must be finite")
-    if not times[0] <= t_at <= times[-1]:
-        raise MeasureError(f"release_delay: {t_at:.6e} s is outside the edges "
-                           f"[{times[0]:.6e}, {times[-1]:.6e}] s")
-    now = float(np.interp(t_at, times, phase))
-    want = target + EDGES * np.floor((now - target) / EDGES)
-    if want < phase[0]:
-        raise MeasureError("release_delay: the run starts less than one ring period "
-                           "before t_at")
-    return t_at - float(np.interp(want, phase, times))
-
-
 def edges_per_cycle(events, t_ref):
     """Ring edges between consecutive reference instants (96 in integer mode)."""
     t_ref = _finite("t_ref", t_ref)
@@ -380,6 +358,56 @@ def dac_kicks(err, codes, window):
             raise MeasureError(f"period {n}: no period without a DAC step beside it")
         out.append((n, int(codes[n + 1] - codes[n]), float(diff[n] - np.mean(base))))
     return out
+
+
+# ---------------------------------------------------------------------------- agreement
+
+def mean_phase_error(err, ptr, step_at, m, n_ref):
+    """Phase error against the commanded mean phase from the mean step on, in edges (C3).
+
+    err[n] is the pre-injection error at reference instant n against the pointer ptr[n] (as
+    pre_injection_error gives it, + = ring early), so the ring's phase on the reference grid
+    is err[n] plus the pointer, unwrapped. The commanded mean phase moves m edges a cycle,
+    counted from the cycle before the pointer's first move at or after step_at (the MASH's
+    first output is that move). Both are taken from the lock point: the median of err over
+    the n_ref cycles before step_at, on the circle. Returns (e, k1): e[k] for cycle
+    step_at + k up to the last, and k1 the pointer's first move as a cycle after step_at.
+    """
+    err = _finite("err", err)
+    ptr = _finite("ptr", ptr)
+    if err.shape != ptr.shape:
+        raise MeasureError(f"err has {err.size} values for {ptr.size} pointers")
+    if np.any(ptr != np.round(ptr)) or np.any((ptr < 0) | (ptr >= EDGES)):
+        raise MeasureError("ptr: each pointer must be an integer 0..7")
+    if not np.isfinite(m) or m == 0:
+        raise MeasureError(f"mean step {m}: must be finite and not 0")
+    if n_ref < 1 or step_at - n_ref < 0 or step_at + 2 > err.size:
+        raise MeasureError(f"step at cycle {step_at} with {n_ref} reference cycles: outside "
+                           f"cycles [0, {err.size})")
+    ref = err[step_at - n_ref:step_at]
+    x0 = ref[0] + float(np.median(_wrap8(ref - ref[0])))
+    r = _wrap8(err[step_at:] - x0)
+    moves = np.concatenate(([0.0], np.cumsum(_wrap8(np.diff(ptr[step_at:])))))
+    nz = np.flatnonzero(moves != 0)
+    if nz.size == 0:
+        raise MeasureError(f"the pointer does not move after the mean step at cycle {step_at}")
+    k1 = int(nz[0])
+    k = np.arange(r.size)
+    mean = m * np.maximum(k - k1 + 1, 0)
+    return r + moves - mean, k1
+
+
+def step_err_pct(e_model, e_tr):
+    """100 max|e_model - e_tr| / max|e_tr| over the cycles given (the agreement row)."""
+    e_model = _finite("e_model", e_model)
+    e_tr = _finite("e_tr", e_tr)
+    if e_model.shape != e_tr.shape or e_tr.size < 2:
+        raise MeasureError(f"e_model has {e_model.size} cycles for {e_tr.size}; need the same "
+                           "number, at least two")
+    peak = float(np.max(np.abs(e_tr)))
+    if peak == 0:
+        raise MeasureError("the transistor run's error is zero over the window")
+    return 100.0 * float(np.max(np.abs(e_model - e_tr))) / peak
 
 
 # ---------------------------------------------------------------------------- clock, power

@@ -143,7 +143,9 @@ The table lists the cases found by reading the plan again.
      - medium
      - e is taken against the commanded mean phase (96 + m edges a cycle), same MASH
        sequence on both sides.
-     - ``step_err_pct`` in the loop bench: not built yet (``tiavo:spec:agreement``).
+     - ``step_err_pct`` in the loop bench (``measure.mean_phase_error``, with tests): 57.7,
+       117.0 and 69.6 % at tt, ss and ff (run l8), against 20: not met
+       (``doc/notes/agreement-step.md``). Open (``tiavo:spec:agreement``).
 
 4. Faults of the first transistor loop (R13 to R21, R27 to R29)
 ---------------------------------------------------------------
@@ -210,9 +212,11 @@ The table lists the faults found in the first loop on transistors.
    * - R20
      - The transistor loop overflows CI (32 to 87 min a corner).
      - high
-     - Ring released half an edge off, windows of 12, 20 and 24 cycles.
-     - Loop bench ``loop_run_s``: 50 to 61 minutes a corner with three corners side by side
-       (run l6), over the budget. Open (``loop_runtime``).
+     - The specification's two-run form: the transistor run with 6 cycles to settle, 20 in
+       integer mode and 10 after the mean step, the model run of the same writes with 12, 20
+       and 24; no start pass (REF's phase is set in the run, ``doc/notes/loop-ref-align.md``).
+     - Loop bench ``loop_run_s``: 2984, 2815 and 3243 s at tt, ss and ff with three corners
+       side by side (run l8), over the budget. Open (``loop_runtime``).
    * - R21
      - The README's commands do not set up a fresh machine.
      - medium
@@ -225,7 +229,9 @@ The table lists the faults found in the first loop on transistors.
        up while one-sided.
      - ``ring.sp`` prints ``df_dvdd_mhz_per_v`` (160 to 171 MHz/V, 8 MHz for 50 mV against a
        third of the hold range, 1.1 to 1.4 MHz: not met); logic bench ``supply_step``
-       fails (listed). Open (``supply_step``).
+       fails (listed); ``make supply-step`` on transistors at tt: -50 mV slips one ring
+       period in 14 cycles, +50 mV holds (runs supply_dn and supply_up,
+       ``doc/notes/ring-supply-sensitivity.md``). Open (``supply_step``).
    * - R28
      - The logic in d_cosim took none of its writes in one whole sign-off run.
      - high
@@ -277,7 +283,9 @@ The table lists the faults found in the revision.
      - The loop bench could not meet its 25 minutes with the full block set.
      - medium
      - The loop bench measures only what its comparison uses.
-     - Loop bench ``loop_run_s``.
+     - Not met: the model needs every parameter of its file, so the loop bench's model run
+       fits it from the model bench's whole block set (1061 to 1083 s of CPU a corner, run
+       l8). Loop bench ``loop_run_s``; open (``loop_runtime``).
    * - R26
      - The spur budget was summed wrongly.
      - medium
@@ -285,5 +293,5 @@ The table lists the faults found in the revision.
        further term: the detector's sampling switches and the PPI's flops load the ring
        differently in each half of REF (about -36.7 dBc each, opposite in sign, about
        -56 dBc together while the PPI runs; ``doc/notes/spur-ref-load.md``).
-     - Loop bench ``spur_dbc`` with ``fast`` low at every corner: -33.98, -34.44 and
-       -34.34 dBc at tt, ss and ff (run l6). Closed.
+     - Loop bench ``spur_dbc`` with ``fast`` low at every corner: -34.71, -32.83 and
+       -33.40 dBc at tt, ss and ff (run l8; -33.98, -34.44 and -34.34 in run l6). Closed.

@@ -64,6 +64,8 @@ module tiavo_model_run;
       $display("MODEL ERROR: no usable +params=FILE");
       $finish;
     end
+    // the corner's own supply, until a script's vdd command moves it
+    vdd = u_model.u_ring.vdd_nom;
     fd = $fopen(script, "r");
     log_fd = $fopen(log_path, "w");
     if (fd == 0 || log_fd == 0) begin

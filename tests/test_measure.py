@@ -449,44 +449,6 @@ def test_spur_window_and_carrier():
         m.spur_dbc(t, off, F, F_REF, 0.0, 24 * T_REF)
 
 
-# ---------------------------------------------------------------------------- release_delay
-
-def test_release_delay_known_phase():
-    # ring starting with edge 0 at 1 ns, 600 MHz: at 10 ns its phase is 9 ns * 8 / T edges
-    t = grid(20e-9)
-    ev = m.edge_events(t, ring(t, delay=1e-9))
-    t_at = 10e-9
-    now = (t_at - 1e-9) / (T / 8)
-    for target in (0.5, 3.25, 6.5):
-        d = m.release_delay(ev, t_at, target)
-        assert 0 <= d < T
-        # the phase the delayed ring has at t_at is the target, mod 8
-        got = m.ring_phase(ev, np.array([t_at - d]))[0]
-        assert abs(((got - target + 4) % 8) - 4) < 0.02
-        # and the delay is the phase difference over the edge rate
-        assert abs(d - ((now - target) % 8) * T / 8) < 0.02 * T / 8
-
-
-def test_release_delay_sign():
-    # a target just below the present phase needs a short delay, not a period less one edge
-    t = grid(20e-9)
-    ev = m.edge_events(t, ring(t, delay=1e-9))
-    now = float(m.ring_phase(ev, np.array([10e-9]))[0])
-    assert m.release_delay(ev, 10e-9, now - 0.5) == pytest.approx(0.5 * T / 8, rel=0.05)
-    assert m.release_delay(ev, 10e-9, now + 0.5) == pytest.approx(7.5 * T / 8, rel=0.05)
-
-
-def test_release_delay_bad_inputs():
-    t = grid(20e-9)
-    ev = m.edge_events(t, ring(t, delay=1e-9))
-    with pytest.raises(MeasureError):
-        m.release_delay(ev, 30e-9, 0.5)          # after the last edge
-    with pytest.raises(MeasureError):
-        m.release_delay(ev, 10e-9, float("nan"))
-    with pytest.raises(MeasureError):
-        m.release_delay(ev, ev[0][1] + 1e-12, 0.5)   # under a period of run before it
-
-
 # ---------------------------------------------------------------------------- DAC kicks
 
 def kick_case():
@@ -543,3 +505,108 @@ def test_dac_kicks_bad_input():
     err[5] = np.nan
     with pytest.raises(MeasureError, match="non-finite"):
         m.dac_kicks(err, codes, (2, 20))
+
+
+# ---------------------------------------------------------------------------- agreement
+
+def _mash_path(n, m, start):
+    """Pointers 0..7 of a first-order path with mean step m a cycle from cycle start on."""
+    acc, p, ptr = 0.0, 0, []
+    for k in range(n):
+        if k >= start:
+            acc += m
+            p += int(np.floor(acc - p))      # the whole edges owed so far
+        ptr.append(p % 8)
+    return np.array(ptr, float)
+
+
+def test_mean_phase_error_follows_the_pointer():
+    # a ring locked 0.3 edge early that follows its pointer exactly: the error against the
+    # commanded mean is the pointer's path minus m per cycle from its first move
+    ptr = _mash_path(20, -0.5, 11)
+    err = np.full(20, 0.3)
+    e, k1 = m.mean_phase_error(err, ptr, 10, -0.5, 4)
+    assert k1 == 1
+    moves = np.concatenate(([0.0], np.cumsum(m._wrap8(np.diff(ptr[10:])))))
+    want = moves - (-0.5) * np.arange(10)
+    assert np.allclose(e, want)
+    assert np.all(np.abs(e) <= 1.0)
+
+
+def test_mean_phase_error_known_lag():
+    # the pointer steps -1 every other cycle; a ring that lags 0.2 edge behind every move
+    # reads err 0.2 (early against the moved pointer) on the cycles of a move
+    ptr = np.array([3, 3, 3, 3, 3, 2, 2, 1, 1, 0, 0], float)
+    err = np.array([0.1] * 5 + [0.3, 0.1, 0.3, 0.1, 0.3, 0.1])
+    e, k1 = m.mean_phase_error(err, ptr, 4, -0.5, 3)
+    assert k1 == 1
+    # cycle 5 (k = 1): r = 0.2, moved -1, commanded -0.5: e = 0.2 - 1 + 0.5 = -0.3
+    assert e[1] == pytest.approx(-0.3)
+    # cycle 6 (k = 2): r = 0, moved -1, commanded -1: e = 0
+    assert e[2] == pytest.approx(0.0)
+    assert e[0] == pytest.approx(0.0)
+
+
+def test_mean_phase_error_sign_of_m():
+    # the same pointer path read against a mean of the wrong sign is far off
+    ptr = _mash_path(30, -0.48, 11)
+    err = np.zeros(30)
+    good, _ = m.mean_phase_error(err, ptr, 10, -0.48, 4)
+    bad, _ = m.mean_phase_error(err, ptr, 10, 0.48, 4)
+    assert np.max(np.abs(good)) < 1.0
+    assert np.max(np.abs(bad)) > 8.0
+
+
+def test_mean_phase_error_lock_point_on_the_wrap():
+    # a lock point at the wrap (+3.9 / -4.1) must not read as an 8-edge error
+    ptr = _mash_path(16, -0.5, 9)
+    err = np.array([3.95, -3.95] * 8)
+    e, _ = m.mean_phase_error(err, ptr, 8, -0.5, 4)
+    assert np.max(np.abs(e)) < 1.2
+
+
+def test_mean_phase_error_bad_input():
+    ptr = _mash_path(12, -0.5, 7)
+    err = np.zeros(12)
+    with pytest.raises(MeasureError):
+        m.mean_phase_error(err[:-1], ptr, 6, -0.5, 3)          # lengths differ
+    with pytest.raises(MeasureError):
+        m.mean_phase_error(err, ptr, 2, -0.5, 3)               # too few cycles before
+    with pytest.raises(MeasureError):
+        m.mean_phase_error(err, ptr + 0.5, 6, -0.5, 3)         # not a pointer
+    with pytest.raises(MeasureError):
+        m.mean_phase_error(np.zeros(12), np.zeros(12), 6, -0.5, 3)   # pointer never moves
+    bad = err.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasureError):
+        m.mean_phase_error(bad, ptr, 6, -0.5, 3)
+    with pytest.raises(MeasureError):
+        m.mean_phase_error(err, ptr, 6, float("nan"), 3)
+
+
+def test_step_err_pct_known():
+    e_tr = np.array([0.0, -0.5, 0.25, -0.25])
+    assert m.step_err_pct(e_tr, e_tr) == 0.0
+    # model off by 0.1 edge at one cycle: 100 * 0.1 / 0.5
+    e_mod = e_tr + np.array([0.0, 0.0, 0.1, 0.0])
+    assert m.step_err_pct(e_mod, e_tr) == pytest.approx(20.0)
+    # a model at twice the transistors' error: 100 %
+    assert m.step_err_pct(2 * e_tr, e_tr) == pytest.approx(100.0)
+    # a model of the opposite sign: 200 %
+    assert m.step_err_pct(-e_tr, e_tr) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("first,second", [(0.05, 0.15), (0.15, 0.05)])
+def test_step_err_pct_worst_either_order(first, second):
+    e_tr = np.array([0.5, -0.5, 0.5, -0.5])
+    e_mod = e_tr + np.array([first, 0.0, second, 0.0])
+    assert m.step_err_pct(e_mod, e_tr) == pytest.approx(30.0)
+
+
+def test_step_err_pct_bad_input():
+    with pytest.raises(MeasureError):
+        m.step_err_pct(np.zeros(4), np.zeros(4))               # nothing to compare against
+    with pytest.raises(MeasureError):
+        m.step_err_pct(np.ones(3), np.ones(4))
+    with pytest.raises(MeasureError):
+        m.step_err_pct(np.array([1.0, np.nan]), np.ones(2))

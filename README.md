@@ -32,31 +32,41 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 740.4 | 983.1 | R2 | schematic |
 | edge spacing error at the 600 MHz code | ≤ 20 ps | 0.52 | 0.46 | 0.99 | R2 | schematic |
 | fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | R2 | schematic |
-| injection strength beta | 0.4 to 0.5 (plan) | 0.501 | 0.399 | 0.497 | M3 | schematic |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 12.7 | 23.4 | 23.9 | M3 | schematic |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 12.8 | 11.9 | 16.1 | M3 | estimate (not met) |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 36.1 | 34.6 | 36.9 | M3 | model |
-| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.4996 | 0.4999 | M3 | model |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.89 | 11.84 | 11.91 | M3 | model |
-| lock from reset | ≤ 150 µs | 105.1 | 104.8 | 105.1 | M3 | model |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.19 | 0.20 | 0.17 | M3 | model |
+| injection strength beta | 0.4 to 0.5 (plan) | 0.501 | 0.399 | 0.497 | M4 | schematic |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 12.7 | 23.4 | 23.9 | M4 | schematic |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 12.8 | 11.9 | 16.1 | M4 | estimate (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 36.1 | 34.3 | 36.8 | M4 | model |
+| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.4998 | 0.4998 | M4 | model |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.89 | 11.90 | 11.91 | M4 | model |
+| lock from reset | ≤ 150 µs | 105.1 | 104.8 | 105.4 | M4 | model |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.19 | 0.18 | 0.20 | M4 | model |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | L | model and logic |
 | unknown outputs after reset | 0 | 0 | | | L | Icarus |
-| loop: lock (integer window and mean step) | 1 | 1 | 1 | 1 | l6 | schematic |
-| loop: reference spur, integer mode | ≤ -30 dBc | -33.98 | -34.44 | -34.34 | l6 | schematic |
-| loop: analog power | ≤ 12 mW (typical) | 2.26 | 2.56 | 2.18 | l6 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.45 | 50.90 | 51.63 | l6 | schematic |
-| loop: largest phase kick at a tracking step | (R18) | 0.045 edge | 0.009 edge | 0.012 edge | l6 | schematic |
+| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | l8 | schematic |
+| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | l8 | model |
+| loop: reference spur, integer mode | ≤ -30 dBc | -34.71 | -32.83 | -33.40 | l8 | schematic |
+| loop: analog power | ≤ 12 mW (typical) | 2.26 | 2.56 | 2.18 | l8 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.52 | 51.02 | 51.66 | l8 | schematic |
+| loop: largest phase kick at a tracking step | (R18) | 0.008 edge | 0.054 edge | 0.011 edge | l8 | schematic |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 57.7 | 117.0 | 69.6 | l8 | model and schematic (not met) |
+| loop bench run time, three corners side by side | ≤ 25 min (plan) | 49.7 | 46.9 | 54.1 | l8 | (not met) |
 
-The transistor loop locked at every corner in run l6 (doc/plots/lock.png). The ring meets
-its first pulse 0.57, 0.83 and 0.65 edge early on the detector's edge at tt, ss and ff (the
-preset aims at half an edge), the bias filter is in use from three periods before the first
-pulse, and the
-pre-injection error then wanders at most 0.17, 0.15 and 0.06 edge from its median over the
-20-period integer window. Each corner's loop bench took 3313, 3024 and 3655 s with three
-corners side by side, over the 30-minute mark (`loop_runtime` in `signoff/pending`). The
-model and the transistors are not yet compared on the mean step (`step_err_pct`), and the
-random-jitter estimate misses its limit at every corner.
+The loop bench runs the specification's two-run form (run l8): a transistor run of the whole
+core with the logic in d_cosim, and the model, fitted in the same run from the block decks at
+the same corner, on the same register writes. Both locked at every corner. The transistor
+run sets REF's phase once in the run so that the ring meets its first pulse half an edge
+early on the detector's edge (0.46, 0.48 and 0.47 edge at tt, ss and ff;
+`doc/notes/loop-ref-align.md`); the bias filter is in use from three periods before the first
+pulse, and over the 20-period integer window the pre-injection error stays within 0.07, 0.22
+and 0.07 edge of its median. On the mean step the model and the transistors differ by more
+than the 20 % allowed (`doc/notes/agreement-step.md`): at ss the feed-forward's DAC step
+kicks the filtered bias, which the model has no term for. The bench takes 47 to 54 minutes a
+corner, over its budget (`loop_runtime`). The random-jitter estimate misses its limit at
+every corner (a candidate filter that meets it is attempt 3 in
+`doc/notes/rj-bias-noise.md`, not adopted yet). `make supply-step` runs the transistor loop
+through a 50 mV supply step at typical: -50 mV slips one ring period in 14 cycles, +50 mV
+holds (R27, `doc/notes/ring-supply-sensitivity.md`). The lock plot below is from run l6, the
+bench before the two-run form.
 
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 
@@ -68,8 +78,11 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 |---|---|---|
 | R2 | `benches/ring.sp` at each corner (`benches/blocks/run.sh`), ring with its bias and the core's load (`tiavo_ring_load`), after the hold and DAC changes | schematic |
 | M3 | the model bench (`benches/loop.py --bench model`) at each corner: block decks, then the model around the real logic; 1540 to 1660 s of CPU a corner | schematic decks, model |
+| M4 | the model bench at each corner after the model runner took the corner's supply (`doc/notes/model-run-vdd.md`), three side by side with run l8: 1165 to 1201 s a corner | schematic decks, model |
 | L | `bash benches/logic.sh`: the logic bench in Verilator and the reset test in Icarus | model, logic |
 | l6 | `benches/loop.py` at each corner, three side by side: tune, start pass, then 75 periods of the whole core with the logic in d_cosim | schematic |
+| l8 | `benches/loop.py` at each corner, three side by side with run M4: the model run (block decks and model, 1061 to 1083 s of CPU), tune, start check, then 55 periods of the whole core with the logic in d_cosim (1426 to 1803 s) | schematic, model |
+| SS | `make supply-step`: the transistor run at tt in integer mode through a -50 mV and a +50 mV step of both supplies, two runs side by side (1906 and 1939 s) | schematic |
 | X | `make crossings`: each block's shortest deck at four corner crossings (`doc/crossings.md`), before the ring's hold and DAC changes | schematic |
 | C1 | `bash .ci/run` in a fresh clone with an empty HOME, commit 81f61e9 (the code of run l6): 5001 s. `SIGNOFF FAIL`: the model bench stopped at every corner on an empty SIGNOFF_SEED (mended afterwards, `doc/notes/model-bench-seed.md`), so no model row had a figure and the detector-clock fault caught nothing. Its loop bench gave locked = 1 at tt, ss and ff, spur -33.96, -33.71 and -34.31 dBc, 4089, 3504 and 3972 s a corner | schematic |
 | S1 | `signoff sim signoff/tiavo.toml model` at each corner after that mend: every model row met but rj_integer (det_align 11.82, 22.85, 23.13 ps; rj_integer 12.79, 12.03, 15.81 ps at tt, ss, ff) | schematic decks, model |
@@ -86,7 +99,8 @@ make test      # sets up, runs the measurement tests, the logic's smoke, reset a
 
 Both commands install their pinned Python packages (`requirements.txt`) first. `bash .ci/run`
 installs what the project uses and runs `make test`. `make loop CORNER=ss_125C_1v71` runs the
-transistor loop at a corner, `python3 benches/loop.py --bench model --corner C` the whole
+loop bench (model run and transistor run) at a corner, `make supply-step` the transistor loop
+through a 50 mV supply step at typical, `python3 benches/loop.py --bench model --corner C` the whole
 model bench, and `make crossings` each block's shortest deck at the four corner crossings
 (outside CI, results in `doc/crossings.md`).
 
@@ -99,18 +113,20 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 
 Built: the eight analog blocks (`spice/`) and their wiring (`spice/tiavo_analog.sp`), the
 core's ring load for benches (`spice/tiavo_ring_load.sp`), block decks (`benches/blocks/`),
-the ring bench, the model bench and the transistor loop bench (one script,
-`benches/loop.py`, with `benches/model.py` and `benches/measure.py`), the logic (`rtl/`:
+the ring bench, the model bench and the loop bench in the two-run form (one script,
+`benches/loop.py`, with `benches/model.py` and `benches/measure.py`), the transistor
+supply-step run (`make supply-step`), the logic (`rtl/`:
 registers, sequencer, SAR, Gray counter, lock detector, profile with its stop sequence, MASH
 1-1, pointer, tracking with feed-forward and LMS), its smoke and reset benches in Icarus, the
 real-number model (`model/`) with the self-checking logic bench (`tb/tiavo_logic_tb.sv`), the
 random-jitter budget (`model/rj_budget.py`), three planted faults (`tests/faults/`) and the
 corner-crossing run (`benches/crossings.sh`).
 
-Not built yet, each in `signoff/pending`: the loop bench's comparison with the model
-(`step_err_pct`), the logic's OpenROAD flow, the ring's layout with its configuration of kind
-analog and its fault, the transistor supply-step run and the datasheet. The misses found at
-the corner crossings are listed there too.
+Not built yet, each in `signoff/pending`: the logic's OpenROAD flow, the ring's layout with
+its configuration of kind analog and its fault, and the datasheet. Not met, with their figures
+and reasons there: the model's agreement with the transistors on the mean step, the
+integer-mode random jitter, the logic bench's supply-step case and the loop bench's run time.
+The misses found at the corner crossings are listed there too.
 
 Design failures met on the way, with cause and fix, are in `doc/notes/`. The design review's
 faults R1 to R29 and cases C1 to C3, with the test or run that covers each, are in

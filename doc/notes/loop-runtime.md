@@ -16,3 +16,14 @@ detector-valid edge takes up to two steps of 16 cycles.
 fitted to their block benches at the corner, then ten reference cycles on transistors started
 in lock) needs the model, which is not built yet; until then the loop bench runs whole at each
 corner and the item stands in signoff/pending as loop_runtime.
+
+**Two-run form (run l8).** The loop bench now runs the specification's two-run form. The model,
+fitted from the model bench's block decks in the same run (1061 to 1083 s of CPU a corner),
+runs the loop's register writes with 12, 20 and 24 cycles; the transistor run keeps 6 to
+settle, the 20-period integer window that the spur's measurement needs, and 10 after the mean
+step, 55 periods in all, without the start pass (doc/notes/loop-ref-align.md). It took 1581,
+1426 and 1803 s of simulation at tt, ss and ff, and the bench 2984, 2815 and 3243 s in all,
+three corners side by side with the model bench beside them. That is still over the budget:
+the model run alone is 18 minutes, because the model needs every parameter of its file and so
+the whole block set, and the transistor run costs 25 to 35 s a reference period. The row
+stays open.

@@ -16,3 +16,21 @@ scale, which leaves no room for a cascode in each leg as drawn.
 
 **Fix (not done).** A shared cascode per rail, biased from a replica inside the ring, or a
 regulated ring supply, with the top band re-fitted for the headroom it takes.
+
+**Transistor run (make supply-step).** `make supply-step` runs the loop bench's transistor
+run at tt_025C_1v80 in integer mode (schematic, bias filter in use, no model run) and steps
+both supplies by 50 mV with a 1 ns edge 6 + 20 cycles after the first pulse, one run down and
+one up, side by side (runs build/loop/tt_025C_1v80_supply_dn and _supply_up, 1906 and 1939 s).
+Both held lock through the 20-cycle integer window before the step (spur -34.71 dBc there).
+
+| step   | cycles off 96 edges by 0.5 or more | slips | largest move of the error | DAC move | lock through the 14 cycles after |
+|--------|------------------------------------|-------|---------------------------|----------|----------------------------------|
+| -50 mV | 8 of 14 (95.3 to 95.7, then 94.4) | 1 | 3.88 edges | 0 codes | no |
+| +50 mV | 1 of 14 (96.51)                    | 0 | 1.56 edges | -1 code | yes |
+
+Down, the slowed ring fell about 0.5 edge a cycle behind its pointer, the error wrapped round
+the ring at cycle 52 (one ring period lost in 14 cycles), and the tracking had not moved the
+DAC by the end. Up, the injection held the faster ring with the error parked 1.5 edges early.
+The weaker side is the one that needs the ring advanced, as the PRC's smaller advance peak
+says. The transistor run thus shows what the logic bench's `supply_step` case shows on the
+model.

@@ -1,0 +1,33 @@
+# agreement: model and transistors differ by 58 to 117 % on the mean step (open)
+
+**Failure.** Loop bench run l8 (schematic transistor run and the model fitted in the same run
+at the same corner) printed step_err_pct = 57.7 (tt_025C_1v80), 117.0 (ss_125C_1v71) and
+69.6 (ff_n40C_1v89) against 20: 100 max|e_model - e_tr| / max|e_tr| over the 10 cycles after
+the mean step, e the ring's phase against the commanded mean phase (96 + m edges a cycle),
+both sides on the same MASH sequence (checked: the same pointer moves, first move two cycles
+after the step) and each from its own lock point. Both sides locked.
+
+| corner       | max abs e, transistors | largest difference | shape of the difference            |
+|--------------|------------------------|--------------------|------------------------------------|
+| tt_025C_1v80 | 0.39 edge              | 0.23 edge          | transistors 0.07 to 0.23 below     |
+| ss_125C_1v71 | 1.38 edge              | 1.61 edges         | transistors drift about 0.15 edge a cycle below |
+| ff_n40C_1v89 | 0.31 edge              | 0.21 edge          | transistors 0.15 to 0.21 above from the third cycle |
+
+At tt and ff the two follow the same cycle-to-cycle pattern of the MASH sequence, shifted;
+at ss the transistor side drifts away (the figures are printed by the bench, run l8).
+
+**Cause (partly shown).** At ss the feed-forward's step took the DAC from 797 to 751 (run l8,
+the logic's DAC lines), across a 64-code boundary: the four high bits, which are not steered to
+the dump, changed and kicked the filtered bias, which holds such a kick for microseconds
+(doc/notes/bias-dac-kick.md, ring-dac-dump.md). The model applies the ring's own step response
+and kick to each code change (R23) but has no term for the filtered bias, so its ring takes the
+new frequency at once while the transistor ring keeps running slow. At tt (559 to 531) and ff
+(476 to 456) the step stayed inside one 64-code group; the 0.1 to 0.2 edge there is a
+difference of the feed-forward's effect (each side takes K from its own ring reading: the
+transistor run from its tune in the core, the model from its ring deck's table) that this run
+does not separate. With max|e_tr| near 0.3 edge, 20 % is 0.06 edge, about 12 ps (R23).
+
+**Fix (not done; attempt 1 recorded here).** The model needs the filtered bias's response to a
+step of the non-dumped bits, from a deck at the corner with `fast` low, and the two sides'
+feed-forward gains need comparing on the same reading of K. The row stays open in
+signoff/pending with these figures.
