@@ -86,6 +86,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | X | `make crossings`: each block's shortest deck at four corner crossings (`doc/crossings.md`), before the ring's hold and DAC changes | schematic |
 | C1 | `bash .ci/run` in a fresh clone with an empty HOME, commit 81f61e9 (the code of run l6): 5001 s. `SIGNOFF FAIL`: the model bench stopped at every corner on an empty SIGNOFF_SEED (mended afterwards, `doc/notes/model-bench-seed.md`), so no model row had a figure and the detector-clock fault caught nothing. Its loop bench gave locked = 1 at tt, ss and ff, spur -33.96, -33.71 and -34.31 dBc, 4089, 3504 and 3972 s a corner | schematic |
 | S1 | `signoff sim signoff/tiavo.toml model` at each corner after that mend: every model row met but rj_integer (det_align 11.82, 22.85, 23.13 ps; rj_integer 12.79, 12.03, 15.81 ps at tt, ss, ff) | schematic decks, model |
+| C2 | `bash .ci/run` in a fresh clone with an empty HOME, commit c77dee0 (the code of runs l8, m4 and SS): exit 0, `SIGNOFF OPEN`, 7323 s for `make test` on this 8-core machine, over CI's 45-minute aim and over 120 minutes. Loop bench under signoff's own header: locked = 1 at tt, ss and ff (transistors and model), spur -34.63, -31.99 and -34.19 dBc, step_err_pct 56.5, 112.4 and 39.7 %, 3776, 3748 and 4072 s a corner; model bench det_align 11.82, 22.85, 23.13 ps; the three faults caught (2839 s) | schematic, model |
 
 ## 3. Commands
 
