@@ -59,8 +59,9 @@ early on the detector's edge (0.46, 0.48 and 0.47 edge at tt, ss and ff;
 `doc/notes/loop-ref-align.md`); the bias filter is in use from three periods before the first
 pulse, and over the 20-period integer window the pre-injection error stays within 0.07, 0.22
 and 0.07 edge of its median. On the mean step the model and the transistors differ by more
-than the 20 % allowed (`doc/notes/agreement-step.md`): at ss the feed-forward's DAC step
-kicks the filtered bias, which the model has no term for. The bench takes 47 to 54 minutes a
+than the 20 % allowed (`doc/notes/agreement-step.md`): the transistor tune reads K 12 and
+26 % low at tt and ss, and at ss the feed-forward's DAC step also kicks the filtered bias,
+which the model has no term for; the two are not yet separated. The bench takes 47 to 54 minutes a
 corner, over its budget (`loop_runtime`). The random-jitter estimate misses its limit at
 every corner (a candidate filter that meets it is attempt 3 in
 `doc/notes/rj-bias-noise.md`, not adopted yet). `make supply-step` runs the transistor loop

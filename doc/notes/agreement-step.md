@@ -16,18 +16,30 @@ after the step) and each from its own lock point. Both sides locked.
 At tt and ff the two follow the same cycle-to-cycle pattern of the MASH sequence, shifted;
 at ss the transistor side drifts away (the figures are printed by the bench, run l8).
 
-**Cause (partly shown).** At ss the feed-forward's step took the DAC from 797 to 751 (run l8,
-the logic's DAC lines), across a 64-code boundary: the four high bits, which are not steered to
-the dump, changed and kicked the filtered bias, which holds such a kick for microseconds
-(doc/notes/bias-dac-kick.md, ring-dac-dump.md). The model applies the ring's own step response
-and kick to each code change (R23) but has no term for the filtered bias, so its ring takes the
-new frequency at once while the transistor ring keeps running slow. At tt (559 to 531) and ff
-(476 to 456) the step stayed inside one 64-code group; the 0.1 to 0.2 edge there is a
-difference of the feed-forward's effect (each side takes K from its own ring reading: the
-transistor run from its tune in the core, the model from its ring deck's table) that this run
-does not separate. With max|e_tr| near 0.3 edge, 20 % is 0.06 edge, about 12 ps (R23).
+**Cause (not separated).** Two candidates are seen in the run's own figures; neither has
+been shown by a run that removes it.
 
-**Fix (not done; attempt 1 recorded here).** The model needs the filtered bias's response to a
-step of the non-dumped bits, from a deck at the corner with `fast` low, and the two sides'
-feed-forward gains need comparing on the same reading of K. The row stays open in
+1. The transistor run's feed-forward gain comes from its tune, whose second reading is taken
+   14 ns after a step of 96 codes with the bias filter bypassed; the bypassed bias sheds a
+   code step's kick with a time constant of about 40 ns (doc/notes/loop-preset-step.md). The
+   tune's K was 0.1054, 0.0659 and 0.1493 MHz a code at tt, ss and ff (run l8), against 0.118,
+   0.089 and 0.153 from the ring bench (run R2) and 0.12 and 0.086 from the model's own ring
+   table at tt and ss: 12 and 26 % low at tt and ss, 3 % at ff. A K read low makes the
+   feed-forward step too large, the ring too slow and e negative, which is the sign seen at
+   tt and ss, and the larger the shortfall the larger the drift.
+2. At ss the feed-forward's step took the DAC from 797 to 751 (run l8, the logic's DAC
+   lines), across a 64-code boundary: the four high bits, which are not steered to the dump,
+   changed and kicked the filtered bias, which holds such a kick for microseconds
+   (doc/notes/bias-dac-kick.md, ring-dac-dump.md). The model applies the ring's own step
+   response and kick to each code change (R23) but has no term for the filtered bias. At tt
+   (559 to 531) and ff (476 to 456) the step stayed inside one 64-code group.
+
+At ff, where the two readings of K agree within 3 %, the transistors sit 0.15 to 0.21 edge
+above the model, for a reason this run does not show. With max|e_tr| near 0.3 edge, 20 % is
+0.06 edge, about 12 ps (R23).
+
+**Fix (not done; attempt 1 recorded here).** Read the tune's K after the bypassed bias has
+settled (or over the SAR's +/-128 codes around the final code, as the logic does), give the
+model the filtered bias's response to a step of the non-dumped bits from a deck at the corner
+with `fast` low, and compare the two sides' feed-forward gains on the same reading of K. The row stays open in
 signoff/pending with these figures.
