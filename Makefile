@@ -41,7 +41,7 @@ loop: setup cosim model
 	python3 benches/loop.py --corner $(CORNER)
 
 # the transistor loop at typical in integer mode through a 50 mV step of both supplies,
-# down and up, two runs side by side (about 25 minutes); results in build/supply_step_*.out
+# down and up, two runs side by side (about 32 minutes, runs SS); results in build/supply_step_*.out
 supply-step: setup cosim
 	@mkdir -p build; \
 	python3 benches/loop.py --corner tt_025C_1v80 --tag supply_dn --supply-step -0.05 \

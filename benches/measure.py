@@ -368,8 +368,8 @@ def mean_phase_error(err, ptr, step_at, m, n_ref):
     err[n] is the pre-injection error at reference instant n against the pointer ptr[n] (as
     pre_injection_error gives it, + = ring early), so the ring's phase on the reference grid
     is err[n] plus the pointer, unwrapped. The commanded mean phase moves m edges a cycle,
-    counted from the cycle before the pointer's first move at or after step_at (the MASH's
-    first output is that move). Both are taken from the lock point: the median of err over
+    counted from the cycle before the pointer's first move after step_at (the MASH's first
+    output is that move). Both are taken from the lock point: the median of err over
     the n_ref cycles before step_at, on the circle. Returns (e, k1): e[k] for cycle
     step_at + k up to the last, and k1 the pointer's first move as a cycle after step_at.
     """
