@@ -2,7 +2,9 @@ Tiavo ring injection: phase response curve and edge map
 * Run: benches/blocks/run.sh benches/blocks/ring_inject.sp [CORNER]
 * tiavo_ring + tiavo_bias (fast = 1) free-running at the corner's own 600 MHz code, found
 * first as benches/ring.sp finds it (band by SAR at code 256, code by two secant steps from
-* 256 and 768); inputs through sky130_fd_sc_hd__buf_1; ph0..ph7 carry tiavo_ring_load.
+* 256 and 768), or the band_in and code_in that the caller gives (then no search runs and
+* band600/code600 print them); inputs through sky130_fd_sc_hd__buf_1; ph0..ph7 carry
+* tiavo_ring_load.
 * One injection pulse (about 420 ps, PWL through one sky130_fd_sc_hd__inv_4 per polarity)
 * on one edge; the phase it leaves is read from ph0 near 19 ns, about 5 ns later, against an
 * uninjected run.
@@ -22,6 +24,11 @@ Tiavo ring injection: phase response curve and edge map
 .param edge_map=1
 .csparam npts={prc_pts}
 .csparam emap={edge_map}
+* the band and code to run at when the caller gives them (-1: searched here, as the logic does)
+.param band_in=-1
+.param code_in=-1
+.csparam bin={band_in}
+.csparam cin={code_in}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
 Vring vdd_r 0 {vdd}
 Vbias vdd_b 0 {vdd}
@@ -180,6 +187,10 @@ let bbit = 4
 let fsel = -1
 let fnow = 0
 let lsb = 0
+if (bin >= 0) & (cin >= 0)
+  let bsel = bin
+  let cc = cin
+else
 alterparam code = 256
 while bbit >= 1
   let btry = bsel + bbit
@@ -262,6 +273,8 @@ if fc > 0
     let cc = 1023
   end
 end
+end
+alterparam band = $&bsel
 alterparam code = $&cc
 echo band600 = $&bsel
 echo code600 = $&cc
