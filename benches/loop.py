@@ -12,11 +12,7 @@ and the model, fitted in this run at this corner, runs the plan's full ones on t
 register writes. Each figure below names its run.
 
 Steps, all simulated in this run:
- 1. model (run M): the model bench's block decks at the corner (benches/model.py), their
-    figures fitted into the real-number model, which then runs the real logic from reset
-    through the loop's register writes at its own 600 MHz code: 12 cycles to settle, 20 in
-    integer mode, the mean step held at -0.48 edge for 24 cycles. Prints locked_model.
- 2. tune: the analog core with injection off and the bias filter bypassed, the ring's band
+ 1. tune: the analog core with injection off and the bias filter bypassed, the ring's band
     and code stepped in time through the logic-interface buffers. A coarse pass reads every
     band at code 256 and keeps the highest below 600 MHz, and a pass at two codes 96 apart
     gives the fine LSB K (MHz per code) and the code for 600 MHz. This stands in for the SAR
@@ -24,6 +20,12 @@ Steps, all simulated in this run:
     ring at that code against a running REF with fast falling, as the loop will, and its
     frequency there moves the code along K. The held ring's operating point at the code is
     the transistor run's preset.
+ 2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code;
+    the model (benches/model.py) takes it with the tune's frequencies and the start check's
+    shift, and the model bench's other figures at fixed typical values (FIXED_PARAMS), and
+    runs the real logic from reset through the loop's own register writes: 12 cycles to
+    settle, 20 in integer mode, the mean step held at -0.48 edge for 24 cycles. Prints
+    locked_model. The full block set is the model bench's.
  3. loop (run T): the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
     (rtl/tiavo_cosim.sv, Verilator through d_cosim) in manual mode writing its registers from
     a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
@@ -413,7 +415,8 @@ def choose_code(d, hdr, net, vdd):
     code = int(round(ca + (F_TARGET - fa) / k_hz))
     if not 0 <= code <= 1023:
         raise BenchError(f"tune: band {b} does not reach 600 MHz (code {code})")
-    return b, code, k_hz, fa + (code - ca) * k_hz
+    readings = {"coarse": [(bb, c, f) for bb, c, f in res], "fine": [(b, ca, fa), (b, cb, fb)]}
+    return b, code, k_hz, fa + (code - ca) * k_hz, readings
 
 
 def start_check(d, hdr, net, vdd, band, code):
@@ -663,27 +666,78 @@ def model_rows(rec):
     return cyc[k0:], rec["phase"][k0:], rec["offset"][k0:], rec["pointer"][k0:]
 
 
-def model_compare(d, hdr, net, vdd, corner):
-    """The settling run of the two-run form: the model bench's block decks at this corner, in
-    this run, fitted into the model (benches/model.py), then the model from reset through the
-    loop's register writes at its own 600 MHz code, K and PPI offset, with the plan's full
-    windows (M_SETTLE, M_INT, M_STEP) and no random jitter. Writes model_run.json: its lock
-    verdict and its error against the commanded mean phase after the mean step."""
+# Model parameters that the loop bench does not measure. The step window exercises the
+# ring's frequency near its code, its PRC and the feed-forward and tracking steps; these
+# figures set where the loop parks and how the DAC steps settle. They are the model bench's
+# block-deck figures at tt_025C_1v80 (run l8, schematic), fixed here at every corner.
+FIXED_PARAMS = {
+    "edge_err_ps": 0.462,
+    "det_to_centre_w": [-95.22, -96.615, -94.98, -96.855],
+    "dfdv_mhz_per_v": 162.5,
+    "tau_up_ns": 2.790, "tau_dn_ns": 3.078,
+    "kick_up_edges": 0.2045, "kick_dn_edges": -0.1362,
+    "kick1_up_edges": 0.0991, "kick1_dn_edges": -0.0898,
+    "bias_settle_us": 2.83,
+    "bbpd_flip_ps": -2.5, "det_latency_ps": 197.2,
+    "ppi_lag_edges": 1.5, "ppi_tcq_ps": 507.3,
+    "div8_tco_ps": 432.3,
+}
+PRC_POINTS = 9              # one a whole edge over +/-4 edges, with beta from two more runs
+
+
+def loop_model_params(tune, band, code_check, f_check, prc):
+    """The model's parameters for the comparison, from this run's figures: the ring's
+    frequency from the tune (every band at code 256, the chosen band at its two fine codes,
+    each band's slope the fine pass's K), the shift that the start check saw from the fall
+    of fast and the running REF, and the PRC at the loop's band and code; the rest from
+    FIXED_PARAMS."""
+    (_, ca, fa), (_, cb, fb) = tune["fine"]
+    k_mhz = (fb - fa) / (cb - ca) / 1e6
+    f_tab = {}
+    for b, c, f in tune["coarse"]:
+        if f > 0:
+            f_tab[b] = [(c, f / 1e6), (c + 512, f / 1e6 + 512 * k_mhz)]
+    f_tab[band] = [(ca, fa / 1e6), (cb, fb / 1e6)]
+    if 0 not in f_tab:
+        raise BenchError("tune: band 0 did not oscillate at code 256")
+    p = dict(FIXED_PARAMS)
+    p.update(prc)
+    p["f_tab"] = f_tab
+    p["fast_step_mhz"] = f_check / 1e6 - (fa / 1e6 + (code_check - ca) * k_mhz)
+    p["fast_tau_ns"] = None
+    return p
+
+
+def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4, code_check, f_check):
+    """The settling run of the two-run form: the model from reset through the loop's own
+    register writes (band, code and feed-forward gain as the transistor run has them), with
+    the plan's full windows (M_SETTLE, M_INT, M_STEP) and no random jitter. Its ring is this
+    run's tune and start check; its PRC comes from benches/blocks/ring_inject.sp at the loop's
+    band and code, run here. Writes model_run.json: its lock verdict and its error against the
+    commanded mean phase after the mean step."""
     import model
     md = os.path.join(d, "model")
     os.makedirs(md, exist_ok=True)
-    p, cpu = model.measure_blocks(md, hdr, net)
+    deck = "benches/blocks/ring_inject.sp"
+    fig, cpu_prc = model.run_deck(md, deck, hdr, net,
+                                  {"prc_pts": str(PRC_POINTS), "edge_map": "0",
+                                   "band_in": str(band), "code_in": str(code_check)})
+    prc = model.prc_figures(fig, deck, min_points=PRC_POINTS)
+    log(f"PRC at band {band} code {code_check}: zero {prc['prc_zero_edges']:.3f} edges, "
+        f"beta {prc['beta']:.3f}, peak {prc['prc_peak_edges']:.3f} edge ({cpu_prc:.0f} s)")
+    p = loop_model_params(tune, band, code_check, f_check, prc)
     params = os.path.join(md, "model_params.txt")
     model.write_params(params, p, vdd, f"written by benches/loop.py, loop bench run at "
-                                       f"{corner} ({vdd} V), schematic")
-    band, code = int(p["band600"]), int(p["code600"])
-    kff_q4 = int(round(6.25 / p["lsb_mhz"] * 16))
+                                       f"{corner} ({vdd} V), schematic: f_tab and "
+                                       f"fast_step_mhz from the tune and start check, prc "
+                                       f"from ring_inject.sp in this run, the rest fixed "
+                                       f"(FIXED_PARAMS)")
     writes, _, _ = reg_writes(band, code, kff_q4, M_SETTLE, M_INT)
     writes = [(c, a, (P_DET << 3) | model.ppi_offset(p) if a == 5 else v) for c, a, v in writes]
     lines, at = model_script(writes)
     n_step = at[-1]
     lines += [f"{M_STEP + 2} mark 1", "0 end"]
-    (rec, marks, asserts), cpu["model"] = model.run_model(md, params, lines, 1)
+    (rec, marks, asserts), cpu_model = model.run_model(md, params, lines, 1)
     if asserts:
         raise BenchError(f"{asserts} model assertions failed (see {md}/model_run.log)")
     cyc, phase, err, ptr = model_rows(rec)
@@ -703,11 +757,11 @@ def model_compare(d, hdr, net, vdd, corner):
            "kff_q4": kff_q4, "e": list(map(float, e[:M_STEP])), "k1": k1,
            "moves": list(map(float, moves[:M_STEP])),
            "info": {k: float(v) for k, v in info.items()},
-           "cpu_s": float(sum(cpu.values()))}
+           "cpu_s": float(cpu_prc + cpu_model)}
     with open(os.path.join(d, "model_run.json"), "w") as f:
         json.dump(out, f, indent=1)
     log(f"model run: first pulse at its cycle {n_inj}, mean step at {n_step}, locked = "
-        f"{locked}, {out['cpu_s']:.0f} s CPU (block decks and model)")
+        f"{locked}, {out['cpu_s']:.0f} s CPU (PRC deck and model)")
     return out
 
 
@@ -746,34 +800,36 @@ def main():
     if not os.path.isfile(COSIM_LIB):
         raise BenchError(f"missing {COSIM_LIB}: build it first (make -C rtl cosim)")
 
-    band, code, k_hz, f_code = choose_code(d, hdr, net, vdd)
+    band, code, k_hz, f_code, readings = choose_code(d, hdr, net, vdd)
     print(f"cal_band = {band}")
     print(f"cal_code = {code}")
     print(f"cal_f_mhz = {f_code/1e6:.3f}")
     print(f"lsb_mhz = {k_hz/1e6:.4f}")
 
-    # the model's run on the same register writes (the two-run form's settling run)
-    temp = float(os.environ.get("SIGNOFF_TEMP", ch_temp(args.corner)))
-    if not args.supply_step:
-        model_compare(d, hdr, net, vdd, f"{args.corner} ({temp} C)")
-
     # The tune reads the ring with its filter bypassed and REF off; the start check reads it
     # as the loop runs it, and the code moves along K by the difference.
+    code_check = code
     f_start = start_check(d, hdr, net, vdd, band, code)
     shift = int(round((F_TARGET - f_start) / k_hz))
     if abs(shift) > 64:
         raise BenchError(f"start check: {f_start/1e6:.3f} MHz is {shift} codes from 600 MHz")
     code = min(max(code + shift, 0), 1023)
     print(f"loop_code = {code}")
+    kff = 6.25e6 / k_hz                     # codes per edge of mean step
+    kff_q4 = int(round(kff * 16))
+    if not 0 < kff_q4 < 65536:
+        raise BenchError(f"feed-forward gain out of range: {kff}")
+
+    # the model's run on the same register writes (the two-run form's settling run)
+    temp = float(os.environ.get("SIGNOFF_TEMP", ch_temp(args.corner)))
+    if not args.supply_step:
+        model_compare(d, hdr, net, vdd, f"{args.corner} ({temp} C)", readings, band, code,
+                      kff_q4, code_check, f_start)
 
     # First REF edge at once, so that the logic's reset values (bias on, fast) reach the
     # core within its first nanosecond (doc/notes/loop-swaps.md, run 5d).
     t0 = 0.15e-9
     preset = preset_op(d, hdr, net, vdd, band, code)
-    kff = 6.25e6 / k_hz                     # codes per edge of mean step
-    kff_q4 = int(round(kff * 16))
-    if not 0 < kff_q4 < 65536:
-        raise BenchError(f"feed-forward gain out of range: {kff}")
     writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4, N_SETTLE, N_INT)
     supply = None
     if args.supply_step:

@@ -197,7 +197,7 @@ def ring_figures(fig, deck):
     return p
 
 
-def prc_figures(fig, deck):
+def prc_figures(fig, deck, min_points=17):
     """The injection's PRC, its zero, beta and peak from a PRC deck's figures."""
     p = {}
     p["prc_zero_edges"], p["prc_zero_ps"], p["beta"], p["prc_peak_edges"] = need(
@@ -207,7 +207,7 @@ def prc_figures(fig, deck):
     while f"prc_x{i}" in fig:
         pts.append(tuple(need(fig, [f"prc_x{i}", f"prc_s{i}"], deck)))
         i += 1
-    if len(pts) < 17 or min(x for x, _ in pts) > -3.5 or max(x for x, _ in pts) < 3.5:
+    if len(pts) < min_points or min(x for x, _ in pts) > -3.5 or max(x for x, _ in pts) < 3.5:
         raise BenchError(f"{deck}: the PRC does not cover +/-4 edges ({len(pts)} points)")
     p["prc"] = sorted(pts)
     return p

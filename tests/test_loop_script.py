@@ -57,3 +57,42 @@ def test_model_rows_bad_logs():
     r["pulse"][7] = 0
     with pytest.raises(loop.BenchError):
         loop.model_rows(r)                       # pulses stop
+
+
+# ---------------------------------------------------------------------------------------
+# loop_model_params: the model's ring from the tune and the start check
+
+def tune_readings(f0=300e6):
+    coarse = [(b, 256, f0 + 70e6 * b) for b in range(8)]
+    fine = [(3, 500, 590e6), (3, 596, 600e6)]          # K = 10 MHz / 96 codes
+    return {"coarse": coarse, "fine": fine}
+
+
+def prc_figs():
+    return {"prc": [(-4.0, -0.8), (0.0, 0.6), (4.0, -0.8)], "prc_zero_edges": 2.5,
+            "prc_zero_ps": 520.0, "beta": 0.48, "prc_peak_edges": 0.8}
+
+
+def test_loop_model_params_known_ring():
+    p = loop.loop_model_params(tune_readings(), 3, 596, 599.0e6, prc_figs())
+    k = 10.0 / 96
+    # the chosen band keeps its two fine readings; the others take the fine K from code 256
+    assert p["f_tab"][3] == [(500, 590.0), (596, 600.0)]
+    assert p["f_tab"][5][0] == (256, 650.0)
+    assert p["f_tab"][5][1][0] == 768 and abs(p["f_tab"][5][1][1] - (650.0 + 512 * k)) < 1e-9
+    # the start check read 1 MHz below the fine line at its code: the fall of fast
+    assert abs(p["fast_step_mhz"] + 1.0) < 1e-9
+    assert p["beta"] == 0.48 and p["fast_tau_ns"] is None
+
+
+def test_loop_model_params_step_sign_follows_the_check():
+    p = loop.loop_model_params(tune_readings(), 3, 548, 596.0e6, prc_figs())
+    # fine line at 548: 595 MHz, so the check read 1 MHz high
+    assert abs(p["fast_step_mhz"] - 1.0) < 1e-9
+
+
+def test_loop_model_params_without_band0_fails():
+    r = tune_readings()
+    r["coarse"][0] = (0, 256, 0.0)
+    with pytest.raises(loop.BenchError, match="band 0"):
+        loop.loop_model_params(r, 3, 596, 600e6, prc_figs())
