@@ -9,6 +9,7 @@ out=$root/build/crossings
 corners=(ss_n40C_1v71 ff_125C_1v71 ss_025C_1v80_rclow ff_025C_1v80_rchigh)
 decks=(
   benches/ring.sp
+  benches/ring_start.sp
   benches/blocks/pg_width.sp
   benches/blocks/refbuf_tree.sp
   benches/blocks/ppi_decode.sp

@@ -1,4 +1,4 @@
-Tiavo ring: free-running range, 600 MHz code, edge spacing, supply step and start-up
+Tiavo ring: free-running range, 600 MHz code, edge spacing and supply step
 * Cells: tiavo_ring, tiavo_bias; the corner header comes from signoff, or from
 * benches/blocks/run.sh after this title line. tiavo_ring_load is a bench model, not a cell,
 * so the deck includes it by path (ROOT must name the project root, as signoff sets it).
@@ -13,9 +13,8 @@ Tiavo ring: free-running range, 600 MHz code, edge spacing, supply step and star
 * k T/8| in port order; lsb_mhz is the mean step over codes 256..768; then the ring and bias
 * supply drops 50 mV in 1 ns at 30 ns and df_dvdd_mhz_per_v compares f over 3 periods from
 * 32 ns with f before the step.
-* latch: band 0, code 0, en high from t = 0, started from a_k = b_k (.ic on stage 0);
-* ramp: band 0, code 0, every source ramps from 0 V to vdd in 1 us, no state imposed; f over
-* 3 periods from 1.045 us.
+* The start-up runs (latched state, supply ramp) are benches/ring_start.sp, which CI runs
+* at the corners only, not at every mismatch sample.
 * A figure is printed only when its crossings were found (a ring that does not oscillate
 * prints nothing for it and the bench fails).
 .include $ROOT/spice/tiavo_ring_load.sp
@@ -273,33 +272,5 @@ if (f1 > 0) & (f2 > f1)
   end
 end
 
-* ---- latch: band 0, code 0, started from a_k = b_k with en high
-alterparam band = 0
-alterparam code = 0
-alterparam latch = 1
-reset
-tran 25p 36n 0 25p
-let ta = -1
-let tb = -1
-meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
-meas tran tb when v(ph0)=$&vh rise=4 td=20n > /dev/null
-if (ta > 0) & (tb > ta)
-  let fr = 3/(tb - ta)/1e6
-  echo latch_start_mhz = $&fr
-end
-
-* ---- ramp: band 0, code 0, supply from 0 V over 1 us, no state imposed
-alterparam latch = 0
-alterparam ramp = 1
-reset
-tran 40p 1.07u 0 40p
-let ta = -1
-let tb = -1
-meas tran ta when v(ph0)=$&vh rise=1 td=1.045u > /dev/null
-meas tran tb when v(ph0)=$&vh rise=4 td=1.045u > /dev/null
-if (ta > 0) & (tb > ta)
-  let fr = 3/(tb - ta)/1e6
-  echo ramp_start_mhz = $&fr
-end
 .endc
 .end

@@ -79,7 +79,7 @@ The table lists the faults found before any circuit was drawn.
      - high
      - Ring ``en`` holds stage 0 apart, cross pair unstable at both code ends; a zero count
        is ``ring_dead``.
-     - ``benches/ring.sp`` (``latch_start_mhz``, ``ramp_start_mhz`` at every corner);
+     - ``benches/ring_start.sp`` (``latch_start_mhz``, ``ramp_start_mhz`` at every corner);
        logic bench ``ring_dead``. The hold devices at w = 1 let the ring run on while held
        at ss_125C_1v71 and were widened four times (``doc/notes/ring-hold-ss.md``). Closed.
    * - R8

@@ -28,7 +28,7 @@ others are the plan's block targets or the deck's own check.
 | ring   | `benches/ring.sp` (with bias)  | fmin_mhz, fmax_mhz                       | ≤ 450 MHz, ≥ 650 MHz                    |
 |        |                                | edge_err_ps                              | ≤ 20 ps                                 |
 |        |                                | lsb_mhz, code600                         | ≤ 0.2 MHz, code 256 to 767              |
-|        |                                | latch_start_mhz, ramp_start_mhz          | printed (the ring starts)               |
+|        | `benches/ring_start.sp`        | latch_start_mhz, ramp_start_mhz          | printed (the ring starts)               |
 | pg     | `benches/blocks/pg_width.sp`   | pg_width_w0_ps to pg_width_w3_ps         | 300.0 to 533.3 ps (0.18 to 0.32 T)      |
 |        |                                | pg_sel_ok                                | 1                                       |
 | refbuf | `benches/blocks/refbuf_tree.sp`| refbuf_tap_skew_ps                       | ≤ 5 ps                                  |
