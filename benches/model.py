@@ -235,7 +235,7 @@ def measure_blocks(run_dir, hdr, net):
     p["bias_settle_us"], = need(fig, ["bias_settle_us"], deck)
 
     deck = "benches/blocks/bbpd_sign.sp"
-    fig, cpu["bbpd_sign"] = run_deck(run_dir, deck, hdr, net)
+    fig, cpu["bbpd_sign"] = run_deck(run_dir, deck, hdr, net, {"rail_run": "0"})
     p["bbpd_flip_ps"], p["det_latency_ps"] = need(fig, ["bbpd_flip_ps", "bbpd_trclk_early_ps"],
                                                   deck)
 
@@ -248,15 +248,15 @@ def measure_blocks(run_dir, hdr, net):
     p["det_to_centre_w"] = need(fig, [f"det_to_centre_w{t}_ps" for t in TRIMS], deck)
 
     deck = "benches/blocks/ppi_decode.sp"
-    fig, cpu["ppi_decode"] = run_deck(run_dir, deck, hdr, net)
+    fig, cpu["ppi_decode"] = run_deck(run_dir, deck, hdr, net, {"rail_run": "0"})
     lag_min, lag_max, p["ppi_tcq_ps"], ok = need(
         fig, ["ppi_lag_min_edges", "ppi_lag_max_edges", "ppi_tcq_max_ps", "ppi_ok"], deck)
     if ok != 1:
         raise BenchError(f"{deck}: ppi_ok = {ok}")
     p["ppi_lag_edges"] = 0.5 * (lag_min + lag_max)
 
-    deck = "benches/blocks/div8_count.sp"
-    fig, cpu["div8_count"] = run_deck(run_dir, deck, hdr, net)
+    deck = "benches/blocks/div8_600.sp"
+    fig, cpu["div8_600"] = run_deck(run_dir, deck, hdr, net)
     p["div8_tco_ps"], ratio = need(fig, ["div8_tco_ps_600", "div8_ratio_600"], deck)
     if abs(ratio - 8.0) > 0.01:
         raise BenchError(f"{deck}: divides by {ratio} at 600 MHz")

@@ -14,13 +14,14 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 DECK = os.path.join(HERE, "..", "benches", "blocks", "det_align.sp")
 PAIR_PS = 1e12 / (600e6 * 4)
+EDGE = "10n"    # the deck's measured reference edge
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 def stand_in(det_ps, rise_ps, fall_ps, prc_zero=550, flip=-2.5):
     """det_align.sp with its circuit replaced by sources. det_ps, rise_ps, fall_ps: four
-    times each (trims 00, 01, 10, 11) after 22 ns; None leaves that edge out."""
+    times each (trims 00, 01, 10, 11) after EDGE; None leaves that edge out."""
     text = open(DECK).read()
     title = text.splitlines()[0]
     params = text[text.index(".option"):text.index("* ----", text.index(".option"))]
@@ -42,18 +43,18 @@ def stand_in(det_ps, rise_ps, fall_ps, prc_zero=550, flip=-2.5):
         if any(t is None for t in times):
             return f"v{name} {name} 0 0\n"
         lo, hi = ("0", "{vdd}") if rising else ("{vdd}", "0")
-        t = "{22n + " + at(times) + "}"
-        t2 = "{22n + " + at(times) + " + 20p}"
+        t = "{" + EDGE + " + " + at(times) + "}"
+        t2 = "{" + EDGE + " + " + at(times) + " + 20p}"
         return f"v{name} {name} 0 pwl(0 {lo} {t} {lo} {t2} {hi})\n"
 
     # injn0 as one pulse: rises at rise_ps, falls at fall_ps
     if any(t is None for t in rise_ps) or any(t is None for t in fall_ps):
         inj = edge("injn0", rise_ps, True) if all(t is not None for t in rise_ps) else "vinjn0 injn0 0 0\n"
     else:
-        r = "{22n + " + at(rise_ps) + "}"
-        r2 = "{22n + " + at(rise_ps) + " + 20p}"
-        f = "{22n + " + at(fall_ps) + "}"
-        f2 = "{22n + " + at(fall_ps) + " + 20p}"
+        r = "{" + EDGE + " + " + at(rise_ps) + "}"
+        r2 = "{" + EDGE + " + " + at(rise_ps) + " + 20p}"
+        f = "{" + EDGE + " + " + at(fall_ps) + "}"
+        f2 = "{" + EDGE + " + " + at(fall_ps) + " + 20p}"
         inj = f"vinjn0 injn0 0 pwl(0 0 {r} 0 {r2} {{vdd}} {f} {{vdd}} {f2} 0)\n"
     body = ".param vdd=1.8\n" + params + edge("ref_det", det_ps, True) + inj
     body += "rl1 ref_det 0 1meg\nrl2 injn0 0 1meg\n"

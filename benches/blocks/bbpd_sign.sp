@@ -21,6 +21,8 @@ bbpd_sign -- tiavo_bbpd decision against the inp/inn crossing time around the cl
 * load on
 * clk (fF, charge drawn over one clk period) and on inp (fF, charge drawn over 5 ring periods
 * while clk is low and the switches track: the heavier phase).
+* rail_run = 0 leaves run 2 out (the model bench reads run 1 only); bbpd_monotonic then covers
+* run 1 alone.
 
 .param T = {1/600e6}
 .param tck0 = 3n
@@ -29,6 +31,8 @@ bbpd_sign -- tiavo_bbpd decision against the inp/inn crossing time around the cl
 .param dd = 50p
 .param dx = 10p
 .param rr = 0
+.param rail_run = 1
+.csparam rail = {rail_run}
 .param vlo = {0.3*(1-rr)}
 .param vhi = {1.5*(1-rr) + vdd*rr}
 .param trr = {333p*(1-rr) + 167p*rr}
@@ -69,6 +73,9 @@ set num_threads=1
 * vectors belong to the plot of one tran: state that crosses runs is kept in shell variables
 set monov = 1
 foreach r 1 2
+  if ($r = 2) & (rail = 0)
+    break
+  end
   if $r = 1
     set pre = "bbpd"
   else

@@ -37,8 +37,10 @@ det_align: detector decision instant against the injection's PRC zero, every PG 
 vdd  vdd  0 {vdd}
 vddl vddl 0 {vdd}
 
-* reference: 200 ps edges through 50 ohm into 1 pF of pad
-vsrc src 0 pulse(0 {vdd} 2n 200p 200p 9.8n 20n)
+* reference: 200 ps edges through 50 ohm into 1 pF of pad. The edge at 1 ns sets the blocks'
+* dynamic state and the one at 10 ns is measured. The 50 MHz phases are cut to 4 ns high and
+* 5 ns low, which moves det_to_centre by 0.2 ps at most against the 20 ns period.
+vsrc src 0 pulse(0 {vdd} 1n 200p 200p 3.8n 9n)
 rsrc src ref_in 50
 cpad ref_in 0 1p
 
@@ -132,7 +134,7 @@ xl7 injn7 injp7 vdd injload
 .save v(ref_det) v(injn0)
 
 * ------------------------------------------------------------------------------------------
-* one run a trim, the second reference edge (22 ns) measured
+* one run a trim, the second reference edge (10 ns) measured
 * ------------------------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -156,13 +158,13 @@ foreach code 00 01 10 11
     alterparam w0v = 1
   end
   reset
-  tran 10p 23.5n
+  tran 10p 11.5n
   let tdet = -1
   let rn = -1
   let fn = -1
-  meas tran tdet when v(ref_det)=$&vh rise=1 from=21n to=23.5n > /dev/null
-  meas tran rn   when v(injn0)=$&vh  rise=1 from=21n to=23.5n > /dev/null
-  meas tran fn   when v(injn0)=$&vh  fall=1 from=21n to=23.5n > /dev/null
+  meas tran tdet when v(ref_det)=$&vh rise=1 from=9n to=11.5n > /dev/null
+  meas tran rn   when v(injn0)=$&vh  rise=1 from=9n to=11.5n > /dev/null
+  meas tran fn   when v(injn0)=$&vh  fall=1 from=9n to=11.5n > /dev/null
   if (tdet > 0) & (rn > 0) & (fn > rn)
     let centre = (rn + fn)/2
     let width = (fn - rn)*1e12

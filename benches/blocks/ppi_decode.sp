@@ -23,12 +23,16 @@ ppi_decode -- tiavo_ppi samples the eight ring phases at 14 clk offsets across o
 * load on clk (fF, from the charge drawn over one clk period), load on ph0 (fF, from the
 * charge drawn over 5 ring periods, 10 transitions, while clk is low (flops in reset) and while
 * it is high (flops decided); it includes the 1 fF estimated wire inside the block).
+* rail_run = 0 leaves run 2 out (the model bench reads run 1 only): the lag, clk-to-q and
+* ppi_ok figures then cover run 1 alone.
 
 .param T = {1/600e6}
 .param Tc = {20e-9 + T/12}
 .param td0 = 100p
 .param tck0 = 2n
 .param rr = 0
+.param rail_run = 1
+.csparam rail = {rail_run}
 .param vlo = {0.3*(1-rr)}
 .param vhi = {1.5*(1-rr) + vdd*rr}
 .param trr = {333p*(1-rr) + 167p*rr}
@@ -93,11 +97,15 @@ set tminv = 1
 set tmaxv = 0
 set nchgv = 0
 foreach r 1 2
+  if ($r = 2) & (rail = 0)
+    break
+  end
   if $r = 2
     alterparam rr = 1
     reset
   end
-  tran 5p 286n 0 20p
+  * the last read (sample 13, 3 ns after its clk edge) is at 266.9 ns
+  tran 5p 268n 0 20p
   let ok = $okv
   let lagmin = $lagminv
   let lagmax = $lagmaxv
