@@ -15,10 +15,10 @@ Steps, all simulated in this run:
  1. tune: the analog core with injection off and the bias filter bypassed, the ring's band
     and code stepped in time through the logic-interface buffers. A coarse pass reads every
     band at code 256 and keeps the highest below 600 MHz, and a pass at two codes 96 apart
-    gives the fine LSB K (MHz per code) and the code for 600 MHz. This stands in for the SAR
-    calibration, which the transistor run cannot afford. A start check then releases the
-    ring at that code against a running REF with fast falling, as the loop will, and its
-    frequency there moves the code along K. The held ring's operating point at the code is
+    (each in a run of its own) gives the fine LSB K (MHz per code) and the code for 600 MHz.
+    This stands in for the SAR calibration, which the transistor run cannot afford. A start
+    check then releases the ring at that code against a running REF with fast falling, as
+    the loop will, and its frequency there moves the code along K. The held ring's operating point at the code is
     the transistor run's preset.
  2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code;
     the model (benches/model.py) takes it with the tune's frequencies and the start check's
@@ -92,6 +92,8 @@ N_RELEASE = 4.75             # ring released this many REF cycles before the fir
 N_FAST = 14                  # REF edge of the CTRL write that lets fast fall
 T_ALIGN = 16.3               # REF cycles: the run stops here to place the first pulse
 CHECK_FROM = 11              # the start check begins at the loop's REF edge 11
+FINE_SEG_NS = 24             # tune: each fine code's run from the ring's start
+FINE_WIN_NS = 14             # tune: its reading window, the run's last 14 ns
 # tiavo_ctrl drives band 2 and code 512 after reset; the PRESET write of edge 5 replaces them
 # on the REF low that follows, and that step kicks the bias (about 6 mV on vbn at
 # ss_125C_1v71), which the bypassed filter needs about 170 ns to shed before fast may fall
@@ -405,10 +407,13 @@ def choose_code(d, hdr, net, vdd):
     # A short pass, two codes 96 apart around the coarse estimate, gives K (MHz a code) and
     # the code for 600 MHz with the filter bypassed and REF off; the start check then reads
     # the ring at that code as the loop runs it and moves the code along K.
+    # Each code is read in a run of its own, from the ring's start: read after a step with the
+    # bias bypassed, the second code kept part of the step's kick and K read 12 to 26 % low
+    # (doc/notes/agreement-step.md).
     code = int(round(min(max(c_est, 48), 1023 - 48)))
     ca, cb = code - 48, code + 48
-    fine = tune(d, hdr, net, vdd, [(b, ca), (b, cb)], 14, "fine0")
-    fa, fb = fine[0][2], fine[1][2]
+    fa = tune(d, hdr, net, vdd, [(b, ca)], FINE_SEG_NS, "fine_a", FINE_WIN_NS)[0][2]
+    fb = tune(d, hdr, net, vdd, [(b, cb)], FINE_SEG_NS, "fine_b", FINE_WIN_NS)[0][2]
     if fb <= fa:
         raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
     k_hz = (fb - fa) / (cb - ca)

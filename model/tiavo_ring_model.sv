@@ -270,7 +270,10 @@ module tiavo_ring_model (
   end
 
   // code step: the phase kick, from the one-code kick to the kick_codes one and no further,
-  // then the frequency follows with the ring's time constant
+  // then the frequency follows with the ring's time constant. The six low DAC bits steer
+  // their current to a dump, so only a step that changes the high bits kicks; the ring
+  // deck's kicks are of steps across such a carry.
+  localparam int DUMP_BITS = 6;
   real f_set_prev;
 
   function automatic real kick(input real k1, input real kn, input int steps);
@@ -282,15 +285,17 @@ module tiavo_ring_model (
 
   always @(dac or band or ring_en or bias_en or bias_fast) begin
     real f_set;
+    bit  carry;
     update($realtime);
     f_set = f_table(int'(band), real'(dac));
     if (params_ok && dac_prev >= 0 && int'(dac) != dac_prev) begin
+      carry = (int'(dac) >> DUMP_BITS) != (dac_prev >> DUMP_BITS);
       if (int'(dac) > dac_prev) begin
         tau_now = tau_up_ns;
-        phi = phi + kick(kick1_up_edges, kick_up_edges, int'(dac) - dac_prev);
+        if (carry) phi = phi + kick(kick1_up_edges, kick_up_edges, int'(dac) - dac_prev);
       end else begin
         tau_now = tau_dn_ns;
-        phi = phi + kick(kick1_dn_edges, kick_dn_edges, dac_prev - int'(dac));
+        if (carry) phi = phi + kick(kick1_dn_edges, kick_dn_edges, dac_prev - int'(dac));
       end
     end else if (params_ok && dac_prev < 0) begin
       f_code_mhz = f_set;
