@@ -144,8 +144,9 @@ The table lists the cases found by reading the plan again.
      - e is taken against the commanded mean phase (96 + m edges a cycle), same MASH
        sequence on both sides.
      - ``step_err_pct`` in the loop bench (``measure.mean_phase_error``, with tests): 57.7,
-       117.0 and 69.6 % at tt, ss and ff (run l8), against 20: not met
-       (``doc/notes/agreement-step.md``). Open (``tiavo:spec:agreement``).
+       117.0 and 69.6 % at tt, ss and ff (run l8), 83.8, 93.2 and 37.3 % (run l10, the
+       model on the loop's own tune), against 20: not met
+       (``doc/notes/agreement-step.md``, attempts 1 and 2). Open (``tiavo:spec:agreement``).
 
 4. Faults of the first transistor loop (R13 to R21, R27 to R29)
 ---------------------------------------------------------------
@@ -283,9 +284,12 @@ The table lists the faults found in the revision.
      - The loop bench could not meet its 25 minutes with the full block set.
      - medium
      - The loop bench measures only what its comparison uses.
-     - Not met: the model needs every parameter of its file, so the loop bench's model run
-       fits it from the model bench's whole block set (1061 to 1083 s of CPU a corner, run
-       l8). Loop bench ``loop_run_s``; open (``loop_runtime``).
+     - The loop bench's model takes its ring from the loop's own tune and start check and a
+       9-point PRC from ``ring_inject.sp`` at the loop's band and code (223 to 274 s of CPU a
+       corner, runs l9 and l10); the model bench's other figures enter as fixed typical
+       values (``FIXED_PARAMS``). The bench still takes 38 to 45 minutes a corner on a loaded
+       machine (run l10), led by the transistor run. Loop bench ``loop_run_s``; open
+       (``loop_runtime``).
    * - R26
      - The spur budget was summed wrongly.
      - medium

@@ -42,32 +42,33 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | drift-tracking bandwidth | ≤ 5 MHz | 0.19 | 0.18 | 0.20 | M4 | model |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | L | model and logic |
 | unknown outputs after reset | 0 | 0 | | | L | Icarus |
-| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | l8 | schematic |
-| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | l8 | model |
-| loop: reference spur, integer mode | ≤ -30 dBc | -34.71 | -32.83 | -33.40 | l8 | schematic |
-| loop: analog power | ≤ 12 mW (typical) | 2.26 | 2.56 | 2.18 | l8 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.52 | 51.02 | 51.66 | l8 | schematic |
-| loop: largest phase kick at a tracking step | (R18) | 0.008 edge | 0.054 edge | 0.011 edge | l8 | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 57.7 | 117.0 | 69.6 | l8 | model and schematic (not met) |
-| loop bench run time, three corners side by side | ≤ 25 min (plan) | 49.7 | 46.9 | 54.1 | l8 | (not met) |
+| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | l10 | schematic |
+| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | l10 | model |
+| loop: reference spur, integer mode | ≤ -30 dBc | -34.70 | -33.23 | -33.40 | l10 | schematic |
+| loop: analog power | ≤ 12 mW (typical) | 2.26 | 2.56 | 2.18 | l10 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.50 | 51.01 | 51.66 | l10 | schematic |
+| loop: largest phase kick at a tracking step | (R18) | 0.048 edge | 0.008 edge | 0.011 edge | l10 | schematic |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 83.8 | 93.2 | 37.3 | l10 | model and schematic (not met) |
+| loop bench run time, three corners side by side | ≤ 25 min (plan) | 42.6 | 37.6 | 45.5 | l10 | (not met) |
 
-The loop bench runs the specification's two-run form (run l8): a transistor run of the whole
-core with the logic in d_cosim, and the model, fitted in the same run from the block decks at
-the same corner, on the same register writes. Both locked at every corner. The transistor
-run sets REF's phase once in the run so that the ring meets its first pulse half an edge
-early on the detector's edge (0.46, 0.48 and 0.47 edge at tt, ss and ff;
-`doc/notes/loop-ref-align.md`); the bias filter is in use from three periods before the first
-pulse, and over the 20-period integer window the pre-injection error stays within 0.07, 0.22
-and 0.07 edge of its median. On the mean step the model and the transistors differ by more
-than the 20 % allowed (`doc/notes/agreement-step.md`): the transistor tune reads K 12 and
-26 % low at tt and ss, and at ss the feed-forward's DAC step also kicks the filtered bias,
-which the model has no term for; the two are not yet separated. The bench takes 47 to 54 minutes a
-corner, over its budget (`loop_runtime`). The random-jitter estimate misses its limit at
-every corner (a candidate filter that meets it is attempt 3 in
-`doc/notes/rj-bias-noise.md`, not adopted yet). `make supply-step` runs the transistor loop
-through a 50 mV supply step at typical: -50 mV slips one ring period in 14 cycles, +50 mV
-holds (R27, `doc/notes/ring-supply-sensitivity.md`). The lock plot below is from run l6, the
-bench before the two-run form.
+The loop bench runs the specification's two-run form (run l10): a transistor run of the
+whole core with the logic in d_cosim, and the model on the same register writes, its ring
+taken from the same run's tune and start check and its PRC from `ring_inject.sp` at the
+loop's band and code (the model bench's other figures enter it as fixed typical values).
+Both locked at every corner. The transistor run sets REF's phase once in the run so that the
+ring meets its first pulse half an edge early on the detector's edge (0.45, 0.47 and 0.47
+edge at tt, ss and ff; `doc/notes/loop-ref-align.md`); the bias filter is in use from three
+periods before the first pulse. On the mean step the model and the transistors differ by more
+than the 20 % allowed (`doc/notes/agreement-step.md`, attempts 1 and 2): with K read right,
+the transistors sit 0.15 to 0.2 edge ahead after a feed-forward step inside one 64-code group,
+and at ss the step crosses a carry and kicks the filtered bias, which the model has no term
+for. The bench takes 38 to 45 minutes a corner on a loaded machine, over its budget
+(`loop_runtime`). The random-jitter estimate misses its limit at every corner (a candidate
+filter that meets it is attempt 3 in `doc/notes/rj-bias-noise.md`, not adopted yet).
+`make supply-step` runs the transistor loop through a 50 mV supply step at typical: -50 mV
+slips one ring period in 14 cycles, +50 mV holds (R27,
+`doc/notes/ring-supply-sensitivity.md`). The lock plot below is from run l6, the bench
+before the two-run form.
 
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 
@@ -83,6 +84,8 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | L | `bash benches/logic.sh`: the logic bench in Verilator and the reset test in Icarus | model, logic |
 | l6 | `benches/loop.py` at each corner, three side by side: tune, start pass, then 75 periods of the whole core with the logic in d_cosim | schematic |
 | l8 | `benches/loop.py` at each corner, three side by side with run M4: the model run (block decks and model, 1061 to 1083 s of CPU), tune, start check, then 55 periods of the whole core with the logic in d_cosim (1426 to 1803 s) | schematic, model |
+| l9 | `benches/loop.py` at each corner, three side by side with two helpers' benches: the model on the loop's own tune and a 9-point PRC (223 to 274 s of CPU), tune, start check, 55 periods of the whole core (1428 to 1796 s); 2109 to 2527 s a corner | schematic, model |
+| l10 | as l9, with the tune's fine codes read in runs of their own: 2258 to 2727 s a corner, the transistor run 1468 to 1977 s | schematic, model |
 | SS | `make supply-step`: the transistor run at tt in integer mode through a -50 mV and a +50 mV step of both supplies, two runs side by side (1906 and 1939 s) | schematic |
 | X | `make crossings`: each block's shortest deck at four corner crossings (`doc/crossings.md`), before the ring's hold and DAC changes | schematic |
 | C1 | `bash .ci/run` in a fresh clone with an empty HOME, commit 81f61e9 (the code of run l6): 5001 s. `SIGNOFF FAIL`: the model bench stopped at every corner on an empty SIGNOFF_SEED (mended afterwards, `doc/notes/model-bench-seed.md`), so no model row had a figure and the detector-clock fault caught nothing. Its loop bench gave locked = 1 at tt, ss and ff, spur -33.96, -33.71 and -34.31 dBc, 4089, 3504 and 3972 s a corner | schematic |

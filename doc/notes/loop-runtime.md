@@ -27,3 +27,15 @@ three corners side by side with the model bench beside them. That is still over 
 the model run alone is 18 minutes, because the model needs every parameter of its file and so
 the whole block set, and the transistor run costs 25 to 35 s a reference period. The row
 stays open.
+
+**Model run from the loop's own tune (runs l9 and l10).** The model of the comparison now
+takes its ring from the loop's tune and start check and its PRC from ring_inject.sp at the
+loop's band and code (9 points, 223 to 274 s of CPU), and no longer runs the model bench's
+block set (R25). Run l10 (the tune's fine codes in runs of their own) took 2558, 2258 and
+2727 s at tt, ss and ff, of which the transistor run 1831, 1468 and 1977 s, three corners side
+by side with two helpers' benches on the same eight cores (seven to nine processes). Run l9
+took 2408, 2109 and 2527 s. About 1 s of CPU a nanosecond is spent whether the ring runs or
+is held (a copy of the l8 deck stopped at 240 ns, before the ring's release, took 243 s),
+because the 25 ps maximum step sets the step count. The bench is still over 25 minutes a
+corner on a loaded machine, and the row stays open.
+
