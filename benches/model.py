@@ -218,8 +218,9 @@ def measure_blocks(run_dir, hdr, net):
     cpu = {}
     p = {}
 
+    # the ring deck without its one-transient PRC (run 3), which the model does not take
     deck = RING_DECK
-    fig, cpu["ring_model"] = run_deck(run_dir, deck, hdr, net)
+    fig, cpu["ring_model"] = run_deck(run_dir, deck, hdr, net, {"prc_run": "0"})
     p.update(ring_figures(fig, deck))
 
     # The PRC of one transient reads beta near 0.23 against 0.44 to 0.47 from separate

@@ -44,8 +44,12 @@ Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in t
 * pulse. The stable zero lies between a point with shift > 0 and its right neighbour in x
 * with shift <= 0, where the points within 1 edge of it (three at least, one either side)
 * fall with x; beta is minus their least-squares slope.
+* Run 3 runs only when prc_run is 1 (run.sh's default). The model bench takes its PRC from
+* ring_inject.sp and sets prc_run = 0, which saves about 380 ns of ring (a third of the deck).
 * Every figure is printed only when its crossings were found; a missing one stops the deck.
 .option method=trap
+.param prc_run=1
+.csparam prun={prc_run}
 .param mode=1 band=0 code=256 t1=1 t2=2 t3=3 t4=4 s1=256 s2=256 s3=256 s4=256
 .param tfall=1 dstep=0 tdrop=1 tpulse=1
 .param mpre=24n mlong=100n mdw=12n
@@ -549,8 +553,9 @@ while j < 4
 end
 
 * ===========================================================================
-* Run 3: PRC in one transient
+* Run 3: PRC in one transient (prc_run = 1 only)
 * ===========================================================================
+if prun > 0
 alterparam mode = 3
 alterparam code = $&c600
 alterparam t1 = 1
@@ -705,5 +710,6 @@ end
 echo prc_peak_edges = $&pk
 echo prc_adv_edges = $&padv
 echo prc_ret_edges = $&pret
+end
 .endc
 .end
