@@ -18,8 +18,8 @@ Steps, all simulated in this run:
     (each in a run of its own) gives the fine LSB K (MHz per code) and the code for 600 MHz.
     This stands in for the SAR calibration, which the transistor run cannot afford. A start
     check then releases the ring at that code against a running REF with fast falling, as
-    the loop will, and its frequency there moves the code along K. The held ring's operating point at the code is
-    the transistor run's preset.
+    the loop will, and its frequency there moves the code along K. The held ring's operating
+    point at the code is the transistor run's preset.
  2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code;
     the model (benches/model.py) takes it with the tune's frequencies and the start check's
     shift, and the model bench's other figures at fixed typical values (FIXED_PARAMS), and

@@ -79,8 +79,10 @@ The table lists the faults found before any circuit was drawn.
      - high
      - Ring ``en`` holds stage 0 apart, cross pair unstable at both code ends; a zero count
        is ``ring_dead``.
-     - ``benches/ring_start.sp`` (``latch_start_mhz``, ``ramp_start_mhz`` at every corner);
-       logic bench ``ring_dead``. The hold devices at w = 1 let the ring run on while held
+     - ``benches/ring_start.sp`` (``latch_start_mhz``, ``ramp_start_mhz`` at every corner:
+       278.5 and 286.2 MHz at tt, 258.2 and 225.5 at ss, 309.7 and 324.0 at ff, run by hand
+       with ``benches/blocks/run.sh``; signoff runs no bench that no row reads, so CI does not
+       run it, pending ``ring_start_ci``); logic bench ``ring_dead``. The hold devices at w = 1 let the ring run on while held
        at ss_125C_1v71 and were widened four times (``doc/notes/ring-hold-ss.md``). Closed.
    * - R8
      - The PPI sampled two cycles before the first pulse.

@@ -42,27 +42,27 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | drift-tracking bandwidth | ≤ 5 MHz | 0.19 | 0.18 | 0.20 | M4 | model |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | L | model and logic |
 | unknown outputs after reset | 0 | 0 | | | L | Icarus |
-| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | l10 | schematic |
-| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | l10 | model |
-| loop: reference spur, integer mode | ≤ -30 dBc | -34.70 | -33.23 | -33.40 | l10 | schematic |
-| loop: analog power | ≤ 12 mW (typical) | 2.26 | 2.56 | 2.18 | l10 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.50 | 51.01 | 51.66 | l10 | schematic |
-| loop: largest phase kick at a tracking step | (R18) | 0.048 edge | 0.008 edge | 0.011 edge | l10 | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 83.8 | 93.2 | 37.3 | l10 | model and schematic (not met) |
-| loop bench run time, three corners side by side | ≤ 25 min (plan) | 42.6 | 37.6 | 45.5 | l10 | (not met) |
+| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C3 | schematic |
+| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | C3 | model |
+| loop: reference spur, integer mode | ≤ -30 dBc | -34.66 | -34.00 | -34.19 | C3 | schematic |
+| loop: analog power | ≤ 12 mW (typical) | 2.26 | 2.55 | 2.18 | C3 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.22 | 50.89 | 51.14 | C3 | schematic |
+| loop: largest phase kick at a tracking step | (R18) | 0.047 edge | 0.007 edge | 0.025 edge | C3 | schematic |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 67.3 | 50.8 | 48.7 | C3 | model and schematic (not met) |
+| loop bench run time, in CI beside the other benches | ≤ 25 min (plan) | 50.4 | 46.7 | 51.3 | C3 | (not met) |
 
-The loop bench runs the specification's two-run form (run l10): a transistor run of the
+The loop bench runs the specification's two-run form (CI run C3): a transistor run of the
 whole core with the logic in d_cosim, and the model on the same register writes, its ring
 taken from the same run's tune and start check and its PRC from `ring_inject.sp` at the
 loop's band and code (the model bench's other figures enter it as fixed typical values).
 Both locked at every corner. The transistor run sets REF's phase once in the run so that the
-ring meets its first pulse half an edge early on the detector's edge (0.45, 0.47 and 0.47
+ring meets its first pulse half an edge early on the detector's edge (0.46, 0.47 and 0.47
 edge at tt, ss and ff; `doc/notes/loop-ref-align.md`); the bias filter is in use from three
 periods before the first pulse. On the mean step the model and the transistors differ by more
 than the 20 % allowed (`doc/notes/agreement-step.md`, attempts 1 and 2): with K read right,
-the transistors sit 0.15 to 0.2 edge ahead after a feed-forward step inside one 64-code group,
-and at ss the step crosses a carry and kicks the filtered bias, which the model has no term
-for. The bench takes 38 to 45 minutes a corner on a loaded machine, over its budget
+the transistors sit 0.1 to 0.2 edge ahead after a feed-forward step inside one 64-code group,
+and where the step crosses a carry (run l10 at ss) it kicks the filtered bias, which the model
+has no term for. The bench takes 47 to 51 minutes a corner in CI, over its budget
 (`loop_runtime`). The random-jitter estimate misses its limit at every corner (a candidate
 filter that meets it is attempt 3 in `doc/notes/rj-bias-noise.md`, not adopted yet).
 `make supply-step` runs the transistor loop through a 50 mV supply step at typical: -50 mV

@@ -78,6 +78,12 @@ to 761) crosses the 768 carry and the transistors drift 0.1 to 0.2 edge a cycle 
 model, the filtered bias's kick, which the model still has no term for. Run l9's 22.4 % at tt
 came from the tune's low K offsetting that difference, so it is not kept as the comparison.
 
+In the CI run C3 (commit 1af9899, signoff's own header, the same code as run l10 with the
+carry-only kicks in the model) step_err_pct read 67.3, 50.8 and 48.7 % at tt, ss and ff. At
+ss the start check put the loop at code 806 instead of 795, so the feed-forward step (806 to
+772) stayed inside one 64-code group, and the transistors no longer drifted: they followed
+the model's cycle-to-cycle pattern within 0.08 edge from the third cycle on. That separates
+the second cause of attempt 1: the drift at ss comes from a step across a carry.
+
 **Next.** A ring deck at the corner with `fast` low that steps the code inside a 64-code
 group and across a carry, read over microseconds, gives the model both responses.
-

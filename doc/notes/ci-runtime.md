@@ -24,11 +24,24 @@ as much as the longest bench.
   (`FIXED_PARAMS` in benches/loop.py). The full block set stays in the model bench.
 - The four small decks of the model bench are cut as doc/notes/model-bench-block-decks.md
   gives (171 s a corner).
-- The ring deck skips its unused PRC run and ring_inject.sp takes the ring deck's band and
-  code in the model bench (doc/notes/model-bench-ring-cpu.md).
+- The ring deck skips its unused PRC run in the model bench (`prc_run = 0`), which takes
+  about 30 % of its time steps away; every figure the model reads is unchanged.
 - The ring's start-up runs (latched state, supply ramp) are benches/ring_start.sp, a bench
   at the three corners only. benches/ring.sp then took 125 s at tt_025C_1v80 against 290 s
   (run.sh, loaded machine).
 
 The loop bench's transistor run is unchanged (55 periods, about 1 s of CPU a nanosecond
 whether the ring runs or is held, because the 25 ps maximum step sets the step count).
+
+**Tried in a copy and not taken.** Passing ring_inject.sp the ring deck's band alone (its
+code then searched in that band by the same secant steps) gave bit-identical figures at the
+three corners for 9 % fewer time steps, and refbuf_edge.sp's edge at 0.5 ns instead of 2 ns
+gave an identical refbuf_edge_jitter_fs; neither was taken, because no whole CI run was left
+to show them. Passing the ring deck's code as well moved prc_zero_ps by up to 3.4 ps at
+ff_n40C_1v89, which det_align.sp adds one for one (about 27 ps against the 25 ps limit), and
+ten kicks in rj_budget.py's ISF instead of twenty moved rj_integer_ps by under 0.2 %, but the
+ISF is taken from 20 to 50 kicks, so neither was taken. The same copy showed that ff's
+det_align margin (1.1 ps in run M4) is smaller than its spread with the code at which the
+PRC is taken: the search's code runs at 601.3 MHz and the map's at 598.6 MHz, and at exactly
+600 MHz det_align would read about 25.6 ps.
+

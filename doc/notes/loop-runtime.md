@@ -37,5 +37,6 @@ by side with two helpers' benches on the same eight cores (seven to nine process
 took 2408, 2109 and 2527 s. About 1 s of CPU a nanosecond is spent whether the ring runs or
 is held (a copy of the l8 deck stopped at 240 ns, before the ring's release, took 243 s),
 because the 25 ps maximum step sets the step count. The bench is still over 25 minutes a
-corner on a loaded machine, and the row stays open.
+corner on a loaded machine, and the row stays open. In CI run C3 (commit 1af9899) it took 3024, 2802 and 3076 s, the transistor run 2081, 1811
+and 2308 s.
 
