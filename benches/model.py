@@ -22,6 +22,7 @@ import re
 import resource
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 
@@ -120,12 +121,15 @@ def run_deck(run_dir, deck, hdr, net, params=None):
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write("\n".join([text[0], ".include header.spice"] + body) + "\n")
 
+    # the process's own rusage, so that decks run side by side each get their CPU time
     env = dict(os.environ, ROOT=ROOT)
-    cpu0 = child_cpu()
     with open(os.path.join(d, "run.log"), "w") as lf:
-        rc = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=d, stdout=lf,
-                             stderr=subprocess.STDOUT, env=env)
-    cpu = child_cpu() - cpu0
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=lf,
+                                stderr=subprocess.STDOUT, env=env)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    rc = proc.returncode
+    cpu = usage.ru_utime + usage.ru_stime
     figures = read_deck_log(deck, d, rc)
     log(f"{deck}: {len(figures)} figures, {cpu:.0f} s CPU")
     return figures, cpu
@@ -213,32 +217,42 @@ def prc_figures(fig, deck, min_points=17):
     return p
 
 
+# Decks that need no other deck's figures, longest first. They run DECK_WORKERS at a time,
+# each a single-threaded ngspice of its own; det_align.sp follows, as it takes the PRC zero.
+FIRST_DECKS = [
+    ("ring_inject", "benches/blocks/ring_inject.sp", {"prc_pts": "17", "edge_map": "0"}),
+    ("ring_model", RING_DECK, {"prc_run": "0"}),
+    ("ppi_decode", "benches/blocks/ppi_decode.sp", {"rail_run": "0"}),
+    ("bbpd_sign", "benches/blocks/bbpd_sign.sp", {"rail_run": "0"}),
+    ("div8_600", "benches/blocks/div8_600.sp", None),
+    ("bias_settle", "benches/blocks/bias_settle.sp", None),
+]
+DECK_WORKERS = 3
+
+
 def measure_blocks(run_dir, hdr, net):
     """Simulate the block decks; returns (parameters for the model, CPU seconds by deck)."""
     cpu = {}
     p = {}
+    with ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
+        jobs = {name: pool.submit(run_deck, run_dir, deck, hdr, net, params)
+                for name, deck, params in FIRST_DECKS}
+        figs = {}
+        for name, _, _ in FIRST_DECKS:
+            figs[name], cpu[name] = jobs[name].result()
 
     # the ring deck without its one-transient PRC (run 3), which the model does not take
-    deck = RING_DECK
-    fig, cpu["ring_model"] = run_deck(run_dir, deck, hdr, net, {"prc_run": "0"})
-    p.update(ring_figures(fig, deck))
+    p.update(ring_figures(figs["ring_model"], RING_DECK))
 
     # The PRC of one transient reads beta near 0.23 against 0.44 to 0.47 from separate
     # settled runs (doc/notes/model-bench-cpu.md), so the PRC comes from ring_inject.sp, in
     # 0.5-edge steps and without its edge map.
-    deck = "benches/blocks/ring_inject.sp"
-    fig, cpu["ring_inject"] = run_deck(run_dir, deck, hdr, net,
-                                       {"prc_pts": "17", "edge_map": "0"})
-    p.update(prc_figures(fig, deck))
+    p.update(prc_figures(figs["ring_inject"], "benches/blocks/ring_inject.sp"))
 
-    deck = "benches/blocks/bias_settle.sp"
-    fig, cpu["bias_settle"] = run_deck(run_dir, deck, hdr, net)
-    p["bias_settle_us"], = need(fig, ["bias_settle_us"], deck)
-
-    deck = "benches/blocks/bbpd_sign.sp"
-    fig, cpu["bbpd_sign"] = run_deck(run_dir, deck, hdr, net, {"rail_run": "0"})
-    p["bbpd_flip_ps"], p["det_latency_ps"] = need(fig, ["bbpd_flip_ps", "bbpd_trclk_early_ps"],
-                                                  deck)
+    p["bias_settle_us"], = need(figs["bias_settle"], ["bias_settle_us"],
+                                "benches/blocks/bias_settle.sp")
+    p["bbpd_flip_ps"], p["det_latency_ps"] = need(
+        figs["bbpd_sign"], ["bbpd_flip_ps", "bbpd_trclk_early_ps"], "benches/blocks/bbpd_sign.sp")
 
     deck = "benches/blocks/det_align.sp"
     fig, cpu["det_align"] = run_deck(run_dir, deck, hdr, net,
@@ -249,16 +263,16 @@ def measure_blocks(run_dir, hdr, net):
     p["det_to_centre_w"] = need(fig, [f"det_to_centre_w{t}_ps" for t in TRIMS], deck)
 
     deck = "benches/blocks/ppi_decode.sp"
-    fig, cpu["ppi_decode"] = run_deck(run_dir, deck, hdr, net, {"rail_run": "0"})
     lag_min, lag_max, p["ppi_tcq_ps"], ok = need(
-        fig, ["ppi_lag_min_edges", "ppi_lag_max_edges", "ppi_tcq_max_ps", "ppi_ok"], deck)
+        figs["ppi_decode"], ["ppi_lag_min_edges", "ppi_lag_max_edges", "ppi_tcq_max_ps",
+                             "ppi_ok"], deck)
     if ok != 1:
         raise BenchError(f"{deck}: ppi_ok = {ok}")
     p["ppi_lag_edges"] = 0.5 * (lag_min + lag_max)
 
     deck = "benches/blocks/div8_600.sp"
-    fig, cpu["div8_600"] = run_deck(run_dir, deck, hdr, net)
-    p["div8_tco_ps"], ratio = need(fig, ["div8_tco_ps_600", "div8_ratio_600"], deck)
+    p["div8_tco_ps"], ratio = need(figs["div8_600"], ["div8_tco_ps_600", "div8_ratio_600"],
+                                   deck)
     if abs(ratio - 8.0) > 0.01:
         raise BenchError(f"{deck}: divides by {ratio} at 600 MHz")
     return p, cpu

@@ -84,6 +84,8 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | L | `bash benches/logic.sh`: the logic bench in Verilator and the reset test in Icarus | model, logic |
 | l6 | `benches/loop.py` at each corner, three side by side: tune, start pass, then 75 periods of the whole core with the logic in d_cosim | schematic |
 | l8 | `benches/loop.py` at each corner, three side by side with run M4: the model run (block decks and model, 1061 to 1083 s of CPU), tune, start check, then 55 periods of the whole core with the logic in d_cosim (1426 to 1803 s) | schematic, model |
+| M5 | the model bench at ss and ff after the small decks' cut and the model's carry-only kicks: every model row met but rj_integer (det_align 23.29 and 23.88 ps), 1097 and 1117 s of CPU | schematic decks, model |
+| M6 | the model bench at tt and ss, side by side, its first six decks three at a time: 677 and 660 s of wall time for 1116 and 1070 s of CPU, the figures at ss as in M5 | schematic decks, model |
 | l9 | `benches/loop.py` at each corner, three side by side with two helpers' benches: the model on the loop's own tune and a 9-point PRC (223 to 274 s of CPU), tune, start check, 55 periods of the whole core (1428 to 1796 s); 2109 to 2527 s a corner | schematic, model |
 | l10 | as l9, with the tune's fine codes read in runs of their own: 2258 to 2727 s a corner, the transistor run 1468 to 1977 s | schematic, model |
 | SS | `make supply-step`: the transistor run at tt in integer mode through a -50 mV and a +50 mV step of both supplies, two runs side by side (1906 and 1939 s) | schematic |
@@ -91,6 +93,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | C1 | `bash .ci/run` in a fresh clone with an empty HOME, commit 81f61e9 (the code of run l6): 5001 s. `SIGNOFF FAIL`: the model bench stopped at every corner on an empty SIGNOFF_SEED (mended afterwards, `doc/notes/model-bench-seed.md`), so no model row had a figure and the detector-clock fault caught nothing. Its loop bench gave locked = 1 at tt, ss and ff, spur -33.96, -33.71 and -34.31 dBc, 4089, 3504 and 3972 s a corner | schematic |
 | S1 | `signoff sim signoff/tiavo.toml model` at each corner after that mend: every model row met but rj_integer (det_align 11.82, 22.85, 23.13 ps; rj_integer 12.79, 12.03, 15.81 ps at tt, ss, ff) | schematic decks, model |
 | C2 | `bash .ci/run` in a fresh clone with an empty HOME, commit c77dee0 (the code of runs l8, m4 and SS): exit 0, `SIGNOFF OPEN`, 7323 s for `make test` on this 8-core machine, over CI's 45-minute aim and over 120 minutes. Loop bench under signoff's own header: locked = 1 at tt, ss and ff (transistors and model), spur -34.63, -31.99 and -34.19 dBc, step_err_pct 56.5, 112.4 and 39.7 %, 3776, 3748 and 4072 s a corner; model bench det_align 11.82, 22.85, 23.13 ps; the three faults caught (2839 s) | schematic, model |
+| C3 | `bash .ci/run` in a fresh clone with an empty HOME, commit 1af9899 (the code of run l10, the model's carry-only kicks and the cut model bench): exit 0, `SIGNOFF OPEN`, 5636 s for `make test` (main phase 3231 s, faults 2290 s). Loop bench: locked = 1 at tt, ss and ff (transistors and model), spur -34.66, -34.00 and -34.19 dBc, step_err_pct 67.3, 50.8 and 48.7 %, 3024, 2802 and 3076 s a corner; model bench det_align 11.84, 22.78 and 23.15 ps, 1001 to 1055 s of CPU a corner; the three faults caught | schematic, model |
 
 ## 3. Commands
 

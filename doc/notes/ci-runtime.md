@@ -33,6 +33,11 @@ as much as the longest bench.
 The loop bench's transistor run is unchanged (55 periods, about 1 s of CPU a nanosecond
 whether the ring runs or is held, because the 25 ps maximum step sets the step count).
 
+**Result.** The fresh-clone run C3 (commit 1af9899) took 5636 s for `make test` here: the main
+phase 3231 s, with the loop bench at 2802 to 3076 s a corner and the model bench at 1001 to
+1055 s of CPU, and the faults 2290 s, two rounds of the model bench under the detector-clock
+fault. That is still over CI's 45-minute aim.
+
 **Tried in a copy and not taken.** Passing ring_inject.sp the ring deck's band alone (its
 code then searched in that band by the same secant steps) gave bit-identical figures at the
 three corners for 9 % fewer time steps, and refbuf_edge.sp's edge at 0.5 ns instead of 2 ns
@@ -44,4 +49,12 @@ ISF is taken from 20 to 50 kicks, so neither was taken. The same copy showed tha
 det_align margin (1.1 ps in run M4) is smaller than its spread with the code at which the
 PRC is taken: the search's code runs at 601.3 MHz and the map's at 598.6 MHz, and at exactly
 600 MHz det_align would read about 25.6 ps.
+
+**After C3.** The model bench now runs its six decks that need no other deck's figures three
+at a time (each a single-threaded ngspice with its own folder and its own CPU count), then
+det_align.sp and the random-jitter budget. Run m6 at tt_025C_1v80 and ss_125C_1v71, side by
+side: 677 and 660 s of wall time for 1116 and 1070 s of CPU, against 1120 and 1099 s of wall
+time in run m5 (ss, ff; the decks one after another), with every figure at ss the same as in
+m5. This shortens the fault phase, where the bench runs two corners at a time, and leaves the
+CPU time as it was; no whole CI run was made with it.
 
