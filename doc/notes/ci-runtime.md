@@ -56,5 +56,6 @@ det_align.sp and the random-jitter budget. Run m6 at tt_025C_1v80 and ss_125C_1v
 side: 677 and 660 s of wall time for 1116 and 1070 s of CPU, against 1120 and 1099 s of wall
 time in run m5 (ss, ff; the decks one after another), with every figure at ss the same as in
 m5. This shortens the fault phase, where the bench runs two corners at a time, and leaves the
-CPU time as it was; no whole CI run was made with it.
+CPU time as it was; no whole CI run was made with it. Under `signoff sim signoff/tiavo.toml model` at tt_025C_1v80 on the
+otherwise idle machine the bench took 791 s of CPU in 489 s, with every figure as in C3.
 
