@@ -222,7 +222,7 @@ def prc_figures(fig, deck, min_points=17):
 FIRST_DECKS = [
     ("ring_inject", "benches/blocks/ring_inject.sp", {"prc_pts": "17", "edge_map": "0"}),
     ("ring_model", RING_DECK, {"prc_run": "0"}),
-    ("ppi_decode", "benches/blocks/ppi_decode.sp", {"rail_run": "0"}),
+    ("ppi_decode", "benches/blocks/ppi_decode.sp", None),
     ("bbpd_sign", "benches/blocks/bbpd_sign.sp", {"rail_run": "0"}),
     ("div8_600", "benches/blocks/div8_600.sp", None),
     ("bias_settle", "benches/blocks/bias_settle.sp", None),

@@ -21,7 +21,9 @@ of its 1400 s a corner, and CI runs the bench at three corners and again under a
   load, step and measures, and stops at 56 ns. The model bench runs it in place of
   div8_count.sp, which benches/blocks/run.sh and `make crossings` still run in full.
 - ppi_decode.sp and bbpd_sign.sp take `.param rail_run = 1`, and 0 leaves the rail-to-rail
-  run out. The model bench passes 0. ppi_decode.sp stops at 268 ns.
+  run out. The model bench passes 0 to bbpd_sign.sp only: its ppi_ok, which stops the bench
+  when it is not 1, covers the PPI's rail-to-rail run too, so ppi_decode.sp runs whole
+  (about 70 s more a corner). ppi_decode.sp stops at 268 ns.
 - det_align.sp measures the reference edge at 10 ns, after one edge at 1 ns, with 4 ns high
   and 5 ns low. In a run that followed the 22 ns edge with edges of shorter phases (3, 2.5
   and 2 ns high and low), det_to_centre moved by up to 0.7 ps (ss, trim 11) at 3 ns and by
