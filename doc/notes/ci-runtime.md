@@ -28,7 +28,11 @@ as much as the longest bench.
   about 30 % of its time steps away; every figure the model reads is unchanged.
 - The ring's start-up runs (latched state, supply ramp) are benches/ring_start.sp, a bench
   at the three corners only. benches/ring.sp then took 125 s at tt_025C_1v80 against 290 s
-  (run.sh, loaded machine).
+  (run.sh, loaded machine). signoff runs no bench that no row reads, so CI run C3 left
+  ring_start out altogether ("not run, as no row uses them"); its check of the ring's start
+  now runs by hand and in `make crossings` only, which stands in signoff/pending as
+  ring_start_ci. The right depth for this fix is a row that reads the start figures, which
+  the project has not added.
 
 The loop bench's transistor run is unchanged (55 periods, about 1 s of CPU a nanosecond
 whether the ring runs or is held, because the 25 ps maximum step sets the step count).
