@@ -25,7 +25,8 @@ Steps, all simulated in this run:
     shift, and the model bench's other figures at fixed typical values (FIXED_PARAMS), and
     runs the real logic from reset through the loop's own register writes: 12 cycles to
     settle, 20 in integer mode, the mean step held at -0.48 edge for 24 cycles. Prints
-    locked_model. The full block set is the model bench's.
+    locked_model. The full block set is the model bench's. Run M needs nothing from run T,
+    so the two run side by side, each a single-threaded process.
  3. loop (run T): the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
     (rtl/tiavo_cosim.sv, Verilator through d_cosim) in manual mode writing its registers from
     a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
@@ -42,7 +43,8 @@ Steps, all simulated in this run:
     both hold lock; step_err_pct, model against transistors on the error against the
     commanded mean phase over run T's step window, on the same MASH sequence.
 
-Prints `locked`, `spur_dbc`, `power_mw`, `duty_pct` and a few more figures as "name = value".
+Prints `locked`, `spur_dbc`, `power_mw`, `duty_pct` and a few more figures as "name = value",
+and the bench's wall time and CPU time (`loop_run_s`, `loop_cpu_s`).
 Exits non-zero when a simulation fails or a measurement can't be made.
 """
 import argparse
@@ -53,7 +55,9 @@ import os
 import shutil
 import subprocess
 import sys
+import resource
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 # one core a bench: numpy's BLAS would take every core
 for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -674,11 +678,13 @@ def model_rows(rec):
 # Model parameters that the loop bench does not measure. The step window exercises the
 # ring's frequency near its code, its PRC and the feed-forward and tracking steps; these
 # figures set where the loop parks and how the DAC steps settle. They are the model bench's
-# block-deck figures at tt_025C_1v80 (run l8, schematic), fixed here at every corner.
+# block-deck figures at tt_025C_1v80 (run l8, schematic; dfdv from ring_model.sp alone at
+# tt after its held-run mend, run d1), fixed here at every corner. dfdv has no effect at
+# the comparison's fixed supply.
 FIXED_PARAMS = {
     "edge_err_ps": 0.462,
     "det_to_centre_w": [-95.22, -96.615, -94.98, -96.855],
-    "dfdv_mhz_per_v": 162.5,
+    "dfdv_mhz_per_v": 136.1,
     "tau_up_ns": 2.790, "tau_dn_ns": 3.078,
     "kick_up_edges": 0.2045, "kick_dn_edges": -0.1362,
     "kick1_up_edges": 0.0991, "kick1_dn_edges": -0.0898,
@@ -825,11 +831,14 @@ def main():
     if not 0 < kff_q4 < 65536:
         raise BenchError(f"feed-forward gain out of range: {kff}")
 
-    # the model's run on the same register writes (the two-run form's settling run)
+    # The model's run on the same register writes (the two-run form's settling run) needs
+    # nothing from the transistor run, so it runs beside it, each on a core of its own.
     temp = float(os.environ.get("SIGNOFF_TEMP", ch_temp(args.corner)))
+    pool = ThreadPoolExecutor(max_workers=1)
+    model_job = None
     if not args.supply_step:
-        model_compare(d, hdr, net, vdd, f"{args.corner} ({temp} C)", readings, band, code,
-                      kff_q4, code_check, f_start)
+        model_job = pool.submit(model_compare, d, hdr, net, vdd, f"{args.corner} ({temp} C)",
+                                readings, band, code, kff_q4, code_check, f_start)
 
     # First REF edge at once, so that the logic's reset values (bias on, fast) reach the
     # core within its first nanosecond (doc/notes/loop-swaps.md, run 5d).
@@ -850,6 +859,9 @@ def main():
     deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code,
                            supply)
     dt = run_ngspice(d, "loop.sp", deck)
+    if model_job:
+        model_job.result()
+    pool.shutdown()
     with open(os.path.join(d, "loop.log")) as f:
         logtext = f.read()
     if "logic_check: band and code as written" not in logtext:
@@ -871,6 +883,13 @@ def main():
     with open(os.path.join(d, "run.json"), "w") as f:
         json.dump(run, f)
     return measure_run(d, run)
+
+
+def cpu_total():
+    """CPU seconds of this bench and every simulation it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def info_median(info):
@@ -918,6 +937,7 @@ def measure_supply(run, epc, err, codes, n_int0, n_int1, n_s0, k0, t_start):
         log(f"cycles off 96 edges by half an edge or more: {off}")
     if t_start:
         print(f"loop_run_s = {time.time() - t_start:.0f}")
+        print(f"loop_cpu_s = {cpu_total():.0f}")
     return 0
 
 
@@ -1029,6 +1049,7 @@ def measure_run(d, run):
         print(f"# lock detail {k}: {v}")
     if t_start:
         print(f"loop_run_s = {time.time() - t_start:.0f}")
+        print(f"loop_cpu_s = {cpu_total():.0f}")
     return 0
 
 

@@ -222,6 +222,7 @@ def prc_figures(fig, deck, min_points=17):
 FIRST_DECKS = [
     ("ring_inject", "benches/blocks/ring_inject.sp", {"prc_pts": "17", "edge_map": "0"}),
     ("ring_model", RING_DECK, {"prc_run": "0"}),
+    ("ring_start", "benches/ring_start.sp", None),
     ("ppi_decode", "benches/blocks/ppi_decode.sp", None),
     ("bbpd_sign", "benches/blocks/bbpd_sign.sp", {"rail_run": "0"}),
     ("div8_600", "benches/blocks/div8_600.sp", None),
@@ -248,6 +249,13 @@ def measure_blocks(run_dir, hdr, net):
     # settled runs (doc/notes/model-bench-cpu.md), so the PRC comes from ring_inject.sp, in
     # 0.5-edge steps and without its edge map.
     p.update(prc_figures(figs["ring_inject"], "benches/blocks/ring_inject.sp"))
+
+    # The ring must start from the latched state and under the supply ramp at the corner;
+    # the model takes neither figure, but the bench stops here when the ring stays dead.
+    for name, value in zip(["latch_start_mhz", "ramp_start_mhz"],
+                           need(figs["ring_start"], ["latch_start_mhz", "ramp_start_mhz"],
+                                "benches/ring_start.sp")):
+        print(f"{name} = {value:.1f}")
 
     p["bias_settle_us"], = need(figs["bias_settle"], ["bias_settle_us"],
                                 "benches/blocks/bias_settle.sp")

@@ -12,27 +12,27 @@ Tiavo ring: free-running range, 600 MHz code, edge spacing and supply step
 * code: the eight rising crossings at vdd/2 after 20 ns give edge_err_ps = max_k |t_k - t_0 -
 * k T/8| in port order; lsb_mhz is the mean step over codes 256..768; then the ring and bias
 * supply drops 50 mV in 1 ns at 30 ns and df_dvdd_mhz_per_v compares f over 3 periods from
-* 32 ns with f before the step.
-* The start-up runs (latched state, supply ramp) are benches/ring_start.sp, which CI runs
-* at the corners only, not at every mismatch sample.
+* 32 ns with f in the same window of a run without the step.
+* The start-up runs (latched state, supply ramp) are benches/ring_start.sp, which the model
+* bench runs at the corners, not at every mismatch sample.
 * A figure is printed only when its crossings were found (a ring that does not oscillate
 * prints nothing for it and the bench fails).
 .include $ROOT/spice/tiavo_ring_load.sp
 .option method=trap
-.param band=0 code=0 ramp=0 latch=0 dstep=0
+.param band=0 code=0 dstep=0
 .csparam vdd0={vdd}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
 
-* ---- supplies: DC, or a 0 -> vdd ramp over 1 us (ramp = 1); ring and bias step by dstep
-Vsup vdd_s 0 PWL(0 {vdd*(1-ramp)} 1u {vdd})
+* ---- supplies: ring and bias step by dstep
+Vsup vdd_s 0 {vdd}
 Vring vdd_s vdd_r PWL(0 0 30n 0 31n {dstep})
 Vbias vdd_s vdd_b PWL(0 0 30n 0 31n {dstep})
 Vlog vdd_s vdd_l 0
 
 * ---- ideal levels into kit buffers
-* en released at 0.5 ns, unless the run starts latched or ramps (en follows the supply)
+* en released at 0.5 ns
 Bben ben_i 0 V = v(vdd_s)
-Ben en_i 0 V = v(vdd_s) * ((ramp + latch > 0) ? 1 : min(max((time - 0.5n)/50p, 0), 1))
+Ben en_i 0 V = v(vdd_s) * min(max((time - 0.5n)/50p, 0), 1)
 Bfast fast 0 V = v(vdd_s)
 Bb0 b0_i 0 V = v(vdd_s) * bit(band, 0)
 Bb1 b1_i 0 V = v(vdd_s) * bit(band, 1)
@@ -71,10 +71,8 @@ Xring vdd_r 0 en vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring
 Xload vdd_r 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring_load
 
-* ---- start state on stage 0 only: latch = 1 gives a0 = b0 high (a_k = b_k in every
-* stage), otherwise the en = 0 state; 0 V in a ramp run
-.param hi={vdd*(1-ramp)}
-.ic v(ph0)={hi*latch} v(ph4)={hi}
+* ---- start state on stage 0 only: the en = 0 state
+.ic v(ph0)=0 v(ph4)={vdd}
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .control
 set num_threads=1
@@ -105,6 +103,7 @@ let k = 0
 let ok = 0
 let lsb = 0
 let fstep = 0
+let fhold = 0
 let dfdv = 0
 let nrun = 0
 
@@ -225,8 +224,22 @@ if (f1 > 0) & (f2 > f1)
     end
   end
 
-  * ---- final run at the 600 MHz code, with the 50 mV supply step at 30 ns
+  * ---- the 600 MHz code held, no step: the bias still drifts from the ring's start, so
+  * the step's figure is taken against this run's f in the same window
   alterparam code = $&cbest
+  alterparam dstep = 0
+  reset
+  tran 25p 40n 0 25p
+  let fhold = -1
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ph0)=$&vh rise=1 td=32n > /dev/null
+  meas tran tb when v(ph0)=$&vh rise=4 td=32n > /dev/null
+  if (ta > 0) & (tb > ta)
+    let fhold = 3/(tb - ta)/1e6
+  end
+
+  * ---- final run at the 600 MHz code, with the 50 mV supply step at 30 ns
   alterparam dstep = 0.05
   reset
   tran 25p 40n 0 25p
@@ -264,9 +277,9 @@ if (f1 > 0) & (f2 > f1)
     let tb = -1
     meas tran ta when v(ph0)=$&vh rise=1 td=32n > /dev/null
     meas tran tb when v(ph0)=$&vh rise=4 td=32n > /dev/null
-    if (ta > 0) & (tb > ta)
+    if (ta > 0) & (tb > ta) & (fhold > 0)
       let fstep = 3/(tb - ta)/1e6
-      let dfdv = (fnow - fstep)/0.05
+      let dfdv = (fhold - fstep)/0.05
       echo df_dvdd_mhz_per_v = $&dfdv
     end
   end

@@ -8,14 +8,14 @@ Tiavo ring start-up: from the latched state and under a 1 us supply ramp
 * 3 periods from 1.045 us. Each figure is printed only when its crossings were found.
 .include $ROOT/spice/tiavo_ring_load.sp
 .option method=trap
-.param band=0 code=0 ramp=0 latch=0 dstep=0
+.param band=0 code=0 ramp=0 latch=0
 .csparam vdd0={vdd}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
 
-* ---- supplies: DC, or a 0 -> vdd ramp over 1 us (ramp = 1); ring and bias step by dstep
+* ---- supplies: DC, or a 0 -> vdd ramp over 1 us (ramp = 1)
 Vsup vdd_s 0 PWL(0 {vdd*(1-ramp)} 1u {vdd})
-Vring vdd_s vdd_r PWL(0 0 30n 0 31n {dstep})
-Vbias vdd_s vdd_b PWL(0 0 30n 0 31n {dstep})
+Vring vdd_s vdd_r 0
+Vbias vdd_s vdd_b 0
 Vlog vdd_s vdd_l 0
 
 * ---- ideal levels into kit buffers

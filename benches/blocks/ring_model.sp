@@ -23,7 +23,8 @@ Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in t
 *
 * Run 2 (band600, about the carry m = 64 round(code600/64)): the code is held at m-1 with
 * fast high; edge_err_ps from the eight rising crossings after 20 ns; the ring and bias
-* supplies drop 50 mV at 30 ns for 10 ns (df_dvdd_mhz_per_v from 3 periods from 32 ns);
+* supplies drop 50 mV at 30 ns for 10 ns (df_dvdd_mhz_per_v from 3 periods from 32 ns,
+* against the same window of a run without the drop);
 * fast falls at 60 ns and its tail is read in three contiguous 40 ns windows from 70 ns
 * (fast_step_mhz to the last one, fast_settled_mhz and fast_tau_ns from the fit where the
 * windows resolve a decay: the first difference above 0.01 MHz, the ratio of the two
@@ -153,6 +154,7 @@ let m = 0
 let per = 0
 let eerr = 0
 let fdrop = 0
+let fhold = 0
 let dfdv = 0
 let fref = 0
 let w = vector(3)
@@ -352,8 +354,24 @@ alterparam t2 = 300n
 alterparam t3 = 400n
 alterparam t4 = 460n
 alterparam tdrop = 30n
-alterparam dstep = 0.05
 alterparam tfall = 60n
+
+* the same run without the supply step, up to the step's reading window: the bias still
+* drifts from the ring's start, so the step's figure is taken against this f
+alterparam dstep = 0
+reset
+tran 25p 40n 0 25p
+let ta = -1
+let tb = -1
+meas tran ta when v(ph0)=$&vh rise=1 td=32n > /dev/null
+meas tran tb when v(ph0)=$&vh rise=4 td=32n > /dev/null
+if (ta < 0) | (tb <= ta)
+  echo "ring_model: no frequency in the held run"
+  quit 1
+end
+let fhold = 3/(tb - ta)
+
+alterparam dstep = 0.05
 reset
 tran 25p 520n 0 25p
 
@@ -393,7 +411,7 @@ if (ta < 0) | (tb <= ta) | (tb > 40n)
   quit 1
 end
 let fdrop = 3/(tb - ta)
-let dfdv = (fref - fdrop)/0.05/1e6
+let dfdv = (fhold - fdrop)/0.05/1e6
 echo df_dvdd_mhz_per_v = $&dfdv
 
 * fast high before the fall (5 periods from 46 ns, after the supply is back), then three
