@@ -81,8 +81,8 @@ The table lists the faults found before any circuit was drawn.
        is ``ring_dead``.
      - ``benches/ring_start.sp`` (``latch_start_mhz``, ``ramp_start_mhz`` at every corner:
        278.5 and 286.2 MHz at tt, 258.2 and 225.5 at ss, 309.7 and 324.0 at ff, run by hand
-       with ``benches/blocks/run.sh``; signoff runs no bench that no row reads, so CI does not
-       run it, pending ``ring_start_ci``); logic bench ``ring_dead``. The hold devices at w = 1 let the ring run on while held
+       with ``benches/blocks/run.sh``; in CI the model bench runs it at every corner and
+       stops when either figure is missing, run m7 at tt); logic bench ``ring_dead``. The hold devices at w = 1 let the ring run on while held
        at ss_125C_1v71 and were widened four times (``doc/notes/ring-hold-ss.md``). Closed.
    * - R8
      - The PPI sampled two cycles before the first pulse.
@@ -230,11 +230,15 @@ The table lists the faults found in the first loop on transistors.
      - high
      - The ring's supply sensitivity at most a third of the hold range; tracking that speeds
        up while one-sided.
-     - ``ring.sp`` prints ``df_dvdd_mhz_per_v`` (160 to 171 MHz/V, 8 MHz for 50 mV against a
-       third of the hold range, 1.1 to 1.4 MHz: not met); logic bench ``supply_step``
-       fails (listed); ``make supply-step`` on transistors at tt: -50 mV slips one ring
-       period in 14 cycles, +50 mV holds (runs supply_dn and supply_up,
-       ``doc/notes/ring-supply-sensitivity.md``). Open (``supply_step``).
+     - ``ring.sp`` prints ``df_dvdd_mhz_per_v`` (137.4 MHz/V at tt against a run without the
+       step; 160 to 171 before, when the bias's settling was part of it), about 7 MHz for
+       50 mV against a third of the hold range, 1.1 to 1.4 MHz: not met. Three cascode
+       attempts in a copy read 108.7, 97.2 and 234.4 MHz/V at tt; the bias's own
+       22 %/V and the core PMOS wells on vdd remain. Logic bench ``supply_step`` fails
+       (listed); ``make supply-step`` on transistors at tt: -50 mV slips one ring period in
+       14 cycles, +50 mV holds (runs supply_dn and supply_up,
+       ``doc/notes/ring-supply-sensitivity.md``). Open (``supply_step``), out of reach
+       without a new bias and ring supply.
    * - R28
      - The logic in d_cosim took none of its writes in one whole sign-off run.
      - high
