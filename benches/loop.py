@@ -20,9 +20,10 @@ Steps, all simulated in this run:
     check then releases the ring at that code against a running REF with fast falling, as
     the loop will, and its frequency there moves the code along K. The held ring's operating
     point at the code is the transistor run's preset.
- 2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code;
-    the model (benches/model.py) takes it with the tune's frequencies and the start check's
-    shift, and the model bench's other figures at fixed typical values (FIXED_PARAMS), and
+ 2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code,
+    and benches/blocks/ring_kick.sp the filtered bias's share of a code step there; the model
+    (benches/model.py) takes them with the tune's frequencies and the start check's shift,
+    and the model bench's other figures at fixed typical values (FIXED_PARAMS), and
     runs the real logic from reset through the loop's own register writes: 12 cycles to
     settle, 20 in integer mode, the mean step held at -0.48 edge for 24 cycles. Prints
     locked_model. The full block set is the model bench's. Run M needs nothing from run T,
@@ -724,8 +725,9 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4, code_check
     register writes (band, code and feed-forward gain as the transistor run has them), with
     the plan's full windows (M_SETTLE, M_INT, M_STEP) and no random jitter. Its ring is this
     run's tune and start check; its PRC comes from benches/blocks/ring_inject.sp at the loop's
-    band and code, run here. Writes model_run.json: its lock verdict and its error against the
-    commanded mean phase after the mean step."""
+    band and code, run here, and its code steps take the filtered bias's share from
+    benches/blocks/ring_kick.sp about the same code. Writes model_run.json: its lock verdict
+    and its error against the commanded mean phase after the mean step."""
     import model
     md = os.path.join(d, "model")
     os.makedirs(md, exist_ok=True)
@@ -736,7 +738,14 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4, code_check
     prc = model.prc_figures(fig, deck, min_points=PRC_POINTS)
     log(f"PRC at band {band} code {code_check}: zero {prc['prc_zero_edges']:.3f} edges, "
         f"beta {prc['beta']:.3f}, peak {prc['prc_peak_edges']:.3f} edge ({cpu_prc:.0f} s)")
+    fig, cpu_kick = model.run_deck(md, model.KICK_DECK, hdr, net,
+                                   {"band_in": str(band), "code_in": str(code_check)})
+    kick = model.kick_figures(fig, model.KICK_DECK)
+    log(f"bias share of a code step: dump {kick['dump_kick']:.3f}, carry "
+        f"{kick['carry_kick']:.3f} of K a code, {kick['kick_tau_ns']:.0f} ns ({cpu_kick:.0f} s)")
+    cpu_prc += cpu_kick
     p = loop_model_params(tune, band, code_check, f_check, prc)
+    p.update(kick)
     params = os.path.join(md, "model_params.txt")
     model.write_params(params, p, vdd, f"written by benches/loop.py, loop bench run at "
                                        f"{corner} ({vdd} V), schematic: f_tab and "

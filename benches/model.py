@@ -217,11 +217,57 @@ def prc_figures(fig, deck, min_points=17):
     return p
 
 
+KICK_DECK = "benches/blocks/ring_kick.sp"
+
+
+KICK_CODES = 24                 # each step of the kick deck, downwards
+KICK_WINDOW_NS = 80             # the tail is read from the windows centred after this
+
+
+def kick_tail(fig, step, deck):
+    """(share at the step in MHz, time constant in ns) of one step of the kick deck. With the
+    filter settled the step is worth exactly its codes times the fast = 1 K, so what the
+    windows read beyond that decays to zero: a line through log|df - dc K| against the
+    window centres, from 80 ns on, past the ring's own few-ns step response."""
+    k_mhz, = need(fig, ["group_k_mhz" if step == "group_down" else "carry_k_mhz"], deck)
+    pts = []
+    for name, value in fig.items():
+        m = re.match(rf"{step}_df_(\d+)ns_mhz$", name)
+        if m and int(m.group(1)) >= KICK_WINDOW_NS:
+            pts.append((float(m.group(1)), value + KICK_CODES * k_mhz))
+    pts.sort()
+    if len(pts) < 4 or k_mhz <= 0:
+        raise BenchError(f"{deck}: {len(pts)} windows of {step} after {KICK_WINDOW_NS} ns, "
+                         f"K {k_mhz} MHz")
+    t = np.array([x for x, _ in pts])
+    y = np.array([v for _, v in pts])
+    if np.any(y * y[0] <= 0):
+        raise BenchError(f"{deck}: {step}'s share changes sign within its windows")
+    slope, icpt = np.polyfit(t, np.log(np.abs(y)), 1)
+    if slope >= 0:
+        raise BenchError(f"{deck}: {step}'s share does not decay")
+    return math.copysign(math.exp(icpt), y[0]), -1.0 / slope, k_mhz
+
+
+def kick_figures(fig, deck):
+    """The filtered bias's share of a code step, as fractions of K a code, from the kick
+    deck's two steps of -24 codes (m+32 -> m+8 inside a group, m+8 -> m-16 across the carry
+    m). The group step gives the dumped bits' share; the carry step adds 40 dumped codes and
+    takes 64 codes off the high bits, which gives theirs. Both decay through the same bias
+    filter, so the model takes the mean of the two time constants."""
+    share_g, tau_g, k_g = kick_tail(fig, "group_down", deck)
+    share_c, tau_c, k_c = kick_tail(fig, "carry_down", deck)
+    dump = share_g / (KICK_CODES * k_g)
+    return {"dump_kick": dump, "carry_kick": -(share_c / k_c + 40.0 * dump) / 64.0,
+            "kick_tau_ns": 0.5 * (tau_g + tau_c)}
+
+
 # Decks that need no other deck's figures, longest first. They run DECK_WORKERS at a time,
 # each a single-threaded ngspice of its own; det_align.sp follows, as it takes the PRC zero.
 FIRST_DECKS = [
     ("ring_inject", "benches/blocks/ring_inject.sp", {"prc_pts": "17", "edge_map": "0"}),
     ("ring_model", RING_DECK, {"prc_run": "0"}),
+    ("ring_kick", KICK_DECK, None),
     ("ring_start", "benches/ring_start.sp", None),
     ("ppi_decode", "benches/blocks/ppi_decode.sp", None),
     ("bbpd_sign", "benches/blocks/bbpd_sign.sp", {"rail_run": "0"}),
@@ -244,6 +290,7 @@ def measure_blocks(run_dir, hdr, net):
 
     # the ring deck without its one-transient PRC (run 3), which the model does not take
     p.update(ring_figures(figs["ring_model"], RING_DECK))
+    p.update(kick_figures(figs["ring_kick"], KICK_DECK))
 
     # The PRC of one transient reads beta near 0.23 against 0.44 to 0.47 from separate
     # settled runs (doc/notes/model-bench-cpu.md), so the PRC comes from ring_inject.sp, in
@@ -333,6 +380,9 @@ def write_params(path, p, vdd, source):
     # without a resolved tail the model takes the fall at the down step's time constant
     if p.get("fast_tau_ns") is not None:
         lines.append(f"fast_tau_ns {p['fast_tau_ns']:.1f}")
+    if p.get("kick_tau_ns") is not None:
+        lines += [f"dump_kick {p['dump_kick']:.4f}", f"carry_kick {p['carry_kick']:.4f}",
+                  f"kick_tau_ns {p['kick_tau_ns']:.1f}"]
     lines.append("end")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")

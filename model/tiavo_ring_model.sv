@@ -46,6 +46,7 @@ module tiavo_ring_model (
   real tau_up_ns, tau_dn_ns, kick_up_edges, kick_dn_edges, kick1_up_edges, kick1_dn_edges;
   real kick_codes;
   real bias_tau_ns, fast_step_mhz, fast_tau_ns;
+  real dump_kick, carry_kick, kick_tau_ns;
   real t_pulse_ns, det_offset_edges, det_aperture_edges, det_latency_ns, det_pair;
   real ppi_lag_edges, ppi_aperture_edges, ppi_tcq_ns, div8_tco_ns;
   int  ring_dead, params_ok;
@@ -85,6 +86,9 @@ module tiavo_ring_model (
     params_ok = 0;
     det_pair = 2.0;
     fast_tau_ns = -1.0;
+    dump_kick = 0.0;
+    carry_kick = 0.0;
+    kick_tau_ns = 1.0;
     det_aperture_edges = 0.0;
     ppi_aperture_edges = 0.0;
     fd = $fopen(path, "r");
@@ -132,6 +136,9 @@ module tiavo_ring_model (
         else if (key == "bias_settle_us")  bias_tau_ns = v * 1e3 / $ln(2000.0);
         else if (key == "fast_step_mhz")   fast_step_mhz = v;
         else if (key == "fast_tau_ns")     fast_tau_ns = v;
+        else if (key == "dump_kick")       dump_kick = v;
+        else if (key == "carry_kick")      carry_kick = v;
+        else if (key == "kick_tau_ns")     kick_tau_ns = v;
         else if (key == "t_pulse_ps")      t_pulse_ns = v * 1e-3;
         else if (key == "det_offset_ps")   det_offset_edges = v * 1e-3 / T_EDGE_NS;
         else if (key == "det_aperture_ps") det_aperture_edges = v * 1e-3 / T_EDGE_NS;
@@ -153,6 +160,7 @@ module tiavo_ring_model (
     if (fast_tau_ns < 0.0) fast_tau_ns = tau_dn_ns;
     if (unknown != 0) params_ok = 0;
     if (tau_up_ns <= 0.0 || tau_dn_ns <= 0.0 || bias_tau_ns <= 0.0 || kick_codes < 2.0 ||
+        kick_tau_ns <= 0.0 ||
         vdd_nom <= 0.0 || t_pulse_ns <= 0.0 || t_det_ns[0] <= 0.0 || t_det_ns[3] <= 0.0)
       params_ok = 0;
 
@@ -237,6 +245,7 @@ module tiavo_ring_model (
   real    f_code_mhz;        // the code's frequency after the ring's step response
   real    t_bias_on, t_fast_off;
   real    tau_now;           // ns, time constant of the last code step
+  real    f_kick_mhz;        // the filtered bias's share of the code steps, decaying
   longint div8_count;
   int     dac_prev;
 
@@ -253,10 +262,12 @@ module tiavo_ring_model (
 
     target = f_table(int'(band), real'(dac));
     f_code_mhz = target + (f_code_mhz - target) * $exp(-dt / tau_now);
+    f_kick_mhz = f_kick_mhz * $exp(-dt / kick_tau_ns);
 
     bias = bias_en ? 1.0 - $exp(-(t - t_bias_on) / bias_tau_ns) : 0.0;
     fast = bias_fast ? 0.0 : fast_step_mhz * (1.0 - $exp(-(t - t_fast_off) / fast_tau_ns));
-    f_mhz = bias * f_code_mhz + fast + dfdv_mhz_per_v * (vdd - vdd_nom) + drift_mhz;
+    f_mhz = bias * (f_code_mhz + f_kick_mhz) + fast + dfdv_mhz_per_v * (vdd - vdd_nom) +
+            drift_mhz;
 
     if (!ring_en || !bias_en || ring_dead != 0 || f_mhz < 50.0) f_now = 0.0;
     else f_now = 8.0 * f_mhz * 1e-3;
@@ -283,13 +294,24 @@ module tiavo_ring_model (
     return k1 + (kn - k1) * u;
   endfunction
 
+  // With the filter in use a code step also moves the filtered bias through the legs'
+  // drains: a dumped bit's drain swings between the rail and the dump and opposes its own
+  // step, a high bit's leg collapses or recovers and adds to it. The share is a fraction of
+  // the step's own frequency change per code of each group, decaying with the filter.
   always @(dac or band or ring_en or bias_en or bias_fast) begin
-    real f_set;
+    real f_set, k_mhz;
+    int  d_low, d_high;
     bit  carry;
     update($realtime);
     f_set = f_table(int'(band), real'(dac));
     if (params_ok && dac_prev >= 0 && int'(dac) != dac_prev) begin
       carry = (int'(dac) >> DUMP_BITS) != (dac_prev >> DUMP_BITS);
+      if (!bias_fast) begin
+        k_mhz = (f_set - f_table(int'(band), real'(dac_prev))) / real'(int'(dac) - dac_prev);
+        d_low = (int'(dac) % 64) - (dac_prev % 64);
+        d_high = ((int'(dac) >> DUMP_BITS) - (dac_prev >> DUMP_BITS)) * 64;
+        f_kick_mhz = f_kick_mhz + k_mhz * (carry_kick * real'(d_high) - dump_kick * real'(d_low));
+      end
       if (int'(dac) > dac_prev) begin
         tau_now = tau_up_ns;
         if (carry) phi = phi + kick(kick1_up_edges, kick_up_edges, int'(dac) - dac_prev);
@@ -311,6 +333,7 @@ module tiavo_ring_model (
     t_last = $realtime;
     f_now = 0.0;
     f_code_mhz = 0.0;
+    f_kick_mhz = 0.0;
     t_bias_on = $realtime;
     t_fast_off = $realtime;
     div8_count = 0;

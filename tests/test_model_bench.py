@@ -177,3 +177,55 @@ def test_a_missing_ring_figure_stops_the_bench(name):
         del fig["f_b5_c768_mhz"]
     with pytest.raises(mb.BenchError):
         mb.ring_figures(fig, "deck")
+
+
+# ---------------------------------------------------------------------------
+# Kick deck: the filtered bias's share of a code step
+# ---------------------------------------------------------------------------
+def kick_deck(k=0.12, share_g=0.4, tau_g=900.0, share_c=-2.5, tau_c=800.0):
+    fig = {"group_k_mhz": k, "carry_k_mhz": k,
+           "group_down_df_30ns_mhz": 5.0, "carry_down_df_30ns_mhz": -50.0}
+    for t in range(85, 336, 50):
+        fig[f"group_down_df_{t}ns_mhz"] = -24 * k + share_g * mb.math.exp(-t / tau_g)
+        fig[f"carry_down_df_{t}ns_mhz"] = -24 * k + share_c * mb.math.exp(-t / tau_c)
+    return fig
+
+
+def test_kick_tail_reads_a_known_decay():
+    share, tau, k = mb.kick_tail(kick_deck(), "group_down", "d")
+    assert share == pytest.approx(0.4, rel=1e-6)
+    assert tau == pytest.approx(900.0, rel=1e-6)
+    share, tau, k = mb.kick_tail(kick_deck(), "carry_down", "d")
+    assert share == pytest.approx(-2.5, rel=1e-6)
+    assert tau == pytest.approx(800.0, rel=1e-6)
+
+
+def test_kick_figures_split_dumped_and_high_bits():
+    p = mb.kick_figures(kick_deck(), "d")
+    dump = 0.4 / (24 * 0.12)
+    assert p["dump_kick"] == pytest.approx(dump, rel=1e-6)
+    assert p["carry_kick"] == pytest.approx((2.5 / 0.12 - 40 * dump) / 64, rel=1e-6)
+    assert p["kick_tau_ns"] == pytest.approx(850.0, rel=1e-6)
+
+
+def test_kick_figures_tell_the_two_steps_apart():
+    p = mb.kick_figures(kick_deck(share_g=0.2, share_c=-3.0, tau_g=600.0, tau_c=1200.0), "d")
+    q = mb.kick_figures(kick_deck(share_g=-3.0, share_c=0.2, tau_g=1200.0, tau_c=600.0), "d")
+    assert p["dump_kick"] > 0 > q["dump_kick"]
+    assert p["carry_kick"] != pytest.approx(q["carry_kick"], rel=0.1)
+
+
+@pytest.mark.parametrize("spoil", ["few", "no_k", "sign", "growing"])
+def test_a_bad_kick_deck_stops_the_bench(spoil):
+    fig = kick_deck()
+    if spoil == "few":
+        for t in (85, 135, 185):
+            del fig[f"group_down_df_{t}ns_mhz"]
+    elif spoil == "no_k":
+        del fig["group_k_mhz"]
+    elif spoil == "sign":
+        fig["group_down_df_335ns_mhz"] = -24 * 0.12 - 0.1
+    else:
+        fig = kick_deck(tau_g=-900.0)
+    with pytest.raises(mb.BenchError):
+        mb.kick_figures(fig, "d")

@@ -17,15 +17,6 @@ Tiavo ring: response to DAC code steps with the bias filtered
 * Prints, for the 24-code steps: step_up_mhz, step_up_tau_ns, step_up_kick_edges,
 * step_dn_mhz, step_dn_tau_ns, step_dn_kick_edges; the same with step1_ for the 1-code steps;
 * code600, carry_code, lsb_mhz.
-* Run: benches/blocks/run.sh benches/blocks/ring_fast.sp [CORNER]
-* tiavo_ring + tiavo_bias; band, code, en and fast through sky130_fd_sc_hd__buf_1 cells from
-* ideal levels; ph0..ph7 carry tiavo_ring_load; injection inputs idle.
-* The corner's 600 MHz code is found first with fast = 1 (band by SAR at code 256, code by
-* two secant steps from 256 and 768; lsb_mhz is the mean step over codes 256..768). Then one
-* run at that code: fast falls at 0.3 us and f is averaged over 64 periods before the fall
-* (from 0.18 us) and over 64 periods ending at 3.3 us (five filter time constants later).
-* Prints: band600, code600, lsb_mhz, f_fast_mhz, f_filt_mhz, fast_step_mhz (f_filt - f_fast),
-* fast_step_lsb (the same in fine LSBs), vbn_step_mv and vbp_step_mv (filtered minus bypassed).
 .option method=trap
 .param band=0 code=256 tfall=1 t1=1 t2=2 t3=3 t4=4 s1=256 s2=256 s3=256 s4=256
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}

@@ -1,4 +1,4 @@
-# agreement: model and transistors differ by 22 to 117 % on the mean step (open)
+# agreement: model and transistors differ on the mean step (open at ff)
 
 **Failure.** Loop bench run l8 (schematic transistor run and the model fitted in the same run
 at the same corner) printed step_err_pct = 57.7 (tt_025C_1v80), 117.0 (ss_125C_1v71) and
@@ -85,5 +85,46 @@ ss the start check put the loop at code 806 instead of 795, so the feed-forward 
 the model's cycle-to-cycle pattern within 0.08 edge from the third cycle on. That separates
 the second cause of attempt 1: the drift at ss comes from a step across a carry.
 
-**Next.** A ring deck at the corner with `fast` low that steps the code inside a 64-code
-group and across a carry, read over microseconds, gives the model both responses.
+**Attempt 3 (runs b1, x2 and the ring step decks).** A ring deck with `fast` low stepped the
+code by -24 inside a 64-code group (m+32 to m+8) and then across the carry (m+8 to m-16),
+each read for a microsecond against a run held at the first code (schematic, one run a
+corner, 700 to 760 s of CPU each):
+
+| step, fast low                      | tt_025C_1v80  | ss_125C_1v71  | ff_n40C_1v89  |
+|-------------------------------------|---------------|---------------|---------------|
+| in group: df / (24 K) at 60 ns, 1 us | 0.851, 0.935  | 0.827, 0.921  | 0.854, 0.942  |
+| in group: tail at 60 ns, time constant | +0.389 MHz, 901 ns | +0.270 MHz, 769 ns | +0.459 MHz, 632 ns |
+| across the carry: df / (24 K) at 60 ns, 1 us | 1.799, 1.249 | 1.778, 1.284 | 1.760, 1.184 |
+| across the carry: tail, time constant | -2.25 MHz, 716 ns | -1.60 MHz, 810 ns | -2.84 MHz, 610 ns |
+| vbn at 85 ns, in group / carry      | +78 / -498 uV | +90 / -519 uV | +81 / -496 uV |
+
+Both are charge on the filtered bias. A dumped bit's leg stays in saturation, but its drain
+swings between the ring's rail and the dump, and the swing couples through Cgd onto vbn and
+vbp against the step (the ring moves 15 % short of 24 K at first). A high bit's leg is
+switched, its drain collapses, and the kick adds to the step (1.8 times 24 K at first). Both
+decay through the bias filter in 0.6 to 0.9 us, far beyond the ten cycles the comparison
+reads; with the filter settled the step is worth its codes times the fast = 1 K (fitted
+final 0.96 to 1.04 of it).
+
+The model now carries this share: at each DAC step with `fast` low the filtered bias adds
+K (carry_kick x the high part's change - dump_kick x the low six bits' change), decaying with
+kick_tau_ns (model/tiavo_ring_model.sv). The three figures come from
+benches/blocks/ring_kick.sp, the same two steps read for 0.44 us each (about 275 s of CPU):
+the share at each step is a line through log|df - 24 K| over the windows from 80 ns, and the
+model bench runs it at the corner's 600 MHz code, the loop bench at its own band and code.
+At tt the short deck gives dump_kick 0.159, carry_kick 0.231 and 859 ns against 0.157, 0.230
+and 907 ns from the microsecond deck. Nothing in the three figures is taken from a loop run.
+
+The table gives step_err_pct with the model run again on run b1's tune, start check, PRC and
+transistor waveforms (run x2, schematic; the transistor run itself is unchanged):
+
+| run, model                                   | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|----------------------------------------------|--------------|--------------|--------------|
+| b1, as C3 (no bias share)                    | 67.7         | 93.6         | 35.3         |
+| x2, with the bias share from ring_kick.sp    | 11.0         | 14.0         | 28.5         |
+
+Run b1's ss step (795 to 761) crossed the 768 carry again, and the model now follows the
+drift to within 0.14 edge. At ff (479 to 460, inside a group) the model sits 0.07 to 0.08
+edge above the transistors from the third cycle after the step, so the row is met at tt and
+ss and still missed at ff. After three recorded attempts the row stays open with these
+figures; the ff remainder is not separated.
