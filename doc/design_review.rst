@@ -147,8 +147,10 @@ The table lists the cases found by reading the plan again.
        sequence on both sides.
      - ``step_err_pct`` in the loop bench (``measure.mean_phase_error``, with tests): 57.7,
        117.0 and 69.6 % at tt, ss and ff (run l8), 83.8, 93.2 and 37.3 % (run l10, the
-       model on the loop's own tune), against 20: not met
-       (``doc/notes/agreement-step.md``, attempts 1 and 2). Open (``tiavo:spec:agreement``).
+       model on the loop's own tune), 11.0, 14.0 and 28.5 % (run x2, the model with the
+       filtered bias's share of each code step from ``ring_kick.sp``), against 20: met at tt
+       and ss, not at ff (``doc/notes/agreement-step.md``, three attempts). Open
+       (``tiavo:spec:agreement``).
 
 4. Faults of the first transistor loop (R13 to R21, R27 to R29)
 ---------------------------------------------------------------
@@ -280,7 +282,10 @@ The table lists the faults found in the revision.
      - high
      - The ring deck measures the response and kick of code steps of both signs.
      - ``ring_step.sp``; the model applies them. Its figures are not yet settled values
-       (``doc/notes/ring-step-*.md``).
+       (``doc/notes/ring-step-*.md``). With ``fast`` low a step also moves the filtered
+       bias for 0.6 to 0.9 us (against it inside a 64-code group, with it across a carry);
+       ``ring_kick.sp`` measures that share at every corner and the model carries it
+       (``dump_kick``, ``carry_kick``, ``kick_tau_ns``; ``doc/notes/agreement-step.md``).
    * - R24
      - A threshold band decision puts the code in the DAC's upper half.
      - medium

@@ -40,3 +40,14 @@ because the 25 ps maximum step sets the step count. The bench is still over 25 m
 corner on a loaded machine, and the row stays open. In CI run C3 (commit 1af9899) it took 3024, 2802 and 3076 s, the transistor run 2081, 1811
 and 2308 s.
 
+
+**CPU time, not wall time (run b1).** The bench now prints `loop_cpu_s`, the CPU time of
+every simulation it waited for plus its own, beside `loop_run_s` (wall). Run b1 (commit
+4538ea8, three corners side by side with two helpers' decks on the same eight cores) took
+777, 757 and 860 s of CPU at tt, ss and ff (700, 677 and 772 s of wall time); the transistor
+run was 548, 510 and 620 s of that. The model comparison (PRC deck and model) now runs beside
+the transistor run, since it needs nothing from it. The 47 to 51 minutes of CI run C3 were
+wall time on a machine that ran every corner's benches at once, where each process got far
+less than a core; its CPU time was not printed. The kick deck of the agreement's third
+attempt (benches/blocks/ring_kick.sp, about 265 s of CPU) runs in the comparison's thread,
+so it adds CPU but no wall time while the transistor run is the longer of the two.
