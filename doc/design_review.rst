@@ -148,9 +148,9 @@ The table lists the cases found by reading the plan again.
      - ``step_err_pct`` in the loop bench (``measure.mean_phase_error``, with tests): 57.7,
        117.0 and 69.6 % at tt, ss and ff (run l8), 83.8, 93.2 and 37.3 % (run l10, the
        model on the loop's own tune), 11.0, 14.0 and 28.5 % (run x2, the model with the
-       filtered bias's share of each code step from ``ring_kick.sp``), against 20: met at tt
-       and ss, not at ff (``doc/notes/agreement-step.md``, three attempts). Open
-       (``tiavo:spec:agreement``).
+       filtered bias's share of each code step from ``ring_kick.sp``) and 8.4, 84.5 and
+       48.8 % (CI run C4), against 20: met at tt, not at ss and ff
+       (``doc/notes/agreement-step.md``, three attempts). Open (``tiavo:spec:agreement``).
 
 4. Faults of the first transistor loop (R13 to R21, R27 to R29)
 ---------------------------------------------------------------
@@ -221,7 +221,8 @@ The table lists the faults found in the first loop on transistors.
        integer mode and 10 after the mean step, the model run of the same writes with 12, 20
        and 24; no start pass (REF's phase is set in the run, ``doc/notes/loop-ref-align.md``).
      - Loop bench ``loop_run_s``: 2984, 2815 and 3243 s at tt, ss and ff with three corners
-       side by side (run l8), over the budget. Open (``loop_runtime``).
+       side by side (run l8); ``loop_cpu_s`` 1241, 1191 and 1268 s in CI run C4, whose
+       ``make test`` took 1850 s. Closed.
    * - R21
      - The README's commands do not set up a fresh machine.
      - medium
@@ -232,8 +233,9 @@ The table lists the faults found in the first loop on transistors.
      - high
      - The ring's supply sensitivity at most a third of the hold range; tracking that speeds
        up while one-sided.
-     - ``ring.sp`` prints ``df_dvdd_mhz_per_v`` (137.4 MHz/V at tt against a run without the
-       step; 160 to 171 before, when the bias's settling was part of it), about 7 MHz for
+     - ``ring.sp`` prints ``df_dvdd_mhz_per_v`` (137.4, 136.0 and 152.4 MHz/V at tt, ss and
+       ff in CI run C4, against a run without the step; 160 to 171 before, when the bias's
+       settling was part of it), about 7 MHz for
        50 mV against a third of the hold range, 1.1 to 1.4 MHz: not met. Three cascode
        attempts in a copy read 108.7, 97.2 and 234.4 MHz/V at tt; the bias's own
        22 %/V and the core PMOS wells on vdd remain. Logic bench ``supply_step`` fails
@@ -298,9 +300,10 @@ The table lists the faults found in the revision.
      - The loop bench's model takes its ring from the loop's own tune and start check and a
        9-point PRC from ``ring_inject.sp`` at the loop's band and code (223 to 274 s of CPU a
        corner, runs l9 and l10); the model bench's other figures enter as fixed typical
-       values (``FIXED_PARAMS``). The bench still takes 38 to 45 minutes a corner on a loaded
-       machine (run l10), led by the transistor run. Loop bench ``loop_run_s``; open
-       (``loop_runtime``).
+       values (``FIXED_PARAMS``), and the code steps' bias share comes from ``ring_kick.sp``
+       at the loop's code. The comparison runs beside the transistor run. Loop bench
+       ``loop_cpu_s``: 1241, 1191 and 1268 s of CPU at tt, ss and ff (CI run C4), within
+       25 minutes a corner. Closed.
    * - R26
      - The spur budget was summed wrongly.
      - medium

@@ -1,4 +1,4 @@
-# agreement: model and transistors differ on the mean step (open at ff)
+# agreement: model and transistors differ on the mean step (met at tt, open at ss and ff)
 
 **Failure.** Loop bench run l8 (schematic transistor run and the model fitted in the same run
 at the same corner) printed step_err_pct = 57.7 (tt_025C_1v80), 117.0 (ss_125C_1v71) and
@@ -125,6 +125,17 @@ transistor waveforms (run x2, schematic; the transistor run itself is unchanged)
 
 Run b1's ss step (795 to 761) crossed the 768 carry again, and the model now follows the
 drift to within 0.14 edge. At ff (479 to 460, inside a group) the model sits 0.07 to 0.08
-edge above the transistors from the third cycle after the step, so the row is met at tt and
-ss and still missed at ff. After three recorded attempts the row stays open with these
-figures; the ff remainder is not separated.
+edge above the transistors from the third cycle after the step.
+
+In CI run C4 (commit 5923fe0, signoff's own header, the kick deck run by the loop bench at
+its own code) step_err_pct read 8.4, 84.5 and 48.8 % at tt, ss and ff. At tt the two sides
+now agree within 0.03 edge cycle by cycle. At ss the start check put the loop at code 806
+again, so the step (806 to 772) stayed inside a group, and the model ran 0.18 to 0.20 edge
+ahead of the transistors from the third cycle; at ff (476 to 457, inside a group) it ran
+about 0.1 edge ahead. So the dumped bits' share that the ring deck measures at the corner's
+600 MHz code moves the locked ring less than the model gives it at ss and ff, while it is
+right at tt and right for the carry step at ss. Why is not separated (the ring is injected in
+the loop and free in the deck, and the tracking's own one-code steps add their share).
+
+After three recorded attempts the row stays open, with 8.4, 84.5 and 48.8 % from CI run C4
+and 11.0, 14.0 and 28.5 % as the best reading (run x2).

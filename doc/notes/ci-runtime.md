@@ -63,3 +63,13 @@ m5. This shortens the fault phase, where the bench runs two corners at a time, a
 CPU time as it was; no whole CI run was made with it. Under `signoff sim signoff/tiavo.toml model` at tt_025C_1v80 on the
 otherwise idle machine the bench took 791 s of CPU in 489 s, with every figure as in C3.
 
+
+**Run C4.** `bash .ci/run` in a fresh clone with an empty HOME, commit 5923fe0, took 1850 s
+for `make test` on this 8-core machine (exit 0, `SIGNOFF OPEN`): the spec check 1094 s and
+the faults 700 s. The loop bench took 1003 to 1054 s of wall time a corner, its comparison's
+decks and model running beside the transistor run, and the model bench 462 to 496 s. Run C3's
+5636 s was made on the machine of an earlier session, where the same transistor deck took
+2081 s of wall time at tt against 690 s in C4, and the landing's CI took 4329 s on CI's own
+machine; the times of different machines are not a like-for-like measure of the cuts. C4 is
+within the 45-minute mark and just over the 30-minute aim, and the row is closed. On a
+machine with two cores the same work would take about four times as long.

@@ -1,4 +1,4 @@
-# loop bench: a corner takes over 30 minutes
+# loop bench: a corner took over 30 minutes (closed)
 
 **Failure.** The specification allows the transistor loop 30 minutes a corner before its
 two-run form serves. Loop bench run t2 (all blocks on transistors, schematic, 25 ps maximum
@@ -51,3 +51,8 @@ wall time on a machine that ran every corner's benches at once, where each proce
 less than a core; its CPU time was not printed. The kick deck of the agreement's third
 attempt (benches/blocks/ring_kick.sp, about 265 s of CPU) runs in the comparison's thread,
 so it adds CPU but no wall time while the transistor run is the longer of the two.
+
+In CI run C4 (commit 5923fe0, the kick deck included) the bench took 1241, 1191 and 1268 s
+of CPU at tt, ss and ff (20.7, 19.9 and 21.1 minutes) and 1030, 1003 and 1054 s of wall
+time, the transistor run 690, 638 and 828 s. That is within the 25-minute budget on one
+core, and the row is closed.

@@ -86,3 +86,6 @@ supply-tracking bias read 9.3 MHz/V, and ran 6 % slower at the same code. A fix 
 all three: a bias whose current moves far less than 22 %/V, the core wells off vdd (or a
 regulated top rail) and the band plan re-fitted for the headroom taken. The row stays open
 with its best figure, 97.2 MHz/V at tt (attempt 2, a copy), against about 24.
+
+In CI run C4 (commit 5923fe0) the mended ring bench read 137.4, 136.0 and 152.4 MHz/V at
+tt, ss and ff.
