@@ -53,10 +53,10 @@ import csv
 import json
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
-import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 

@@ -218,17 +218,16 @@ def prc_figures(fig, deck, min_points=17):
 
 
 KICK_DECK = "benches/blocks/ring_kick.sp"
-
-
 KICK_CODES = 24                 # each step of the kick deck, downwards
 KICK_WINDOW_NS = 80             # the tail is read from the windows centred after this
 
 
 def kick_tail(fig, step, deck):
-    """(share at the step in MHz, time constant in ns) of one step of the kick deck. With the
-    filter settled the step is worth exactly its codes times the fast = 1 K, so what the
-    windows read beyond that decays to zero: a line through log|df - dc K| against the
-    window centres, from 80 ns on, past the ring's own few-ns step response."""
+    """(share at the step in MHz, time constant in ns, K in MHz a code) of one step of the
+    kick deck. With the filter settled the step is worth exactly its codes times the
+    fast = 1 K, so what the windows read beyond that decays to zero: a line through
+    log|df - dc K| against the window centres, from 80 ns on, past the ring's own few-ns step
+    response."""
     k_mhz, = need(fig, ["group_k_mhz" if step == "group_down" else "carry_k_mhz"], deck)
     pts = []
     for name, value in fig.items():
