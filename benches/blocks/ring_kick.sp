@@ -16,7 +16,9 @@ Tiavo ring: the filtered bias's share of code steps inside a group and across a 
 * window. tail_mhz is its part at 60 ns (+ = the ring above its fitted final frequency),
 * tail_lsb_per_code the same over |code step| x K, and lag_edges is taken against a ring
 * that took the end frequency at the first crossing (+ = behind). A figure whose crossings
-* are not all found is not printed.
+* are not all found is not printed. The model's share is read from the windows with the final
+* value held at 24 K (benches/model.py, kick_tail), which a window of 0.44 us resolves far
+* better than this free fit; the free fit is printed for reading beside it.
 .option method=trap
 .param band=0 code=256 tfall=1 t1=1 t2=2 t3=3 s1=256 s2=256 s3=256
 .param band_in=-1
@@ -360,7 +362,7 @@ if (kf[1] > 0) & (kf[2] > 0)
 end
 
 * ============================================================================================
-* Long runs, fast low: run 0 holds the start code, run 1 steps
+* Stepped runs, fast low: run 0 holds the start code, run 1 steps
 * ============================================================================================
 let nst = 2
 let cstart = ctop
