@@ -285,7 +285,6 @@ module tiavo_ring_model (
   // their current to a dump, so only a step that changes the high bits kicks; the ring
   // deck's kicks are of steps across such a carry.
   localparam int DUMP_BITS = 6;
-  real f_set_prev;
 
   function automatic real kick(input real k1, input real kn, input int steps);
     real u;
@@ -322,7 +321,6 @@ module tiavo_ring_model (
     end else if (params_ok && dac_prev < 0) begin
       f_code_mhz = f_set;
     end
-    f_set_prev = f_set;
     dac_prev = int'(dac);
   end
 
@@ -338,7 +336,6 @@ module tiavo_ring_model (
     t_fast_off = $realtime;
     div8_count = 0;
     dac_prev = -1;
-    f_set_prev = 0.0;
     tau_now = tau_up_ns;
     div8_clk = 1'b0;
     bb_early = 1'b0;
