@@ -22,9 +22,9 @@ import re
 import resource
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 # one core a bench: numpy's BLAS would take every core for the profile fit
 for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -104,6 +104,10 @@ def run_deck(run_dir, deck, hdr, net, params=None):
     with open(net) as f:
         has_load = re.search(r"^\.subckt\s+tiavo_ring_load\b", f.read(), re.M | re.I)
     load = os.path.join(ROOT, "spice", "tiavo_ring_load.sp")
+    # a deck that signoff runs with its own header includes the load itself
+    with open(src) as f:
+        has_load = has_load or re.search(r"^\.include\s+\S*tiavo_ring_load\.sp", f.read(),
+                                         re.M | re.I)
     if not has_load and os.path.isfile(load):
         lines.append(f".include {load}")
     with open(os.path.join(d, "header.spice"), "w") as f:

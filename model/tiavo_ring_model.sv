@@ -307,8 +307,8 @@ module tiavo_ring_model (
       carry = (int'(dac) >> DUMP_BITS) != (dac_prev >> DUMP_BITS);
       if (!bias_fast) begin
         k_mhz = (f_set - f_table(int'(band), real'(dac_prev))) / real'(int'(dac) - dac_prev);
-        d_low = (int'(dac) % 64) - (dac_prev % 64);
-        d_high = ((int'(dac) >> DUMP_BITS) - (dac_prev >> DUMP_BITS)) * 64;
+        d_low = (int'(dac) % (1 << DUMP_BITS)) - (dac_prev % (1 << DUMP_BITS));
+        d_high = ((int'(dac) >> DUMP_BITS) - (dac_prev >> DUMP_BITS)) << DUMP_BITS;
         f_kick_mhz = f_kick_mhz + k_mhz * (carry_kick * real'(d_high) - dump_kick * real'(d_low));
       end
       if (int'(dac) > dac_prev) begin
