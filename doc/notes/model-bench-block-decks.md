@@ -76,3 +76,10 @@ most. This points to the off trim units, which float, so their charge starts fro
 operating point and drifts over the first cycles. det_to_centre moves by 0.2 ps at most,
 likely because the line copy in tiavo_refbuf carries the same units. The steady state of a
 running reference was not simulated.
+
+**The ring's start-up deck in the model bench.** benches/ring_start.sp includes
+tiavo_ring_load itself, because signoff's header does not hold it, and the model bench's
+header added it as well: ngspice warned of the redefinition and ignored the second copy
+(run m8, figures as by hand). The bench now adds the load only when neither the netlist nor
+the deck brings it (`run_deck`); the deck alone at tt then read 278.5 and 286.2 MHz with no
+warning.

@@ -57,6 +57,9 @@ body effect), not from the legs' output conductance.
 
 **Bench mended.** benches/ring.sp and benches/blocks/ring_model.sp now take the step's figure
 against the same window of a run at the same code without the step (about 5 s of CPU more).
+The held run first stopped at 36 ns, so its fourth crossing after 32 ns fell outside it and
+ring.sp printed no df_dvdd_mhz_per_v (ring_model.sp stopped); it now runs to 40 ns, as the
+stepped run does.
 
 **Three attempts (a copy of the ring and bias, ring bench at tt_025C_1v80 only).** None came
 near 24 MHz/V, so none was run at ss or ff and none is adopted.
