@@ -106,6 +106,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | C4 | `bash .ci/run` in a fresh clone with an empty HOME, commit 5923fe0: exit 0, `SIGNOFF OPEN`, 1850 s for `make test` (spec 1094 s, faults 700 s). Loop bench: locked = 1 at tt, ss and ff (transistors and model), spur -34.66, -34.00 and -34.19 dBc, step_err_pct 8.4, 84.5 and 48.8 %, loop_run_s 1030, 1003 and 1054 s (wall) and loop_cpu_s 1241, 1191 and 1268 s a corner; model bench: every model row met but rj_integer, 736 to 785 s of CPU; the three faults caught | schematic, model |
 | C5 | `bash .ci/run` in a fresh clone with an empty HOME, commit 202eab2 (C4's code with review mends to comments, imports and one unused model variable): exit 0, `SIGNOFF OPEN`, 1772 s for `make test`; every figure as in C4; loop bench 1127, 1077 and 1171 s of CPU at tt, ss and ff; the three faults caught | schematic, model |
 | C6 | `bash .ci/run` in a fresh clone with an empty HOME, commit 49fa963 (the review's mends: the model bench's load include, the model's dump-group width, import order): exit 0, `SIGNOFF OPEN`, 1913 s for `make test`; every figure as in C4; loop_run_s 1091, 992 and 1054 s, loop_cpu_s 1299, 1182 and 1281 s at tt, ss and ff; the three faults caught | schematic, model |
+| C7 | `bash .ci/run` in a fresh clone with an empty HOME, commit c5f0b68 (C6's code with notes and README only), on a new machine of the same kind: exit 0, `SIGNOFF OPEN`, 2112 s for `make test` (spec 1294 s, faults 761 s); every figure as in C4; loop_run_s 1227, 1125 and 1255 s, loop_cpu_s 1442, 1317 and 1488 s at tt, ss and ff; the three faults caught | schematic, model |
 
 ## 3. Commands
 
