@@ -383,9 +383,8 @@ def write_params(path, p, vdd, source):
     # without a resolved tail the model takes the fall at the down step's time constant
     if p.get("fast_tau_ns") is not None:
         lines.append(f"fast_tau_ns {p['fast_tau_ns']:.1f}")
-    if p.get("kick_tau_ns") is not None:
-        lines += [f"dump_kick {p['dump_kick']:.4f}", f"carry_kick {p['carry_kick']:.4f}",
-                  f"kick_tau_ns {p['kick_tau_ns']:.1f}"]
+    dump, carry, tau = need(p, ["dump_kick", "carry_kick", "kick_tau_ns"], KICK_DECK)
+    lines += [f"dump_kick {dump:.4f}", f"carry_kick {carry:.4f}", f"kick_tau_ns {tau:.1f}"]
     lines.append("end")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -86,9 +86,10 @@ module tiavo_ring_model (
     params_ok = 0;
     det_pair = 2.0;
     fast_tau_ns = -1.0;
+    // the kick deck's figures are required: a file without them stops the model
     dump_kick = 0.0;
     carry_kick = 0.0;
-    kick_tau_ns = 1.0;
+    kick_tau_ns = -1.0;
     det_aperture_edges = 0.0;
     ppi_aperture_edges = 0.0;
     fd = $fopen(path, "r");

@@ -86,7 +86,8 @@ def test_parameter_file_names_its_source_first(tmp_path):
          "tau_up_ns": 25.0, "tau_dn_ns": 25.0, "kick_up_edges": 0.02, "kick_dn_edges": -0.03,
          "kick1_up_edges": 0.004, "kick1_dn_edges": -0.005, "bias_settle_us": 2.0,
          "fast_step_mhz": 0.11, "fast_tau_ns": 480.0, "lsb_mhz": 0.11, "bbpd_flip_ps": -2.5, "det_latency_ps": 150.0,
-         "ppi_lag_edges": 1.5, "ppi_tcq_ps": 200.0, "div8_tco_ps": 150.0}
+         "ppi_lag_edges": 1.5, "ppi_tcq_ps": 200.0, "div8_tco_ps": 150.0,
+         "dump_kick": 0.16, "carry_kick": 0.23, "kick_tau_ns": 850.0}
     path = str(tmp_path / "p.txt")
     mb.write_params(path, p, 1.8, "written by a test")
     lines = open(path).read().splitlines()
@@ -96,9 +97,11 @@ def test_parameter_file_names_its_source_first(tmp_path):
     assert "edge_err_ps 1 0.600" in lines and "edge_err_ps 0 0.000" in lines
     assert "fast_step_mhz 0.11000" in lines and "fast_tau_ns 480.0" in lines
     assert "kick_dn_edges -0.03000" in lines and "kick_codes 24" in lines
+    assert "dump_kick 0.1600" in lines and "carry_kick 0.2300" in lines
+    assert "kick_tau_ns 850.0" in lines
 
 
-def test_an_unresolved_fall_leaves_its_time_constant_to_the_model(tmp_path):
+def plain_params(**changes):
     p = {"f_tab": {b: [(0, 400.0), (1023, 500.0)] for b in range(8)},
          "prc": [(-4 + 0.5 * i, 0.1) for i in range(17)], "edge_err_ps": 0.6,
          "det_to_centre_w": [-94.0, -111.6, -130.4, -147.8], "dfdv_mhz_per_v": 140.0,
@@ -106,12 +109,24 @@ def test_an_unresolved_fall_leaves_its_time_constant_to_the_model(tmp_path):
          "kick1_up_edges": 0.004, "kick1_dn_edges": -0.005, "bias_settle_us": 2.0,
          "fast_step_mhz": -0.05, "fast_tau_ns": None, "lsb_mhz": 0.11, "bbpd_flip_ps": -2.5,
          "det_latency_ps": 150.0, "ppi_lag_edges": 1.5, "ppi_tcq_ps": 200.0,
-         "div8_tco_ps": 150.0}
+         "div8_tco_ps": 150.0, "dump_kick": 0.16, "carry_kick": 0.23, "kick_tau_ns": 850.0}
+    p.update(changes)
+    return p
+
+
+def test_an_unresolved_fall_leaves_its_time_constant_to_the_model(tmp_path):
     path = str(tmp_path / "p.txt")
-    mb.write_params(path, p, 1.8, "written by a test")
+    mb.write_params(path, plain_params(), 1.8, "written by a test")
     lines = open(path).read().splitlines()
     assert lines[-1] == "end"
     assert not [ln for ln in lines if ln.startswith("fast_tau_ns")]
+
+
+def test_a_parameter_set_without_the_kick_figures_is_refused(tmp_path):
+    p = plain_params()
+    del p["kick_tau_ns"]
+    with pytest.raises(mb.BenchError, match="kick_tau_ns"):
+        mb.write_params(str(tmp_path / "p.txt"), p, 1.8, "written by a test")
 
 
 # ---------------------------------------------------------------------------
