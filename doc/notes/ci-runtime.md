@@ -73,3 +73,7 @@ decks and model running beside the transistor run, and the model bench 462 to 49
 machine; the times of different machines are not a like-for-like measure of the cuts. C4 is
 within the 45-minute mark and just over the 30-minute aim, and the row is closed. On a
 machine with two cores the same work would take about four times as long.
+
+**Run C7.** The same code (commit c5f0b68) in a fresh clone with an empty HOME on another
+machine of the same kind took 2112 s for `make test` (exit 0, `SIGNOFF OPEN`): the spec check
+1294 s and the faults 761 s, every figure as in C4.

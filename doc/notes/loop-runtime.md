@@ -56,3 +56,8 @@ In CI run C4 (commit 5923fe0, the kick deck included) the bench took 1241, 1191 
 of CPU at tt, ss and ff (20.7, 19.9 and 21.1 minutes) and 1030, 1003 and 1054 s of wall
 time, the transistor run 690, 638 and 828 s. That is within the 25-minute budget on one
 core, and the row is closed.
+
+In CI run C7 (commit c5f0b68, C6's code, on another machine of the same kind) the bench took
+1442, 1317 and 1488 s of CPU at tt, ss and ff (24.0, 22.0 and 24.8 minutes) and 1227, 1125
+and 1255 s of wall time, every figure as in C4: within 25 minutes, with under a minute to
+spare at ff on this machine.
