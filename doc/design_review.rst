@@ -222,7 +222,9 @@ The table lists the faults found in the first loop on transistors.
        and 24; no start pass (REF's phase is set in the run, ``doc/notes/loop-ref-align.md``).
      - Loop bench ``loop_run_s``: 2984, 2815 and 3243 s at tt, ss and ff with three corners
        side by side (run l8); ``loop_cpu_s`` 1241, 1191 and 1268 s in CI run C4, whose
-       ``make test`` took 1850 s. Closed.
+       ``make test`` took 1850 s, and 1610, 1477 and 1676 s in CI run C8 (2323 s), the same
+       work on a busier machine: within 30 minutes a corner, over 25 at tt and ff. Open
+       (``loop_runtime``).
    * - R21
      - The README's commands do not set up a fresh machine.
      - medium
@@ -303,7 +305,8 @@ The table lists the faults found in the revision.
        values (``FIXED_PARAMS``), and the code steps' bias share comes from ``ring_kick.sp``
        at the loop's code. The comparison runs beside the transistor run. Loop bench
        ``loop_cpu_s``: 1241, 1191 and 1268 s of CPU at tt, ss and ff (CI run C4), within
-       25 minutes a corner. Closed.
+       25 minutes a corner; 1610, 1477 and 1676 s in CI run C8, over 25 at tt and ff. Open
+       (``loop_runtime``).
    * - R26
      - The spur budget was summed wrongly.
      - medium

@@ -52,7 +52,7 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | loop: largest phase kick at a tracking step | (R18) | 0.047 edge | 0.007 edge | 0.025 edge | C4 | schematic |
 | model against transistors on the mean step (step_err_pct) | ≤ 20 % | 8.4 | 84.5 | 48.8 | C4 | model and schematic (not met at ss, ff) |
 | the same, best reading (model on run b1's transistor run) | ≤ 20 % | 11.0 | 14.0 | 28.5 | x2 | model and schematic |
-| loop bench CPU time | ≤ 25 min (plan) | 20.7 | 19.9 | 21.1 | C4 | |
+| loop bench CPU time | ≤ 25 min (plan), 30 at most | 26.8 | 24.6 | 27.9 | C8 (20.7, 19.9, 21.1 in C4) | (not met at tt and ff) |
 
 The loop bench runs the specification's two-run form (CI run C4): a transistor run of the
 whole core with the logic in d_cosim, and beside it the model on the same register writes,
@@ -107,6 +107,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | C5 | `bash .ci/run` in a fresh clone with an empty HOME, commit 202eab2 (C4's code with review mends to comments, imports and one unused model variable): exit 0, `SIGNOFF OPEN`, 1772 s for `make test`; every figure as in C4; loop bench 1127, 1077 and 1171 s of CPU at tt, ss and ff; the three faults caught | schematic, model |
 | C6 | `bash .ci/run` in a fresh clone with an empty HOME, commit 49fa963 (the review's mends: the model bench's load include, the model's dump-group width, import order): exit 0, `SIGNOFF OPEN`, 1913 s for `make test`; every figure as in C4; loop_run_s 1091, 992 and 1054 s, loop_cpu_s 1299, 1182 and 1281 s at tt, ss and ff; the three faults caught | schematic, model |
 | C7 | `bash .ci/run` in a fresh clone with an empty HOME, commit c5f0b68 (C6's code with notes and README only), on a new machine of the same kind: exit 0, `SIGNOFF OPEN`, 2112 s for `make test` (spec 1294 s, faults 761 s); every figure as in C4; loop_run_s 1227, 1125 and 1255 s, loop_cpu_s 1442, 1317 and 1488 s at tt, ss and ff; the three faults caught | schematic, model |
+| C8 | `bash .ci/run` in a fresh clone with an empty HOME, commit 148286d (C7's code with the model's kick figures made required): exit 0, `SIGNOFF OPEN`, 2323 s for `make test` (spec 1458 s, faults 799 s); every figure as in C4; loop_run_s 1356, 1240 and 1411 s, loop_cpu_s 1610, 1477 and 1676 s at tt, ss and ff (over the 25-minute budget at tt and ff, within 30); the three faults caught | schematic, model |
 
 ## 3. Commands
 

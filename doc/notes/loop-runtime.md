@@ -61,3 +61,10 @@ In CI run C7 (commit c5f0b68, C6's code, on another machine of the same kind) th
 1442, 1317 and 1488 s of CPU at tt, ss and ff (24.0, 22.0 and 24.8 minutes) and 1227, 1125
 and 1255 s of wall time, every figure as in C4: within 25 minutes, with under a minute to
 spare at ff on this machine.
+
+**Reopened (run C8).** CI run C8 (commit 148286d, the same benches) took 1610, 1477 and 1676 s
+of CPU at tt, ss and ff (26.8, 24.6 and 27.9 minutes) and 1356, 1240 and 1411 s of wall time:
+over the 25-minute budget at tt and ff, within the 30-minute mark. The work is the same as in
+C4 (every figure alike), so the CPU time of one deck moves by a third with what else the eight
+cores run at once (CI runs every corner's benches together). The budget is not met with margin,
+and the row is open again (`loop_runtime`); the transistor run's 55 periods are the bulk of it.
