@@ -12,6 +12,9 @@ BUILD   := $(ROOT)/build/rtl
 SRC     := $(sort $(wildcard $(ROOT)/rtl/*.sv))
 CORE    := $(filter-out %/tiavo_cosim.sv,$(SRC))
 TB      := $(ROOT)/tb/tiavo_ctrl_smoke_tb.sv
+# vlnggen's work folder: a capital letter in its path keeps every build on the path that
+# ngspice's plain `set` would lower-case (doc/notes/rtl-cosim-path-case.md)
+VL      := $(BUILD)/Vl
 RESETTB := $(ROOT)/tb/tiavo_reset_tb.sv
 DECK    := $(ROOT)/benches/blocks/cosim_smoke.sp
 
@@ -34,22 +37,22 @@ all: lint icarus reset-test cosim
 cosim: $(BUILD)/tiavo_cosim.so
 
 $(BUILD)/tiavo_cosim.so: $(SRC) $(DECK) Makefile $(NGSPICE_SRC)/verilator_shim.cpp
-	rm -rf $(BUILD)/vl $(BUILD)/smoke $@ && mkdir -p $(BUILD)/vl/shim $(BUILD)/smoke
+	rm -rf $(VL) $(BUILD)/smoke $@ && mkdir -p $(VL)/shim $(BUILD)/smoke
 	sed -e 's/(1 << (msb - index))/(1ULL << (msb - index))/g' -e 's/(1 << i)/(1ULL << i)/g' \
 	    -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
 	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
-	    $(NGSPICE_SRC)/verilator_shim.cpp > $(BUILD)/vl/shim/verilator_shim.cpp
-	test $$(grep -c '1ULL <<' $(BUILD)/vl/shim/verilator_shim.cpp) -ge 4
-	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(BUILD)/vl/shim/verilator_shim.cpp
-	cp $(NGSPICE_SRC)/verilator_main.cpp $(BUILD)/vl/shim/
-	ln -s $(NGSPICE_SRC)/ngspice $(BUILD)/vl/shim/ngspice
-	echo 'set sourcepath = ( $(BUILD)/vl/shim $$sourcepath )' > $(BUILD)/vl/.spiceinit
-	cd $(BUILD)/vl && ngspice -- vlnggen --top-module tiavo_cosim $(VFLAGS) $(SRC) \
+	    $(NGSPICE_SRC)/verilator_shim.cpp > $(VL)/shim/verilator_shim.cpp
+	test $$(grep -c '1ULL <<' $(VL)/shim/verilator_shim.cpp) -ge 4
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(VL)/shim/verilator_shim.cpp
+	cp $(NGSPICE_SRC)/verilator_main.cpp $(VL)/shim/
+	ln -s $(NGSPICE_SRC)/ngspice $(VL)/shim/ngspice
+	echo 'setcs sourcepath = ( $(VL)/shim $$sourcepath )' > $(VL)/.spiceinit
+	cd $(VL) && ngspice -- vlnggen --top-module tiavo_cosim $(VFLAGS) $(SRC) \
 	  < /dev/null > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
-	@test -f $(BUILD)/vl/.so || { tail -20 $(BUILD)/vl/vlnggen.log; echo "cosim: no library built"; exit 1; }
-	@grep -q '^verilator_shim.o: $(BUILD)/vl/shim/verilator_shim.cpp' $(BUILD)/vl/_obj_dir/Vlng.mk \
-	  || { grep '^verilator_shim.o:' $(BUILD)/vl/_obj_dir/Vlng.mk; echo "cosim: built with the wrong shim"; exit 1; }
-	mv $(BUILD)/vl/.so $@
+	@test -f $(VL)/.so || { tail -20 $(VL)/vlnggen.log; echo "cosim: no library built"; exit 1; }
+	@grep -q '^verilator_shim.o: $(VL)/shim/verilator_shim.cpp' $(VL)/_obj_dir/Vlng.mk \
+	  || { grep '^verilator_shim.o:' $(VL)/_obj_dir/Vlng.mk; echo "cosim: built with the wrong shim"; exit 1; }
+	mv $(VL)/.so $@
 	cd $(BUILD)/smoke && ngspice -b $(DECK) < /dev/null > cosim_smoke.log 2>&1 || true
 	@grep -E '^[a-z_0-9]+ = |^FAIL' $(BUILD)/smoke/cosim_smoke.log || true
 	@grep -q '^smoke_failures = 0$$' $(BUILD)/smoke/cosim_smoke.log \

@@ -11,7 +11,7 @@ wrapper's two vectors (din[32:0], dout[38:0]) are wider than 31 bits by design: 
 and one output vector keep vlnggen's port order out of the way.
 
 **Fix.** `rtl/Makefile` (target `cosim`) builds with a copy of the shim in
-`build/rtl/vl/shim/` in which both shifts are `1ULL <<`, placed first on ngspice's
+`build/rtl/Vl/shim/` in which both shifts are `1ULL <<`, placed first on ngspice's
 `sourcepath` by a `.spiceinit` in the build folder; the build stops if the substitution did
 not take. The installed ngspice is not touched. With it the smoke deck acquires pointer 3 on
 cycle 12, walks to edge 4 and steps in spread mode (figures in the deck's log).
