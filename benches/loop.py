@@ -15,14 +15,14 @@ Steps, all simulated in this run:
  1. tune: the analog core with injection off and the bias filter bypassed, the ring's band
     and code stepped in time through the logic-interface buffers. A coarse pass reads every
     band at code 256 and keeps the highest below 600 MHz, and a pass at two codes 96 apart
-    (each in a run of its own) gives the fine LSB K (MHz per code) and the code for 600 MHz.
-    This stands in for the SAR calibration, which the transistor run cannot afford. A start
-    check then releases the ring at that code against a running REF with fast falling, as
-    the loop will, and its frequency there moves the code along K. The held ring's operating
+    (each in a run of its own, read 110 ns after the ring's start, when the bias has shed
+    the start's kick, and again after fast falls) gives the fine LSB K (MHz per code) and
+    the code for 600 MHz with fast low, as calibration leaves the ring. This stands in for
+    the SAR calibration, which the transistor run cannot afford. The held ring's operating
     point at the code is the transistor run's preset.
  2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code,
     and benches/blocks/ring_kick.sp the filtered bias's share of a code step there; the model
-    (benches/model.py) takes them with the tune's frequencies and the start check's shift,
+    (benches/model.py) takes them with the tune's frequencies and the fall of fast's step,
     and the model bench's other figures at fixed typical values (FIXED_PARAMS), and
     runs the real logic from reset through the loop's own register writes: 12 cycles to
     settle, 20 in integer mode, the mean step held at -0.48 edge for 24 cycles. Prints
@@ -32,8 +32,9 @@ Steps, all simulated in this run:
     (rtl/tiavo_cosim.sv, Verilator through d_cosim) in manual mode writing its registers from
     a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
     pointer preset on a detector-valid edge; the bias and the held ring preset, the ring
-    released by the bench with the bias filter bypassed, fast falling three periods before
-    injection. The run stops after the arming write, times the ring and delays REF's phase so
+    released by the bench at REF edge 6 with the bias filter bypassed, so that it runs
+    settled when fast falls at edge 12, three periods before injection, as calibration
+    leaves it. The run stops after the arming write, times the ring and delays REF's phase so
     that the ring is half an edge early on the detector's pair at the first pulse, then runs
     injection and drift tracking with the bias filter in use: 6 cycles to settle, 20 in
     integer mode, the mean step for 10 cycles. It ends at the arming write when the logic
@@ -92,16 +93,21 @@ M_INT = 20                   # model: integer window
 M_STEP = 24                  # model: after the mean step
 N_SUPPLY = 14                # make supply-step: cycles after the supply step
 M_BIAS = 200                 # model: cycles in reset, bias on (over 10 of its time constants)
-N_ARM = 16                   # REF edge of the CTRL write that starts injection
-N_RELEASE = 4.75             # ring released this many REF cycles before the first pulse
-N_FAST = 14                  # REF edge of the CTRL write that lets fast fall
-T_ALIGN = 16.3               # REF cycles: the run stops here to place the first pulse
-CHECK_FROM = 11              # the start check begins at the loop's REF edge 11
-FINE_SEG_NS = 24             # tune: each fine code's run from the ring's start
-FINE_WIN_NS = 14             # tune: its reading window, the run's last 14 ns
+N_ARM = 14                   # REF edge of the CTRL write that starts injection
+T_RELEASE = 6.0              # REF edges: the ring released, after the preset code is on it
+N_FAST = 12                  # REF edge of the CTRL write that lets fast fall
+T_ALIGN = 14.3               # REF cycles: the run stops here to place the first pulse
+# tune: each fine code in a run of its own from the ring's start, fast high, read over the
+# FINE_WIN_NS that end FINE_SETTLE_NS after the start; fast then falls and the ring is read
+# again over FINE_LOW_NS, as the loop's first pulse meets it. The ring's start kicks the
+# bias, and with the bypass it settles within 110 ns (runs s1 at tt and ss,
+# doc/notes/loop-settled-start.md); a 24 ns run read it 27 codes fast at tt and 68 at ss.
+FINE_SETTLE_NS = 110
+FINE_WIN_NS = 14
+FINE_LOW_NS = (130, 150)
 # tiavo_ctrl drives band 2 and code 512 after reset; the PRESET write of edge 5 replaces them
-# on the REF low that follows, and that step kicks the bias (about 6 mV on vbn at
-# ss_125C_1v71), which the bypassed filter needs about 170 ns to shed before fast may fall
+# on the REF low that follows, before the ring's release. The release kicks the bias, which
+# the bypass sheds in the 120 ns before fast falls (FINE_SETTLE_NS)
 T_CODE = 5.5                 # REF edges: the preset band and code reach the core
 PRESET_ERR = 0.5             # edges: the ring's phase error at the first pulse
 BIAS_FAST_LOCK = 0           # bias filter in use (fast low) from N_FAST on, injection included
@@ -314,13 +320,13 @@ def ref_source(vdd, t0):
             f"{T_REF/2 - 200e-12:.6e} {T_REF:.6e})\nRref refsrc ref_in 50\nCpad ref_in 0 1p")
 
 
-def tune_deck(hdr, net, vdd, steps, seg_ns, start=None):
+def tune_deck(hdr, net, vdd, steps, seg_ns, start=None, fast_fall_ns=None):
     """Core with injection off; band and code stepped at segment ends through the buffers.
 
     The bias filter is bypassed (fast high), so the ring's start does not leave charge on
-    the filtered lines. With start = (t0, t_en, t_fast), REF runs from t0, the ring is held
-    until t_en and fast falls at t_fast, as in the loop run, so that the ring's edges after
-    the release can be placed against REF."""
+    the filtered lines; with fast_fall_ns, fast falls then. With start = (t0, t_en, t_fast),
+    REF runs from t0, the ring is held until t_en and fast falls at t_fast, as in the loop
+    run, so that the ring's edges after the release can be placed against REF."""
     lines = [deck_head("Tiavo loop bench: ring tuning with injection off", hdr, net, vdd)]
     # static logic-side levels: no pulses, PPI idle, bias on
     for name, lvl in [("l_ppi_en", 0), ("l_bias_en", 1),
@@ -335,7 +341,11 @@ def tune_deck(hdr, net, vdd, steps, seg_ns, start=None):
     else:
         lines.append("Vref ref_in 0 0")
         lines.append(f"Vl_ring_en l_ring_en 0 {vdd}")
-        lines.append(f"Vl_bias_fast l_bias_fast 0 {vdd}")
+        if fast_fall_ns is None:
+            lines.append(f"Vl_bias_fast l_bias_fast 0 {vdd}")
+        else:
+            lines.append(f"Vl_bias_fast l_bias_fast 0 PWL(0 {vdd} {fast_fall_ns}n {vdd} "
+                         f"{fast_fall_ns + 0.05}n 0)")
     # band and code bits as PWL with 100 ps edges at segment boundaries
     names = [f"l_band{k}" for k in range(3)] + [f"l_dac{k}" for k in range(10)]
     bounds = seg_bounds(steps, seg_ns)
@@ -397,6 +407,27 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
     return out
 
 
+def fine_read(d, hdr, net, vdd, band, code, tag):
+    """The ring at one code, settled: f with fast high over the FINE_WIN_NS that end
+    FINE_SETTLE_NS after its start, and f after fast falls there, over FINE_LOW_NS."""
+    run_ns = FINE_LOW_NS[1]
+    deck = tune_deck(hdr, net, vdd, [(band, code)], [run_ns], fast_fall_ns=FINE_SETTLE_NS)
+    dt = run_ngspice(d, f"tune_{tag}.sp", deck)
+    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
+    w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"), TUNE_VECS)
+    x = ms.diff_crossings(w["time"], w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
+    out = []
+    for a, b in ((FINE_SETTLE_NS - FINE_WIN_NS, FINE_SETTLE_NS), FINE_LOW_NS):
+        xx = x[(x >= a * 1e-9) & (x <= b * 1e-9)]
+        if len(xx) < 4:
+            raise BenchError(f"tune: ring not oscillating at band {band} code {code} "
+                             f"({len(xx)} crossings in {a}-{b} ns)")
+        out.append((len(xx) - 1) / (xx[-1] - xx[0]))
+    log(f"tune {tag}: b{band}/c{code}: {out[0]/1e6:.3f} MHz settled, {out[1]/1e6:.3f} MHz "
+        f"after the fall of fast ({dt:.0f} s)")
+    return out[0], out[1]
+
+
 def choose_code(d, hdr, net, vdd):
     # band: the highest whose frequency at code 256 is below 600 MHz, so the code lands in
     # the DAC's middle half; one band is half the DAC's span
@@ -409,48 +440,27 @@ def choose_code(d, hdr, net, vdd):
     b = below[-1]
     f_lo, f_hi = res[b][2], res[b + 1][2]
     c_est = BAND_CODE + (F_TARGET - f_lo) / ((f_hi - f_lo) / 512)
-    # A short pass, two codes 96 apart around the coarse estimate, gives K (MHz a code) and
-    # the code for 600 MHz with the filter bypassed and REF off; the start check then reads
-    # the ring at that code as the loop runs it and moves the code along K.
-    # Each code is read in a run of its own, from the ring's start: read after a step with the
-    # bias bypassed, the second code kept part of the step's kick and K read 12 to 26 % low
-    # (doc/notes/agreement-step.md).
+    # Two codes 96 apart around the coarse estimate, each in a run of its own and read
+    # settled, give K (MHz a code) with fast high, and the ring as the loop's first pulse
+    # meets it, fast low: the code for 600 MHz is taken on that line. The coarse pass reads
+    # each band 12 ns after a step and only picks the band.
     code = int(round(min(max(c_est, 48), 1023 - 48)))
     ca, cb = code - 48, code + 48
-    fa = tune(d, hdr, net, vdd, [(b, ca)], FINE_SEG_NS, "fine_a", FINE_WIN_NS)[0][2]
-    fb = tune(d, hdr, net, vdd, [(b, cb)], FINE_SEG_NS, "fine_b", FINE_WIN_NS)[0][2]
-    if fb <= fa:
-        raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ja = pool.submit(fine_read, d, hdr, net, vdd, b, ca, "fine_a")
+        jb = pool.submit(fine_read, d, hdr, net, vdd, b, cb, "fine_b")
+        (fa, fa_low), (fb, fb_low) = ja.result(), jb.result()
+    if fb <= fa or fb_low <= fa_low:
+        raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb}, "
+                         f"{fa_low} -> {fb_low} with fast low)")
     k_hz = (fb - fa) / (cb - ca)
-    code = int(round(ca + (F_TARGET - fa) / k_hz))
+    code = int(round(ca + (F_TARGET - fa_low) / ((fb_low - fa_low) / (cb - ca))))
     if not 0 <= code <= 1023:
         raise BenchError(f"tune: band {b} does not reach 600 MHz (code {code})")
-    readings = {"coarse": [(bb, c, f) for bb, c, f in res], "fine": [(b, ca, fa), (b, cb, fb)]}
-    return b, code, k_hz, fa + (code - ca) * k_hz, readings
-
-
-def start_check(d, hdr, net, vdd, band, code):
-    """The ring at the chosen code as the loop runs it before its first pulse, injection off:
-    REF running, the ring released from its held operating point with the filter bypassed,
-    fast falling 1.75 cycles later, as at the loop's edges 12.25 and 14. Returns its
-    frequency over the 1.5 reference periods that end where the loop's first pulse comes."""
-    t0 = 0.15e-9
-    t_en = t0 + (N_ARM + 1 - N_RELEASE - CHECK_FROM) * T_REF
-    t_fast = t0 + (N_FAST - CHECK_FROM) * T_REF + 0.6e-9
-    t_stop = t0 + (N_ARM + 1 - CHECK_FROM) * T_REF
-    deck = tune_deck(hdr, net, vdd, [(band, code)], [t_stop * 1e9], start=(t0, t_en, t_fast))
-    dt = run_ngspice(d, "tune_start.sp", deck)
-    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, "tune_start.dat"))
-    w = ms.read_wrdata(os.path.join(d, "tune_start.dat"), TUNE_VECS + ["v(xcore.ref_det)"])
-    t = w["time"]
-    x = ms.diff_crossings(t, w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
-    x = x[x >= t_stop - 1.5 * T_REF]
-    if len(x) < 16:
-        raise BenchError(f"start check: {len(x)} ring periods in its last 1.5 reference periods")
-    f = (len(x) - 1) / (x[-1] - x[0])
-    log(f"start check: band {band} code {code}, {f/1e6:.3f} MHz with fast low and REF "
-        f"running ({dt:.0f} s)")
-    return f
+    readings = {"coarse": [(bb, c, f) for bb, c, f in res], "fine": [(b, ca, fa), (b, cb, fb)],
+                "fine_low": [(b, ca, fa_low), (b, cb, fb_low)]}
+    f_code = fa_low + (code - ca) * (fb_low - fa_low) / (cb - ca)
+    return b, code, k_hz, f_code, readings
 
 
 def preset_op(d, hdr, net, vdd, band, code):
@@ -697,13 +707,16 @@ FIXED_PARAMS = {
 PRC_POINTS = 9              # one a whole edge over +/-4 edges, with beta from two more runs
 
 
-def loop_model_params(tune, band, code_check, f_check, prc):
+def loop_model_params(tune, band, prc):
     """The model's parameters for the comparison, from this run's figures: the ring's
     frequency from the tune (every band at code 256, the chosen band at its two fine codes,
-    each band's slope the fine pass's K), the shift that the start check saw from the fall
-    of fast and the running REF, and the PRC at the loop's band and code; the rest from
-    FIXED_PARAMS."""
+    each band's slope the fine pass's K, all with fast high), the step that the fall of fast
+    gave at the two fine codes (their mean), and the PRC at the loop's band and code; the
+    rest from FIXED_PARAMS."""
     (_, ca, fa), (_, cb, fb) = tune["fine"]
+    (_, ca_low, fa_low), (_, cb_low, fb_low) = tune["fine_low"]
+    if (ca_low, cb_low) != (ca, cb):
+        raise BenchError("tune: the readings with fast low are not at the fine codes")
     k_mhz = (fb - fa) / (cb - ca) / 1e6
     f_tab = {}
     for b, c, f in tune["coarse"]:
@@ -715,17 +728,17 @@ def loop_model_params(tune, band, code_check, f_check, prc):
     p = dict(FIXED_PARAMS)
     p.update(prc)
     p["f_tab"] = f_tab
-    p["fast_step_mhz"] = f_check / 1e6 - (fa / 1e6 + (code_check - ca) * k_mhz)
+    p["fast_step_mhz"] = 0.5 * ((fa_low - fa) + (fb_low - fb)) / 1e6
     p["fast_tau_ns"] = None
     return p
 
 
-def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4, code_check, f_check):
+def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
     """The settling run of the two-run form: the model from reset through the loop's own
     register writes (band, code and feed-forward gain as the transistor run has them), with
     the plan's full windows (M_SETTLE, M_INT, M_STEP) and no random jitter. Its ring is this
-    run's tune and start check; its PRC comes from benches/blocks/ring_inject.sp at the loop's
-    band and code, run here, and its code steps take the filtered bias's share from
+    run's tune with the step of fast's fall; its PRC comes from benches/blocks/ring_inject.sp
+    at the loop's band and code, run here, and its code steps take the filtered bias's share from
     benches/blocks/ring_kick.sp about the same code. Writes model_run.json: its lock verdict
     and its error against the commanded mean phase after the mean step."""
     import model
@@ -734,22 +747,22 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4, code_check
     deck = "benches/blocks/ring_inject.sp"
     fig, cpu_prc = model.run_deck(md, deck, hdr, net,
                                   {"prc_pts": str(PRC_POINTS), "edge_map": "0",
-                                   "band_in": str(band), "code_in": str(code_check)})
+                                   "band_in": str(band), "code_in": str(code)})
     prc = model.prc_figures(fig, deck, min_points=PRC_POINTS)
-    log(f"PRC at band {band} code {code_check}: zero {prc['prc_zero_edges']:.3f} edges, "
+    log(f"PRC at band {band} code {code}: zero {prc['prc_zero_edges']:.3f} edges, "
         f"beta {prc['beta']:.3f}, peak {prc['prc_peak_edges']:.3f} edge ({cpu_prc:.0f} s)")
     fig, cpu_kick = model.run_deck(md, model.KICK_DECK, hdr, net,
-                                   {"band_in": str(band), "code_in": str(code_check)})
+                                   {"band_in": str(band), "code_in": str(code)})
     kick = model.kick_figures(fig, model.KICK_DECK)
     log(f"bias share of a code step: dump {kick['dump_kick']:.3f}, carry "
         f"{kick['carry_kick']:.3f} of K a code, {kick['kick_tau_ns']:.0f} ns ({cpu_kick:.0f} s)")
     cpu_prc += cpu_kick
-    p = loop_model_params(tune, band, code_check, f_check, prc)
+    p = loop_model_params(tune, band, prc)
     p.update(kick)
     params = os.path.join(md, "model_params.txt")
     model.write_params(params, p, vdd, f"written by benches/loop.py, loop bench run at "
                                        f"{corner} ({vdd} V), schematic: f_tab and "
-                                       f"fast_step_mhz from the tune and start check, prc "
+                                       f"fast_step_mhz from the tune, prc "
                                        f"from ring_inject.sp in this run, the rest fixed "
                                        f"(FIXED_PARAMS)")
     writes, _, _ = reg_writes(band, code, kff_q4, M_SETTLE, M_INT)
@@ -825,16 +838,8 @@ def main():
     print(f"cal_code = {code}")
     print(f"cal_f_mhz = {f_code/1e6:.3f}")
     print(f"lsb_mhz = {k_hz/1e6:.4f}")
-
-    # The tune reads the ring with its filter bypassed and REF off; the start check reads it
-    # as the loop runs it, and the code moves along K by the difference.
-    code_check = code
-    f_start = start_check(d, hdr, net, vdd, band, code)
-    shift = int(round((F_TARGET - f_start) / k_hz))
-    if abs(shift) > 64:
-        raise BenchError(f"start check: {f_start/1e6:.3f} MHz is {shift} codes from 600 MHz")
-    code = min(max(code + shift, 0), 1023)
-    print(f"loop_code = {code}")
+    step = [lo[2] - hi[2] for lo, hi in zip(readings["fine_low"], readings["fine"])]
+    print(f"fast_step_lsb = {0.5 * sum(step) / k_hz:.2f}")
     kff = 6.25e6 / k_hz                     # codes per edge of mean step
     kff_q4 = int(round(kff * 16))
     if not 0 < kff_q4 < 65536:
@@ -847,7 +852,7 @@ def main():
     model_job = None
     if not args.supply_step:
         model_job = pool.submit(model_compare, d, hdr, net, vdd, f"{args.corner} ({temp} C)",
-                                readings, band, code, kff_q4, code_check, f_start)
+                                readings, band, code, kff_q4)
 
     # First REF edge at once, so that the logic's reset values (bias on, fast) reach the
     # core within its first nanosecond (doc/notes/loop-swaps.md, run 5d).
@@ -859,7 +864,7 @@ def main():
         # integer mode throughout: the supplies step where the mean step would begin
         writes = writes[:-2]
         supply = (t0 + n_step * T_REF + 0.25 * T_REF, args.supply_step)
-    t_en = t0 + (n_inj_plan - N_RELEASE) * T_REF
+    t_en = t0 + T_RELEASE * T_REF
     t_check = t0 + (N_ARM - 0.25) * T_REF
     n_end = args.stop_cycle or (n_step + (N_SUPPLY if args.supply_step else N_STEP) + 2)
     t_end = t0 + n_end * T_REF
@@ -884,7 +889,9 @@ def main():
     per, delta = float(align[0][2]), float(align[0][8])
     if not (0.9 / F_TARGET < per < 1.1 / F_TARGET and 0 <= delta < per):
         raise BenchError(f"alignment: ring period {per:.4e} s, REF delay {delta:.4e} s")
+    # the ring as the first pulse meets it, against 600 MHz in fine LSBs
     print(f"start_f_mhz = {1e-6 / per:.3f}")
+    print(f"start_off_lsb = {(1.0 / per - F_TARGET) / k_hz:.2f}")
     print(f"ref_delay_ps = {delta * 1e12:.1f}")
 
     run = {"vdd": vdd, "vecs": vecs, "n_inj_plan": n_inj_plan, "n_step": n_step, "t0": t0,

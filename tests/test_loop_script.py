@@ -60,12 +60,13 @@ def test_model_rows_bad_logs():
 
 
 # ---------------------------------------------------------------------------------------
-# loop_model_params: the model's ring from the tune and the start check
+# loop_model_params: the model's ring from the tune and the fall of fast
 
-def tune_readings(f0=300e6):
+def tune_readings(f0=300e6, low_step=(-1.0e6, -1.0e6)):
     coarse = [(b, 256, f0 + 70e6 * b) for b in range(8)]
     fine = [(3, 500, 590e6), (3, 596, 600e6)]          # K = 10 MHz / 96 codes
-    return {"coarse": coarse, "fine": fine}
+    fine_low = [(b, c, f + s) for (b, c, f), s in zip(fine, low_step)]
+    return {"coarse": coarse, "fine": fine, "fine_low": fine_low}
 
 
 def prc_figs():
@@ -74,20 +75,21 @@ def prc_figs():
 
 
 def test_loop_model_params_known_ring():
-    p = loop.loop_model_params(tune_readings(), 3, 596, 599.0e6, prc_figs())
+    p = loop.loop_model_params(tune_readings(), 3, prc_figs())
     k = 10.0 / 96
     # the chosen band keeps its two fine readings; the others take the fine K from code 256
     assert p["f_tab"][3] == [(500, 590.0), (596, 600.0)]
     assert p["f_tab"][5][0] == (256, 650.0)
     assert p["f_tab"][5][1][0] == 768 and abs(p["f_tab"][5][1][1] - (650.0 + 512 * k)) < 1e-9
-    # the start check read 1 MHz below the fine line at its code: the fall of fast
+    # fast's fall read 1 MHz down at both codes
     assert abs(p["fast_step_mhz"] + 1.0) < 1e-9
     assert p["beta"] == 0.48 and p["fast_tau_ns"] is None
 
 
-def test_loop_model_params_step_sign_follows_the_check():
-    p = loop.loop_model_params(tune_readings(), 3, 548, 596.0e6, prc_figs())
-    # fine line at 548: 595 MHz, so the check read 1 MHz high
+def test_loop_model_params_step_is_the_mean_and_keeps_its_sign():
+    p = loop.loop_model_params(tune_readings(low_step=(0.5e6, 1.5e6)), 3, prc_figs())
+    assert abs(p["fast_step_mhz"] - 1.0) < 1e-9
+    p = loop.loop_model_params(tune_readings(low_step=(1.5e6, 0.5e6)), 3, prc_figs())
     assert abs(p["fast_step_mhz"] - 1.0) < 1e-9
 
 
@@ -95,4 +97,11 @@ def test_loop_model_params_without_band0_fails():
     r = tune_readings()
     r["coarse"][0] = (0, 256, 0.0)
     with pytest.raises(loop.BenchError, match="band 0"):
-        loop.loop_model_params(r, 3, 596, 600e6, prc_figs())
+        loop.loop_model_params(r, 3, prc_figs())
+
+
+def test_loop_model_params_low_readings_elsewhere_fail():
+    r = tune_readings()
+    r["fine_low"][1] = (3, 600, 600e6)
+    with pytest.raises(loop.BenchError, match="fast low"):
+        loop.loop_model_params(r, 3, prc_figs())
