@@ -21,7 +21,6 @@ module tiavo_cal (
   input  logic        n16,
   input  logic [9:0]  count,
   input  logic [2:0]  ppi_edge,
-  output logic        busy,
   output logic        done,
   output logic        fail,
   output logic        dead,
@@ -37,7 +36,7 @@ module tiavo_cal (
   localparam logic [8:0] SETTLE = 9'd8;
 
   cal_state_t  st;
-  logic        counting, wdone, n16_q;
+  logic        busy, counting, wdone, n16_q;
   logic [8:0]  timer;
   logic [9:0]  c0, res, res_hi, lo, hi;
   logic [1:0]  bidx;
@@ -54,6 +53,7 @@ module tiavo_cal (
   logic signed [20:0] corr_prod;
   logic signed [12:0] corr;
   logic signed [12:0] moved;
+  logic [9:0]         moved_code;
 
   assign t64  = n16_q ? 10'd128 : 10'd96;
   assign t256 = n16_q ? 10'd512 : 10'd384;
@@ -89,13 +89,14 @@ module tiavo_cal (
   assign div_start = wdone && (st == C_KLO) && (res != 10'd0) && (dcount > 11'sd0);
 
   // PPI fine step: drift in 1/16 edge a cycle, correction in codes
-  assign drift     = $signed(ppi_edge - e1);
+  assign drift      = $signed(ppi_edge - e1);
   // drift is -4..3: the product is a sum of shifted copies of K_ff
-  assign corr_prod = (drift[0] ? $signed({5'd0, kmeas})       : 21'sd0)
-                   + (drift[1] ? $signed({4'd0, kmeas, 1'b0}) : 21'sd0)
-                   - (drift[2] ? $signed({3'd0, kmeas, 2'b0}) : 21'sd0);
-  assign corr      = 13'((corr_prod + 21'sd128) >>> 8);
-  assign moved     = $signed({3'd0, best}) - corr;
+  assign corr_prod  = (drift[0] ? $signed({5'd0, kmeas})       : 21'sd0)
+                    + (drift[1] ? $signed({4'd0, kmeas, 1'b0}) : 21'sd0)
+                    - (drift[2] ? $signed({3'd0, kmeas, 2'b0}) : 21'sd0);
+  assign corr       = 13'((corr_prod + 21'sd128) >>> 8);
+  assign moved      = $signed({3'd0, best}) - corr;
+  assign moved_code = (moved < 13'sd0) ? 10'd0 : (moved > 13'sd1023) ? 10'd1023 : moved[9:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -184,16 +185,15 @@ module tiavo_cal (
         else if (!ppi_second) begin
           e1 <= ppi_edge; ppi_second <= 1'b1; timer <= 9'd15;
         end else begin
-          if (moved < 13'sd0)          best <= 10'd0;
-          else if (moved > 13'sd1023)  best <= 10'd1023;
-          else                         best <= moved[9:0];
+          best <= moved_code;
+          code <= moved_code;
           st <= C_IDLE; busy <= 1'b0; done <= 1'b1; ppi_req <= 1'b0;
         end
       end
     end
   end
 
-  // the search code drives the DAC; the result is best
+  // the search code drives the DAC, and ends on the result, best
   /* verilator lint_off UNUSEDSIGNAL */
   wire unused_div = div_busy;
   /* verilator lint_on UNUSEDSIGNAL */

@@ -83,7 +83,7 @@ module tiavo_ctrl (
   // Sequencer, calibration, lock detection
   // ----------------------------------------------------------------------------
   logic [9:0]  count;
-  logic        cal_start, cal_abort, cal_busy, cal_done, cal_failed, cal_dead, cal_ppi;
+  logic        cal_start, cal_abort, cal_hold, cal_done, cal_failed, cal_dead, cal_ppi;
   logic [2:0]  cal_band;
   logic [9:0]  cal_code, cal_best;
   logic        seq_ring_en, seq_bias_fast, seq_inj, seq_acq, seq_track, lock_en, seq_locked;
@@ -100,7 +100,7 @@ module tiavo_ctrl (
 
   tiavo_cal u_cal (
     .clk(ref_clk), .rst_n(rst_i), .start(cal_start), .abort(cal_abort), .n16(n16),
-    .count(count), .ppi_edge(dec_q), .busy(cal_busy), .done(cal_done), .fail(cal_failed),
+    .count(count), .ppi_edge(dec_q), .done(cal_done), .fail(cal_failed),
     .dead(cal_dead), .ppi_req(cal_ppi), .band(cal_band), .code(cal_code), .best(cal_best),
     .kmeas(kmeas));
 
@@ -112,8 +112,8 @@ module tiavo_ctrl (
     .state(state), .ring_en(seq_ring_en), .bias_fast(seq_bias_fast), .inj(seq_inj),
     .acq(seq_acq), .track(seq_track), .lock_en(lock_en), .locked(seq_locked),
     .prof_run(prof_run), .prof_halt(prof_halt), .cal_start(cal_start),
-    .cal_abort(cal_abort), .load(load), .load_src(load_src), .n_fallback(n_fallback),
-    .loss_inc(loss_inc), .cal_fail_flag(fail_flag), .ring_dead_flag(dead_flag));
+    .cal_abort(cal_abort), .cal_hold(cal_hold), .load(load), .load_src(load_src),
+    .n_fallback(n_fallback), .loss_inc(loss_inc), .cal_fail_flag(fail_flag), .ring_dead_flag(dead_flag));
 
   tiavo_lock u_lock (
     .clk(ref_clk), .rst_n(rst_i), .en(auto_on & lock_en), .n16(n16), .count(count), .i(i),
@@ -268,7 +268,7 @@ module tiavo_ctrl (
   always_ff @(negedge ref_clk or negedge rst_i)
     if (!rst_i) begin
       dac <= 10'd512; band <= 3'd2;
-    end else if (auto_on && cal_busy) begin
+    end else if (auto_on && cal_hold) begin
       dac <= cal_code; band <= cal_band;
     end else begin
       dac  <= dac_track;

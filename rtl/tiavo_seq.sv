@@ -6,6 +6,11 @@
 // cycles goes to CAL. TRACK that finds no lock in 16 windows counts as such a failure.
 // A zero count in CAL is a dead ring: the ring is switched off for 16 cycles, BIAS runs
 // again, then CAL.
+// The bias filter is bypassed (bias_fast) in BIAS and CAL. The tracking code is loaded at the
+// end of either with the bypass still on, and the sequencer stays there for three cycles
+// until dac_track carries the loaded code, with the DAC on the calibration's final code
+// meanwhile. bias_fast falls on entry to ACQ. A DAC step with the filter in use would kick
+// the filtered bias for as long as the filter takes to settle (R37).
 module tiavo_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -37,6 +42,7 @@ module tiavo_seq (
   output logic        prof_halt,
   output logic        cal_start,
   output logic        cal_abort,
+  output logic        cal_hold,     // the DAC on the calibration's code
   output logic        load,
   output logic [1:0]  load_src,     // 0 calibration, 1 PRESET, 2 code saved at m = 0
   output logic        n_fallback,
@@ -52,6 +58,7 @@ module tiavo_seq (
   logic [11:0] hold;
   logic [4:0]  track_wins;
   logic        in_lock, lost, fail_attempt;
+  logic [1:0]  handover;
 
   assign in_lock      = (state == S_LOCKED) || (state == S_STOP);
   assign lost         = in_lock && loss;
@@ -60,7 +67,7 @@ module tiavo_seq (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= S_BIAS; timer <= '0; restart <= 1'b0; acq_drop <= 1'b0; lost_once <= 1'b0;
-      cal_again <= 1'b0; prof_was <= 1'b0; hold <= '0; track_wins <= '0;
+      cal_again <= 1'b0; prof_was <= 1'b0; hold <= '0; track_wins <= '0; handover <= '0;
       cal_start <= 1'b0; load <= 1'b0; load_src <= '0; n_fallback <= 1'b0; loss_inc <= 1'b0;
       cal_fail_flag <= 1'b0; ring_dead_flag <= 1'b0; prof_halt <= 1'b0; cal_abort <= 1'b0;
     end else begin
@@ -74,14 +81,14 @@ module tiavo_seq (
       prof_was   <= prof_active;
 
       if (!auto_on) begin
-        state <= S_IDLE; cal_abort <= 1'b1; prof_halt <= 1'b1;
+        state <= S_IDLE; cal_abort <= 1'b1; prof_halt <= 1'b1; handover <= '0;
       end else if (state == S_IDLE) begin
         state <= S_BIAS; timer <= '0; restart <= 1'b0;
         cal_fail_flag <= 1'b0; ring_dead_flag <= 1'b0; lost_once <= 1'b0;
       end else if (n_change && state != S_BIAS) begin
         // a new N: calibrate again
         state <= S_CAL; cal_start <= 1'b1; prof_halt <= 1'b1; cal_fail_flag <= 1'b0;
-        lost_once <= 1'b0;
+        lost_once <= 1'b0; handover <= '0;
       end else if (lost || fail_attempt) begin
         loss_inc  <= lost;
         prof_halt <= 1'b1;
@@ -98,10 +105,15 @@ module tiavo_seq (
       end else begin
         case (state)
           S_BIAS: begin
-            if (timer >= bwait - 16'd1) begin
+            if (handover != 2'd0) begin
+              handover <= handover + 2'd1;
+              if (handover == 2'd3) begin
+                state <= S_ACQ; acq_drop <= 1'b1;
+              end
+            end else if (timer >= bwait - 16'd1) begin
               timer <= '0; restart <= 1'b0;
               if (use_preset) begin
-                state <= S_ACQ; acq_drop <= 1'b1; load <= 1'b1; load_src <= 2'd1;
+                load <= 1'b1; load_src <= 2'd1; handover <= 2'd1;
               end else begin
                 state <= S_CAL; cal_start <= 1'b1;
               end
@@ -111,7 +123,12 @@ module tiavo_seq (
           end
 
           S_CAL: begin
-            if (cal_again) begin
+            if (handover != 2'd0) begin
+              handover <= handover + 2'd1;
+              if (handover == 2'd3) begin
+                state <= S_ACQ; acq_drop <= 1'b1;
+              end
+            end else if (cal_again) begin
               cal_again <= 1'b0; cal_start <= 1'b1;
             end else if (cal_done && cal_dead) begin
               ring_dead_flag <= 1'b1; restart <= 1'b1; state <= S_BIAS; timer <= '0;
@@ -120,8 +137,7 @@ module tiavo_seq (
               cal_fail_flag <= 1'b1; n_fallback <= 1'b1; cal_again <= 1'b1;
             end else if (cal_done) begin
               ring_dead_flag <= 1'b0;
-              load <= 1'b1; load_src <= 2'd0;
-              state <= S_ACQ; acq_drop <= 1'b1;
+              load <= 1'b1; load_src <= 2'd0; handover <= 2'd1;
             end
           end
 
@@ -157,7 +173,8 @@ module tiavo_seq (
 
   // outputs
   assign ring_en   = !(state == S_BIAS && restart && timer < 16'd16);
-  assign bias_fast = (state == S_BIAS);
+  assign cal_hold  = (state == S_CAL);
+  assign bias_fast = (state == S_BIAS) || (state == S_CAL);
   assign inj       = (state == S_ACQ) || (state == S_TRACK) || in_lock;
   assign acq       = inj && !acq_drop;
   assign track     = (state == S_TRACK) || in_lock;

@@ -74,11 +74,51 @@ module tiavo_logic_tb;
     return ((o % 8) + 8) % 8;
   endfunction
 
+  // -------------------------------------------------------------------------
+  // DAC moves with the bias filter in use (R37)
+  // -------------------------------------------------------------------------
+  // With bias_fast low the DAC may move only as the tracking path moves it: its new value is
+  // that of dac_track, its old value was dac_track's before, and the tracking code behind
+  // them changed by tracking steps only (a REF edge with step_up or step_down and no load).
+  // A change of the feed-forward term round(m * K_ff) is a feed-forward step. A load of the
+  // tracking code that changes it, and a move onto or off the tracking path, count as jumps.
+  int  dac_jumps = 0, jumps0;
+  bit  code_jump = 0, track_jump = 0;
+  int  dac_last = -1, track_last = -1;
+
+  always @(posedge ref_clk) begin
+    track_jump = code_jump;
+    code_jump = u_model.u_ctrl.u_track.load &&
+                (u_model.u_ctrl.u_track.load_code != u_model.u_ctrl.u_track.track_code);
+  end
+
+  always @(negedge ref_clk) begin
+    int dac_now, track_now;
+    #1;
+    dac_now = int'(u_model.u_ctrl.dac);
+    track_now = int'(u_model.u_ctrl.dac_track);
+    if (!rst_n) begin
+      dac_last = -1;
+    end else begin
+      if (dac_last >= 0 && dac_now != dac_last && !u_model.bias_fast &&
+          (dac_now != track_now || dac_last != track_last || track_jump)) begin
+        dac_jumps++;
+        if (dac_jumps <= 20)
+          $display("  DAC JUMP %0s %.1f ns: %0d -> %0d with bias_fast low (dac_track %0d -> %0d%0s)",
+                   case_name, $realtime, dac_last, dac_now, track_last, track_now,
+                   track_jump ? ", loaded" : "");
+      end
+      dac_last = dac_now;
+      track_last = track_now;
+    end
+  end
+
   // power-on and reset release with one parameter set
   task automatic start(input string name, input string params, input int seed);
     case_name = name;
     case_fail = 0;
     assert0 = u_model.fail_count;
+    jumps0 = dac_jumps;
     rst_n = 1'b0;
     drift_mhz = 0.0;
     u_model.u_ring.load({dir, "/", params});
@@ -94,6 +134,8 @@ module tiavo_logic_tb;
   task automatic finish_case();
     check(u_model.fail_count == assert0,
           $sformatf("%0d model assertions failed", u_model.fail_count - assert0));
+    check(dac_jumps == jumps0,
+          $sformatf("%0d DAC jumps with bias_fast low", dac_jumps - jumps0));
     cases++;
     if (case_fail != 0) failures++;
     $display("case %0s: %0s", case_name, case_fail == 0 ? "pass" : "fail");
