@@ -113,7 +113,8 @@ module tiavo_ctrl (
     .acq(seq_acq), .track(seq_track), .lock_en(lock_en), .locked(seq_locked),
     .prof_run(prof_run), .prof_halt(prof_halt), .cal_start(cal_start),
     .cal_abort(cal_abort), .cal_hold(cal_hold), .load(load), .load_src(load_src),
-    .n_fallback(n_fallback), .loss_inc(loss_inc), .cal_fail_flag(fail_flag), .ring_dead_flag(dead_flag));
+    .n_fallback(n_fallback), .loss_inc(loss_inc), .cal_fail_flag(fail_flag),
+    .ring_dead_flag(dead_flag));
 
   tiavo_lock u_lock (
     .clk(ref_clk), .rst_n(rst_i), .en(auto_on & lock_en), .n16(n16), .count(count), .i(i),

@@ -86,6 +86,7 @@ module tiavo_logic_tb;
   bit  code_jump = 0, track_jump = 0;
   int  dac_last = -1, track_last = -1;
 
+  // Read before the flops update: a load on this edge reaches dac_track on the next one.
   always @(posedge ref_clk) begin
     track_jump = code_jump;
     code_jump = u_model.u_ctrl.u_track.load &&
@@ -104,9 +105,9 @@ module tiavo_logic_tb;
           (dac_now != track_now || dac_last != track_last || track_jump)) begin
         dac_jumps++;
         if (dac_jumps <= 20)
-          $display("  DAC JUMP %0s %.1f ns: %0d -> %0d with bias_fast low (dac_track %0d -> %0d%0s)",
-                   case_name, $realtime, dac_last, dac_now, track_last, track_now,
-                   track_jump ? ", loaded" : "");
+          $display("  DAC JUMP %0s %.1f ns: %0d -> %0d, dac_track %0d -> %0d%0s", case_name,
+                   $realtime, dac_last, dac_now, track_last, track_now,
+                   track_jump ? " loaded" : "");
       end
       dac_last = dac_now;
       track_last = track_now;
