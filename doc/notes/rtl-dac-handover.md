@@ -62,6 +62,16 @@ showed a second jump (530 to 438) at its recalibration after the second loss. ri
 (no calibration completes) and manual_mode (fast high by CTRL) passed. The fixed logic in
 Icarus (`make -C model logic-icarus`, 100 s of CPU) gave the same verdicts and no jump.
 
-`make run` (model, typical set) gave lock_us 105.5 (105.1 before), jitter_spread_ps
-36.09 (35.78), peak_reduction_db 11.88 (11.91), spread_pct 0.4999 (0.4999) and
-track_bw_mhz 0.171 (0.231).
+The model run of `make run` (benches/model.py on the recorded parameter sets, model) gave
+the figures below, with those of commit eda1c71 in parentheses.
+
+| figure | typical set | slow set |
+|---|---|---|
+| lock_us | 105.5 (105.1) | 104.8 (105.1) |
+| jitter_spread_ps | 36.09 (35.78) | 33.47 (33.92) |
+| peak_reduction_db | 11.88 (11.91) | 11.88 (11.90) |
+| spread_pct | 0.4999 (0.4999) | 0.4998 (0.5000) |
+| track_bw_mhz | 0.171 (0.231) | 0.164 (0.179) |
+| model_assert_failures | 0 (0) | 0 (0) |
+
+The model bench with the block decks was not run at the corners after the fix.
