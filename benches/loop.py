@@ -14,12 +14,13 @@ register writes. Each figure below names its run.
 Steps, all simulated in this run:
  1. tune: the analog core with injection off and the bias filter bypassed, the ring's band
     and code stepped in time through the logic-interface buffers. A coarse pass reads every
-    band at code 256 and keeps the highest below 600 MHz, and a pass at two codes 96 apart
-    (each in a run of its own, read 110 ns after the ring's start, when the bias has shed
-    the start's kick, and again after fast falls) gives the fine LSB K (MHz per code) and
-    the code for 600 MHz with fast low, as calibration leaves the ring. This stands in for
-    the SAR calibration, which the transistor run cannot afford. The held ring's operating
-    point at the code is the transistor run's preset.
+    band at code 256 and keeps the highest below 600 MHz; two codes 96 apart and a third at
+    the code they give (each in a run of its own, read 110 ns after the ring's start, when
+    the bias has shed the start's kick, the third with REF running and again after fast
+    falls) give the fine LSB K (MHz per code) and the code for 600 MHz with fast low, as
+    calibration leaves the ring and the loop's first pulse meets it.
+    This stands in for the SAR calibration, which the transistor run cannot afford. The held
+    ring's operating point at the code is the transistor run's preset.
  2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code,
     and benches/blocks/ring_kick.sp the filtered bias's share of a code step there; the model
     (benches/model.py) takes them with the tune's frequencies and the fall of fast's step,
@@ -33,7 +34,7 @@ Steps, all simulated in this run:
     a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
     pointer preset on a detector-valid edge; the bias and the held ring preset, the ring
     released by the bench at REF edge 6 with the bias filter bypassed, so that it runs
-    settled when fast falls at edge 12, three periods before injection, as calibration
+    settled when fast falls at edge 16, three periods before injection, as calibration
     leaves it. The run stops after the arming write, times the ring and delays REF's phase so
     that the ring is half an edge early on the detector's pair at the first pulse, then runs
     injection and drift tracking with the bias filter in use: 6 cycles to settle, 20 in
@@ -93,21 +94,22 @@ M_INT = 20                   # model: integer window
 M_STEP = 24                  # model: after the mean step
 N_SUPPLY = 14                # make supply-step: cycles after the supply step
 M_BIAS = 200                 # model: cycles in reset, bias on (over 10 of its time constants)
-N_ARM = 14                   # REF edge of the CTRL write that starts injection
+N_ARM = 18                   # REF edge of the CTRL write that starts injection
 T_RELEASE = 6.0              # REF edges: the ring released, after the preset code is on it
-N_FAST = 12                  # REF edge of the CTRL write that lets fast fall
-T_ALIGN = 14.3               # REF cycles: the run stops here to place the first pulse
+N_FAST = 16                  # REF edge of the CTRL write that lets fast fall
+T_ALIGN = 18.3               # REF cycles: the run stops here to place the first pulse
 # tune: each fine code in a run of its own from the ring's start, fast high, read over the
-# FINE_WIN_NS that end FINE_SETTLE_NS after the start; fast then falls and the ring is read
-# again over FINE_LOW_NS, as the loop's first pulse meets it. The ring's start kicks the
-# bias, and with the bypass it settles within 110 ns (runs s1 at tt and ss,
+# FINE_WIN_NS that end FINE_SETTLE_NS after the start; at the third code REF runs, fast
+# then falls and the ring is read again over FINE_LOW_NS, as the loop's first pulse meets it. The ring's
+# start kicks the bias, and with the bypass it settles within 110 ns (run s1 at tt and ss,
 # doc/notes/loop-settled-start.md); a 24 ns run read it 27 codes fast at tt and 68 at ss.
 FINE_SETTLE_NS = 110
 FINE_WIN_NS = 14
 FINE_LOW_NS = (130, 150)
 # tiavo_ctrl drives band 2 and code 512 after reset; the PRESET write of edge 5 replaces them
-# on the REF low that follows, before the ring's release. The release kicks the bias, which
-# the bypass sheds in the 120 ns before fast falls (FINE_SETTLE_NS)
+# on the REF low that follows, before the ring's release. That step and the release kick
+# the bias, which the bypass sheds in the ten cycles before fast falls: with six, the ring
+# still ran 1.2 MHz fast at ss when fast fell, and the filter kept that (run r1)
 T_CODE = 5.5                 # REF edges: the preset band and code reach the core
 PRESET_ERR = 0.5             # edges: the ring's phase error at the first pulse
 BIAS_FAST_LOCK = 0           # bias filter in use (fast low) from N_FAST on, injection included
@@ -407,25 +409,39 @@ def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
     return out
 
 
-def fine_read(d, hdr, net, vdd, band, code, tag):
+def window_freq(x, a_ns, b_ns, what):
+    """Frequency from the rising crossings x (s) that fall within a_ns to b_ns: periods
+    counted between the first and the last of them; at least three periods."""
+    xx = x[(x >= a_ns * 1e-9) & (x <= b_ns * 1e-9)]
+    if len(xx) < 4:
+        raise BenchError(f"tune: ring not oscillating at {what} ({len(xx)} crossings in "
+                         f"{a_ns}-{b_ns} ns)")
+    return (len(xx) - 1) / (xx[-1] - xx[0])
+
+
+def fine_read(d, hdr, net, vdd, band, code, tag, low):
     """The ring at one code, settled: f with fast high over the FINE_WIN_NS that end
-    FINE_SETTLE_NS after its start, and f after fast falls there, over FINE_LOW_NS."""
-    run_ns = FINE_LOW_NS[1]
-    deck = tune_deck(hdr, net, vdd, [(band, code)], [run_ns], fast_fall_ns=FINE_SETTLE_NS)
+    FINE_SETTLE_NS after its start and, with low, f after fast falls there, over
+    FINE_LOW_NS. With low, REF runs as in the loop (its PGs idle), which moves the ring by
+    about 1 MHz (run r2). Returns (f high, f low or None)."""
+    if low:
+        t_en = 1.0
+        deck = tune_deck(hdr, net, vdd, [(band, code)], [t_en + FINE_LOW_NS[1]],
+                         start=(0.15e-9, t_en * 1e-9, (t_en + FINE_SETTLE_NS) * 1e-9))
+    else:
+        t_en = 0.0
+        deck = tune_deck(hdr, net, vdd, [(band, code)], [FINE_SETTLE_NS])
     dt = run_ngspice(d, f"tune_{tag}.sp", deck)
     os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
-    w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"), TUNE_VECS)
+    w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
+                       TUNE_VECS + (["v(xcore.ref_det)"] if low else []))
     x = ms.diff_crossings(w["time"], w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
-    out = []
-    for a, b in ((FINE_SETTLE_NS - FINE_WIN_NS, FINE_SETTLE_NS), FINE_LOW_NS):
-        xx = x[(x >= a * 1e-9) & (x <= b * 1e-9)]
-        if len(xx) < 4:
-            raise BenchError(f"tune: ring not oscillating at band {band} code {code} "
-                             f"({len(xx)} crossings in {a}-{b} ns)")
-        out.append((len(xx) - 1) / (xx[-1] - xx[0]))
-    log(f"tune {tag}: b{band}/c{code}: {out[0]/1e6:.3f} MHz settled, {out[1]/1e6:.3f} MHz "
-        f"after the fall of fast ({dt:.0f} s)")
-    return out[0], out[1]
+    wins = [(FINE_SETTLE_NS - FINE_WIN_NS, FINE_SETTLE_NS)] + ([FINE_LOW_NS] if low else [])
+    out = [window_freq(x, t_en + a, t_en + b, f"band {band} code {code}") for a, b in wins]
+    log(f"tune {tag}: b{band}/c{code}: {out[0]/1e6:.3f} MHz settled" +
+        (f", {out[1]/1e6:.3f} MHz after the fall of fast, REF running" if low else "") +
+        f" ({dt:.0f} s)")
+    return out[0], (out[1] if low else None)
 
 
 def choose_code(d, hdr, net, vdd):
@@ -440,26 +456,31 @@ def choose_code(d, hdr, net, vdd):
     b = below[-1]
     f_lo, f_hi = res[b][2], res[b + 1][2]
     c_est = BAND_CODE + (F_TARGET - f_lo) / ((f_hi - f_lo) / 512)
-    # Two codes 96 apart around the coarse estimate, each in a run of its own and read
-    # settled, give K (MHz a code) with fast high, and the ring as the loop's first pulse
-    # meets it, fast low: the code for 600 MHz is taken on that line. The coarse pass reads
-    # each band 12 ns after a step and only picks the band.
+    # Two codes 96 apart about the coarse estimate, each in a run of its own and read
+    # settled, give K (MHz a code) with fast high. The coarse pass reads each band 12 ns
+    # after a step, so its estimate can be 250 codes off (ss_125C_1v71, run r1): a third
+    # run, at the code the pair gives, reads the ring as the loop's first pulse meets it
+    # (REF running, settled, then fast low), and the code for 600 MHz is taken from it
+    # along K.
     code = int(round(min(max(c_est, 48), 1023 - 48)))
     ca, cb = code - 48, code + 48
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ja = pool.submit(fine_read, d, hdr, net, vdd, b, ca, "fine_a")
-        jb = pool.submit(fine_read, d, hdr, net, vdd, b, cb, "fine_b")
-        (fa, fa_low), (fb, fb_low) = ja.result(), jb.result()
-    if fb <= fa or fb_low <= fa_low:
-        raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb}, "
-                         f"{fa_low} -> {fb_low} with fast low)")
+        ja = pool.submit(fine_read, d, hdr, net, vdd, b, ca, "fine_a", False)
+        jb = pool.submit(fine_read, d, hdr, net, vdd, b, cb, "fine_b", False)
+        (fa, _), (fb, _) = ja.result(), jb.result()
+    if fb <= fa:
+        raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
     k_hz = (fb - fa) / (cb - ca)
-    code = int(round(ca + (F_TARGET - fa_low) / ((fb_low - fa_low) / (cb - ca))))
+    cc = int(round(ca + (F_TARGET - fa) / k_hz))
+    if not 0 <= cc <= 1023:
+        raise BenchError(f"tune: band {b} does not reach 600 MHz (code {cc})")
+    fc, fc_low = fine_read(d, hdr, net, vdd, b, cc, "fine_c", True)
+    code = int(round(cc + (F_TARGET - fc_low) / k_hz))
     if not 0 <= code <= 1023:
         raise BenchError(f"tune: band {b} does not reach 600 MHz (code {code})")
     readings = {"coarse": [(bb, c, f) for bb, c, f in res], "fine": [(b, ca, fa), (b, cb, fb)],
-                "fine_low": [(b, ca, fa_low), (b, cb, fb_low)]}
-    f_code = fa_low + (code - ca) * (fb_low - fa_low) / (cb - ca)
+                "third": (b, cc, fc, fc_low)}
+    f_code = fc_low + (code - cc) * k_hz
     return b, code, k_hz, f_code, readings
 
 
@@ -709,26 +730,27 @@ PRC_POINTS = 9              # one a whole edge over +/-4 edges, with beta from t
 
 def loop_model_params(tune, band, prc):
     """The model's parameters for the comparison, from this run's figures: the ring's
-    frequency from the tune (every band at code 256, the chosen band at its two fine codes,
-    each band's slope the fine pass's K, all with fast high), the step that the fall of fast
-    gave at the two fine codes (their mean), and the PRC at the loop's band and code; the
-    rest from FIXED_PARAMS."""
+    frequency from the tune (every band at code 256 with the fine pair's slope K, the loop's
+    band through the third reading, REF running, all with fast high), the step that the fall
+    of fast gave in the third reading, and the PRC at the loop's band and code; the rest from
+    FIXED_PARAMS."""
     (_, ca, fa), (_, cb, fb) = tune["fine"]
-    (_, ca_low, fa_low), (_, cb_low, fb_low) = tune["fine_low"]
-    if (ca_low, cb_low) != (ca, cb):
-        raise BenchError("tune: the readings with fast low are not at the fine codes")
+    b3, cc, fc, fc_low = tune["third"]
+    if b3 != band:
+        raise BenchError("tune: the third reading is not in the loop's band")
     k_mhz = (fb - fa) / (cb - ca) / 1e6
     f_tab = {}
     for b, c, f in tune["coarse"]:
         if f > 0:
             f_tab[b] = [(c, f / 1e6), (c + 512, f / 1e6 + 512 * k_mhz)]
-    f_tab[band] = [(ca, fa / 1e6), (cb, fb / 1e6)]
+    # the loop's band: the pair's slope through the third reading, taken as the loop runs
+    f_tab[band] = [(cc - 96, fc / 1e6 - 96 * k_mhz), (cc, fc / 1e6)]
     if 0 not in f_tab:
         raise BenchError("tune: band 0 did not oscillate at code 256")
     p = dict(FIXED_PARAMS)
     p.update(prc)
     p["f_tab"] = f_tab
-    p["fast_step_mhz"] = 0.5 * ((fa_low - fa) + (fb_low - fb)) / 1e6
+    p["fast_step_mhz"] = (fc_low - fc) / 1e6
     p["fast_tau_ns"] = None
     return p
 
@@ -838,8 +860,7 @@ def main():
     print(f"cal_code = {code}")
     print(f"cal_f_mhz = {f_code/1e6:.3f}")
     print(f"lsb_mhz = {k_hz/1e6:.4f}")
-    step = [lo[2] - hi[2] for lo, hi in zip(readings["fine_low"], readings["fine"])]
-    print(f"fast_step_lsb = {0.5 * sum(step) / k_hz:.2f}")
+    print(f"fast_step_lsb = {(readings['third'][3] - readings['third'][2]) / k_hz:.2f}")
     kff = 6.25e6 / k_hz                     # codes per edge of mean step
     kff_q4 = int(round(kff * 16))
     if not 0 < kff_q4 < 65536:

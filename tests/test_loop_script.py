@@ -62,11 +62,11 @@ def test_model_rows_bad_logs():
 # ---------------------------------------------------------------------------------------
 # loop_model_params: the model's ring from the tune and the fall of fast
 
-def tune_readings(f0=300e6, low_step=(-1.0e6, -1.0e6)):
+def tune_readings(f0=300e6, low_step=-1.0e6, third=(3, 596, 600.5e6)):
     coarse = [(b, 256, f0 + 70e6 * b) for b in range(8)]
     fine = [(3, 500, 590e6), (3, 596, 600e6)]          # K = 10 MHz / 96 codes
-    fine_low = [(b, c, f + s) for (b, c, f), s in zip(fine, low_step)]
-    return {"coarse": coarse, "fine": fine, "fine_low": fine_low}
+    b, c, f = third
+    return {"coarse": coarse, "fine": fine, "third": (b, c, f, f + low_step)}
 
 
 def prc_figs():
@@ -77,20 +77,23 @@ def prc_figs():
 def test_loop_model_params_known_ring():
     p = loop.loop_model_params(tune_readings(), 3, prc_figs())
     k = 10.0 / 96
-    # the chosen band keeps its two fine readings; the others take the fine K from code 256
-    assert p["f_tab"][3] == [(500, 590.0), (596, 600.0)]
+    # the loop's band: the pair's slope through the third reading (REF running)
+    assert p["f_tab"][3][1] == (596, 600.5)
+    assert p["f_tab"][3][0][0] == 500 and abs(p["f_tab"][3][0][1] - 590.5) < 1e-9
+    # the other bands take the fine K from code 256
     assert p["f_tab"][5][0] == (256, 650.0)
     assert p["f_tab"][5][1][0] == 768 and abs(p["f_tab"][5][1][1] - (650.0 + 512 * k)) < 1e-9
-    # fast's fall read 1 MHz down at both codes
+    # fast's fall read 1 MHz down in the third reading
     assert abs(p["fast_step_mhz"] + 1.0) < 1e-9
     assert p["beta"] == 0.48 and p["fast_tau_ns"] is None
 
 
-def test_loop_model_params_step_is_the_mean_and_keeps_its_sign():
-    p = loop.loop_model_params(tune_readings(low_step=(0.5e6, 1.5e6)), 3, prc_figs())
-    assert abs(p["fast_step_mhz"] - 1.0) < 1e-9
-    p = loop.loop_model_params(tune_readings(low_step=(1.5e6, 0.5e6)), 3, prc_figs())
-    assert abs(p["fast_step_mhz"] - 1.0) < 1e-9
+def test_loop_model_params_third_reading_elsewhere():
+    p = loop.loop_model_params(tune_readings(third=(3, 640, 605.0e6), low_step=0.5e6), 3,
+                               prc_figs())
+    assert p["f_tab"][3][1] == (640, 605.0)
+    assert abs(p["f_tab"][3][0][1] - (605.0 - 10.0)) < 1e-9
+    assert abs(p["fast_step_mhz"] - 0.5) < 1e-9
 
 
 def test_loop_model_params_without_band0_fails():
@@ -100,8 +103,27 @@ def test_loop_model_params_without_band0_fails():
         loop.loop_model_params(r, 3, prc_figs())
 
 
-def test_loop_model_params_low_readings_elsewhere_fail():
-    r = tune_readings()
-    r["fine_low"][1] = (3, 600, 600e6)
-    with pytest.raises(loop.BenchError, match="fast low"):
+def test_loop_model_params_third_reading_in_another_band_fails():
+    r = tune_readings(third=(4, 596, 600e6))
+    with pytest.raises(loop.BenchError, match="third"):
         loop.loop_model_params(r, 3, prc_figs())
+
+
+# ---------------------------------------------------------------------------------------
+# window_freq: the tune's frequency over a window of rising crossings
+
+def test_window_freq_known_ring():
+    x = np.arange(0, 200e-9, 1 / 600e6) + 0.3e-9
+    assert abs(loop.window_freq(x, 96, 110, "t") - 600e6) < 1e3
+    # a ring that slows halfway: each window reads its own half
+    x = np.concatenate([np.arange(0, 100e-9, 1 / 600e6), 100e-9 + np.arange(0, 100e-9, 1 / 300e6)])
+    assert abs(loop.window_freq(x, 10, 90, "t") - 600e6) < 1e3
+    assert abs(loop.window_freq(x, 110, 190, "t") - 300e6) < 1e3
+
+
+def test_window_freq_too_few_crossings_fails():
+    x = np.arange(0, 200e-9, 1 / 100e6)            # 100 MHz: one crossing in 14 ns
+    with pytest.raises(loop.BenchError, match="not oscillating"):
+        loop.window_freq(x, 96, 110, "t")
+    with pytest.raises(loop.BenchError):
+        loop.window_freq(np.array([]), 96, 110, "t")
