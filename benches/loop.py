@@ -34,7 +34,7 @@ Steps, all simulated in this run:
     a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
     pointer preset on a detector-valid edge; the bias and the held ring preset, the ring
     released by the bench at REF edge 6 with the bias filter bypassed, so that it runs
-    settled when fast falls at edge 16, three periods before injection, as calibration
+    settled when fast falls at edge 18, three periods before injection, as calibration
     leaves it. The run stops after the arming write, times the ring and delays REF's phase so
     that the ring is half an edge early on the detector's pair at the first pulse, then runs
     injection and drift tracking with the bias filter in use: 6 cycles to settle, 20 in
@@ -94,10 +94,10 @@ M_INT = 20                   # model: integer window
 M_STEP = 24                  # model: after the mean step
 N_SUPPLY = 14                # make supply-step: cycles after the supply step
 M_BIAS = 200                 # model: cycles in reset, bias on (over 10 of its time constants)
-N_ARM = 18                   # REF edge of the CTRL write that starts injection
+N_ARM = 20                   # REF edge of the CTRL write that starts injection
 T_RELEASE = 6.0              # REF edges: the ring released, after the preset code is on it
-N_FAST = 16                  # REF edge of the CTRL write that lets fast fall
-T_ALIGN = 18.3               # REF cycles: the run stops here to place the first pulse
+N_FAST = 18                  # REF edge of the CTRL write that lets fast fall
+T_ALIGN = 20.3               # REF cycles: the run stops here to place the first pulse
 # tune: each fine code in a run of its own from the ring's start, fast high, read over the
 # FINE_WIN_NS that end FINE_SETTLE_NS after the start; at the third code REF runs, fast
 # then falls and the ring is read again over FINE_LOW_NS, as the loop's first pulse meets it. The ring's
@@ -108,8 +108,9 @@ FINE_WIN_NS = 14
 FINE_LOW_NS = (130, 150)
 # tiavo_ctrl drives band 2 and code 512 after reset; the PRESET write of edge 5 replaces them
 # on the REF low that follows, before the ring's release. That step and the release kick
-# the bias, which the bypass sheds in the ten cycles before fast falls: with six, the ring
-# still ran 1.2 MHz fast at ss when fast fell, and the filter kept that (run r1)
+# the bias, which the bypass sheds in the twelve cycles before fast falls: at ss the ring
+# still ran 1.2 MHz fast after six (run r1) and 0.3 to 0.5 MHz after ten (run r2), and
+# the filter keeps what is left when fast falls
 T_CODE = 5.5                 # REF edges: the preset band and code reach the core
 PRESET_ERR = 0.5             # edges: the ring's phase error at the first pulse
 BIAS_FAST_LOCK = 0           # bias filter in use (fast low) from N_FAST on, injection included
