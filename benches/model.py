@@ -218,6 +218,10 @@ def prc_figures(fig, deck, min_points=17):
     if len(pts) < min_points or min(x for x, _ in pts) > -3.5 or max(x for x, _ in pts) < 3.5:
         raise BenchError(f"{deck}: the PRC does not cover +/-4 edges ({len(pts)} points)")
     p["prc"] = sorted(pts)
+    # beta at codes 256 and 767 of the band, where the deck ran them
+    for name in ("beta_c256", "beta_c767"):
+        if name in fig:
+            p[name] = fig[name]
     return p
 
 
@@ -272,6 +276,7 @@ FIRST_DECKS = [
     ("ring_model", RING_DECK, {"prc_run": "0"}),
     ("ring_kick", KICK_DECK, None),
     ("ring_start", "benches/ring_start.sp", None),
+    ("bias_step", "benches/blocks/bias_step.sp", None),
     ("ppi_decode", "benches/blocks/ppi_decode.sp", None),
     ("bbpd_sign", "benches/blocks/bbpd_sign.sp", {"rail_run": "0"}),
     ("div8_600", "benches/blocks/div8_600.sp", None),
@@ -299,6 +304,20 @@ def measure_blocks(run_dir, hdr, net):
     # settled runs (doc/notes/model-bench-cpu.md), so the PRC comes from ring_inject.sp, in
     # 0.5-edge steps and without its edge map.
     p.update(prc_figures(figs["ring_inject"], "benches/blocks/ring_inject.sp"))
+    need(figs["ring_inject"], ["beta_c256", "beta_c767"], "benches/blocks/ring_inject.sp")
+
+    # The bias's share of one-code steps across 512 and across the carry next to the
+    # 600 MHz code, fast low, in fine LSBs of the ring. The model does not take them; a
+    # reading over 2 LSB is reported here and left to the review.
+    deck = "benches/blocks/bias_step.sp"
+    step = figs["bias_step"]
+    names = [f"{s}_{line}_{t}us_lsb" for s in ("c512", "carry") for t in (1, 5, 20)
+             for line in ("vbn", "vbp", "f")]
+    for name, value in zip(names + ["bias_step_max_lsb", "bias_step_ok"],
+                           need(step, names + ["bias_step_max_lsb", "bias_step_ok"], deck)):
+        print(f"{name} = {value:.4g}")
+    if step["bias_step_ok"] != 1:
+        log(f"{deck}: a reading is over 2 LSB (largest {step['bias_step_max_lsb']:.2f} LSB)")
 
     # The ring must start from the latched state and under the supply ramp at the corner;
     # the model takes neither figure, but the bench stops here when the ring stays dead.
@@ -557,6 +576,8 @@ def run(run_dir, header_path, netlist_path, corner, vdd, temp, seed):
     for t, v in zip(TRIMS, p["det_align_w"]):
         fig[f"det_align_w{t}_ps"] = v
     fig["beta"] = p["beta"]
+    fig["beta_c256"] = p["beta_c256"]
+    fig["beta_c767"] = p["beta_c767"]
     fig["prc_peak_edges"] = p["prc_peak_edges"]
     if rj is not None:
         fig["rj_integer_ps"] = rj

@@ -6,20 +6,26 @@ Tiavo ring: free-running range, 600 MHz code, edge spacing and supply step
 * sky130_fd_sc_hd__buf_1 cells fed from ideal levels; ph0..ph7 carry tiavo_ring_load;
 * injection inputs idle. The bias runs with fast = 1.
 * f is taken over 3 periods of ph0 from 20 ns (en released at 0.5 ns), once the bias has
-* taken up the kick of the ring start.
+* taken up the kick of the ring start. fmin is taken over the whole periods between 20 and
+* 42 ns instead, which holds two crossings down to 100 MHz (a slow corner at band 0, code 0
+* runs near 200 MHz).
 * The 600 MHz code is found as the logic finds it: band by SAR at code 256 (largest band with
 * f <= 600 MHz), then code by two secant steps from codes 256 and 768 of that band. At that
 * code: the eight rising crossings at vdd/2 after 20 ns give edge_err_ps = max_k |t_k - t_0 -
 * k T/8| in port order; lsb_mhz is the mean step over codes 256..768; then the ring and bias
 * supply drops 50 mV in 1 ns at 30 ns and df_dvdd_mhz_per_v compares f over 3 periods from
-* 32 ns with f in the same window of a run without the step.
+* 32 ns with f in the same window of a run without the step. ring_mw and bias_mw are the
+* mean supply power of the ring (its bench load included) and of the bias over the 3
+* periods from 20 ns of that run, before the step.
+* cslow loads each ph node with an added capacitor, 0 in use: a slow ring for trying the
+* fmin window at a corner that runs near 100 MHz.
 * The start-up runs (latched state, supply ramp) are benches/ring_start.sp, which the model
 * bench runs at the corners, not at every mismatch sample.
 * A figure is printed only when its crossings were found (a ring that does not oscillate
 * prints nothing for it and the bench fails).
 .include $ROOT/spice/tiavo_ring_load.sp
 .option method=trap
-.param band=0 code=0 dstep=0
+.param band=0 code=0 dstep=0 cslow=0
 .csparam vdd0={vdd}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
 
@@ -70,10 +76,18 @@ Xring vdd_r 0 en vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring
 Xload vdd_r 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tiavo_ring_load
+cs0 ph0 0 {cslow}
+cs1 ph1 0 {cslow}
+cs2 ph2 0 {cslow}
+cs3 ph3 0 {cslow}
+cs4 ph4 0 {cslow}
+cs5 ph5 0 {cslow}
+cs6 ph6 0 {cslow}
+cs7 ph7 0 {cslow}
 
 * ---- start state on stage 0 only: the en = 0 state
 .ic v(ph0)=0 v(ph4)={vdd}
-.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+.save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vring) i(vbias)
 .control
 set num_threads=1
 * scalars live in the const plot (made before the first run)
@@ -106,18 +120,24 @@ let fstep = 0
 let fhold = 0
 let dfdv = 0
 let nrun = 0
+let tl = 0
+let np = 0
+let pw = 0
 
-* ---- fmin: band 0, code 0
+* ---- fmin: band 0, code 0, whole periods from 20 to 42 ns
 alterparam band = 0
 alterparam code = 0
 reset
-tran 25p 36n 0 25p
+tran 25p 42n 0 25p
 let ta = -1
 let tb = -1
+let tl = -1
 meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null
-meas tran tb when v(ph0)=$&vh rise=4 td=20n > /dev/null
-if (ta > 0) & (tb > ta)
-  let fmin = 3/(tb - ta)/1e6
+meas tran tb when v(ph0)=$&vh rise=2 td=20n > /dev/null
+meas tran tl when v(ph0)=$&vh rise=last td=20n > /dev/null
+if (ta > 0) & (tb > ta) & (tl >= tb)
+  let np = floor((tl - ta)/(tb - ta) + 0.5)
+  let fmin = np/(tl - ta)/1e6
   echo fmin_mhz = $&fmin
 end
 
@@ -252,6 +272,14 @@ if (f1 > 0) & (f2 > f1)
   if (ta > 0) & (tb > ta) & (tb < 30n)
     let fnow = 3/(tb - ta)/1e6
     echo f600_mhz = $&fnow
+    let pw = 0
+    meas tran pw avg i(vring) from=$&ta to=$&tb > /dev/null
+    let pw = pw*$&vdd0*1e3
+    echo ring_mw = $&pw
+    let pw = 0
+    meas tran pw avg i(vbias) from=$&ta to=$&tb > /dev/null
+    let pw = pw*$&vdd0*1e3
+    echo bias_mw = $&pw
     let per = (tb - ta)/3
     let eerr = 0
     let ok = 1

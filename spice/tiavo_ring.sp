@@ -9,13 +9,13 @@
 * and vbot drained by NMOS legs (gate vbn). The legs are units U (nfet w=0.5 l=0.5) and Up
 * (pfet w=1.5 l=0.5) of about 1.6 uA each from tiavo_bias: a 120-unit base, band bits b0 b1
 * b2 of 64, 128 and 256 units (half the DAC span a step) and the DAC d9..d0 of 64 units down
-* to U/8, 696 units at full scale. LVT inverters leave the legs about 0.3 V each side
-* (doc/notes/ring-headroom.md).
+* to U/8, 696 units at full scale; an off DAC leg is steered into a dump. LVT inverters leave
+* the legs about 0.3 V each side (doc/notes/ring-headroom.md).
 * en = 0 holds stage 0 apart (a0 low, b0 high) with full-rail devices.
 * Injection on edge k: injp_k low pushes ph_k up, injn_k high pulls ph_(k+4) down, each
 * through a switch and a current limit from the full supply. The limits mirror a copy of the
-* ring's base and band legs, so the pulse current follows the ring's own current and beta
-* holds over the corners (doc/notes/ring-inject-corners.md). Gate load per pulse input:
+* ring's base, band and upper DAC legs, so the pulse current follows the ring's own current
+* and beta holds over corners and codes (doc/notes/ring-inject-dac.md). Gate load per pulse input:
 * injp_k a PMOS of 2 x 4 um, injn_k an NMOS of 2 x 2 um, L 0.15.
 *
 * Devices: w is the finger width; a k-finger device is written nf=1 m=k mult=k (mult scales the
@@ -93,46 +93,48 @@ XMPH7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd
 * injn_k high -> MNS_k pulls ph_(k+4) down through MNJ_k. The switch sits on the ring node so
 * that only the limit sets the current (a cascode there left the current to the switch chain
 * at ss, where beta fell to 0.3).
-XMPJ0 lp0 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPJ0 lp0 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.3186 pd=0.29 ps=0.4095 m=44 mult=44  $ current limit: 5.5x the vpi diode; 44 fingers, as at 11 it left the switch too little headroom at ss 125 C 1.71 V (beta 0.40)
 XMPS0 ph0 injp0 lp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ injection switch: 2 fingers on a shared drain, wide enough that MPJ limits at ss
-XMPJ1 lp1 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPJ1 lp1 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.3186 pd=0.29 ps=0.4095 m=44 mult=44  $ as MPJ0
 XMPS1 ph1 injp1 lp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
-XMPJ2 lp2 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPJ2 lp2 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.3186 pd=0.29 ps=0.4095 m=44 mult=44  $ as MPJ0
 XMPS2 ph2 injp2 lp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
-XMPJ3 lp3 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPJ3 lp3 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.3186 pd=0.29 ps=0.4095 m=44 mult=44  $ as MPJ0
 XMPS3 ph3 injp3 lp3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
-XMPJ4 lp4 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPJ4 lp4 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.3186 pd=0.29 ps=0.4095 m=44 mult=44  $ as MPJ0
 XMPS4 ph4 injp4 lp4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
-XMPJ5 lp5 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPJ5 lp5 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.3186 pd=0.29 ps=0.4095 m=44 mult=44  $ as MPJ0
 XMPS5 ph5 injp5 lp5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
-XMPJ6 lp6 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPJ6 lp6 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.3186 pd=0.29 ps=0.4095 m=44 mult=44  $ as MPJ0
 XMPS6 ph6 injp6 lp6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
-XMPJ7 lp7 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.3473 as=0.3473 pd=0.5291 ps=0.5291 m=11 mult=11  $ current limit: 5.5x the vpi diode
+XMPJ7 lp7 vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.3186 pd=0.29 ps=0.4095 m=44 mult=44  $ as MPJ0
 XMPS7 ph7 injp7 lp7 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ as MPS0
-XMNJ0 ln0 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNJ0 ln0 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ current limit: 5.5x the vni diode, 44 fingers as MPJ0
 XMNS0 ph4 injn0 ln0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ injection switch: half the PMOS width, as MPS0
-XMNJ1 ln1 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNJ1 ln1 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ as MNJ0
 XMNS1 ph5 injn1 ln1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
-XMNJ2 ln2 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNJ2 ln2 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ as MNJ0
 XMNS2 ph6 injn2 ln2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
-XMNJ3 ln3 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNJ3 ln3 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ as MNJ0
 XMNS3 ph7 injn3 ln3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
-XMNJ4 ln4 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNJ4 ln4 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ as MNJ0
 XMNS4 ph0 injn4 ln4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
-XMNJ5 ln5 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNJ5 ln5 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ as MNJ0
 XMNS5 ph1 injn5 ln5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
-XMNJ6 ln6 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNJ6 ln6 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ as MNJ0
 XMNS6 ph2 injn6 ln6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
-XMNJ7 ln7 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.1736 as=0.1736 pd=0.4382 ps=0.4382 m=11 mult=11  $ current limit: 5.5x the vni diode
+XMNJ7 ln7 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ as MNJ0
 XMNS7 ph3 injn7 ln7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
 
-* ---- injection current reference: a copy of the base (13 U with the DAC's middle)
-* and of the band legs (6, 12, 24 U), into short-L diodes that the limits mirror 5.5x. The pulse current
-* then follows the ring's own current at its band, so beta holds over the corners.
-XMNR_base nr_base vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.08462 as=0.08462 pd=0.3769 ps=0.3769 m=13 mult=13  $ base and DAC middle
-XMNRW_base vpi vdd nr_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.08462 as=0.08462 pd=0.3769 ps=0.3769 m=13 mult=13  $ switch
-XMPR_base pr_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2538 as=0.2538 pd=0.4538 ps=0.4538 m=13 mult=13  $ PMOS twin
-XMPRW_base vni vss pr_base vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2538 as=0.2538 pd=0.4538 ps=0.4538 m=13 mult=13  $ switch
+* ---- injection current reference: copies of the base (5 U), the band legs (6, 12, 24 U) and
+* the DAC's upper bits (6, 3, 1.5, 0.75 U), into short-L diodes that the limits mirror 5.5x.
+* The pulse current follows the ring's own current at its band and code, so beta holds over
+* corners and codes. The base copy is smaller than 3/32 of the base: beta grows more slowly
+* than the pulse current, least at ss, and the smaller base favours the larger ring currents.
+XMNR_base nr_base vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.104 as=0.104 pd=0.516 ps=0.516 m=5 mult=5  $ base copy: sets beta near 0.49 at tt and ff at their 600 MHz codes
+XMNRW_base vpi vdd nr_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.104 as=0.104 pd=0.516 ps=0.516 m=5 mult=5  $ switch
+XMPR_base pr_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.312 as=0.312 pd=0.716 ps=0.716 m=5 mult=5  $ PMOS twin
+XMPRW_base vni vss pr_base vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.312 as=0.312 pd=0.716 ps=0.716 m=5 mult=5  $ switch
 XMNR_band0 nr_band0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6  $ band bit 0 copy: 6 U
 XMNRW_band0 vpi b0 nr_band0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6  $ switch
 XMPR_band0 pr_band0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.375 pd=0.29 ps=1 m=6 mult=6  $ PMOS twin
@@ -145,8 +147,42 @@ XMNR_band2 nr_band2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.07
 XMNRW_band2 vpi b2 nr_band2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.08563 pd=0.29 ps=0.3842 m=24 mult=24  $ switch
 XMPR_band2 pr_band2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2569 pd=0.29 ps=0.4675 m=24 mult=24  $ PMOS twin
 XMPRW_band2 vni b2_b pr_band2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2569 pd=0.29 ps=0.4675 m=24 mult=24  $ switch
-XMPD vpi vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ diode: XMPJ_k is 5.5x
-XMND vni vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.46 pd=0.29 ps=1.92 m=2 mult=2  $ diode: XMNJ_k is 5.5x
+* DAC copies, 3/32 of d9..d6 as for the bands; each is steered into a dump while its bit is
+* low, as the ring's own DAC legs are
+XMNR_dac9 nr_dac9 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6  $ d9 copy: 6 U, 3/32 of its 64 U as the band copies
+XMNRW_dac9 vpi d9 nr_dac9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6  $ switch
+XMNRD_dac9 vdd d9_b nr_dac9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6  $ dump to vdd while the bit is low
+XMPR_dac9 pr_dac9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.375 pd=0.29 ps=1 m=6 mult=6  $ PMOS twin
+XMPRW_dac9 vni d9_b pr_dac9 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.375 pd=0.29 ps=1 m=6 mult=6  $ switch
+XMPRD_dac9 vss d9 pr_dac9 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.375 pd=0.29 ps=1 m=6 mult=6  $ dump to vss while the bit is low
+XMNR_dac8 nr_dac8 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ d8 copy: 3 U
+XMNRW_dac8 vpi d8 nr_dac8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ switch
+XMNRD_dac8 vdd d8_b nr_dac8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ dump to vdd while the bit is low
+XMPR_dac8 pr_dac8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ PMOS twin
+XMPRW_dac8 vni d8_b pr_dac8 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ switch
+XMPRD_dac8 vss d8 pr_dac8 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ dump to vss while the bit is low
+XMNR_dac7_0 nr_d7_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ d7 copy: 1.5 U as three stacks of 2
+XMNR_dac7_1 nr_dac7 vbn nr_d7_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3
+XMNRW_dac7 vpi d7 nr_dac7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ switch
+XMNRD_dac7 vdd d7_b nr_dac7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ dump to vdd while the bit is low
+XMPR_dac7_0 pr_d7_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ PMOS twin
+XMPR_dac7_1 pr_dac7 vbp pr_d7_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3
+XMPRW_dac7 vni d7_b pr_dac7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ switch
+XMPRD_dac7 vss d7 pr_dac7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ dump to vss while the bit is low
+XMNR_dac6_0 nr_d6_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ d6 copy: 0.75 U as three stacks of 4
+XMNR_dac6_1 nr_d6_1 vbn nr_d6_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3
+XMNR_dac6_2 nr_d6_2 vbn nr_d6_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3
+XMNR_dac6_3 nr_dac6 vbn nr_d6_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3
+XMNRW_dac6 vpi d6 nr_dac6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ switch
+XMNRD_dac6 vdd d6_b nr_dac6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.125 as=0.125 pd=0.6667 ps=0.6667 m=3 mult=3  $ dump to vdd while the bit is low
+XMPR_dac6_0 pr_d6_0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ PMOS twin
+XMPR_dac6_1 pr_d6_1 vbp pr_d6_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3
+XMPR_dac6_2 pr_d6_2 vbp pr_d6_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3
+XMPR_dac6_3 pr_dac6 vbp pr_d6_2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3
+XMPRW_dac6 vni d6_b pr_dac6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ switch
+XMPRD_dac6 vss d6 pr_dac6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.375 as=0.375 pd=1 ps=1 m=3 mult=3  $ dump to vss while the bit is low
+XMPD vpi vpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.4475 pd=0.29 ps=0.9475 m=8 mult=8  $ diode: XMPJ_k is 5.5x
+XMND vni vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.2238 pd=0.29 ps=0.6975 m=8 mult=8  $ diode: XMNJ_k is 5.5x
 XMCPI vdd vpi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ about 0.14 pF: holds vpi through a pulse
 XMCNI vss vni vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ about 0.14 pF: holds vni through a pulse
 
@@ -174,10 +210,10 @@ XMNI_d6 d6_b d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=
 XMPI_d6 d6_b d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
 XMNI_d7 d7_b d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
 XMPI_d7 d7_b d7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
-XMNI_d8 d8_b d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
-XMPI_d8 d8_b d8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
-XMNI_d9 d9_b d9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ as MNI_b0
-XMPI_d9 d9_b d9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ as MPI_b0
+XMNI_d8 d8_b d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.0609 as=0.1932 pd=0.29 ps=1.34 m=2 mult=2  $ 2 fingers: d8_b drives the switches and dumps of 32 units
+XMPI_d8 d8_b d8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.1218 as=0.3864 pd=0.29 ps=1.76 m=2 mult=2  $ 2x the NMOS, as MPI_b0
+XMNI_d9 d9_b d9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.0609 as=0.1271 pd=0.29 ps=0.815 m=4 mult=4  $ 4 fingers: d9_b drives the switches and dumps of 64 units
+XMPI_d9 d9_b d9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.1218 as=0.2541 pd=0.29 ps=1.025 m=4 mult=4  $ 2x the NMOS, as MPI_b0
 XMNL_base nl_base vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07513 pd=0.29 ps=0.3088 m=120 mult=120  $ base: 120 U sets band 0, code 0 (f_min below 420 MHz at ff)
 XMNW_base vbot vdd nl_base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07513 pd=0.29 ps=0.3088 m=120 mult=120  $ switch, one finger a unit
 XMPL_base pl_base vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2254 pd=0.29 ps=0.3255 m=120 mult=120  $ PMOS twin, Up units
@@ -196,20 +232,28 @@ XMPL_band2 pl_band2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.21
 XMPW_band2 vtop b2_b pl_band2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2212 pd=0.29 ps=0.3066 m=256 mult=256  $ switch, one finger a unit
 XMNL_dac9 nl_dac9 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ d9: 64 U
 XMNW_dac9 vbot d9 nl_dac9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ switch, one finger a unit
+XMND_dac9 vdd d9_b nl_dac9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.07742 pd=0.29 ps=0.3253 m=64 mult=64  $ dump to vdd while d9 is low, as XMND_dac5
 XMPL_dac9 pl_dac9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2323 pd=0.29 ps=0.3566 m=64 mult=64  $ PMOS twin, Up units
 XMPW_dac9 vtop d9_b pl_dac9 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2323 pd=0.29 ps=0.3566 m=64 mult=64  $ switch, one finger a unit
+XMPD_dac9 vss d9 pl_dac9 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2323 pd=0.29 ps=0.3566 m=64 mult=64  $ dump of the PMOS twin to vss while d9 is low
 XMNL_dac8 nl_dac8 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.08234 pd=0.29 ps=0.3606 m=32 mult=32  $ d8: 32 U
 XMNW_dac8 vbot d8 nl_dac8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.08234 pd=0.29 ps=0.3606 m=32 mult=32  $ switch, one finger a unit
+XMND_dac8 vdd d8_b nl_dac8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.08234 pd=0.29 ps=0.3606 m=32 mult=32  $ dump to vdd while d8 is low, as XMND_dac5
 XMPL_dac8 pl_dac8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ PMOS twin, Up units
 XMPW_dac8 vtop d8_b pl_dac8 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ switch, one finger a unit
+XMPD_dac8 vss d8 pl_dac8 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ dump of the PMOS twin to vss while d8 is low
 XMNL_dac7 nl_dac7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.09219 pd=0.29 ps=0.4312 m=16 mult=16  $ d7: 16 U
 XMNW_dac7 vbot d7 nl_dac7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.09219 pd=0.29 ps=0.4312 m=16 mult=16  $ switch, one finger a unit
+XMND_dac7 vdd d7_b nl_dac7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.09219 pd=0.29 ps=0.4312 m=16 mult=16  $ dump to vdd while d7 is low, as XMND_dac5
 XMPL_dac7 pl_dac7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2766 pd=0.29 ps=0.5562 m=16 mult=16  $ PMOS twin, Up units
 XMPW_dac7 vtop d7_b pl_dac7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2766 pd=0.29 ps=0.5562 m=16 mult=16  $ switch, one finger a unit
+XMPD_dac7 vss d7 pl_dac7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2766 pd=0.29 ps=0.5562 m=16 mult=16  $ dump of the PMOS twin to vss while d7 is low
 XMNL_dac6 nl_dac6 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.1119 pd=0.29 ps=0.5725 m=8 mult=8  $ d6: 8 U
 XMNW_dac6 vbot d6 nl_dac6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1119 pd=0.29 ps=0.5725 m=8 mult=8  $ switch, one finger a unit
+XMND_dac6 vdd d6_b nl_dac6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1119 pd=0.29 ps=0.5725 m=8 mult=8  $ dump to vdd while d6 is low, as XMND_dac5
 XMPL_dac6 pl_dac6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.3356 pd=0.29 ps=0.8225 m=8 mult=8  $ PMOS twin, Up units
 XMPW_dac6 vtop d6_b pl_dac6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.3356 pd=0.29 ps=0.8225 m=8 mult=8  $ switch, one finger a unit
+XMPD_dac6 vss d6 pl_dac6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.3356 pd=0.29 ps=0.8225 m=8 mult=8  $ dump of the PMOS twin to vss while d6 is low
 XMNL_dac5 nl_dac5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ d5: 4 U
 XMNW_dac5 vbot d5 nl_dac5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ switch, one finger a unit
 XMND_dac5 vdd d5_b nl_dac5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.1512 pd=0.29 ps=0.855 m=4 mult=4  $ dump: the leg's current goes to vdd while d5 is low, so the leg keeps conducting and a code step moves only its drain (doc/notes/ring-dac-dump.md)

@@ -158,6 +158,14 @@ def test_prc_figures_sort_the_prc():
     assert p["beta"] == 0.46
 
 
+def test_prc_figures_carry_beta_at_the_band_ends():
+    fig = ring_fig()
+    fig.update({"beta_c256": 0.47, "beta_c767": 0.49})
+    p = mb.prc_figures(fig, "deck")
+    assert p["beta_c256"] == 0.47 and p["beta_c767"] == 0.49
+    assert "beta_c256" not in mb.prc_figures(ring_fig(), "deck")
+
+
 def test_ring_figures_keep_the_table():
     p = mb.ring_figures(ring_fig(), "deck")
     assert "prc" not in p and "beta" not in p

@@ -17,6 +17,9 @@ Tiavo ring injection: phase response curve and edge map
 * prc_adv_edges and prc_ret_edges (largest advance and largest retard), and edge_k_ok (1 when,
 * at the centre of a pulse on edge k fired one edge early, ph_k has risen most and ph_(k+4)
 * fallen most against the uninjected run).
+* Then beta again at codes 256 and 767 of the same band (beta_c256, beta_c767, with
+* prc_zero_edges_c256 and _c767): a reference run at the code, then two runs 0.25 edge either
+* side of the 600 MHz code's zero, and two more about the new zero when it falls outside them.
 .option method=trap
 .param band=0 code=256
 * PRC points over +/-4 edges (33: 0.25-edge steps), and the edge map on or off
@@ -173,6 +176,14 @@ let ok = 0
 let dly = 0
 let m = 0
 let xr = vector(2)
+let xcen = 0
+let xcodes = vector(2)
+let q = 0
+let cq = 0
+let xc = 0
+let xz = 0
+let bq = 0
+let pass = 0
 let sr = vector(2)
 * ---- the corner's 600 MHz code: band by SAR at code 256, code by two secant steps
 let fa = 0
@@ -474,6 +485,92 @@ while k < 8
   end
   echo edge_{$&k}_ok = $&ok
   let k = k + 1
+end
+
+* ---- beta at codes 256 and 767 of the band, about the 600 MHz code's zero
+let xcen = x0
+let xcodes[0] = 256
+let xcodes[1] = 767
+let q = 0
+while q < 2
+  let cq = xcodes[q]
+  alterparam code = $&cq
+  reset
+  tran 15p 21n 0 15p
+  let pa = -1
+  let pb = -1
+  meas tran pa when v(ph0)=0.9 rise=1 td=12n > /dev/null
+  meas tran pb when v(ph0)=0.9 rise=5 td=12n > /dev/null
+  if (pa < 0) | (pb <= pa)
+    echo "ring_inject: the ring does not oscillate at code $&cq"
+    quit 1
+  end
+  let per = (pb - pa)/4
+  let edge = per/8
+  let tk = -1
+  let tdk = t0 + 2*per
+  meas tran tk when v(ph0)=0.9 rise=1 td=$&tdk > /dev/null
+  let tnat[0] = tk
+  let tr0 = -1
+  meas tran tr0 when v(ph0)=0.9 rise=1 td=19n > /dev/null
+  let trefv = tr0
+  let xc = xcen
+  let pass = 0
+  while pass < 2
+    let m = 0
+    while m < 2
+      let xi = xc - dly - 0.25 + 0.5*m
+      let tc = tnat[0] + xi*edge
+      * a run that stops on a time-step failure is repeated once with the pulse 2 ps later
+      let tries = 0
+      let n1 = -1
+      while (n1 < 0) & (tries < 2)
+        alterparam tc0 = $&tc
+        reset
+        tran 15p 21n 0 15p
+        let n1 = -1
+        let n2 = -1
+        let ti = -1
+        let tdc = tc - 0.4e-9
+        meas tran n1 when v(injn0)=0.9 rise=1 td=$&tdc > /dev/null
+        meas tran n2 when v(injn0)=0.9 fall=1 td=$&tdc > /dev/null
+        let tdr = trefv - per/2
+        meas tran ti when v(ph0)=0.9 rise=1 td=$&tdr > /dev/null
+        if (n1 < 0) | (n2 <= n1) | (ti < 0)
+          let n1 = -1
+          let tc = tc + 2e-12
+        end
+        let tries = tries + 1
+      end
+      if (n1 > 0) & (n2 > n1) & (ti > 0)
+        let xr[m] = ((n1 + n2)/2 - tnat[0])/edge
+        let sr[m] = (trefv - ti)/edge
+      else
+        echo "ring_inject: run at code $&cq failed"
+        quit 1
+      end
+      let m = m + 1
+    end
+    alterparam tc0 = 1
+    let slope = (sr[1] - sr[0])/(xr[1] - xr[0])
+    let xz = xr[0] - sr[0]/slope
+    let pass = pass + 1
+    * a zero outside the pair is read again from a pair about it
+    if (slope < 0) & (abs(xz - xc) > 0.25)
+      let xc = xz
+    else
+      let pass = 2
+    end
+  end
+  let bq = -slope
+  if q = 0
+    echo "prc_zero_edges_c256 = $&xz"
+    echo "beta_c256 = $&bq"
+  else
+    echo "prc_zero_edges_c767 = $&xz"
+    echo "beta_c767 = $&bq"
+  end
+  let q = q + 1
 end
 .endc
 .end
