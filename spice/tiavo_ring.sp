@@ -126,7 +126,7 @@ XMNS6 ph2 injn6 ln6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 
 XMNJ7 ln7 vni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.1593 pd=0.29 ps=0.364 m=44 mult=44  $ as MNJ0
 XMNS7 ph3 injn7 ln7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ as MNS0
 
-* ---- injection current reference: copies of the base (5 U), the band legs (6, 12, 24 U) and
+* ---- injection current reference: copies of the base (5 U), the band legs (6, 12, 27 U) and
 * the DAC's upper bits (6, 3, 1.5, 0.75 U), into short-L diodes that the limits mirror 5.5x.
 * The pulse current follows the ring's own current at its band and code, so beta holds over
 * corners and codes. The base copy is smaller than 3/32 of the base: beta grows more slowly
@@ -143,10 +143,10 @@ XMNR_band1 nr_band1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.07
 XMNRW_band1 vpi b1 nr_band1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.09875 pd=0.29 ps=0.4783 m=12 mult=12  $ switch
 XMPR_band1 pr_band1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2962 pd=0.29 ps=0.645 m=12 mult=12  $ PMOS twin
 XMPRW_band1 vni b1_b pr_band1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2962 pd=0.29 ps=0.645 m=12 mult=12  $ switch
-XMNR_band2 nr_band2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.08563 pd=0.29 ps=0.3842 m=24 mult=24  $ band bit 2 copy: 24 U
-XMNRW_band2 vpi b2 nr_band2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.08563 pd=0.29 ps=0.3842 m=24 mult=24  $ switch
-XMPR_band2 pr_band2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2569 pd=0.29 ps=0.4675 m=24 mult=24  $ PMOS twin
-XMPRW_band2 vni b2_b pr_band2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2569 pd=0.29 ps=0.4675 m=24 mult=24  $ switch
+XMNR_band2 nr_band2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.07833 as=0.07833 pd=0.3319 ps=0.3319 m=27 mult=27  $ band bit 2 copy: 27 U, 3 over 3/32 of 256: beta per unit of pulse current is lowest at ss, whose 600 MHz code lies in band 4
+XMNRW_band2 vpi b2 nr_band2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.07833 as=0.07833 pd=0.3319 ps=0.3319 m=27 mult=27  $ switch
+XMPR_band2 pr_band2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.235 as=0.235 pd=0.3689 ps=0.3689 m=27 mult=27  $ PMOS twin
+XMPRW_band2 vni b2_b pr_band2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.235 as=0.235 pd=0.3689 ps=0.3689 m=27 mult=27  $ switch
 * DAC copies, 3/32 of d9..d6 as for the bands; each is steered into a dump while its bit is
 * low, as the ring's own DAC legs are
 XMNR_dac9 nr_dac9 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6  $ d9 copy: 6 U, 3/32 of its 64 U as the band copies

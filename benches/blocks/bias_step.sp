@@ -5,9 +5,10 @@ Tiavo bias: vbn and vbp after one-code DAC steps, fast low
 * Run: benches/blocks/run.sh benches/blocks/bias_step.sp [CORNER]
 * Two circuits share the supply and the bit lines, and each run switches one of them off:
 * tiavo_ring with its own tiavo_bias (fast = 1) and tiavo_ring_load, and a second tiavo_bias
-* loaded by a replica of every current leg of the ring (mirror, switch and dump devices as
-* in tiavo_ring, rails held at vbot 0.33 V and vtop vdd - 0.45 V). Band, code, en and fast
-* reach both through sky130_fd_sc_hd__buf_1 cells fed from ideal levels.
+* loaded by a replica of every current leg of the ring and of its injection reference
+* (mirror, switch and dump devices and bit inverters as in tiavo_ring, the ring's rails held
+* at vbot 0.33 V and vtop vdd - 0.45 V). Band, code, en and fast reach both through
+* sky130_fd_sc_hd__buf_1 cells fed from ideal levels.
 * Ring runs: band600 and code600 found as benches/ring.sp finds them (lsb_mhz the mean step
 * over codes 256..768), then f at code600 over 3 periods from 20 ns with vbn and then vbp
 * moved 2 mV by a source in series with the ring's gate line; sens_vbn_mhz_per_mv and
@@ -225,10 +226,10 @@ XMNR_band1 nr_band1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 a
 XMNRW_band1 vpi b1 nr_band1 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.09875 pd=0.29 ps=0.4783 m=12 mult=12
 XMPR_band1 pr_band1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2962 pd=0.29 ps=0.645 m=12 mult=12
 XMPRW_band1 vni b1_b pr_band1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2962 pd=0.29 ps=0.645 m=12 mult=12
-XMNR_band2 nr_band2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.08563 pd=0.29 ps=0.3842 m=24 mult=24
-XMNRW_band2 vpi b2 nr_band2 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.08563 pd=0.29 ps=0.3842 m=24 mult=24
-XMPR_band2 pr_band2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.2569 pd=0.29 ps=0.4675 m=24 mult=24
-XMPRW_band2 vni b2_b pr_band2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.2175 as=0.2569 pd=0.29 ps=0.4675 m=24 mult=24
+XMNR_band2 nr_band2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.07833 as=0.07833 pd=0.3319 ps=0.3319 m=27 mult=27
+XMNRW_band2 vpi b2 nr_band2 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.07833 as=0.07833 pd=0.3319 ps=0.3319 m=27 mult=27
+XMPR_band2 pr_band2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.235 as=0.235 pd=0.3689 ps=0.3689 m=27 mult=27
+XMPRW_band2 vni b2_b pr_band2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.235 as=0.235 pd=0.3689 ps=0.3689 m=27 mult=27
 XMNR_dac9 nr_dac9 vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6
 XMNRW_dac9 vpi d9 nr_dac9 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6
 XMNRD_dac9 vdd d9_b nr_dac9 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.125 pd=0.29 ps=0.6667 m=6 mult=6

@@ -1,0 +1,33 @@
+# ring: beta fell with the code and sat at 0.40 at ss
+
+**Failure.** The injection current reference copied the ring's base and band legs but not
+its DAC, so the pulse current stayed fixed while the ring's current rose with the code
+(review R41). benches/blocks/ring_inject.sp (17 PRC points, no edge map, schematic) gave the
+figures below before the change. At ff beta fell by 9% from code 256 to code 767 of the
+band, and at ss it was 0.40 at every code of the band, against 0.45 to 0.5.
+
+| corner       | band, code600 | beta  | beta_c256 | beta_c767 | PRC zero, edges | PRC zero, ps |
+|--------------|---------------|-------|-----------|-----------|-----------------|--------------|
+| tt_025C_1v80 | 3, 481        | 0.501 | 0.510     | 0.486     | 2.536           | 526.8        |
+| ss_125C_1v71 | 4, 665        | 0.399 | 0.397     | 0.398     | 2.401           | 498.7        |
+| ff_n40C_1v89 | 2, 422        | 0.497 | 0.506     | 0.461     | 2.603           | 541.0        |
+
+**Cause.** Two effects. The reference had no copy of the DAC, so the ratio of pulse current
+to ring current fell across each band. At ss the injector's current limits (11 fingers of
+2 um at L 0.15 on a 2-finger diode) needed more of the supply than 1.71 V at 125 C leaves
+beside the switch, so more reference current bought little beta there. A run of the former
+ring with the base copy raised from 13 to 26 units moved beta from 0.50 to 0.62 at tt but
+only from 0.40 to 0.45 at ss. Doubling the limits and their diodes, at the same 5.5x ratio,
+raised ss to 0.434 and left tt at 0.497 (beta only, at each corner's band and code600 of the
+table). Doubling the injection switches instead raised ss to 0.49, but it loads the ring
+nodes (the period at code 665 went from 1662 to 1726 ps) and the pulse generator, so it was
+not kept.
+
+**Fix.** The limits and diodes have four times their former fingers (44 and 8), still 5.5x.
+The reference takes copies of d9 to d6 at 3/32 of their units (6, 3, 1.5 and 0.75 U, the last
+two as stacks of 2 and 4), as the band copies are, each steered into a dump while its bit is
+low, so that the reference follows the code without kicking the bias. The base copy went
+from 13 to 5 units: beta grows more slowly than the pulse current, least at ss, so a smaller
+base favours the bands with the larger ring currents. ring_inject.sp after the change:
+
+AFTER_TABLE
