@@ -17,8 +17,8 @@ Tiavo ring: free-running range, 600 MHz code, edge spacing and supply step
 * 32 ns with f in the same window of a run without the step. ring_mw and bias_mw are the
 * mean supply power of the ring (its bench load included) and of the bias over the 3
 * periods from 20 ns of that run, before the step.
-* cslow loads each ph node with an added capacitor, 0 in use: a slow ring for trying the
-* fmin window at a corner that runs near 100 MHz.
+* cslow (0 in use) adds a capacitor on each ph node, to try the fmin window on a ring that
+* runs near 100 MHz.
 * The start-up runs (latched state, supply ramp) are benches/ring_start.sp, which the model
 * bench runs at the corners, not at every mismatch sample.
 * A figure is printed only when its crossings were found (a ring that does not oscillate

@@ -17,9 +17,10 @@ Tiavo ring injection: phase response curve and edge map
 * prc_adv_edges and prc_ret_edges (largest advance and largest retard), and edge_k_ok (1 when,
 * at the centre of a pulse on edge k fired one edge early, ph_k has risen most and ph_(k+4)
 * fallen most against the uninjected run).
-* Then beta again at codes 256 and 767 of the same band (beta_c256, beta_c767, with
-* prc_zero_edges_c256 and _c767): a reference run at the code, then two runs 0.25 edge either
-* side of the 600 MHz code's zero, and two more about the new zero when it falls outside them.
+* Then, with beta_codes = 1, beta again at codes 256 and 767 of the same band (beta_c256,
+* beta_c767, with prc_zero_edges_c256 and _c767): a reference run at the code, then two runs
+* 0.25 edge either side of the 600 MHz code's zero, and two more about the new zero when it
+* falls outside them.
 .option method=trap
 .param band=0 code=256
 * PRC points over +/-4 edges (33: 0.25-edge steps), and the edge map on or off
@@ -32,6 +33,9 @@ Tiavo ring injection: phase response curve and edge map
 .param code_in=-1
 .csparam bin={band_in}
 .csparam cin={code_in}
+* beta at codes 256 and 767 on or off (the loop bench needs only the PRC)
+.param beta_codes=1
+.csparam bcodes={beta_codes}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
 Vring vdd_r 0 {vdd}
 Vbias vdd_b 0 {vdd}
@@ -492,7 +496,7 @@ let xcen = x0
 let xcodes[0] = 256
 let xcodes[1] = 767
 let q = 0
-while q < 2
+while q < 2*bcodes
   let cq = xcodes[q]
   alterparam code = $&cq
   reset

@@ -13,7 +13,7 @@ the last rising crossing after 20 ns (their number from the first period). A 22 
 always holds two crossings down to about 91 MHz, and a ring near 300 MHz is read over six
 periods instead of three. The other runs of the deck are unchanged, so the deck is 6 ns
 longer. The deck parameter cslow, 0 in use, loads every ph node with a capacitor for trying
-the window on a slow ring; fs_125C_1v71 was not yet in benches/corner_header.py.
+the window on a slow ring, because fs_125C_1v71 was not yet in benches/corner_header.py.
 
 The table gives fmin from the deck's window and, for comparison, f over the whole periods
 from 40 to 150 ns of the same ring in a longer run (a copy of the deck with that run added,

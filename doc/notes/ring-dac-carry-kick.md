@@ -19,18 +19,41 @@ inverters have 4 and 2 fingers, since they now drive the switches and dumps of 6
 units. The injection reference's new DAC copies (doc/notes/ring-inject-dac.md) are steered
 the same way.
 
-The dumped current costs supply power. The table gives the supply power at the 600 MHz code
-at tt_025C_1v80 from benches/ring.sp (ring_mw and bias_mw, the 3 periods from 20 ns of the
-final run, fast high, schematic). The ring's figure includes its bench load.
+The dumped current costs supply power: at code 474 d9 is off, and its 64 units now flow in
+both legs. The table gives the supply power at the 600 MHz code at tt_025C_1v80 from
+benches/ring.sp (ring_mw and bias_mw, the 3 periods from 20 ns of the final run, fast high,
+schematic). The ring's figure includes its bench load, and the figure after includes the
+injection reference's changes (doc/notes/ring-inject-dac.md), which draw little at this code.
 
 | ring                         | code600 | ring, mW | bias, mW | total, mW |
 |------------------------------|---------|----------|----------|-----------|
 | before (d6 to d9 switched)   | 474     | 1.360    | 0.206    | 1.566     |
-| after (every bit steered)    | RING_AFTER_ROW |
+| after (every bit steered)    | 474     | 1.798    | 0.206    | 2.003     |
 
 benches/blocks/bias_step.sp reads the step's share of vbn and vbp at 1, 5 and 20 us with
 `fast` low, against a run held at the step's end code, and converts it to fine LSBs through
 the ring's own sensitivities at the 600 MHz code. The table gives the largest reading of the
 two steps (511 to 512, and m to m-1 at the carry m next to the 600 MHz code), schematic.
 
-BIAS_STEP_TABLE
+| ring, corner          | code600, carry | LSB, MHz | 511 -> 512 at 1, 5, 20 us | carry m -> m-1 at 1, 5, 20 us | max, LSB |
+|-----------------------|----------------|----------|---------------------------|-------------------------------|----------|
+| before, tt_025C_1v80  | 474, 448       | 0.1178   | +7.27, -0.03, -0.55       | -7.29, -0.04, -0.21           | 7.29     |
+| after, tt_025C_1v80   | 474, 448       | 0.1178   | +1.22, +0.05, -0.07       | -0.68, -0.01, -0.02           | 1.22     |
+| after, ss_125C_1v71   | 661, 640       | 0.0894   | +0.43, -0.08, -0.07       | -0.76, +0.01, -0.03           | 0.76     |
+| after, ff_n40C_1v89   | 413, 384       | 0.1533   | +0.79, -0.03, -0.05       | -0.67, +0.08, +0.02           | 0.79     |
+
+The figures are the sum of the vbn and vbp shares, in LSB. Before the change one code across
+a carry moved vbn by -201 uV and vbp by +144 uV at 1 us (about 7 LSB), and after it -20 uV and
++8 uV at tt. The ring's sensitivities at the 600 MHz code were 3.51, 2.07 and 4.84 MHz/mV to
+vbn and -1.06, -1.14 and -0.96 MHz/mV to vbp at tt, ss and ff. Every reading is within 2 LSB
+(bias_step_ok = 1) with the present 300 kHz filter. The slower vbn filter will stretch the
+1 us readings, and this deck is the check for it. The "before" row is the same deck with the
+former legs, reference and bit inverters in its replica and the former ring. The tt row
+after was run with the band-2 reference copy at 24 U, which is off at band 3. CPU time:
+409, 335 and 345 s at tt, ss and ff.
+
+The same runs of benches/ring.sp read the supply sensitivity at the 600 MHz code as 145.0,
+138.5 and 163.4 MHz/V at tt, ss and ff, against 137.4, 136.0 and 152.4 MHz/V before (CI run
+C4, and 137.4 at tt from the deck above with the former ring). The row was already far from
+its 24 MHz/V (doc/notes/ring-supply-sensitivity.md). The dumps' drains on vdd are the likely
+path, and it was not looked into further.

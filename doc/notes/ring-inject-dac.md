@@ -18,8 +18,8 @@ to ring current fell across each band. At ss the injector's current limits (11 f
 beside the switch, so more reference current bought little beta there. A run of the former
 ring with the base copy raised from 13 to 26 units moved beta from 0.50 to 0.62 at tt but
 only from 0.40 to 0.45 at ss. Doubling the limits and their diodes, at the same 5.5x ratio,
-raised ss to 0.434 and left tt at 0.497 (beta only, at each corner's band and code600 of the
-table). Doubling the injection switches instead raised ss to 0.49, but it loads the ring
+raised ss to 0.434 and left tt at 0.497 (a shortened copy of the deck that reads beta only,
+about the zero found before, at each corner's band and code600 of the table). Doubling the injection switches instead raised ss to 0.49, but it loads the ring
 nodes (the period at code 665 went from 1662 to 1726 ps) and the pulse generator, so it was
 not kept.
 
@@ -28,6 +28,23 @@ The reference takes copies of d9 to d6 at 3/32 of their units (6, 3, 1.5 and 0.7
 two as stacks of 2 and 4), as the band copies are, each steered into a dump while its bit is
 low, so that the reference follows the code without kicking the bias. The base copy went
 from 13 to 5 units: beta grows more slowly than the pulse current, least at ss, so a smaller
-base favours the bands with the larger ring currents. ring_inject.sp after the change:
+base favours the bands with the larger ring currents. The table gives the figures of
+ring_inject.sp after the change (17 PRC points, no edge map, schematic).
 
-AFTER_TABLE
+| corner       | band, code600 | beta  | beta_c256 | beta_c767 | PRC zero, edges | PRC zero, ps |
+|--------------|---------------|-------|-----------|-----------|-----------------|--------------|
+| tt_025C_1v80 | 3, 481        | 0.486 | 0.471     | 0.503     | 2.547           | 529.3        |
+| ss_125C_1v71 | 4, 665        | 0.461 | 0.438     | 0.464     | 2.435           | 505.7        |
+| ff_n40C_1v89 | 2, 422        | 0.485 | 0.475     | 0.497     | 2.631           | 546.9        |
+
+The first run at ss, with a band-2 copy of 24 U (3/32 of 256), gave 0.445. The band-2 copy
+is now 27 U, which only band 4 and above use, so ss is the one corner of the three that it
+moves, and the tt and ff rows are from the run with 24 U. This is a fit to the three
+corners, and a die that holds 600 MHz in band 4 with faster devices would see beta about 4%
+higher. Beta now rises from code 256 to code 767 by 5 to 7%, where it fell by up to 9%, and at
+each corner's 600 MHz code it lies within 0.45 to 0.5.
+
+The PRC zero moved later by 2.5, 7.0 and 5.9 ps at tt, ss and ff, mostly with the stronger
+injection at ss and the larger limits at ff. det_align rests on it, and at ss and ff it had
+2.2 and 1.9 ps of margin (CI run C4), so the detector's lead must be set again against these
+zeros (the pulse generator and tiavo_refbuf were being redesigned at the same time).
