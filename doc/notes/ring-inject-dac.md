@@ -39,12 +39,17 @@ ring_inject.sp after the change (17 PRC points, no edge map, schematic).
 
 The first run at ss, with a band-2 copy of 24 U (3/32 of 256), gave 0.445. The band-2 copy
 is now 27 U, which only band 4 and above use, so ss is the one corner of the three that it
-moves, and the tt and ff rows are from the run with 24 U. This is a fit to the three
+moves. The tt row is from the run with 24 U. At ff the deck read the same figures to the
+third decimal with 24 U (block run) and with 27 U (the model bench below). This is a fit to the three
 corners, and a die that holds 600 MHz in band 4 with faster devices would see beta about 4%
 higher. Beta now rises from code 256 to code 767 by 5 to 7%, where it fell by up to 9%, and at
 each corner's 600 MHz code it lies within 0.45 to 0.5.
 
 The PRC zero moved later by 2.5, 7.0 and 5.9 ps at tt, ss and ff, mostly with the stronger
 injection at ss and the larger limits at ff. det_align rests on it, and at ss and ff it had
-2.2 and 1.9 ps of margin (CI run C4), so the detector's lead must be set again against these
-zeros (the pulse generator and tiavo_refbuf were being redesigned at the same time).
+2.2 and 1.9 ps of margin (CI run C4). The model bench at ff_n40C_1v89 with this ring
+(benches/model.py, schematic) read det_align_ps 29.73 ps at trim 00 (27.59 to 29.73 over the
+four trims) against 25, so the row is not met at ff until the detector's lead is set again
+against these zeros. ss was not run, and its zero moved more than its margin. The pulse
+generator and tiavo_refbuf were being redesigned at the same time, and the lead belongs to
+that work.
