@@ -9,14 +9,14 @@
 * and vbot drained by NMOS legs (gate vbn). The legs are units U (nfet w=0.5 l=0.5) and Up
 * (pfet w=1.5 l=0.5) of about 1.6 uA each from tiavo_bias: a 120-unit base, band bits b0 b1
 * b2 of 64, 128 and 256 units (half the DAC span a step) and the DAC d9..d0 of 64 units down
-* to U/8, 696 units at full scale; an off DAC leg is steered into a dump. LVT inverters leave
-* the legs about 0.3 V each side (doc/notes/ring-headroom.md).
+* to U/8, 696 units at full scale. An off DAC leg is steered into a dump, and LVT inverters
+* leave the legs about 0.3 V each side (doc/notes/ring-headroom.md).
 * en = 0 holds stage 0 apart (a0 low, b0 high) with full-rail devices.
 * Injection on edge k: injp_k low pushes ph_k up, injn_k high pulls ph_(k+4) down, each
 * through a switch and a current limit from the full supply. The limits mirror a copy of the
-* ring's base, band and upper DAC legs, so the pulse current follows the ring's own current
-* and beta holds over corners and codes (doc/notes/ring-inject-dac.md). Gate load per pulse input:
-* injp_k a PMOS of 2 x 4 um, injn_k an NMOS of 2 x 2 um, L 0.15.
+* ring's base, band and upper DAC legs, so the pulse current follows the ring's current and
+* beta holds over corners and codes (doc/notes/ring-inject-dac.md). Gate load per pulse
+* input: injp_k a PMOS of 2 x 4 um, injn_k an NMOS of 2 x 2 um, L 0.15.
 *
 * Devices: w is the finger width; a k-finger device is written nf=1 m=k mult=k (mult scales the
 * kit's mismatch to the whole area). Junction areas from the finger count: k+1 diffusion

@@ -32,13 +32,13 @@ injection reference's changes (doc/notes/ring-inject-dac.md), which draw little 
 
 benches/blocks/bias_step.sp reads the step's share of vbn and vbp at 1, 5 and 20 us with
 `fast` low, against a run held at the step's end code, and converts it to fine LSBs through
-the ring's own sensitivities at the 600 MHz code. The table gives the largest reading of the
-two steps (511 to 512, and m to m-1 at the carry m next to the 600 MHz code), schematic.
+the ring's own sensitivities at the 600 MHz code. The table gives its readings after the two
+steps (511 to 512, and m to m-1 at the carry m next to the 600 MHz code), schematic.
 
 | ring, corner          | code600, carry | LSB, MHz | 511 -> 512 at 1, 5, 20 us | carry m -> m-1 at 1, 5, 20 us | max, LSB |
 |-----------------------|----------------|----------|---------------------------|-------------------------------|----------|
 | before, tt_025C_1v80  | 474, 448       | 0.1178   | +7.27, -0.03, -0.55       | -7.29, -0.04, -0.21           | 7.29     |
-| after, tt_025C_1v80   | 474, 448       | 0.1178   | +1.22, +0.05, -0.07       | -0.68, -0.01, -0.02           | 1.22     |
+| after, tt_025C_1v80   | 474, 448       | 0.1178   | +1.23, +0.05, -0.07       | -0.68, -0.01, -0.02           | 1.23     |
 | after, ss_125C_1v71   | 661, 640       | 0.0894   | +0.43, -0.08, -0.07       | -0.76, +0.01, -0.03           | 0.76     |
 | after, ff_n40C_1v89   | 413, 384       | 0.1533   | +0.79, -0.03, -0.05       | -0.67, +0.08, +0.02           | 0.79     |
 
@@ -48,9 +48,14 @@ a carry moved vbn by -201 uV and vbp by +144 uV at 1 us (about 7 LSB), and after
 vbn and -1.06, -1.14 and -0.96 MHz/mV to vbp at tt, ss and ff. Every reading is within 2 LSB
 (bias_step_ok = 1) with the present 300 kHz filter. The slower vbn filter will stretch the
 1 us readings, and this deck is the check for it. The "before" row is the same deck with the
-former legs, reference and bit inverters in its replica and the former ring. The tt row
-after was run with the band-2 reference copy at 24 U, which is off at band 3. CPU time:
-409, 335 and 345 s at tt, ss and ff.
+former legs, reference and bit inverters in its replica and the former ring (269 s). CPU
+time after: 361, 335 and 345 s at tt, ss and ff, and 390 s at ff inside the model bench.
+
+benches/blocks/ring_kick.sp in the model bench at ff_n40C_1v89 with the new ring read the
+-24-code step at 60 ns as 0.858 of 24 K inside a group and 0.859 across the carry, where
+run K read 0.83 to 0.85 and 1.76 to 1.80, so a step across a carry now moves the filtered
+bias as a step inside a group does (the model bench's fit gave dump_kick 0.154 and
+carry_kick -0.158 of K a code).
 
 The same runs of benches/ring.sp read the supply sensitivity at the 600 MHz code as 145.0,
 138.5 and 163.4 MHz/V at tt, ss and ff, against 137.4, 136.0 and 152.4 MHz/V before (CI run

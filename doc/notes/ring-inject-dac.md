@@ -53,3 +53,9 @@ four trims) against 25, so the row is not met at ff until the detector's lead is
 against these zeros. ss was not run, and its zero moved more than its margin. The pulse
 generator and tiavo_refbuf were being redesigned at the same time, and the lead belongs to
 that work.
+
+The same model bench read rj_integer_ps 16.25 at ff against 15.81 in CI run C4, where beta
+was 0.498. ring_inject.sp now runs two or three more short runs at each of codes 256 and 767
+(beta_codes = 0 leaves them out). Its CPU time at 17 PRC points on this shared machine was
+725, 706 and 743 s at tt, ss and ff before the change, and 817, 678 and 777 s after it (887 s
+at ff inside the model bench).
