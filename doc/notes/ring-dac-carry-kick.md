@@ -57,8 +57,26 @@ run K read 0.83 to 0.85 and 1.76 to 1.80, so a step across a carry now moves the
 bias as a step inside a group does (the model bench's fit gave dump_kick 0.154 and
 carry_kick -0.158 of K a code).
 
-The same runs of benches/ring.sp read the supply sensitivity at the 600 MHz code as 145.0,
-138.5 and 163.4 MHz/V at tt, ss and ff, against 137.4, 136.0 and 152.4 MHz/V before (CI run
+benches/ring.sp with the new ring read the supply sensitivity at the 600 MHz code as 144.8,
+138.4 and 163.1 MHz/V at tt, ss and ff, against 137.4, 136.0 and 152.4 MHz/V before (CI run
 C4, and 137.4 at tt from the deck above with the former ring). The row was already far from
 its 24 MHz/V (doc/notes/ring-supply-sensitivity.md). The dumps' drains on vdd are the likely
 path, and it was not looked into further.
+
+The ring's other rows hold with the change (benches/ring.sp and benches/ring_start.sp,
+schematic, with tiavo_ring_load). The table gives them at the three corners.
+
+| figure                               | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|--------------------------------------|--------------|--------------|--------------|
+| fmin, band 0 code 0, MHz             | 291.37       | 267.67       | 325.74       |
+| fmax, band 7 code 1023, MHz          | 851.75       | 740.38       | 983.10       |
+| band600, code600                     | 3, 474       | 4, 661       | 2, 413       |
+| edge_err_ps at code600               | 0.53         | 0.47         | 1.03         |
+| lsb_mhz                              | 0.1178       | 0.0894       | 0.1534       |
+| latch and ramp start, MHz            | 278.5, 286.3 | 258.2, 225.9 | 309.7, 324.0 |
+| ring.sp and ring_start.sp CPU, s     | 161, 152     | 142, 150     | 190, 174     |
+
+
+tests/faults/ring_stage2_half.patch still applies to the changed file with `patch -p1` (its
+line 53 is unchanged), and benches/ring.sp on the faulted ring at tt_025C_1v80 read
+edge_err_ps 33.42 against 20, so the ring_edges_corners row still catches it.
