@@ -39,8 +39,8 @@ ring_inject.sp after the change (17 PRC points, no edge map, schematic).
 
 The first run at ss, with a band-2 copy of 24 U (3/32 of 256), gave 0.445. The band-2 copy
 is now 27 U, which only band 4 and above use, so ss is the one corner of the three that it
-moves. The tt row is from the run with 24 U. At ff the deck read the same figures to the
-third decimal with 24 U (block run) and with 27 U (the model bench below). This is a fit to the three
+moves. At tt and ff the deck read the same figures to the third decimal with 24 U and with
+27 U (at ff in the model bench below). This is a fit to the three
 corners, and a die that holds 600 MHz in band 4 with faster devices would see beta about 4%
 higher. Beta now rises from code 256 to code 767 by 5 to 7%, where it fell by up to 9%, and at
 each corner's 600 MHz code it lies within 0.45 to 0.5.
@@ -57,5 +57,5 @@ that work.
 The same model bench read rj_integer_ps 16.25 at ff against 15.81 in CI run C4, where beta
 was 0.498. ring_inject.sp now runs two or three more short runs at each of codes 256 and 767
 (beta_codes = 0 leaves them out). Its CPU time at 17 PRC points on this shared machine was
-725, 706 and 743 s at tt, ss and ff before the change, and 817, 678 and 777 s after it (887 s
+725, 706 and 743 s at tt, ss and ff before the change, and 705, 678 and 777 s after it (887 s
 at ff inside the model bench).
