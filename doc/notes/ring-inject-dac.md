@@ -19,9 +19,9 @@ beside the switch, so more reference current bought little beta there. A run of 
 ring with the base copy raised from 13 to 26 units moved beta from 0.50 to 0.62 at tt but
 only from 0.40 to 0.45 at ss. Doubling the limits and their diodes, at the same 5.5x ratio,
 raised ss to 0.434 and left tt at 0.497 (a shortened copy of the deck that reads beta only,
-about the zero found before, at each corner's band and code600 of the table). Doubling the injection switches instead raised ss to 0.49, but it loads the ring
-nodes (the period at code 665 went from 1662 to 1726 ps) and the pulse generator, so it was
-not kept.
+about the zero found before, at each corner's band and code600 of the table). Doubling the
+injection switches instead raised ss to 0.49, but it loads the ring nodes (the period at
+code 665 went from 1662 to 1726 ps) and the pulse generator, so it was not kept.
 
 **Fix.** The limits and diodes have four times their former fingers (44 and 8), still 5.5x.
 The reference takes copies of d9 to d6 at 3/32 of their units (6, 3, 1.5 and 0.75 U, the last
@@ -40,10 +40,15 @@ ring_inject.sp after the change (17 PRC points, no edge map, schematic).
 The first run at ss, with a band-2 copy of 24 U (3/32 of 256), gave 0.445. The band-2 copy
 is now 27 U, which only band 4 and above use, so ss is the one corner of the three that it
 moves. At tt and ff the deck read the same figures to the third decimal with 24 U and with
-27 U (at ff in the model bench below). This is a fit to the three
-corners, and a die that holds 600 MHz in band 4 with faster devices would see beta about 4%
-higher. Beta now rises from code 256 to code 767 by 5 to 7%, where it fell by up to 9%, and at
-each corner's 600 MHz code it lies within 0.45 to 0.5.
+27 U (at ff in the model bench below). This is a fit to the three corners, and a die that
+holds 600 MHz in band 4 with faster devices would see beta about 4% higher. Beta now rises
+from code 256 to code 767 by 5 to 7%, where it fell by up to 9%, and at each corner's 600 MHz
+code it lies within 0.45 to 0.5.
+
+Note that beta is the slope between two runs 0.25 edge either side of the zero, and the PRC
+bends there: at ss it falls 0.45 edge per edge before the zero and 0.61 after it. Where the
+pair sits moves the reading by about 0.01 to 0.02, which the shortened copy showed (0.468
+at ss against 0.461 from the deck itself), so the ss figure has little margin.
 
 The PRC zero moved later by 2.5, 7.0 and 5.9 ps at tt, ss and ff, mostly with the stronger
 injection at ss and the larger limits at ff. det_align rests on it, and at ss and ff it had
