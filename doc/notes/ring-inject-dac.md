@@ -47,8 +47,9 @@ code it lies within 0.45 to 0.5.
 
 Note that beta is the slope between two runs 0.25 edge either side of the zero, and the PRC
 bends there: at ss it falls 0.45 edge per edge before the zero and 0.61 after it. Where the
-pair sits moves the reading by about 0.01 to 0.02, which the shortened copy showed (0.468
-at ss against 0.461 from the deck itself), so the ss figure has little margin.
+pair sits moves the reading by about 0.01 to 0.02. The shortened copy read 0.468 at ss with
+a 6-unit base, where the deck itself read 0.445 with 5 units, of which the base explains
+about 0.006. The ss figure therefore has little margin.
 
 The PRC zero moved later by 2.5, 7.0 and 5.9 ps at tt, ss and ff, mostly with the stronger
 injection at ss and the larger limits at ff. det_align rests on it, and at ss and ff it had
