@@ -770,7 +770,8 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
     deck = "benches/blocks/ring_inject.sp"
     fig, cpu_prc = model.run_deck(md, deck, hdr, net,
                                   {"prc_pts": str(PRC_POINTS), "edge_map": "0",
-                                   "band_in": str(band), "code_in": str(code)})
+                                   "beta_codes": "0", "band_in": str(band),
+                                   "code_in": str(code)})
     prc = model.prc_figures(fig, deck, min_points=PRC_POINTS)
     log(f"PRC at band {band} code {code}: zero {prc['prc_zero_edges']:.3f} edges, "
         f"beta {prc['beta']:.3f}, peak {prc['prc_peak_edges']:.3f} edge ({cpu_prc:.0f} s)")
