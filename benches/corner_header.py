@@ -3,7 +3,7 @@
 
 Usage: corner_header.py CORNER [SEED] > header.spice
 
-CORNER is one of the corner names of signoff/tiavo.limits.toml, or one of the four crossings
+CORNER is one of the corner names of signoff/tiavo.limits.toml, or one of the crossings
 that `make crossings` runs. The header loads the kit's combined sky130A models at that corner
 (process, resistor and capacitor corner), sets the temperature and the parameter vdd. Under
 `signoff` the benches read $SIGNOFF_HEADER instead; this file only serves block decks.
@@ -22,6 +22,10 @@ CORNERS = {
     "ff_125C_1v71": ("ff", "res_typical__cap_typical", 125, 1.71),
     "ss_025C_1v80_rclow": ("ss", "res_low__cap_low", 25, 1.80),
     "ff_025C_1v80_rchigh": ("ff", "res_high__cap_high", 25, 1.80),
+
+    # skewed processes, where the PG's idle state was bistable (R31)
+    "sf_n40C_1v89": ("sf", "res_typical__cap_typical", -40, 1.89),
+    "fs_125C_1v71": ("fs", "res_typical__cap_typical", 125, 1.71),
 }
 
 

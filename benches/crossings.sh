@@ -6,11 +6,12 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/crossings
 
-corners=(ss_n40C_1v71 ff_125C_1v71 ss_025C_1v80_rclow ff_025C_1v80_rchigh)
+corners=(ss_n40C_1v71 ff_125C_1v71 ss_025C_1v80_rclow ff_025C_1v80_rchigh sf_n40C_1v89 fs_125C_1v71)
 decks=(
   benches/ring.sp
   benches/ring_start.sp
   benches/blocks/pg_width.sp
+  benches/blocks/pg_idle.sp
   benches/blocks/refbuf_tree.sp
   benches/blocks/ppi_decode.sp
   benches/blocks/div8_count.sp

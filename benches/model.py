@@ -276,6 +276,7 @@ FIRST_DECKS = [
     ("bbpd_sign", "benches/blocks/bbpd_sign.sp", {"rail_run": "0"}),
     ("div8_600", "benches/blocks/div8_600.sp", None),
     ("bias_settle", "benches/blocks/bias_settle.sp", None),
+    ("pg_idle", "benches/blocks/pg_idle.sp", None),
 ]
 DECK_WORKERS = 3
 
@@ -309,6 +310,11 @@ def measure_blocks(run_dir, hdr, net):
 
     p["bias_settle_us"], = need(figs["bias_settle"], ["bias_settle_us"],
                                 "benches/blocks/bias_settle.sp")
+
+    # every PG started with both injectors on and REF low must fall back to its idle levels
+    p["pg_idle_ok"], p["pg_idle_injn_max_v"], p["pg_idle_injp_min_v"] = need(
+        figs["pg_idle"], ["pg_idle_ok", "pg_idle_injn_max_v", "pg_idle_injp_min_v"],
+        "benches/blocks/pg_idle.sp")
     p["bbpd_flip_ps"], p["det_latency_ps"] = need(
         figs["bbpd_sign"], ["bbpd_flip_ps", "bbpd_trclk_early_ps"], "benches/blocks/bbpd_sign.sp")
 
@@ -556,6 +562,7 @@ def run(run_dir, header_path, netlist_path, corner, vdd, temp, seed):
     fig = {"det_align_ps": abs(p["det_align_ps"])}
     for t, v in zip(TRIMS, p["det_align_w"]):
         fig[f"det_align_w{t}_ps"] = v
+    fig["pg_idle_ok"] = p["pg_idle_ok"]
     fig["beta"] = p["beta"]
     fig["prc_peak_edges"] = p["prc_peak_edges"]
     if rj is not None:

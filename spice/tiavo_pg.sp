@@ -57,7 +57,7 @@ XLN s refb sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 XLP s ref  sel vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- width delay line: xhigh_po 2 kohm/sq, w 0.69 (matches better than 0.35), about 12 kohm
-XR1 refb x vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.8
+XR1 refb x vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.9
 * Capacitors are NMOS gate capacitors (gate on x, channel in inversion while x > 0.6 V, which
 * covers the whole fall to the threshold): the kit's MIM goes 15% high at ss together with the
 * poly, widening the corner spread, while the thin-oxide capacitance moves a few %.
@@ -90,13 +90,21 @@ XNP1 q  ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XNP2 q  db  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.87 ps=3.87
 XNP3 q  s   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- single-to-differential: p1 = NOT q by inverter, n1 = q by pass gate (same delay).
+* --- q buffer: two inverters between q and the single-to-differential stage. Without them
+* the pair dragged q through the pass gate while ref was low, against q's minimum ref and s
+* pull-ups, and a PG could stay with both injectors on (R31). qd is driven whatever the pair does
+XQ1N qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQ1P qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQ2N qd qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQ2P qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* --- single-to-differential: p1 = NOT qd by inverter, n1 = qd by pass gate (same delay).
 * Inverter N 0.64 / P 1.28 and pass gate N 0.42 / P 1.68 (the wide PMOS carries the pulse-end
-* rise of n1): sizes set so both edges of injn and injp cross within 4 ps at all three corners
-XSAN p1 q vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XSAP p1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-XTGN n1 vdd q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTGP n1 vss q vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* rise of n1): sizes set so both edges of injn and injp cross within 4 ps at every corner
+XSAN p1 qd vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XSAP p1 qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+XTGN n1 vdd qd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTGP n1 vss qd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * cross-coupled pair, minimum devices (under half the inverter's strength): pulls the later
 * of n1, p1 onto the earlier without holding the pulse back
 XXAN p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
