@@ -12,9 +12,10 @@
 *   ref -> i1 -> refb -> R (xhigh_po) -> x (NMOS gate C, trim caps) -> i3 -> d -> i4 -> db
 *   sel -> pass-gate latch (open while ref low) -> s
 *   q = NAND3(ref, db, s): low from the rising edge of ref until db falls (the pulse)
-*   q -> single-to-differential stage: pass gate (n1 = q) and inverter (p1 = NOT q) with a
-*        weak cross-coupled pair n1/p1 that makes them switch together; output inverters give
-*        injn = NOT n1 and injp = NOT p1.
+*   q -> two inverters -> qd -> single-to-differential stage: pass gate (n1 = qd) and inverter
+*        (p1 = NOT qd) with a weak cross-coupled pair n1/p1 that makes them switch together;
+*        output inverters give injn = NOT n1 and injp = NOT p1. The pair cannot reach q, so
+*        the cell has one idle state while ref is low (benches/blocks/pg_idle.sp).
 * The width is the RC delay of x to i3's threshold plus i3, i4 and the NAND3's rise, less the
 * NAND3's fall, plus the S/D stretch. The capacitors are thin-oxide NMOS gates: the kit's MIM
 * corner (cap_high) goes with ss and res_high, so an MIM line spread 1.67x between ss_125C and
@@ -36,7 +37,7 @@
 * w0, w1 one minimum NMOS gate each (about 0.7 fF).
 * Outputs drive the ring's injector gates (NMOS w 1.5 on injn, PMOS w 3 on injp) plus wire.
 *
-* Device count: 28 transistors, 3 NMOS gate capacitors, 1 poly resistor.
+* Device count: 32 transistors, 3 NMOS gate capacitors, 1 poly resistor.
 *
 * Junction geometry: each finger of width Wf = w/nf has diffusion strips 0.29 um long (shared
 * inner strips and end strips, contact included); each side gets (nf+1)/2 strips, so
@@ -56,7 +57,8 @@ XI1P refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.435 as=0.435 
 XLN s refb sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLP s ref  sel vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- width delay line: xhigh_po 2 kohm/sq, w 0.69 (matches better than 0.35), about 12 kohm
+* --- width delay line: xhigh_po 2 kohm/sq, w 0.69 (matches better than 0.35), about 12 kohm;
+* l 3.9 keeps trim 00 above 0.18 T at ff_n40C_1v89 with the q buffer in the path
 XR1 refb x vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.9
 * Capacitors are NMOS gate capacitors (gate on x, channel in inversion while x > 0.6 V, which
 * covers the whole fall to the threshold): the kit's MIM goes 15% high at ss together with the
@@ -93,10 +95,10 @@ XNP3 q  s   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * --- q buffer: two inverters between q and the single-to-differential stage. Without them
 * the pair dragged q through the pass gate while ref was low, against q's minimum ref and s
 * pull-ups, and a PG could stay with both injectors on (R31). qd is driven whatever the pair does
-XQ1N qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQ1P qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQ2N qd qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQ2P qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XQ1N qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast pulse end: 0.42 put trim 11 at 0.32 T at ss
+XQ1P qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small load on q
+XQ2N qd qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the S/D stage (about 8 fF)
+XQ2P qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x the pair's NMOS on n1: qd is never dragged
 
 * --- single-to-differential: p1 = NOT qd by inverter, n1 = qd by pass gate (same delay).
 * Inverter N 0.64 / P 1.28 and pass gate N 0.42 / P 1.68 (the wide PMOS carries the pulse-end

@@ -2,12 +2,15 @@
 * tiavo_refbuf.sp  reference receiver, PG tree driver, detector clock
 * ------------------------------------------------------------------------------------------
 * ref_det clocks the detector and the PPI. It must rise where the detector's pair crosses
-* when the ring sits at the injection's PRC zero, about half an edge (0.43 to 0.58 edge, 90
-* to 120 ps at 600 MHz) before the injn pulse centre, less the detector's own offset. The
-* centre moves by half of every width step, so ref_det comes from a copy of the PG's width
-* line on the same w0 w1, at about a quarter of its RC, followed by the gates of the PG's
-* pulse start (NAND3 stack, output). The lead left between them (95 ps at typical) is the
-* fixed part, and it scales with the corner as the pulse-start gates do.
+* when the ring sits at the injection's PRC zero, about half an edge before the injn pulse
+* centre, less the detector's own offset. ref_det comes from a copy of the whole PG: a copy
+* of its width line on the same w0 w1 (R/2 with the PG's trim units and threshold inverter,
+* without C0), then its NAND3, q buffer, single-to-differential stage and outputs, each
+* output loaded by an injector gate. The copy moves by half of every width step and by part
+* of the width's spread over the corners, and its pulse-start gates follow the PG's.
+* The copy is driven from the pad, not from ref_pg: from ref_pg the whole path ran more than
+* 100 ps late at typical. The receiver's own delay is then outside the copy, which leaves
+* ref_det early at ss_125C_1v71 and late at fs_125C_1v71 (doc/notes/refbuf-det-whole-pg.md).
 * Figures: benches/blocks/det_align.sp.
 *
 * Junctions: strips 0.29 um long, ad = as = (nf+1)/2 * (w/nf) * 0.29, pd = ps = (nf+1) *
@@ -21,13 +24,15 @@
 * ia squares the 200 ps pad edge; about 6 fF on the 1 pF pad
 XIAN ra ref_in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3262 as=0.3262 pd=3.12 ps=3.12
 XIAP ra ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37  $ 2x NMOS: equal edges
-* ib drives about 145 fF (eight PGs, two logic cells, r1, 28 fF of tree): 80 ps edges
+* ib drives about 130 fF (eight PGs, two logic cells, 28 fF of tree): 80 ps edges
 XIBN ref_pg ra vss vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45  $ drives about 145 fF in 80 ps
 XIBP ref_pg ra vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61  $ 2x NMOS: equal edges
 
 * ------------------------------------------------------------------------------------------
 * half-time copy of the PG's width line, from the pad
 * ------------------------------------------------------------------------------------------
+* r1 trips on the pad edge as ia does. Half the PG's R on the PG's trim units moves ref_det by
+* half of each width step. C0 is left out: with it the copy ran 38 ps late at tt
 XR1N rb ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ PG input inverter at 4x
 XR1P rb ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 m=4 mult=4 ad=0.435 as=0.435 pd=3.87 ps=3.87  $ PG input inverter at 4x
 XRRA rb xr vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.9  $ PG line resistor
@@ -48,6 +53,7 @@ XRN3 ru2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435
 XRP1 rq  rd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PG NAND3 ref pull-up
 XRP2 rq  vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=2 ad=0.435  as=0.435  pd=3.87 ps=3.87  $ PG NAND3 db pull-up, held off
 XRP3 rq  vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PG NAND3 s pull-up, held off
+* lead trim: two PG w0 units on rq set the fixed lead, about 20 ps each at tt and more at ss
 XRCL vss rq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lead trim unit
 * q buffer
 XRQ1N rqb rq  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ PG q buffer
@@ -74,6 +80,8 @@ XRIP vdd rinjp vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=1 ad=0.87  as=0.8
 * ------------------------------------------------------------------------------------------
 * ref_det driver
 * ------------------------------------------------------------------------------------------
+* rinjp falls at the copy's pulse start. One wide device of 2.5 um fingers fell into a kit bin
+* that ran at half speed at ff_n40C_1v89, so the driver is made of units
 XONN ref_det rinjp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 m=2 mult=2 ad=0.3262 as=0.3262 pd=3.12 ps=3.12  $ two units into about 35 fF
 XONP ref_det rinjp vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=2 m=2 mult=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37  $ 2x NMOS: equal edges
 

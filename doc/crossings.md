@@ -9,7 +9,8 @@ figure on this page is from a simulation of the schematic.
 
 ## 1. Crossings
 
-The four crossings are defined in `benches/corner_header.py` beside the sign-off corners.
+The crossings are defined in `benches/corner_header.py` beside the sign-off corners. The
+last two skew the process, where the PG's idle state was found bistable (R31).
 
 | crossing            | transistors | resistors and capacitors | temperature | supply |
 |---------------------|-------------|--------------------------|-------------|--------|
@@ -17,6 +18,8 @@ The four crossings are defined in `benches/corner_header.py` beside the sign-off
 | ff_125C_1v71        | ff          | typical                  | 125 °C      | 1.71 V |
 | ss_025C_1v80_rclow  | ss          | low                      | 25 °C       | 1.80 V |
 | ff_025C_1v80_rchigh | ff          | high                     | 25 °C       | 1.80 V |
+| sf_n40C_1v89        | sf          | typical                  | -40 °C      | 1.89 V |
+| fs_125C_1v71        | fs          | typical                  | 125 °C      | 1.71 V |
 
 ## 2. Decks and limits
 
@@ -31,6 +34,7 @@ others are the plan's block targets or the deck's own check.
 |        | `benches/ring_start.sp`        | latch_start_mhz, ramp_start_mhz          | printed (the ring starts)               |
 | pg     | `benches/blocks/pg_width.sp`   | pg_width_w0_ps to pg_width_w3_ps         | 300.0 to 533.3 ps (0.18 to 0.32 T)      |
 |        |                                | pg_sel_ok                                | 1                                       |
+|        | `benches/blocks/pg_idle.sp`    | pg_idle_ok                               | 1                                       |
 | refbuf | `benches/blocks/refbuf_tree.sp`| refbuf_tap_skew_ps                       | ≤ 5 ps                                  |
 | ppi    | `benches/blocks/ppi_decode.sp` | ppi_ok                                   | 1                                       |
 | bbpd   | `benches/blocks/bbpd_sign.sp`  | bbpd_monotonic, both flips found         | 1                                       |
@@ -148,3 +152,26 @@ ss_125C_1v71 or ff_n40C_1v89.
 These runs used the ring as it stood before its hold devices were widened and its six low
 DAC bits were given dump switches (doc/notes/ring-hold-ss.md, doc/notes/ring-dac-dump.md);
 the ring's crossings were not run again after that change.
+
+## 7. Skewed-process corners (run P1)
+
+sf_n40C_1v89 and fs_125C_1v71 were added after the PG was found bistable at sf (R31) and
+ref_det was rebuilt on a copy of the whole PG (R39). `make crossings` now runs them with the
+other four, but it was not run as a whole for this change. The decks in the table below were
+run one by one (`benches/blocks/run.sh` form, one ngspice a deck, schematic), after the PG's
+q buffer and the new reference buffer; the model bench was run at sf_n40C_1v89 alone. The
+det_align figures are against each corner's own `ring_inject.sp` zero and `bbpd_sign.sp`
+flip, the inputs that the model bench passes to `det_align.sp`.
+
+| deck | corner | figures | CPU (s) | verdict |
+|---|---|---|---|---|
+| pg_width.sp | sf_n40C_1v89 | widths 388.3, 431.5, 477.7, 519.9 ps, skew 2.66 ps, sel ok | 281 | works |
+| pg_width.sp | fs_125C_1v71 | widths 315.9, 344.6, 374.0, 403.0 ps, skew 10.11 ps (rise), sel ok | 254 | misses the 4 ps skew (not a row) |
+| pg_idle.sp | sf_n40C_1v89 | pg_idle_ok 1, injn at most 1.5 uV, injp 1.89 V | 16 | works |
+| pg_idle.sp | fs_125C_1v71 | pg_idle_ok 1, injn at most 0.14 mV, injp 1.71 V | 8 | works |
+| model bench (`benches/model.py`) | sf_n40C_1v89 | det_align_ps 22.52 (trims -22.52, -21.36, -18.87, -18.15), pg_idle_ok 1, beta 0.477, rj_integer 14.8 ps, lock 105.1 us, every model figure printed | 2362 | works, 2.5 ps of margin |
+| ring_inject.sp, bbpd_sign.sp, det_align.sp | fs_125C_1v71 | prc_zero 518.5 ps, flip 8.5 ps, det_align_ps 28.35 (trims 28.35, 28.23, 28.04, 27.96) | 589, 19, 110 | misses det_align (listed in signoff/pending) |
+
+The old PG (q straight into the single-to-differential stage) was run in `pg_idle.sp` at
+sf_n40C_1v89 for comparison: pg_idle_ok = 0, injn held at 1.89 V and injp at 0 V to the end
+of the run and at the operating point (15 s of CPU, doc/notes/pg-idle-bistable.md).
