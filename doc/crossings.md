@@ -172,6 +172,18 @@ flip, the inputs that the model bench passes to `det_align.sp`.
 | model bench (`benches/model.py`) | sf_n40C_1v89 | det_align_ps 22.52 (trims -22.52, -21.36, -18.87, -18.15), pg_idle_ok 1, beta 0.477, rj_integer 14.8 ps, lock 105.1 us, every model figure printed | 2362 | works, 2.5 ps of margin |
 | ring_inject.sp, bbpd_sign.sp, det_align.sp | fs_125C_1v71 | prc_zero 518.5 ps, flip 8.5 ps, det_align_ps 28.35 (trims 28.35, 28.23, 28.04, 27.96) | 589, 19, 110 | misses det_align (listed in signoff/pending) |
 
+The same decks were run with the final PG and reference buffer at the sign-off corners, and
+`det_align.sp` once more with the fault patch `tests/faults/refbuf_lead_unit.patch` applied.
+
+| deck | corner | figures | CPU (s) | verdict |
+|---|---|---|---|---|
+| pg_width.sp | tt_025C_1v80 | widths 347.7, 383.6, 422.1, 457.5 ps, skew 3.14 ps, sel ok | 206 | works |
+| pg_width.sp | ss_125C_1v71 | widths 382.6, 420.4, 460.1, 497.7 ps, skew 4.84 ps (fall), sel ok | 220 | misses the 4 ps skew (not a row) |
+| pg_width.sp | ff_n40C_1v89 | widths 300.1, 332.4, 366.9, 398.8 ps, skew 2.29 ps, sel ok | 212 | works, trim 00 0.1 ps above 0.18 T |
+| pg_idle.sp | tt, ss, ff | pg_idle_ok 1 at each, injn at most 11 uV | 9, 8, 10 | works |
+| det_align.sp | tt, ss, ff | det_align_ps 6.95, 20.44, 17.24 | 104, 97, 112 | works |
+| det_align.sp, fault applied | tt, ss, ff | det_align_ps 103.7, 82.8, 102.2 | 76, 84, 87 | the fault is seen at each |
+
 The old PG (q straight into the single-to-differential stage) was run in `pg_idle.sp` at
 sf_n40C_1v89 for comparison: pg_idle_ok = 0, injn held at 1.89 V and injp at 0 V to the end
 of the run and at the operating point (15 s of CPU, doc/notes/pg-idle-bistable.md).

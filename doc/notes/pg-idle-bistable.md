@@ -16,8 +16,9 @@ pull-ups, so q sits near 0.45 V and the stage holds itself.
 **Fix.** q drives two inverters (N 0.84 / P 0.84, then N 0.84 / P 1.68) and the stage takes
 their output qd. The pair can reach qd only through the pass gate, against a 1.68 um PMOS,
 and cannot reach q at all. pg_idle.sp with the new PG at sf_n40C_1v89: pg_idle_ok = 1, injn
-at most 1.2 uV and injp at 1.89 V after 3 ns (16 s of CPU). The figures at every corner are
-in doc/crossings.md.
+at most 1.2 uV and injp at 1.89 V after 3 ns (16 s of CPU). With the final sizes it reads
+pg_idle_ok = 1 at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89, sf_n40C_1v89 and fs_125C_1v71
+(worst injn 0.14 mV at fs, 8 to 16 s of CPU a corner), and the model bench prints it.
 
 **Side effect, pulse width.** The buffer lengthened the pulse at the slow corners more than
 at the fast ones. With a 0.42 um NMOS in the first inverter, det_align.sp read the injn width
@@ -26,3 +27,9 @@ end) brought it to 493.2 ps, and a wider i4 and db pull-up took trim 00 at ff_n4
 285.8 ps, under 0.18 T, so that change was undone. The line resistor went from l 3.8 to 3.9
 um, which put trim 00 at ff_n40C_1v89 at 300.8 ps and trim 11 at ss_125C_1v71 at 497.7 ps
 (det_align.sp, schematic). pg_width.sp at every corner is in doc/crossings.md.
+
+**Open.** pg_width.sp at fs_125C_1v71 reads an injn/injp skew of 10.11 ps on the pulse start
+(injp falls late: p1 rises through the stage's 1.28 um PMOS, slow at fs), against the 4 ps
+the stage was sized for, and 4.84 ps on the pulse end at ss_125C_1v71. It reads 3.14, 2.29
+and 2.66 ps at tt_025C_1v80, ff_n40C_1v89 and sf_n40C_1v89. Trim 00 at ff_n40C_1v89 is 300.1
+ps, 0.1 ps above 0.18 T. Neither is mended (doc/crossings.md, section 7).
