@@ -43,8 +43,9 @@ every step that made ref_det follow the pulse more closely left ss early and ff 
 A minimum r1 (0.42 um) with the line at R/3 read 65, 72, 62, 25 and 107 ps, and one lead
 unit on the NAND3 output in place of the one on the line read -0.6, -32.6, 14.4, -23.3 and 17.8 ps. The copy kept gives
 det_align_ps of 6.95 (tt), 20.44 (ss) and 17.24 ps (ff) over the four trims, with the trims
-within 2.4 ps of each other at each corner. sf_n40C_1v89 and fs_125C_1v71 from the model
-bench are in doc/crossings.md.
+within 2.4 ps of each other at each corner. The model bench at sf_n40C_1v89 reads 22.52 ps,
+and det_align.sp at fs_125C_1v71 reads 28.35 ps, over the limit (doc/crossings.md, section
+7, and signoff/pending).
 
 **Open.** A copy that skips the receiver cannot follow it at ss and fs, and one that runs
 through it is more than 100 ps late. The margin at ss_125C_1v71 is 4.6 ps, so a move of the
