@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP := python3 -m pip install -q --disable-pip-version-check
 
-.PHONY: all setup run model cosim icarus reset-test logic loop supply-step test \
+.PHONY: all setup run model cosim icarus reset-test logic loop supply-step bias-step test \
         measure-tests signoff pending crossings clean
 
 all: cosim model
@@ -50,6 +50,13 @@ supply-step: setup cosim
 	  > build/supply_step_up.out 2>&1 & p2=$$!; \
 	r=0; wait $$p1 || r=1; wait $$p2 || r=1; \
 	cat build/supply_step_dn.out build/supply_step_up.out; exit $$r
+
+# the filtered bias after one-code steps across 512 and across a 64-code carry, fast low, at
+# the three corners, two runs at a time (about 6 minutes of CPU each, outside CI); the figures
+# go to build/blocks/bias_step_CORNER/run.log
+bias-step:
+	@printf '%s\n' tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89 | \
+	  xargs -P 2 -I{} bash benches/blocks/run.sh benches/blocks/bias_step.sp {}
 
 measure-tests:
 	python3 -m pytest -q tests

@@ -275,7 +275,6 @@ FIRST_DECKS = [
     ("ring_inject", "benches/blocks/ring_inject.sp", {"prc_pts": "17", "edge_map": "0"}),
     ("ring_model", RING_DECK, {"prc_run": "0"}),
     ("ring_kick", KICK_DECK, None),
-    ("bias_step", "benches/blocks/bias_step.sp", None),
     ("ring_start", "benches/ring_start.sp", None),
     ("ppi_decode", "benches/blocks/ppi_decode.sp", None),
     ("bbpd_sign", "benches/blocks/bbpd_sign.sp", {"rail_run": "0"}),
@@ -306,19 +305,6 @@ def measure_blocks(run_dir, hdr, net):
     # 0.5-edge steps and without its edge map.
     p.update(prc_figures(figs["ring_inject"], "benches/blocks/ring_inject.sp"))
     need(figs["ring_inject"], ["beta_c256", "beta_c767"], "benches/blocks/ring_inject.sp")
-
-    # The bias's share of one-code steps across 512 and across the carry next to the
-    # 600 MHz code, fast low, in fine LSBs of the ring. The model does not take them; a
-    # reading over 2 LSB is reported here and left to the review.
-    deck = "benches/blocks/bias_step.sp"
-    step = figs["bias_step"]
-    names = [f"{s}_{line}_{t}us_lsb" for s in ("c512", "carry") for t in (1, 5, 20)
-             for line in ("vbn", "vbp", "f")]
-    for name, value in zip(names + ["bias_step_max_lsb", "bias_step_ok"],
-                           need(step, names + ["bias_step_max_lsb", "bias_step_ok"], deck)):
-        print(f"{name} = {value:.4g}")
-    if step["bias_step_ok"] != 1:
-        log(f"{deck}: a reading is over 2 LSB (largest {step['bias_step_max_lsb']:.2f} LSB)")
 
     # The ring must start from the latched state and under the supply ramp at the corner;
     # the model takes neither figure, but the bench stops here when the ring stays dead.
