@@ -8,9 +8,9 @@ Tiavo design review
 1. Scope
 --------
 
-The plan was reviewed three times: before any circuit (R1 to R12, and cases C1 to C3 from a
-second reading), after the first transistor loop (R13 to R21 and R27 to R29) and after the
-revision that followed (R22 to R26). Each entry below gives the failing case in short, its
+The plan was reviewed before any circuit (R1 to R12, and cases C1 to C3 from a second
+reading), after the first transistor loop (R13 to R21 and R27 to R29), after the revision
+that followed (R22 to R26), and after the logic, model and corners had landed (R30 to R41). Each entry below gives the failing case in short, its
 severity, the fix, and the deck, bench or test that covers it. Severity is *high* where the
 case breaks lock or a binding row, *medium* where it removes the margin of a row, and *low*
 where it costs run time or clarity. Every entry that is not closed also stands in
@@ -316,3 +316,110 @@ The table lists the faults found in the revision.
        -56 dBc together while the PPI runs; ``doc/notes/spur-ref-load.md``).
      - Loop bench ``spur_dbc`` with ``fast`` low at every corner: -34.71, -32.83 and
        -33.40 dBc at tt, ss and ff (run l8; -33.98, -34.44 and -34.34 in run l6). Closed.
+
+6. Faults after logic, model and corners (R30 to R41)
+----------------------------------------------------
+
+The landed tree was read block by block and run again (R30 to R36), and the revision that
+answers those faults was read once more (R37 to R41). The table lists both sets. R33, R34
+and R40 belong to the work that closes the rows and stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - entry
+     - failing case
+     - severity
+     - fix
+     - covered by, state
+   * - R30
+     - ``make cosim`` in a folder whose path holds a capital letter compiled the installed
+       shim (ngspice's ``set`` lower-cases the path).
+     - medium
+     - ``setcs sourcepath``; vlnggen builds in ``build/rtl/Vl/``.
+     - Every ``make cosim`` runs through ``build/rtl/Vl/``; with ``set`` the build stops on
+       its guard (``doc/notes/rtl-cosim-path-case.md``). Closed.
+   * - R31
+     - At sf, -40 C, 1.89 V a PG started with q low stays there while REF is low, both
+       injectors of its edge on.
+     - high
+     - q drives two inverters before the single-to-differential stage, so the pair cannot
+       drag it.
+     - ``benches/blocks/pg_idle.sp`` (old PG at sf: ``pg_idle_ok`` 0; new PG: 1 at tt, ss,
+       ff, sf and fs), run by the model bench at every corner and judged by the project's
+       own row ``pg_idle`` (``doc/notes/pg-idle-bistable.md``). The injn/injp skew reads
+       4.84 ps at ss and 10.11 ps at fs against the stage's 4 ps: open
+       (``pg_skew``).
+   * - R32
+     - The loop run released the ring 4.75 cycles before the first pulse with ``fast``
+       falling 1.75 cycles after it; the start check moved the code by 22, 56 and 93 codes.
+     - high
+     - The tune reads the ring settled (110 ns after its start), a third run reads it at
+       the chosen code with REF running and after ``fast`` falls; the loop releases the ring
+       at edge 6 and lets ``fast`` fall at edge 18; the start check is gone.
+     - Loop bench ``start_off_lsb`` and ``fast_step_lsb`` at every corner, and runs at
+       fs_125C_1v71 and sf_n40C_1v89 outside CI (``doc/notes/loop-settled-start.md``).
+   * - R33
+     - The ring bench and the loop's tune put 600 MHz 65 to 87 codes apart at tt.
+     - medium
+     - Not yet mended. Settled, the ring with ``tiavo_ring_load`` still runs 8 MHz faster
+       than in the core at tt (``doc/notes/loop-settled-start.md``), so the start's kick is
+       not the whole cause.
+     - Open, with the row-closing work.
+   * - R34
+     - ``step_err_pct`` reads 8.4 % at 50 % REF duty and 72.5 % at 40 %.
+     - high
+     - Not yet mended; the agreement's fourth attempt.
+     - Open (``tiavo:spec:agreement``).
+   * - R35
+     - The ring bench read fmin from four crossings in 20 to 36 ns, nothing below 200 MHz.
+     - medium
+     - fmin is read over the whole periods in 20 to 42 ns.
+     - ``benches/ring.sp`` with a slowing load at tt: 101.06 MHz against 100.77 MHz over
+       40 to 150 ns (``doc/notes/ring-bench-fmin-window.md``). Closed.
+   * - R36
+     - The phase-noise and lock plots were older than the figures beside them.
+     - low
+     - Both plots regenerated from the CI run that the README's table names, with their
+       generators in ``doc/plots/``.
+     - ``doc/plots/lock.py``, ``doc/plots/phase_noise_by_source.py``.
+   * - R37
+     - At the end of calibration the DAC left the calibrated code for two cycles (about
+       100 codes at ff) as acquisition began.
+     - high
+     - The calibrated code stays on the DAC from the end of calibration; ``fast`` is high
+       through calibration and falls once the final code is on the DAC.
+     - Logic bench assertion in every case: with ``bias_fast`` low the DAC moves only by
+       tracking or feed-forward steps (old logic: 17 jumps a cold start; fixed: none;
+       ``doc/notes/rtl-dac-handover.md``). Closed.
+   * - R38
+     - d6 to d9 switched their legs off, so a step across a 64-code carry left -0.50 mV on
+       vbn.
+     - high
+     - d6 to d9 steer their legs into dumps as d0 to d5 do.
+     - ``benches/blocks/bias_step.sp`` (``make bias-step``, outside CI): largest reading
+       1.23, 0.76 and 0.79 LSB at tt, ss and ff at 1, 5 and 20 us, against 2 (7.29 at tt
+       before). Ring and bias power at the 600 MHz code at tt 1.566 mW before, 2.003 mW
+       after (``doc/notes/ring-dac-carry-kick.md``). Closed.
+   * - R39
+     - A stage added after q delays the pulse but not ref_det, which copied only the PG's
+       line and NAND3.
+     - high
+     - ref_det comes from a copy of the whole PG, stage included, loaded as an injector
+       loads a PG.
+     - Model bench ``det_align_ps`` at tt, ss and ff, and det_align at sf and fs recorded
+       in ``doc/crossings.md`` (``doc/notes/refbuf-det-whole-pg.md``).
+   * - R40
+     - A 21 us bias kick is not in any deck's window.
+     - high
+     - The model's two bias states with the vbn filter of the row-closing work.
+     - Open, with that work.
+   * - R41
+     - The injection reference did not follow the DAC, so beta fell with the code (0.399
+       at ss).
+     - high
+     - The reference copies d9 to d6 as it copies the bands, with dumps; the limits have
+       four times their fingers.
+     - ``ring_inject.sp`` in the model bench prints beta at the corner's code and at codes
+       256 and 767 of its band (``doc/notes/ring-inject-dac.md``).
