@@ -789,15 +789,46 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
                                        f"fast_step_mhz from the tune, prc "
                                        f"from ring_inject.sp in this run, the rest fixed "
                                        f"(FIXED_PARAMS)")
+    out = model_passes(md, params, p, band, code, kff_q4)
+    out["cpu_s"] += float(cpu_prc)
+    with open(os.path.join(d, "model_run.json"), "w") as f:
+        json.dump(out, f, indent=1)
+    log(f"model run: first pulse at its cycle {out['n_inj']}, mean step at {out['n_step']}, "
+        f"locked = {out['locked']}, {out['cpu_s']:.0f} s CPU (PRC deck and model)")
+    return out
+
+
+def model_passes(md, params, p, band, code, kff_q4):
+    """The model on the loop's register writes, from the parameter file params (p holds the
+    same figures): two runs, the second with the ring moved so that the first pulse meets it
+    PRESET_ERR edges early on the PRC zero. Returns the comparison's record."""
+    import model
     writes, _, _ = reg_writes(band, code, kff_q4, M_SETTLE, M_INT)
     writes = [(c, a, (P_DET << 3) | model.ppi_offset(p) if a == 5 else v) for c, a, v in writes]
     lines, at = model_script(writes)
     n_step = at[-1]
     lines += [f"{M_STEP + 2} mark 1", "0 end"]
-    (rec, marks, asserts), cpu_model = model.run_model(md, params, lines, 1)
+    # The model's ring starts at a random phase. As the transistor run moves REF, the model
+    # moves its ring after the arming write so that the first pulse meets it PRESET_ERR edges
+    # early on the PRC zero: a first run reads where the pulse met it, a second runs shifted.
+    # Unshifted, the pulse once met the ring near the PRC's unstable point and the model took
+    # 18 cycles to settle (run r3 at tt)
+    arm = 2 + next(i for i, (c, _, _) in enumerate(writes) if c == N_ARM)
+    (rec, _, _), cpu_model = model.run_model(md, params, lines, 1)
+    e0 = model_rows(rec)[2][0]
+    target = p["prc_zero_edges"] + PRESET_ERR
+    shift = (target - e0 + 4.0) % 8.0 - 4.0
+    lines = lines[:arm + 1] + [f"0 phase {shift:.6f}"] + lines[arm + 1:]
+    (rec, marks, asserts), cpu2 = model.run_model(md, params, lines, 1)
+    cpu_model += cpu2
     if asserts:
         raise BenchError(f"{asserts} model assertions failed (see {md}/model_run.log)")
     cyc, phase, err, ptr = model_rows(rec)
+    if abs((err[0] - target + 4.0) % 8.0 - 4.0) > 0.05:
+        raise BenchError(f"model run: the first pulse met the ring at {err[0]:.3f} edges, "
+                         f"not at {target:.3f} after a shift of {shift:.3f}")
+    log(f"model run: ring moved {shift:+.3f} edges, the first pulse meets it at {err[0]:.3f} "
+        f"edges (PRC zero {p['prc_zero_edges']:.3f})")
     n_inj = int(cyc[0])
     k_int0, k_step = M_SETTLE, n_step - n_inj      # indices from the first pulse
     if k_step - k_int0 < M_INT or k_step + M_STEP + 1 > len(cyc):
@@ -810,16 +841,11 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
                                    (k_step, k_step + M_STEP))
     e, k1 = ms.mean_phase_error(err, ptr, k_step, MSTEP_CODE / 4096, N_REF_ERR)
     moves = np.cumsum(ms.period_steps(ptr[k_step:])[1:])
-    out = {"locked": locked, "n_inj": n_inj, "n_step": n_step, "band": band, "code": code,
-           "kff_q4": kff_q4, "e": list(map(float, e[:M_STEP])), "k1": k1,
-           "moves": list(map(float, moves[:M_STEP])),
-           "info": {k: float(v) for k, v in info.items()},
-           "cpu_s": float(cpu_prc + cpu_model)}
-    with open(os.path.join(d, "model_run.json"), "w") as f:
-        json.dump(out, f, indent=1)
-    log(f"model run: first pulse at its cycle {n_inj}, mean step at {n_step}, locked = "
-        f"{locked}, {out['cpu_s']:.0f} s CPU (PRC deck and model)")
-    return out
+    return {"locked": locked, "n_inj": n_inj, "n_step": n_step, "band": band, "code": code,
+            "kff_q4": kff_q4, "e": list(map(float, e[:M_STEP])), "k1": k1,
+            "moves": list(map(float, moves[:M_STEP])),
+            "info": {k: float(v) for k, v in info.items()}, "shift_edges": float(shift),
+            "cpu_s": float(cpu_model)}
 
 
 def main():

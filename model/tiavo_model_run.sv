@@ -94,6 +94,9 @@ module tiavo_model_run;
       end else if (cmd == "drift") begin
         n = $fscanf(fd, "%f", v);
         drift_mhz = v;
+      end else if (cmd == "phase") begin
+        n = $fscanf(fd, "%f", v);
+        u_model.u_ring.shift(v);
       end else if (cmd == "rj") begin
         n = $fscanf(fd, "%f", v);
         rj_ps = v;

@@ -325,6 +325,13 @@ module tiavo_ring_model (
     dac_prev = int'(dac);
   end
 
+  // bench phase shift: moves the ring's phase by a number of edges (positive advances it),
+  // as a transistor bench moves REF's phase against the ring
+  task automatic shift(input real edges);
+    update($realtime);
+    phi = phi + edges;
+  endtask
+
   // power-on: the ring at a random phase, the bias starting now
   task automatic restart(input int seed);
     rng = 64'(seed) * 64'd2654435761 + 64'd12345;
