@@ -32,9 +32,12 @@ XIBP ref_pg ra vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.61 as=2.61 
 * half-time copy of the PG's width line, from the pad
 * ------------------------------------------------------------------------------------------
 * r1 trips on the pad edge as ia does. Half the PG's R on the PG's trim units moves ref_det by
-* half of each width step. C0 is left out: with it the copy ran 38 ps late at tt
-XR1N rb ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ PG input inverter at 4x
-XR1P rb ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 m=4 mult=4 ad=0.435 as=0.435 pd=3.87 ps=3.87  $ PG input inverter at 4x
+* half of each width step. C0 is left out: with it the copy ran 38 ps late at tt.
+* r1 at 8x sets the lead against the R41 ring's zeros. At 4x ff_n40C_1v89 read 23.1 ps, and
+* 8x moves ref_det 4.2, 5.3 and 3.5 ps earlier at tt, ss and ff (nominal trim). Smaller lead
+* units on rq moved ss twice as far as ff and left less margin
+XR1N rb ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ PG input inverter at 8x: the lead
+XR1P rb ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 m=8 mult=8 ad=0.435 as=0.435 pd=3.87 ps=3.87  $ PG input inverter at 8x: the lead
 XRRA rb xr vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.9  $ PG line resistor
 XRRB rb xr vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.9  $ PG line resistor: R/2 with XRRA
 XRC1 rc1 xr rc1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ PG w0 unit
