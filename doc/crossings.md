@@ -184,6 +184,17 @@ The same decks were run with the final PG and reference buffer at the sign-off c
 | det_align.sp | tt, ss, ff | det_align_ps 6.95, 20.44, 17.24 | 104, 97, 112 | works |
 | det_align.sp, fault applied | tt, ss, ff | det_align_ps 103.7, 82.8, 102.2 | 76, 84, 87 | the fault is seen at each |
 
+After the R41 ring was merged, the detector's lead was set again (run D1, the copy's input
+inverter at 8x, `doc/notes/refbuf-det-lead-r41.md`). The table gives det_align.sp at the
+skewed corners with the R41 ring, against each corner's own `ring_inject.sp` zero and
+`bbpd_sign.sp` flip from the same run. These figures replace the det_align figures of run P1
+above.
+
+| deck | corner | figures | CPU (s) | verdict |
+|---|---|---|---|---|
+| ring_inject.sp, bbpd_sign.sp, det_align.sp | sf_n40C_1v89 | prc_zero 523.045 ps, flip 2.5 ps, det_align_ps 16.72 (trims -16.72, -15.85, -13.53, -13.22) | 634, 18, 128 | works |
+| ring_inject.sp, bbpd_sign.sp, det_align.sp | fs_125C_1v71 | prc_zero 525.211 ps, flip 8.5 ps, det_align_ps 31.07 (trims 31.07, 30.51, 29.98, 29.55) | 567, 14, 120 | misses det_align (listed in signoff/pending) |
+
 The old PG (q straight into the single-to-differential stage) was run in `pg_idle.sp` at
 sf_n40C_1v89 for comparison: pg_idle_ok = 0, injn held at 1.89 V and injp at 0 V to the end
 of the run and at the operating point (15 s of CPU, doc/notes/pg-idle-bistable.md).

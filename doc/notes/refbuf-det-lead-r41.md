@@ -58,3 +58,22 @@ The kept buffer leaves 19.95, 6.56 and 5.57 ps of margin at tt, ss and ff. The f
 (`tests/faults/refbuf_lead_unit.patch`, one of the copy's two line resistors left out) was
 regenerated for the line it removes, which moved from 39 to 42, and it still takes every
 corner and trim past 25 ps.
+
+**Skewed corners.** The same decks at sf_n40C_1v89 and fs_125C_1v71 put the R41 ring's zeros
+9.1 and 6.7 ps later than run P1 did with the former ring. The next table gives the inputs
+and det_align.sp with the kept buffer (schematic).
+
+| corner       | band, code600 | prc_zero_ps | beta  | CPU (s) | bbpd_flip_ps | CPU (s) |
+|--------------|---------------|-------------|-------|---------|--------------|---------|
+| sf_n40C_1v89 | 3, 717        | 523.045     | 0.514 | 634     | 2.5          | 18      |
+| fs_125C_1v71 | 4, 605        | 525.211     | 0.502 | 567     | 8.5          | 14      |
+
+| corner       | trims                          | det_align_ps | CPU (s) |
+|--------------|--------------------------------|--------------|---------|
+| sf_n40C_1v89 | -16.72, -15.85, -13.53, -13.22 | 16.72        | 128     |
+| fs_125C_1v71 | 31.07, 30.51, 29.98, 29.55     | 31.07        | 120     |
+
+fs_125C_1v71 still misses 25 ps, by 6.07 ps, where run P1 read 28.35 ps. The later zero
+added 6.7 ps and r1 at 8x took 4.0 ps off, so the stronger r1 helps fs but cannot close it.
+A larger r1 would move ss by more than fs, and ss has 6.56 ps left. sf, where ref_det runs
+early, gained from the later zero and reads 16.72 ps.

@@ -50,3 +50,6 @@ and det_align.sp at fs_125C_1v71 reads 28.35 ps, over the limit (doc/crossings.m
 **Open.** A copy that skips the receiver cannot follow it at ss and fs, and one that runs
 through it is more than 100 ps late. The margin at ss_125C_1v71 is 4.6 ps, so a move of the
 ring's zero there (beta at ss is 0.40) can take the row out.
+
+The lead was set again after the R41 ring moved the zeros, with the copy's input inverter at
+8x (doc/notes/refbuf-det-lead-r41.md).
