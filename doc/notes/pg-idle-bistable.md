@@ -33,3 +33,13 @@ um, which put trim 00 at ff_n40C_1v89 at 300.8 ps and trim 11 at ss_125C_1v71 at
 the stage was sized for, and 4.84 ps on the pulse end at ss_125C_1v71. It reads 3.14, 2.29
 and 2.66 ps at tt_025C_1v80, ff_n40C_1v89 and sf_n40C_1v89. Trim 00 at ff_n40C_1v89 is 300.1
 ps, 0.1 ps above 0.18 T. Neither is mended (doc/crossings.md, section 7).
+
+An attempt on the ss skew, not kept (run S1, schematic): the stage's inverter NMOS went from
+0.64 to 0.56 um in the PG and in the reference buffer's copy, so that p1 falls later at the
+pulse end. pg_width.sp read a skew of 2.1, 2.8, 2.06 and 9.8 ps at tt_025C_1v80,
+ss_125C_1v71, ff_n40C_1v89 and fs_125C_1v71 (the fs figure on the pulse start, which this
+device does not set), every width within 0.18 to 0.32 T (trim 00 at ff 303.3 ps, trim 11 at
+ss 503.3 ps), 249 to 305 s of CPU a corner. The later pulse end moves the pulse centre, and
+det_align.sp read 21.54 ps at ss and 17.61 ps at ff against 18.44 and 19.43 ps (119 and 118 s),
+so the change would need the detector's lead set again. sf_n40C_1v89 and tt's det_align were
+not run.
