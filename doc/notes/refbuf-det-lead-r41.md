@@ -20,10 +20,9 @@ whole PG, and the PG itself is unchanged.
 **Runs.** Every figure below is schematic, from `benches/blocks/run.sh` with one ngspice a
 deck (`set num_threads=1`, up to three side by side), and each buffer was run in a copy of
 the tree that differed from this one in tiavo_refbuf.sp alone. The decks ran as
-`benches/model.py` runs them: ring_inject.sp with prc_pts
-17, edge_map 0 and beta_codes 0, bbpd_sign.sp with rail_run 0, and det_align.sp with that
-corner's prc_zero_ps and bbpd_flip_ps. CPU time is of one core on a machine loaded with
-other work.
+`benches/model.py` runs them: ring_inject.sp with prc_pts 17, edge_map 0 and beta_codes 0,
+bbpd_sign.sp with rail_run 0, and det_align.sp with that corner's prc_zero_ps and
+bbpd_flip_ps. CPU time is of one core on a machine loaded with other work.
 
 The table gives the inputs that det_align.sp took at each corner.
 
