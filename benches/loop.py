@@ -1091,13 +1091,18 @@ def measure_run(d, run):
     moves = list(np.cumsum(ms.period_steps(ptr[n_step:k0 + len(err)])[1:]))
     n_cmp = min(N_STEP, len(e_tr), len(mod["e"]))
     if k1 != mod["k1"] or moves[:n_cmp - 1] != mod["moves"][:n_cmp - 1]:
-        raise BenchError("model and transistors do not step on the same MASH sequence: "
-                         f"first move {mod['k1']} and {k1} cycles after the step, moves "
-                         f"{mod['moves'][:n_cmp - 1]} and {moves[:n_cmp - 1]}")
-    e_mod = np.array(mod["e"][:n_cmp])
-    print(f"step_err_pct = {ms.step_err_pct(e_mod, e_tr[:n_cmp]):.1f}")
-    log("e after the mean step, transistors: " + " ".join(f"{x:+.3f}" for x in e_tr[:n_cmp]))
-    log("e after the mean step, model:       " + " ".join(f"{x:+.3f}" for x in e_mod))
+        # no comparison on different sequences: step_err_pct is left out, so its row fails,
+        # and the lock, spur, power and duty figures of this run still stand
+        log("model and transistors do not step on the same MASH sequence: first move "
+            f"{mod['k1']} and {k1} cycles after the step, moves {mod['moves'][:n_cmp - 1]} "
+            f"and {moves[:n_cmp - 1]}; step_err_pct not measured")
+        print("same_mash = 0")
+    else:
+        print("same_mash = 1")
+        e_mod = np.array(mod["e"][:n_cmp])
+        print(f"step_err_pct = {ms.step_err_pct(e_mod, e_tr[:n_cmp]):.1f}")
+        log("e after the mean step, transistors: " + " ".join(f"{x:+.3f}" for x in e_tr[:n_cmp]))
+        log("e after the mean step, model:       " + " ".join(f"{x:+.3f}" for x in e_mod))
     # phase kick of each tracking step of the DAC, from the first pulse to the integer
     # window's end (the feed-forward's step at the mean step is the step window's own)
     codes = codes_at(w, t, vdd, t_ref, k0, len(err))
