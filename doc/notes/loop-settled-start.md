@@ -44,3 +44,26 @@ cause there.
 - the bench prints `start_f_mhz` and `start_off_lsb`, the ring's frequency over the cycle
   before the first pulse and its distance from 600 MHz in fine LSBs, and `fast_step_lsb`,
   the step that the fall of `fast` gives in the third tune run.
+
+**Runs after the fix (run i1).** `benches/loop.py --tag i1` at five corners side by side,
+with the merged ring (R38, R41), PG (R31) and the refbuf before its last lead change (run
+D1), on a machine running about thirteen simulations at once (CPU times not comparable).
+Every figure is schematic; the model of the comparison ran without its phase shift (added
+after this run).
+
+| corner        | band, code | start_off_lsb | fast_step_lsb | locked | spur_dbc | power_mw | duty_pct |
+|---------------|------------|---------------|---------------|--------|----------|----------|----------|
+| tt_025C_1v80  | 3, 570     | -1.85         | -7.02         | 1      | -34.85   | 2.642    | 51.32    |
+| ss_125C_1v71  | 4, 815     | -0.85         | -9.02         | 1      | -35.27   | 2.750    | 50.83    |
+| ff_n40C_1v89  | 2, 483     | +1.37         | -7.22         | 1      | -33.91   | 2.644    | 51.51    |
+| fs_125C_1v71  | 4, 789     | -9.81         | -8.65         | 1      | -33.19   | 3.098    | 51.28    |
+| sf_n40C_1v89  | 4, 301     | -3.52         | -3.75         | 1      | -34.04   | 2.810    | 53.48    |
+
+The first pulse met the ring within 2 LSB of 600 MHz at tt, ss and ff, and within 10 LSB
+at the skewed corners; the start check and its shift are gone. The fall of `fast` itself
+moves the ring by 3.8 to 9 LSB 20 to 40 ns after it with REF running, more than
+ring_fast.sp's settled step, and the code is now taken after it. At every corner the
+model and the transistors stepped on the same MASH moves one cycle apart (the transistors'
+first move one cycle after the step, the model's two), so the bench stopped before
+step_err_pct; it now leaves that figure out and prints `same_mash = 0`. The cause is not
+separated (the logic's hand-over change of R37 entered both runs here).
