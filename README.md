@@ -74,6 +74,19 @@ not come near the 24 MHz/V needed (`doc/notes/ring-supply-sensitivity.md`), and
 cycles while +50 mV holds. The lock plot below is from run l6, the bench before the two-run
 form.
 
+**Since CI run C8.** The ring's DAC bits d6 to d9 now steer into dumps (R38), the injection
+reference follows the DAC's high bits (R41), the PG buffers q and ref_det comes from a copy of
+the whole PG (R31, R39), calibration hands its code to tracking without a jump (R37), and the
+loop bench starts from the settled ring (R32). No whole CI run has finished on this code yet,
+so the table above still holds run C4's figures. Runs by hand on it, schematic: the loop bench
+at five corners (run i1: locked = 1 at tt, ss, ff, fs_125C_1v71 and sf_n40C_1v89, spur -34.85,
+-35.27, -33.91, -33.19 and -34.04 dBc, power 2.64 to 3.10 mW, its step_err_pct not measured,
+`doc/notes/loop-settled-start.md`); det_align.sp 5.05, 18.44 and 19.43 ps at tt, ss and ff and
+31.07 ps at fs (run D1, `doc/notes/refbuf-det-lead-r41.md`); pg_idle.sp returns every PG at
+all five corners (run P1); beta 0.486, 0.461 and 0.485 at each corner's 600 MHz code and
+bias_step.sp within 1.23 LSB (`doc/notes/ring-inject-dac.md`, `doc/notes/ring-dac-carry-kick.md`).
+The plots are not yet regenerated (R36).
+
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 
 ## 2. Runs
@@ -121,7 +134,7 @@ make test      # sets up, runs the measurement tests, the logic's smoke, reset a
 
 Both commands install their pinned Python packages (`requirements.txt`) first. `bash .ci/run`
 installs what the project uses and runs `make test`. `make loop CORNER=ss_125C_1v71` runs the
-loop bench (model run and transistor run) at a corner, `make supply-step` the transistor loop
+loop bench (model run and transistor run) at a corner, `make bias-step` the bias after one-code steps at three corners, `make supply-step` the transistor loop
 through a 50 mV supply step at typical, `python3 benches/loop.py --bench model --corner C` the whole
 model bench, and `make crossings` each block's shortest deck at the four corner crossings
 (outside CI, results in `doc/crossings.md`).
