@@ -102,7 +102,8 @@ XQ2P qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.487
 
 * --- single-to-differential: p1 = NOT qd by inverter, n1 = qd by pass gate (same delay).
 * Inverter N 0.64 / P 1.28 and pass gate N 0.42 / P 1.68 (the wide PMOS carries the pulse-end
-* rise of n1): sizes set so both edges of injn and injp cross within 4 ps at every corner
+* rise of n1): sized for both edges of injn and injp to cross within 4 ps; with the q buffer
+* they read 3.14, 4.84 and 2.29 ps at tt, ss and ff, 10.11 ps at fs_125C_1v71 (pending pg_skew)
 XSAN p1 qd vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XSAP p1 qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 XTGN n1 vdd qd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
