@@ -1018,10 +1018,18 @@ def measure_run(d, run):
     if "t_en" not in run:
         raise BenchError("run.json has no release time t_en")
     events = ms.edge_events(t, ph, t0=run["t_en"] + 2e-9)
-    t_ref = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
-    # reference instants: REF edge n's pulse centre is t_ref[n]; a glitch of the buffers at
-    # power-up (before the first REF edge) is not one, and the edges must span each instant
-    t_ref = t_ref[(t_ref > run.get("t0", 2e-9)) & (t_ref < events[0][-1] - 1e-9)]
+    # reference instants: REF edge n's pulse centre is t_ref[n], REF edge n being at
+    # t0 + n T_REF. Each crossing is numbered by its time, not by its count: the detector's
+    # copy of the PG comes up high at power-up, so edge 0 shows no crossing of its own (its
+    # instant is placed a period before edge 1's; no figure reads it), and counting crossings
+    # then put every later edge one index early (run i1: the transistors' mean step seemed to
+    # move the pointer one cycle before the model's). The edges must span each instant.
+    tc = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
+    t_ref, lead = ms.ref_edges(tc[tc < events[0][-1] - 1e-9], run.get("t0", 0.0), T_REF,
+                               T_REF / 4)
+    if lead:
+        log(f"ref_det: no crossing of its own for the first {lead} REF edge(s); placed a "
+            f"period apart before the first crossing")
     # pointer of each pulse: the probe at each pulse centre
     def level(name, tt):
         return (np.interp(tt, t, w[name]) > vdd / 2).astype(int)

@@ -164,6 +164,40 @@ def diff_crossings(t, vp, vn, edge="rise", hyst=0.0, min_count=1):
     return crossings(t, vp - vn, 0.0, edge, hyst, min_count)
 
 
+def ref_edges(tc, t0, period, max_delay):
+    """Reference edge n's instant at index n, from the rising crossings tc of a buffered
+    copy of REF whose edge n is at t0 + n * period.
+
+    Edge n's crossing is the one in [t0 + n * period, t0 + n * period + max_delay). A
+    crossing before t0 is the buffers' power-up, not an edge, and is dropped. Edges before
+    the first crossing found (a copy that comes up high at power-up shows no crossing for
+    edge 0) are placed one period apart before it; returns (instants, how many were placed
+    so). A crossing outside every edge's window, two in one window or an edge missing after
+    the first raises MeasureError."""
+    tc = _finite("crossings", tc)
+    if not (period > 0 and 0 < max_delay < period):
+        raise MeasureError("ref_edges: period must be > 0 and max_delay within (0, period)")
+    tc = tc[tc >= t0]
+    if tc.size < 2:
+        raise MeasureError(f"ref_edges: {tc.size} crossings after t0, at least 2 needed")
+    if np.any(np.diff(tc) <= 0):
+        raise MeasureError("ref_edges: crossings are not in time order")
+    n = np.floor((tc - t0) / period).astype(int)
+    late = tc - (t0 + n * period) >= max_delay
+    if late.any():
+        k = int(np.argmax(late))
+        raise MeasureError(f"ref_edges: a crossing at {tc[k]:.6e} s is {max_delay:.3e} s or "
+                           f"more after edge {n[k]}")
+    if np.any(np.diff(n) == 0):
+        k = int(np.argmax(np.diff(n) == 0))
+        raise MeasureError(f"ref_edges: two crossings for edge {n[k]}")
+    if np.any(np.diff(n) != 1):
+        k = int(np.argmax(np.diff(n) != 1))
+        raise MeasureError(f"ref_edges: no crossing for edge {n[k] + 1}")
+    lead = int(n[0])
+    return np.concatenate([tc[0] - period * np.arange(lead, 0, -1), tc]), lead
+
+
 # ---------------------------------------------------------------------------- ring edges
 
 def edge_events(t, ph, hyst=0.1, min_events=16, min_gap=0.1, t0=None, t1=None):

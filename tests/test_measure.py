@@ -116,6 +116,38 @@ def test_crossings_hysteresis():
     assert tc == pytest.approx([4.0 + 0.1 / 1.1])        # the last zero crossing before +0.2 V
 
 
+def test_ref_edges_numbered_by_time():
+    T, t0, dly = 20e-9, 0.15e-9, 0.53e-9
+    full = t0 + np.arange(6) * T + dly
+    te, lead = m.ref_edges(full, t0, T, 5e-9)
+    assert lead == 0 and np.allclose(te, full, rtol=0, atol=1e-15)
+    # a copy high from power-up: its crossing comes before t0 and edge 0 has none; edge 1
+    # keeps index 1 and edge 0 is placed a period before it
+    te, lead = m.ref_edges(np.concatenate([[0.032e-9], full[1:]]), t0, T, 5e-9)
+    assert lead == 1 and te.size == 6
+    assert te[1] == full[1] and abs(te[0] - (full[1] - T)) < 1e-15
+    # two edges missing at the start
+    te, lead = m.ref_edges(full[2:], t0, T, 5e-9)
+    assert lead == 2 and abs(te[2] - full[2]) < 1e-18 and abs(te[0] - (full[2] - 2 * T)) < 1e-15
+
+
+def test_ref_edges_garbled():
+    T, t0, dly = 20e-9, 0.15e-9, 0.53e-9
+    full = t0 + np.arange(6) * T + dly
+    with pytest.raises(MeasureError, match="no crossing for edge 3"):
+        m.ref_edges(np.delete(full, 3), t0, T, 5e-9)
+    with pytest.raises(MeasureError, match="two crossings for edge 2"):
+        m.ref_edges(np.sort(np.append(full, full[2] + 1e-9)), t0, T, 5e-9)
+    with pytest.raises(MeasureError, match="after edge 4"):
+        m.ref_edges(np.append(full[:4], full[4] + 6e-9), t0, T, 5e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        m.ref_edges(np.append(full, np.nan), t0, T, 5e-9)
+    with pytest.raises(MeasureError, match="at least 2"):
+        m.ref_edges(full[:1], t0, T, 5e-9)
+    with pytest.raises(MeasureError, match="time order"):
+        m.ref_edges(full[::-1], t0, T, 5e-9)
+
+
 def test_crossings_too_few_and_nan():
     t = np.linspace(0, 1e-9, 100)
     with pytest.raises(MeasureError, match="0 rise crossings"):
