@@ -28,31 +28,31 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 
 | row | limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run | source |
 |---|---|---|---|---|---|---|
-| free-running f, band 0 code 0 | ≤ 450 MHz | 291.6 | 267.2 | 326.4 | C4 | schematic |
-| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.7 | 983.3 | C4 | schematic |
-| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.52 | 0.47 | 0.54 | C4 | schematic |
-| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C4 | schematic |
-| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 137.4 | 136.0 | 152.4 | C4 | schematic (not met) |
-| ring start from the latched state, supply ramp | oscillates | 278.5, 286.2 MHz | 257.6, 224.5 MHz | 310.3, 324.7 MHz | C4 | schematic |
-| injection strength beta | 0.4 to 0.5 (plan) | 0.501 | 0.399 | 0.498 | C4 | schematic |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 11.84 | 22.78 | 23.15 | C4 | schematic |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 12.79 | 12.03 | 15.81 | C4 | estimate (not met) |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 36.91 | 34.87 | 36.28 | C4 | model |
-| spread deviation | 0.45 to 0.55 % down | 0.4999 | 0.4999 | 0.5000 | C4 | model |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.89 | 11.90 | 11.91 | C4 | model |
-| lock from reset | ≤ 150 µs | 105.1 | 105.1 | 105.4 | C4 | model |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.19 | 0.16 | 0.17 | C4 | model |
-| logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | C4 | model and logic |
-| unknown outputs after reset | 0 | 0 | | | C4 | Icarus |
-| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C4 | schematic |
-| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | C4 | model |
-| loop: reference spur, integer mode | ≤ -30 dBc | -34.66 | -34.00 | -34.19 | C4 | schematic |
-| loop: analog power | ≤ 12 mW (typical) | 2.26 | 2.55 | 2.18 | C4 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.22 | 50.89 | 51.14 | C4 | schematic |
-| loop: largest phase kick at a tracking step | (R18) | 0.047 edge | 0.007 edge | 0.025 edge | C4 | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 8.4 | 84.5 | 48.8 | C4 | model and schematic (not met at ss, ff) |
+| free-running f, band 0 code 0 | ≤ 450 MHz | 291.4 | 267.0 | 326.2 | C9 | schematic |
+| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.6 | 983.3 | C9 | schematic |
+| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.53 | 0.50 | 0.57 | C9 | schematic |
+| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C9 | schematic |
+| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C9 | schematic (not met) |
+| ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C9 | schematic |
+| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.486 (0.471, 0.503) | 0.461 (0.437, 0.464) | 0.486 (0.476, 0.497) | C9 | schematic |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 4.80 | 12.83 | 14.72 | C9 | schematic |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 13.15 | 10.03 | 15.99 | C9 | estimate (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 35.97 | 37.28 | 36.19 | C9 | model |
+| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.5001 | 0.4999 | C9 | model |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.95 | 11.91 | C9 | model |
+| lock from reset | ≤ 150 µs | 105.1 | 105.5 | 105.1 | C9 | model |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.20 | 0.14 | 0.30 | C9 | model |
+| logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | C9 | model and logic |
+| unknown outputs after reset | 0 | 0 | | | C9 | Icarus |
+| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C9 | schematic |
+| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | C9 | model |
+| loop: reference spur, integer mode | ≤ -30 dBc | -34.88 | -35.39 | -33.80 | C9 | schematic |
+| loop: analog power | ≤ 12 mW (typical) | 2.64 | 2.74 | 2.65 | C9 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.03 | 50.69 | 51.05 | C9 | schematic |
+| loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.018 edge | 0.020 edge | C9 | schematic |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 56.5 | 26.5 | 40.4 | i1, measured again (C9 gave none: see below) | model and schematic (not met) |
 | the same, best reading (model on run b1's transistor run) | ≤ 20 % | 11.0 | 14.0 | 28.5 | x2 | model and schematic |
-| loop bench CPU time | ≤ 25 min (plan), 30 at most | 26.8 | 24.6 | 27.9 | C8 (20.7, 19.9, 21.1 in C4) | (not met at tt and ff) |
+| loop bench CPU time | ≤ 25 min (plan), 30 at most | 63.7 | 59.3 | 67.8 | C9 (26.8, 24.6, 27.9 in C8) | (not met) |
 
 The loop bench runs the specification's two-run form (CI run C4): a transistor run of the
 whole core with the logic in d_cosim, and beside it the model on the same register writes,
@@ -77,15 +77,18 @@ form.
 **Since CI run C8.** The ring's DAC bits d6 to d9 now steer into dumps (R38), the injection
 reference follows the DAC's high bits (R41), the PG buffers q and ref_det comes from a copy of
 the whole PG (R31, R39), calibration hands its code to tracking without a jump (R37), and the
-loop bench starts from the settled ring (R32). No whole CI run has finished on this code yet,
-so the table above still holds run C4's figures. Runs by hand on it, schematic: the loop bench
-at five corners (run i1: locked = 1 at tt, ss, ff, fs_125C_1v71 and sf_n40C_1v89, spur -34.85,
--35.27, -33.91, -33.19 and -34.04 dBc, power 2.64 to 3.10 mW, its step_err_pct not measured,
+loop bench starts from the settled ring (R32). The table holds CI run C9's figures on that
+code. In C9 the loop bench still counted REF's edges from ref_det's crossings; the PG copy
+comes up high at power-up, so edge 0 had none and the transistor run's cycles read one early,
+and step_err_pct was left out. The bench now numbers each crossing by its time
+(`doc/notes/loop-ref-edge-count.md`); run i1's waveforms measured again give the figures in
+the table. Runs by hand, schematic: the loop bench at fs_125C_1v71 and sf_n40C_1v89 (run i1:
+locked = 1, spur -33.19 and -34.04 dBc, power 3.10 and 2.81 mW, step_err_pct 67.9 and 22.1 %,
 `doc/notes/loop-settled-start.md`); det_align.sp 5.05, 18.44 and 19.43 ps at tt, ss and ff and
 31.07 ps at fs (run D1, `doc/notes/refbuf-det-lead-r41.md`); pg_idle.sp returns every PG at
-all five corners (run P1); beta 0.486, 0.461 and 0.485 at each corner's 600 MHz code and
-bias_step.sp within 1.23 LSB (`doc/notes/ring-inject-dac.md`, `doc/notes/ring-dac-carry-kick.md`).
-The plots are not yet regenerated (R36).
+all five corners (run P1); bias_step.sp within 1.23 LSB (`doc/notes/ring-dac-carry-kick.md`).
+C9 took 5453 s for `make test`, over CI's 45 minutes (`doc/notes/ci-runtime.md`). The plots
+are not yet regenerated (R36).
 
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 
@@ -121,6 +124,8 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | C6 | `bash .ci/run` in a fresh clone with an empty HOME, commit 49fa963 (the review's mends: the model bench's load include, the model's dump-group width, import order): exit 0, `SIGNOFF OPEN`, 1913 s for `make test`; every figure as in C4; loop_run_s 1091, 992 and 1054 s, loop_cpu_s 1299, 1182 and 1281 s at tt, ss and ff; the three faults caught | schematic, model |
 | C7 | `bash .ci/run` in a fresh clone with an empty HOME, commit c5f0b68 (C6's code with notes and README only), on a new machine of the same kind: exit 0, `SIGNOFF OPEN`, 2112 s for `make test` (spec 1294 s, faults 761 s); every figure as in C4; loop_run_s 1227, 1125 and 1255 s, loop_cpu_s 1442, 1317 and 1488 s at tt, ss and ff; the three faults caught | schematic, model |
 | C8 | `bash .ci/run` in a fresh clone with an empty HOME, commit 148286d (C7's code with the model's kick figures made required): exit 0, `SIGNOFF OPEN`, 2323 s for `make test` (spec 1458 s, faults 799 s); every figure as in C4; loop_run_s 1356, 1240 and 1411 s, loop_cpu_s 1610, 1477 and 1676 s at tt, ss and ff (over the 25-minute budget at tt and ff, within 30); the three faults caught | schematic, model |
+| C9 | `bash .ci/run` in a fresh clone with an empty HOME, commit 549a507 (R30 to R41): exit 0, `SIGNOFF OPEN`, 5453 s for `make test` (spec 3537 s, faults 1823 s); loop bench locked = 1 at tt, ss and ff, loop_run_s 3172, 2973 and 3370 s, loop_cpu_s 3821, 3560 and 4065 s; no step_err_pct (edges counted one early, mended after); model bench 2823 to 3059 s of CPU a corner; the three faults caught | schematic, model |
+| i1 | `benches/loop.py --tag i1` at tt, ss, ff, fs_125C_1v71 and sf_n40C_1v89, side by side, on the code of C9 but the refbuf before run D1; measured again (`--remeasure`) after the edge numbering's mend | schematic, model |
 
 ## 3. Commands
 

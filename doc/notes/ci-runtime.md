@@ -77,3 +77,16 @@ machine with two cores the same work would take about four times as long.
 **Run C7.** The same code (commit c5f0b68) in a fresh clone with an empty HOME on another
 machine of the same kind took 2112 s for `make test` (exit 0, `SIGNOFF OPEN`): the spec check
 1294 s and the faults 761 s, every figure as in C4.
+
+**CI run C9 (commit 549a507): the settled start and the R38/R41 ring doubled the time.**
+`bash .ci/run` in a fresh clone with an empty HOME exited 0 (`SIGNOFF OPEN`) after 5453 s for
+`make test`, against 2323 s in C8. The main phase took 3537 s: the ring bench ended after
+about 7 minutes, then the loop bench ran 2973 to 3370 s of wall time (3560 to 4065 s of CPU)
+beside the model bench (1984 to 2028 s of wall time, 2823 to 3059 s of CPU). The faults took
+1823 s, the refbuf_lead_unit fault's model bench at three corners. In the loop bench at tt
+the tune took 192 s (coarse) and 289, 337 and 374 s (its three settled runs of 110 ns), the
+transistor run 2248 s, and the model thread ring_inject.sp 258 s and ring_kick.sp 902 s; in
+the model bench ring_kick.sp took 1128 s, ring_inject.sp 680 s (its runs at codes 256 and 767
+among them), ring_model 477 s. Alone on the quiet machine ring_kick.sp took 623 s at tt, so
+CI's load inflates CPU times about 1.8 times. The ring gained 40 devices (R38 dumps, R41
+reference copies), 219 to 259. Not mended yet: the row ci_time in signoff/pending.
