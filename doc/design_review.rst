@@ -381,9 +381,11 @@ and R40 belong to the work that closes the rows and stand open.
    * - R36
      - The phase-noise and lock plots were older than the figures beside them.
      - low
-     - Both plots regenerated from the CI run that the README's table names, with their
-       generators in ``doc/plots/``.
-     - ``doc/plots/lock.py``, ``doc/plots/phase_noise_by_source.py``.
+     - The phase-noise and tuning plots regenerated from CI run C9's model bench folders,
+       the lock plot from run i1 measured again (the run the table's step_err_pct names),
+       each titled with its run, with their generators in ``doc/plots/``.
+     - ``doc/plots/lock.py``, ``doc/plots/phase_noise_by_source.py``,
+       ``doc/plots/tuning.py`` (matplotlib, outside CI). Closed.
    * - R37
      - At the end of calibration the DAC left the calibrated code for two cycles (about
        100 codes at ff) as acquisition began.

@@ -46,8 +46,7 @@ def main(name, runs):
     ax[2].set_ylabel("pointer")
     ax[2].set_xlabel("reference cycle")
     ax[0].legend(fontsize=7)
-    ax[0].set_title(f"Transistor loop with the logic in d_cosim, schematic (run {name})",
-                    fontsize=9)
+    ax[0].set_title(f"Transistor loop with the logic in d_cosim, run {name}", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "lock.png"))
 

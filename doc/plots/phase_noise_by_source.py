@@ -2,10 +2,12 @@
 # ============================================================================================
 # phase_noise_by_source.py   plot of the random-jitter budget by source
 # ============================================================================================
-"""Usage: python3 doc/plots/phase_noise_by_source.py RUN_DIR [RUN_DIR ...]
+"""Usage: python3 doc/plots/phase_noise_by_source.py RUN_NAME RUN_DIR [RUN_DIR ...]
 
 Reads phase_noise.txt and rj_budget.txt that model/rj_budget.py leaves in each run folder
-and writes doc/plots/phase_noise_by_source.png, one panel a run.
+(the model bench's rj/ folder at one corner) and writes doc/plots/phase_noise_by_source.png
+(generated; this script is its generator), one panel a folder, each titled with RUN_NAME and
+the corner, the name of the folder above rj/.
 """
 import os
 import sys
@@ -28,7 +30,7 @@ def figures(path):
     return out
 
 
-def main(runs):
+def main(name, runs):
     fig, axes = plt.subplots(1, len(runs), figsize=(4.2 * len(runs), 3.4), dpi=90,
                              squeeze=False)
     for ax, run in zip(axes[0], runs):
@@ -54,7 +56,8 @@ def main(runs):
         ax.set_ylim(-150, -60)
         ax.set_xlabel("offset from 600 MHz (Hz)")
         ax.set_ylabel("L(f) (dBc/Hz)")
-        ax.set_title(f"run {os.path.basename(os.path.normpath(run))}, beta {fig_values['beta']}",
+        corner = os.path.basename(os.path.dirname(os.path.normpath(run)))
+        ax.set_title(f"run {name}, {corner}, beta {float(fig_values['beta']):.3f}",
                      fontsize=9)
         ax.grid(True, which="both", lw=0.3)
         ax.legend(fontsize=6.5, loc="upper right")
@@ -67,6 +70,6 @@ def main(runs):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
+    if len(sys.argv) < 3:
         raise SystemExit(__doc__)
-    main(sys.argv[1:])
+    main(sys.argv[1], sys.argv[2:])

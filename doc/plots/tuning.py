@@ -2,7 +2,7 @@
 # ============================================================================
 # tuning.py : ring tuning plot, every band at each corner (doc/plots/tuning.png)
 # ============================================================================
-"""Usage: python3 doc/plots/tuning.py RUN_TT RUN_SS RUN_FF
+"""Usage: python3 doc/plots/tuning.py RUN_NAME RUN_TT RUN_SS RUN_FF
 
 Each RUN is a model-bench run folder (benches/loop.py --bench model --tag ...) whose
 blocks/ring_model/run.log holds f_b<band>_c<code>_mhz: the ring's frequency at codes 256,
@@ -35,7 +35,7 @@ def read_map(run):
     return pts
 
 
-def main(runs):
+def main(name, runs):
     fig, axes = plt.subplots(1, 3, figsize=(9, 3.2), dpi=100, sharey=True)
     for ax, corner, run in zip(axes, CORNERS, runs):
         for band, p in sorted(read_map(run).items()):
@@ -46,13 +46,13 @@ def main(runs):
         ax.set_xlabel("DAC code")
     axes[0].set_ylabel("settled ring frequency (MHz)")
     axes[-1].legend(fontsize=6, ncol=2)
-    fig.suptitle("Ring tuning with the core's load, schematic (model bench run M2, "
+    fig.suptitle(f"Ring tuning with the core's load, schematic (model bench run {name}, "
                  "ring_model.sp map)", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "tuning.png"))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         raise SystemExit(__doc__)
-    main(sys.argv[1:])
+    main(sys.argv[1], sys.argv[2:])

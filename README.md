@@ -87,10 +87,13 @@ locked = 1, spur -33.19 and -34.04 dBc, power 3.10 and 2.81 mW, step_err_pct 67.
 `doc/notes/loop-settled-start.md`); det_align.sp 5.05, 18.44 and 19.43 ps at tt, ss and ff and
 31.07 ps at fs (run D1, `doc/notes/refbuf-det-lead-r41.md`); pg_idle.sp returns every PG at
 all five corners (run P1); bias_step.sp within 1.23 LSB (`doc/notes/ring-dac-carry-kick.md`).
-C9 took 5453 s for `make test`, over CI's 45 minutes (`doc/notes/ci-runtime.md`). The plots
-are not yet regenerated (R36).
+C9 took 5453 s for `make test`, over CI's 45 minutes (`doc/notes/ci-runtime.md`). The tuning
+and phase-noise plots are from C9's model bench, the lock plot from run i1 measured again
+(schematic); each generator in `doc/plots/` takes the run's name and folders and needs
+matplotlib, which CI does not install.
 
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
+![phase noise by source](doc/plots/phase_noise_by_source.png)
 
 ## 2. Runs
 
