@@ -270,11 +270,13 @@ def kick_figures(fig, deck):
 
 
 # Decks that need no other deck's figures, longest first. They run DECK_WORKERS at a time,
-# each a single-threaded ngspice of its own; det_align.sp follows, as it takes the PRC zero.
+# each a single-threaded ngspice of its own; det_align.sp and the random-jitter budget follow
+# the others while the kick deck, the longest and needed by neither, still runs (CI run C9:
+# ring_kick.sp 1128 s of CPU at tt against 680 s for ring_inject.sp).
 FIRST_DECKS = [
+    ("ring_kick", KICK_DECK, None),
     ("ring_inject", "benches/blocks/ring_inject.sp", {"prc_pts": "17", "edge_map": "0"}),
     ("ring_model", RING_DECK, {"prc_run": "0"}),
-    ("ring_kick", KICK_DECK, None),
     ("ring_start", "benches/ring_start.sp", None),
     ("ppi_decode", "benches/blocks/ppi_decode.sp", None),
     ("bbpd_sign", "benches/blocks/bbpd_sign.sp", {"rail_run": "0"}),
@@ -285,20 +287,31 @@ FIRST_DECKS = [
 DECK_WORKERS = 3
 
 
-def measure_blocks(run_dir, hdr, net):
-    """Simulate the block decks; returns (parameters for the model, CPU seconds by deck)."""
-    cpu = {}
-    p = {}
+def measure_blocks(run_dir, hdr, net, corner, with_rj=True):
+    """Simulate the block decks and, with with_rj, the random-jitter budget; returns
+    (parameters for the model, CPU seconds by deck, rj_integer_ps or None)."""
     with ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
         jobs = {name: pool.submit(run_deck, run_dir, deck, hdr, net, params)
                 for name, deck, params in FIRST_DECKS}
-        figs = {}
+        p, cpu, figs = {}, {}, {}
         for name, _, _ in FIRST_DECKS:
-            figs[name], cpu[name] = jobs[name].result()
+            if name != "ring_kick":
+                figs[name], cpu[name] = jobs[name].result()
+        p.update(block_figures(run_dir, hdr, net, figs, cpu))
+        rj = None
+        if with_rj:
+            rj, cpu["rj_budget"] = rj_budget(run_dir, hdr, net, corner, p)
+        figs["ring_kick"], cpu["ring_kick"] = jobs["ring_kick"].result()
+    p.update(kick_figures(figs["ring_kick"], KICK_DECK))
+    return p, cpu, rj
 
+
+def block_figures(run_dir, hdr, net, figs, cpu):
+    """The model's parameters from every first deck but the kick deck, and det_align.sp run
+    on them; adds det_align's CPU seconds to cpu."""
+    p = {}
     # the ring deck without its one-transient PRC (run 3), which the model does not take
     p.update(ring_figures(figs["ring_model"], RING_DECK))
-    p.update(kick_figures(figs["ring_kick"], KICK_DECK))
 
     # The PRC of one transient reads beta near 0.23 against 0.44 to 0.47 from separate
     # settled runs (doc/notes/model-bench-cpu.md), so the PRC comes from ring_inject.sp, in
@@ -344,7 +357,7 @@ def measure_blocks(run_dir, hdr, net):
                                    deck)
     if abs(ratio - 8.0) > 0.01:
         raise BenchError(f"{deck}: divides by {ratio} at 600 MHz")
-    return p, cpu
+    return p
 
 
 # ---------------------------------------------------------------------------
@@ -528,16 +541,21 @@ def rj_budget(run_dir, hdr, net, corner, p):
     d = os.path.join(run_dir, "rj")
     os.makedirs(d, exist_ok=True)
     band, code = int(p["band600"]), int(p["code600"])
-    cpu0 = child_cpu()
-    r = subprocess.run([sys.executable, script, "--dir", d, "--header", hdr, "--netlist", net,
-                        "--corner", corner, "--band", str(band), "--code", str(code),
-                        "--beta", f"{p['beta']:.4f}"], capture_output=True, text=True)
-    cpu = child_cpu() - cpu0
-    with open(os.path.join(d, "rj_budget.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    m = re.search(r"^rj_integer_ps = ([-+0-9.eE]+)\s*$", r.stdout, re.M)
-    if r.returncode != 0 or not m:
-        log(f"model/rj_budget.py exited {r.returncode} without rj_integer_ps: "
+    # the process's own rusage (its ngspice runs included), as the kick deck runs beside it
+    logp = os.path.join(d, "rj_budget.log")
+    with open(logp, "w") as lf:
+        proc = subprocess.Popen([sys.executable, script, "--dir", d, "--header", hdr,
+                                 "--netlist", net, "--corner", corner, "--band", str(band),
+                                 "--code", str(code), "--beta", f"{p['beta']:.4f}"],
+                                stdout=lf, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    rc = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(logp) as f:
+        out = f.read()
+    m = re.search(r"^rj_integer_ps = ([-+0-9.eE]+)\s*$", out, re.M)
+    if rc != 0 or not m:
+        log(f"model/rj_budget.py exited {rc} without rj_integer_ps: "
             f"rj_integer_ps is not printed (see {d}/rj_budget.log)")
         return None, cpu
     return float(m.group(1)), cpu
@@ -546,8 +564,7 @@ def rj_budget(run_dir, hdr, net, corner, p):
 def run(run_dir, header_path, netlist_path, corner, vdd, temp, seed):
     """Block decks, fit, model run; prints and returns the model bench's figures."""
     t0 = time.time()
-    p, cpu = measure_blocks(run_dir, header_path, netlist_path)
-    rj, cpu["rj_budget"] = rj_budget(run_dir, header_path, netlist_path, corner, p)
+    p, cpu, rj = measure_blocks(run_dir, header_path, netlist_path, corner)
     if rj is None:
         # jitter_spread_ps would then carry an assumed random jitter, not this run's budget
         raise BenchError("model/rj_budget.py gave no rj_integer_ps: the spread jitter "
@@ -677,7 +694,7 @@ def main():
         REUSE = args.reuse
         d, hdr, net, vdd, temp = setup(args.corner, wipe=not args.reuse)
         cpu0 = child_cpu()
-        p, _ = measure_blocks(d, hdr, net)
+        p, _, _ = measure_blocks(d, hdr, net, args.corner, with_rj=False)
         source = (f"written by benches/model.py --params-only{' --reuse' if args.reuse else ''}"
                   f" from its block decks at {args.corner} (run folder "
                   f"build/model/{args.corner}, {time.strftime('%Y-%m-%d %H:%M')}), schematic")

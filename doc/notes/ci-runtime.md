@@ -90,3 +90,15 @@ the model bench ring_kick.sp took 1128 s, ring_inject.sp 680 s (its runs at code
 among them), ring_model 477 s. Alone on the quiet machine ring_kick.sp took 623 s at tt, so
 CI's load inflates CPU times about 1.8 times. The ring gained 40 devices (R38 dumps, R41
 reference copies), 219 to 259. Not mended yet: the row ci_time in signoff/pending.
+
+**After C9.** Two changes that leave every figure as it was:
+- The model bench runs det_align.sp and the random-jitter budget while the kick deck, which
+  neither needs, still runs (it had waited for it); ring_kick.sp now starts first. Run m9
+  (`benches/loop.py --bench model --tag m9` at tt, alone on the machine): 761 s of wall time
+  for 2035 s of CPU (ring_kick.sp 718 s, ring_inject.sp 559 s, rj_budget 107 s), every figure
+  as in C9's model bench at tt but jitter_spread_ps 35.57 against 35.97 and track_bw 0.231
+  against 0.197 (the model's own random draws under the same seed; its rows are met either
+  way). That run printed the budget's CPU as 831 s: it was taken from the bench's finished
+  children, the kick deck among them; it is now the budget's own process's.
+- signoff/tiavo.toml lists the loop and model benches before the ring bench, so that they
+  start first.
