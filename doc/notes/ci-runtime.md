@@ -97,8 +97,8 @@ reference copies), 219 to 259. Not mended yet: the row ci_time in signoff/pendin
   (`benches/loop.py --bench model --tag m9` at tt, alone on the machine): 761 s of wall time
   for 2035 s of CPU (ring_kick.sp 718 s, ring_inject.sp 559 s, rj_budget 107 s), every figure
   as in C9's model bench at tt but jitter_spread_ps 35.57 against 35.97 and track_bw 0.231
-  against 0.197 (the model's own random draws under the same seed; its rows are met either
-  way). That run printed the budget's CPU as 831 s: it was taken from the bench's finished
+  against 0.197 (not separated: the hand run takes the bench's own corner header, signoff
+  its own; both rows are met either way). That run printed the budget's CPU as 831 s: it was taken from the bench's finished
   children, the kick deck among them; it is now the budget's own process's.
 - signoff/tiavo.toml lists the loop and model benches before the ring bench, so that they
   start first.
