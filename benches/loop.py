@@ -82,6 +82,8 @@ MSTEP = -0.48                # the mean step held after the integer window
 MSTEP_CODE = int(round(MSTEP * 4096))
 BANDS = 8
 BAND_CODE = 256              # the band is chosen with the DAC here, as the SAR does
+BAND_CODES = 512             # codes of leg current in one band step
+CODE_LO, CODE_HI = 256, 767  # the DAC's middle half, where calibration leaves the code
 
 # cycle plan (reference cycles from the first REF rising edge). The transistor run is the
 # short one of the specification's two-run form: its windows are cut to fit the bench's
@@ -473,14 +475,22 @@ def choose_code(d, hdr, net, vdd):
         raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
     k_hz = (fb - fa) / (cb - ca)
     cc = int(round(ca + (F_TARGET - fa) / k_hz))
+    b_pair = b
+    # The coarse reads run fast after each band step, so the pair can land outside the
+    # DAC's middle half (ss_125C_1v71: band 4, code 815). One band carries the leg current
+    # of 512 codes, so the third run moves to the neighbouring band there, as the SAR would.
+    if cc > CODE_HI and b + 1 < BANDS:
+        b, cc = b + 1, cc - BAND_CODES
+    elif cc < CODE_LO and b > 0:
+        b, cc = b - 1, cc + BAND_CODES
     if not 0 <= cc <= 1023:
         raise BenchError(f"tune: band {b} does not reach 600 MHz (code {cc})")
     fc, fc_low = fine_read(d, hdr, net, vdd, b, cc, "fine_c", True)
     code = int(round(cc + (F_TARGET - fc_low) / k_hz))
     if not 0 <= code <= 1023:
         raise BenchError(f"tune: band {b} does not reach 600 MHz (code {code})")
-    readings = {"coarse": [(bb, c, f) for bb, c, f in res], "fine": [(b, ca, fa), (b, cb, fb)],
-                "third": (b, cc, fc, fc_low)}
+    readings = {"coarse": [(bb, c, f) for bb, c, f in res],
+                "fine": [(b_pair, ca, fa), (b_pair, cb, fb)], "third": (b, cc, fc, fc_low)}
     f_code = fc_low + (code - cc) * k_hz
     return b, code, k_hz, f_code, readings
 

@@ -357,9 +357,11 @@ and R40 belong to the work that closes the rows and stand open.
      - high
      - The tune reads the ring settled (110 ns after its start), a third run reads it at
        the chosen code with REF running and after ``fast`` falls; the loop releases the ring
-       at edge 6 and lets ``fast`` fall at edge 18; the start check is gone.
+       at edge 6 and lets ``fast`` fall at edge 18; the start check is gone. When the
+       fine pair's code falls outside 256 to 767 the third run moves one band (512 codes).
      - Loop bench ``start_off_lsb`` and ``fast_step_lsb`` at every corner, and runs at
-       fs_125C_1v71 and sf_n40C_1v89 outside CI (``doc/notes/loop-settled-start.md``).
+       fs_125C_1v71 and sf_n40C_1v89 outside CI (``doc/notes/loop-settled-start.md``);
+       run b1 at ss and fs: band 5, codes 303 and 277, both locked.
    * - R33
      - The ring bench and the loop's tune put 600 MHz 65 to 87 codes apart at tt.
      - medium
