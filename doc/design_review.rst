@@ -73,7 +73,12 @@ The table lists the faults found before any circuit was drawn.
      - At m = 0 clear both accumulators and the dither, force i = 0, walk to a valid edge;
        on a loss restore the code saved at m = 0.
      - ``rtl/tiavo_profile.sv``, ``rtl/tiavo_seq.sv``; model assertion; logic bench
-       ``spread_on_off`` and ``loss_recovery``. Closed.
+       ``spread_on_off`` and ``loss_recovery``. The restore and the feed-forward term's fall
+       to zero land on the DAC with ``bias_fast`` high, which falls once the restored code is
+       on the DAC; logic bench ``slip_spread`` and ``slip_spread_moved`` (a restore that moves
+       the DAC by 26 codes) under the DAC-jump assertion, which counts every load of the
+       tracking code and every feed-forward step above one REF cycle's profile change
+       (``doc/notes/rtl-spread-restore.md``). Closed.
    * - R7
      - The ring latches at power-up; a dead ring reads as unreachable.
      - high

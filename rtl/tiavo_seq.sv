@@ -11,6 +11,9 @@
 // until dac_track carries the loaded code, with the DAC on the calibration's final code
 // meanwhile. bias_fast falls on entry to ACQ. A DAC step with the filter in use would kick
 // the filtered bias for as long as the filter takes to settle (R37).
+// A loss in spread restores the code saved at m = 0 and the profile's halt drops the
+// feed-forward term to zero, both in one DAC step. The bypass is raised with the load and
+// held for three cycles, so it falls only once the DAC carries the restored code.
 module tiavo_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -58,7 +61,7 @@ module tiavo_seq (
   logic [11:0] hold;
   logic [4:0]  track_wins;
   logic        in_lock, lost, fail_attempt;
-  logic [1:0]  handover;
+  logic [1:0]  handover, restore;
 
   assign in_lock      = (state == S_LOCKED) || (state == S_STOP);
   assign lost         = in_lock && loss;
@@ -68,6 +71,7 @@ module tiavo_seq (
     if (!rst_n) begin
       state <= S_BIAS; timer <= '0; restart <= 1'b0; acq_drop <= 1'b0; lost_once <= 1'b0;
       cal_again <= 1'b0; prof_was <= 1'b0; hold <= '0; track_wins <= '0; handover <= '0;
+      restore <= '0;
       cal_start <= 1'b0; load <= 1'b0; load_src <= '0; n_fallback <= 1'b0; loss_inc <= 1'b0;
       cal_fail_flag <= 1'b0; ring_dead_flag <= 1'b0; prof_halt <= 1'b0; cal_abort <= 1'b0;
     end else begin
@@ -79,9 +83,10 @@ module tiavo_seq (
       prof_halt  <= 1'b0;
       acq_drop   <= 1'b0;
       prof_was   <= prof_active;
+      if (restore != 2'd0) restore <= restore + 2'd1;
 
       if (!auto_on) begin
-        state <= S_IDLE; cal_abort <= 1'b1; prof_halt <= 1'b1; handover <= '0;
+        state <= S_IDLE; cal_abort <= 1'b1; prof_halt <= 1'b1; handover <= '0; restore <= '0;
       end else if (state == S_IDLE) begin
         state <= S_BIAS; timer <= '0; restart <= 1'b0;
         cal_fail_flag <= 1'b0; ring_dead_flag <= 1'b0; lost_once <= 1'b0;
@@ -93,7 +98,7 @@ module tiavo_seq (
         loss_inc  <= lost;
         prof_halt <= 1'b1;
         if (lost && prof_active) begin
-          load <= 1'b1; load_src <= 2'd2;
+          load <= 1'b1; load_src <= 2'd2; restore <= 2'd1;
         end
         lost_once <= 1'b1;
         hold      <= '0;
@@ -174,7 +179,7 @@ module tiavo_seq (
   // outputs
   assign ring_en   = !(state == S_BIAS && restart && timer < 16'd16);
   assign cal_hold  = (state == S_CAL);
-  assign bias_fast = (state == S_BIAS) || (state == S_CAL);
+  assign bias_fast = (state == S_BIAS) || (state == S_CAL) || (restore != 2'd0);
   assign inj       = (state == S_ACQ) || (state == S_TRACK) || in_lock;
   assign acq       = inj && !acq_drop;
   assign track     = (state == S_TRACK) || in_lock;

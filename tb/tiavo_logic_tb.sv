@@ -80,39 +80,72 @@ module tiavo_logic_tb;
   // With bias_fast low the DAC may move only as the tracking path moves it: its new value is
   // that of dac_track, its old value was dac_track's before, and the tracking code behind
   // them changed by tracking steps only (a REF edge with step_up or step_down and no load).
-  // A change of the feed-forward term round(m * K_ff) is a feed-forward step. A load of the
-  // tracking code that changes it, and a move onto or off the tracking path, count as jumps.
+  // A change of the feed-forward term round(m * K_ff) by at most ff_max codes is a
+  // feed-forward step. A larger change of the term, a move onto or off the tracking path,
+  // and the arrival of any load of the tracking code on the DAC count as jumps. A load counts
+  // even when it leaves the code where it was, and even when the DAC does not move.
   int  dac_jumps = 0, jumps0;
   bit  code_jump = 0, track_jump = 0;
   int  dac_last = -1, track_last = -1;
+  int  ff_now = 0, ff_last = 0;
 
-  // Read before the flops update: a load on this edge reaches dac_track on the next one.
+  // Largest feed-forward step. |m| moves by at most dm a cycle (2^-20 edge), on the steps
+  // onto the top of the triangle and back to zero: dm = DEPTH * 256 - (PERIOD / 2 - 1) *
+  // slope, slope = DEPTH * 512 / PERIOD truncated. The term takes m in 2^-16 edge and K_ff
+  // with 4 fraction bits, and the LMS trim moves K_ff by at most one a cycle, so before
+  // rounding it moves by at most (ceil(dm / 16) * K_ff + DEPTH * 16) / 2^20 codes, and
+  // rounding adds one code.
+  function automatic int ff_max();
+    longint depth, period, slope, dm, kff;
+    depth = longint'(u_model.u_ctrl.depth);
+    period = longint'(u_model.u_ctrl.period);
+    kff = longint'(u_model.u_ctrl.u_track.kff);
+    slope = depth * 512 / period;
+    dm = depth * 256 - (period / 2 - 1) * slope;
+    return int'(((dm + 15) / 16 * kff + depth * 16) >> 20) + 1;
+  endfunction
+
+  // Read before the flops update: a load on this edge reaches dac_track on the next one, and
+  // the term read here is the one dac_track takes on this edge.
   always @(posedge ref_clk) begin
     track_jump = code_jump;
-    code_jump = u_model.u_ctrl.u_track.load &&
-                (u_model.u_ctrl.u_track.load_code != u_model.u_ctrl.u_track.track_code);
+    code_jump = u_model.u_ctrl.u_track.load;
+    ff_last = ff_now;
+    ff_now = u_model.u_ctrl.u_track.ff ? int'(u_model.u_ctrl.u_track.ffc) : 0;
   end
 
   always @(negedge ref_clk) begin
-    int dac_now, track_now;
+    int dac_now, track_now, ff_step;
     #1;
     dac_now = int'(u_model.u_ctrl.dac);
     track_now = int'(u_model.u_ctrl.dac_track);
+    ff_step = (ff_now > ff_last) ? ff_now - ff_last : ff_last - ff_now;
     if (!rst_n) begin
       dac_last = -1;
     end else begin
-      if (dac_last >= 0 && dac_now != dac_last && !u_model.bias_fast &&
-          (dac_now != track_now || dac_last != track_last || track_jump)) begin
+      if (dac_last >= 0 && !u_model.bias_fast &&
+          (track_jump || (dac_now != dac_last &&
+           (dac_now != track_now || dac_last != track_last || ff_step > ff_max())))) begin
         dac_jumps++;
         if (dac_jumps <= 20)
-          $display("  DAC JUMP %0s %.1f ns: %0d -> %0d, dac_track %0d -> %0d%0s", case_name,
-                   $realtime, dac_last, dac_now, track_last, track_now,
-                   track_jump ? " loaded" : "");
+          $display("  DAC JUMP %0s %.1f ns: %0d -> %0d, dac_track %0d -> %0d, ff %0d -> %0d%0s",
+                   case_name, $realtime, dac_last, dac_now, track_last, track_now, ff_last,
+                   ff_now, track_jump ? " loaded" : "");
       end
       dac_last = dac_now;
       track_last = track_now;
     end
   end
+
+  // restores of the code saved at m = 0, and the code each one replaced
+  int restores = 0, restore_from = -1, restore_to = -1;
+
+  always @(posedge ref_clk)
+    if (u_model.u_ctrl.load && u_model.u_ctrl.load_src == 2'd2) begin
+      restores++;
+      restore_from = int'(u_model.u_ctrl.track_code);
+      restore_to = int'(u_model.u_ctrl.load_code);
+    end
 
   // power-on and reset release with one parameter set
   task automatic start(input string name, input string params, input int seed);
@@ -296,6 +329,59 @@ module tiavo_logic_tb;
     finish_case();
   endtask
 
+  // slips in spread after a drift inside the hold range has moved the tracking code away
+  // from the code saved at the last m = 0, so the restore moves the DAC
+  task automatic case_slip_moved();
+    int waited, loss0, loss1, fell, restores0, saved, moved;
+    start("slip_spread_moved", "model_tt.txt", 24);
+    cold_lock(12, waited);
+    wr(CTRL, CTRL_AUTO | SPREAD_ON);
+    cycles(1600);
+    rd(LOSS, loss0);
+    restores0 = restores;
+
+    // drift from the next m = 0
+    waited = 0;
+    while (!u_model.u_ctrl.prof_zero && waited < 1700) begin
+      cycles(1);
+      waited++;
+    end
+    check(u_model.u_ctrl.prof_zero, "no m = 0 within one spread period");
+    cycles(1);
+    saved = int'(u_model.u_ctrl.saved_code);
+    drift_mhz = 0.25 * u_model.u_ring.prc_peak() / 0.16;
+    cycles(600);
+    moved = int'(u_model.u_ctrl.track_code) - saved;
+    check(locked, "lock lost by a drift of a quarter of the hold range");
+    check(moved >= 4 || moved <= -4,
+          $sformatf("tracking code moved by %0d codes from %0d", moved, saved));
+    $display("  slip_spread_moved: tracking code %0d -> %0d by a %.2f MHz drift", saved,
+             saved + moved, drift_mhz);
+
+    // slips, before the next m = 0
+    drift_mhz = 2.0 * u_model.u_ring.prc_peak() / 0.16;
+    fell = 0;
+    for (int k = 0; k < 200; k++) begin
+      cycles(1);
+      if (!locked) fell = 1;
+    end
+    drift_mhz = 0.0;
+    for (int k = 0; k < 700 && !fell; k++) begin
+      cycles(1);
+      if (!locked) fell = 1;
+    end
+    check(fell != 0, "locked held through the slips");
+    check(restores == restores0 + 1, $sformatf("%0d restores", restores - restores0));
+    check(restore_to == saved && restore_from != restore_to,
+          $sformatf("restore %0d -> %0d, %0d saved at m = 0", restore_from, restore_to, saved));
+    $display("  slip_spread_moved: restore %0d -> %0d", restore_from, restore_to);
+    wait_lock(3 * LOCK_CYCLES, waited);
+    check(waited >= 0, "no lock again after the slips");
+    rd(LOSS, loss1);
+    check(loss1 > loss0, $sformatf("LOSS %0d -> %0d", loss0, loss1));
+    finish_case();
+  endtask
+
   // spread on, then off: the stop sequence ends on a detector-valid edge with i = 0 (R6)
   task automatic case_spread_on_off();
     int waited, st, ptr_det, seen_off;
@@ -460,6 +546,7 @@ module tiavo_logic_tb;
     case_supply_step();
     case_ppi_bubbles();
     case_manual();
+    case_slip_moved();
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish;

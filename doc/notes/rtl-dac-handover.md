@@ -43,7 +43,8 @@ step_down and no load. A change of the feed-forward term round(m K_ff) is a feed
 step, which includes its fall to zero when a loss halts the profile. Each other move is
 counted as a jump, and a case with a jump fails. A restore of the code saved at m = 0 after
 a loss in spread counts as a jump when it changes the code. In slip_spread it did not
-(473 to 473).
+(473 to 473). The check was tightened later, with the restore itself
+(doc/notes/rtl-spread-restore.md).
 
 The bench was run three times (`make -C model logic`, Verilator, 2.2 to 3.0 s of CPU for the
 17 cases after a build of about one minute).
