@@ -228,8 +228,9 @@ The table lists the faults found in the first loop on transistors.
      - Loop bench ``loop_run_s``: 2984, 2815 and 3243 s at tt, ss and ff with three corners
        side by side (run l8); ``loop_cpu_s`` 1241, 1191 and 1268 s in CI run C4, whose
        ``make test`` took 1850 s, and 1610, 1477 and 1676 s in CI run C8 (2323 s), the same
-       work on a busier machine: within 30 minutes a corner, over 25 at tt and ff. Open
-       (``loop_runtime``).
+       work on a busier machine: within 30 minutes a corner, over 25 at tt and ff. With the
+       settled start of R32, 3709, 3417 and 3997 s in CI run C10 (4930 s), over 30. Open
+       (``loop_runtime``, ``ci_time``; ``doc/notes/ci-runtime.md``).
    * - R21
      - The README's commands do not set up a fresh machine.
      - medium
@@ -310,8 +311,8 @@ The table lists the faults found in the revision.
        values (``FIXED_PARAMS``), and the code steps' bias share comes from ``ring_kick.sp``
        at the loop's code. The comparison runs beside the transistor run. Loop bench
        ``loop_cpu_s``: 1241, 1191 and 1268 s of CPU at tt, ss and ff (CI run C4), within
-       25 minutes a corner; 1610, 1477 and 1676 s in CI run C8, over 25 at tt and ff. Open
-       (``loop_runtime``).
+       25 minutes a corner; 1610, 1477 and 1676 s in CI run C8, over 25 at tt and ff; 3709,
+       3417 and 3997 s in CI run C10. Open (``loop_runtime``).
    * - R26
      - The spur budget was summed wrongly.
      - medium
@@ -366,7 +367,7 @@ and R40 belong to the work that closes the rows and stand open.
        fine pair's code falls outside 256 to 767 the third run moves one band (512 codes).
      - Loop bench ``start_off_lsb`` and ``fast_step_lsb`` at every corner, and runs at
        fs_125C_1v71 and sf_n40C_1v89 outside CI (``doc/notes/loop-settled-start.md``);
-       run b1 at ss and fs: band 5, codes 303 and 277, both locked.
+       run n1 at ss and fs: band 5, codes 303 and 277, both locked.
    * - R33
      - The ring bench and the loop's tune put 600 MHz 65 to 87 codes apart at tt.
      - medium

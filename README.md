@@ -28,31 +28,31 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 
 | row | limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run | source |
 |---|---|---|---|---|---|---|
-| free-running f, band 0 code 0 | ≤ 450 MHz | 291.4 | 267.0 | 326.2 | C9 | schematic |
-| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.6 | 983.3 | C9 | schematic |
-| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.53 | 0.50 | 0.57 | C9 | schematic |
-| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C9 | schematic |
-| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C9 | schematic (not met) |
-| ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C9 | schematic |
-| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.486 (0.471, 0.503) | 0.461 (0.437, 0.464) | 0.486 (0.476, 0.497) | C9 | schematic |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 4.80 | 12.83 | 14.72 | C9 | schematic |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 13.15 | 10.03 | 15.99 | C9 | estimate (not met) |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 35.97 | 37.28 | 36.19 | C9 | model |
-| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.5001 | 0.4999 | C9 | model |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.95 | 11.91 | C9 | model |
-| lock from reset | ≤ 150 µs | 105.1 | 105.5 | 105.1 | C9 | model |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.20 | 0.14 | 0.30 | C9 | model |
-| logic bench | 0 failures, ≥ 8 cases | 1 of 17 fails (supply_step) | | | C9 | model and logic |
-| unknown outputs after reset | 0 | 0 | | | C9 | Icarus |
-| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C9 | schematic |
-| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | C9 | model |
-| loop: reference spur, integer mode | ≤ -30 dBc | -34.88 | -35.39 | -33.80 | C9 | schematic |
-| loop: analog power | ≤ 12 mW (typical) | 2.64 | 2.74 | 2.65 | C9 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.03 | 50.69 | 51.05 | C9 | schematic |
-| loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.018 edge | 0.020 edge | C9 | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 56.5 | 26.5 | 40.4 | i1, measured again (C9 gave none: see below) | model and schematic (not met) |
-| the same, best reading (model on run b1's transistor run) | ≤ 20 % | 11.0 | 14.0 | 28.5 | x2 | model and schematic |
-| loop bench CPU time | ≤ 25 min (plan), 30 at most | 63.7 | 59.3 | 67.8 | C9 (26.8, 24.6, 27.9 in C8) | (not met) |
+| free-running f, band 0 code 0 | ≤ 450 MHz | 291.4 | 267.0 | 326.2 | C10 | schematic |
+| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.6 | 983.3 | C10 | schematic |
+| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.53 | 0.50 | 0.57 | C10 | schematic |
+| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C10 | schematic |
+| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C10 | schematic (not met) |
+| ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C10 | schematic |
+| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.486 (0.471, 0.503) | 0.461 (0.437, 0.464) | 0.486 (0.476, 0.497) | C10 | schematic |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 4.80 | 12.83 | 14.72 | C10 | schematic |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 13.15 | 10.03 | 15.99 | C10 | estimate (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 35.97 | 37.28 | 36.19 | C10 | model |
+| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.5001 | 0.4999 | C10 | model |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.95 | 11.91 | C10 | model |
+| lock from reset | ≤ 150 µs | 105.1 | 105.5 | 105.1 | C10 | model |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.20 | 0.14 | 0.30 | C10 | model |
+| logic bench | 0 failures, ≥ 8 cases | 1 of 18 fails (supply_step) | | | C10 | model and logic |
+| unknown outputs after reset | 0 | 0 | | | C10 | Icarus |
+| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C10 | schematic |
+| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | C10 | model |
+| loop: reference spur, integer mode | ≤ -30 dBc | -34.88 | -35.31 | -33.80 | C10 | schematic |
+| loop: analog power | ≤ 12 mW (typical) | 2.64 | 3.20 | 2.65 | C10 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.03 | 50.68 | 51.05 | C10 | schematic |
+| loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.020 edge | 0.020 edge | C10 | schematic |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 21.9 | 39.9 | 10.9 | C10 | model and schematic (not met at tt and ss) |
+| the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff) | model and schematic |
+| loop bench CPU time | ≤ 25 min (plan), 30 at most | 61.8 | 57.0 | 66.6 | C10 (26.8, 24.6, 27.9 in C8) | (not met) |
 
 The loop bench runs the specification's two-run form (CI run C4): a transistor run of the
 whole core with the logic in d_cosim, and beside it the model on the same register writes,
@@ -62,13 +62,14 @@ the filtered bias's share of a code step from `ring_kick.sp`, both at the loop's
 corner. The transistor run sets REF's phase once in the run so that the ring meets its first
 pulse half an edge early on the detector's edge (`doc/notes/loop-ref-align.md`); the bias
 filter is in use from three periods before the first pulse. On the mean step the model and the
-transistors agree at tt and differ by more than the 20 % allowed at ss and ff after three
-attempts (`doc/notes/agreement-step.md`): with `fast` low a code step moves the filtered bias
-for close to a microsecond, against the step inside a 64-code group and with it across a
-carry, and the model now carries that share, but where the step stays inside a group at ss
-and ff it still runs 0.1 to 0.2 edge ahead of the transistors. The random-jitter estimate
-misses its limit at every corner (three attempts in `doc/notes/rj-bias-noise.md`). The ring
-moves 136 to 152 MHz/V with its supply, so a 50 mV step slips it; three cascode attempts did
+transistors agree at ff (10.9 %) and differ by more than the 20 % allowed at tt (21.9 %) and
+ss (39.9 %) in C10, after three attempts (`doc/notes/agreement-step.md`): with `fast` low a
+code step moves the filtered bias for close to a microsecond, against the step inside a
+64-code group and with it across a carry, and the model now carries that share, but where
+the step stays inside a group it still runs 0.1 to 0.2 edge ahead of the transistors. The
+random-jitter estimate misses its limit at every corner (three attempts in
+`doc/notes/rj-bias-noise.md`). The ring moves 138 to 164 MHz/V with its supply, so a 50 mV
+step slips it; three cascode attempts did
 not come near the 24 MHz/V needed (`doc/notes/ring-supply-sensitivity.md`), and
 `make supply-step` on transistors at typical shows -50 mV slipping one ring period in 14
 cycles while +50 mV holds. The lock plot below is from run l6, the bench before the two-run
@@ -77,20 +78,23 @@ form.
 **Since CI run C8.** The ring's DAC bits d6 to d9 now steer into dumps (R38), the injection
 reference follows the DAC's high bits (R41), the PG buffers q and ref_det comes from a copy of
 the whole PG (R31, R39), calibration hands its code to tracking without a jump (R37), and the
-loop bench starts from the settled ring (R32). The table holds CI run C9's figures on that
-code. In C9 the loop bench still counted REF's edges from ref_det's crossings; the PG copy
-comes up high at power-up, so edge 0 had none and the transistor run's cycles read one early,
-and step_err_pct was left out. The bench now numbers each crossing by its time
-(`doc/notes/loop-ref-edge-count.md`); run i1's waveforms measured again give the figures in
-the table. Runs by hand, schematic: the loop bench at fs_125C_1v71 and sf_n40C_1v89 (run i1:
-locked = 1, spur -33.19 and -34.04 dBc, power 3.10 and 2.81 mW, step_err_pct 67.9 and 22.1 %,
-`doc/notes/loop-settled-start.md`); det_align.sp 5.05, 18.44 and 19.43 ps at tt, ss and ff and
-31.07 ps at fs (run D1, `doc/notes/refbuf-det-lead-r41.md`); pg_idle.sp returns every PG at
-all five corners (run P1); bias_step.sp within 1.23 LSB (`doc/notes/ring-dac-carry-kick.md`).
-C9 took 5453 s for `make test`, over CI's 45 minutes (`doc/notes/ci-runtime.md`). The tuning
-and phase-noise plots are from C9's model bench, the lock plot from run i1 measured again
-(schematic); each generator in `doc/plots/` takes the run's name and folders and needs
-matplotlib, which CI does not install.
+loop bench starts from the settled ring (R32). The loop bench numbers REF's edges by their
+time (`doc/notes/loop-ref-edge-count.md`), and its tune moves one band when the code would
+fall outside 256 to 767 (ss now runs at band 5, code 316, where it ran at band 4, code 815,
+with 0.46 mW more analog power; `doc/notes/loop-settled-start.md`). After a loss in spread the
+sequencer holds `fast` high over the restore of the saved code (`doc/notes/rtl-spread-restore.md`),
+and the logic bench has an 18th case for it. The table holds CI run C10's figures on that
+code. Runs by hand, schematic: the loop bench at fs_125C_1v71 and sf_n40C_1v89 (run i1,
+measured again: locked = 1, spur -33.19 and -34.04 dBc, power 3.10 and 2.81 mW, step_err_pct
+67.9 and 22.1 %; run n1 at fs with the band move: band 5, code 277, locked = 1, spur
+-33.16 dBc, 3.63 mW, step_err_pct 88.4 %); det_align.sp 5.05, 18.44 and 19.43 ps at tt, ss
+and ff and 31.07 ps at fs (run D1, `doc/notes/refbuf-det-lead-r41.md`); pg_idle.sp returns
+every PG at all five corners (run P1); bias_step.sp within 1.23 LSB
+(`doc/notes/ring-dac-carry-kick.md`). C10 took 4930 s for `make test`, over CI's 45 minutes,
+which the loop bench's own path cannot meet with its present runs (`doc/notes/ci-runtime.md`).
+The tuning and phase-noise plots are from C9's model bench (whose figures C10 repeats), the
+lock plot from run i1 measured again (schematic); each generator in `doc/plots/` takes the
+run's name and folders and needs matplotlib, which CI does not install.
 
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 ![phase noise by source](doc/plots/phase_noise_by_source.png)
@@ -129,6 +133,8 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | C8 | `bash .ci/run` in a fresh clone with an empty HOME, commit 148286d (C7's code with the model's kick figures made required): exit 0, `SIGNOFF OPEN`, 2323 s for `make test` (spec 1458 s, faults 799 s); every figure as in C4; loop_run_s 1356, 1240 and 1411 s, loop_cpu_s 1610, 1477 and 1676 s at tt, ss and ff (over the 25-minute budget at tt and ff, within 30); the three faults caught | schematic, model |
 | C9 | `bash .ci/run` in a fresh clone with an empty HOME, commit 549a507 (R30 to R41): exit 0, `SIGNOFF OPEN`, 5453 s for `make test` (spec 3537 s, faults 1823 s); loop bench locked = 1 at tt, ss and ff, loop_run_s 3172, 2973 and 3370 s, loop_cpu_s 3821, 3560 and 4065 s; no step_err_pct (edges counted one early, mended after); model bench 2823 to 3059 s of CPU a corner; the three faults caught | schematic, model |
 | i1 | `benches/loop.py --tag i1` at tt, ss, ff, fs_125C_1v71 and sf_n40C_1v89, side by side, on the code of C9 but the refbuf before run D1; measured again (`--remeasure`) after the edge numbering's mend | schematic, model |
+| n1 | `benches/loop.py` at ss_125C_1v71 and fs_125C_1v71, side by side, with the tune's band move (run folders `*_b1`): band 5, codes 303 and 277, locked = 1, spur -35.14 and -33.16 dBc, power 3.21 and 3.63 mW, step_err_pct 28.3 and 88.4 %, 2815 and 2802 s of CPU (`doc/notes/loop-settled-start.md`) | schematic, model |
+| C10 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3522b6e (run n1's band move, the sequencer's bypass over the restore after a loss in spread): exit 0, `SIGNOFF OPEN`, 4930 s for `make test` (spec 3442 s, faults 1398 s); loop bench locked = 1 at tt, ss and ff, step_err_pct 21.9, 39.9 and 10.9 %, loop_run_s 3086, 2847 and 3316 s, loop_cpu_s 3709, 3417 and 3997 s; model bench 1645 to 1670 s of wall time a corner; the three faults caught | schematic, model |
 
 ## 3. Commands
 

@@ -102,3 +102,34 @@ reference copies), 219 to 259. Not mended yet: the row ci_time in signoff/pendin
   children, the kick deck among them; it is now the budget's own process's.
 - signoff/tiavo.toml lists the loop and model benches before the ring bench, so that they
   start first.
+
+**CI run C10 (commit 3522b6e): the reordering and the model bench's overlap.** `bash .ci/run`
+in a fresh clone with an empty HOME exited 0 (`SIGNOFF OPEN`) after 4930 s for
+`make test`: the spec check 3442 s and the faults 1398 s (1823 s in C9). The model bench took 1645 to
+1670 s of wall time a corner (about 2000 s in C9). The loop bench took 2847, 3086 and 3316 s
+of wall time at ss, tt and ff (3417, 3709 and 3997 s of CPU). Its tune took 256 to 303 s for
+each fine pair and 321 to 339 s for the third run, and its transistor run 2079 to 2494 s.
+The loop bench sets the spec check's length, so starting it first gained under two minutes.
+
+**What the benches cost on a quiet machine.** Eight copies of one 30 ns tune deck, started
+together on this 8-core machine, took 71 to 79 s of CPU each against 50 to 54 s with two at once, so
+eight busy cores do the work of about 5.5 idle ones. With about fifteen runs at once, as in
+the spec check, a deck took 1.7 to 2 times its quiet CPU time (the loop's transistor run:
+1333 to 1386 s in run n1, two corners side by side, against 2079 to 2494 s in C10). Run n1
+also gives the loop bench alone: 1804 to 1846 s of wall time a corner, of which the tune's
+three runs in sequence are about 450 s and the transistor run about 1350 s. The faults rerun
+the model bench at three corners, whose longest path alone is about 760 s (run m9).
+
+**Analysis.** Even with a core for every run and nothing else on the machine, `make test`
+needs the loop bench's own path (about 1800 s), then the model bench under the detector
+fault (at least 760 s), plus about 150 s of build, tests and the logic bench: about 2700 s,
+the whole 45 minutes, with no load at all. With the load that three corners of every bench
+put on eight cores it was 4930 s in C10. No ordering or slot count can meet 45 minutes with
+this work. Four attempts are recorded above (C3's cuts to the model and ring decks, the model
+bench's three decks at a time, the model bench's overlap of det_align and the budget with
+the kick deck, the loop and model benches listed first). What would meet it is less
+simulation on the longest path: a transistor run shorter than its 59 reference cycles (the
+spur's 20-period window and the mean step's 10 cycles are most of it), a tune with fewer
+runs in sequence, and a detector fault that needs less than the whole model bench. Each of
+these changes a measured figure or its window, so none was made here. The row `ci_time`
+stays in signoff/pending with these figures.

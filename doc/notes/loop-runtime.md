@@ -68,3 +68,14 @@ over the 25-minute budget at tt and ff, within the 30-minute mark. The work is t
 C4 (every figure alike), so the CPU time of one deck moves by a third with what else the eight
 cores run at once (CI runs every corner's benches together). The budget is not met with margin,
 and the row is open again (`loop_runtime`); the transistor run's 55 periods are the bulk of it.
+
+**The settled start (runs n1 and C10).** With the tune of R32 (three settled runs in sequence)
+and the 59-period transistor run, the bench took 3709, 3417 and 3997 s of CPU at tt, ss and
+ff in CI run C10 (commit 3522b6e) and 3086, 2847 and 3316 s of wall time, the transistor run
+2312, 2079 and 2494 s of it. Run n1, two corners side by side on a nearly idle machine, took
+2815 and 2802 s of CPU at ss and fs (1804 and 1846 s of wall time): the tune's runs about
+450 s, the transistor run 1333 and 1386 s, and the comparison's ring_inject.sp and
+ring_kick.sp about 850 s beside it. The bench is over 30 minutes even on an idle machine, so
+the row stays open. A 33 ps time step instead of 25 ps took 5 % off the tune deck's
+simulation time (22.99 against 24.31 s for 30 ns at tt: 985 against 1256 time points, with
+more iterations each) and was not taken.

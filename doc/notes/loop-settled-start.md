@@ -81,8 +81,8 @@ above 767 the third run moves to the next band up at the code less 512, and belo
 next band down at the code plus 512, so the code is taken in the band that the SAR would
 have chosen. The pair's slope K is kept.
 
-**Run b1.** `benches/loop.py --tag b1` at ss_125C_1v71 and fs_125C_1v71, side by side on
-the otherwise idle machine (schematic; the model of the comparison with its phase shift).
+**Run n1.** `benches/loop.py` at ss_125C_1v71 and fs_125C_1v71 (run folders `*_b1`), side by side on
+a machine otherwise running only the logic bench's short runs (schematic; the model of the comparison with its phase shift).
 The third run read 600.40 MHz at ss (band 5, code 299) and 600.14 MHz at fs (band 5, code
 270) against the 600 MHz that the pair's code less 512 predicts, so the band step holds to
 within 5 LSB.
