@@ -76,6 +76,7 @@ ff in CI run C10 (commit 3522b6e) and 3086, 2847 and 3316 s of wall time, the tr
 2815 and 2802 s of CPU at ss and fs (1804 and 1846 s of wall time): the tune's runs about
 450 s, the transistor run 1333 and 1386 s, and the comparison's ring_inject.sp and
 ring_kick.sp about 850 s beside it. The bench is over 30 minutes even on an idle machine, so
-the row stays open. A 33 ps time step instead of 25 ps took 5 % off the tune deck's
-simulation time (22.99 against 24.31 s for 30 ns at tt: 985 against 1256 time points, with
-more iterations each) and was not taken.
+the row stays open. A 33 ps time step instead of 25 ps gave the tune deck 985 time points
+for 30 ns at tt against 1255, with more iterations each, and 23.0 s of simulation alone
+against 26.0 s at 25 ps with one other run beside it, so under an eighth of the time; it was
+not taken.
