@@ -356,7 +356,8 @@ and R40 belong to the work that closes the rows and stand open.
        ff, sf and fs), run by the model bench at every corner and judged by the project's
        own row ``pg_idle`` (``doc/notes/pg-idle-bistable.md``). The injn/injp skew reads
        4.84 ps at ss and 10.11 ps at fs against the stage's 4 ps: open
-       (``pg_skew``).
+       (``pg_skew``), three attempts, best 4.63 ps at fs with the inverter PMOS at 1.68 um
+       (run S3, the PG alone, not adopted).
    * - R32
      - The loop run released the ring 4.75 cycles before the first pulse with ``fast``
        falling 1.75 cycles after it; the start check moved the code by 22, 56 and 93 codes.

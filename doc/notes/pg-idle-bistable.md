@@ -43,3 +43,28 @@ ss 503.3 ps), 249 to 305 s of CPU a corner. The later pulse end moves the pulse 
 det_align.sp read 21.54 ps at ss and 17.61 ps at ff against 18.44 and 19.43 ps (119 and 118 s),
 so the change would need the detector's lead set again. sf_n40C_1v89 and tt's det_align were
 not run.
+
+Two more attempts on the skew, each in a copy of the PG alone (runs S2 and S3, schematic,
+`benches/blocks/pg_width.sp` and `pg_idle.sp` through `benches/blocks/run.sh`, four runs at a
+time). The reference buffer's copy of the stage was not changed and det_align was not run.
+
+The table gives the worst skew (nominal trim, both edges) and the widths of trims 00 and 11
+beside those of run P1.
+
+| corner        | P1: skew (widths, ps)   | S2: pair at 0.84 um     | S3: inverter PMOS 1.68 um |
+|---------------|-------------------------|-------------------------|---------------------------|
+| tt_025C_1v80  | 3.14                    | 5.01, 379.1 to 488.9    | 3.63, 354.3 to 464.1      |
+| ss_125C_1v71  | 4.84                    | 9.39, 416.5 to 531.6    | 3.84, 390.7 to 505.8      |
+| ff_n40C_1v89  | 2.29, 300.1 at trim 00  | 3.19, 339.3 to 438.0    | 3.14, 305.7 to 404.4      |
+| sf_n40C_1v89  | 2.66, 388.3 to 519.9    | 2.43, 438.8 to 570.5    | 4.48, 394.9 to 526.6      |
+| fs_125C_1v71  | 10.11, 315.9 to 403.0   | 12.64, 359.4 to 446.5   | 4.63, 322.0 to 409.1      |
+
+S2 doubled the cross-coupled pair. The stronger pair holds both nodes back, so the skew grew
+at ss and fs and trim 11 at sf went past 0.32 T (570.5 ps against 533.3). It is not kept.
+S3 widened the stage's inverter PMOS from 1.28 to 1.68 um, so p1 rises sooner at the pulse
+start where the PMOS is slow. The worst skew falls from 10.11 to 4.63 ps (fs, injp still
+late) and flips sign at sf (-4.48 ps), and every width stays inside 0.18 to 0.32 T. No width
+of this PMOS gives both fs and sf under 4 ps, since fs only falls to 4.63 ps while sf has
+already passed -4 ps. pg_idle.sp returned every PG at sf and ss in both attempts. S3 is the
+best figure and is not adopted yet, because the reference buffer's copy must follow it and
+det_align and the loop then need their runs at every corner.
