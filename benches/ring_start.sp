@@ -3,7 +3,9 @@ Tiavo ring start-up: from the latched state and under a 1 us supply ramp
 * benches/blocks/run.sh after this title line. The circuit is benches/ring.sp's: band, code
 * and en through sky130_fd_sc_hd__buf_1 cells fed from ideal levels, ph0..ph7 carrying
 * tiavo_ring_load, injection inputs idle, the bias with fast = 1.
-* latch: band 0, code 0, en high from t = 0, started from a_k = b_k (.ic on stage 0);
+* latch: band 0, code 0, en high from t = 0, started from a_k = b_k (.ic on stage 0); f over
+* 3 periods from 20 ns. The run lasts 48 ns, so that a ring near 240 MHz still shows its
+* fourth rise (36 ns lost the figure at ff_025C_1v80_rchigh, 243.6 MHz);
 * ramp: band 0, code 0, every source ramps from 0 V to vdd in 1 us, no state imposed; f over
 * 3 periods from 1.045 us. Each figure is printed only when its crossings were found.
 .include $ROOT/spice/tiavo_ring_load.sp
@@ -77,7 +79,7 @@ alterparam band = 0
 alterparam code = 0
 alterparam latch = 1
 reset
-tran 25p 36n 0 25p
+tran 25p 48n 0 25p
 let ta = -1
 let tb = -1
 meas tran ta when v(ph0)=$&vh rise=1 td=20n > /dev/null

@@ -157,7 +157,7 @@ the ring's crossings were not run again after that change.
 
 sf_n40C_1v89 and fs_125C_1v71 were added after the PG was found bistable at sf (R31) and
 ref_det was rebuilt on a copy of the whole PG (R39). `make crossings` now runs them with the
-other four, but it was not run as a whole for this change. The decks in the table below were
+other four, but it was not run as a whole for this change (it was later, run X2 in section 8). The decks in the table below were
 run one by one (`benches/blocks/run.sh` form, one ngspice a deck, schematic), after the PG's
 q buffer and the new reference buffer; the model bench was run at sf_n40C_1v89 alone. The
 det_align figures are against each corner's own `ring_inject.sp` zero and `bbpd_sign.sp`
@@ -198,3 +198,30 @@ above.
 The old PG (q straight into the single-to-differential stage) was run in `pg_idle.sp` at
 sf_n40C_1v89 for comparison: pg_idle_ok = 0, injn held at 1.89 V and injp at 0 V to the end
 of the run and at the operating point (15 s of CPU, doc/notes/pg-idle-bistable.md).
+
+## 8. Whole run at the six crossings (run X2)
+
+`make crossings` was run whole at commit 92116ce (the code of CI run C10): 10 decks at the
+six crossings, 60 runs, two at a time, 2121 s of wall time. Every run completed (ngspice exit
+0, the control section ran through). The table gives the figures that miss a limit or moved
+against the earlier runs. Every other figure of section 2 was met at every crossing: fmin
+226.1 to 328.0 MHz, fmax 757.7 to 919.0 MHz, edge_err 0.40 to 1.10 ps, lsb 0.097 to 0.138 MHz
+with the 600 MHz code at 382 to 717, pg_sel_ok, pg_idle_ok and ppi_ok 1, refbuf_tap_skew 0.17
+to 0.21 ps, div8 at 8.000 but the start copy at ff_125C_1v71, outbuf duty 48.0 to 53.4 % but
+the rail-to-rail case at ss_n40C_1v71, and bias_settle 2.00 to 3.55 us.
+
+| deck | crossing | figures | verdict |
+|---|---|---|---|
+| ring_start.sp | ss_n40C_1v71 | latch_start 245.3 MHz, no ramp_start | misses (crossing_ring_ramp, as before) |
+| ring_start.sp | ff_025C_1v80_rchigh | no latch_start, ramp_start 258.9 MHz | deck's window: see below |
+| pg_width.sp | ss_n40C_1v71 | widths 439.6 to 569.0 ps, skew 5.84 ps | trim 11 over 0.32 T (crossing_pg_width) |
+| pg_width.sp | ff_125C_1v71 | widths 308.8 to 406.8 ps, skew 9.49 ps | widths met (299.5 ps at trim 00 before the q buffer), skew over 4 ps (pg_skew) |
+| pg_width.sp | ff_025C_1v80_rchigh, fs_125C_1v71 | skew 4.11 and 10.11 ps | skew over 4 ps (pg_skew) |
+| bbpd_sign.sp | ff_125C_1v71 | bbpd_monotonic 0 | misses (crossing_bbpd_sign, as before) |
+| div8_count.sp | ff_125C_1v71 | div8_ratio_start2 7.056 | deck's window (crossing_div8_deck, as before) |
+| outbuf_duty.sp | ss_n40C_1v71 | duty_pct_r2r 60.84 % | misses (crossing_outbuf_duty, as before) |
+
+The latched start at ff_025C_1v80_rchigh printed no figure because the ring, near 244 MHz
+there, had not risen a fourth time after 20 ns when the 36 ns run ended. The same deck with a
+48 ns run read a first rise at 6.7 ns and latch_start_mhz 243.6, so the ring starts. The
+deck's latched run now lasts 48 ns.
