@@ -6,9 +6,12 @@ SHELL := bash
 CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP := python3 -m pip install -q --disable-pip-version-check
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
 .PHONY: all setup run model cosim icarus reset-test logic loop supply-step bias-step test \
-        measure-tests signoff pending crossings clean
+        measure-tests signoff pending crossings layout clean
 
 all: cosim model
 
@@ -81,6 +84,20 @@ pending:
 # (about 30 minutes); figures and failures go to build/crossings/summary.txt
 crossings:
 	bash benches/crossings.sh
+
+# ring layout in batch Magic: GDS, Magic views, the full DRC count and the extracted netlist
+# in build/layout, then Netgen LVS against the schematic. The schematic's inline $$ comments
+# are stripped first, as Netgen reads them as device properties, and so are the cw_ wire
+# estimates, which the extraction replaces.
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tiavo_ring.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	@grep -E "^(DRC errors|Bounding box)" build/layout/magic.log
+	sed -e 's/ *\$$ .*//' -e '/^cw_/d' spice/tiavo_ring.sp > build/layout/tiavo_ring_ref.sp
+	cd build/layout && netgen -batch lvs "tiavo_ring.spice tiavo_ring" \
+	  "tiavo_ring_ref.sp tiavo_ring" $(NETGEN_SETUP) lvs.out > netgen.log 2>&1
+	@grep -A1 "^Final result" build/layout/lvs.out
 
 test: setup measure-tests icarus reset-test logic signoff
 

@@ -1,0 +1,548 @@
+# ==============================================================================
+# tiavo_ring.tcl : ring oscillator layout, drawn and checked
+# ==============================================================================
+# Run from the repository root in batch Magic (make layout). Coordinates are in um
+# and converted to Magic internal units (5 nm) by um.
+
+set outdir build/layout
+file mkdir $outdir
+cd $outdir
+
+drc off
+snap internal
+cellname rename (UNNAMED) tiavo_ring
+load tiavo_ring
+
+proc um {x} { return [expr {round($x * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# Place a generated device with its centre at (x, y). Magic draws the device around
+# its own origin, so the cell is moved by the centre of its bounding box.
+proc device {name type x y params} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$params
+    select cell $name
+    set b [box values]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2}]
+    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2}]
+    set dx [expr {[um $x] - $cx}]
+    set dy [expr {[um $y] - $cy}]
+    if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]i }
+    if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]i }
+    select clear
+}
+
+# via1 on a source or drain strip, centred at (x, y). The strip is 0.23 um wide, so a
+# metal 1 pad is added to give the via its 0.03 um end overlap along the strip.
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# via2 with its metal 2 and metal 3 landing
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.165}] [expr {$x + 0.17}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# metal 1 gate strap up to metal 3 at (x, y)
+proc gatestack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# guard ring or rail metal 1 up to metal 3, the metal 1 widened for the via end overlap
+proc tie {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    via2 $x $y
+}
+
+proc vertical {x y1 y2} {
+    rect m3 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.165}] \
+            [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.165}]
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+# Eight columns, one per ph node, in ring order a0 b0 a1 b1 a2 b2 a3 b3. Each column
+# holds the main inverter and the cross device of its node, NMOS below and PMOS above
+# a channel of eight metal 2 tracks, one per ph node. Metal 3 verticals take each
+# column's output, main gate and cross gate to the tracks, so every node has one
+# driver column, one main reader and one cross reader wired alike.
+
+set pitch       7.5
+set y_n         0.0
+set y_p         10.0
+set x_main      2.2
+set x_cross     5.79
+set x_gate      1.6
+set x_out       2.9
+set track_base  2.3
+set track_pitch 0.6
+set width       [expr {8 * $pitch}]
+
+# column: node, main input, cross input, stage name
+set columns {
+    {ph0 ph3 ph4 A0}
+    {ph4 ph7 ph0 B0}
+    {ph5 ph0 ph1 A1}
+    {ph1 ph4 ph5 B1}
+    {ph2 ph5 ph6 A2}
+    {ph6 ph1 ph2 B2}
+    {ph7 ph2 ph3 A3}
+    {ph3 ph6 ph7 B3}
+}
+
+proc track {node} {
+    global track_base track_pitch
+    set t [string range $node 2 end]
+    return [expr {$track_base + $track_pitch * $t + 0.15}]
+}
+
+# device parameters: w, l, fingers, guard ring contact side
+set nmain  {w 2 l 0.3 nf 4 m 1 guard 1 viagb 100}
+set ncross {w 2 l 0.3 nf 2 m 1 guard 1 viagb 100}
+set pmain  {w 4 l 0.35 nf 4 m 1 guard 1 viagt 100}
+set pcross {w 4 l 0.35 nf 2 m 1 guard 1 viagt 100}
+
+# strip pitch (l + 0.29) and gate pad rows, from the generator's drawing
+set n_pitch 0.59
+set p_pitch 0.64
+set n_pad   {1.16 1.5}
+set p_pad   {-2.545 -2.205}
+
+# ------------------------------------------------------------------------------
+# Ring core
+# ------------------------------------------------------------------------------
+
+set c 0
+foreach column $columns {
+    lassign $column node in_main in_cross stage
+    set x0 [expr {$c * $pitch}]
+    set xm [expr {$x0 + $x_main}]
+    set xc [expr {$x0 + $x_cross}]
+
+    device XMN$stage  sky130_fd_pr__nfet_01v8_lvt $xm $y_n $nmain
+    device XMNX$stage sky130_fd_pr__nfet_01v8_lvt $xc $y_n $ncross
+    device XMP$stage  sky130_fd_pr__pfet_01v8_lvt $xm $y_p $pmain
+    device XMPX$stage sky130_fd_pr__pfet_01v8_lvt $xc $y_p $pcross
+
+    # source and drain straps, drains on the even strips
+    rect m2 [expr {$x0 + 0.85}] [expr {$y_n + 0.3}] [expr {$x0 + 6.55}] [expr {$y_n + 0.6}]
+    rect m2 [expr {$x0 + 0.85}] [expr {$y_n - 0.6}] [expr {$x0 + 6.55}] [expr {$y_n - 0.3}]
+    rect m2 [expr {$x0 + 0.75}] [expr {$y_p - 0.6}] [expr {$x0 + 6.6}] [expr {$y_p - 0.3}]
+    rect m2 [expr {$x0 + 0.75}] [expr {$y_p + 0.3}] [expr {$x0 + 6.6}] [expr {$y_p + 0.6}]
+    for {set i 0} {$i <= 4} {incr i} {
+        set sx [expr {$xm + ($i - 2) * $n_pitch}]
+        via1 $sx [expr {$y_n + ($i % 2 ? -0.45 : 0.45)}]
+        set sx [expr {$xm + ($i - 2) * $p_pitch}]
+        via1 $sx [expr {$y_p + ($i % 2 ? 0.45 : -0.45)}]
+    }
+    for {set i 0} {$i <= 2} {incr i} {
+        set sx [expr {$xc + ($i - 1) * $n_pitch}]
+        via1 $sx [expr {$y_n + ($i % 2 ? -0.45 : 0.45)}]
+        set sx [expr {$xc + ($i - 1) * $p_pitch}]
+        via1 $sx [expr {$y_p + ($i % 2 ? 0.45 : -0.45)}]
+    }
+
+    # gate straps over the pad rows, NMOS top and PMOS bottom taken up to metal 3. The
+    # far rows are strapped too, as a lone pad is below the metal 1 minimum area.
+    lassign $n_pad g1 g2
+    rect m1 [expr {$xm - 1.03}] [expr {$y_n + $g1}] [expr {$xm + 1.03}] [expr {$y_n + $g2}]
+    rect m1 [expr {$xc - 0.44}] [expr {$y_n + $g1}] [expr {$xc + 0.44}] [expr {$y_n + $g2}]
+    rect m1 [expr {$xm - 1.03}] [expr {$y_n - 1.39}] [expr {$xm + 1.03}] [expr {$y_n - 1.16}]
+    rect m1 [expr {$xc - 0.44}] [expr {$y_n - 1.39}] [expr {$xc + 0.44}] [expr {$y_n - 1.16}]
+    lassign $p_pad g1 g2
+    rect m1 [expr {$xm - 1.115}] [expr {$y_p + $g1}] [expr {$xm + 1.115}] [expr {$y_p + $g2}]
+    rect m1 [expr {$xc - 0.475}] [expr {$y_p + $g1}] [expr {$xc + 0.475}] [expr {$y_p + $g2}]
+    rect m1 [expr {$xm - 1.115}] [expr {$y_p + 2.205}] [expr {$xm + 1.115}] [expr {$y_p + 2.435}]
+    rect m1 [expr {$xc - 0.475}] [expr {$y_p + 2.205}] [expr {$xc + 0.475}] [expr {$y_p + 2.435}]
+
+    set gn [expr {$y_n + 1.33}]
+    set gp [expr {$y_p - 2.375}]
+    set xg [expr {$x0 + $x_gate}]
+    set xo [expr {$x0 + $x_out}]
+
+    # main gate
+    gatestack $xg $gn
+    gatestack $xg $gp
+    vertical $xg $gn $gp
+    via2 $xg [track $in_main]
+
+    # cross gate
+    gatestack $xc $gn
+    gatestack $xc $gp
+    vertical $xc $gn $gp
+    via2 $xc [track $in_cross]
+
+    # output
+    via2 $xo [expr {$y_n + 0.45}]
+    via2 $xo [expr {$y_p - 0.45}]
+    vertical $xo [expr {$y_n + 0.45}] [expr {$y_p - 0.45}]
+    via2 $xo [track $node]
+
+    # sources to the starved rails
+    via2 $xg [expr {$y_n - 0.45}]
+    via2 $xg [expr {$y_n - 2.7}]
+    vertical $xg [expr {$y_n - 0.45}] [expr {$y_n - 2.7}]
+    via2 $xg [expr {$y_p + 0.45}]
+    via2 $xg [expr {$y_p + 3.7}]
+    vertical $xg [expr {$y_p + 0.45}] [expr {$y_p + 3.7}]
+
+    incr c
+}
+
+# ------------------------------------------------------------------------------
+# Injectors
+# ------------------------------------------------------------------------------
+# Edge k pushes ph_k up through MPS_k and MPJ_k above the column of ph_k, and pulls
+# ph_(k+4) down through MNS_k and MNJ_k below the column of ph_(k+4). The output
+# vertical of the column runs on to the switch drain. Each 44-finger limit is drawn
+# as four rows of eleven to fit the column width.
+
+set y_ps   17.0
+set y_pj   {22.2 26.4 30.6 34.8}
+set y_ns   -5.3
+set y_nj   {-9.0 -12.1 -15.2 -18.3}
+set x_rail 4.2
+set s_pitch 0.48
+
+# m1 pad on a gate contact, so that a via1 fits on it
+proc gatepad {x y1 y2} {
+    rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
+# The l 0.15 switches take alternate gate contacts top and bottom, so the two pads
+# are joined by a metal 2 loop round one end of the device (side -1 left, 1 right).
+proc switchgate {xs ybottom ytop {side -1}} {
+    gatepad [expr {$xs - 0.24}] [expr {$ybottom - 0.17}] [expr {$ybottom + 0.17}]
+    gatepad [expr {$xs + 0.24}] [expr {$ytop - 0.17}] [expr {$ytop + 0.17}]
+    via1 [expr {$xs - 0.24}] $ybottom
+    via1 [expr {$xs + 0.24}] $ytop
+    set xl [expr {$xs + $side * 1.0}]
+    if {$side < 0} {
+        set bottom_end [expr {$xs - 0.07}]
+        set top_end    [expr {$xs + 0.41}]
+    } else {
+        set bottom_end [expr {$xs - 0.41}]
+        set top_end    [expr {$xs + 0.07}]
+    }
+    rect m2 [expr {min($xl - 0.13, $bottom_end)}] [expr {$ybottom - 0.15}] \
+            [expr {max($xl + 0.13, $bottom_end)}] [expr {$ybottom + 0.15}]
+    rect m2 [expr {min($xl - 0.13, $top_end)}] [expr {$ytop - 0.15}] \
+            [expr {max($xl + 0.13, $top_end)}] [expr {$ytop + 0.15}]
+    rect m2 [expr {$xl - 0.13}] [expr {$ybottom - 0.15}] [expr {$xl + 0.13}] [expr {$ytop + 0.15}]
+}
+
+proc pinjector {c k} {
+    global pitch x_out x_gate x_rail y_p y_ps y_pj s_pitch
+    set x0 [expr {$c * $pitch}]
+    set xs [expr {$x0 + $x_out}]
+    set xg [expr {$x0 + $x_gate}]
+    set xr [expr {$x0 + $x_rail}]
+
+    # switch: drains on the outer strips, source in the middle
+    device XMPS$k sky130_fd_pr__pfet_01v8 $xs $y_ps {w 4 l 0.15 nf 2 m 1 guard 1 viagt 100}
+    rect m2 [expr {$xs - 0.64}] [expr {$y_ps - 0.6}] [expr {$xs + 0.64}] [expr {$y_ps - 0.3}]
+    rect m2 [expr {$xs - 0.64}] [expr {$y_ps + 0.3}] [expr {$xs + 0.64}] [expr {$y_ps + 0.6}]
+    via1 [expr {$xs - $s_pitch}] [expr {$y_ps - 0.45}]
+    via1 [expr {$xs + $s_pitch}] [expr {$y_ps - 0.45}]
+    via1 $xs [expr {$y_ps + 0.45}]
+    switchgate $xs [expr {$y_ps - 2.32}] [expr {$y_ps + 2.32}]
+    pin injp$k m2 [expr {$xs - 1.13}] [expr {$y_ps - 0.2}] [expr {$xs - 0.87}] [expr {$y_ps + 0.2}]
+
+    # ph_k from the column output
+    via2 $xs [expr {$y_p - 0.45}]
+    via2 $xs [expr {$y_ps - 0.45}]
+    vertical $xs [expr {$y_p - 0.45}] [expr {$y_ps - 0.45}]
+
+    # limit rows
+    set r 0
+    foreach y $y_pj {
+        device XMPJ${k}_$r sky130_fd_pr__pfet_01v8 $xs $y {w 2 l 0.15 nf 11 m 1 guard 1 viagt 100}
+        rect m2 [expr {$xs - 2.82}] [expr {$y - 0.6}] [expr {$xs + 2.82}] [expr {$y - 0.3}]
+        rect m2 [expr {$xs - 2.82}] [expr {$y + 0.3}] [expr {$xs + 2.82}] [expr {$y + 0.6}]
+        for {set i 0} {$i <= 11} {incr i} {
+            via1 [expr {$xs + ($i - 5.5) * $s_pitch}] [expr {$y + ($i % 2 ? 0.45 : -0.45)}]
+        }
+        rect m1 [expr {$xs - 2.545}] [expr {$y - 1.545}] [expr {$xs + 2.545}] [expr {$y - 1.205}]
+        rect m1 [expr {$xs - 2.065}] [expr {$y + 1.205}] [expr {$xs + 2.065}] [expr {$y + 1.545}]
+        gatestack $xg [expr {$y - 1.375}]
+        gatestack $xg [expr {$y + 1.375}]
+        via2 $xs [expr {$y - 0.45}]
+        via2 $xr [expr {$y + 0.45}]
+        tie $xr [expr {$y + 1.83}]
+        incr r
+    }
+    set top [lindex $y_pj end]
+    set bottom [lindex $y_pj 0]
+
+    # lp_k, vpi and vdd verticals
+    via2 $xs [expr {$y_ps + 0.45}]
+    vertical $xs [expr {$y_ps + 0.45}] [expr {$top - 0.45}]
+    vertical $xg [expr {$bottom - 1.375}] [expr {$top + 1.375}]
+    rect m1 [expr {$xs + 0.9}] [expr {$y_ps + 2.715}] [expr {$xr + 0.2}] [expr {$y_ps + 2.945}]
+    tie $xr [expr {$y_ps + 2.83}]
+    tie $xr [expr {$y_p + 2.98}]
+    vertical $xr [expr {$y_p + 2.98}] [expr {$top + 1.83}]
+}
+
+proc ninjector {c k} {
+    global pitch x_out x_gate x_rail y_n y_ns y_nj s_pitch
+    set x0 [expr {$c * $pitch}]
+    set xs [expr {$x0 + $x_out}]
+    set xg [expr {$x0 + $x_gate}]
+    set xr [expr {$x0 + $x_rail}]
+
+    device XMNS$k sky130_fd_pr__nfet_01v8 $xs $y_ns {w 2 l 0.15 nf 2 m 1 guard 1 viagb 100}
+    rect m2 [expr {$xs - 0.64}] [expr {$y_ns + 0.3}] [expr {$xs + 0.64}] [expr {$y_ns + 0.6}]
+    rect m2 [expr {$xs - 0.64}] [expr {$y_ns - 0.6}] [expr {$xs + 0.64}] [expr {$y_ns - 0.3}]
+    via1 [expr {$xs - $s_pitch}] [expr {$y_ns + 0.45}]
+    via1 [expr {$xs + $s_pitch}] [expr {$y_ns + 0.45}]
+    via1 $xs [expr {$y_ns - 0.45}]
+    switchgate $xs [expr {$y_ns - 1.33}] [expr {$y_ns + 1.33}]
+    pin injn$k m2 [expr {$xs - 1.13}] [expr {$y_ns - 0.2}] [expr {$xs - 0.87}] [expr {$y_ns + 0.2}]
+
+    via2 $xs [expr {$y_n + 0.45}]
+    via2 $xs [expr {$y_ns + 0.45}]
+    vertical $xs [expr {$y_n + 0.45}] [expr {$y_ns + 0.45}]
+
+    set r 0
+    foreach y $y_nj {
+        device XMNJ${k}_$r sky130_fd_pr__nfet_01v8 $xs $y {w 1 l 0.15 nf 11 m 1 guard 1 viagb 100}
+        rect m2 [expr {$xs - 2.82}] [expr {$y + 0.07}] [expr {$xs + 2.82}] [expr {$y + 0.37}]
+        rect m2 [expr {$xs - 2.82}] [expr {$y - 0.37}] [expr {$xs + 2.82}] [expr {$y - 0.07}]
+        for {set i 0} {$i <= 11} {incr i} {
+            via1 [expr {$xs + ($i - 5.5) * $s_pitch}] [expr {$y + ($i % 2 ? -0.22 : 0.22)}]
+        }
+        rect m1 [expr {$xs - 2.545}] [expr {$y - 1.0}] [expr {$xs + 2.545}] [expr {$y - 0.66}]
+        rect m1 [expr {$xs - 2.065}] [expr {$y + 0.66}] [expr {$xs + 2.065}] [expr {$y + 1.0}]
+        gatestack $xg [expr {$y - 0.83}]
+        gatestack $xg [expr {$y + 0.83}]
+        via2 $xs [expr {$y + 0.22}]
+        via2 $xr [expr {$y - 0.22}]
+        tie $xr [expr {$y - 1.285}]
+        incr r
+    }
+    set top [lindex $y_nj 0]
+    set bottom [lindex $y_nj end]
+
+    via2 $xs [expr {$y_ns - 0.45}]
+    vertical $xs [expr {$y_ns - 0.45}] [expr {$bottom + 0.22}]
+    vertical $xg [expr {$top + 0.83}] [expr {$bottom - 0.83}]
+    rect m1 [expr {$xs + 0.9}] [expr {$y_ns - 1.9}] [expr {$xr + 0.2}] [expr {$y_ns - 1.67}]
+    tie $xr [expr {$y_ns - 1.785}]
+    tie $xr [expr {$y_n - 1.935}]
+    vertical $xr [expr {$y_n - 1.935}] [expr {$bottom - 1.285}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+set c 0
+foreach column $columns {
+    set k [string range [lindex $column 0] 2 end]
+    pinjector $c $k
+    ninjector $c [expr {($k + 4) % 8}]
+    incr c
+}
+
+# vpi and vni rails joining the limit gates of every column
+set y_vpi [expr {[lindex $y_pj end] + 2.6}]
+set y_vni [expr {[lindex $y_nj end] - 2.0}]
+rect m2 0.2 [expr {$y_vpi - 0.15}] [expr {$width - 0.2}] [expr {$y_vpi + 0.15}]
+rect m2 0.2 [expr {$y_vni - 0.15}] [expr {$width - 0.2}] [expr {$y_vni + 0.15}]
+for {set c 0} {$c < 8} {incr c} {
+    set xg [expr {$c * $pitch + $x_gate}]
+    via2 $xg $y_vpi
+    vertical $xg [expr {[lindex $y_pj end] + 1.375}] $y_vpi
+    via2 $xg $y_vni
+    vertical $xg [expr {[lindex $y_nj end] - 0.83}] $y_vni
+}
+
+# ------------------------------------------------------------------------------
+# Hold devices and enable
+# ------------------------------------------------------------------------------
+# Every ph node carries a hold NMOS and PMOS beside its injection switches, drawn as
+# two fingers of half the schematic width. Only MNH0 (gate enb) and MPH4 (gate en)
+# are live; the rest are off dummies with the gate tied to the source, so all eight
+# nodes see the same load. The gate loops sit on the right, clear of the drain link.
+
+set x_hold 5.9
+
+proc phold {c n} {
+    global pitch x_out x_hold x_rail y_ps s_pitch
+    set x0 [expr {$c * $pitch}]
+    set xs [expr {$x0 + $x_out}]
+    set xh [expr {$x0 + $x_hold}]
+    set xr [expr {$x0 + $x_rail}]
+
+    device XMPH$n sky130_fd_pr__pfet_01v8 $xh $y_ps {w 4 l 0.15 nf 2 m 1 guard 1 viagt 100}
+    rect m2 [expr {$xs + 0.64}] [expr {$y_ps - 0.6}] [expr {$xh + 0.64}] [expr {$y_ps - 0.3}]
+    via1 [expr {$xh - $s_pitch}] [expr {$y_ps - 0.45}]
+    via1 [expr {$xh + $s_pitch}] [expr {$y_ps - 0.45}]
+    via1 $xh [expr {$y_ps + 0.45}]
+    switchgate $xh [expr {$y_ps - 2.32}] [expr {$y_ps + 2.32}] 1
+    set right [expr {$n == 4 ? $xh + 0.64 : $xh + 1.13}]
+    rect m2 [expr {$xr - 0.185}] [expr {$y_ps + 0.3}] $right [expr {$y_ps + 0.6}]
+    via2 $xr [expr {$y_ps + 0.45}]
+    rect m1 [expr {$xr + 0.2}] [expr {$y_ps + 2.715}] $xh [expr {$y_ps + 2.945}]
+}
+
+proc nhold {c n} {
+    global pitch x_out x_hold x_rail y_ns s_pitch
+    set x0 [expr {$c * $pitch}]
+    set xs [expr {$x0 + $x_out}]
+    set xh [expr {$x0 + $x_hold}]
+    set xr [expr {$x0 + $x_rail}]
+
+    device XMNH$n sky130_fd_pr__nfet_01v8 $xh $y_ns {w 2 l 0.15 nf 2 m 1 guard 1 viagb 100}
+    rect m2 [expr {$xs + 0.64}] [expr {$y_ns + 0.3}] [expr {$xh + 0.64}] [expr {$y_ns + 0.6}]
+    via1 [expr {$xh - $s_pitch}] [expr {$y_ns + 0.45}]
+    via1 [expr {$xh + $s_pitch}] [expr {$y_ns + 0.45}]
+    via1 $xh [expr {$y_ns - 0.45}]
+    switchgate $xh [expr {$y_ns - 1.33}] [expr {$y_ns + 1.33}] 1
+    set right [expr {$n == 0 ? $xh + 0.64 : $xh + 1.13}]
+    rect m2 [expr {$xr - 0.185}] [expr {$y_ns - 0.6}] $right [expr {$y_ns - 0.3}]
+    via2 $xr [expr {$y_ns - 0.45}]
+    rect m1 [expr {$xr + 0.2}] [expr {$y_ns - 1.9}] $xh [expr {$y_ns - 1.67}]
+}
+
+set c 0
+foreach column $columns {
+    set n [string range [lindex $column 0] 2 end]
+    phold $c $n
+    nhold $c $n
+    incr c
+}
+
+# en inverter above the vpi rail, its PMOS in a well of its own. enb runs down the
+# right edge of column 0 to MNH0, en down column 1 to MPH4.
+set x_inv 10.0
+set y_inv_n 39.0
+set y_inv_p 42.2
+set y_en    [expr {$y_inv_n + 1.6}]
+set x_enb   [expr {$x_hold + 1.0}]
+set x_en    [expr {$pitch + $x_hold + 1.0}]
+set x_vdd   [expr {$pitch + $x_rail}]
+
+device XMNEI sky130_fd_pr__nfet_01v8 $x_inv $y_inv_n {w 0.42 l 0.15 nf 1 m 1 guard 1 viagb 100}
+device XMPEI sky130_fd_pr__pfet_01v8 $x_inv $y_inv_p {w 0.84 l 0.15 nf 1 m 1 guard 1 viagt 100}
+
+# gate column between the two pads, far pads widened to the metal 1 minimum area
+rect m1 [expr {$x_inv - 0.145}] [expr {$y_inv_n + 0.37}] [expr {$x_inv + 0.145}] [expr {$y_inv_p - 0.625}]
+rect m1 [expr {$x_inv - 0.25}] [expr {$y_inv_n - 0.6}] [expr {$x_inv + 0.25}] [expr {$y_inv_n - 0.37}]
+rect m1 [expr {$x_inv - 0.25}] [expr {$y_inv_p + 0.625}] [expr {$x_inv + 0.25}] [expr {$y_inv_p + 0.855}]
+via1 $x_inv $y_en
+rect m2 [expr {$x_inv - 0.16}] [expr {$y_en - 0.15}] [expr {$x_en + 0.185}] [expr {$y_en + 0.15}]
+via2 $x_en $y_en
+via2 $x_en $y_ps
+vertical $x_en $y_ps $y_en
+pin en m2 [expr {$x_inv + 0.4}] [expr {$y_en - 0.15}] [expr {$x_inv + 0.8}] [expr {$y_en + 0.15}]
+
+# enb: drains joined by a metal 2 jog left of the gate column
+set xj [expr {$x_inv - 0.8}]
+via1 [expr {$x_inv - 0.22}] $y_inv_n
+via1 [expr {$x_inv - 0.22}] $y_inv_p
+foreach y [list $y_inv_n $y_inv_p] {
+    foreach x [list [expr {$x_inv - 0.22}] [expr {$x_inv + 0.22}]] {
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+}
+rect m2 [expr {$xj - 0.13}] [expr {$y_inv_n - 0.15}] [expr {$x_inv - 0.09}] [expr {$y_inv_n + 0.15}]
+rect m2 [expr {$xj - 0.13}] [expr {$y_inv_p - 0.15}] [expr {$x_inv - 0.09}] [expr {$y_inv_p + 0.15}]
+rect m2 [expr {$xj - 0.13}] [expr {$y_inv_n - 0.15}] [expr {$xj + 0.13}] [expr {$y_inv_p + 0.15}]
+rect m2 [expr {$x_enb - 0.185}] [expr {$y_en - 0.15}] [expr {$xj + 0.13}] [expr {$y_en + 0.15}]
+via2 $x_enb $y_en
+via2 $x_enb $y_ns
+vertical $x_enb $y_ns $y_en
+
+# sources: NMOS to its ring, PMOS to the vdd vertical of column 1
+via1 [expr {$x_inv + 0.22}] $y_inv_n
+rect via1 [expr {$x_inv + 0.09}] [expr {$y_inv_n - 1.125}] [expr {$x_inv + 0.35}] [expr {$y_inv_n - 0.865}]
+rect m1 [expr {$x_inv + 0.06}] [expr {$y_inv_n - 1.125}] [expr {$x_inv + 0.38}] [expr {$y_inv_n - 0.865}]
+rect m2 [expr {$x_inv + 0.09}] [expr {$y_inv_n - 1.155}] [expr {$x_inv + 0.35}] [expr {$y_inv_n + 0.15}]
+via1 [expr {$x_inv + 0.22}] $y_inv_p
+rect m2 [expr {$x_inv + 0.09}] [expr {$y_inv_p - 0.15}] [expr {$x_vdd + 0.185}] [expr {$y_inv_p + 0.15}]
+via2 $x_vdd $y_inv_p
+rect m1 [expr {$x_inv + 0.5}] [expr {$y_inv_p + 1.135}] [expr {$x_vdd + 0.2}] [expr {$y_inv_p + 1.365}]
+tie $x_vdd [expr {$y_inv_p + 1.25}]
+vertical $x_vdd [expr {[lindex $y_pj end] + 1.83}] [expr {$y_inv_p + 1.25}]
+
+# ------------------------------------------------------------------------------
+# Tracks, rails and wells
+# ------------------------------------------------------------------------------
+
+foreach node {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
+    set y [track $node]
+    rect m2 1.2 [expr {$y - 0.15}] [expr {$width - 1.2}] [expr {$y + 0.15}]
+}
+
+# vss and vdd on metal 1 over the guard ring contacts, vbot and vtop on metal 2
+rect m1 0.2 [expr {$y_n - 2.2}] [expr {$width - 0.2}] [expr {$y_n - 1.67}]
+rect m1 0.2 [expr {$y_p + 2.715}] [expr {$width - 0.2}] [expr {$y_p + 3.25}]
+rect m2 0.2 [expr {$y_n - 3.0}] [expr {$width - 0.2}] [expr {$y_n - 2.4}]
+rect m2 0.2 [expr {$y_p + 3.4}] [expr {$width - 0.2}] [expr {$y_p + 4.0}]
+
+# one n-well over the PMOS row, so that neighbouring device wells merge
+rect nwell -0.6 [expr {$y_p - 3.095}] $width [expr {[lindex $y_pj end] + 2.095}]
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+pin vss m1 0.2 [expr {$y_n - 2.2}] 1.0 [expr {$y_n - 1.67}]
+pin vdd m1 0.2 [expr {$y_p + 2.715}] 1.0 [expr {$y_p + 3.25}]
+foreach node {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
+    set y [track $node]
+    pin $node m2 1.2 [expr {$y - 0.15}] 1.5 [expr {$y + 0.15}]
+}
+
+# ------------------------------------------------------------------------------
+# Output and checks
+# ------------------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write tiavo_ring.gds
+
+drc style drc(full)
+drc on
+select top cell
+drc check
+drc catchup
+set errors [drc list count total]
+puts "DRC errors: $errors"
+drc count total
+set report [open tiavo_ring.drc w]
+foreach {rule boxes} [drc listall why] {
+    puts $report "$rule: [llength $boxes]"
+}
+close $report
+
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o tiavo_ring.spice tiavo_ring
+
+select top cell
+set b [box values]
+puts [format "Bounding box: %.2f x %.2f um" \
+        [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}] \
+        [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]]
+
+quit -noprompt
