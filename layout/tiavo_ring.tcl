@@ -484,6 +484,100 @@ tie $x_vdd [expr {$y_inv_p + 1.25}]
 vertical $x_vdd [expr {[lindex $y_pj end] + 1.83}] [expr {$y_inv_p + 1.25}]
 
 # ------------------------------------------------------------------------------
+# Injection references and rail capacitor
+# ------------------------------------------------------------------------------
+# The vpi diode MPD and its gate capacitor MCPI sit above the vpi rail on column 4,
+# the vni pair below the vni rail. Column 4's vpi, vni, vdd and vss verticals run on
+# into them.
+
+set x_ref  [expr {4 * $pitch + 3.0}]
+set x_cap  [expr {4 * $pitch + 8.9}]
+set x_refg [expr {4 * $pitch + $x_gate}]
+set x_refr [expr {4 * $pitch + $x_rail}]
+set y_pd   41.0
+set y_pc   40.0
+set y_nd   -24.4
+set y_nc   -22.9
+
+device XMPD sky130_fd_pr__pfet_01v8 $x_ref $y_pd {w 2 l 0.15 nf 8 m 1 guard 1 viagt 100}
+rect m2 [expr {$x_ref - 2.1}] [expr {$y_pd - 0.6}] [expr {$x_ref + 2.1}] [expr {$y_pd - 0.3}]
+rect m2 [expr {$x_ref - 2.1}] [expr {$y_pd + 0.3}] [expr {$x_ref + 2.1}] [expr {$y_pd + 0.6}]
+for {set i 0} {$i <= 8} {incr i} {
+    via1 [expr {$x_ref + ($i - 4) * $s_pitch}] [expr {$y_pd + ($i % 2 ? 0.45 : -0.45)}]
+}
+rect m1 [expr {$x_ref - 2.065}] [expr {$y_pd - 1.545}] [expr {$x_ref + 2.065}] [expr {$y_pd - 1.205}]
+rect m1 [expr {$x_ref - 2.065}] [expr {$y_pd + 1.205}] [expr {$x_ref + 2.065}] [expr {$y_pd + 1.545}]
+gatestack $x_refg [expr {$y_pd - 1.375}]
+gatestack $x_refg [expr {$y_pd + 1.375}]
+via2 $x_refg [expr {$y_pd - 0.45}]
+via2 $x_refg $y_vpi
+vertical $x_refg $y_vpi [expr {$y_pd + 1.375}]
+via2 $x_refr [expr {$y_pd + 0.45}]
+tie $x_refr [expr {$y_pd + 1.83}]
+vertical $x_refr [expr {[lindex $y_pj end] + 1.83}] [expr {$y_pd + 1.83}]
+
+# MOS capacitors: source and drain strips strapped on metal 2 up to the ring tap
+device XMCPI sky130_fd_pr__pfet_01v8 $x_cap $y_pc {w 4 l 4 nf 1 m 1 guard 1 viagt 100}
+device XMCNI sky130_fd_pr__nfet_01v8 $x_cap $y_nc {w 4 l 4 nf 1 m 1 guard 1 viagb 100}
+foreach {y ring} [list $y_pc 2.83 $y_nc -2.785] {
+    foreach x [list [expr {$x_cap - 2.145}] [expr {$x_cap + 2.145}]] {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x_cap - 2.305}] [expr {$y - 0.16}] [expr {$x_cap + 2.305}] [expr {$y + 0.16}]
+    set xt [expr {$x_cap + 2.145}]
+    set yt [expr {$y + $ring}]
+    rect m1 [expr {$xt - 0.16}] [expr {$yt - 0.13}] [expr {$xt + 0.16}] [expr {$yt + 0.13}]
+    rect via1 [expr {$xt - 0.13}] [expr {$yt - 0.13}] [expr {$xt + 0.13}] [expr {$yt + 0.13}]
+    rect m2 [expr {$xt - 0.13}] [expr {min($y, $yt) - 0.16}] [expr {$xt + 0.13}] [expr {max($y, $yt) + 0.16}]
+}
+
+# capacitor gates: the near gate pad runs straight onto the rail on metal 2
+foreach {yg yr} [list [expr {$y_pc - 2.32}] $y_vpi [expr {$y_nc + 2.275}] $y_vni] {
+    rect m1 [expr {$x_cap - 0.16}] [expr {$yg - 0.13}] [expr {$x_cap + 0.16}] [expr {$yg + 0.13}]
+    rect via1 [expr {$x_cap - 0.13}] [expr {$yg - 0.13}] [expr {$x_cap + 0.13}] [expr {$yg + 0.13}]
+    rect m2 [expr {$x_cap - 0.16}] [expr {min($yg, $yr) - 0.16}] [expr {$x_cap + 0.16}] [expr {max($yg, $yr) + 0.16}]
+}
+rect m1 $x_ref [expr {$y_pd + 1.715}] $x_cap [expr {$y_pd + 1.945}]
+
+device XMND sky130_fd_pr__nfet_01v8 $x_ref $y_nd {w 1 l 0.15 nf 8 m 1 guard 1 viagb 100}
+rect m2 [expr {$x_ref - 2.1}] [expr {$y_nd + 0.07}] [expr {$x_ref + 2.1}] [expr {$y_nd + 0.37}]
+rect m2 [expr {$x_ref - 2.1}] [expr {$y_nd - 0.37}] [expr {$x_ref + 2.1}] [expr {$y_nd - 0.07}]
+for {set i 0} {$i <= 8} {incr i} {
+    via1 [expr {$x_ref + ($i - 4) * $s_pitch}] [expr {$y_nd + ($i % 2 ? -0.22 : 0.22)}]
+}
+rect m1 [expr {$x_ref - 2.065}] [expr {$y_nd - 1.0}] [expr {$x_ref + 2.065}] [expr {$y_nd - 0.66}]
+rect m1 [expr {$x_ref - 2.065}] [expr {$y_nd + 0.66}] [expr {$x_ref + 2.065}] [expr {$y_nd + 1.0}]
+gatestack $x_refg [expr {$y_nd - 0.83}]
+gatestack $x_refg [expr {$y_nd + 0.83}]
+via2 $x_refg [expr {$y_nd + 0.22}]
+via2 $x_refg $y_vni
+vertical $x_refg $y_vni [expr {$y_nd - 0.83}]
+via2 $x_refr [expr {$y_nd - 0.22}]
+tie $x_refr [expr {$y_nd - 1.285}]
+vertical $x_refr [expr {[lindex $y_nj end] - 1.285}] [expr {$y_nd - 1.285}]
+rect m1 $x_ref [expr {$y_nd - 1.4}] $x_cap [expr {$y_nd - 1.17}]
+
+# one well over the vpi pair, merged with the PMOS row well
+rect nwell [expr {$x_ref - 2.8}] [expr {[lindex $y_pj end] + 2.0}] [expr {$x_cap + 3.2}] [expr {$y_pd + 2.1}]
+
+# XCR: vbot on the bottom plate (metal 3, widened below the cap for the vias), vtop on
+# the top plate through a metal 4 tab. The tab's metal 3 landing is kept 1.34 um from the
+# cap (capm.11).
+set x_mim 70.0
+set y_mim 5.6
+device XCR sky130_fd_pr__cap_mim_m3_1 $x_mim $y_mim {w 16 l 16}
+rect m3 [expr {$x_mim - 8.93}] [expr {$y_n - 3.05}] [expr {$x_mim + 8.93}] [expr {$y_mim - 8.2}]
+for {set x [expr {$x_mim - 8.0}]} {$x <= $x_mim + 8.0} {set x [expr {$x + 1.0}]} {
+    via2 $x [expr {$y_n - 2.75}]
+}
+rect m4 [expr {$x_mim - 2.0}] [expr {$y_mim + 7.0}] [expr {$x_mim + 2.0}] [expr {$y_mim + 10.1}]
+set y_tab [expr {$y_mim + 9.7}]
+rect m3 [expr {$x_mim - 0.25}] [expr {$y_tab - 0.25}] [expr {$x_mim + 0.25}] [expr {$y_tab + 0.25}]
+rect via3 [expr {$x_mim - 0.16}] [expr {$y_tab - 0.16}] [expr {$x_mim + 0.16}] [expr {$y_tab + 0.16}]
+via2 $x_mim $y_tab
+rect m2 [expr {$x_mim - 0.185}] [expr {$y_p + 3.4}] [expr {$x_mim + 0.185}] [expr {$y_tab + 0.14}]
+# ------------------------------------------------------------------------------
 # Tracks, rails and wells
 # ------------------------------------------------------------------------------
 
@@ -495,8 +589,8 @@ foreach node {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
 # vss and vdd on metal 1 over the guard ring contacts, vbot and vtop on metal 2
 rect m1 0.2 [expr {$y_n - 2.2}] [expr {$width - 0.2}] [expr {$y_n - 1.67}]
 rect m1 0.2 [expr {$y_p + 2.715}] [expr {$width - 0.2}] [expr {$y_p + 3.25}]
-rect m2 0.2 [expr {$y_n - 3.0}] [expr {$width - 0.2}] [expr {$y_n - 2.4}]
-rect m2 0.2 [expr {$y_p + 3.4}] [expr {$width - 0.2}] [expr {$y_p + 4.0}]
+rect m2 0.2 [expr {$y_n - 3.0}] [expr {$x_mim + 8.3}] [expr {$y_n - 2.4}]
+rect m2 0.2 [expr {$y_p + 3.4}] [expr {$x_mim + 0.185}] [expr {$y_p + 4.0}]
 
 # one n-well over the PMOS row, so that neighbouring device wells merge
 rect nwell -0.6 [expr {$y_p - 3.095}] $width [expr {[lindex $y_pj end] + 2.095}]
@@ -505,11 +599,25 @@ rect nwell -0.6 [expr {$y_p - 3.095}] $width [expr {[lindex $y_pj end] + 2.095}]
 # Ports
 # ------------------------------------------------------------------------------
 
+foreach {name layer x y} [list vbot m2 0.6 [expr {$y_n - 2.7}] vtop m2 0.6 [expr {$y_p + 3.7}] \
+        vpi m2 0.6 $y_vpi vni m2 0.6 $y_vni] {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
 pin vss m1 0.2 [expr {$y_n - 2.2}] 1.0 [expr {$y_n - 1.67}]
 pin vdd m1 0.2 [expr {$y_p + 2.715}] 1.0 [expr {$y_p + 3.25}]
 foreach node {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
     set y [track $node]
     pin $node m2 1.2 [expr {$y - 0.15}] 1.5 [expr {$y + 0.15}]
+}
+
+# Bias and code inputs of the current DAC and its injection copies. The DAC is not
+# drawn yet, so these pins end in metal 2 stubs on the bottom edge.
+set x 1.0
+foreach name {vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9} {
+    pin $name m2 $x -27.0 [expr {$x + 0.3}] -26.4
+    set x [expr {$x + 2.0}]
 }
 
 # ------------------------------------------------------------------------------
