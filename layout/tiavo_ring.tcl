@@ -67,6 +67,13 @@ proc tie {x y} {
     via2 $x $y
 }
 
+# port label on metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
 proc vertical {x y1 y2} {
     rect m3 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.165}] \
             [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.165}]
@@ -211,11 +218,11 @@ foreach column $columns {
 # vertical of the column runs on to the switch drain. Each 44-finger limit is drawn
 # as four rows of eleven to fit the column width.
 
-set y_ps   17.0
-set y_pj   {22.2 26.4 30.6 34.8}
-set y_ns   -5.3
-set y_nj   {-9.0 -12.1 -15.2 -18.3}
-set x_rail 4.2
+set y_ps    17.0
+set y_pj    {22.2 26.4 30.6 34.8}
+set y_ns    -5.3
+set y_nj    {-9.0 -12.1 -15.2 -18.3}
+set x_rail  4.2
 set s_pitch 0.48
 
 # m1 pad on a gate contact, so that a via1 fits on it
@@ -347,12 +354,6 @@ proc ninjector {c k} {
     vertical $xr [expr {$y_n - 1.935}] [expr {$bottom - 1.285}]
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
 set c 0
 foreach column $columns {
     set k [string range [lindex $column 0] 2 end]
@@ -471,7 +472,7 @@ via2 $x_enb $y_en
 via2 $x_enb $y_ns
 vertical $x_enb $y_ns $y_en
 
-# sources: NMOS to its ring, PMOS to the vdd vertical of column 1
+# sources: NMOS to its ring and the vss vertical, PMOS to the vdd vertical of column 1
 via1 [expr {$x_inv + 0.22}] $y_inv_n
 rect via1 [expr {$x_inv + 0.09}] [expr {$y_inv_n - 1.125}] [expr {$x_inv + 0.35}] [expr {$y_inv_n - 0.865}]
 rect m1 [expr {$x_inv + 0.06}] [expr {$y_inv_n - 1.125}] [expr {$x_inv + 0.38}] [expr {$y_inv_n - 0.865}]
@@ -482,6 +483,15 @@ via2 $x_vdd $y_inv_p
 rect m1 [expr {$x_inv + 0.5}] [expr {$y_inv_p + 1.135}] [expr {$x_vdd + 0.2}] [expr {$y_inv_p + 1.365}]
 tie $x_vdd [expr {$y_inv_p + 1.25}]
 vertical $x_vdd [expr {[lindex $y_pj end] + 1.83}] [expr {$y_inv_p + 1.25}]
+
+# vss for the NMOS source: a metal 3 vertical up the right edge of column 2 from the
+# vss rail, so the source does not rely on the substrate alone
+set x_vss [expr {2 * $pitch + $x_hold + 1.0}]
+set y_vss [expr {$y_inv_n - 1.0}]
+tie $x_vss [expr {$y_n - 1.935}]
+via2 $x_vss $y_vss
+vertical $x_vss [expr {$y_n - 1.935}] $y_vss
+rect m2 [expr {$x_inv + 0.09}] [expr {$y_vss - 0.15}] [expr {$x_vss + 0.185}] [expr {$y_vss + 0.15}]
 
 # ------------------------------------------------------------------------------
 # Injection references and rail capacitor

@@ -59,7 +59,9 @@ netgen -batch lvs "tiavo_ring.spice tiavo_ring" "drawn_ref.sp tiavo_ring" \
   $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl drawn_lvs.out
 ```
 
-No parasitic extraction, antenna check, density check or simulation of the layout was run.
+The GDS read back into a fresh Magic (`gds read`, then the same drc(full) check) also gives
+0 errors. No parasitic extraction, antenna check, density check or simulation of the layout
+was run.
 The cw_ wire estimates of the schematic are not yet compared with the drawn wires.
 
 ## 3. Failures met
@@ -97,12 +99,15 @@ ph4, ph1 with ph5 and so on) although the wiring was right. `make layout` now st
 reported "parallelized instances disagree on pin connections" on vpi and vni, which had no
 other device. The message went once the diodes were drawn.
 
-## 4. Open items
+**A source on the substrate only.** The en inverter's NMOS source was first tied to its own
+guard ring and nothing else. LVS passed, because extraction merges every p-tap into one
+substrate node, yet the source had no metal path to vss. A metal 3 vertical now runs from the
+vss rail up the right edge of column 2 to that source.
 
-The en inverter's NMOS reaches vss only through its guard ring and the substrate. LVS passes,
-because extraction merges the substrate, but a metal vss route must be added when the DAC
-brings vss to that edge.
+## 4. Next pass
 
 The DAC and the reference copies use w 0.5 µm NMOS units, too short for two metal 2 straps
 across the diffusion. They will take one via per strip at the middle, with metal 2 stubs to
-straps above (drain) and below (source) the row, the gate rows strapped on metal 1 beneath.
+straps above (drain) and below (source) the row and the gate rows strapped on metal 1 beneath.
+The NMOS dumps drain to vdd and the PMOS dumps to vss, so each DAC half needs the far supply
+brought round the core.
