@@ -588,6 +588,181 @@ rect via3 [expr {$x_mim - 0.16}] [expr {$y_tab - 0.16}] [expr {$x_mim + 0.16}] [
 via2 $x_mim $y_tab
 rect m2 [expr {$x_mim - 0.185}] [expr {$y_p + 3.4}] [expr {$x_mim + 0.185}] [expr {$y_tab + 0.14}]
 # ------------------------------------------------------------------------------
+# Current DAC, NMOS half
+# ------------------------------------------------------------------------------
+# Each leg is a row of mirror fingers (L, gate vbn) under a row of its switch (W) and
+# dump (D) fingers, at most 64 units a row. The w 0.5 units are too short for two
+# straps across the diffusion, so every strip takes one via at the middle and a metal
+# 2 stub: drains up, sources down, to straps between the rows. Gates leave on metal 2
+# to a bus of metal 3 lines left of the core. The column verticals bring vss (x0 +
+# 4.2), vbot (x0 + 5.79, columns 0 to 3) and vdd (x0 + 6.9, columns 4 to 7) down.
+
+set dac_rows    64
+set dac_h       2.6
+set dac_top     -28.5
+set x_leg       1.0
+set x_dump      33.4
+set x_nl        66.0
+
+# bus lines, from the core outwards
+set bus_names {vbn b0 b1 b2 d9 d8 d7 d6 d5 d4 d3 d9_b d8_b d7_b d6_b d5_b d4_b d3_b}
+set i 0
+foreach name $bus_names {
+    set bus($name) [expr {-1.6 - 0.7 * $i}]
+    incr i
+}
+
+# A row of fingers with comb straps: every strip takes a via1 at the row centre, the
+# drains (even strips) a stub up to y_up and the sources a stub down to y_down. The
+# gate rows are strapped and joined by a metal 1 column 0.5 um outside the end strip
+# on the given side, with a metal 2 tap at the row centre. Returns the last strip x.
+proc comb {name type w l nf x y y_up y_down side} {
+    set pitch [expr {$l < 0.26 ? 0.48 : $l + 0.29}]
+    set kind [string range $type 13 16]
+    set pad_lo [expr {$w / 2 + ($kind eq "nfet" ? 0.16 : 0.205)}]
+    set pad_hi [expr {$pad_lo + 0.23}]
+    set xc [expr {$x + $nf * $pitch / 2}]
+    set guard [expr {$kind eq "nfet" ? "viagb" : "viagt"}]
+    device $name $type $xc $y [list w $w l $l nf $nf m 1 guard 1 $guard 100]
+
+    set x_end [expr {$x + $nf * $pitch}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xi [expr {$x + $i * $pitch}]
+        via1 $xi $y
+        if {$i % 2 == 0} {
+            rect m2 [expr {$xi - 0.13}] [expr {$y - 0.16}] [expr {$xi + 0.13}] [expr {$y_up + 0.15}]
+        } else {
+            rect m2 [expr {$xi - 0.13}] [expr {$y_down - 0.15}] [expr {$xi + 0.13}] [expr {$y + 0.16}]
+        }
+    }
+
+    set xj [expr {$side eq "left" ? $x - 0.5 : $x_end + 0.5}]
+    set x1 [expr {min($x, $xj - 0.145)}]
+    set x2 [expr {max($x_end, $xj + 0.145)}]
+    rect m1 $x1 [expr {$y + $pad_lo}] $x2 [expr {$y + $pad_hi}]
+    rect m1 $x1 [expr {$y - $pad_hi}] $x2 [expr {$y - $pad_lo}]
+    rect m1 [expr {$xj - 0.145}] [expr {$y - $pad_hi}] [expr {$xj + 0.145}] [expr {$y + $pad_hi}]
+    via1 $xj $y
+    rect m2 [expr {$xj - 0.13}] [expr {$y - 0.16}] [expr {$xj + 0.13}] [expr {$y + 0.16}]
+    return $x_end
+}
+
+# metal 2 from (x, y) to a bus line, with the via2 on the line
+proc tobus {x y line} {
+    global bus
+    set xb $bus($line)
+    rect m2 [expr {$xb - 0.185}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    via2 $xb $y
+}
+
+# legs: name, units, switch gate, dump gate (none for the base and the bands)
+set legs {
+    {base  120 vdd -}
+    {band0  64 b0  -}
+    {band1 128 b1  -}
+    {band2 256 b2  -}
+    {dac9   64 d9 d9_b}
+    {dac8   32 d8 d8_b}
+    {dac7   16 d7 d7_b}
+    {dac6    8 d6 d6_b}
+    {dac5    4 d5 d5_b}
+    {dac4    2 d4 d4_b}
+    {dac3    1 d3 d3_b}
+}
+
+set j 0
+foreach leg $legs {
+    lassign $leg leg_name units gate_w gate_d
+    set rows [expr {($units + $dac_rows - 1) / $dac_rows}]
+    set per  [expr {$units / $rows}]
+    set first_nl {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set suffix [expr {$rows > 1 ? "_$r" : ""}]
+        set y_top [expr {$dac_top - 3 * $dac_h * $j}]
+        set y_b   [expr {$y_top - $dac_h / 2}]
+        set y_nl  [expr {$y_top - $dac_h}]
+        set y_a   [expr {$y_top - 1.5 * $dac_h}]
+        set y_vss [expr {$y_top - 2 * $dac_h}]
+        set y_gap [expr {$y_top + $dac_h / 2}]
+
+        set l_end [comb XMNL_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.5 $per $x_leg $y_a $y_nl $y_vss left]
+        tobus [expr {$x_leg - 0.5}] $y_a vbn
+        if {$gate_w eq "vdd"} {
+            set w_end [comb XMNW_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.15 $per $x_leg $y_b $y_top $y_nl right]
+            set xj [expr {$w_end + 0.5}]
+            rect m2 [expr {$xj - 0.13}] $y_b [expr {$xj + 0.13}] [expr {$y_top + 0.15}]
+            set vdd_from [expr {$xj - 0.13}]
+            set vdd_to 60.13
+            set nl_end $l_end
+        } elseif {$gate_d eq "-"} {
+            set w_end [comb XMNW_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.15 $per $x_leg $y_b $y_top $y_nl left]
+            tobus [expr {$x_leg - 0.5}] $y_b $gate_w
+            set vdd_from {}
+            set nl_end [expr {max($l_end, $w_end)}]
+        } else {
+            set w_end [comb XMNW_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.15 $per $x_leg $y_b $y_top $y_nl left]
+            tobus [expr {$x_leg - 0.5}] $y_b $gate_w
+            set d_end [comb XMND_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.15 $per $x_dump $y_b $y_top $y_nl left]
+            set xj [expr {$x_dump - 0.5}]
+            rect m2 [expr {$xj - 0.13}] $y_b [expr {$xj + 0.13}] [expr {$y_gap + 0.15}]
+            tobus $xj $y_gap $gate_d
+            set vdd_from [expr {$x_dump - 0.13}]
+            set vdd_to [expr {max($d_end, 60.0) + 0.13}]
+            set nl_end [expr {max($l_end, $d_end)}]
+        }
+
+        # straps: vbot and vdd on top, nl between the rows, vss below
+        set w_strap [expr {max($w_end, 28.6) + 0.13}]
+        rect m2 [expr {$x_leg - 0.13}] [expr {$y_top - 0.15}] $w_strap [expr {$y_top + 0.15}]
+        if {$vdd_from ne ""} {
+            rect m2 $vdd_from [expr {$y_top - 0.15}] $vdd_to [expr {$y_top + 0.15}]
+        }
+        rect m2 [expr {$x_leg - 0.13}] [expr {$y_nl - 0.15}] [expr {$nl_end + 0.13}] [expr {$y_nl + 0.15}]
+        rect m2 [expr {$x_leg - 0.13}] [expr {$y_vss - 0.15}] 60.13 [expr {$y_vss + 0.15}]
+        for {set c 0} {$c < 8} {incr c} {
+            set x0 [expr {$c * $pitch}]
+            via2 [expr {$x0 + $x_rail}] $y_vss
+            if {$c < 4} {
+                via2 [expr {$x0 + $x_cross}] $y_top
+            } elseif {$vdd_from ne ""} {
+                via2 [expr {$x0 + $x_hold + 1.0}] $y_top
+            }
+        }
+
+        # rows of one leg share nl through a metal 3 line at the right
+        if {$rows > 1} {
+            rect m2 [expr {$nl_end + 0.13}] [expr {$y_nl - 0.15}] [expr {$x_nl + 0.185}] [expr {$y_nl + 0.15}]
+            via2 $x_nl $y_nl
+            if {$r > 0} { vertical $x_nl $first_nl $y_nl } else { set first_nl $y_nl }
+        }
+        incr j
+    }
+    set x_nl [expr {$x_nl + 0.7}]
+}
+set dac_bottom [expr {$dac_top - 3 * $dac_h * ($j - 1) - 2 * $dac_h}]
+
+# column verticals down into the DAC, bus lines and their pins
+for {set c 0} {$c < 8} {incr c} {
+    set x0 [expr {$c * $pitch}]
+    vertical [expr {$x0 + $x_rail}] [expr {[lindex $y_nj end] - 1.285}] $dac_bottom
+    if {$c < 4} {
+        via2 [expr {$x0 + $x_cross}] [expr {$y_n - 2.7}]
+        vertical [expr {$x0 + $x_cross}] [expr {$y_n - 2.7}] [expr {$dac_bottom + 2 * $dac_h}]
+    } else {
+        tie [expr {$x0 + $x_hold + 1.0}] [expr {$y_p + 2.98}]
+        vertical [expr {$x0 + $x_hold + 1.0}] [expr {$y_p + 2.98}] [expr {$dac_bottom + 2 * $dac_h}]
+    }
+}
+foreach name $bus_names {
+    set xb $bus($name)
+    vertical $xb [expr {$dac_top + $dac_h / 2}] [expr {$dac_bottom - 1.0}]
+    box values [um [expr {$xb - 0.17}]] [um [expr {$dac_bottom - 1.165}]] \
+               [um [expr {$xb + 0.17}]] [um [expr {$dac_bottom - 0.5}]]
+    label $name c m3
+    if {![string match *_b $name]} { port make }
+}
+
+# ------------------------------------------------------------------------------
 # Tracks, rails and wells
 # ------------------------------------------------------------------------------
 
@@ -622,12 +797,11 @@ foreach node {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
     pin $node m2 1.2 [expr {$y - 0.15}] 1.5 [expr {$y + 0.15}]
 }
 
-# Bias and code inputs of the current DAC and its injection copies. The DAC is not
-# drawn yet, so these pins end in metal 2 stubs on the bottom edge.
-set x 1.0
-foreach name {vbn vbp b0 b1 b2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9} {
-    pin $name m2 $x -27.0 [expr {$x + 0.3}] -26.4
-    set x [expr {$x + 2.0}]
+# inputs of the parts not drawn yet end in metal 2 stubs on the left edge
+set y -30.0
+foreach name {vbp d0 d1 d2} {
+    pin $name m2 -16.0 $y -15.4 [expr {$y + 0.3}]
+    set y [expr {$y - 1.0}]
 }
 
 # ------------------------------------------------------------------------------
