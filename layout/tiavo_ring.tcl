@@ -605,7 +605,7 @@ set x_dump      33.4
 set x_nl        66.0
 
 # bus lines, from the core outwards
-set bus_names {vbn b0 b1 b2 d9 d8 d7 d6 d5 d4 d3 d9_b d8_b d7_b d6_b d5_b d4_b d3_b}
+set bus_names {vbn b0 b1 b2 d9 d8 d7 d6 d5 d4 d3 d9_b d8_b d7_b d6_b d5_b d4_b d3_b vbp b0_b b1_b b2_b}
 set i 0
 foreach name $bus_names {
     set bus($name) [expr {-1.6 - 0.7 * $i}]
@@ -615,15 +615,15 @@ foreach name $bus_names {
 # A row of fingers with comb straps: every strip takes a via1 at the row centre, the
 # drains (even strips) a stub up to y_up and the sources a stub down to y_down. The
 # gate rows are strapped and joined by a metal 1 column 0.5 um outside the end strip
-# on the given side, with a metal 2 tap at the row centre. Returns the last strip x.
+# on the given side, with a metal 2 tap at the row centre. The guard ring takes its
+# metal 1 at the bottom, where the row below its source strap. Returns the last strip x.
 proc comb {name type w l nf x y y_up y_down side} {
     set pitch [expr {$l < 0.26 ? 0.48 : $l + 0.29}]
     set kind [string range $type 13 16]
     set pad_lo [expr {$w / 2 + ($kind eq "nfet" ? 0.16 : 0.205)}]
     set pad_hi [expr {$pad_lo + 0.23}]
     set xc [expr {$x + $nf * $pitch / 2}]
-    set guard [expr {$kind eq "nfet" ? "viagb" : "viagt"}]
-    device $name $type $xc $y [list w $w l $l nf $nf m 1 guard 1 $guard 100]
+    device $name $type $xc $y [list w $w l $l nf $nf m 1 guard 1 viagb 100]
 
     set x_end [expr {$x + $nf * $pitch}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -645,6 +645,13 @@ proc comb {name type w l nf x y y_up y_down side} {
     via1 $xj $y
     rect m2 [expr {$xj - 0.13}] [expr {$y - 0.16}] [expr {$xj + 0.13}] [expr {$y + 0.16}]
     return $x_end
+}
+
+# guard ring metal 1 at (x, y) onto the strap at y_strap below it
+proc ringtie {x y y_strap} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] $y_strap [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
 # metal 2 from (x, y) to a bus line, with the via2 on the line
@@ -687,6 +694,7 @@ foreach leg $legs {
 
         set l_end [comb XMNL_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.5 $per $x_leg $y_a $y_nl $y_vss left]
         tobus [expr {$x_leg - 0.5}] $y_a vbn
+        ringtie [expr {$x_leg + 0.24}] [expr {$y_a - 1.035}] $y_vss
         if {$gate_w eq "vdd"} {
             set w_end [comb XMNW_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.15 $per $x_leg $y_b $y_top $y_nl right]
             set xj [expr {$w_end + 0.5}]
@@ -753,9 +761,111 @@ for {set c 0} {$c < 8} {incr c} {
         vertical [expr {$x0 + $x_hold + 1.0}] [expr {$y_p + 2.98}] [expr {$dac_bottom + 2 * $dac_h}]
     }
 }
+
+# ------------------------------------------------------------------------------
+# Current DAC, PMOS half
+# ------------------------------------------------------------------------------
+# The PMOS legs stack upwards above the en inverter with the same combs, the dump on
+# the left and the switch on the right. The column verticals bring vdd (x0 + 4.2),
+# vtop (x0 + 5.79, columns 4 to 7) and vss (x0 + 6.9, columns 2 and 3) up.
+
+set dac_hp      3.7
+set dac_pbase   47.0
+set x_nl        66.0
+
+# legs: name, units, switch gate, dump gate
+set plegs {
+    {base  120 vss  -}
+    {band0  64 b0_b -}
+    {band1 128 b1_b -}
+    {band2 256 b2_b -}
+    {dac9   64 d9_b d9}
+    {dac8   32 d8_b d8}
+    {dac7   16 d7_b d7}
+    {dac6    8 d6_b d6}
+    {dac5    4 d5_b d5}
+    {dac4    2 d4_b d4}
+    {dac3    1 d3_b d3}
+}
+
+set j 0
+foreach leg $plegs {
+    lassign $leg leg_name units gate_w gate_d
+    set rows [expr {($units + $dac_rows - 1) / $dac_rows}]
+    set per  [expr {$units / $rows}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set suffix [expr {$rows > 1 ? "_$r" : ""}]
+        set y_a   [expr {$dac_pbase + 3 * $dac_hp * $j}]
+        set y_vdd [expr {$y_a - $dac_hp / 2}]
+        set y_pl  [expr {$y_a + $dac_hp / 2}]
+        set y_b   [expr {$y_a + $dac_hp}]
+        set y_top [expr {$y_a + 1.5 * $dac_hp}]
+        set y_gap [expr {$y_a + 2 * $dac_hp}]
+
+        set l_end [comb XMPL_$leg_name$suffix sky130_fd_pr__pfet_01v8 1.5 0.5 $per $x_leg $y_a $y_pl $y_vdd left]
+        tobus [expr {$x_leg - 0.5}] $y_a vbp
+        ringtie [expr {$x_leg + 0.24}] [expr {$y_a - 1.58}] $y_vdd
+
+        set w_end [comb XMPW_$leg_name$suffix sky130_fd_pr__pfet_01v8 1.5 0.15 $per $x_dump $y_b $y_top $y_pl left]
+        set xj [expr {$x_dump - 0.5}]
+        if {$gate_w eq "vss"} {
+            rect m2 [expr {$xj - 0.13}] $y_b [expr {$xj + 0.13}] [expr {$y_top + 0.15}]
+            set vss_to [expr {$xj + 0.13}]
+        } else {
+            rect m2 [expr {$xj - 0.13}] $y_b [expr {$xj + 0.13}] [expr {$y_gap + 0.15}]
+            tobus $xj $y_gap $gate_w
+            set vss_to {}
+        }
+        set pl_end [expr {max($l_end, $w_end)}]
+        if {$gate_d ne "-"} {
+            set d_end [comb XMPD_$leg_name$suffix sky130_fd_pr__pfet_01v8 1.5 0.15 $per $x_leg $y_b $y_top $y_pl left]
+            tobus [expr {$x_leg - 0.5}] $y_b $gate_d
+            set vss_to [expr {max($d_end, 29.6) + 0.13}]
+        }
+
+        # straps: vss and vtop on top, pl between the rows, vdd below
+        if {$vss_to ne ""} {
+            rect m2 [expr {$x_leg - 0.13}] [expr {$y_top - 0.15}] $vss_to [expr {$y_top + 0.15}]
+        }
+        rect m2 [expr {$x_dump - 0.13}] [expr {$y_top - 0.15}] [expr {max($w_end, 60.0) + 0.13}] [expr {$y_top + 0.15}]
+        rect m2 [expr {$x_leg - 0.13}] [expr {$y_pl - 0.15}] [expr {$pl_end + 0.13}] [expr {$y_pl + 0.15}]
+        rect m2 [expr {$x_leg - 0.13}] [expr {$y_vdd - 0.15}] 60.13 [expr {$y_vdd + 0.15}]
+        for {set c 0} {$c < 8} {incr c} {
+            set x0 [expr {$c * $pitch}]
+            via2 [expr {$x0 + $x_rail}] $y_vdd
+            if {$c >= 4} { via2 [expr {$x0 + $x_cross}] $y_top }
+            if {($c == 2 || $c == 3) && $vss_to ne ""} { via2 [expr {$x0 + $x_hold + 1.0}] $y_top }
+        }
+
+        if {$rows > 1} {
+            rect m2 [expr {$pl_end + 0.13}] [expr {$y_pl - 0.15}] [expr {$x_nl + 0.185}] [expr {$y_pl + 0.15}]
+            via2 $x_nl $y_pl
+            if {$r > 0} { vertical $x_nl $first_pl $y_pl } else { set first_pl $y_pl }
+        }
+        incr j
+    }
+    set x_nl [expr {$x_nl + 0.7}]
+}
+set dac_ptop [expr {$dac_pbase + 3 * $dac_hp * ($j - 1) + 2 * $dac_hp}]
+
+for {set c 0} {$c < 8} {incr c} {
+    set x0 [expr {$c * $pitch}]
+    vertical [expr {$x0 + $x_rail}] [expr {[lindex $y_pj end] + 1.83}] [expr {$dac_ptop - 2 * $dac_hp}]
+    if {$c >= 4} {
+        via2 [expr {$x0 + $x_cross}] [expr {$y_p + 3.7}]
+        vertical [expr {$x0 + $x_cross}] [expr {$y_p + 3.7}] [expr {$dac_ptop - $dac_hp / 2}]
+    }
+}
+vertical $x_vss $y_vss [expr {$dac_ptop - $dac_hp / 2}]
+set x_vss3 [expr {3 * $pitch + $x_hold + 1.0}]
+tie $x_vss3 [expr {$y_n - 1.935}]
+vertical $x_vss3 [expr {$y_n - 1.935}] [expr {$dac_ptop - $dac_hp / 2}]
+rect nwell -0.8 [expr {$dac_pbase - 2.0}] [expr {$x_nl + 0.5}] [expr {$dac_ptop + 0.5}]
+
+# bus lines from the NMOS half to the PMOS half, pins at the bottom end
 foreach name $bus_names {
     set xb $bus($name)
-    vertical $xb [expr {$dac_top + $dac_h / 2}] [expr {$dac_bottom - 1.0}]
+    vertical $xb $dac_ptop [expr {$dac_bottom - 1.0}]
     box values [um [expr {$xb - 0.17}]] [um [expr {$dac_bottom - 1.165}]] \
                [um [expr {$xb + 0.17}]] [um [expr {$dac_bottom - 0.5}]]
     label $name c m3
@@ -799,8 +909,8 @@ foreach node {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
 
 # inputs of the parts not drawn yet end in metal 2 stubs on the left edge
 set y -30.0
-foreach name {vbp d0 d1 d2} {
-    pin $name m2 -16.0 $y -15.4 [expr {$y + 0.3}]
+foreach name {d0 d1 d2} {
+    pin $name m2 -19.0 $y -18.4 [expr {$y + 0.3}]
     set y [expr {$y - 1.0}]
 }
 
