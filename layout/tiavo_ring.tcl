@@ -605,7 +605,8 @@ set x_dump      33.4
 set x_nl        66.0
 
 # bus lines, from the core outwards
-set bus_names {vbn b0 b1 b2 d9 d8 d7 d6 d5 d4 d3 d9_b d8_b d7_b d6_b d5_b d4_b d3_b vbp b0_b b1_b b2_b}
+set bus_names {vbn b0 b1 b2 d9 d8 d7 d6 d5 d4 d3 d9_b d8_b d7_b d6_b d5_b d4_b d3_b vbp b0_b b1_b b2_b \
+                d2 d1 d0 d2_b d1_b d0_b}
 set i 0
 foreach name $bus_names {
     set bus($name) [expr {-1.6 - 0.7 * $i}]
@@ -615,21 +616,22 @@ foreach name $bus_names {
 # A row of fingers with comb straps: every strip takes a via1 at the row centre, the
 # drains (even strips) a stub up to y_up and the sources a stub down to y_down. The
 # gate rows are strapped and joined by a metal 1 column 0.5 um outside the end strip
-# on the given side, with a metal 2 tap at the row centre. The guard ring takes its
-# metal 1 at the bottom, where the row below its source strap. Returns the last strip x.
-proc comb {name type w l nf x y y_up y_down side} {
+# on the given side, with a metal 2 tap at the row centre. flip sends the drains down
+# instead. The guard ring takes its metal 1 at the bottom unless told. Returns the last
+# strip x.
+proc comb {name type w l nf x y y_up y_down side {flip 0} {guard viagb}} {
     set pitch [expr {$l < 0.26 ? 0.48 : $l + 0.29}]
     set kind [string range $type 13 16]
     set pad_lo [expr {$w / 2 + ($kind eq "nfet" ? 0.16 : 0.205)}]
     set pad_hi [expr {$pad_lo + 0.23}]
     set xc [expr {$x + $nf * $pitch / 2}]
-    device $name $type $xc $y [list w $w l $l nf $nf m 1 guard 1 viagb 100]
+    device $name $type $xc $y [list w $w l $l nf $nf m 1 guard 1 $guard 100]
 
     set x_end [expr {$x + $nf * $pitch}]
     for {set i 0} {$i <= $nf} {incr i} {
         set xi [expr {$x + $i * $pitch}]
         via1 $xi $y
-        if {$i % 2 == 0} {
+        if {($i + $flip) % 2 == 0} {
             rect m2 [expr {$xi - 0.13}] [expr {$y - 0.16}] [expr {$xi + 0.13}] [expr {$y_up + 0.15}]
         } else {
             rect m2 [expr {$xi - 0.13}] [expr {$y_down - 0.15}] [expr {$xi + 0.13}] [expr {$y + 0.16}]
@@ -873,6 +875,68 @@ foreach name $bus_names {
 }
 
 # ------------------------------------------------------------------------------
+# Bit inverters
+# ------------------------------------------------------------------------------
+# One inverter a code bit, in a column left of the bus: NMOS below, PMOS above, the
+# drains meeting on one strap that runs to the bit_b line. vss and vdd come on two
+# metal 3 lines from the DAC straps.
+
+set x_bit   -30.0
+set x_vssl  -33.0
+set x_vddl  -33.7
+set y_bit0  40.0
+
+set bits {{b0 1} {b1 1} {b2 1} {d0 1} {d1 1} {d2 1} {d3 1} {d4 1} {d5 1} {d6 1} {d7 1} {d8 2} {d9 4}}
+set y $y_bit0
+foreach bit $bits {
+    lassign $bit name nf
+    set y_nmos $y
+    set y_pmos [expr {$y + 3.2}]
+    set y_out  [expr {$y + 1.35}]
+    set y_low  [expr {$y - 1.35}]
+    set y_high [expr {$y_pmos + 1.9}]
+    set y_in   [expr {$y - 1.95}]
+
+    set n_end [comb XMNI_$name sky130_fd_pr__nfet_01v8 0.42 0.15 $nf $x_bit $y_nmos $y_out $y_low left]
+    set p_end [comb XMPI_$name sky130_fd_pr__pfet_01v8 0.84 0.15 $nf $x_bit $y_pmos $y_high $y_out left 1 viagt]
+    ringtie [expr {$x_bit + 0.24}] [expr {$y_nmos - 0.995}] $y_low
+    rect m1 [expr {$x_bit + 0.08}] [expr {$y_pmos + 1.12}] [expr {$x_bit + 0.4}] [expr {$y_pmos + 1.38}]
+    rect via1 [expr {$x_bit + 0.11}] [expr {$y_pmos + 1.12}] [expr {$x_bit + 0.37}] [expr {$y_pmos + 1.38}]
+    rect m2 [expr {$x_bit + 0.11}] [expr {$y_pmos + 1.09}] [expr {$x_bit + 0.37}] $y_high
+
+    # straps: output to the bit_b line, supplies to their lines
+    set end [expr {max($n_end, $p_end) + 0.13}]
+    rect m2 [expr {$x_bit - 0.13}] [expr {$y_out - 0.15}] [expr {$bus(${name}_b) + 0.185}] [expr {$y_out + 0.15}]
+    via2 $bus(${name}_b) $y_out
+    rect m2 [expr {$x_vssl - 0.185}] [expr {$y_low - 0.15}] $end [expr {$y_low + 0.15}]
+    via2 $x_vssl $y_low
+    rect m2 [expr {$x_vddl - 0.185}] [expr {$y_high - 0.15}] $end [expr {$y_high + 0.15}]
+    via2 $x_vddl $y_high
+
+    # input: the two gate taps joined on metal 3, down to a metal 2 run to the bit line
+    set xj [expr {$x_bit - 0.5}]
+    via2 $xj $y_nmos
+    via2 $xj $y_pmos
+    via2 $xj $y_in
+    vertical $xj $y_in $y_pmos
+    rect m2 [expr {$xj - 0.185}] [expr {$y_in - 0.15}] [expr {$bus($name) + 0.185}] [expr {$y_in + 0.15}]
+    via2 $bus($name) $y_in
+
+    set y [expr {$y - 8.0}]
+}
+set y_bitlow [expr {$y + 8.0 - 1.95}]
+
+# supply lines: vss from the vss strap of the fifth NMOS leg row, below the last
+# inverter, and vdd from the first PMOS leg's strap
+set y_tap [expr {$dac_top - 3 * $dac_h * 4 - 2 * $dac_h}]
+vertical $x_vssl $y_tap [expr {$y_bit0 - 1.35}]
+rect m2 [expr {$x_vssl - 0.185}] [expr {$y_tap - 0.15}] [expr {$x_leg - 0.13}] [expr {$y_tap + 0.15}]
+via2 $x_vssl $y_tap
+vertical $x_vddl $y_bitlow [expr {$dac_pbase - $dac_hp / 2}]
+rect m2 [expr {$x_vddl - 0.185}] [expr {$dac_pbase - $dac_hp / 2 - 0.15}] [expr {$x_leg - 0.13}] [expr {$dac_pbase - $dac_hp / 2 + 0.15}]
+via2 $x_vddl [expr {$dac_pbase - $dac_hp / 2}]
+
+# ------------------------------------------------------------------------------
 # Tracks, rails and wells
 # ------------------------------------------------------------------------------
 
@@ -907,12 +971,6 @@ foreach node {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
     pin $node m2 1.2 [expr {$y - 0.15}] 1.5 [expr {$y + 0.15}]
 }
 
-# inputs of the parts not drawn yet end in metal 2 stubs on the left edge
-set y -30.0
-foreach name {d0 d1 d2} {
-    pin $name m2 -19.0 $y -18.4 [expr {$y + 0.3}]
-    set y [expr {$y - 1.0}]
-}
 
 # ------------------------------------------------------------------------------
 # Output and checks
