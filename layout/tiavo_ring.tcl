@@ -664,24 +664,58 @@ proc tobus {x y line} {
     via2 $xb $y
 }
 
-# legs: name, units, switch gate, dump gate (none for the base and the bands)
+# A series stack of n single-finger mirror units, element 0 on the right with its
+# source stub down to y_down and the last on the left with its drain stub up to y_up.
+# Each drain meets the next source on metal 2 at the row centre, and one pair of gate
+# straps runs the whole row to a joint on the left. Returns the right end strip x.
+proc stackrow {prefix type w n x y y_up y_down} {
+    set kind [string range $type 13 16]
+    set pad_lo [expr {$w / 2 + ($kind eq "nfet" ? 0.16 : 0.205)}]
+    set pad_hi [expr {$pad_lo + 0.23}]
+    set step 2.4
+    for {set i 0} {$i < $n} {incr i} {
+        set xc [expr {$x + 0.395 + $step * ($n - 1 - $i)}]
+        device ${prefix}_$i $type $xc $y [list w $w l 0.5 nf 1 m 1 guard 1 viagb 100]
+        via1 [expr {$xc - 0.395}] $y
+        via1 [expr {$xc + 0.395}] $y
+        if {$i > 0} {
+            rect m2 [expr {$xc + 0.265}] [expr {$y - 0.16}] [expr {$xc + $step - 0.265}] [expr {$y + 0.16}]
+        }
+    }
+    set x_right [expr {$x + 0.79 + $step * ($n - 1)}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y_up + 0.15}]
+    rect m2 [expr {$x_right - 0.13}] [expr {$y_down - 0.15}] [expr {$x_right + 0.13}] [expr {$y + 0.16}]
+    set xj [expr {$x - 0.5}]
+    rect m1 [expr {$xj - 0.145}] [expr {$y + $pad_lo}] $x_right [expr {$y + $pad_hi}]
+    rect m1 [expr {$xj - 0.145}] [expr {$y - $pad_hi}] $x_right [expr {$y - $pad_lo}]
+    rect m1 [expr {$xj - 0.145}] [expr {$y - $pad_hi}] [expr {$xj + 0.145}] [expr {$y + $pad_hi}]
+    via1 $xj $y
+    rect m2 [expr {$xj - 0.13}] [expr {$y - 0.16}] [expr {$xj + 0.13}] [expr {$y + 0.16}]
+    return $x_right
+}
+
+# legs: name, units, switch gate, dump gate (none for the base and the bands) and the
+# length of the mirror stack for the bits below one unit
 set legs {
-    {base  120 vdd -}
-    {band0  64 b0  -}
-    {band1 128 b1  -}
-    {band2 256 b2  -}
-    {dac9   64 d9 d9_b}
-    {dac8   32 d8 d8_b}
-    {dac7   16 d7 d7_b}
-    {dac6    8 d6 d6_b}
-    {dac5    4 d5 d5_b}
-    {dac4    2 d4 d4_b}
-    {dac3    1 d3 d3_b}
+    {base  120 vdd -    1}
+    {band0  64 b0  -    1}
+    {band1 128 b1  -    1}
+    {band2 256 b2  -    1}
+    {dac9   64 d9 d9_b  1}
+    {dac8   32 d8 d8_b  1}
+    {dac7   16 d7 d7_b  1}
+    {dac6    8 d6 d6_b  1}
+    {dac5    4 d5 d5_b  1}
+    {dac4    2 d4 d4_b  1}
+    {dac3    1 d3 d3_b  1}
+    {d2      1 d2 d2_b  2}
+    {d1      1 d1 d1_b  4}
+    {d0      1 d0 d0_b  8}
 }
 
 set j 0
 foreach leg $legs {
-    lassign $leg leg_name units gate_w gate_d
+    lassign $leg leg_name units gate_w gate_d stack
     set rows [expr {($units + $dac_rows - 1) / $dac_rows}]
     set per  [expr {$units / $rows}]
     set first_nl {}
@@ -694,9 +728,14 @@ foreach leg $legs {
         set y_vss [expr {$y_top - 2 * $dac_h}]
         set y_gap [expr {$y_top + $dac_h / 2}]
 
-        set l_end [comb XMNL_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.5 $per $x_leg $y_a $y_nl $y_vss left]
+        if {$stack > 1} {
+            set l_end [stackrow XMNL_$leg_name sky130_fd_pr__nfet_01v8 0.5 $stack $x_leg $y_a $y_nl $y_vss]
+            ringtie [expr {$l_end + 0.2}] [expr {$y_a - 1.035}] $y_vss
+        } else {
+            set l_end [comb XMNL_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.5 $per $x_leg $y_a $y_nl $y_vss left]
+            ringtie [expr {$x_leg + 0.24}] [expr {$y_a - 1.035}] $y_vss
+        }
         tobus [expr {$x_leg - 0.5}] $y_a vbn
-        ringtie [expr {$x_leg + 0.24}] [expr {$y_a - 1.035}] $y_vss
         if {$gate_w eq "vdd"} {
             set w_end [comb XMNW_$leg_name$suffix sky130_fd_pr__nfet_01v8 0.5 0.15 $per $x_leg $y_b $y_top $y_nl right]
             set xj [expr {$w_end + 0.5}]
@@ -777,22 +816,25 @@ set x_nl        66.0
 
 # legs: name, units, switch gate, dump gate
 set plegs {
-    {base  120 vss  -}
-    {band0  64 b0_b -}
-    {band1 128 b1_b -}
-    {band2 256 b2_b -}
-    {dac9   64 d9_b d9}
-    {dac8   32 d8_b d8}
-    {dac7   16 d7_b d7}
-    {dac6    8 d6_b d6}
-    {dac5    4 d5_b d5}
-    {dac4    2 d4_b d4}
-    {dac3    1 d3_b d3}
+    {base  120 vss  -  1}
+    {band0  64 b0_b -  1}
+    {band1 128 b1_b -  1}
+    {band2 256 b2_b -  1}
+    {dac9   64 d9_b d9 1}
+    {dac8   32 d8_b d8 1}
+    {dac7   16 d7_b d7 1}
+    {dac6    8 d6_b d6 1}
+    {dac5    4 d5_b d5 1}
+    {dac4    2 d4_b d4 1}
+    {dac3    1 d3_b d3 1}
+    {d2      1 d2_b d2 2}
+    {d1      1 d1_b d1 4}
+    {d0      1 d0_b d0 8}
 }
 
 set j 0
 foreach leg $plegs {
-    lassign $leg leg_name units gate_w gate_d
+    lassign $leg leg_name units gate_w gate_d stack
     set rows [expr {($units + $dac_rows - 1) / $dac_rows}]
     set per  [expr {$units / $rows}]
     for {set r 0} {$r < $rows} {incr r} {
@@ -804,9 +846,14 @@ foreach leg $plegs {
         set y_top [expr {$y_a + 1.5 * $dac_hp}]
         set y_gap [expr {$y_a + 2 * $dac_hp}]
 
-        set l_end [comb XMPL_$leg_name$suffix sky130_fd_pr__pfet_01v8 1.5 0.5 $per $x_leg $y_a $y_pl $y_vdd left]
+        if {$stack > 1} {
+            set l_end [stackrow XMPL_$leg_name sky130_fd_pr__pfet_01v8 1.5 $stack $x_leg $y_a $y_pl $y_vdd]
+            ringtie [expr {$l_end + 0.2}] [expr {$y_a - 1.58}] $y_vdd
+        } else {
+            set l_end [comb XMPL_$leg_name$suffix sky130_fd_pr__pfet_01v8 1.5 0.5 $per $x_leg $y_a $y_pl $y_vdd left]
+            ringtie [expr {$x_leg + 0.24}] [expr {$y_a - 1.58}] $y_vdd
+        }
         tobus [expr {$x_leg - 0.5}] $y_a vbp
-        ringtie [expr {$x_leg + 0.24}] [expr {$y_a - 1.58}] $y_vdd
 
         set w_end [comb XMPW_$leg_name$suffix sky130_fd_pr__pfet_01v8 1.5 0.15 $per $x_dump $y_b $y_top $y_pl left]
         set xj [expr {$x_dump - 0.5}]
