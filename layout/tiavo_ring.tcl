@@ -604,6 +604,9 @@ set x_leg       1.0
 set x_dump      33.4
 set x_nl        66.0
 
+set x_vpil -21.2
+set x_vnil 80.0
+
 # bus lines, from the core outwards
 set bus_names {vbn b0 b1 b2 d9 d8 d7 d6 d5 d4 d3 d9_b d8_b d7_b d6_b d5_b d4_b d3_b vbp b0_b b1_b b2_b \
                 d2 d1 d0 d2_b d1_b d0_b}
@@ -911,15 +914,191 @@ tie $x_vss3 [expr {$y_n - 1.935}]
 vertical $x_vss3 [expr {$y_n - 1.935}] [expr {$dac_ptop - $dac_hp / 2}]
 rect nwell -0.8 [expr {$dac_pbase - 2.0}] [expr {$x_nl + 0.5}] [expr {$dac_ptop + 0.5}]
 
-# bus lines from the NMOS half to the PMOS half, pins at the bottom end
-foreach name $bus_names {
-    set xb $bus($name)
-    vertical $xb $dac_ptop [expr {$dac_bottom - 1.0}]
-    box values [um [expr {$xb - 0.17}]] [um [expr {$dac_bottom - 1.165}]] \
-               [um [expr {$xb + 0.17}]] [um [expr {$dac_bottom - 0.5}]]
-    label $name c m3
-    if {![string match *_b $name]} { port make }
+# ------------------------------------------------------------------------------
+# Injection reference copies, PMOS
+# ------------------------------------------------------------------------------
+# Above the PMOS DAC, mirrored: the switches drain into vni, which comes up a metal 3
+# line right of the capacitor from the vni rail.
+
+set prefs {
+    {base   5 vss  -  1}
+    {band0  6 b0_b -  1}
+    {band1 12 b1_b -  1}
+    {band2 27 b2_b -  1}
+    {dac9   6 d9_b d9 1}
+    {dac8   3 d8_b d8 1}
+    {dac7   3 d7_b d7 2}
+    {dac6   3 d6_b d6 4}
 }
+
+set y_low [expr {$dac_ptop + $dac_hp / 2}]
+foreach leg $prefs {
+    lassign $leg leg_name units gate_w gate_d stack
+    set y_vdd $y_low
+
+    set l_end 0
+    for {set e 0} {$e < $stack} {incr e} {
+        set name [expr {$stack > 1 ? "XMPR_${leg_name}_$e" : "XMPR_$leg_name"}]
+        set y_row  [expr {$y_vdd + $dac_hp / 2 + $dac_hp * $e}]
+        set y_up   [expr {$y_vdd + $dac_hp * ($e + 1)}]
+        set y_down [expr {$y_vdd + $dac_hp * $e}]
+        set l_end [comb $name sky130_fd_pr__pfet_01v8 1.5 0.5 $units $x_leg $y_row $y_up $y_down left]
+        tobus [expr {$x_leg - 0.5}] $y_row vbp
+        if {$e < $stack - 1} {
+            rect m2 [expr {$x_leg - 0.13}] [expr {$y_up - 0.15}] [expr {$l_end + 0.13}] [expr {$y_up + 0.15}]
+        }
+    }
+    ringtie [expr {$x_leg + 0.24}] [expr {$y_vdd + $dac_hp / 2 - 1.58}] $y_vdd
+    set y_pr  [expr {$y_vdd + $dac_hp * $stack}]
+    set y_b   [expr {$y_pr + $dac_hp / 2}]
+    set y_top [expr {$y_pr + $dac_hp}]
+    set y_gap [expr {$y_top + $dac_hp / 2}]
+
+    set w_end [comb XMPRW_$leg_name sky130_fd_pr__pfet_01v8 1.5 0.15 $units $x_dump $y_b $y_top $y_pr left]
+    set xj [expr {$x_dump - 0.5}]
+    if {$gate_w eq "vss"} {
+        rect m2 [expr {$xj - 0.13}] $y_b [expr {$xj + 0.13}] [expr {$y_top + 0.15}]
+        set vss_to [expr {$xj + 0.13}]
+    } else {
+        rect m2 [expr {$xj - 0.13}] $y_b [expr {$xj + 0.13}] [expr {$y_gap + 0.15}]
+        tobus $xj $y_gap $gate_w
+        set vss_to {}
+    }
+    set pr_end [expr {max($l_end, $w_end)}]
+    if {$gate_d ne "-"} {
+        set d_end [comb XMPRD_$leg_name sky130_fd_pr__pfet_01v8 1.5 0.15 $units $x_leg $y_b $y_top $y_pr left]
+        tobus [expr {$x_leg - 0.5}] $y_b $gate_d
+        set vss_to [expr {max($d_end, 29.6) + 0.13}]
+    }
+
+    # straps: vss on the left, vni out to its line on the right, pr, vdd
+    if {$vss_to ne ""} {
+        rect m2 [expr {$x_leg - 0.13}] [expr {$y_top - 0.15}] $vss_to [expr {$y_top + 0.15}]
+    }
+    rect m2 [expr {$x_dump - 0.13}] [expr {$y_top - 0.15}] [expr {$x_vnil + 0.185}] [expr {$y_top + 0.15}]
+    via2 $x_vnil $y_top
+    rect m2 [expr {$x_leg - 0.13}] [expr {$y_pr - 0.15}] [expr {$pr_end + 0.13}] [expr {$y_pr + 0.15}]
+    rect m2 [expr {$x_leg - 0.13}] [expr {$y_vdd - 0.15}] 60.13 [expr {$y_vdd + 0.15}]
+    for {set c 0} {$c < 8} {incr c} {
+        set x0 [expr {$c * $pitch}]
+        via2 [expr {$x0 + $x_rail}] $y_vdd
+        if {($c == 2 || $c == 3) && $vss_to ne ""} { via2 [expr {$x0 + $x_hold + 1.0}] $y_top }
+    }
+    set last_vni $y_top
+    set y_low [expr {$y_top + $dac_hp}]
+}
+set ref_ptop [expr {$y_low - $dac_hp / 2}]
+
+for {set c 0} {$c < 8} {incr c} {
+    set x0 [expr {$c * $pitch}]
+    vertical [expr {$x0 + $x_rail}] [expr {$dac_ptop - 2 * $dac_hp}] [expr {$dac_ptop + $dac_hp / 2 + 1.0}]
+    vertical [expr {$x0 + $x_rail}] [expr {$dac_ptop + $dac_hp / 2}] [expr {$last_vni - 2 * $dac_hp}]
+}
+vertical $x_vss [expr {$dac_ptop - $dac_hp / 2}] $last_vni
+vertical $x_vss3 [expr {$dac_ptop - $dac_hp / 2}] $last_vni
+rect nwell -0.8 [expr {$dac_ptop}] 64.0 [expr {$ref_ptop + 0.5}]
+
+# vni rail out to its line
+rect m2 [expr {$width - 0.2}] [expr {$y_vni - 0.15}] [expr {$x_vnil + 0.185}] [expr {$y_vni + 0.15}]
+via2 $x_vnil $y_vni
+vertical $x_vnil $y_vni $last_vni
+
+
+# ------------------------------------------------------------------------------
+# Injection reference copies, NMOS
+# ------------------------------------------------------------------------------
+# Below the DAC, the same combs with the switches draining into vpi, which comes down a
+# metal 3 line left of the bus from the vpi rail. A mirror stack takes one row an element,
+# element 0 (source vss) at the bottom.
+
+set nrefs {
+    {base   5 vdd -    1}
+    {band0  6 b0  -    1}
+    {band1 12 b1  -    1}
+    {band2 27 b2  -    1}
+    {dac9   6 d9 d9_b  1}
+    {dac8   3 d8 d8_b  1}
+    {dac7   3 d7 d7_b  2}
+    {dac6   3 d6 d6_b  4}
+}
+
+set y_top [expr {$dac_bottom - $dac_h}]
+set first_vpi $y_top
+foreach leg $nrefs {
+    lassign $leg leg_name units gate_w gate_d stack
+    set y_b  [expr {$y_top - $dac_h / 2}]
+    set y_nr [expr {$y_top - $dac_h}]
+    set y_gap [expr {$y_top + $dac_h / 2}]
+
+    # mirror rows, top element first
+    set l_end 0
+    for {set r 0} {$r < $stack} {incr r} {
+        set e [expr {$stack - 1 - $r}]
+        set name [expr {$stack > 1 ? "XMNR_${leg_name}_$e" : "XMNR_$leg_name"}]
+        set y_row  [expr {$y_top - $dac_h / 2 - $dac_h * ($r + 1)}]
+        set y_up   [expr {$y_top - $dac_h * ($r + 1)}]
+        set y_down [expr {$y_top - $dac_h * ($r + 2)}]
+        set l_end [comb $name sky130_fd_pr__nfet_01v8 0.5 0.5 $units $x_leg $y_row $y_up $y_down left]
+        tobus [expr {$x_leg - 0.5}] $y_row vbn
+        if {$e > 0} {
+            rect m2 [expr {$x_leg - 0.13}] [expr {$y_down - 0.15}] [expr {$l_end + 0.13}] [expr {$y_down + 0.15}]
+        }
+    }
+    set y_vss [expr {$y_top - $dac_h * ($stack + 1)}]
+    ringtie [expr {$x_leg + 0.24}] [expr {$y_vss + $dac_h / 2 - 1.035}] $y_vss
+
+    # switch and dump
+    if {$gate_w eq "vdd"} {
+        set w_end [comb XMNRW_$leg_name sky130_fd_pr__nfet_01v8 0.5 0.15 $units $x_leg $y_b $y_top $y_nr right]
+        set xj [expr {$w_end + 0.5}]
+        rect m2 [expr {$xj - 0.13}] $y_b [expr {$xj + 0.13}] [expr {$y_top + 0.15}]
+        set vdd_from [expr {$xj - 0.13}]
+        set vdd_to 60.13
+        set nr_end [expr {max($l_end, $w_end)}]
+    } else {
+        set w_end [comb XMNRW_$leg_name sky130_fd_pr__nfet_01v8 0.5 0.15 $units $x_leg $y_b $y_top $y_nr left]
+        tobus [expr {$x_leg - 0.5}] $y_b $gate_w
+        set vdd_from {}
+        set nr_end [expr {max($l_end, $w_end)}]
+    }
+    if {$gate_d ne "-"} {
+        set d_end [comb XMNRD_$leg_name sky130_fd_pr__nfet_01v8 0.5 0.15 $units $x_dump $y_b $y_top $y_nr left]
+        set xj [expr {$x_dump - 0.5}]
+        rect m2 [expr {$xj - 0.13}] $y_b [expr {$xj + 0.13}] [expr {$y_gap + 0.15}]
+        tobus $xj $y_gap $gate_d
+        set vdd_from [expr {$x_dump - 0.13}]
+        set vdd_to [expr {max($d_end, 60.0) + 0.13}]
+        set nr_end $d_end
+    }
+
+    # straps: vpi to the line on the left, vdd on the right, nr, vss
+    rect m2 [expr {$x_vpil - 0.185}] [expr {$y_top - 0.15}] [expr {$w_end + 0.13}] [expr {$y_top + 0.15}]
+    via2 $x_vpil $y_top
+    if {$vdd_from ne ""} {
+        rect m2 $vdd_from [expr {$y_top - 0.15}] $vdd_to [expr {$y_top + 0.15}]
+    }
+    rect m2 [expr {$x_leg - 0.13}] [expr {$y_nr - 0.15}] [expr {$nr_end + 0.13}] [expr {$y_nr + 0.15}]
+    rect m2 [expr {$x_leg - 0.13}] [expr {$y_vss - 0.15}] 60.13 [expr {$y_vss + 0.15}]
+    for {set c 0} {$c < 8} {incr c} {
+        set x0 [expr {$c * $pitch}]
+        via2 [expr {$x0 + $x_rail}] $y_vss
+        if {$c >= 4 && $vdd_from ne ""} { via2 [expr {$x0 + $x_hold + 1.0}] $y_top }
+    }
+    set last_vpi $y_top
+    set y_top [expr {$y_vss - $dac_h}]
+}
+set ref_bottom [expr {$y_top + $dac_h}]
+
+for {set c 0} {$c < 8} {incr c} {
+    set x0 [expr {$c * $pitch}]
+    vertical [expr {$x0 + $x_rail}] $dac_bottom $ref_bottom
+    if {$c >= 4} { vertical [expr {$x0 + $x_hold + 1.0}] [expr {$dac_bottom + 2 * $dac_h}] $last_vpi }
+}
+
+# vpi rail out to its line
+rect m2 [expr {$x_vpil - 0.185}] [expr {$y_vpi - 0.15}] 0.2 [expr {$y_vpi + 0.15}]
+via2 $x_vpil $y_vpi
+vertical $x_vpil $y_vpi $last_vpi
 
 # ------------------------------------------------------------------------------
 # Bit inverters
@@ -982,6 +1161,16 @@ via2 $x_vssl $y_tap
 vertical $x_vddl $y_bitlow [expr {$dac_pbase - $dac_hp / 2}]
 rect m2 [expr {$x_vddl - 0.185}] [expr {$dac_pbase - $dac_hp / 2 - 0.15}] [expr {$x_leg - 0.13}] [expr {$dac_pbase - $dac_hp / 2 + 0.15}]
 via2 $x_vddl [expr {$dac_pbase - $dac_hp / 2}]
+
+# bus lines over the whole height, pins at the bottom end
+foreach name $bus_names {
+    set xb $bus($name)
+    vertical $xb $ref_ptop [expr {$ref_bottom - 1.0}]
+    box values [um [expr {$xb - 0.17}]] [um [expr {$ref_bottom - 1.165}]] \
+               [um [expr {$xb + 0.17}]] [um [expr {$ref_bottom - 0.5}]]
+    label $name c m3
+    if {![string match *_b $name]} { port make }
+}
 
 # ------------------------------------------------------------------------------
 # Tracks, rails and wells
