@@ -3,9 +3,9 @@
 The layout of tiavo_ring is drawn by one Magic script, `layout/tiavo_ring.tcl`. It places
 the kit's generated devices (Magic's sky130 device generators, each with its own guard ring)
 at written coordinates and wires them on metal 1 to metal 4. `make layout` runs it in batch
-Magic, writes build/layout/tiavo_ring.gds and the Magic views, prints the full-rule DRC count
-and the bounding box, extracts the netlist and runs Netgen LVS against spice/tiavo_ring.sp
-with the kit's setup file. Nothing under build/ is committed.
+Magic (about two minutes), writes build/layout/tiavo_ring.gds and the Magic views, prints the
+full-rule DRC count and the bounding box, extracts the netlist and runs Netgen LVS against
+spice/tiavo_ring.sp with the kit's setup file. Nothing under build/ is committed.
 
 ## 1. Floor plan
 
@@ -23,8 +23,15 @@ then the limit MPJ_k as four rows of eleven fingers. Below it sit MNS_(k-4) and 
 then MNJ as four rows. The column's output vertical runs on to both switch drains, so the
 injectors are beside the node they push. The vpi and vni rails join the limit gates of all
 columns, with the diodes MPD and MND and the gate capacitors MCPI and MCNI on column 4. The
-en inverter is above the vpi rail. XCR stands right of the core between the vbot and vtop
-rails.
+en inverter is above the vpi rail, and XCR stands right of the core between vbot and vtop.
+
+The NMOS half of the current DAC is below the core and the PMOS half above it, each leg as a
+row of mirror fingers under a row of its switch and dump fingers, at most 64 units a row.
+The injection reference copies follow the same pattern beyond each half, with their switches
+draining into vpi or vni on metal 3 lines brought out from the rails. The code bits and the
+bias lines run on a bus of metal 3 lines left of the core, with the thirteen bit inverters
+in a column beside it. The column verticals carry vss, vdd, vbot and vtop into the DAC
+straps.
 
 ![layout](../plots/layout.png)
 
@@ -34,35 +41,22 @@ The table below gives the state after `make layout` on this commit.
 
 | item | state |
 |---|---|
-| devices drawn | 87 of 259 |
+| devices drawn | 259 of 259 |
 | DRC, drc(full) | 0 errors |
-| LVS of the drawn part | circuits match uniquely, 87 devices, 48 nets, 42 pins |
-| LVS of the whole block | fails, 87 of 259 devices |
-| bounding box | 79.53 x 70.72 µm (5624 µm²) |
+| DRC of the GDS read back into Magic | 0 errors |
+| LVS against spice/tiavo_ring.sp | circuits match uniquely, 259 devices, 150 nets, 42 pins |
+| bounding box | 114.07 x 606.37 µm (69 170 µm²) |
 
-Drawn are the ring core (32 devices), the eight injector branches (MPS, MPJ, MNS, MNJ), the
-sixteen hold devices, the en inverter, MPD, MND, MCPI, MCNI and XCR. Not drawn are the
-injection reference copies (48 devices, 314 fingers), the bit inverters (26) and the ring's
-current DAC with its base, band legs and dumps (98 devices, 3074 fingers). Their ports (vbn,
-vbp, b0 to b2, d0 to d9) are labelled on metal 2 stubs at the bottom edge, so every port of
-the subcircuit is labelled, but these stubs connect to nothing yet.
+Every port of the subcircuit is labelled on metal in the top cell: vdd and vss on the metal 1
+rails, ph0 to ph7 on their tracks, injp and injn on the switch gate loops, en beside the
+inverter, and vbn, vbp, b0 to b2 and d0 to d9 at the bottom ends of their bus lines.
 
-The LVS of the drawn part compares against a copy of the schematic that keeps only the drawn
-devices and all 42 ports:
-
-```
-cd build/layout
-{ sed -n '/^\.subckt/,/^+ ph0/p' tiavo_ring_ref.sp
-  grep -E '^XM(N|P)X?(A|B)[0-3] |^XM(PJ|PS|NJ|NS|NH|PH)[0-7] |^XM(NEI|PEI|PD|ND|CPI|CNI) |^XCR ' tiavo_ring_ref.sp
-  echo .ends; } > drawn_ref.sp
-netgen -batch lvs "tiavo_ring.spice tiavo_ring" "drawn_ref.sp tiavo_ring" \
-  $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl drawn_lvs.out
-```
-
-The GDS read back into a fresh Magic (`gds read`, then the same drc(full) check) also gives
-0 errors. No parasitic extraction, antenna check, density check or simulation of the layout
-was run.
-The cw_ wire estimates of the schematic are not yet compared with the drawn wires.
+Magic's extraction with capacitance (`ext2spice cthresh 0`, a scratch run outside
+`make layout`) gives 39 to 43 fF of wiring capacitance on each ph node, against the 2 fF of
+each cw_ph estimate in the schematic. Most of it is the 57 µm channel track, its neighbours
+and the output vertical that runs into both injector rows. The ring has not been simulated
+with these loads, so its frequency range on the drawn wiring is not known yet. No antenna
+check, density check or post-layout simulation was run.
 
 ## 3. Failures met
 
@@ -77,13 +71,18 @@ contacts: each pad alone is 0.29 x 0.23 µm, below the 0.083 µm² minimum. Both
 every device are now strapped, which also halves the gate resistance.
 
 **Alternate gate contacts at l 0.15.** The generator puts the gate contacts of a multi-finger
-device of l below 0.26 µm alternately top and bottom. The switches, holds and limits are
-l 0.15, so both rows are strapped and joined, by a metal 2 loop round one end of the two-finger
-devices and by the vpi or vni vertical in the limits.
+device of l below 0.26 µm alternately top and bottom. Both rows are therefore strapped and
+joined: by a metal 2 loop round one end of the two-finger switches and holds, by the vpi or
+vni vertical in the limits, and by a metal 1 column at one end of each DAC row.
 
-**Well gaps at the limit rows.** The four limit rows of column 0 reach 0.6 µm left of the
-painted PMOS well, and their own wells leave 0.01 µm gaps between rows (nwell.2a, hvi.5).
-The painted well now starts at x = -0.6 µm.
+**Short units.** The w 0.5 µm NMOS units of the DAC and the reference copies leave no room
+for two metal 2 straps across the diffusion. Every strip takes one via at the middle and a
+metal 2 stub, drains up and sources down, to straps between the rows.
+
+**Well gaps.** The limit rows of column 0 reached 0.6 µm past the painted PMOS well and left
+0.01 µm gaps between their own wells (nwell.2a, hvi.5), so the painted well was widened. A
+later well drawn out to the vni line had no tap in its right part (nwell.4) and was cut
+back to the devices.
 
 **MIM top plate tab.** The metal 3 landing of the vtop tab was 1.0 µm from the capacitor
 (capm.11 asks 1.34 µm) and below the metal 3 minimum area. The tab is longer and the landing
@@ -91,23 +90,31 @@ The painted well now starts at x = -0.6 µm.
 
 **LVS read the schematic's comments as properties.** Netgen takes the inline `$` comments of
 spice/tiavo_ring.sp as device properties and reported property errors. With those errors it
-resolved the ring's a/b symmetry the wrong way, so every ph pin showed as swapped (ph0 with
-ph4, ph1 with ph5 and so on) although the wiring was right. `make layout` now strips the
-`$` comments and the cw_ lines into build/layout/tiavo_ring_ref.sp before LVS.
+paired the ring's a and b sides the wrong way round, so every ph pin showed as swapped (ph0
+with ph4 and so on) although the wiring was right. `make layout` now strips the `$` comments
+and the cw_ lines into build/layout/tiavo_ring_ref.sp before LVS.
 
-**Loose bias nets in a partial check.** With the limits drawn but not MPD and MND, Netgen
-reported "parallelized instances disagree on pin connections" on vpi and vni, which had no
-other device. The message went once the diodes were drawn.
+**Undriven nets in partial checks.** While parts were missing, each step was checked against
+a copy of the schematic holding only the drawn devices. Gate nets whose driver was not drawn
+yet (vpi and vni before the diodes, the b_b and d_b lines before the bit inverters) made
+Netgen report "parallelized instances disagree on pin connections". The reports went once the
+drivers were drawn.
 
 **A source on the substrate only.** The en inverter's NMOS source was first tied to its own
 guard ring and nothing else. LVS passed, because extraction merges every p-tap into one
 substrate node, yet the source had no metal path to vss. A metal 3 vertical now runs from the
 vss rail up the right edge of column 2 to that source.
 
-## 4. Next pass
+**A missing vdd segment.** With the reference copies added, LVS found the copies' vdd strap on
+a net of its own (one NMOS gate and four drains). The vdd verticals of columns 4 to 7 stopped
+at the last DAC leg and restarted below it, so the segment between was added.
 
-The DAC and the reference copies use w 0.5 µm NMOS units, too short for two metal 2 straps
-across the diffusion. They will take one via per strip at the middle, with metal 2 stubs to
-straps above (drain) and below (source) the row and the gate rows strapped on metal 1 beneath.
-The NMOS dumps drain to vdd and the PMOS dumps to vss, so each DAC half needs the far supply
-brought round the core.
+## 4. Open items
+
+The block is far larger than it needs to be. Every generated device has its own guard ring,
+the DAC takes one comb row per 64 units with a full row of space for the straps, and the bus
+is 29 lines wide. Shared rings, two-sided combs and a narrower bus are the next pass, and the
+cw_ estimates of the schematic should then be replaced by extracted loads and the ring
+simulated again. Only the mirror row next to each supply strap has its guard ring tied to
+that strap on metal. The rings of the switch and dump rows and of the inner stack rows reach
+their supply through the substrate or the well.
