@@ -22,7 +22,8 @@ logic @REF: regs · sequencer · SAR · Gray counter · lock det · drift track 
 
 ## 1. Results
 
-Every figure below is from a simulation of the schematic (no layout is drawn yet) or of the
+Every figure below is from a simulation of the schematic (the ring's layout has a first pass,
+`doc/notes/layout-ring-first-pass.md`, that no bench simulates yet) or of the
 model, as its source column says. The runs are named in section 2. Random jitter is an
 estimate from .noise and the ring's impulse sensitivity function, not from a transient.
 
