@@ -152,8 +152,9 @@ Both commands install their pinned Python packages (`requirements.txt`) first. `
 installs what the project uses and runs `make test`. `make loop CORNER=ss_125C_1v71` runs the
 loop bench (model run and transistor run) at a corner, `make bias-step` the bias after one-code steps at three corners, `make supply-step` the transistor loop
 through a 50 mV supply step at typical, `python3 benches/loop.py --bench model --corner C` the whole
-model bench, and `make crossings` each block's shortest deck at the four corner crossings
-(outside CI, results in `doc/crossings.md`).
+model bench, `make crossings` each block's shortest deck at the six corner crossings
+(outside CI, results in `doc/crossings.md`), and `make layout` the ring's layout with Magic's
+DRC and Netgen's LVS (outside CI, output in build/layout/; Magic and Netgen are needed too).
 
 The project needs these tools on PATH: ngspice 45 (with d_cosim), Verilator, Icarus Verilog,
 Python 3, and `signoff`, the project's sign-off command. `signoff` judges every row of the
