@@ -243,6 +243,12 @@ def hd_spice():
     return p
 
 
+def stale(path):
+    """Remove an earlier run's output, so that a run that writes none is never read."""
+    if os.path.exists(path):
+        os.remove(path)
+
+
 def run_ngspice(d, deck_name, text, timeout_s=None):
     path = os.path.join(d, deck_name)
     with open(path, "w") as f:
@@ -325,8 +331,10 @@ def ref_source(vdd, t0):
             f"{T_REF/2 - 200e-12:.6e} {T_REF:.6e})\nRref refsrc ref_in 50\nCpad ref_in 0 1p")
 
 
-def tune_deck(hdr, net, vdd, steps, seg_ns, start=None, fast_fall_ns=None):
-    """Core with injection off; band and code stepped at segment ends through the buffers.
+def tune_deck(hdr, net, vdd, steps, seg_ns, out, start=None, fast_fall_ns=None):
+    """Core with injection off; band and code stepped at segment ends through the buffers,
+    the ring's waveforms written to out. Runs that share a folder need names of their own:
+    the fine pair runs side by side, and with one name a run could read the other's data.
 
     The bias filter is bypassed (fast high), so the ring's start does not leave charge on
     the filtered lines; with fast_fall_ns, fast falls then. With start = (t0, t_en, t_fast),
@@ -374,7 +382,7 @@ def tune_deck(hdr, net, vdd, steps, seg_ns, start=None, fast_fall_ns=None):
     extra = " v(xcore.ref_det)" if start else ""
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\nrun\n"
-                 f"wrdata tune.dat {' '.join(f'v(xcore.ph{k})' for k in range(8))} "
+                 f"wrdata {out} {' '.join(f'v(xcore.ph{k})' for k in range(8))} "
                  f"{' '.join(TUNE_VECS[8:])}{extra}\n"
                  ".endc\n.end\n")
     return "\n".join(lines)
@@ -382,10 +390,10 @@ def tune_deck(hdr, net, vdd, steps, seg_ns, start=None, fast_fall_ns=None):
 
 def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
     """f of the ring in each step: over the last 70% of each segment, or its last win_ns."""
-    deck = tune_deck(hdr, net, vdd, corner_steps, seg_ns)
+    deck = tune_deck(hdr, net, vdd, corner_steps, seg_ns, f"tune_{tag}.dat")
     bounds = seg_bounds(corner_steps, seg_ns)
+    stale(os.path.join(d, f"tune_{tag}.dat"))
     dt = run_ngspice(d, f"tune_{tag}.sp", deck)
-    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
     w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
                        TUNE_VECS)
     t = w["time"]
@@ -430,12 +438,13 @@ def fine_read(d, hdr, net, vdd, band, code, tag, low):
     if low:
         t_en = 1.0
         deck = tune_deck(hdr, net, vdd, [(band, code)], [t_en + FINE_LOW_NS[1]],
+                         f"tune_{tag}.dat",
                          start=(0.15e-9, t_en * 1e-9, (t_en + FINE_SETTLE_NS) * 1e-9))
     else:
         t_en = 0.0
-        deck = tune_deck(hdr, net, vdd, [(band, code)], [FINE_SETTLE_NS])
+        deck = tune_deck(hdr, net, vdd, [(band, code)], [FINE_SETTLE_NS], f"tune_{tag}.dat")
+    stale(os.path.join(d, f"tune_{tag}.dat"))
     dt = run_ngspice(d, f"tune_{tag}.sp", deck)
-    os.replace(os.path.join(d, "tune.dat"), os.path.join(d, f"tune_{tag}.dat"))
     w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
                        TUNE_VECS + (["v(xcore.ref_det)"] if low else []))
     x = ms.diff_crossings(w["time"], w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")

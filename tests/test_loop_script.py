@@ -127,3 +127,21 @@ def test_window_freq_too_few_crossings_fails():
         loop.window_freq(x, 96, 110, "t")
     with pytest.raises(loop.BenchError):
         loop.window_freq(np.array([]), 96, 110, "t")
+
+
+def test_tune_decks_write_their_own_data(tmp_path):
+    # the fine pair runs side by side in one folder: each deck must write its own file
+    hdr, net = str(tmp_path / "h.spice"), str(tmp_path / "n.spice")
+    a = loop.tune_deck(hdr, net, 1.8, [(4, 464)], [110], "tune_fine_a.dat")
+    b = loop.tune_deck(hdr, net, 1.8, [(4, 560)], [110], "tune_fine_b.dat")
+    assert "wrdata tune_fine_a.dat " in a and "tune_fine_b.dat" not in a
+    assert "wrdata tune_fine_b.dat " in b and "tune_fine_a.dat" not in b
+    assert "wrdata tune.dat" not in a + b
+
+
+def test_stale_output_is_removed(tmp_path):
+    p = tmp_path / "tune_fine_a.dat"
+    p.write_text("an earlier run's data")
+    loop.stale(str(p))
+    assert not p.exists()
+    loop.stale(str(p))                  # nothing to remove is no error
