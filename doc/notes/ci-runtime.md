@@ -133,3 +133,8 @@ spur's 20-period window and the mean step's 10 cycles are most of it), a tune wi
 runs in sequence, and a detector fault that needs less than the whole model bench. Each of
 these changes a measured figure or its window, so none was made here. The row `ci_time`
 stays in signoff/pending with these figures.
+
+**CI run C11 (commit 3fe02fc).** `signoff run` ended in SIGNOFF ERROR: the loop bench stopped
+at ss_125C_1v71 in its tune (doc/notes/loop-tune-race.md). Its spec check took 3177 s with
+one loop corner ending early. The mend (commit 7fd902c) was not run through a whole CI run
+before this record.
