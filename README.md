@@ -137,7 +137,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | n1 | `benches/loop.py` at ss_125C_1v71 and fs_125C_1v71, side by side, with the tune's band move (run folders `*_b1`): band 5, codes 303 and 277, locked = 1, spur -35.14 and -33.16 dBc, power 3.21 and 3.63 mW, step_err_pct 28.3 and 88.4 %, 2815 and 2802 s of CPU (`doc/notes/loop-settled-start.md`) | schematic, model |
 | C10 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3522b6e (run n1's band move, the sequencer's bypass over the restore after a loss in spread): exit 0, `SIGNOFF OPEN`, 4930 s for `make test` (spec 3442 s, faults 1398 s); loop bench locked = 1 at tt, ss and ff, step_err_pct 21.9, 39.9 and 10.9 %, loop_run_s 3086, 2847 and 3316 s, loop_cpu_s 3709, 3417 and 3997 s; model bench 1645 to 1670 s of wall time a corner; the three faults caught | schematic, model |
 | X2 | `make crossings` whole at commit 92116ce: 10 decks at the six crossings, 60 runs, 2121 s of wall time, every run completed; misses as listed in signoff/pending, and a latched start at ff_025C_1v80_rchigh that the deck's 36 ns window cut (243.6 MHz over 48 ns; `doc/crossings.md` section 8) | schematic |
-| C11 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3fe02fc (ring_start.sp's 48 ns latched run; a layout job in Magic on one or two cores beside its first minutes): `SIGNOFF ERROR`. The loop bench stopped at ss_125C_1v71 in its tune, where the fine pair, run side by side, read each other's data file (`doc/notes/loop-tune-race.md`, mended in commit 7fd902c, not yet run in CI); at tt and ff every figure as in C10 (loop_cpu_s 3425 and 3737 s), the model bench as in C10 at all three corners with latch_start 278.5, 257.6 and 310.3 MHz, spec phase 3177 s | schematic, model |
+| C11 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3fe02fc (ring_start.sp's 48 ns latched run; a layout job in Magic on one or two cores beside its first minutes): `SIGNOFF FAIL` (the spec check in error at ss, the faults 3 of 3 caught in 1584 s). The loop bench stopped at ss_125C_1v71 in its tune, where the fine pair, run side by side, read each other's data file (`doc/notes/loop-tune-race.md`, mended in commit 7fd902c, not yet run in CI); at tt and ff every figure as in C10 (loop_cpu_s 3425 and 3737 s), the model bench as in C10 at all three corners with latch_start 278.5, 257.6 and 310.3 MHz, spec phase 3177 s | schematic, model |
 
 ## 3. Commands
 

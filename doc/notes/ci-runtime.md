@@ -134,7 +134,7 @@ runs in sequence, and a detector fault that needs less than the whole model benc
 these changes a measured figure or its window, so none was made here. The row `ci_time`
 stays in signoff/pending with these figures.
 
-**CI run C11 (commit 3fe02fc).** `signoff run` ended in SIGNOFF ERROR: the loop bench stopped
-at ss_125C_1v71 in its tune (doc/notes/loop-tune-race.md). Its spec check took 3177 s with
-one loop corner ending early. The mend (commit 7fd902c) was not run through a whole CI run
+**CI run C11 (commit 3fe02fc).** `signoff run` ended in SIGNOFF FAIL, its spec check in error: the
+loop bench stopped at ss_125C_1v71 in its tune (doc/notes/loop-tune-race.md). Its spec check
+took 3177 s with one loop corner ending early, and the faults 1584 s (3 of 3 caught). The mend (commit 7fd902c) was not run through a whole CI run
 before this record.

@@ -2,7 +2,7 @@
 
 **Failure.** In CI run C11 (commit 3fe02fc) the loop bench stopped at ss_125C_1v71 in its
 tune, so the spec check gave no lock, spur, duty or agreement figure there and `signoff run`
-ended in SIGNOFF ERROR. The log shows fine_a at code 512 reading 581.555 MHz, which is the
+ended in SIGNOFF FAIL (the spec check in error there). The log shows fine_a at code 512 reading 581.555 MHz, which is the
 frequency that fine_b's code 608 gave in CI run C10 (fine_a read 573.291 MHz there), and
 fine_b then failing because its data file was gone.
 
