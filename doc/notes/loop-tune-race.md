@@ -22,5 +22,7 @@ earlier file is removed.
 `benches/loop.py`'s own functions, corner header from benches/corner_header.py): fine_a 574.162 MHz at code 511, fine_b 582.432 MHz at code 607, the third run 600.398 MHz settled and 599.624 MHz after the fall of fast at band 5, code 299, and the code 303, each as in run n1, with the four data files tune_coarse.dat, tune_fine_a.dat, tune_fine_b.dat and tune_fine_c.dat.
 The whole loop bench at ss_125C_1v71 after the fix (run t2, `benches/loop.py --tag t2`) chose
 the same band 5 and code 303 through the same three readings, with fine_b ending 2 s before
-fine_a. No whole CI run was made with
+fine_a, and ran through: locked = 1, spur -35.14 dBc, 3.213 mW, duty 50.81 %, step_err_pct
+28.3 %, every figure as in run n1 (1560 s of wall time, 2398 s of CPU, nearly alone on the
+machine). No whole CI run was made with
 the fix before this record.
