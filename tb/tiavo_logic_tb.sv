@@ -298,6 +298,22 @@ module tiavo_logic_tb;
     end
   endtask
 
+  // a drift of twice the hold range for 200 cycles, then none for up to settle cycles;
+  // fell is set once locked drops
+  task automatic slip_drift(input int settle, output int fell);
+    drift_mhz = 2.0 * u_model.u_ring.prc_peak() / 0.16;
+    fell = 0;
+    for (int k = 0; k < 200; k++) begin
+      cycles(1);
+      if (!locked) fell = 1;
+    end
+    drift_mhz = 0.0;
+    for (int k = 0; k < settle && !fell; k++) begin
+      cycles(1);
+      if (!locked) fell = 1;
+    end
+  endtask
+
   // the ring pushed past the injection's hold range for 200 cycles: the slips must drop
   // locked, and the loop must lock again (C1)
   task automatic case_slip(input bit spread);
@@ -310,17 +326,7 @@ module tiavo_logic_tb;
     end
     rd(LOSS, loss0);
     // a frequency error of df MHz moves the phase 0.16 df edges a cycle
-    drift_mhz = 2.0 * u_model.u_ring.prc_peak() / 0.16;
-    fell = 0;
-    for (int k = 0; k < 200; k++) begin
-      cycles(1);
-      if (!locked) fell = 1;
-    end
-    drift_mhz = 0.0;
-    for (int k = 0; k < 1100 && !fell; k++) begin
-      cycles(1);
-      if (!locked) fell = 1;
-    end
+    slip_drift(1100, fell);
     check(fell != 0, "locked held through the slips");
     wait_lock(3 * LOCK_CYCLES, waited);
     check(waited >= 0, "no lock again after the slips");
@@ -359,17 +365,7 @@ module tiavo_logic_tb;
              saved + moved, drift_mhz);
 
     // slips, before the next m = 0
-    drift_mhz = 2.0 * u_model.u_ring.prc_peak() / 0.16;
-    fell = 0;
-    for (int k = 0; k < 200; k++) begin
-      cycles(1);
-      if (!locked) fell = 1;
-    end
-    drift_mhz = 0.0;
-    for (int k = 0; k < 700 && !fell; k++) begin
-      cycles(1);
-      if (!locked) fell = 1;
-    end
+    slip_drift(700, fell);
     check(fell != 0, "locked held through the slips");
     check(restores == restores0 + 1, $sformatf("%0d restores", restores - restores0));
     check(restore_to == saved && restore_from != restore_to,
