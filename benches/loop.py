@@ -7,47 +7,53 @@ Run by hand (`python3 benches/loop.py --corner tt_025C_1v80`) it writes the same
 netlist itself into build/loop/CORNER/.
 
 It runs the specification's two-run form: the whole loop on transistors takes 25 to 40
-seconds a reference cycle on one core (run l6), so the transistor run keeps short windows
-and the model, fitted in this run at this corner, runs the plan's full ones on the same
-register writes. Each figure below names its run.
+seconds a reference cycle on one core (run l6), so the transistor run starts in lock and
+keeps short windows, and the model, fitted in this run at this corner, settles from a phase
+error and runs the plan's full ones on the same register writes. Each figure names its run.
 
 Steps, all simulated in this run:
  1. tune: the analog core with injection off and the bias filter bypassed, the ring's band
-    and code stepped in time through the logic-interface buffers. A coarse pass reads every
-    band at code 256 and keeps the highest below 600 MHz; two codes 96 apart and a third at
-    the code they give (each in a run of its own, read 110 ns after the ring's start, when
-    the bias has shed the start's kick, the third with REF running and again after fast
-    falls) give the fine LSB K (MHz per code) and the code for 600 MHz with fast low, as
-    calibration leaves the ring and the loop's first pulse meets it.
-    This stands in for the SAR calibration, which the transistor run cannot afford. The held
-    ring's operating point at the code is the transistor run's preset.
+    and code stepped in time through the logic-interface buffers, each run in a folder of
+    its own and the three in sequence. A coarse pass reads every band at code 256 and keeps
+    the highest below 600 MHz; two codes 96 apart (side by side, read 110 ns after the
+    ring's start, when the bias has shed the start's kick) give the fine LSB K (MHz per
+    code) and the code for 600 MHz; the third run, at that code (moved one band where it
+    falls outside 256 to 767), has REF running and fast falling as calibration leaves the
+    ring, is read again after the fall, and writes every node voltage at its end (REF low)
+    as the transistor run's start. The loop keeps the third run's band and code.
+    This stands in for the SAR calibration, which the transistor run cannot afford.
  2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code,
     and benches/blocks/ring_kick.sp the filtered bias's share of a code step there; the model
     (benches/model.py) takes them with the tune's frequencies and the fall of fast's step,
     and the model bench's other figures at fixed typical values (FIXED_PARAMS), and
     runs the real logic from reset through the loop's own register writes: 12 cycles to
-    settle, 20 in integer mode, the mean step held at -0.48 edge for 24 cycles. Prints
-    locked_model. The full block set is the model bench's. Run M needs nothing from run T,
-    so the two run side by side, each a single-threaded process.
- 3. loop (run T): the core, REF through 50 ohm and a 1 pF pad with 200 ps edges, the logic
-    (rtl/tiavo_cosim.sv, Verilator through d_cosim) in manual mode writing its registers from
-    a stimulus file: preset band and code, feed-forward gain 6.25 MHz per edge / K, the
-    pointer preset on a detector-valid edge; the bias and the held ring preset, the ring
-    released by the bench at REF edge 6 with the bias filter bypassed, so that it runs
-    settled when fast falls at edge 18, three periods before injection, as calibration
-    leaves it. The run stops after the arming write, times the ring and delays REF's phase so
-    that the ring is half an edge early on the detector's pair at the first pulse, then runs
-    injection and drift tracking with the bias filter in use: 6 cycles to settle, 20 in
-    integer mode, the mean step for 10 cycles. It ends at the arming write when the logic
-    does not drive the written band and code.
+    settle from a phase error, 20 in integer mode, the mean step held at -0.48 edge for 24
+    cycles. Prints locked_model. The full block set is the model bench's. Run M needs
+    nothing from run T, so the two run side by side, each a single-threaded process.
+ 3. loop (run T, 30 reference cycles): the core, REF through 50 ohm and a 1 pF pad with
+    200 ps edges, the logic (rtl/tiavo_cosim.sv, Verilator through d_cosim) from reset in
+    manual mode writing its registers from a stimulus file on edges 3 to 7: control, band
+    and code, pointer, feed-forward gain 6.25 MHz per edge / K, and the arming write that
+    presets the pointer. Every node of the core starts from the third tune run's end, and
+    until the logic's writes land the bench holds the core's band, code, fast, sel and
+    width inputs at that run's levels; at T_HOLD the logic's own lines take over, and the
+    run ends there unless the logic drives the same levels. The run stops once after the
+    arming write, times the ring and delays REF's phase so that the ring is a quarter edge
+    early of its expected lock point at the first pulse (edge 8), then runs 10 cycles in
+    integer mode with injection and drift tracking, 10 after the mean step and 2 spare.
  4. measure (benches/measure.py): per-cycle edges and pre-injection phase errors of run T
-    (kept in phase_errors.csv), its lock verdict, the reference spur of CLK_OUT, the analog
-    supply power and the CLK_OUT duty in its integer window; locked = 1 when run T and run M
-    both hold lock; step_err_pct, model against transistors on the error against the
-    commanded mean phase over run T's step window, on the same MASH sequence.
+    (kept in phase_errors.csv). Run T's integer window is its 10 reference periods from the
+    first pulse: the lock verdict (every period 96 edges, the error within 0.5 edge of the
+    window's median), spur_dbc of CLK_OUT, the analog supply power and the CLK_OUT duty are
+    all read over it, and the first pulse's correction of its quarter-edge offset is
+    printed with its sign. The step window is the 10 periods from the mean step (each
+    period 96 + the pointer's move within one edge). locked = 1 when run T and run M both
+    hold lock; step_err_pct, model against transistors on the error against the commanded
+    mean phase over run T's step window, on the same MASH sequence.
 
 Prints `locked`, `spur_dbc`, `power_mw`, `duty_pct` and a few more figures as "name = value",
-and the bench's wall time and CPU time (`loop_run_s`, `loop_cpu_s`).
+the reference cycles simulated on transistors (`loop_tr_cycles`), and the bench's wall time
+and CPU time (`loop_run_s`, `loop_cpu_s`).
 Exits non-zero when a simulation fails or a measurement can't be made.
 """
 import argparse
@@ -86,20 +92,22 @@ BAND_CODES = 512             # codes of leg current in one band step
 CODE_LO, CODE_HI = 256, 767  # the DAC's middle half, where calibration leaves the code
 
 # cycle plan (reference cycles from the first REF rising edge). The transistor run is the
-# short one of the specification's two-run form: its windows are cut to fit the bench's
-# budget, and the model run on the same register writes takes the plan's full windows.
-N_SETTLE = 6                 # transistors: after the first pulse, the ring half an edge off
-N_INT = 20                   # transistors: integer window (the spur's 20 periods)
+# short one of the specification's two-run form, started in lock: 8 cycles before the first
+# pulse, 10 in integer mode, 10 after the mean step and 2 spare, 30 in all. The model run on
+# the same register writes settles from a phase error and takes the plan's full windows.
+N_SETTLE = 0                 # transistors: the run starts in lock, a quarter edge off
+N_INT = 10                   # transistors: integer window (spur, lock, power, duty)
 N_STEP = 10                  # transistors: after the mean step
+N_SPARE = 2                  # transistors: cycles after the step window
 M_SETTLE = 12                # model: after the first pulse
 M_INT = 20                   # model: integer window
 M_STEP = 24                  # model: after the mean step
 N_SUPPLY = 14                # make supply-step: cycles after the supply step
 M_BIAS = 200                 # model: cycles in reset, bias on (over 10 of its time constants)
-N_ARM = 20                   # REF edge of the CTRL write that starts injection
-T_RELEASE = 6.0              # REF edges: the ring released, after the preset code is on it
-N_FAST = 18                  # REF edge of the CTRL write that lets fast fall
-T_ALIGN = 20.3               # REF cycles: the run stops here to place the first pulse
+T_RST = 0.5                  # REF cycles: rst_n released, so the logic takes writes from edge 3
+N_ARM = 7                    # REF edge of the CTRL write that starts injection
+T_HOLD = 6.75                # REF cycles: the bench hands the core's inputs to the logic
+T_ALIGN = 7.75               # REF cycles: the run stops here to place the first pulse
 # tune: each fine code in a run of its own from the ring's start, fast high, read over the
 # FINE_WIN_NS that end FINE_SETTLE_NS after the start; at the third code REF runs, fast
 # then falls and the ring is read again over FINE_LOW_NS, as the loop's first pulse meets it. The ring's
@@ -108,16 +116,20 @@ T_ALIGN = 20.3               # REF cycles: the run stops here to place the first
 FINE_SETTLE_NS = 110
 FINE_WIN_NS = 14
 FINE_LOW_NS = (130, 150)
-# tiavo_ctrl drives band 2 and code 512 after reset; the PRESET write of edge 5 replaces them
-# on the REF low that follows, before the ring's release. That step and the release kick
-# the bias, which the bypass sheds in the twelve cycles before fast falls: at ss the ring
-# still ran 1.2 MHz fast after six (run r1) and 0.3 to 0.5 MHz after ten (run r2), and
-# the filter keeps what is left when fast falls
-T_CODE = 5.5                 # REF edges: the preset band and code reach the core
-PRESET_ERR = 0.5             # edges: the ring's phase error at the first pulse
-BIAS_FAST_LOCK = 0           # bias filter in use (fast low) from N_FAST on, injection included
+# The third run's state is the transistor run's start: its node voltages are written at
+# SNAP_GAP_NS after a fall of REF (REF low and the PGs idle), and the transistor run puts
+# REF's first rise REF_LEAD_NS after its start, where the third run's next rise would be.
+TUNE_T0 = 0.15e-9            # first REF rise in the third run
+SNAP_GAP_NS = 5.0
+REF_LEAD_NS = 5.0
+PRESET_ERR = 0.25            # edges: the ring's phase error at the first pulse (52 ps)
+# where the loop holds the ring on the detector's pair, ring early: the integer window's
+# median error read 0.244 and 0.253 edge at tt (runs s20 and s21); the first pulse is
+# aimed PRESET_ERR past it
+LOCK_EST = 0.25
+BIAS_FAST_LOCK = 0           # bias filter in use (fast low) in the third run and the loop
 C_OFF = 2                    # edge p + 2 is the detector's edge for pointer p
-N_PER = 13                   # ring periods timed before the stop at T_ALIGN
+N_PER = 60                   # ring periods timed before the stop at T_ALIGN
 # The ring's PRC zero (benches/blocks/ring_inject.sp) puts the pushed edge p 2.64 edges before
 # the pulse centre; the PPI decides 1 to 2 edges after its clock (benches/blocks/ppi_decode.sp):
 # its decoded edge is then about p + 4, so the pointer is the decoded edge - 4.
@@ -129,54 +141,13 @@ COSIM_LIB = os.path.join(ROOT, "build", "rtl", "tiavo_cosim.so")
 CTRL_RUN, CTRL_INJ, CTRL_TRACK, CTRL_FF = 0x1, 0x2, 0x4, 0x8
 CTRL_ACQ, CTRL_SPREAD, CTRL_FAST, CTRL_PRESET_PTR = 0x10, 0x20, 0x80, 0x800
 
-def block_nodes(block, inst):
-    """Every node inside one block (not its ports), as seen from the bench: xcore.INST.NODE."""
-    path = os.path.join(ROOT, "spice", f"tiavo_{block}.sp")
-    lines = []
-    with open(path) as f:
-        for line in f:
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].split("$")[0]
-            else:
-                lines.append(line.split("$")[0])
-    nodes, ports = [], None
-    for line in lines:
-        w = line.split()
-        if not w or w[0].startswith("*"):
-            continue
-        if w[0].lower() == ".subckt":
-            ports = w[2:]
-            continue
-        if w[0].lower().startswith(".ends"):
-            break
-        if ports is None:
-            continue
-        if w[0][0] in "Xx":
-            # terminals run up to the kit device's name
-            end = next((i for i, t in enumerate(w) if t.startswith("sky130_fd_pr__")), None)
-            if end is None:
-                raise BenchError(f"tiavo_{block}: no kit device on line {line.strip()!r}")
-            terms = w[1:end]
-        elif w[0][0] in "Cc":
-            terms = w[1:3]
-        else:
-            raise BenchError(f"tiavo_{block}: unexpected element {w[0]}")
-        for n in terms:
-            if n not in ports and n not in nodes:
-                nodes.append(n)
-    if ports is None or not nodes:
-        raise BenchError(f"no tiavo_{block} subcircuit in {path}")
-    return [f"xcore.{inst}.{n}" for n in nodes]
-
-
-# Nodes preset in the loop run from the held ring's operating point (preset_op): every node
-# of the bias, whose filter holds its state for tens of microseconds, and of the held ring
-# with its eight outputs (with uic a node left out starts at 0 V).
-PRESET_NODES = (["xcore.vbn", "xcore.vbp"] + block_nodes("bias", "xbias") +
-                block_nodes("ring", "xring") + [f"xcore.ph{k}" for k in range(8)])
-# vectors of the tune decks: the ring's eight nodes first, then the other preset nodes
-TUNE_VECS = [f"v(xcore.ph{k})" for k in range(8)] + [
-    f"v({n})" for n in PRESET_NODES if not n.startswith("xcore.ph")]
+# vectors of the tune decks: the ring's eight nodes
+TUNE_VECS = [f"v(xcore.ph{k})" for k in range(8)]
+# the core's inputs that the bench holds at the third run's levels until T_HOLD, when the
+# logic's own lines take over; the logic must then drive the same levels
+HELD = ([f"band{k}" for k in range(3)] + [f"dac{k}" for k in range(10)] +
+        [f"sel{k}" for k in range(8)] + ["w0", "w1", "bias_fast"])
+W_LEVELS = (0, 1)            # the width trim's reset value, as the logic drives it
 
 
 class BenchError(RuntimeError):
@@ -331,19 +302,18 @@ def ref_source(vdd, t0):
             f"{T_REF/2 - 200e-12:.6e} {T_REF:.6e})\nRref refsrc ref_in 50\nCpad ref_in 0 1p")
 
 
-def tune_deck(hdr, net, vdd, steps, seg_ns, out, start=None, fast_fall_ns=None):
+def tune_deck(hdr, net, vdd, steps, seg_ns, out, start=None, snap=None):
     """Core with injection off; band and code stepped at segment ends through the buffers,
-    the ring's waveforms written to out. Runs that share a folder need names of their own:
-    the fine pair runs side by side, and with one name a run could read the other's data.
+    the ring's waveforms written to out.
 
     The bias filter is bypassed (fast high), so the ring's start does not leave charge on
-    the filtered lines; with fast_fall_ns, fast falls then. With start = (t0, t_en, t_fast),
-    REF runs from t0, the ring is held until t_en and fast falls at t_fast, as in the loop
-    run, so that the ring's edges after the release can be placed against REF."""
+    the filtered lines. With start = (t0, t_en, t_fast), REF runs from t0, the ring is held
+    until t_en and fast falls at t_fast, and with snap every node voltage at the run's end
+    is written to that file as .ic lines (ngspice's wrnodev)."""
     lines = [deck_head("Tiavo loop bench: ring tuning with injection off", hdr, net, vdd)]
-    # static logic-side levels: no pulses, PPI idle, bias on
-    for name, lvl in [("l_ppi_en", 0), ("l_bias_en", 1),
-                      ("l_w0", 0), ("l_w1", 1)] + [(f"l_sel{k}", 0) for k in range(8)]:
+    # static logic-side levels: no pulses, PPI idle, bias on, the width trim's reset value
+    for name, lvl in ([("l_ppi_en", 0), ("l_bias_en", 1), ("l_w0", W_LEVELS[0]),
+                       ("l_w1", W_LEVELS[1])] + [(f"l_sel{k}", 0) for k in range(8)]):
         lines.append(f"V{name} {name} 0 {vdd if lvl else 0}")
     if start:
         t0, t_en, t_fast = start
@@ -354,11 +324,7 @@ def tune_deck(hdr, net, vdd, steps, seg_ns, out, start=None, fast_fall_ns=None):
     else:
         lines.append("Vref ref_in 0 0")
         lines.append(f"Vl_ring_en l_ring_en 0 {vdd}")
-        if fast_fall_ns is None:
-            lines.append(f"Vl_bias_fast l_bias_fast 0 {vdd}")
-        else:
-            lines.append(f"Vl_bias_fast l_bias_fast 0 PWL(0 {vdd} {fast_fall_ns}n {vdd} "
-                         f"{fast_fall_ns + 0.05}n 0)")
+        lines.append(f"Vl_bias_fast l_bias_fast 0 {vdd}")
     # band and code bits as PWL with 100 ps edges at segment boundaries
     names = [f"l_band{k}" for k in range(3)] + [f"l_dac{k}" for k in range(10)]
     bounds = seg_bounds(steps, seg_ns)
@@ -378,24 +344,30 @@ def tune_deck(hdr, net, vdd, steps, seg_ns, out, start=None, fast_fall_ns=None):
     lines.append(".option klu")
     if not start:
         lines.append(f".ic v(xcore.ph0)=0 v(xcore.ph4)={vdd}")
-    lines.append(f".tran 5p {tstop}n 0 {MAX_STEP}")
+    lines.append(f".tran 5p {tstop:.6f}n 0 {MAX_STEP}")
     extra = " v(xcore.ref_det)" if start else ""
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\nrun\n"
-                 f"wrdata {out} {' '.join(f'v(xcore.ph{k})' for k in range(8))} "
-                 f"{' '.join(TUNE_VECS[8:])}{extra}\n"
+                 f"wrdata {out} {' '.join(TUNE_VECS)}{extra}\n" +
+                 (f"wrnodev {snap}\n" if snap else "") +
                  ".endc\n.end\n")
     return "\n".join(lines)
+
+
+def tune_run(d, tag, deck, out, vecs):
+    """Run one tune deck in its own folder d/tune_TAG; returns (waveforms, seconds)."""
+    sub = os.path.join(d, f"tune_{tag}")
+    os.makedirs(sub, exist_ok=True)
+    stale(os.path.join(sub, out))
+    dt = run_ngspice(sub, f"tune_{tag}.sp", deck)
+    return ms.read_wrdata(os.path.join(sub, out), vecs), dt
 
 
 def tune(d, hdr, net, vdd, corner_steps, seg_ns, tag, win_ns=None):
     """f of the ring in each step: over the last 70% of each segment, or its last win_ns."""
     deck = tune_deck(hdr, net, vdd, corner_steps, seg_ns, f"tune_{tag}.dat")
     bounds = seg_bounds(corner_steps, seg_ns)
-    stale(os.path.join(d, f"tune_{tag}.dat"))
-    dt = run_ngspice(d, f"tune_{tag}.sp", deck)
-    w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
-                       TUNE_VECS)
+    w, dt = tune_run(d, tag, deck, f"tune_{tag}.dat", TUNE_VECS)
     t = w["time"]
     out = []
     for s, (b, c) in enumerate(corner_steps):
@@ -430,30 +402,42 @@ def window_freq(x, a_ns, b_ns, what):
     return (len(xx) - 1) / (xx[-1] - xx[0])
 
 
+def snap_time_ns(t_end_ns):
+    """The first instant SNAP_GAP_NS after a fall of the third run's REF, at or after
+    t_end_ns: REF falls half a period after each rise at TUNE_T0 + n T_REF."""
+    t_ref_ns, t_fall = T_REF * 1e9, TUNE_T0 * 1e9 + 0.5 * T_REF * 1e9
+    n = math.ceil((t_end_ns - t_fall - SNAP_GAP_NS) / t_ref_ns - 1e-9)
+    return t_fall + max(n, 0) * t_ref_ns + SNAP_GAP_NS
+
+
 def fine_read(d, hdr, net, vdd, band, code, tag, low):
     """The ring at one code, settled: f with fast high over the FINE_WIN_NS that end
     FINE_SETTLE_NS after its start and, with low, f after fast falls there, over
     FINE_LOW_NS. With low, REF runs as in the loop (its PGs idle), which moves the ring by
-    about 1 MHz (run r2). Returns (f high, f low or None)."""
+    about 1 MHz (run r2), and the run ends at snap_time_ns with its node voltages written
+    to tune_TAG/settled.ic, the transistor run's start. Returns (f high, f low or None,
+    the .ic file or None)."""
     if low:
         t_en = 1.0
-        deck = tune_deck(hdr, net, vdd, [(band, code)], [t_en + FINE_LOW_NS[1]],
-                         f"tune_{tag}.dat",
-                         start=(0.15e-9, t_en * 1e-9, (t_en + FINE_SETTLE_NS) * 1e-9))
+        t_s = snap_time_ns(t_en + FINE_LOW_NS[1])
+        deck = tune_deck(hdr, net, vdd, [(band, code)], [t_s], f"tune_{tag}.dat",
+                         start=(TUNE_T0, t_en * 1e-9, (t_en + FINE_SETTLE_NS) * 1e-9),
+                         snap="settled.ic")
+        stale(os.path.join(d, f"tune_{tag}", "settled.ic"))
     else:
         t_en = 0.0
         deck = tune_deck(hdr, net, vdd, [(band, code)], [FINE_SETTLE_NS], f"tune_{tag}.dat")
-    stale(os.path.join(d, f"tune_{tag}.dat"))
-    dt = run_ngspice(d, f"tune_{tag}.sp", deck)
-    w = ms.read_wrdata(os.path.join(d, f"tune_{tag}.dat"),
-                       TUNE_VECS + (["v(xcore.ref_det)"] if low else []))
+    w, dt = tune_run(d, tag, deck, f"tune_{tag}.dat",
+                     TUNE_VECS + (["v(xcore.ref_det)"] if low else []))
     x = ms.diff_crossings(w["time"], w["v(xcore.ph0)"], w["v(xcore.ph4)"], "rise")
     wins = [(FINE_SETTLE_NS - FINE_WIN_NS, FINE_SETTLE_NS)] + ([FINE_LOW_NS] if low else [])
     out = [window_freq(x, t_en + a, t_en + b, f"band {band} code {code}") for a, b in wins]
     log(f"tune {tag}: b{band}/c{code}: {out[0]/1e6:.3f} MHz settled" +
         (f", {out[1]/1e6:.3f} MHz after the fall of fast, REF running" if low else "") +
         f" ({dt:.0f} s)")
-    return out[0], (out[1] if low else None)
+    if not low:
+        return out[0], None, None
+    return out[0], out[1], os.path.join(d, f"tune_{tag}", "settled.ic")
 
 
 def choose_code(d, hdr, net, vdd):
@@ -472,14 +456,14 @@ def choose_code(d, hdr, net, vdd):
     # settled, give K (MHz a code) with fast high. The coarse pass reads each band 12 ns
     # after a step, so its estimate can be 250 codes off (ss_125C_1v71, run r1): a third
     # run, at the code the pair gives, reads the ring as the loop's first pulse meets it
-    # (REF running, settled, then fast low), and the code for 600 MHz is taken from it
-    # along K.
+    # (REF running, settled, then fast low), and its state is the transistor run's start at
+    # that code. What is left of 600 MHz there goes to the tracking.
     code = int(round(min(max(c_est, 48), 1023 - 48)))
     ca, cb = code - 48, code + 48
     with ThreadPoolExecutor(max_workers=2) as pool:
         ja = pool.submit(fine_read, d, hdr, net, vdd, b, ca, "fine_a", False)
         jb = pool.submit(fine_read, d, hdr, net, vdd, b, cb, "fine_b", False)
-        (fa, _), (fb, _) = ja.result(), jb.result()
+        (fa, _, _), (fb, _, _) = ja.result(), jb.result()
     if fb <= fa:
         raise BenchError(f"tune: frequency does not rise with code ({fa} -> {fb})")
     k_hz = (fb - fa) / (cb - ca)
@@ -494,42 +478,40 @@ def choose_code(d, hdr, net, vdd):
         b, cc = b - 1, cc + BAND_CODES
     if not 0 <= cc <= 1023:
         raise BenchError(f"tune: band {b} does not reach 600 MHz (code {cc})")
-    fc, fc_low = fine_read(d, hdr, net, vdd, b, cc, "fine_c", True)
-    code = int(round(cc + (F_TARGET - fc_low) / k_hz))
-    if not 0 <= code <= 1023:
-        raise BenchError(f"tune: band {b} does not reach 600 MHz (code {code})")
+    if not CODE_LO <= cc <= CODE_HI:
+        log(f"tune: code {cc} lies outside the DAC's middle half ({CODE_LO} to {CODE_HI})")
+    fc, fc_low, snap = fine_read(d, hdr, net, vdd, b, cc, "fine_c", True)
     readings = {"coarse": [(bb, c, f) for bb, c, f in res],
                 "fine": [(b_pair, ca, fa), (b_pair, cb, fb)], "third": (b, cc, fc, fc_low)}
-    f_code = fc_low + (code - cc) * k_hz
-    return b, code, k_hz, f_code, readings
+    return b, cc, k_hz, fc_low, readings, snap
 
 
-def preset_op(d, hdr, net, vdd, band, code):
-    """DC operating point of the core with the ring held at the chosen band and code, the
-    bias on with its filter bypassed and REF low: the values the loop run starts from."""
-    lines = [deck_head("Tiavo loop bench: the held ring's operating point", hdr, net, vdd)]
-    for name, lvl in [("l_ppi_en", 0), ("l_bias_en", 1), ("l_ring_en", 0), ("l_bias_fast", 1),
-                      ("l_w0", 0), ("l_w1", 1)] + [(f"l_sel{k}", 0) for k in range(8)]:
-        lines.append(f"V{name} {name} 0 {vdd if lvl else 0}")
-    lines.append("Vref ref_in 0 0")
-    names = [f"l_band{k}" for k in range(3)] + [f"l_dac{k}" for k in range(10)]
-    for nm, lv in zip(names, bits(band, 3) + bits(code, 10)):
-        lines.append(f"V{nm} {nm} 0 {lv * vdd}")
-    lines.append(".option klu")
-    lines.append(".control\nset num_threads=1\nop\n" +
-                 "\n".join(f"print v({n})" for n in PRESET_NODES) + "\n.endc\n.end\n")
-    dt = run_ngspice(d, "preset_op.sp", "\n".join(lines))
+def read_snapshot(path):
+    """Node voltages of the third run's end (wrnodev's '.ic v(NODE) = VALUE' lines): every
+    node inside the core, CLK_OUT and the REF pad. A line that does not parse fails."""
+    if not os.path.isfile(path):
+        raise BenchError(f"no settled state {path}: the third tune run wrote none")
     got = {}
-    with open(os.path.join(d, "preset_op.log")) as f:
+    with open(path) as f:
         for ln in f:
+            if ln.startswith("*") or not ln.strip():
+                continue
             w = ln.split()
-            if len(w) == 3 and w[1] == "=" and w[0].startswith("v(") and w[0].endswith(")"):
-                got[w[0][2:-1].lower()] = float(w[2])
-    missing = [n for n in PRESET_NODES if n.lower() not in got]
+            if (len(w) != 4 or w[0] != ".ic" or w[2] != "=" or not w[1].startswith("v(")
+                    or not w[1].endswith(")")):
+                raise BenchError(f"{path}: unparsed line {ln.strip()!r}")
+            node = w[1][2:-1].lower()
+            try:
+                v = float(w[3])
+            except ValueError:
+                raise BenchError(f"{path}: unparsed value in {ln.strip()!r}")
+            if node.startswith("xcore.") or node in ("clk_out", "ref_in"):
+                got[node] = v
+    need = [f"xcore.ph{k}" for k in range(8)] + ["xcore.vbn", "xcore.vbp"]
+    missing = [n for n in need if n not in got]
     if missing:
-        raise BenchError(f"preset_op: no value for {missing[:3]} (see preset_op.log)")
-    log(f"preset: the held ring's operating point at band {band} code {code} ({dt:.0f} s)")
-    return {n: got[n.lower()] for n in PRESET_NODES}
+        raise BenchError(f"{path}: no value for {missing}")
+    return got
 
 
 # ----------------------------------------------------------------------------------------
@@ -540,23 +522,22 @@ def reg_writes(band, code, kff_q4, n_settle, n_int):
     """(REF edge, addr, data) register writes, each sampled at that REF rising edge; the mean
     step begins n_settle + n_int cycles after the first pulse.
 
-    rst_n is released 1.5 cycles after the first REF edge; the logic's internal reset ends
-    at the second rising edge after that (edge 3), so writes start at edge 4. The first
-    write leaves the sequencer for manual mode with the bias on and its filter bypassed, as
-    the sequencer starts the ring; fast falls at N_FAST, and the CTRL write at N_ARM starts
-    injection with the pointer preset to P_DET, so the first pulse is at N_ARM + 1."""
+    rst_n is released T_RST cycles after the first REF edge and the logic's internal reset
+    ends two rising edges later, so writes start at edge 3: manual mode with the bias on
+    and its filter in use, the band and code, the pointer, the feed-forward gain, then the
+    CTRL write at N_ARM that starts injection with the pointer preset to P_DET, so that the
+    first pulse is at N_ARM + 1."""
     ctrl = (CTRL_RUN | CTRL_INJ | CTRL_TRACK | CTRL_FF | CTRL_ACQ | CTRL_PRESET_PTR |
             (CTRL_FAST if BIAS_FAST_LOCK else 0))
     fast = CTRL_FAST if BIAS_FAST_LOCK else 0
-    w = [(4, 0, CTRL_RUN | CTRL_FAST),                 # manual, bias on and bypassed
-         (int(T_CODE), 1, (band << 10) | code),        # PRESET
-         (6, 5, (P_DET << 3) | PPI_OFS),               # PTR
-         (N_FAST, 0, CTRL_RUN | fast),                 # CTRL: fast falls, the filter in use
-         (N_FAST + 1, 3, kff_q4),                      # KFF
+    w = [(3, 0, CTRL_RUN | fast),                      # manual, bias on, the filter in use
+         (4, 1, (band << 10) | code),                  # PRESET
+         (5, 5, (P_DET << 3) | PPI_OFS),               # PTR
+         (6, 3, kff_q4),                               # KFF
          (N_ARM, 0, ctrl)]                             # CTRL: injection from P_DET
     n_inj = N_ARM + 1
-    if len({c for c, _, _ in w}) != len(w) or N_FAST + 1 >= N_ARM:
-        raise BenchError("register writes: one write an edge, KFF before the arming write")
+    if len({c for c, _, _ in w}) != len(w) or any(c >= N_ARM for c, _, _ in w[:-1]):
+        raise BenchError("register writes: one write an edge, all before the arming write")
     n_step = n_inj + n_settle + n_int                  # edge that samples CTRL.spread
     w += [(n_step - 1, 2, MSTEP_CODE & 0xFFFF),       # MSTEP, no effect until spread is set
           (n_step, 0, ctrl | CTRL_SPREAD)]            # CTRL.spread: the mean step begins
@@ -568,10 +549,9 @@ def stimulus(path, t0, writes):
 
     The bus of a write sampled at REF edge c is driven from half a cycle before that edge to
     half a cycle after it; between writes it returns to zero."""
-    # rst_n: low from 0, so the logic puts out its reset values (bias and ring on) at the
-    # first REF edge (d_cosim's model sees no edge of rst_n at time 0; an edge made a few ps
-    # in stopped the logic altogether); released 1.5 cycles after the first REF edge
-    ev = {0.0: (0, 0, 0, 0), t0 + 1.5 * T_REF: (1, 0, 0, 0)}
+    # rst_n: low from 0 (d_cosim's model sees no edge of rst_n at time 0; an edge made a
+    # few ps in stopped the logic altogether), released on REF's first fall
+    ev = {0.0: (0, 0, 0, 0), t0 + T_RST * T_REF: (1, 0, 0, 0)}
     for c, addr, data in writes:
         ts = t0 + (c - 0.5) * T_REF
         ev[round(ts, 15)] = (1, addr, data, 1)
@@ -592,22 +572,26 @@ DOUT = (["band0", "band1"] + [f"dac{k}" for k in range(10)] + [f"sel{k}" for k i
          "cal_fail", "ring_dead", "p0", "p1", "p2", "s0", "s1", "s2", "acq", "band2"] +
         [f"rd{k}" for k in range(16)])
 # outputs that reach the core through the interface buffers. ring_en and bias_en do not: the
-# bench holds the ring until its preset release and keeps the preset bias on from t = 0,
-# because the logic in d_cosim puts out nothing before its first REF edges, and a bias
-# enable at 0 for those nanoseconds lets the preset bias core collapse
+# bench keeps the ring and its bias on from t = 0, as the third tune run left them, because
+# the logic in d_cosim puts out nothing before its first REF edges
 TO_CORE = {f"band{k}" for k in range(3)} | {f"dac{k}" for k in range(10)} | \
     {f"sel{k}" for k in range(8)} | {"w0", "w1", "ppi_en", "bias_fast"}
 
 
 def align_script(vdd, t0):
-    """Control lines run where the loop stops at T_ALIGN, after the REF edge of the arming
-    write and before REF falls: they read the ring's period after fast's fall and its last
-    edge 0, and delay REF from its next fall on by the part of a ring period that puts the ring
-    PRESET_ERR edges early on the detector's pair (edge P_DET + C_OFF) at the first pulse.
-    Only REF's phase moves; the ring, its bias and the logic run on as they are."""
-    t_per0 = t0 + (N_FAST + 1) * T_REF          # one cycle after fast falls
+    """Control lines run where the loop stops at T_ALIGN, after the REF fall that loads the
+    pointer and sel of the arming write and before the first pulse's REF edge: they read the
+    ring's period from REF's first fall on and its last edge 0, and delay REF from its next
+    rise on by the part of a ring period that puts the ring PRESET_ERR edges early of its
+    expected lock point (LOCK_EST edges early on the detector's pair, edge P_DET + C_OFF) at
+    the first pulse. REF delayed by under a ring
+    period is low at the stop, as it is undelayed, so only its next rise moves; the ring,
+    its bias and the logic run on as they are. The stop comes after sel and the PPI have
+    switched on: with the stop before them the first pulse met the ring 0.155 edge later
+    than aimed at tt (run s20), and 0.064 edge with it after them (run s21)."""
+    t_per0 = t0 + 0.5 * T_REF
     td = max(t0 - 0.1e-9, 0)
-    target = (P_DET + C_OFF + PRESET_ERR) / 8
+    target = (P_DET + C_OFF + LOCK_EST + PRESET_ERR) / 8
     return (
         "let dph = v(xcore.ph0) - v(xcore.ph4)\n"
         "meas tran al_ta when dph=0 rise=last\n"
@@ -623,12 +607,23 @@ def align_script(vdd, t0):
         f"{T_REF:.6e} ]\n")
 
 
-def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code, supply=None):
+def held_levels(band, code):
+    """The third tune run's level (0 or 1) of each HELD input of the core."""
+    lv = dict(zip([f"band{k}" for k in range(3)] + [f"dac{k}" for k in range(10)],
+                  bits(band, 3) + bits(code, 10)))
+    lv.update({f"sel{k}": 0 for k in range(8)})
+    lv.update({"w0": W_LEVELS[0], "w1": W_LEVELS[1], "bias_fast": BIAS_FAST_LOCK})
+    return [lv[n] for n in HELD]
+
+
+def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_check, band, code, supply=None):
     # d_cosim takes the first node of each list as the vector's top bit
     din = (["dref", "drst", "ddiv8", "dearly"] + [f"dppi{k}" for k in range(8)] +
            [f"daddr{k}" for k in range(4)] + [f"dwd{k}" for k in range(16)] + ["dwe"])[::-1]
     dout = [f"d_{n}" for n in DOUT]
-    lout = [f"l_{n}" if n in TO_CORE else n for n in DOUT]
+    # the held inputs leave the bridge on lines of their own (g_NAME), which the bench's
+    # hand-over sources pass to the core from T_HOLD on
+    lout = [(f"g_{n}" if n in HELD else f"l_{n}") if n in TO_CORE else n for n in DOUT]
     lines = [deck_head("Tiavo loop bench: the transistor loop with its logic in d_cosim",
                        hdr, net, vdd)]
     if supply:
@@ -640,10 +635,16 @@ def loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code,
         if pwl not in lines[0]:
             raise BenchError("supply step: no supply sources in the deck's head")
     lines.append(ref_source(vdd, t0))
-    lines.append(f"""* ring held by the bench until its preset release, bias on from the start, through the
-* core's enable buffers
-Vl_ring_en l_ring_en 0 PWL(0 0 {t_en:.6e} 0 {t_en + 50e-12:.6e} {vdd})
+    t_hold = t0 + T_HOLD * T_REF
+    held = held_levels(band, code)
+    hand = "\n".join(f"Bh_{n} l_{n} 0 V = time < {t_hold:.6e} ? {lv * vdd} : v(g_{n})"
+                      for n, lv in zip(HELD, held))
+    lines.append(f"""* ring and bias on from the start, as in the third tune run, through the core's enable
+* buffers
+Vl_ring_en l_ring_en 0 {vdd}
 Vl_bias_en l_bias_en 0 {vdd}
+* band, code, fast, sel and width held at the third run's levels until the logic's writes land
+{hand}
 * logic side: block outputs into the logic
 Aadc [l_ref l_div8 l_early {' '.join(f'l_ppi{k}' for k in range(8))}] [dref ddiv8 dearly {' '.join(f'dppi{k}' for k in range(8))}] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -656,17 +657,12 @@ Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)
 """)
     # uic: no DC operating point. When the operating point needs source stepping, XSPICE's
-    # d_source outputs stay unknown for the whole run (doc/notes/loop-dsource-op.md); the
-    # core powers up from zero instead, with the ring held until its release.
+    # d_source outputs stay unknown for the whole run (doc/notes/loop-dsource-op.md). Every
+    # node of the core starts where the third tune run ended (REF low, fast low, the ring
+    # running), and the supplies at their value: with uic a node without .ic starts at 0 V.
     # a 25 ps ceiling is 67 points a ring period (the kit notes ask at least 50 for frequency);
     # KLU cuts the solve time of the ~900-device core (no .noise runs in this deck)
-    # preset voltages: the bias and its filter start at their values in the tune's start
-    # pass, held ring, so the loop does not wait microseconds for the bias filter (the
-    # ring's rails are not preset: with uic, rails held away from the inverters' state
-    # stopped the first time step, doc/notes/loop-swaps.md)
-    # the supplies are preset too: with uic a node without .ic starts at 0 V, and a filter
-    # capacitor to vdda would then jump with the supply
-    ics = [f"v(vdda)={vdd}", f"v(vddd)={vdd}"] + [f"v({n})={v:.5f}" for n, v in preset.items()]
+    ics = [f"v(vdda)={vdd}", f"v(vddd)={vdd}"] + [f"v({n})={v:.6g}" for n, v in preset.items()]
     lines.append(".ic " + "\n+ ".join(" ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)))
     lines.append(".option klu")
     lines.append(f".tran 5p {t_end:.6e} 0 25p uic")
@@ -674,18 +670,16 @@ Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
             ["v(xcore.ref_det)", "v(clk_out)", "i(vdda)", "v(p0)", "v(p1)", "v(p2)", "v(acq)"] +
             [f"v(l_dac{k})" for k in range(10)] + [f"v(l_ppi{k})" for k in range(8)] +
             ["v(l_ppi_en)", "v(l_early)", "v(l_ref)"])
-    # The logic must have taken its writes before injection starts: the DAC and band it
-    # drives are checked one cycle ahead, and the run ends there when they are wrong.
-    want = bits(code, 10) + bits(band, 3)
-    nodes = [f"l_dac{k}" for k in range(10)] + [f"l_band{k}" for k in range(3)]
-    check = [f"meas tran chk_{n} find v({n}) at={t_check:.6e}" for n in nodes]
-    cond = " | ".join(f"(chk_{n} {'<' if v else '>'} {vdd/2})" for n, v in zip(nodes, want))
+    # The logic must drive the held levels by the hand-over: its lines are checked just
+    # before it, and the run ends at the stop that follows when one differs.
+    check = [f"meas tran chk_{n} find v(g_{n}) at={t_check:.6e}" for n in HELD]
+    cond = " | ".join(f"(chk_{n} {'<' if v else '>'} {vdd/2})" for n, v in zip(HELD, held))
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\n"
                  f"stop when time > {t0 + T_ALIGN * T_REF:.6e}\nrun\n" + "\n".join(check) + "\n"
-                 f"if {cond}\n  echo \"logic_check: the logic did not drive the written "
-                 f"band {band} and code {code}\"\n  quit\nend\n"
-                 "echo \"logic_check: band and code as written\"\n" +
+                 f"if {cond}\n  echo \"logic_check: the logic did not drive the held band "
+                 f"{band}, code {code}, fast, sel and width\"\n  quit\nend\n"
+                 "echo \"logic_check: the logic drives the held levels\"\n" +
                  align_script(vdd, t0) +
                  "delete all\nresume\n"
                  f"wrdata loop.dat {' '.join(vecs)}\n.endc\n.end\n")
@@ -780,25 +774,29 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
     register writes (band, code and feed-forward gain as the transistor run has them), with
     the plan's full windows (M_SETTLE, M_INT, M_STEP) and no random jitter. Its ring is this
     run's tune with the step of fast's fall; its PRC comes from benches/blocks/ring_inject.sp
-    at the loop's band and code, run here, and its code steps take the filtered bias's share from
-    benches/blocks/ring_kick.sp about the same code. Writes model_run.json: its lock verdict
-    and its error against the commanded mean phase after the mean step."""
+    at the loop's band and code, run here, and its code steps take the filtered bias's share
+    from benches/blocks/ring_kick.sp about the same code, its two steps as two decks beside
+    the PRC deck. Writes model_run.json: its lock verdict and its error against the
+    commanded mean phase after the mean step."""
     import model
     md = os.path.join(d, "model")
     os.makedirs(md, exist_ok=True)
     deck = "benches/blocks/ring_inject.sp"
-    fig, cpu_prc = model.run_deck(md, deck, hdr, net,
-                                  {"prc_pts": str(PRC_POINTS), "edge_map": "0",
-                                   "beta_codes": "0", "band_in": str(band),
-                                   "code_in": str(code)})
+    at_code = {"band_in": str(band), "code_in": str(code)}
+    # the PRC deck and the kick deck's two steps side by side, a thread each
+    with ThreadPoolExecutor(max_workers=2) as decks:
+        prc_job = decks.submit(model.run_deck, md, deck, hdr, net,
+                               {"prc_pts": str(PRC_POINTS), "edge_map": "0",
+                                "beta_codes": "0", **at_code})
+        kick_job = decks.submit(model.run_kick, md, hdr, net, at_code)
+        fig, cpu_prc = prc_job.result()
+        kick, cpu_kick = kick_job.result()
     prc = model.prc_figures(fig, deck, min_points=PRC_POINTS)
     log(f"PRC at band {band} code {code}: zero {prc['prc_zero_edges']:.3f} edges, "
         f"beta {prc['beta']:.3f}, peak {prc['prc_peak_edges']:.3f} edge ({cpu_prc:.0f} s)")
-    fig, cpu_kick = model.run_deck(md, model.KICK_DECK, hdr, net,
-                                   {"band_in": str(band), "code_in": str(code)})
-    kick = model.kick_figures(fig, model.KICK_DECK)
     log(f"bias share of a code step: dump {kick['dump_kick']:.3f}, carry "
-        f"{kick['carry_kick']:.3f} of K a code, {kick['kick_tau_ns']:.0f} ns ({cpu_kick:.0f} s)")
+        f"{kick['carry_kick']:.3f} of K a code, {kick['kick_tau_ns']:.0f} ns ({cpu_kick:.0f} s, "
+        f"two decks)")
     cpu_prc += cpu_kick
     p = loop_model_params(tune, band, prc)
     p.update(kick)
@@ -902,7 +900,7 @@ def main():
     if not os.path.isfile(COSIM_LIB):
         raise BenchError(f"missing {COSIM_LIB}: build it first (make -C rtl cosim)")
 
-    band, code, k_hz, f_code, readings = choose_code(d, hdr, net, vdd)
+    band, code, k_hz, f_code, readings, snap = choose_code(d, hdr, net, vdd)
     print(f"cal_band = {band}")
     print(f"cal_code = {code}")
     print(f"cal_f_mhz = {f_code/1e6:.3f}")
@@ -922,23 +920,22 @@ def main():
         model_job = pool.submit(model_compare, d, hdr, net, vdd, f"{args.corner} ({temp} C)",
                                 readings, band, code, kff_q4)
 
-    # First REF edge at once, so that the logic's reset values (bias on, fast) reach the
-    # core within its first nanosecond (doc/notes/loop-swaps.md, run 5d).
-    t0 = 0.15e-9
-    preset = preset_op(d, hdr, net, vdd, band, code)
+    # REF's first rise where the third run's next rise would have come
+    t0 = REF_LEAD_NS * 1e-9
+    preset = read_snapshot(snap)
+    log(f"preset: {len(preset)} node voltages from the third tune run's end ({snap})")
     writes, n_inj_plan, n_step = reg_writes(band, code, kff_q4, N_SETTLE, N_INT)
     supply = None
     if args.supply_step:
         # integer mode throughout: the supplies step where the mean step would begin
         writes = writes[:-2]
         supply = (t0 + n_step * T_REF + 0.25 * T_REF, args.supply_step)
-    t_en = t0 + T_RELEASE * T_REF
-    t_check = t0 + (N_ARM - 0.25) * T_REF
-    n_end = args.stop_cycle or (n_step + (N_SUPPLY if args.supply_step else N_STEP) + 2)
+    t_check = t0 + (T_HOLD - 0.05) * T_REF
+    n_end = args.stop_cycle or (n_step + (N_SUPPLY if args.supply_step else N_STEP) + N_SPARE)
     t_end = t0 + n_end * T_REF
     stim = os.path.join(d, "stimulus.txt")
     stimulus(stim, t0, writes)
-    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_en, t_check, band, code,
+    deck, vecs = loop_deck(hdr, net, vdd, t0, t_end, stim, preset, t_check, band, code,
                            supply)
     dt = run_ngspice(d, "loop.sp", deck)
     if model_job:
@@ -946,11 +943,13 @@ def main():
     pool.shutdown()
     with open(os.path.join(d, "loop.log")) as f:
         logtext = f.read()
-    if "logic_check: band and code as written" not in logtext:
+    if "logic_check: the logic drives the held levels" not in logtext:
         bad = [ln for ln in logtext.splitlines() if ln.startswith("logic_check")]
-        raise BenchError("the logic did not answer its register writes within "
-                         f"{t_check*1e9:.0f} ns: {bad or 'no check line in loop.log'}")
+        raise BenchError("the logic did not drive the held levels by the hand-over at "
+                         f"{t_check*1e9:.1f} ns: {bad or 'no check line in loop.log'}")
     print(f"loop_sim_s = {dt:.0f}")
+    # reference cycles simulated on transistors, from the first REF edge
+    print(f"loop_tr_cycles = {n_end}")
     align = [ln.split() for ln in logtext.splitlines() if ln.startswith("align:")]
     if len(align) != 1 or len(align[0]) != 9:
         raise BenchError(f"no alignment line in loop.log: {align}")
@@ -963,7 +962,7 @@ def main():
     print(f"ref_delay_ps = {delta * 1e12:.1f}")
 
     run = {"vdd": vdd, "vecs": vecs, "n_inj_plan": n_inj_plan, "n_step": n_step, "t0": t0,
-           "t_en": t_en, "t_start": t_start, "supply_step": args.supply_step}
+           "t_start": t_start, "supply_step": args.supply_step}
     with open(os.path.join(d, "run.json"), "w") as f:
         json.dump(run, f)
     return measure_run(d, run)
@@ -1032,16 +1031,13 @@ def measure_run(d, run):
     w = ms.read_wrdata(os.path.join(d, "loop.dat"), vecs)
     t = w["time"]
     ph = [w[f"v(xcore.ph{k})"] for k in range(8)]
-    # the ring's edges from its release on: while it is held its nodes settle from the
-    # run's start (uic), and at ss_125C_1v71 that settling crossed two of them out of order
-    if "t_en" not in run:
-        raise BenchError("run.json has no release time t_en")
-    events = ms.edge_events(t, ph, t0=run["t_en"] + 2e-9)
+    # the ring's edges from 2 ns on, clear of the first steps after the preset (uic)
+    events = ms.edge_events(t, ph, t0=2e-9)
     # reference instants: REF edge n's pulse centre is t_ref[n], REF edge n being at
-    # t0 + n T_REF. Each crossing is numbered by its time, not by its count: the detector's
-    # copy of the PG comes up high at power-up, so edge 0 shows no crossing of its own (its
-    # instant is placed a period before edge 1's; no figure reads it), and counting crossings
-    # then put every later edge one index early (run i1: the transistors' mean step seemed to
+    # t0 + n T_REF. Each crossing is numbered by its time, not by its count: when the
+    # detector's copy of the PG shows no crossing for edge 0 (it came up high from a held
+    # start), its instant is placed a period before edge 1's (no figure reads it), and
+    # counting crossings then put every later edge one index early (run i1: the transistors' mean step seemed to
     # move the pointer one cycle before the model's). The edges must span each instant.
     tc = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
     t_ref, lead = ms.ref_edges(tc[tc < events[0][-1] - 1e-9], run.get("t0", 0.0), T_REF,
@@ -1067,8 +1063,7 @@ def measure_run(d, run):
     # edges per cycle from the cycle before the first pulse on (index n - k0 for cycle n)
     epc_k = ms.edges_per_cycle(events, t_ref[k0:])
     epc = [float("nan")] * k0 + list(epc_k)
-    # phase errors from the cycle before the first pulse on (the ring starts at the first
-    # REF edge, so earlier cycles have too few edges to fit)
+    # phase errors from the cycle before the first pulse on
     err = ms.pre_injection_error(events, t_ref[k0:], ptr[k0:], C_OFF, 0.25e-9)
     n_int0 = n_inj + N_SETTLE
     n_int1 = n_int0 + N_INT
@@ -1076,11 +1071,14 @@ def measure_run(d, run):
         log(f"first injection at cycle {n_inj}, planned {n_inj_plan}")
     n_st0 = n_step
     n_st1 = min(n_st0 + N_STEP, len(epc))
-    # spur, power, duty over the integer window (by time); the spur's window starts one cycle
-    # earlier, so that it holds N_INT + 1 whole reference periods and never falls a hair short
-    ta, tb = t_ref[n_int0 - 1], t_ref[min(n_int1, len(t_ref) - 1)]
-    pw = ms.power_mw(t, w["i(vdda)"], vdd, t_ref[n_int0], tb)
-    sel_t = (t >= t_ref[n_int0]) & (t <= tb)
+    # spur, power and duty over the N_INT reference periods from the first pulse on, exactly
+    # N_INT REF periods long (REF is a clean source; ref_det's crossings carry its jitter)
+    ta = t_ref[n_int0]
+    tb = ta + N_INT * T_REF
+    if tb > t[-1]:
+        raise BenchError(f"the integer window ends at {tb*1e9:.1f} ns, after the run")
+    pw = ms.power_mw(t, w["i(vdda)"], vdd, ta, tb)
+    sel_t = (t >= ta) & (t <= tb)
     duty = ms.duty_pct(t[sel_t], w["v(clk_out)"][sel_t], vdd / 2)
     print(f"power_mw = {pw:.3f}")
     print(f"duty_pct = {duty:.2f}")
@@ -1098,7 +1096,10 @@ def measure_run(d, run):
     # the first pulse's pre-injection error, and how far that is from the lock point the
     # loop settles to (the integer window's median error)
     print(f"init_err_edges = {err[n_inj - k0]:.3f}")
-    print(f"init_offset_edges = {float((err[n_inj - k0] - info_median(info) + 4) % 8 - 4):.3f}")
+    off, corr, right = ms.first_correction(err, n_inj - k0, info_median(info))
+    print(f"init_offset_edges = {off:.3f}")
+    print(f"first_correction_edges = {corr:.3f}")
+    print(f"correction_sign_ok = {right}")
     if run.get("supply_step"):
         return measure_supply(run, epc_k, err, codes_at(w, t, vdd, t_ref, k0, len(err)),
                               n_int0, n_int1, n_st0, k0, t_start)

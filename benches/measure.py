@@ -363,6 +363,26 @@ def lock_verdict(epc, err, steps, integer_window, step_window, tol_err=0.5, tol_
     return (1 if ok else 0), worst
 
 
+def first_correction(err, k, lock_point):
+    """The first pulse's correction, in edges: (offset, correction, right).
+
+    offset is err[k] against lock_point on the circle (+ = ring early), correction the
+    move of the error from cycle k to k + 1, and right = 1 when the correction has the
+    opposite sign to the offset and is no larger than twice it (a pulse pulls the ring
+    towards the lock point and does not throw it past by more than it was off)."""
+    err = _finite("err", err)
+    if not np.isfinite(lock_point):
+        raise MeasureError("lock point must be finite")
+    if k < 0 or k + 1 >= err.size:
+        raise MeasureError(f"cycle {k} and the next: outside cycles [0, {err.size})")
+    offset = float(_wrap8(err[k] - lock_point))
+    corr = float(_wrap8(err[k + 1] - err[k]))
+    if offset == 0:
+        raise MeasureError("the first pulse meets the ring at the lock point: no sign to read")
+    right = 1 if corr * offset < 0 and abs(corr) <= 2 * abs(offset) else 0
+    return offset, corr, right
+
+
 def dac_kicks(err, codes, window):
     """Phase kick of each DAC step inside window, in edges.
 
@@ -499,10 +519,13 @@ def _box_resample(t, v, t0, dt, n):
     return np.diff(c) / dt
 
 
+SPUR_MIN_PERIODS = 10
+
+
 def spur_dbc(t, v, f_carrier, f_offset, t0, t1, points_per_period=64):
     """Spur at f_carrier +/- f_offset relative to the carrier, in dBc.
 
-    The window [t0, t1] is cut to a whole number of offset periods (at least 20) from t0, so
+    The window [t0, t1] is cut to a whole number of offset periods (at least 10) from t0, so
     that carrier and spurs fall on bins when f_carrier is a multiple of f_offset; it is
     resampled uniformly (points_per_period >= 20 a carrier period), Blackman-Harris
     windowed and transformed. Carrier = largest bin within 2 bins of f_carrier, and it must
@@ -517,8 +540,9 @@ def spur_dbc(t, v, f_carrier, f_offset, t0, t1, points_per_period=64):
     if not (t[0] <= t0 < t1 <= t[-1]):
         raise MeasureError(f"spur window [{t0:.6e}, {t1:.6e}] s outside the data")
     periods = int(np.floor((t1 - t0) * f_offset * (1 + 1e-9)))
-    if periods < 20:
-        raise MeasureError(f"spur window holds {(t1 - t0) * f_offset:.2f} reference periods, 20 needed")
+    if periods < SPUR_MIN_PERIODS:
+        raise MeasureError(f"spur window holds {(t1 - t0) * f_offset:.2f} reference periods, "
+                           f"{SPUR_MIN_PERIODS} needed")
     span = periods / f_offset
     n = int(np.ceil(span * f_carrier * points_per_period))
     x = _box_resample(t, v, t0, span / n, n)

@@ -85,12 +85,13 @@ def child_cpu():
 REUSE = False      # --params-only --reuse: take a deck's earlier log in the run folder
 
 
-def run_deck(run_dir, deck, hdr, net, params=None):
-    """Run one deck with the corner header and blocks; returns (figures, CPU seconds)."""
+def run_deck(run_dir, deck, hdr, net, params=None, name=None):
+    """Run one deck with the corner header and blocks in run_dir/blocks/NAME (the deck's
+    file name unless name is given); returns (figures, CPU seconds)."""
     src = os.path.join(ROOT, deck)
     if not os.path.isfile(src):
         raise BenchError(f"missing deck {deck}")
-    name = os.path.splitext(os.path.basename(deck))[0]
+    name = name or os.path.splitext(os.path.basename(deck))[0]
     d = os.path.join(run_dir, "blocks", name)
     if REUSE and os.path.isfile(os.path.join(d, "run.log")):
         figures = read_deck_log(deck, d, 0)
@@ -256,25 +257,38 @@ def kick_tail(fig, step, deck):
     return math.copysign(math.exp(icpt), y[0]), -1.0 / slope, k_mhz
 
 
-def kick_figures(fig, deck):
+def kick_figures(fig, deck, carry=None):
     """The filtered bias's share of a code step, as fractions of K a code, from the kick
     deck's two steps of -24 codes (m+32 -> m+8 inside a group, m+8 -> m-16 across the carry
-    m). The group step gives the dumped bits' share; the carry step adds 40 dumped codes and
-    takes 64 codes off the high bits, which gives theirs. Both decay through the same bias
-    filter, so the model takes the mean of the two time constants."""
+    m): the group step's figures from fig, the carry step's from carry, or from fig as well
+    when the deck ran both. The group step gives the dumped bits' share; the carry step adds
+    40 dumped codes and takes 64 codes off the high bits, which gives theirs. Both decay
+    through the same bias filter, so the model takes the mean of the two time constants."""
     share_g, tau_g, k_g = kick_tail(fig, "group_down", deck)
-    share_c, tau_c, k_c = kick_tail(fig, "carry_down", deck)
+    share_c, tau_c, k_c = kick_tail(fig if carry is None else carry, "carry_down", deck)
     dump = share_g / (KICK_CODES * k_g)
     return {"dump_kick": dump, "carry_kick": -(share_c / k_c + 40.0 * dump) / 64.0,
             "kick_tau_ns": 0.5 * (tau_g + tau_c)}
 
 
-# Decks that need no other deck's figures, longest first. They run DECK_WORKERS at a time,
-# each a single-threaded ngspice of its own; det_align.sp and the random-jitter budget follow
-# the others while the kick deck, the longest and needed by neither, still runs (CI run C9:
-# ring_kick.sp 1128 s of CPU at tt against 680 s for ring_inject.sp).
-FIRST_DECKS = [
-    ("ring_kick", KICK_DECK, None),
+# the kick deck's two steps, each a deck in its own folder
+KICK_STEPS = [("ring_kick_group", {"kick_step": "0"}), ("ring_kick_carry", {"kick_step": "1"})]
+
+
+def run_kick(run_dir, hdr, net, params=None):
+    """The kick deck's two steps side by side, with params added to each; returns
+    (kick_figures, CPU seconds of both)."""
+    with ThreadPoolExecutor(max_workers=len(KICK_STEPS)) as pool:
+        jobs = [pool.submit(run_deck, run_dir, KICK_DECK, hdr, net, dict(params or {}, **step),
+                            name) for name, step in KICK_STEPS]
+        (group, cpu_g), (carry, cpu_c) = [job.result() for job in jobs]
+    return kick_figures(group, KICK_DECK, carry), cpu_g + cpu_c
+
+
+# Decks that need no other deck's figures: the kick pair, then the others longest first. They
+# run DECK_WORKERS at a time, each a single-threaded ngspice of its own; det_align.sp and the
+# random-jitter budget follow the others while the kick decks, needed by neither, still run.
+FIRST_DECKS = [(name, KICK_DECK, step) for name, step in KICK_STEPS] + [
     ("ring_inject", "benches/blocks/ring_inject.sp", {"prc_pts": "17", "edge_map": "0"}),
     ("ring_model", RING_DECK, {"prc_run": "0"}),
     ("ring_start", "benches/ring_start.sp", None),
@@ -284,25 +298,28 @@ FIRST_DECKS = [
     ("bias_settle", "benches/blocks/bias_settle.sp", None),
     ("pg_idle", "benches/blocks/pg_idle.sp", None),
 ]
-DECK_WORKERS = 3
+# the kick pair takes two workers, and the other decks keep the two they had beside one deck
+DECK_WORKERS = 4
 
 
 def measure_blocks(run_dir, hdr, net, corner, with_rj=True):
     """Simulate the block decks and, with with_rj, the random-jitter budget; returns
     (parameters for the model, CPU seconds by deck, rj_integer_ps or None)."""
+    kick = [name for name, _ in KICK_STEPS]
     with ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
-        jobs = {name: pool.submit(run_deck, run_dir, deck, hdr, net, params)
+        jobs = {name: pool.submit(run_deck, run_dir, deck, hdr, net, params, name)
                 for name, deck, params in FIRST_DECKS}
         p, cpu, figs = {}, {}, {}
         for name, _, _ in FIRST_DECKS:
-            if name != "ring_kick":
+            if name not in kick:
                 figs[name], cpu[name] = jobs[name].result()
         p.update(block_figures(run_dir, hdr, net, figs, cpu))
         rj = None
         if with_rj:
             rj, cpu["rj_budget"] = rj_budget(run_dir, hdr, net, corner, p)
-        figs["ring_kick"], cpu["ring_kick"] = jobs["ring_kick"].result()
-    p.update(kick_figures(figs["ring_kick"], KICK_DECK))
+        for name in kick:
+            figs[name], cpu[name] = jobs[name].result()
+    p.update(kick_figures(figs["ring_kick_group"], KICK_DECK, figs["ring_kick_carry"]))
     return p, cpu, rj
 
 

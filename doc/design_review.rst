@@ -10,7 +10,7 @@ Tiavo design review
 
 The plan was reviewed before any circuit (R1 to R12, and cases C1 to C3 from a second
 reading), after the first transistor loop (R13 to R21 and R27 to R29), after the revision
-that followed (R22 to R26), and after the logic, model and corners had landed (R30 to R41). Each entry below gives the failing case in short, its
+that followed (R22 to R26), after the logic, model and corners had landed (R30 to R41), and before the ring is drawn (R42 to R51). Each entry below gives the failing case in short, its
 severity, the fix, and the deck, bench or test that covers it. Severity is *high* where the
 case breaks lock or a binding row, *medium* where it removes the margin of a row, and *low*
 where it costs run time or clarity. Every entry that is not closed also stands in
@@ -434,3 +434,88 @@ and R40 belong to the work that closes the rows and stand open.
        four times their fingers.
      - ``ring_inject.sp`` in the model bench prints beta at the corner's code and at codes
        256 and 767 of its band (``doc/notes/ring-inject-dac.md``).
+
+7. Faults before the ring is drawn (R42 to R51)
+-----------------------------------------------
+
+The loop bench's time, the first drawing of the ring and its extraction were read before
+the ring is drawn again (R42 to R45), and the revised plan once more by a reviewer with no
+part in it (R46 to R50). R51 was found on the model with the real logic afterwards. R43 to
+R45 and R50 belong to the ring's drawing and stand open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - entry
+     - failing case
+     - severity
+     - fix
+     - covered by, state
+   * - R42
+     - ``make test`` took 4930 s in C10, with a 59-cycle transistor run.
+     - high
+     - The transistor run starts in lock from the tune's third run and simulates 30
+       reference cycles.
+     - Loop bench ``loop_tr_cycles`` at every corner, runs s20 and s21 at tt and CI run
+       C12 (``doc/notes/loop-start-in-lock.md``, ``doc/notes/ci-runtime.md``).
+   * - R43
+     - The first drawing runs at 619 MHz (tt) and 548 MHz (ss) at band 7 code 1023.
+     - high
+     - A compact core sized for its drawn load.
+     - Open, with the ring's drawing (``layout`` in ``signoff/pending``).
+   * - R44
+     - Magic's extraction holds one transistor a finger and simulates about fifteen times
+       slower.
+     - high
+     - A flattened, merged extraction through the cell's ``extracted`` key.
+     - Open, with the ring's drawing.
+   * - R45
+     - det_align rests on thin margins (19.43 ps at ff, 31.07 ps at fs) that the drawn ring
+       will move.
+     - medium
+     - The PG stage of attempt S3 and a ref_det path that tracks the PGs', refit on the
+       extracted ring.
+     - Open, with the ring's drawing (``pg_skew``, ``det_align_ff_margin``,
+       ``crossing_det_align_fs``).
+   * - R46
+     - A run started in lock would wait for the logic's writes, with band 2, code 512 and
+       ``fast`` high on the core meanwhile.
+     - high
+     - The bench holds band, code, ``fast``, sel and width at the third run's levels until
+       6.75 cycles and checks that the logic then drives the same.
+     - Loop bench ``logic_check`` line (the run ends when it fails), tested in
+       ``tests/test_loop_script.py``; runs s20 and s21.
+   * - R47
+     - Ten integer cycles break ``spur_dbc`` (20 periods at least) and the lock verdict (a
+       half-edge preset error reads 0.54 edge from the median).
+     - high
+     - ``spur_dbc`` takes ten periods at least; the first pulse is aimed a quarter edge
+       past the expected lock point; the windows are stated in the bench.
+     - ``tests/test_measure.py`` (spur at ten periods, first correction); loop bench
+       ``init_offset_edges`` and ``correction_sign_ok`` at every corner.
+   * - R48
+     - The budget misses 45 minutes on the plan's own figures.
+     - high
+     - ``ring_kick.sp``'s two steps as two decks side by side, in the model bench and the
+       loop bench's comparison, beside the PRC deck.
+     - Runs k1 and k2 (``doc/notes/ring-kick-split.md``); CI run C12's phases against the
+       budget (``doc/notes/ci-runtime.md``).
+   * - R49
+     - A tune of two runs leaves no settled state at the loop's code.
+     - high
+     - The tune keeps three runs in sequence, each in its own folder; the third is the
+       start and its code is the loop's.
+     - Loop bench ``cal_code`` at every corner.
+   * - R50
+     - Drawing the ring silences ``ring_stage2_half``.
+     - high
+     - A layout fault, and the second circuit fault moved to a block that stays schematic.
+     - Open, with the ring's drawing (``layout_fault``).
+   * - R51
+     - With REF stopped, ``locked`` stays 1 and no loss is counted.
+     - high
+     - A REF-loss watchdog in the DIV8 domain drops ``locked``, sets STATUS.ref_lost and
+       counts a loss; the sequencer acquires again on REF's return.
+     - Logic bench cases ``ref_loss_integer`` and ``ref_loss_spread``, reset test
+       (``doc/notes/rtl-ref-loss.md``).

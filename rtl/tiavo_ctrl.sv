@@ -87,7 +87,8 @@ module tiavo_ctrl (
   logic [2:0]  cal_band;
   logic [9:0]  cal_code, cal_best;
   logic        seq_ring_en, seq_bias_fast, seq_inj, seq_acq, seq_track, lock_en, seq_locked;
-  logic        prof_run, prof_halt, load, loss_inc, fail_flag, dead_flag;
+  logic        prof_run, prof_halt, load, loss_inc, fail_flag, dead_flag, ref_flag;
+  logic        ref_missing, ref_outage;
   logic [1:0]  load_src;
   logic        lock_ok, win_end, loss;
   logic        ppi_check, ppi_hit;
@@ -97,6 +98,10 @@ module tiavo_ctrl (
   tiavo_count u_count (
     .ref_clk(ref_clk), .rst_n(rst_i), .div8_clk(div8_clk), .div8_rst_n(d8_rst),
     .count(count));
+
+  tiavo_watch u_watch (
+    .ref_clk(ref_clk), .rst_n(rst_i), .div8_clk(div8_clk), .div8_rst_n(d8_rst),
+    .missing(ref_missing), .outage(ref_outage));
 
   tiavo_cal u_cal (
     .clk(ref_clk), .rst_n(rst_i), .start(cal_start), .abort(cal_abort), .n16(n16),
@@ -108,13 +113,14 @@ module tiavo_ctrl (
     .clk(ref_clk), .rst_n(rst_i), .auto_on(auto_on), .spread_on(spread_on),
     .use_preset(preset[13]), .bwait(bwait), .n_change(n_change), .cal_done(cal_done),
     .cal_fail(cal_failed), .cal_dead(cal_dead), .acquired(acquired), .walking(walking),
-    .lock_ok(lock_ok), .win_end(win_end), .loss(loss), .prof_active(prof_active),
+    .lock_ok(lock_ok), .win_end(win_end), .loss(loss), .ref_outage(ref_outage),
+    .prof_active(prof_active),
     .state(state), .ring_en(seq_ring_en), .bias_fast(seq_bias_fast), .inj(seq_inj),
     .acq(seq_acq), .track(seq_track), .lock_en(lock_en), .locked(seq_locked),
     .prof_run(prof_run), .prof_halt(prof_halt), .cal_start(cal_start),
     .cal_abort(cal_abort), .cal_hold(cal_hold), .load(load), .load_src(load_src),
     .n_fallback(n_fallback), .loss_inc(loss_inc), .cal_fail_flag(fail_flag),
-    .ring_dead_flag(dead_flag));
+    .ring_dead_flag(dead_flag), .ref_lost_flag(ref_flag));
 
   tiavo_lock u_lock (
     .clk(ref_clk), .rst_n(rst_i), .en(auto_on & lock_en), .n16(n16), .count(count), .i(i),
@@ -287,10 +293,12 @@ module tiavo_ctrl (
   assign bias_fast = auto_on ? seq_bias_fast : (ctrl[0] & ctrl[7]);
   assign inj_en    = inj_e & acquired;
   assign ppi_en    = auto_on ? (seq_inj | cal_ppi) : acquiring;
-  assign locked    = auto_on & seq_locked;
+  // The watchdog's flag is a DIV8 flop, so locked, and STATUS.locked with it, falls while
+  // REF is stopped. Both paths are asynchronous to REF.
+  assign locked    = auto_on & seq_locked & ~ref_missing;
   assign cal_fail  = auto_on & fail_flag;
   assign ring_dead = auto_on & dead_flag;
 
-  assign status = {spread_active, i, 1'b0, p, auto_on ? state : 3'd6, ring_dead, cal_fail,
-                   locked, acquired};
+  assign status = {spread_active, i, auto_on & ref_flag, p, auto_on ? state : 3'd6, ring_dead,
+                   cal_fail, locked, acquired};
 endmodule

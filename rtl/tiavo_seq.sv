@@ -14,6 +14,11 @@
 // A loss in spread restores the code saved at m = 0 and the profile's halt drops the
 // feed-forward term to zero, both in one DAC step. The bypass is raised with the load and
 // held for three cycles, so it falls only once the DAC carries the restored code.
+// A REF outage from the watchdog counts in LOSS and sets ref_lost_flag from ACQ to STOP. It
+// is a loss in LOCKED and STOP, and in ACQ and TRACK acquisition starts again. Outages are
+// ignored in BIAS and CAL. There the ring starts, stops or runs on a search code, and DIV8
+// is no time base for the watchdog, which can flag a running REF. The flag, like
+// cal_fail_flag and ring_dead_flag, is cleared on the way out of IDLE.
 module tiavo_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -31,6 +36,7 @@ module tiavo_seq (
   input  logic        lock_ok,
   input  logic        win_end,
   input  logic        loss,
+  input  logic        ref_outage,
   input  logic        prof_active,
 
   output logic [2:0]  state,
@@ -51,7 +57,8 @@ module tiavo_seq (
   output logic        n_fallback,
   output logic        loss_inc,
   output logic        cal_fail_flag,
-  output logic        ring_dead_flag
+  output logic        ring_dead_flag,
+  output logic        ref_lost_flag
 );
   localparam logic [2:0] S_BIAS = 3'd0, S_CAL = 3'd1, S_ACQ = 3'd2, S_TRACK = 3'd3,
                          S_LOCKED = 3'd4, S_STOP = 3'd5, S_IDLE = 3'd6;
@@ -60,11 +67,12 @@ module tiavo_seq (
   logic        restart, acq_drop, lost_once, cal_again, prof_was;
   logic [11:0] hold;
   logic [4:0]  track_wins;
-  logic        in_lock, lost, fail_attempt;
+  logic        in_lock, in_loop, lost, fail_attempt;
   logic [1:0]  handover, restore;
 
   assign in_lock      = (state == S_LOCKED) || (state == S_STOP);
-  assign lost         = in_lock && loss;
+  assign in_loop      = in_lock || (state == S_ACQ) || (state == S_TRACK);
+  assign lost         = in_lock && (loss || ref_outage);
   assign fail_attempt = (state == S_TRACK) && win_end && !lock_ok && (track_wins == 5'd15);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -73,7 +81,8 @@ module tiavo_seq (
       cal_again <= 1'b0; prof_was <= 1'b0; hold <= '0; track_wins <= '0; handover <= '0;
       restore <= '0;
       cal_start <= 1'b0; load <= 1'b0; load_src <= '0; n_fallback <= 1'b0; loss_inc <= 1'b0;
-      cal_fail_flag <= 1'b0; ring_dead_flag <= 1'b0; prof_halt <= 1'b0; cal_abort <= 1'b0;
+      cal_fail_flag <= 1'b0; ring_dead_flag <= 1'b0; ref_lost_flag <= 1'b0;
+      prof_halt <= 1'b0; cal_abort <= 1'b0;
     end else begin
       cal_start  <= 1'b0;
       cal_abort  <= 1'b0;
@@ -89,7 +98,8 @@ module tiavo_seq (
         state <= S_IDLE; cal_abort <= 1'b1; prof_halt <= 1'b1; handover <= '0; restore <= '0;
       end else if (state == S_IDLE) begin
         state <= S_BIAS; timer <= '0; restart <= 1'b0;
-        cal_fail_flag <= 1'b0; ring_dead_flag <= 1'b0; lost_once <= 1'b0;
+        cal_fail_flag <= 1'b0; ring_dead_flag <= 1'b0; ref_lost_flag <= 1'b0;
+        lost_once <= 1'b0;
       end else if (n_change && state != S_BIAS) begin
         // a new N: calibrate again
         state <= S_CAL; cal_start <= 1'b1; prof_halt <= 1'b1; cal_fail_flag <= 1'b0;
@@ -107,6 +117,8 @@ module tiavo_seq (
         end else begin
           state <= S_ACQ; acq_drop <= 1'b1;
         end
+      end else if (ref_outage && in_loop) begin
+        state <= S_ACQ; acq_drop <= 1'b1;
       end else begin
         case (state)
           S_BIAS: begin
@@ -172,6 +184,11 @@ module tiavo_seq (
 
           default: state <= S_BIAS;
         endcase
+      end
+
+      // REF outage
+      if (ref_outage && auto_on && in_loop) begin
+        loss_inc <= 1'b1; ref_lost_flag <= 1'b1;
       end
     end
   end

@@ -5,7 +5,7 @@
 
 module tiavo_logic_tb;
 
-  logic        ref_clk = 1'b0;
+  logic        ref_clk;
   logic        rst_n = 1'b0;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
@@ -16,7 +16,10 @@ module tiavo_logic_tb;
 
   tiavo_model u_model (.*);
 
-  always #10 ref_clk = ~ref_clk;
+  // REF, held low while ref_on is clear; ref_on changes only with REF low
+  logic ref_free = 1'b0, ref_on = 1'b1;
+  always #10 ref_free = ~ref_free;
+  assign ref_clk = ref_free & ref_on;
 
   // -------------------------------------------------------------------------
   // Register map
@@ -27,6 +30,7 @@ module tiavo_logic_tb;
   localparam int CTRL_AUTO = 16'h0581, SPREAD_ON = 16'h0200;
   localparam int ST_LOCKED = 4;
   localparam int LOCK_CYCLES = 7500;            // 150 us
+  localparam int FLAG_PERIODS = 4;              // locked low this soon after a missing pulse
 
   // -------------------------------------------------------------------------
   // Bookkeeping
@@ -215,6 +219,7 @@ module tiavo_logic_tb;
     kt = kff_true(field(cal, 12, 10), code);
     check(field(st, 7, 5) == ST_LOCKED, $sformatf("state %0d, not LOCKED", field(st, 7, 5)));
     check(!cal_fail && !ring_dead, "cal_fail or ring_dead with the ring locked");
+    check(field(st, 11, 11) == 0, "STATUS.ref_lost set with REF running");
     // A band is kept below 600 MHz at code 256, and K needs 128 codes either side.
     check(code >= 256 && code <= 895, $sformatf("calibrated code %0d outside 256..895", code));
     check(real'(km) > 0.75 * kt && real'(km) < 1.25 * kt,
@@ -375,6 +380,101 @@ module tiavo_logic_tb;
     check(waited >= 0, "no lock again after the slips");
     rd(LOSS, loss1);
     check(loss1 > loss0, $sformatf("LOSS %0d -> %0d", loss0, loss1));
+    finish_case();
+  endtask
+
+  // REF held low for a number of its pulses, from a REF low; t_miss and div8_miss mark the
+  // first missing pulse, and low_through is cleared if locked was high on a missing pulse
+  // from the FLAG_PERIODS-th on
+  real t_unlock = -1.0;
+  int  div8_edges = 0, div8_unlock = 0;
+
+  always @(posedge u_model.div8_clk) div8_edges++;
+
+  always @(negedge locked) begin
+    t_unlock = $realtime;
+    div8_unlock = div8_edges;
+  end
+
+  task automatic ref_outage(input int pulses, output real t_miss, output int div8_miss,
+                            output bit low_through);
+    int k;
+    @(negedge ref_free);
+    ref_on = 1'b0;
+    @(posedge ref_free);
+    t_miss = $realtime;
+    div8_miss = div8_edges;
+    t_unlock = -1.0;
+    low_through = 1;
+    for (k = 1; k < pulses; k++) begin
+      @(posedge ref_free);
+      if (k >= FLAG_PERIODS && locked) low_through = 0;
+    end
+    @(negedge ref_free);
+    ref_on = 1'b1;
+  endtask
+
+  // in lock, three missing REF pulses, then REF stopped for 5 us: each outage must drop
+  // locked at once, set STATUS.ref_lost and count one loss, and the loop must lock again
+  // within 150 us of REF's return (R51)
+  task automatic case_ref_loss(input bit spread);
+    int  waited, loss0, loss1, st, div8_miss, flag_div8, pulses, left, e, k;
+    real t_miss, flag_ns;
+    bit  low_through;
+    start(spread ? "ref_loss_spread" : "ref_loss_integer", "model_tt.txt", 25 + spread);
+    cold_lock(12, waited);
+    if (spread) begin
+      wr(CTRL, CTRL_AUTO | SPREAD_ON);
+      cycles(1600);
+    end
+
+    for (e = 0; e < 2; e++) begin
+      pulses = (e == 0) ? 3 : 250;
+      rd(STATUS, st);
+      rd(LOSS, loss0);
+      check(locked && (!spread || field(st, 15, 15) == 1),
+            $sformatf("not locked%0s before %0d missing pulses", spread ? " in spread" : "",
+                      pulses));
+      ref_outage(pulses, t_miss, div8_miss, low_through);
+      check(low_through, $sformatf("%0d missing pulses: locked high during the outage",
+                                   pulses));
+
+      // the sequencer leaves LOCKED as REF returns, then locks again
+      left = 0;
+      for (k = 0; k < 8 && !left; k++) begin
+        cycles(1);
+        if (u_model.u_ctrl.state != 3'(ST_LOCKED)) left = 1;
+      end
+      flag_ns = (t_unlock >= t_miss) ? t_unlock - t_miss : -1.0;
+      flag_div8 = (t_unlock >= t_miss) ? div8_unlock - div8_miss : -1;
+      check(flag_ns >= 0.0 && flag_ns <= 20.0 * FLAG_PERIODS,
+            $sformatf("%0d missing pulses: locked fell %.1f ns after the first", pulses,
+                      flag_ns));
+      check(left != 0, $sformatf("%0d missing pulses: still LOCKED 8 cycles after REF's return",
+                                 pulses));
+      wait_lock(LOCK_CYCLES - k, waited);
+      check(waited >= 0, $sformatf("%0d missing pulses: no lock within 150 us of REF's return",
+                                   pulses));
+      rd(STATUS, st);
+      rd(LOSS, loss1);
+      check(field(st, 11, 11) == 1, $sformatf("%0d missing pulses: STATUS.ref_lost clear",
+                                             pulses));
+      check(loss1 == loss0 + 1, $sformatf("%0d missing pulses: LOSS %0d -> %0d", pulses, loss0,
+                                          loss1));
+      $display("  %0s: %0d missing pulses, locked fell %.1f ns (%0d DIV8 cycles) after the first, lock again %.1f us after REF's return",
+               case_name, pulses, flag_ns, flag_div8, waited < 0 ? -1.0 : (k + waited) * 0.02);
+
+      // past the 4096 cycles after which a loss goes to ACQ again, not to CAL
+      if (e == 0) cycles(4200);
+    end
+
+    // the flag clears with CTRL.auto, as cal_fail and ring_dead do
+    wr(CTRL, CTRL_AUTO & ~16'h0100);
+    cycles(2);
+    wr(CTRL, CTRL_AUTO);
+    cycles(2);
+    rd(STATUS, st);
+    check(field(st, 11, 11) == 0, "STATUS.ref_lost not cleared by CTRL.auto");
     finish_case();
   endtask
 
@@ -543,6 +643,8 @@ module tiavo_logic_tb;
     case_ppi_bubbles();
     case_manual();
     case_slip_moved();
+    case_ref_loss(1'b0);
+    case_ref_loss(1'b1);
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish;

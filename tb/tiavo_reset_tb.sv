@@ -5,8 +5,9 @@
 // Every output bit, reg_rdata at all sixteen addresses included, is sampled 2 ns after each
 // REF edge from the first sample under reset on. rst_n is low from the start without an
 // edge, and DIV8 gives no edge until well after reset, as from a ring that starts late.
-// The DIV8 count is sampled too (unknown_state). The last line is "unknown_outputs = N",
-// N being the number of output bits ever seen as X or Z.
+// The DIV8 count, the REF watchdog's flops and the REF-loss flag are sampled too
+// (unknown_state). The last line is "unknown_outputs = N", N being the number of output
+// bits ever seen as X or Z.
 module tiavo_reset_tb;
   logic        rst_n = 1'b0;
   logic        ref_clk = 1'b0, div8_clk = 1'b0, bb_early = 1'b0, reg_we = 1'b0;
@@ -34,23 +35,27 @@ module tiavo_reset_tb;
   // ---------------------------------------------------------------------------
   wire [46:0] outs = {reg_rdata, band, dac, sel, w, inj_en, ppi_en, ring_en, bias_en,
                       bias_fast, locked, cal_fail, ring_dead};
+  wire  [22:0] state = {dut.count, dut.u_watch.ref_toggle, dut.u_watch.ref_sync,
+                        dut.u_watch.ref_last, dut.u_watch.gap, dut.u_watch.lost,
+                        dut.u_watch.ack_sync, dut.u_watch.lost_sync, dut.u_watch.lost_q,
+                        dut.u_seq.ref_lost_flag};
   logic [46:0] seen_unknown = '0;
-  logic [9:0]  seen_state = '0;
+  logic [22:0] seen_state = '0;
   int  samples = 0;
   bit  mon_on = 1'b0;
 
   // a bit is known when it is 0 or 1: (o ^ o) is 0 there and x elsewhere
   task automatic sample();
     logic [46:0] o, flag;
-    logic [9:0]  c, cflag;
+    logic [22:0] c, cflag;
     o = outs;
     flag = o ^ o;
-    c = dut.count;
+    c = state;
     cflag = c ^ c;
     samples++;
     for (int b = 0; b < 47; b++)
       if (flag[b] !== 1'b0) seen_unknown[b] = 1'b1;
-    for (int b = 0; b < 10; b++)
+    for (int b = 0; b < 23; b++)
       if (cflag[b] !== 1'b0) seen_state[b] = 1'b1;
   endtask
 

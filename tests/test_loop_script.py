@@ -1,4 +1,4 @@
-"""Tests of the loop bench's model script (benches/loop.py: model_script, model_rows)."""
+"""Tests of the loop bench's script (benches/loop.py): model script, tune, start in lock."""
 import os
 import sys
 
@@ -130,7 +130,7 @@ def test_window_freq_too_few_crossings_fails():
 
 
 def test_tune_decks_write_their_own_data(tmp_path):
-    # the fine pair runs side by side in one folder: each deck must write its own file
+    # each deck writes its own file, whatever folder it runs in
     hdr, net = str(tmp_path / "h.spice"), str(tmp_path / "n.spice")
     a = loop.tune_deck(hdr, net, 1.8, [(4, 464)], [110], "tune_fine_a.dat")
     b = loop.tune_deck(hdr, net, 1.8, [(4, 560)], [110], "tune_fine_b.dat")
@@ -145,3 +145,98 @@ def test_stale_output_is_removed(tmp_path):
     loop.stale(str(p))
     assert not p.exists()
     loop.stale(str(p))                  # nothing to remove is no error
+
+
+# ---------------------------------------------------------------- the start in lock
+
+def test_snap_time_after_a_fall_of_ref():
+    # REF rises at 0.15 ns + 20 n and falls 10 ns later; the state is written 5 ns after a fall
+    assert loop.snap_time_ns(151.0) == pytest.approx(155.15)
+    assert loop.snap_time_ns(155.15) == pytest.approx(155.15)
+    assert loop.snap_time_ns(155.2) == pytest.approx(175.15)
+    # the loop's first REF rise then falls where the third run's next rise would
+    assert (loop.snap_time_ns(151.0) + loop.REF_LEAD_NS - loop.TUNE_T0 * 1e9) % 20 == \
+        pytest.approx(0.0, abs=1e-9)
+
+
+def test_third_run_writes_its_state(tmp_path):
+    hdr, net = str(tmp_path / "h.spice"), str(tmp_path / "n.spice")
+    deck = loop.tune_deck(hdr, net, 1.8, [(5, 316)], [155.15], "tune_fine_c.dat",
+                          start=(loop.TUNE_T0, 1e-9, 111e-9), snap="settled.ic")
+    assert "wrnodev settled.ic" in deck
+    assert deck.index("wrdata tune_fine_c.dat") < deck.index("wrnodev settled.ic")
+    assert ".tran 5p 155.150000n" in deck
+    assert "wrnodev" not in loop.tune_deck(hdr, net, 1.8, [(5, 316)], [110], "t.dat")
+
+
+SNAP = """* Intermediate Transient Solution
+* Circuit: Tiavo loop bench: ring tuning with injection off
+* Recorded at simulation time: 1.5515e-07
+.ic v(vdda) = 1.8
+.ic v(l_dac3) = 1.8
+.ic v(clk_out) = 0.0123
+.ic v(ref_in) = 2.1e-05
+""" + "".join(f".ic v(xcore.ph{k}) = {0.2 * k:.4g}\n" for k in range(8)) + \
+    ".ic v(xcore.vbn) = 0.61234\n.ic v(xcore.vbp) = 1.0321\n" \
+    ".ic v(xcore.xbias.nf1) = 0.5\n"
+
+
+def test_snapshot_keeps_the_core(tmp_path):
+    p = tmp_path / "settled.ic"
+    p.write_text(SNAP)
+    got = loop.read_snapshot(str(p))
+    assert got["xcore.ph3"] == pytest.approx(0.6)
+    assert got["xcore.vbn"] == pytest.approx(0.61234)
+    assert got["xcore.xbias.nf1"] == pytest.approx(0.5)
+    assert got["clk_out"] == pytest.approx(0.0123)
+    # sources' nodes are the deck's own
+    assert "vdda" not in got and "l_dac3" not in got
+    assert len(got) == 13
+
+
+def test_snapshot_bad_files(tmp_path):
+    with pytest.raises(loop.BenchError, match="no settled state"):
+        loop.read_snapshot(str(tmp_path / "none.ic"))
+    p = tmp_path / "garbled.ic"
+    p.write_text(SNAP.replace(".ic v(xcore.vbn) = 0.61234", ".ic v(xcore.vbn) 0.61234"))
+    with pytest.raises(loop.BenchError, match="unparsed line"):
+        loop.read_snapshot(str(p))
+    p.write_text(SNAP.replace("0.61234", "0.6x"))
+    with pytest.raises(loop.BenchError, match="unparsed value"):
+        loop.read_snapshot(str(p))
+    p.write_text(SNAP.replace(".ic v(xcore.ph5) = 1\n", ""))
+    with pytest.raises(loop.BenchError, match="ph5"):
+        loop.read_snapshot(str(p))
+
+
+def test_cycle_plan_fits_thirty():
+    w, n_inj, n_step = loop.reg_writes(5, 316, 100, loop.N_SETTLE, loop.N_INT)
+    assert n_inj == 8                     # edges 0 to 7 come before the first pulse
+    assert n_step == n_inj + 10
+    assert n_step + loop.N_STEP + loop.N_SPARE == 30
+    assert [c for c, _, _ in w][:5] == [3, 4, 5, 6, 7]
+    # the band and code write is the held band and code
+    assert (4, 1, (5 << 10) | 316) in w
+    assert loop.T_HOLD < loop.N_ARM < loop.T_ALIGN < n_inj
+
+
+@pytest.mark.parametrize("band, code", [(5, 316), (2, 701)])
+def test_held_levels(band, code):
+    lv = dict(zip(loop.HELD, loop.held_levels(band, code)))
+    assert sum(lv[f"band{k}"] << k for k in range(3)) == band
+    assert sum(lv[f"dac{k}"] << k for k in range(10)) == code
+    assert not any(lv[f"sel{k}"] for k in range(8))
+    assert (lv["w0"], lv["w1"]) == loop.W_LEVELS
+    assert lv["bias_fast"] == loop.BIAS_FAST_LOCK
+
+
+def test_loop_deck_hands_over_every_held_line(tmp_path):
+    hdr, net = str(tmp_path / "h.spice"), str(tmp_path / "n.spice")
+    preset = {"xcore.ph0": 0.1, "xcore.vbn": 0.6}
+    deck, _ = loop.loop_deck(hdr, net, 1.8, 5e-9, 605e-9, "stim.txt", preset, 139e-9, 5, 316)
+    for n, lv in zip(loop.HELD, loop.held_levels(5, 316)):
+        assert f"Bh_{n} l_{n} 0 V = time < 1.400000e-07 ? {lv * 1.8} : v(g_{n})" in deck
+        assert f"find v(g_{n}) at=1.390000e-07" in deck
+    assert "v(xcore.ph0)=0.1" in deck and "v(xcore.vbn)=0.6" in deck
+    # the lines not held go straight to the core
+    assert " l_ppi_en " in deck and "g_ppi_en" not in deck

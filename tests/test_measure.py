@@ -435,50 +435,93 @@ def pm_wave(t, beta, shape="sine"):
     return 0.9 + 0.9 * np.clip(100 * np.cos(th), -1, 1)   # 5 ps edges: harmonics far past fs/2
 
 
+# the loop bench reads the spur over 10 reference periods; 22 checks a longer window
+@pytest.mark.parametrize("periods", [10, 22])
 @pytest.mark.parametrize("beta, shape", [(0.1, "sine"), (0.2, "sine"), (0.05, "clock"), (0.02, "clock"),
                                          (0.05, "hard")])
-def test_spur_pm(beta, shape):
-    t = grid(25 * T_REF, 2e-12 if shape == "hard" else 5e-12)
+def test_spur_pm(beta, shape, periods):
+    t = grid((periods + 3) * T_REF, 2e-12 if shape == "hard" else 5e-12)
     v = pm_wave(t, beta, shape)
-    got = m.spur_dbc(t, v, F, F_REF, 1e-9, 1e-9 + 22 * T_REF)
+    got = m.spur_dbc(t, v, F, F_REF, 1e-9, 1e-9 + periods * T_REF)
     assert got == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
 
 
+@pytest.mark.parametrize("periods", [10, 21])
 @pytest.mark.parametrize("lo, hi", [(0.003, 0.01), (0.01, 0.003)])
-def test_spur_picks_larger_side(lo, hi):
-    t = grid(22 * T_REF, 5e-12)
+def test_spur_picks_larger_side(lo, hi, periods):
+    t = grid((periods + 1) * T_REF, 5e-12)
     v = (np.cos(2 * np.pi * F * t) + lo * np.cos(2 * np.pi * (F - F_REF) * t)
          + hi * np.cos(2 * np.pi * (F + F_REF) * t))
-    assert m.spur_dbc(t, v, F, F_REF, 0.0, 21 * T_REF) == pytest.approx(-40.0, abs=0.05)
+    assert m.spur_dbc(t, v, F, F_REF, 0.0, periods * T_REF) == pytest.approx(-40.0, abs=0.05)
 
 
-@pytest.mark.parametrize("f_near", [637.3e6, 563.1e6])
-def test_spur_near_tone_does_not_leak(f_near):
-    # a strong tone between bins, 13 MHz from a spur bin, stays out of the -40 dBc spur
-    t = grid(22 * T_REF, 5e-12)
+@pytest.mark.parametrize("periods, f_near", [(21, 637.3e6), (21, 563.1e6),
+                                             (10, 676.3e6), (10, 523.7e6)])
+def test_spur_near_tone_does_not_leak(periods, f_near):
+    # a strong tone between bins stays out of the -40 dBc spur: 13 MHz from a spur bin over
+    # 21 periods, 26 MHz (past the window's main lobe of 4 bins of 5 MHz) over 10
+    t = grid((periods + 1) * T_REF, 5e-12)
     v = (np.cos(2 * np.pi * F * t) + 0.01 * np.cos(2 * np.pi * (F + F_REF) * t)
          + 0.3 * np.cos(2 * np.pi * f_near * t))
-    assert m.spur_dbc(t, v, F, F_REF, 0.0, 21 * T_REF) == pytest.approx(-40.0, abs=0.1)
+    assert m.spur_dbc(t, v, F, F_REF, 0.0, periods * T_REF) == pytest.approx(-40.0, abs=0.1)
 
 
-def test_spur_carrier_between_bins():
-    # carrier 2.3 MHz (about one bin) above f_carrier: found within +/-2 bins, not scalloped
+@pytest.mark.parametrize("periods", [10, 22])
+def test_spur_carrier_between_bins(periods):
+    # carrier 2.3 MHz above f_carrier: found within +/-2 bins, not scalloped
     fc = F + 2.3e6
-    t = grid(22 * T_REF, 5e-12)
+    t = grid((periods + 1) * T_REF, 5e-12)
     v = np.cos(2 * np.pi * fc * t) + 0.01 * np.cos(2 * np.pi * (fc - F_REF) * t)
-    assert m.spur_dbc(t, v, F, F_REF, 0.0, 22 * T_REF) == pytest.approx(-40.0, abs=0.1)
+    assert m.spur_dbc(t, v, F, F_REF, 0.0, periods * T_REF) == pytest.approx(-40.0, abs=0.1)
 
 
 def test_spur_window_and_carrier():
     t = grid(25 * T_REF, 5e-12)
     v = pm_wave(t, 0.1)
-    with pytest.raises(MeasureError, match="20 needed"):
-        m.spur_dbc(t, v, F, F_REF, 0.0, 19.5 * T_REF)
+    with pytest.raises(MeasureError, match="10 needed"):
+        m.spur_dbc(t, v, F, F_REF, 0.0, 9.5 * T_REF)
+    assert m.spur_dbc(t, v, F, F_REF, 0.0, 10.0 * T_REF) == pytest.approx(-26.0, abs=0.5)
     with pytest.raises(MeasureError, match="outside"):
         m.spur_dbc(t, v, F, F_REF, 0.0, 30 * T_REF)
     off = 0.9 + 0.9 * np.cos(2 * np.pi * 585e6 * t)      # ring 15 MHz off: no carrier at 600
     with pytest.raises(MeasureError, match="no carrier"):
-        m.spur_dbc(t, off, F, F_REF, 0.0, 24 * T_REF)
+        m.spur_dbc(t, off, F, F_REF, 0.0, 10 * T_REF)
+    bad = v.copy()
+    bad[len(bad) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        m.spur_dbc(t, bad, F, F_REF, 0.0, 10 * T_REF)
+
+
+# ---------------------------------------------------------------------------- first correction
+
+@pytest.mark.parametrize("offset, move, right", [(0.25, -0.12, 1), (-0.25, 0.12, 1),
+                                                 (0.25, 0.12, 0), (-0.25, -0.12, 0),
+                                                 (0.25, -0.60, 0)])
+def test_first_correction_sign(offset, move, right):
+    lock = 2.3
+    err = np.array([1.0, lock + offset, lock + offset + move, lock])
+    off, corr, ok = m.first_correction(err, 1, lock)
+    assert off == pytest.approx(offset)
+    assert corr == pytest.approx(move)
+    assert ok == right
+
+
+def test_first_correction_across_the_wrap():
+    # the lock point at -3.9 edges, the ring 0.25 late through the wrap at 4
+    err = np.array([3.85, -3.8])
+    off, corr, ok = m.first_correction(err, 0, -3.9)
+    assert off == pytest.approx(-0.25)
+    assert corr == pytest.approx(0.35)
+    assert ok == 1
+
+
+def test_first_correction_bad_input():
+    with pytest.raises(MeasureError):
+        m.first_correction(np.array([0.1, np.nan]), 0, 0.0)
+    with pytest.raises(MeasureError):
+        m.first_correction(np.array([0.1, 0.0]), 1, 0.0)
+    with pytest.raises(MeasureError):
+        m.first_correction(np.array([0.0, 0.1]), 0, 0.0)
 
 
 # ---------------------------------------------------------------------------- DAC kicks

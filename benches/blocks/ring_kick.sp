@@ -5,8 +5,10 @@ Tiavo ring: the filtered bias's share of code steps inside a group and across a 
 * Run: benches/blocks/run.sh benches/blocks/ring_kick.sp [CORNER]
 * The code steps about the carry m next to code600 (found with fast = 1 as in ring_step.sp,
 * or next to code_in in band_in when the caller gives them): m+32 -> m+8 inside the group
-* that starts at m, then m+8 -> m-16 across the carry, 0.44 us apart, the first 0.25 us after
-* fast falls. A run held at m+32 is subtracted from every reading.
+* that starts at m (kick_step = 0), m+8 -> m-16 across the carry (kick_step = 1), each
+* 0.25 us after fast falls and read for 0.44 us. kick_step = -1 takes both in one pair of
+* runs, the carry step 0.44 us after the group step. A run held at the start code (m+32 with
+* -1) is subtracted from every reading.
 * K is read as the loop's tune reads it: fast = 1, each code from the ring's start, 24 ns,
 * the whole periods of the last 14 ns.
 * The df windows count periods from the first ph0 crossing after the step: 0 to 36 (the
@@ -23,8 +25,12 @@ Tiavo ring: the filtered bias's share of code steps inside a group and across a 
 .param band=0 code=256 tfall=1 t1=1 t2=2 t3=3 s1=256 s2=256 s3=256
 .param band_in=-1
 .param code_in=-1
+* The model bench runs steps 0 and 1 as two decks side by side, because both steps in one
+* pair of runs made this the longest deck of CI's critical path.
+.param kick_step = -1
 .csparam bin={band_in}
 .csparam cin={code_in}
+.csparam kst={kick_step}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
 Vring vdd_r 0 {vdd}
 Vbias vdd_b 0 {vdd}
@@ -369,6 +375,16 @@ let cstart = ctop
 let cs1 = cmid
 let cs2 = clow
 let cs3 = clow
+if kst = 0
+  let nst = 1
+  let cs2 = cmid
+  let cs3 = cmid
+end
+if kst = 1
+  let nst = 1
+  let cstart = cmid
+  let cs1 = clow
+end
 let tsv[0] = tst
 let tsv[1] = tst + wst
 let tsv[2] = tst + 2*wst

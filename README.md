@@ -18,6 +18,7 @@ REF 50 MHz ─► refbuf ─┬─► pg[0..7] ──inj──► ring (4 pseudo
                       └─► bbpd (strong-arm) ◄─────────────────────────────────────────────────────────────┤
 bias (kit R, MIM C) ─► vbn/vbp                                                                          └─► div8 (TSPC) ─► DIV8
 logic @REF: regs · sequencer · SAR · Gray counter · lock det · drift track + profile feed-forward · MASH 1-1 · pointer ─► band, dac, sel
+logic @DIV8: Gray counter · REF-loss watchdog ─► locked
 ```
 
 ## 1. Results
@@ -97,6 +98,10 @@ The tuning and phase-noise plots are from C9's model bench (whose figures C10 re
 lock plot from run i1 measured again (schematic); each generator in `doc/plots/` takes the
 run's name and folders and needs matplotlib, which CI does not install.
 
+**After CI run C11.** The logic has a REF-loss watchdog in the DIV8 domain (R51,
+`doc/notes/rtl-ref-loss.md`), and the logic bench has two cases for it. `make logic` (run L)
+fails 1 of 20 cases (supply_step, as before). No CI run has covered this code yet.
+
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 ![phase noise by source](doc/plots/phase_noise_by_source.png)
 
@@ -162,15 +167,81 @@ Python 3, and `signoff`, the project's sign-off command. `signoff` judges every 
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-## 4. What is built, and what is not
+## 4. Registers
+
+The register bus is clocked by REF. A write is taken on a rising edge of REF and a read is
+combinational. A write outside a register's range is refused, leaves every register as it
+was and sets STATUS.refused, which the next accepted write clears. Writes to addresses 11 to
+15 are always refused. The table lists the registers.
+
+| address | name | bits | reset | accepted writes |
+|---|---|---|---|---|
+| 0 | CTRL | 11:0, below | 0x581 | bits 15:12 zero |
+| 1 | PRESET | 9:0 code, 12:10 band, 13 start from PRESET instead of calibration | 0x0a00 | bits 15:14 zero |
+| 2 | MSTEP | mean step by hand, 1/4096 edge, signed | 0 | -4095 to 0 |
+| 3 | KFF | feed-forward gain in manual mode and from PRESET, 1/16 code per edge | 0 | any |
+| 4 | TRACK | 3:0 tracking threshold, detector decisions a step | 8 | 1 to 15 |
+| 5 | PTR | 2:0 PPI offset, 5:3 P_det | 0x06 | bits 15:6 zero |
+| 6 | W | 1:0 pulse width trim | 2 | bits 15:2 zero |
+| 7 | N | division ratio, reads 12 or 16 | 12 | 12 or 16 |
+| 8 | DEPTH | 11:0 spread depth, 1/4096 edge | 1966 | up to 4095 |
+| 9 | PERIOD | spread period, REF cycles | 1600 | even, 64 or more |
+| 10 | BWAIT | time in BIAS, REF cycles | 500 | not 0 |
+| 11 | LOSS | losses of lock and REF outages, saturating | 0 | read only |
+| 12 | CAL | 9:0 calibrated code, 12:10 band | 0 | read only |
+| 13 | KMEAS | K_ff measured by calibration, 1/16 code per edge | 0 | read only |
+| 14 | TCODE | 9:0 tracking code | 512 | read only |
+| 15 | STATUS | below | | read only |
+
+The CTRL bits are listed below. Bits 0 to 7 and 11 act only with CTRL.auto clear (manual
+mode). With it set the sequencer drives the blocks.
+
+| bit | name | function |
+|---|---|---|
+| 0 | run | ring and bias on |
+| 1 | inj | injection pulses |
+| 2 | track | drift tracking |
+| 3 | ff | profile feed-forward |
+| 4 | acq | pointer acquisition from the PPI |
+| 5 | spread | MSTEP in use |
+| 6 | dither | MASH dither |
+| 7 | fast | bias filter bypassed |
+| 8 | auto | sequencer |
+| 9 | spread_on | spread once locked (auto) |
+| 10 | lms | LMS trim of K_ff (auto) |
+| 11 | preset | pointer loaded with P_det, without a PPI sample |
+
+The STATUS bits are listed below. ref_lost is sticky. It is cleared by reset and when
+CTRL.auto is cleared and set again, which clears cal_fail and ring_dead too (cal_fail also
+clears on a new N, ring_dead on the next calibration that counts). The three read 0 in
+manual mode.
+
+| bit | name | meaning |
+|---|---|---|
+| 0 | refused | the last write was refused |
+| 1 | acquired | the pointer holds an acquired edge |
+| 2 | locked | as the `locked` output |
+| 3 | cal_fail | calibration could not reach the target, N falls back to 12 |
+| 4 | ring_dead | calibration counted no DIV8 edge in a window |
+| 7:5 | state | sequencer: 0 BIAS, 1 CAL, 2 ACQ, 3 TRACK, 4 LOCKED, 5 STOP, 6 IDLE or manual mode |
+| 10:8 | pointer | pointer p, the edge that takes the pulse |
+| 11 | ref_lost | the watchdog saw REF stop from ACQ to STOP |
+| 14:12 | step | pointer step i, two's complement |
+| 15 | spread | spread active |
+
+`locked` and STATUS.locked fall as soon as the watchdog sees REF stop, while the REF-clocked
+logic is still frozen. On REF's return the outage is counted in LOSS once and the sequencer
+acquires again.
+
+## 5. What is built, and what is not
 
 Built: the eight analog blocks (`spice/`) and their wiring (`spice/tiavo_analog.sp`), the
 core's ring load for benches (`spice/tiavo_ring_load.sp`), block decks (`benches/blocks/`),
 the ring bench, the model bench and the loop bench in the two-run form (one script,
 `benches/loop.py`, with `benches/model.py` and `benches/measure.py`), the transistor
 supply-step run (`make supply-step`), the logic (`rtl/`:
-registers, sequencer, SAR, Gray counter, lock detector, profile with its stop sequence, MASH
-1-1, pointer, tracking with feed-forward and LMS), its smoke and reset benches in Icarus, the
+registers, sequencer, SAR, Gray counter, lock detector, REF-loss watchdog, profile with its
+stop sequence, MASH 1-1, pointer, tracking with feed-forward and LMS), its smoke and reset benches in Icarus, the
 real-number model (`model/`) with the self-checking logic bench (`tb/tiavo_logic_tb.sv`), the
 random-jitter budget (`model/rj_budget.py`), three planted faults (`tests/faults/`) and the
 corner-crossing run (`benches/crossings.sh`).
@@ -186,7 +257,7 @@ Design failures met on the way, with cause and fix, are in `doc/notes/`. The des
 faults R1 to R29 and cases C1 to C3, with the test or run that covers each, are in
 `doc/design_review.rst`.
 
-## 5. Repository
+## 6. Repository
 
 `spice/` blocks · `benches/` decks and bench scripts · `rtl/` logic · `model/` model and
 budget · `tb/` logic benches · `tests/` measurement tests, cases and faults · `signoff/` the

@@ -1,0 +1,47 @@
+# loop bench: the transistor run started in lock
+
+**Failure.** The transistor run simulated 59 reference cycles: 20 before the first pulse, for
+the bias to shed the ring's release from a held operating point, then 6 to settle, 20 in
+integer mode and 10 after the mean step (R42). At 25 to 40 s of CPU a cycle it set CI's
+longest path, and `make test` took 4930 s in CI run C10. Starting the run from the held
+ring's operating point also meant the logic's first writes (band 2, code 512 and `fast` high
+after reset) reached the core before its own code did (R46).
+
+**Fix.** The run now starts in lock, in the specification's two-run form.
+
+- The tune's third run (REF running, `fast` falling at 111 ns, band and code as the loop
+  keeps them) runs on to 155.15 ns, 5 ns after a fall of REF, and writes every node voltage
+  there with ngspice's `wrnodev`. Its 456 core nodes are the transistor run's `.ic`, and REF's
+  first rise is put 5 ns into the run, where the third run's next rise would have come.
+- The logic still starts from reset, with rst_n released on REF's first fall, and takes its
+  writes on edges 3 to 7 (control, band and code, pointer, feed-forward gain, arming). Until
+  6.75 cycles the bench holds the core's band, code, `fast`, sel and width inputs at the third
+  run's levels, then passes the logic's own lines through. The logic's lines are checked at
+  6.70 cycles and the run stops there when one differs.
+- The run stops once at 7.75 cycles, after the REF fall that loads the pointer and sel, times
+  the ring and delays REF so that the first pulse (edge 8) meets the ring a quarter edge past
+  its expected lock point. Ten cycles in integer mode and ten after the mean step follow, with
+  two spare: 30 in all (`loop_tr_cycles`).
+- The lock verdict, `spur_dbc`, power and duty are read over the ten periods from the first
+  pulse. `spur_dbc` now takes ten periods at least, with its tests run at ten and at 21 or 22.
+- The loop keeps the third run's code (R49). What is left of 600 MHz there goes to the
+  tracking: 600.41 MHz at the stop at tt.
+
+**Runs.** All at tt_025C_1v80 on the schematic core, alone on the machine apart from one
+other bench.
+
+| run | change | init_err, edges | offset from lock point | spur, dBc | step_err_pct | transistor run, s | bench CPU, s |
+|---|---|---|---|---|---|---|---|
+| s20 | first form, stop at 7.3 cycles, aimed 0.25 edge early on the detector's pair | 0.095 | -0.149 | -34.05 | 17.7 | 478 | 1332 |
+| s21 | stop at 7.75 cycles, after sel and the PPI switch on | 0.186 | -0.067 | -34.01 | 20.5 | 496 | 1254 |
+
+Both runs locked (transistors and model), with power 2.644 mW and duty 51.34 to 51.35 %.
+The logic drove the held levels at the hand-over in both.
+
+In s20 the first pulse met the ring 0.155 edge later than aimed. The stop came before the
+arming write's REF fall, which loads sel and turns the PPI on, and their load moves the ring
+before the first pulse. With the stop after that fall (s21) the miss fell to 0.064 edge. Both
+runs also showed that the loop holds the ring 0.244 and 0.253 edge early on the detector's
+pair, so an aim of a quarter edge on the pair put the first pulse almost on the lock point.
+The aim is now a quarter edge past that lock point (`LOCK_EST` 0.25 edge), so that the first
+pulse shows its correction.
