@@ -319,16 +319,21 @@ module tiavo_logic_tb;
     end
   endtask
 
-  // the ring pushed past the injection's hold range for 200 cycles: the slips must drop
-  // locked, and the loop must lock again (C1)
-  task automatic case_slip(input bit spread);
-    int waited, loss0, loss1, fell;
-    start(spread ? "slip_spread" : "slip_integer", "model_tt.txt", 15 + spread);
+  // locked from reset at N = 12, then one spread period in spread mode
+  task automatic lock_in_mode(input bit spread, output int waited);
     cold_lock(12, waited);
     if (spread) begin
       wr(CTRL, CTRL_AUTO | SPREAD_ON);
       cycles(1600);
     end
+  endtask
+
+  // the ring pushed past the injection's hold range for 200 cycles: the slips must drop
+  // locked, and the loop must lock again (C1)
+  task automatic case_slip(input bit spread);
+    int waited, loss0, loss1, fell;
+    start(spread ? "slip_spread" : "slip_integer", "model_tt.txt", 15 + spread);
+    lock_in_mode(spread, waited);
     rd(LOSS, loss0);
     // a frequency error of df MHz moves the phase 0.16 df edges a cycle
     slip_drift(1100, fell);
@@ -422,11 +427,7 @@ module tiavo_logic_tb;
     real t_miss, flag_ns;
     bit  low_through;
     start(spread ? "ref_loss_spread" : "ref_loss_integer", "model_tt.txt", 25 + spread);
-    cold_lock(12, waited);
-    if (spread) begin
-      wr(CTRL, CTRL_AUTO | SPREAD_ON);
-      cycles(1600);
-    end
+    lock_in_mode(spread, waited);
 
     for (e = 0; e < 2; e++) begin
       pulses = (e == 0) ? 3 : 250;

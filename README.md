@@ -143,6 +143,12 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | C10 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3522b6e (run n1's band move, the sequencer's bypass over the restore after a loss in spread): exit 0, `SIGNOFF OPEN`, 4930 s for `make test` (spec 3442 s, faults 1398 s); loop bench locked = 1 at tt, ss and ff, step_err_pct 21.9, 39.9 and 10.9 %, loop_run_s 3086, 2847 and 3316 s, loop_cpu_s 3709, 3417 and 3997 s; model bench 1645 to 1670 s of wall time a corner; the three faults caught | schematic, model |
 | X2 | `make crossings` whole at commit 92116ce: 10 decks at the six crossings, 60 runs, 2121 s of wall time, every run completed; misses as listed in signoff/pending, and a latched start at ff_025C_1v80_rchigh that the deck's 36 ns window cut (243.6 MHz over 48 ns; `doc/crossings.md` section 8) | schematic |
 | C11 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3fe02fc (ring_start.sp's 48 ns latched run; a layout job in Magic on one or two cores beside its first minutes): `SIGNOFF FAIL` (the spec check in error at ss, the faults 3 of 3 caught in 1584 s). The loop bench stopped at ss_125C_1v71 in its tune, where the fine pair, run side by side, read each other's data file (`doc/notes/loop-tune-race.md`, mended in commit 7fd902c, not yet run in CI); at tt and ff every figure as in C10 (loop_cpu_s 3425 and 3737 s), the model bench as in C10 at all three corners with latch_start 278.5, 257.6 and 310.3 MHz, spec phase 3177 s | schematic, model |
+| landing | CI's run of the landing of commit dfe16f2 (the tune race's mend, 7fd902c, and C11's records) on CI's own machine: passed, 5033 s; its figures were not kept | schematic, model |
+| s20 | `benches/loop.py --tag s20` at tt, the transistor run started in lock (30 cycles), stop at 7.3 cycles: locked = 1, spur -34.05 dBc, step_err_pct 17.7 %, 1332 s of CPU (`doc/notes/loop-start-in-lock.md`) | schematic, model |
+| s21 | as s20 with the stop at 7.75 cycles: locked = 1, spur -34.01 dBc, step_err_pct 20.5 %, 1254 s of CPU | schematic, model |
+| s22 | as s21, aimed a quarter edge past the expected lock point, with the REF-loss watchdog and the kick deck's two steps as two decks: locked = 1, first pulse 0.165 edge past the lock point, correction -0.101 edge, spur -33.92 dBc, power 2.644 mW, duty 51.35 %, step_err_pct 21.8 %, 726 s of wall time for 1337 s of CPU | schematic, model |
+| k1, k2 | `benches/blocks/ring_kick.sp` at tt, ss and ff through `model.run_deck`: whole (k1) and as its two steps in two decks side by side (k2); group figures the same, kick_tau_ns 749 to 956, 879 to 1155 and 654 to 864 ns (`doc/notes/ring-kick-split.md`) | schematic |
+| L2 | `make logic` and `make -C rtl reset-test` with the REF-loss watchdog: 1 of 20 cases fails (supply_step), unknown_outputs 0 (`doc/notes/rtl-ref-loss.md`) | model, logic |
 
 ## 3. Commands
 

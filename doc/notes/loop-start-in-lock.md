@@ -34,9 +34,13 @@ other bench.
 |---|---|---|---|---|---|---|---|
 | s20 | first form, stop at 7.3 cycles, aimed 0.25 edge early on the detector's pair | 0.095 | -0.149 | -34.05 | 17.7 | 478 | 1332 |
 | s21 | stop at 7.75 cycles, after sel and the PPI switch on | 0.186 | -0.067 | -34.01 | 20.5 | 496 | 1254 |
+| s22 | aimed a quarter edge past the expected lock point, with the REF-loss watchdog and the kick deck's two steps as two decks | 0.430 | +0.165 | -33.92 | 21.8 | 471 | 1337 |
 
-Both runs locked (transistors and model), with power 2.644 mW and duty 51.34 to 51.35 %.
-The logic drove the held levels at the hand-over in both.
+Every run locked (transistors and model), with power 2.644 mW and duty 51.34 to 51.35 %.
+The logic drove the held levels at the hand-over in each. The first correction had the right
+sign in each (+0.082, +0.037 and -0.101 edge). In s22 the model's kick time constant read
+971 ns from the split kick decks against 767 ns from the single one in s20 and s21
+(`doc/notes/ring-kick-split.md`), and step_err_pct moved from 20.5 to 21.8 %.
 
 In s20 the first pulse met the ring 0.155 edge later than aimed. The stop came before the
 arming write's REF fall, which loads sel and turns the PPI on, and their load moves the ring
@@ -44,4 +48,6 @@ before the first pulse. With the stop after that fall (s21) the miss fell to 0.0
 runs also showed that the loop holds the ring 0.244 and 0.253 edge early on the detector's
 pair, so an aim of a quarter edge on the pair put the first pulse almost on the lock point.
 The aim is now a quarter edge past that lock point (`LOCK_EST` 0.25 edge), so that the first
-pulse shows its correction.
+pulse shows its correction. In s22 it met the ring 0.165 edge (34 ps) past the lock point,
+0.064 edge short of the aim as in s21, and 0.430 edge early on the pair. The lock verdict
+allows 0.5 edge from the window's median.
