@@ -123,10 +123,13 @@ TUNE_T0 = 0.15e-9            # first REF rise in the third run
 SNAP_GAP_NS = 5.0
 REF_LEAD_NS = 5.0
 PRESET_ERR = 0.25            # edges: the ring's phase error at the first pulse (52 ps)
-# where the loop holds the ring on the detector's pair, ring early: the integer window's
-# median error read 0.244 and 0.253 edge at tt (runs s20 and s21); the first pulse is
-# aimed PRESET_ERR past it
-LOCK_EST = 0.25
+# where the loop holds the ring on the detector's pair, ring early, in edges: the
+# injection's own point LOCK_Z plus the ring's drift a cycle over beta, d / LOCK_BETA. The
+# integer window's median less d / beta read 0.138, 0.043 and 0.253 edge at tt, ss and ff
+# in CI run C12 (0.126 at tt in run s22), and beta lies within 0.44 to 0.47; the first pulse
+# is aimed PRESET_ERR past the point so estimated
+LOCK_Z = 0.14
+LOCK_BETA = 0.46
 BIAS_FAST_LOCK = 0           # bias filter in use (fast low) in the third run and the loop
 C_OFF = 2                    # edge p + 2 is the detector's edge for pointer p
 N_PER = 60                   # ring periods timed before the stop at T_ALIGN
@@ -583,15 +586,14 @@ def align_script(vdd, t0):
     pointer and sel of the arming write and before the first pulse's REF edge: they read the
     ring's period from REF's first fall on and its last edge 0, and delay REF from its next
     rise on by the part of a ring period that puts the ring PRESET_ERR edges early of its
-    expected lock point (LOCK_EST edges early on the detector's pair, edge P_DET + C_OFF) at
-    the first pulse. REF delayed by under a ring
-    period is low at the stop, as it is undelayed, so only its next rise moves; the ring,
-    its bias and the logic run on as they are. The stop comes after sel and the PPI have
-    switched on: with the stop before them the first pulse met the ring 0.155 edge later
-    than aimed at tt (run s20), and 0.064 edge with it after them (run s21)."""
+    expected lock point on the detector's pair (edge P_DET + C_OFF) at the first pulse: the
+    point LOCK_Z plus the drift a cycle that the period gives, over LOCK_BETA. REF delayed by
+    under a ring period is low at the stop, as it is undelayed, so only its next rise moves;
+    the ring, its bias and the logic run on as they are. The stop comes after sel and the
+    PPI have switched on: with the stop before them the first pulse met the ring 0.155 edge
+    later than aimed at tt (run s20), and 0.064 edge with it after them (run s21)."""
     t_per0 = t0 + 0.5 * T_REF
     td = max(t0 - 0.1e-9, 0)
-    target = (P_DET + C_OFF + LOCK_EST + PRESET_ERR) / 8
     return (
         "let dph = v(xcore.ph0) - v(xcore.ph4)\n"
         "meas tran al_ta when dph=0 rise=last\n"
@@ -599,10 +601,13 @@ def align_script(vdd, t0):
         f"meas tran al_tc when dph=0 rise={1 + N_PER} td={t_per0:.6e}\n"
         f"meas tran al_tr when v(xcore.ref_det)={vdd / 2} rise=last\n"
         f"let al_per = (al_tc - al_tb) / {N_PER}\n"
-        f"let al_x = {target} * al_per - (al_tr + {T_REF:.6e} - al_ta)\n"
+        f"let al_lock = {LOCK_Z} + (8 * {T_REF:.6e} / al_per - {EDGES}) / {LOCK_BETA}\n"
+        f"let al_x = ({P_DET + C_OFF + PRESET_ERR} + al_lock) / 8 * al_per - "
+        f"(al_tr + {T_REF:.6e} - al_ta)\n"
         "let al_delta = al_x - al_per * floor(al_x / al_per)\n"
         f"let al_td = {td:.6e} + al_delta\n"
-        "echo \"align: period $&al_per ref_det $&al_tr edge0 $&al_ta delay $&al_delta\"\n"
+        "echo \"align: period $&al_per ref_det $&al_tr edge0 $&al_ta delay $&al_delta "
+        "lock $&al_lock\"\n"
         f"alter @vrefsrc[pulse] = [ 0 {vdd} $&al_td 200p 200p {T_REF / 2 - 200e-12:.6e} "
         f"{T_REF:.6e} ]\n")
 
@@ -951,15 +956,16 @@ def main():
     # reference cycles simulated on transistors, from the first REF edge
     print(f"loop_tr_cycles = {n_end}")
     align = [ln.split() for ln in logtext.splitlines() if ln.startswith("align:")]
-    if len(align) != 1 or len(align[0]) != 9:
+    if len(align) != 1 or len(align[0]) != 11:
         raise BenchError(f"no alignment line in loop.log: {align}")
-    per, delta = float(align[0][2]), float(align[0][8])
+    per, delta, aim = float(align[0][2]), float(align[0][8]), float(align[0][10])
     if not (0.9 / F_TARGET < per < 1.1 / F_TARGET and 0 <= delta < per):
         raise BenchError(f"alignment: ring period {per:.4e} s, REF delay {delta:.4e} s")
     # the ring as the first pulse meets it, against 600 MHz in fine LSBs
     print(f"start_f_mhz = {1e-6 / per:.3f}")
     print(f"start_off_lsb = {(1.0 / per - F_TARGET) / k_hz:.2f}")
     print(f"ref_delay_ps = {delta * 1e12:.1f}")
+    print(f"lock_est_edges = {aim:.3f}")
 
     run = {"vdd": vdd, "vecs": vecs, "n_inj_plan": n_inj_plan, "n_step": n_step, "t0": t0,
            "t_start": t_start, "supply_step": args.supply_step}

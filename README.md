@@ -30,45 +30,51 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 
 | row | limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run | source |
 |---|---|---|---|---|---|---|
-| free-running f, band 0 code 0 | ≤ 450 MHz | 291.4 | 267.0 | 326.2 | C10 | schematic |
-| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.6 | 983.3 | C10 | schematic |
-| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.53 | 0.50 | 0.57 | C10 | schematic |
-| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C10 | schematic |
-| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C10 | schematic (not met) |
-| ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C10 | schematic |
-| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.486 (0.471, 0.503) | 0.461 (0.437, 0.464) | 0.486 (0.476, 0.497) | C10 | schematic |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 4.80 | 12.83 | 14.72 | C10 | schematic |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 13.15 | 10.03 | 15.99 | C10 | estimate (not met) |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 35.97 | 37.28 | 36.19 | C10 | model |
-| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.5001 | 0.4999 | C10 | model |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.95 | 11.91 | C10 | model |
-| lock from reset | ≤ 150 µs | 105.1 | 105.5 | 105.1 | C10 | model |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.20 | 0.14 | 0.30 | C10 | model |
-| logic bench | 0 failures, ≥ 8 cases | 1 of 18 fails (supply_step) | | | C10 | model and logic |
-| unknown outputs after reset | 0 | 0 | | | C10 | Icarus |
-| loop: lock, transistor run (6 to settle, 20 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C10 | schematic |
-| loop: lock, model run (12, 20, 24) | 1 | 1 | 1 | 1 | C10 | model |
-| loop: reference spur, integer mode | ≤ -30 dBc | -34.88 | -35.31 | -33.80 | C10 | schematic |
-| loop: analog power | ≤ 12 mW (typical) | 2.64 | 3.20 | 2.65 | C10 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.03 | 50.68 | 51.05 | C10 | schematic |
-| loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.020 edge | 0.020 edge | C10 | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 21.9 | 39.9 | 10.9 | C10 | model and schematic (not met at tt and ss) |
-| the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff) | model and schematic |
-| loop bench CPU time | ≤ 25 min (plan), 30 at most | 61.8 | 57.0 | 66.6 | C10 (26.8, 24.6, 27.9 in C8) | (not met) |
+| free-running f, band 0 code 0 | ≤ 450 MHz | 291.4 | 267.0 | 326.2 | C12 | schematic |
+| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.6 | 983.3 | C12 | schematic |
+| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.53 | 0.50 | 0.57 | C12 | schematic |
+| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C12 | schematic |
+| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C12 | schematic (not met) |
+| ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C12 | schematic |
+| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.486 (0.471, 0.503) | 0.461 (0.437, 0.464) | 0.486 (0.476, 0.497) | C12 | schematic |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 4.80 | 12.83 | 14.72 | C12 | schematic |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 13.15 | 10.03 | 15.99 | C12 | estimate (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 35.58 | 37.11 | 36.11 | C12 | model |
+| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.5001 | 0.5000 | C12 | model |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.95 | 11.92 | C12 | model |
+| lock from reset | ≤ 150 µs | 105.1 | 105.5 | 105.1 | C12 | model |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.20 | 0.15 | 0.30 | C12 | model |
+| logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C12 | model and logic |
+| unknown outputs after reset | 0 | 0 | | | C12 | Icarus |
+| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C12 | schematic |
+| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C12 | model |
+| loop: first pulse from the lock point, its correction | right sign | +0.200, -0.115 edge | +0.446, -0.270 edge | -0.089, +0.046 edge | C12 | schematic |
+| loop: reference spur, integer mode | ≤ -30 dBc | -34.38 | -35.52 | -31.90 | C12 | schematic |
+| loop: analog power | ≤ 12 mW (typical) | 2.645 | 3.200 | 2.649 | C12 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.05 | 50.75 | 51.05 | C12 | schematic |
+| loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.020 edge | 0.020 edge | C10 (C12's ten integer cycles hold no tracking step) | schematic |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 17.0 | 24.6 | 58.1 | C12 | model and schematic (not met at ss and ff) |
+| the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff, the 59-cycle run) | model and schematic |
+| loop bench CPU time | ≤ 25 min (plan), 30 at most | 32.5 | 29.7 | 34.6 | C12 (61.8, 57.0, 66.6 in C10) | (not met) |
+| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C12 | schematic |
+| `make test` in a fresh clone, 8 cores | ≤ 45 min | 45.7 min (spec 1820 s, faults 836 s) | | | C12 | (not met) |
 
-The loop bench runs the specification's two-run form (CI run C4): a transistor run of the
-whole core with the logic in d_cosim, and beside it the model on the same register writes,
-its ring taken from the same run's tune and start check, its PRC from `ring_inject.sp` and
-the filtered bias's share of a code step from `ring_kick.sp`, both at the loop's band and code
-(the model bench's other figures enter it as fixed typical values). Both locked at every
-corner. The transistor run sets REF's phase once in the run so that the ring meets its first
-pulse half an edge early on the detector's edge (`doc/notes/loop-ref-align.md`); the bias
-filter is in use from three periods before the first pulse. On the mean step the model and the
-transistors agree at ff (10.9 %) and differ by more than the 20 % allowed at tt (21.9 %) and
-ss (39.9 %) in C10, after three attempts (`doc/notes/agreement-step.md`): with `fast` low a
-code step moves the filtered bias for close to a microsecond, against the step inside a
-64-code group and with it across a carry, and the model now carries that share, but where
-the step stays inside a group it still runs 0.1 to 0.2 edge ahead of the transistors. The
+The loop bench runs the specification's two-run form: a transistor run of the whole core
+with the logic in d_cosim, started in lock, and beside it the model on the same register
+writes, its ring taken from the same run's tune, its PRC from `ring_inject.sp` and the
+filtered bias's share of a code step from `ring_kick.sp`, both at the loop's band and code
+(the model bench's other figures enter it as fixed typical values). The model settles from
+a phase error over the full windows (12 cycles, 20 in integer mode, 24 after the mean step).
+The transistor run starts from every node voltage at the end of the tune's third run (REF
+running, `fast` low, at the loop's own band and code), holds the core's band, code, `fast`,
+sel and width inputs until the logic drives the same levels, and simulates 30 reference
+cycles: 8 before the first pulse, 10 in integer mode, 10 after the mean step and 2 spare
+(`doc/notes/loop-start-in-lock.md`). Both runs locked at every corner in CI run C12, and the
+first pulse's correction had the right sign at each. On the mean step the model and the
+transistors agree at tt (17.0 %) and differ by more than the 20 % allowed at ss (24.6 %) and
+ff (58.1 %): at ff the transistors' error falls 0.08 to 0.14 edge below its lock point in the
+first two cycles of the step window, where the model's barely moves, a difference not
+separated yet (`doc/notes/agreement-step.md` holds the earlier three attempts). The
 random-jitter estimate misses its limit at every corner (three attempts in
 `doc/notes/rj-bias-noise.md`). The ring moves 138 to 164 MHz/V with its supply, so a 50 mV
 step slips it; three cascode attempts did
@@ -85,22 +91,24 @@ time (`doc/notes/loop-ref-edge-count.md`), and its tune moves one band when the 
 fall outside 256 to 767 (ss now runs at band 5, code 316, where it ran at band 4, code 815,
 with 0.46 mW more analog power; `doc/notes/loop-settled-start.md`). After a loss in spread the
 sequencer holds `fast` high over the restore of the saved code (`doc/notes/rtl-spread-restore.md`),
-and the logic bench has an 18th case for it. The table holds CI run C10's figures on that
-code. Runs by hand, schematic: the loop bench at fs_125C_1v71 and sf_n40C_1v89 (run i1,
+and the logic bench has an 18th case for it. Runs by hand, schematic: the loop bench at fs_125C_1v71 and sf_n40C_1v89 (run i1,
 measured again: locked = 1, spur -33.19 and -34.04 dBc, power 3.10 and 2.81 mW, step_err_pct
 67.9 and 22.1 %; run n1 at fs with the band move: band 5, code 277, locked = 1, spur
 -33.16 dBc, 3.63 mW, step_err_pct 88.4 %); det_align.sp 5.05, 18.44 and 19.43 ps at tt, ss
 and ff and 31.07 ps at fs (run D1, `doc/notes/refbuf-det-lead-r41.md`); pg_idle.sp returns
 every PG at all five corners (run P1); bias_step.sp within 1.23 LSB
-(`doc/notes/ring-dac-carry-kick.md`). C10 took 4930 s for `make test`, over CI's 45 minutes,
-which the loop bench's own path cannot meet with its present runs (`doc/notes/ci-runtime.md`).
+(`doc/notes/ring-dac-carry-kick.md`). C10 took 4930 s for `make test`.
 The tuning and phase-noise plots are from C9's model bench (whose figures C10 repeats), the
 lock plot from run i1 measured again (schematic); each generator in `doc/plots/` takes the
 run's name and folders and needs matplotlib, which CI does not install.
 
-**After CI run C11.** The logic has a REF-loss watchdog in the DIV8 domain (R51,
-`doc/notes/rtl-ref-loss.md`), and the logic bench has two cases for it. `make logic` (run L)
-fails 1 of 20 cases (supply_step, as before). No CI run has covered this code yet.
+**Since CI run C10.** The transistor run starts in lock (R42, R46, R47, R49), `spur_dbc` takes
+ten reference periods at least, `ring_kick.sp` runs its two steps as two decks side by side
+(R48, `doc/notes/ring-kick-split.md`), and the logic has a REF-loss watchdog in the DIV8 domain
+that drops `locked`, sets STATUS.ref_lost and counts the outage (R51,
+`doc/notes/rtl-ref-loss.md`), with two logic-bench cases. C12 took 2743 s for `make test`, 43 s
+over CI's 45 minutes, with the spec check at 1820 s and the faults at 836 s against their
+budgets of 1800 and 700 s (`doc/notes/ci-runtime.md`).
 
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 ![phase noise by source](doc/plots/phase_noise_by_source.png)
@@ -149,6 +157,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | s22 | as s21, aimed a quarter edge past the expected lock point, with the REF-loss watchdog and the kick deck's two steps as two decks: locked = 1, first pulse 0.165 edge past the lock point, correction -0.101 edge, spur -33.92 dBc, power 2.644 mW, duty 51.35 %, step_err_pct 21.8 %, 726 s of wall time for 1337 s of CPU | schematic, model |
 | k1, k2 | `benches/blocks/ring_kick.sp` at tt, ss and ff through `model.run_deck`: whole (k1) and as its two steps in two decks side by side (k2); group figures the same, kick_tau_ns 749 to 956, 879 to 1155 and 654 to 864 ns (`doc/notes/ring-kick-split.md`) | schematic |
 | L2 | `make logic` and `make -C rtl reset-test` with the REF-loss watchdog: 1 of 20 cases fails (supply_step), unknown_outputs 0 (`doc/notes/rtl-ref-loss.md`) | model, logic |
+| C12 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3bb5dd0 (the code of run s22): exit 0, `SIGNOFF OPEN`, 2743 s for `make test` (spec 1820 s, faults 836 s), 15445 s of CPU summed over its processes; loop bench locked = 1 at tt, ss and ff (transistors and model), bands and codes 3/570, 5/310 and 2/480, spur -34.38, -35.52 and -31.90 dBc, step_err_pct 17.0, 24.6 and 58.1 %, loop_tr_cycles 30, loop_run_s 1626, 1487 and 1753 s, loop_cpu_s 1950, 1782 and 2074 s; model bench 1067 to 1097 s of wall time a corner, jitter_spread_ps 35.58, 37.11 and 36.11 and track_bw_mhz 0.1965, 0.146 and 0.3003, the other model rows as in C10; the three faults caught | schematic, model |
 
 ## 3. Commands
 

@@ -138,3 +138,46 @@ stays in signoff/pending with these figures.
 loop bench stopped at ss_125C_1v71 in its tune (doc/notes/loop-tune-race.md). Its spec check
 took 3177 s with one loop corner ending early, and the faults 1584 s (3 of 3 caught). The mend (commit 7fd902c) was not run through a whole CI run
 before this record.
+
+**CI run C12 (commit 3bb5dd0): the transistor run started in lock.** The loop bench's
+transistor run now starts from the tune's third run and simulates 30 reference cycles
+(`doc/notes/loop-start-in-lock.md`), and `ring_kick.sp` runs its two steps as two decks side
+by side, in the model bench and beside the PRC deck in the loop bench's comparison
+(`doc/notes/ring-kick-split.md`). `bash .ci/run` in a fresh clone with an empty HOME on this
+8-core machine exited 0 (`SIGNOFF OPEN`) after 2743 s for `make test`, against 4930 s in C10.
+The CPU of every process that `make test` waited for summed to 15445 s.
+
+The table gives the phases against the budget of the plan (section 6).
+
+| phase | C10, s | C12, s | budget, s |
+|---|---|---|---|
+| build and tests, before `signoff run` | about 90 | 87 | 90 |
+| spec check | 3442 | 1820 | 1800 |
+| faults (3 of 3 caught) | 1398 | 836 | 700 |
+| `make test` | 4930 | 2743 | 2700 |
+
+The loop bench at each corner under CI's load is listed below.
+
+| corner | tune: coarse, pair, third, s | transistor run, s | loop_run_s | loop_cpu_s | loop_tr_cycles |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 124, 235, 311 | 955 | 1626 | 1950 | 30 |
+| ss_125C_1v71 | 127, 224, 293 | 843 | 1487 | 1782 | 30 |
+| ff_n40C_1v89 | 159, 245, 360 | 988 | 1753 | 2074 | 30 |
+
+The model bench took 1067 to 1097 s of wall time a corner (1645 to 1670 s in C10). The loop
+bench at ff still sets the spec check, and its tune's three runs in sequence are 40 % of it.
+The fault phase is the model bench at three corners under the detector-clock fault.
+
+**What is left.** `make test` is 43 s over 45 minutes, the spec check 20 s over its budget
+and the fault phase 136 s over. There is no room yet for the analog configuration and the
+flow: with R44's 1.3 times for the extracted ring in the ring, model and loop benches, the
+spec check alone would take about 2370 s. On a machine with two cores the summed CPU,
+15445 s, would take about 7700 s, over CI's 120 minutes. The next cuts are these:
+- the tune's path (644 to 764 s under load): the fine pair starts from the ring's start and
+  waits 110 ns for the bias to shed it, and the coarse pass reads every band; both could
+  start from a settled state as the transistor run now does;
+- the fault phase: `refbuf_lead_unit` reruns the whole model bench at three corners to move
+  `det_align`, whose own decks (ring_inject.sp, bbpd_sign.sp, det_align.sp) took 386 of the
+  bench's 1607 s of CPU at tt in C12, against 710 s for the kick pair that it does not need;
+- the summed CPU: the model bench's 17-point PRC and the loop bench's comparison run the same
+  ring_inject.sp and ring_kick.sp decks at nearby codes at each corner.
