@@ -158,6 +158,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | k1, k2 | `benches/blocks/ring_kick.sp` at tt, ss and ff through `model.run_deck`: whole (k1) and as its two steps in two decks side by side (k2); group figures the same, kick_tau_ns 749 to 956, 879 to 1155 and 654 to 864 ns (`doc/notes/ring-kick-split.md`) | schematic |
 | L2 | `make logic` and `make -C rtl reset-test` with the REF-loss watchdog: 1 of 20 cases fails (supply_step), unknown_outputs 0 (`doc/notes/rtl-ref-loss.md`) | model, logic |
 | C12 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3bb5dd0 (the code of run s22): exit 0, `SIGNOFF OPEN`, 2743 s for `make test` (spec 1820 s, faults 836 s), 15445 s of CPU summed over its processes; loop bench locked = 1 at tt, ss and ff (transistors and model), bands and codes 3/570, 5/310 and 2/480, spur -34.38, -35.52 and -31.90 dBc, step_err_pct 17.0, 24.6 and 58.1 %, loop_tr_cycles 30, loop_run_s 1626, 1487 and 1753 s, loop_cpu_s 1950, 1782 and 2074 s; model bench 1067 to 1097 s of wall time a corner, jitter_spread_ps 35.58, 37.11 and 36.11 and track_bw_mhz 0.1965, 0.146 and 0.3003, the other model rows as in C10; the three faults caught | schematic, model |
+| s23 | `benches/loop.py --tag s23` at ss after C12, the first pulse aimed a quarter edge past LOCK_Z + d / LOCK_BETA: band 5, code 299, lock estimate 0.146 edge against a lock point of 0.007, first pulse 0.330 edge from it, correction -0.200 edge, locked = 1, spur -35.43 dBc, step_err_pct 36.9 %, 1371 s of CPU (`doc/notes/loop-start-in-lock.md`) | schematic, model |
 
 ## 3. Commands
 

@@ -47,7 +47,23 @@ arming write's REF fall, which loads sel and turns the PPI on, and their load mo
 before the first pulse. With the stop after that fall (s21) the miss fell to 0.064 edge. Both
 runs also showed that the loop holds the ring 0.244 and 0.253 edge early on the detector's
 pair, so an aim of a quarter edge on the pair put the first pulse almost on the lock point.
-The aim is now a quarter edge past that lock point (`LOCK_EST` 0.25 edge), so that the first
-pulse shows its correction. In s22 it met the ring 0.165 edge (34 ps) past the lock point,
-0.064 edge short of the aim as in s21, and 0.430 edge early on the pair. The lock verdict
-allows 0.5 edge from the window's median.
+The aim was then a quarter edge past a fixed lock point of 0.25 edge. In s22 it met the ring
+0.165 edge (34 ps) past the lock point, 0.064 edge short of the aim as in s21, and 0.430 edge
+early on the pair. In CI run C12 the same aim met the ring 0.200, 0.446 and -0.089 edge from
+the lock point at tt, ss and ff, because the lock point moved with the corner (0.233, -0.004
+and 0.522 edge). The lock verdict allows 0.5 edge from the window's median, so ss kept only
+0.054 edge of margin.
+
+The loop holds the ring where the injection's pull takes out the ring's drift a cycle, d
+(edges a reference cycle, from the ring's period at the stop), so the lock point is about
+z + d / beta. Less d / beta, C12's lock points read z = 0.138, 0.043 and 0.253 edge at tt, ss
+and ff. The bench now aims a quarter edge past `LOCK_Z` + d / `LOCK_BETA`, with 0.14 edge and
+0.46, and prints the estimate (`lock_est_edges`). Run s23 at ss read 0.146 edge for it
+against a lock point of 0.007, so the first pulse met the ring 0.330 edge from the lock point
+(0.446 in C12), locked, with a first correction of -0.200 edge. What is left follows the
+injection's PRC zero over corners (2.532, 2.415 and 2.604 edges at tt, ss and ff in C12),
+which the comparison's PRC deck reads only while the transistor run is on its way.
+
+| run | corner | lock_est_edges | lock point | init_offset_edges | first_correction_edges | spur, dBc | step_err_pct | bench CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| s23 | ss_125C_1v71 | 0.146 | 0.007 | 0.330 | -0.200 | -35.43 | 36.9 | 1371 |
