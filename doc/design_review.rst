@@ -457,8 +457,10 @@ R45 and R50 belong to the ring's drawing and stand open with it.
      - high
      - The transistor run starts in lock from the tune's third run and simulates 30
        reference cycles.
-     - Loop bench ``loop_tr_cycles`` at every corner, runs s20 and s21 at tt and CI run
-       C12 (``doc/notes/loop-start-in-lock.md``, ``doc/notes/ci-runtime.md``).
+     - Loop bench ``loop_tr_cycles`` (30 at every corner), runs s20 and s21 at tt and CI
+       runs C12 and C13: ``make test`` 2743 and 2053 s (``doc/notes/loop-start-in-lock.md``,
+       ``doc/notes/ci-runtime.md``). Closed; the fault phase's budget stands in
+       ``signoff/pending`` as ``fault_phase``.
    * - R43
      - The first drawing runs at 619 MHz (tt) and 548 MHz (ss) at band 7 code 1023.
      - high
@@ -499,8 +501,9 @@ R45 and R50 belong to the ring's drawing and stand open with it.
      - high
      - ``ring_kick.sp``'s two steps as two decks side by side, in the model bench and the
        loop bench's comparison, beside the PRC deck.
-     - Runs k1 and k2 (``doc/notes/ring-kick-split.md``); CI run C12's phases against the
-       budget (``doc/notes/ci-runtime.md``).
+     - Runs k1 and k2 (``doc/notes/ring-kick-split.md``); CI runs C12 and C13, phases
+       against the budget (``doc/notes/ci-runtime.md``): spec check 1267 s and faults 724 s
+       in C13 against 1800 and 700 s, so ``fault_phase`` stays open.
    * - R49
      - A tune of two runs leaves no settled state at the loop's code.
      - high

@@ -30,34 +30,34 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 
 | row | limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run | source |
 |---|---|---|---|---|---|---|
-| free-running f, band 0 code 0 | ≤ 450 MHz | 291.4 | 267.0 | 326.2 | C12 | schematic |
-| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.6 | 983.3 | C12 | schematic |
-| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.53 | 0.50 | 0.57 | C12 | schematic |
-| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C12 | schematic |
-| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C12 | schematic (not met) |
-| ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C12 | schematic |
-| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.486 (0.471, 0.503) | 0.461 (0.437, 0.464) | 0.486 (0.476, 0.497) | C12 | schematic |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 4.80 | 12.83 | 14.72 | C12 | schematic |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 13.15 | 10.03 | 15.99 | C12 | estimate (not met) |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 35.58 | 37.11 | 36.11 | C12 | model |
-| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.5001 | 0.5000 | C12 | model |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.95 | 11.92 | C12 | model |
-| lock from reset | ≤ 150 µs | 105.1 | 105.5 | 105.1 | C12 | model |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.20 | 0.15 | 0.30 | C12 | model |
-| logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C12 | model and logic |
-| unknown outputs after reset | 0 | 0 | | | C12 | Icarus |
-| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C12 | schematic |
-| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C12 | model |
-| loop: first pulse from the lock point, its correction | right sign | +0.200, -0.115 edge | +0.446, -0.270 edge | -0.089, +0.046 edge | C12 | schematic |
-| loop: reference spur, integer mode | ≤ -30 dBc | -34.38 | -35.52 | -31.90 | C12 | schematic |
-| loop: analog power | ≤ 12 mW (typical) | 2.645 | 3.200 | 2.649 | C12 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.05 | 50.75 | 51.05 | C12 | schematic |
+| free-running f, band 0 code 0 | ≤ 450 MHz | 291.4 | 267.0 | 326.2 | C13 | schematic |
+| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.6 | 983.3 | C13 | schematic |
+| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.53 | 0.50 | 0.57 | C13 | schematic |
+| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C13 | schematic |
+| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C13 | schematic (not met) |
+| ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C13 | schematic |
+| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.486 (0.471, 0.503) | 0.461 (0.437, 0.464) | 0.486 (0.476, 0.497) | C13 | schematic |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 4.80 | 12.83 | 14.72 | C13 | schematic |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 13.15 | 10.03 | 15.99 | C13 | estimate (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 35.58 | 37.11 | 36.11 | C13 | model |
+| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.5001 | 0.5000 | C13 | model |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.95 | 11.92 | C13 | model |
+| lock from reset | ≤ 150 µs | 105.1 | 105.5 | 105.1 | C13 | model |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.20 | 0.15 | 0.30 | C13 | model |
+| logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C13 | model and logic |
+| unknown outputs after reset | 0 | 0 | | | C13 | Icarus |
+| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C13 | schematic |
+| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C13 | model |
+| loop: first pulse from the lock point, its correction | right sign | +0.181, -0.103 edge | +0.290, -0.171 edge | +0.071, -0.044 edge | C13 | schematic |
+| loop: reference spur, integer mode | ≤ -30 dBc | -34.34 | -35.52 | -31.79 | C13 | schematic |
+| loop: analog power | ≤ 12 mW (typical) | 2.645 | 3.200 | 2.649 | C13 | schematic |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.05 | 50.75 | 51.06 | C13 | schematic |
 | loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.020 edge | 0.020 edge | C10 (C12's ten integer cycles hold no tracking step) | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 17.0 | 24.6 | 58.1 | C12 | model and schematic (not met at ss and ff) |
-| the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff, the 59-cycle run) | model and schematic |
-| loop bench CPU time | ≤ 25 min (plan), 30 at most | 32.5 | 29.7 | 34.6 | C12 (61.8, 57.0, 66.6 in C10) | (not met) |
-| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C12 | schematic |
-| `make test` in a fresh clone, 8 cores | ≤ 45 min | 45.7 min (spec 1820 s, faults 836 s) | | | C12 | (not met) |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 19.0 | 25.5 | 57.6 | C13 | model and schematic (not met at ss and ff) |
+| the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff, the 59-cycle run); 17.0 at tt in C12 | model and schematic |
+| loop bench CPU time | ≤ 25 min (plan), 30 at most | 24.2 | 22.1 | 24.6 | C13 (32.5, 29.7, 34.6 in C12; 61.8, 57.0, 66.6 in C10) | schematic, model |
+| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C13 | schematic |
+| `make test` in a fresh clone, 8 cores | ≤ 45 min | 34.2 min (spec 1267 s, faults 724 s) | | | C13 (45.7 min in C12) | |
 
 The loop bench runs the specification's two-run form: a transistor run of the whole core
 with the logic in d_cosim, started in lock, and beside it the model on the same register
@@ -69,12 +69,13 @@ The transistor run starts from every node voltage at the end of the tune's third
 running, `fast` low, at the loop's own band and code), holds the core's band, code, `fast`,
 sel and width inputs until the logic drives the same levels, and simulates 30 reference
 cycles: 8 before the first pulse, 10 in integer mode, 10 after the mean step and 2 spare
-(`doc/notes/loop-start-in-lock.md`). Both runs locked at every corner in CI run C12, and the
-first pulse's correction had the right sign at each. On the mean step the model and the
-transistors agree at tt (17.0 %) and differ by more than the 20 % allowed at ss (24.6 %) and
-ff (58.1 %): at ff the transistors' error falls 0.08 to 0.14 edge below its lock point in the
-first two cycles of the step window, where the model's barely moves, a difference not
-separated yet (`doc/notes/agreement-step.md` holds the earlier three attempts). The
+(`doc/notes/loop-start-in-lock.md`). Both runs locked at every corner in CI run C13, and the
+first pulse, aimed a quarter edge past the lock point that the ring's drift gives, met the
+ring 0.07 to 0.29 edge from it, with a correction of the right sign at each. On the mean
+step the model and the transistors agree at tt (19.0 %) and differ by more than the 20 %
+allowed at ss (25.5 %) and ff (57.6 %): at ff the transistors' error falls 0.08 to 0.14 edge
+below its lock point in the first two cycles of the step window, where the model's barely
+moves, a difference not separated yet (`doc/notes/agreement-step.md` holds the earlier three attempts). The
 random-jitter estimate misses its limit at every corner (three attempts in
 `doc/notes/rj-bias-noise.md`). The ring moves 138 to 164 MHz/V with its supply, so a 50 mV
 step slips it; three cascode attempts did
@@ -106,9 +107,9 @@ run's name and folders and needs matplotlib, which CI does not install.
 ten reference periods at least, `ring_kick.sp` runs its two steps as two decks side by side
 (R48, `doc/notes/ring-kick-split.md`), and the logic has a REF-loss watchdog in the DIV8 domain
 that drops `locked`, sets STATUS.ref_lost and counts the outage (R51,
-`doc/notes/rtl-ref-loss.md`), with two logic-bench cases. C12 took 2743 s for `make test`, 43 s
-over CI's 45 minutes, with the spec check at 1820 s and the faults at 836 s against their
-budgets of 1800 and 700 s (`doc/notes/ci-runtime.md`).
+`doc/notes/rtl-ref-loss.md`), with two logic-bench cases. C13 took 2053 s for `make test`
+(spec check 1267 s, faults 724 s, against budgets of 1800 and 700 s) and C12, on the code
+before the lock point's estimate, 2743 s (`doc/notes/ci-runtime.md`).
 
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 ![phase noise by source](doc/plots/phase_noise_by_source.png)
@@ -159,6 +160,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | L2 | `make logic` and `make -C rtl reset-test` with the REF-loss watchdog: 1 of 20 cases fails (supply_step), unknown_outputs 0 (`doc/notes/rtl-ref-loss.md`) | model, logic |
 | C12 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3bb5dd0 (the code of run s22): exit 0, `SIGNOFF OPEN`, 2743 s for `make test` (spec 1820 s, faults 836 s), 15445 s of CPU summed over its processes; loop bench locked = 1 at tt, ss and ff (transistors and model), bands and codes 3/570, 5/310 and 2/480, spur -34.38, -35.52 and -31.90 dBc, step_err_pct 17.0, 24.6 and 58.1 %, loop_tr_cycles 30, loop_run_s 1626, 1487 and 1753 s, loop_cpu_s 1950, 1782 and 2074 s; model bench 1067 to 1097 s of wall time a corner, jitter_spread_ps 35.58, 37.11 and 36.11 and track_bw_mhz 0.1965, 0.146 and 0.3003, the other model rows as in C10; the three faults caught | schematic, model |
 | s23 | `benches/loop.py --tag s23` at ss after C12, the first pulse aimed a quarter edge past LOCK_Z + d / LOCK_BETA: band 5, code 299, lock estimate 0.146 edge against a lock point of 0.007, first pulse 0.330 edge from it, correction -0.200 edge, locked = 1, spur -35.43 dBc, step_err_pct 36.9 %, 1371 s of CPU (`doc/notes/loop-start-in-lock.md`) | schematic, model |
+| C13 | `bash .ci/run` in a fresh clone with an empty HOME, commit 00cc38e (run s23's aim): exit 0, `SIGNOFF OPEN`, 2053 s for `make test` (spec 1267 s, faults 724 s), 11863 s of CPU summed over its processes; loop bench locked = 1 at tt, ss and ff (transistors and model), bands and codes as in C12, first pulse +0.181, +0.290 and +0.071 edge from the lock point, spur -34.34, -35.52 and -31.79 dBc, step_err_pct 19.0, 25.5 and 57.6 %, loop_tr_cycles 30, loop_run_s 1205, 1136 and 1223 s, loop_cpu_s 1449, 1326 and 1475 s; model bench 833 to 849 s of wall time a corner, every model row as in C12; the three faults caught | schematic, model |
 
 ## 3. Commands
 

@@ -181,3 +181,32 @@ spec check alone would take about 2370 s. On a machine with two cores the summed
   bench's 1607 s of CPU at tt in C12, against 710 s for the kick pair that it does not need;
 - the summed CPU: the model bench's 17-point PRC and the loop bench's comparison run the same
   ring_inject.sp and ring_kick.sp decks at nearby codes at each corner.
+
+**CI run C13 (commit 00cc38e): the same work on a quieter machine.** C13 differs from C12 only
+in the loop bench's aim of the first pulse, which costs no simulation. `bash .ci/run` in a
+fresh clone with an empty HOME exited 0 (`SIGNOFF OPEN`) after 2053 s for `make test`, with
+11863 s of CPU summed over its processes.
+
+| phase | C12, s | C13, s | budget, s |
+|---|---|---|---|
+| build and tests, before `signoff run` | 87 | 62 | 90 |
+| spec check | 1820 | 1267 | 1800 |
+| faults (3 of 3 caught) | 836 | 724 | 700 |
+| `make test` | 2743 | 2053 | 2700 |
+
+| corner | tune: coarse, pair, third, s | transistor run, s | loop_run_s | loop_cpu_s | loop_tr_cycles |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 73, 206, 222 | 704 | 1205 | 1449 | 30 |
+| ss_125C_1v71 | 76, 203, 218 | 638 | 1136 | 1326 | 30 |
+| ff_n40C_1v89 | 74, 210, 242 | 696 | 1223 | 1475 | 30 |
+
+The model bench took 833 to 849 s of wall time a corner. The same decks took 1.3 to 1.4
+times as long in C12, and the summed CPU was 1.3 times C13's, so the machine's own load
+(other work on its cores) moves these times by about a third between runs. C13 meets 45
+minutes and the loop bench's 25 minutes a corner; the fault phase stays 24 s over its
+budget, and C12 shows that the margins are within that spread. Room for the analog
+configuration and the flow: with R44's 1.3 times on the ring, model and loop benches, C13's
+spec check would take about 1650 s, inside 1800, the fault phase about 940 s, and the whole
+about 2650 s before the flow;
+on two cores the summed CPU (about 15400 s with the extracted ring) would take about
+7700 s, over 120 minutes. The cuts named after C12 stand as the next ones.

@@ -67,3 +67,10 @@ which the comparison's PRC deck reads only while the transistor run is on its wa
 | run | corner | lock_est_edges | lock point | init_offset_edges | first_correction_edges | spur, dBc | step_err_pct | bench CPU, s |
 |---|---|---|---|---|---|---|---|---|
 | s23 | ss_125C_1v71 | 0.146 | 0.007 | 0.330 | -0.200 | -35.43 | 36.9 | 1371 |
+| C13 | tt_025C_1v80 | 0.238 | 0.232 | 0.181 | -0.103 | -34.34 | 19.0 | 1449 |
+| C13 | ss_125C_1v71 | 0.096 | -0.006 | 0.290 | -0.171 | -35.52 | 25.5 | 1326 |
+| C13 | ff_n40C_1v89 | 0.416 | 0.529 | 0.071 | -0.044 | -31.79 | 57.6 | 1475 |
+
+C13 ran under signoff's own corner header, where ss tunes to code 310 (299 by hand in s23).
+Every corner locked, transistors and model, and the first correction had the right sign at
+each.
