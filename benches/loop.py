@@ -481,8 +481,10 @@ def choose_code(d, hdr, net, vdd):
         b, cc = b - 1, cc + BAND_CODES
     if not 0 <= cc <= 1023:
         raise BenchError(f"tune: band {b} does not reach 600 MHz (code {cc})")
+    # the loop keeps this code, and calibration leaves the code in the DAC's middle half
     if not CODE_LO <= cc <= CODE_HI:
-        log(f"tune: code {cc} lies outside the DAC's middle half ({CODE_LO} to {CODE_HI})")
+        raise BenchError(f"tune: band {b} code {cc} lies outside the DAC's middle half "
+                         f"({CODE_LO} to {CODE_HI})")
     fc, fc_low, snap = fine_read(d, hdr, net, vdd, b, cc, "fine_c", True)
     readings = {"coarse": [(bb, c, f) for bb, c, f in res],
                 "fine": [(b_pair, ca, fa), (b_pair, cb, fb)], "third": (b, cc, fc, fc_low)}
@@ -675,15 +677,17 @@ Adac [{' '.join(dout)}] [{' '.join(lout)}] dacb
             ["v(xcore.ref_det)", "v(clk_out)", "i(vdda)", "v(p0)", "v(p1)", "v(p2)", "v(acq)"] +
             [f"v(l_dac{k})" for k in range(10)] + [f"v(l_ppi{k})" for k in range(8)] +
             ["v(l_ppi_en)", "v(l_early)", "v(l_ref)"])
-    # The logic must drive the held levels by the hand-over: its lines are checked just
-    # before it, and the run ends at the stop that follows when one differs.
-    check = [f"meas tran chk_{n} find v(g_{n}) at={t_check:.6e}" for n in HELD]
-    cond = " | ".join(f"(chk_{n} {'<' if v else '>'} {vdd/2})" for n, v in zip(HELD, held))
+    # The logic must drive the held levels by the hand-over, and the ring and bias enables
+    # that the bench holds high all run: its lines are checked just before the hand-over,
+    # and the run ends at the stop that follows when one differs.
+    lines_chk = [(f"g_{n}", lv) for n, lv in zip(HELD, held)] + [("ring_en", 1), ("bias_en", 1)]
+    check = [f"meas tran chk_{n} find v({n}) at={t_check:.6e}" for n, _ in lines_chk]
+    cond = " | ".join(f"(chk_{n} {'<' if v else '>'} {vdd/2})" for n, v in lines_chk)
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                  "option numdgt=9\n"
                  f"stop when time > {t0 + T_ALIGN * T_REF:.6e}\nrun\n" + "\n".join(check) + "\n"
                  f"if {cond}\n  echo \"logic_check: the logic did not drive the held band "
-                 f"{band}, code {code}, fast, sel and width\"\n  quit\nend\n"
+                 f"{band}, code {code}, fast, sel, width and enables\"\n  quit\nend\n"
                  "echo \"logic_check: the logic drives the held levels\"\n" +
                  align_script(vdd, t0) +
                  "delete all\nresume\n"
@@ -1043,8 +1047,9 @@ def measure_run(d, run):
     # t0 + n T_REF. Each crossing is numbered by its time, not by its count: when the
     # detector's copy of the PG shows no crossing for edge 0 (it came up high from a held
     # start), its instant is placed a period before edge 1's (no figure reads it), and
-    # counting crossings then put every later edge one index early (run i1: the transistors' mean step seemed to
-    # move the pointer one cycle before the model's). The edges must span each instant.
+    # counting crossings then put every later edge one index early (run i1: the
+    # transistors' mean step seemed to move the pointer one cycle before the model's). The
+    # edges must span each instant.
     tc = ms.crossings(t, w["v(xcore.ref_det)"], vdd / 2, "rise")
     t_ref, lead = ms.ref_edges(tc[tc < events[0][-1] - 1e-9], run.get("t0", 0.0), T_REF,
                                T_REF / 4)

@@ -236,7 +236,11 @@ def test_loop_deck_hands_over_every_held_line(tmp_path):
     deck, _ = loop.loop_deck(hdr, net, 1.8, 5e-9, 605e-9, "stim.txt", preset, 139e-9, 5, 316)
     for n, lv in zip(loop.HELD, loop.held_levels(5, 316)):
         assert f"Bh_{n} l_{n} 0 V = time < 1.400000e-07 ? {lv * 1.8} : v(g_{n})" in deck
-        assert f"find v(g_{n}) at=1.390000e-07" in deck
+        assert f"chk_g_{n} find v(g_{n}) at=1.390000e-07" in deck
+    # the enables that the bench holds all run are checked against the logic's too
+    assert "find v(ring_en) at=1.390000e-07" in deck
+    assert "find v(bias_en) at=1.390000e-07" in deck
+    assert "(chk_ring_en < 0.9)" in deck
     assert "v(xcore.ph0)=0.1" in deck and "v(xcore.vbn)=0.6" in deck
     # the lines not held go straight to the core
     assert " l_ppi_en " in deck and "g_ppi_en" not in deck

@@ -25,8 +25,8 @@ Tiavo ring: the filtered bias's share of code steps inside a group and across a 
 .param band=0 code=256 tfall=1 t1=1 t2=2 t3=3 s1=256 s2=256 s3=256
 .param band_in=-1
 .param code_in=-1
-* The model bench runs steps 0 and 1 as two decks side by side, because both steps in one
-* pair of runs made this the longest deck of CI's critical path.
+* The model and loop benches run steps 0 and 1 as two decks side by side, because both
+* steps in one pair of runs made this the longest deck of CI's critical path.
 .param kick_step = -1
 .csparam bin={band_in}
 .csparam cin={code_in}

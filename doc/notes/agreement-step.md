@@ -139,3 +139,16 @@ the loop and free in the deck, and the tracking's own one-code steps add their s
 
 After three recorded attempts the row stays open, with 8.4, 84.5 and 48.8 % from CI run C4
 and 11.0, 14.0 and 28.5 % as the best reading (run x2).
+
+**With the transistor run started in lock (CI runs C12 and C13).** The transistor run now
+has 10 integer cycles from a start in lock before the mean step, against 26 from half an edge
+off before, and the model's kick time constant comes from the kick deck's two steps run apart
+(`doc/notes/ring-kick-split.md`). step_err_pct read 17.0, 24.6 and 58.1 % in C12 and 19.0,
+25.5 and 57.6 % in C13 at tt, ss and ff (21.9, 39.9 and 10.9 % in C10). At ff (code 480 to
+about 461, inside a group) the transistors' error falls 0.084 and 0.144 edge below its lock
+point in the step window's first two cycles (C12), before the pointer's first move, where
+the model's falls 0.005 and 0.014. The ring at ff ran 0.57 MHz faster at the alignment stop
+than the tune's third run read 20 to 40 ns after `fast` fell (600.80 against 600.22 MHz), so
+the bias was still recovering from the fall through the run, which the model's step of fast
+does not carry. This is the likeliest cause, but no run separated it. The figures are not an
+attempt at the row, which stays open.
