@@ -458,7 +458,8 @@ R45 and R50 belong to the ring's drawing and stand open with it.
      - The transistor run starts in lock from the tune's third run and simulates 30
        reference cycles.
      - Loop bench ``loop_tr_cycles`` (30 at every corner), runs s20 and s21 at tt and CI
-       runs C12 and C13: ``make test`` 2743 and 2053 s (``doc/notes/loop-start-in-lock.md``,
+       runs C12, C13 and C14: ``make test`` 2743, 2053 and 1831 s
+       (``doc/notes/loop-start-in-lock.md``,
        ``doc/notes/ci-runtime.md``). Closed; the fault phase's budget stands in
        ``signoff/pending`` as ``fault_phase``.
    * - R43
@@ -501,9 +502,9 @@ R45 and R50 belong to the ring's drawing and stand open with it.
      - high
      - ``ring_kick.sp``'s two steps as two decks side by side, in the model bench and the
        loop bench's comparison, beside the PRC deck.
-     - Runs k1 and k2 (``doc/notes/ring-kick-split.md``); CI runs C12 and C13, phases
-       against the budget (``doc/notes/ci-runtime.md``): spec check 1267 s and faults 724 s
-       in C13 against 1800 and 700 s, so ``fault_phase`` stays open.
+     - Runs k1 and k2 (``doc/notes/ring-kick-split.md``); CI runs C12 to C14, phases
+       against the budget (``doc/notes/ci-runtime.md``): faults 836, 724 and 647 s against
+       700 s, so ``fault_phase`` stays open.
    * - R49
      - A tune of two runs leaves no settled state at the loop's code.
      - high

@@ -210,3 +210,20 @@ spec check would take about 1650 s, inside 1800, the fault phase about 940 s, an
 about 2650 s before the flow;
 on two cores the summed CPU (about 15400 s with the extracted ring) would take about
 7700 s, over 120 minutes. The cuts named after C12 stand as the next ones.
+
+**CI run C14 (commit 91d33a0): the review's mends.** C14 differs from C13 in two checks of
+the loop bench (the tune's code range fails the bench, the hand-over check covers the held
+enables) and comments. `bash .ci/run` in a fresh clone with an empty HOME exited 0
+(`SIGNOFF OPEN`) after 1831 s for `make test`: spec check 1126 s, faults 647 s (3 of 3
+caught), 10398 s of CPU summed. Every loop and model figure read as in C13.
+
+| corner | tune: coarse, pair, third, s | transistor run, s | loop_run_s | loop_cpu_s | loop_tr_cycles |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 54, 155, 203 | 621 | 1034 | 1231 | 30 |
+| ss_125C_1v71 | 38, 157, 162 | 603 | 960 | 1147 | 30 |
+| ff_n40C_1v89 | 43, 168, 176 | 696 | 1083 | 1296 | 30 |
+
+The model bench took 725 to 743 s of wall time a corner. Over C12, C13 and C14, on the same
+simulations, `make test` took 2743, 2053 and 1831 s and the fault phase 836, 724 and 647 s,
+so the machine's load alone moves them by half. C14 meets every budget of the plan; the fault
+phase meets its 700 s in C14 only, and stays in signoff/pending.
