@@ -40,12 +40,12 @@ logic: model
 	bash benches/logic.sh
 
 # the loop bench at CORNER: the model run and the transistor run (about an hour of CPU)
-loop: setup cosim model
+loop: setup cosim model layout
 	python3 benches/loop.py --corner $(CORNER)
 
 # the transistor loop at typical in integer mode through a 50 mV step of both supplies,
 # down and up, two runs side by side (about 32 minutes, runs SS); results in build/supply_step_*.out
-supply-step: setup cosim
+supply-step: setup cosim layout
 	@mkdir -p build; \
 	python3 benches/loop.py --corner tt_025C_1v80 --tag supply_dn --supply-step -0.05 \
 	  > build/supply_step_dn.out 2>&1 & p1=$$!; \
@@ -57,7 +57,7 @@ supply-step: setup cosim
 # the filtered bias after one-code steps across 512 and across a 64-code carry, fast low, at
 # the three corners, two runs at a time (about 6 minutes of CPU each, outside CI); the figures
 # go to build/blocks/bias_step_CORNER/run.log
-bias-step:
+bias-step: layout
 	@printf '%s\n' tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89 | \
 	  xargs -P 2 -I{} bash benches/blocks/run.sh benches/blocks/bias_step.sp {}
 
@@ -66,7 +66,7 @@ measure-tests:
 
 # every configuration runs whole; the pending list is printed whatever the verdicts, and the
 # target fails when any verdict is FAIL or ERROR (signoff's exit code)
-signoff: cosim model
+signoff: cosim model layout
 	@mkdir -p build; rc=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -82,7 +82,7 @@ pending:
 
 # each block's shortest deck at the four corner crossings, two runs at a time, outside CI
 # (about 30 minutes); figures and failures go to build/crossings/summary.txt
-crossings:
+crossings: layout
 	bash benches/crossings.sh
 
 # ring layout in batch Magic: GDS, Magic views, the full DRC count and the extracted netlist

@@ -2,6 +2,7 @@
 """Write an ngspice header for one corner of the specification, for work outside `signoff`.
 
 Usage: corner_header.py CORNER [SEED] > header.spice
+       corner_header.py --block NAME...   (the netlist file of each block)
 
 CORNER is one of the corner names of signoff/tiavo.limits.toml, or one of the crossings
 that `make crossings` runs. The header loads the kit's combined sky130A models at that corner
@@ -27,6 +28,21 @@ CORNERS = {
     "sf_n40C_1v89": ("sf", "res_typical__cap_typical", -40, 1.89),
     "fs_125C_1v71": ("fs", "res_typical__cap_typical", 125, 1.71),
 }
+
+
+# the drawn ring is simulated from its merged extraction, as signoff simulates it
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DRAWN = {"ring": "build/layout/tiavo_ring_merged.spice"}
+
+
+def block_file(block):
+    """Netlist of one block: the extraction of a drawn block, else its schematic."""
+    rel = DRAWN.get(block, f"spice/tiavo_{block}.sp")
+    path = os.path.join(ROOT, rel)
+    if not os.path.isfile(path):
+        hint = " (make layout writes it)" if block in DRAWN else ""
+        raise SystemExit(f"corner_header: no netlist for {block} at {path}{hint}")
+    return path
 
 
 def header(corner, seed=1):
@@ -58,6 +74,10 @@ def header(corner, seed=1):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 2 and sys.argv[1] == "--block":
+        for b in sys.argv[2:]:
+            print(block_file(b))
+        sys.exit(0)
     if len(sys.argv) < 2:
         raise SystemExit(__doc__)
     sys.stdout.write(header(sys.argv[1], int(sys.argv[2]) if len(sys.argv) > 2 else 1))

@@ -28,9 +28,9 @@ if [ "${1:-}" = --one ]; then
   {
     python3 "$root/benches/corner_header.py" "$corner"
     echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    for f in "$root"/spice/tiavo_*.sp; do
-      [ "$(basename "$f")" = tiavo_analog.sp ] || echo ".include $f"
-    done
+    python3 "$root/benches/corner_header.py" --block ring pg refbuf ppi bbpd div8 outbuf bias |
+      sed 's/^/.include /'
+    echo ".include $root/spice/tiavo_ring_load.sp"
   } > "$dir/header.spice"
   { head -n 1 "$root/$deck"; echo ".include header.spice"; tail -n +2 "$root/$deck"; } > "$dir/deck.sp"
 

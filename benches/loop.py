@@ -189,9 +189,7 @@ def setup(args):
     net = os.path.join(d, "cells.spice")
     with open(net, "w") as f:
         for b in BLOCKS:
-            src = os.path.join(ROOT, "spice", f"tiavo_{b}.sp")
-            if not os.path.isfile(src):
-                raise BenchError(f"missing block file {src}")
+            src = ch.block_file(b)
             f.write(f"* {b}\n")
             with open(src) as g:
                 f.write(g.read() + "\n")

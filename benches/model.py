@@ -678,7 +678,7 @@ def setup(corner, wipe=True):
     net = os.path.join(d, "cells.spice")
     with open(net, "w") as f:
         for b in BLOCKS:
-            with open(os.path.join(ROOT, "spice", f"tiavo_{b}.sp")) as g:
+            with open(ch.block_file(b)) as g:
                 f.write(g.read() + "\n")
     proc, _, temp, vdd = ch.CORNERS[corner]
     return d, hdr, net, vdd, temp

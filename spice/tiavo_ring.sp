@@ -316,16 +316,6 @@ XMPL_d0_7 pl_d0_7 vbp pl_d0_6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.
 XMPW_d0 vtop d0_b pl_d0_7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ switch
 XMPD_d0 vss d0 pl_d0_7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.69 as=0.69 pd=2.42 ps=2.42  $ dump of the PMOS twin to vss while d0 is low, as XMND_d0
 
-* ---- rail decoupling and estimated wires
+* ---- rail decoupling
 XCR vtop vbot sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.51 pF: holds vtop - vbot through a cycle
-cw_vtop vtop vss 10f  $ vtop rail, about 100 um of metal 1/2 over the eight inverter pairs
-cw_vbot vbot vss 10f  $ vbot rail, about 100 um
-cw_ph0 ph0 vss 2f  $ ph0 inside the ring, about 20 um (stage to stage and to its injectors)
-cw_ph1 ph1 vss 2f  $ ph1 inside the ring, about 20 um (stage to stage and to its injectors)
-cw_ph2 ph2 vss 2f  $ ph2 inside the ring, about 20 um (stage to stage and to its injectors)
-cw_ph3 ph3 vss 2f  $ ph3 inside the ring, about 20 um (stage to stage and to its injectors)
-cw_ph4 ph4 vss 2f  $ ph4 inside the ring, about 20 um (stage to stage and to its injectors)
-cw_ph5 ph5 vss 2f  $ ph5 inside the ring, about 20 um (stage to stage and to its injectors)
-cw_ph6 ph6 vss 2f  $ ph6 inside the ring, about 20 um (stage to stage and to its injectors)
-cw_ph7 ph7 vss 2f  $ ph7 inside the ring, about 20 um (stage to stage and to its injectors)
 .ends tiavo_ring
