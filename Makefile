@@ -64,14 +64,22 @@ bias-step: layout
 measure-tests:
 	python3 -m pytest -q tests
 
-# every configuration runs whole; the pending list is printed whatever the verdicts, and the
-# target fails when any verdict is FAIL or ERROR (signoff's exit code)
+# every configuration runs whole, side by side (the analog one is short and would otherwise
+# wait for the long one); each log is printed once both have ended, then the pending list
+# whatever the verdicts, and the target fails when any verdict is FAIL or ERROR (signoff's
+# exit code)
 signoff: cosim model layout
-	@mkdir -p build; rc=0; \
+	@mkdir -p build; pids=(); \
 	for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  r=0; signoff run $$c > >(tee build/signoff_$$(basename $$c .toml).log) 2>&1 || r=$$?; \
-	  [ $$r -eq 0 ] || rc=$$r; \
+	  n=$$(basename $$c .toml); rm -f build/signoff_$$n.rc; \
+	  { r=0; signoff run $$c > build/signoff_$$n.log 2>&1 || r=$$?; echo $$r > build/signoff_$$n.rc; } & \
+	  pids+=($$!); \
+	done; \
+	wait "$${pids[@]}"; rc=0; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/signoff_$$n.log; \
+	  r=$$(cat build/signoff_$$n.rc 2>/dev/null || echo 2); [ "$$r" -eq 0 ] || rc=$$r; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$rc

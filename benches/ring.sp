@@ -1,7 +1,8 @@
 Tiavo ring: free-running range, 600 MHz code, edge spacing and supply step
-* Cells: tiavo_ring, tiavo_bias; the corner header comes from signoff, or from
-* benches/blocks/run.sh after this title line. tiavo_ring_load is a bench model, not a cell,
-* so the deck includes it by path (ROOT must name the project root, as signoff sets it).
+* Cell: tiavo_ring; the corner header comes from signoff, or from benches/blocks/run.sh after
+* this title line. The bias generator and tiavo_ring_load are included by path (ROOT must
+* name the project root, as signoff sets it), so that the drawn ring's own configuration,
+* which holds the ring alone, runs the same deck.
 * Everything runs from the parameter vdd. Band, code and en reach the ring through
 * sky130_fd_sc_hd__buf_1 cells fed from ideal levels; ph0..ph7 carry tiavo_ring_load;
 * injection inputs idle. The bias runs with fast = 1.
@@ -24,6 +25,7 @@ Tiavo ring: free-running range, 600 MHz code, edge spacing and supply step
 * A figure is printed only when its crossings were found (a ring that does not oscillate
 * prints nothing for it and the bench fails).
 .include $ROOT/spice/tiavo_ring_load.sp
+.include $ROOT/spice/tiavo_bias.sp
 .option method=trap
 .param band=0 code=0 dstep=0 cslow=0
 .csparam vdd0={vdd}
