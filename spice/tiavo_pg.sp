@@ -101,11 +101,12 @@ XQ2N qd qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 XQ2P qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x the pair's NMOS on n1: qd is never dragged
 
 * --- single-to-differential: p1 = NOT qd by inverter, n1 = qd by pass gate (same delay).
-* Inverter N 0.64 / P 1.28 and pass gate N 0.42 / P 1.68 (the wide PMOS carries the pulse-end
-* rise of n1): sized for both edges of injn and injp to cross within 4 ps; with the q buffer
-* they read 3.14, 4.84 and 2.29 ps at tt, ss and ff, 10.11 ps at fs_125C_1v71 (pending pg_skew)
-XSAN p1 qd vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XSAP p1 qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+* Pass gate N 0.42 / P 1.68 (the wide PMOS carries the pulse-end rise of n1). The inverter
+* PMOS sets the pulse-start skew: at 1.28 um p1 rose late at fs_125C_1v71 and injp crossed
+* 10.11 ps after injn. At 1.68 um pg_width.sp reads 3.62, 3.84 and 3.14 ps at tt, ss and ff,
+* 4.62 ps at fs and -4.48 ps at sf: no width of it puts both skewed corners under 4 ps
+XSAN p1 qd vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ pulse-end fall of p1
+XSAP p1 qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ p1 rises with n1 at fs
 XTGN n1 vdd qd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTGP n1 vss qd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * cross-coupled pair, minimum devices (under half the inverter's strength): pulls the later
