@@ -4,13 +4,13 @@
 * ref_det clocks the detector and the PPI. It must rise where the detector's pair crosses
 * when the ring sits at the injection's PRC zero, about half an edge before the injn pulse
 * centre, less the detector's own offset. ref_det comes from a copy of the whole PG: a copy
-* of its width line on the same w0 w1 (R/2 with the PG's trim units and threshold inverter,
-* without C0), then its NAND3, q buffer, single-to-differential stage and outputs, each
-* output loaded by an injector gate. The copy moves by half of every width step and by part
-* of the width's spread over the corners, and its pulse-start gates follow the PG's.
-* The copy is driven from the pad, not from ref_pg: from ref_pg the whole path ran more than
-* 100 ps late at typical. The receiver's own delay is then outside the copy, which leaves
-* ref_det early at ss_125C_1v71 and late at fs_125C_1v71 (doc/notes/refbuf-det-whole-pg.md).
+* of its width line on the same w0 w1 (R/2 with the PG's trim units, part of its C0 and its
+* threshold inverter), then its NAND3, q buffer, single-to-differential stage and outputs,
+* each output loaded by an injector gate. The copy moves by half of every width step.
+* The copy is driven from the pad, not from ref_pg or ra. Through the receiver it leaves no
+* lead to set, and a copy short enough to give the lead back no longer follows the corners
+* (doc/notes/refbuf-det-tracking.md). The receiver's delay stays outside the copy, and the
+* part of C0 sets how far the copy follows the width over the corners.
 * Figures: benches/blocks/det_align.sp.
 *
 * Junctions: strips 0.29 um long, ad = as = (nf+1)/2 * (w/nf) * 0.29, pd = ps = (nf+1) *
@@ -31,15 +31,16 @@ XIBP ref_pg ra vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.61 as=2.61 
 * ------------------------------------------------------------------------------------------
 * half-time copy of the PG's width line, from the pad
 * ------------------------------------------------------------------------------------------
-* r1 trips on the pad edge as ia does. Half the PG's R on the PG's trim units moves ref_det by
-* half of each width step. C0 is left out: with it the copy ran 38 ps late at tt.
-* r1 at 8x sets the lead against the R41 ring's zeros. At 4x ff_n40C_1v89 read 23.1 ps, and
-* 8x moves ref_det 4.2, 5.3 and 3.5 ps earlier at tt, ss and ff (nominal trim). Smaller lead
-* units on rq moved ss twice as far as ff and left less margin
-XR1N rb ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ PG input inverter at 8x: the lead
-XR1P rb ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 m=8 mult=8 ad=0.435 as=0.435 pd=3.87 ps=3.87  $ PG input inverter at 8x: the lead
+* r1 trips on the pad edge as ia does. Its PMOS only resets the line, so it stays at 1x and
+* r1 trips sooner. Half the PG's R on the PG's trim units moves ref_det by half of each width
+* step. About a third of C0 (one w0 unit) makes the copy follow the width at sf and fs. The
+* whole C0 followed it best but put ref_det 55 ps late at tt, and the lead units that would
+* pay for it set ss against ff (doc/notes/refbuf-det-tracking.md)
+XR1N rb ref_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ PG input inverter NMOS at 8x: the lead
+XR1P rb ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.87 ps=3.87  $ line reset only: 1x trips 12 ps sooner than 8x
 XRRA rb xr vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.9  $ PG line resistor
 XRRB rb xr vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.9  $ PG line resistor: R/2 with XRRA
+XRC0 vss xr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a third of the PG's C0: follows the width at sf, fs
 XRC1 rc1 xr rc1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ PG w0 unit
 XRC2 rc2 xr rc2 vss sky130_fd_pr__nfet_01v8 w=1   l=1.2 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ PG w1 unit
 XRS1 rc1 w0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PG switch at 2x
@@ -56,8 +57,8 @@ XRN3 ru2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435
 XRP1 rq  rd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PG NAND3 ref pull-up
 XRP2 rq  vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=2 ad=0.435  as=0.435  pd=3.87 ps=3.87  $ PG NAND3 db pull-up, held off
 XRP3 rq  vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PG NAND3 s pull-up, held off
-* lead trim: two PG w0 units on rq set the fixed lead, about 20 ps each at tt and more at ss
-XRCL vss rq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lead trim unit
+* lead trim: two units on rq set the fixed lead and move ref_det about 1.5 times as far at ss as at tt
+XRCL vss rq vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=1.2 nf=1 m=2 mult=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5  $ lead trim unit: w 0.46 sets ss against ff
 * q buffer
 XRQ1N rqb rq  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ PG q buffer
 XRQ1P rqb rq  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ PG q buffer
@@ -65,7 +66,7 @@ XRQ2N rqd rqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XRQ2P rqd rqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ PG q buffer
 * single-to-differential stage
 XRSAN rp1 rqd vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ PG inverter
-XRSAP rp1 rqd vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14  $ PG inverter
+XRSAP rp1 rqd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ PG inverter
 XRTGN rn1 vdd rqd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PG pass gate
 XRTGP rn1 vss rqd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ PG pass gate
 XRXAN rp1 rn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PG cross-coupled pair
