@@ -85,10 +85,12 @@ pending:
 crossings:
 	bash benches/crossings.sh
 
-# ring layout in batch Magic: GDS, Magic views, the full DRC count and the extracted netlist
-# in build/layout, then Netgen LVS against the schematic. The schematic's inline $$ comments
-# are stripped first, as Netgen reads them as device properties, and so are the cw_ wire
-# estimates, which the extraction replaces.
+# ring layout in batch Magic: GDS, Magic views, the full DRC count, the bounding box and
+# the extracted netlist in build/layout, Netgen LVS against the schematic, then the flat
+# merged extraction with capacitance (tiavo_ring_merged.spice) and its LVS with the
+# capacitors left out, as Netgen would count them as devices. The
+# schematic's inline $$ comments are stripped first, as Netgen reads them as device
+# properties, and so are the cw_ wire estimates, which the extraction replaces.
 layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tiavo_ring.tcl \
@@ -98,6 +100,12 @@ layout:
 	cd build/layout && netgen -batch lvs "tiavo_ring.spice tiavo_ring" \
 	  "tiavo_ring_ref.sp tiavo_ring" $(NETGEN_SETUP) lvs.out > netgen.log 2>&1
 	@grep -A1 "^Final result" build/layout/lvs.out
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tiavo_ring_merged.tcl \
+	  < /dev/null > merged.log 2>&1
+	sed -e '/^C/d' build/layout/tiavo_ring_merged.spice > build/layout/tiavo_ring_merged_nocap.sp
+	cd build/layout && netgen -batch lvs "tiavo_ring_merged_nocap.sp tiavo_ring" \
+	  "tiavo_ring_ref.sp tiavo_ring" $(NETGEN_SETUP) lvs_merged.out > netgen_merged.log 2>&1
+	@grep -A1 "^Final result" build/layout/lvs_merged.out
 
 test: setup measure-tests icarus reset-test logic signoff
 

@@ -72,22 +72,22 @@ XMPXB3 ph3 ph7 vtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=0.58 as=1
 * node carries an off device of each kind, so all eight see the same load
 XMNEI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1932 as=0.1932 pd=1.34 ps=1.34  $ en inverter (drives two small gates)
 XMPEI enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as=0.3864 pd=1.76 ps=1.76  $ 2x for equal edges
-XMNH0 ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ hold: sinks the whole rail current; at w 1 the ring ran on while held at ss 125 C
-XMPH0 ph0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
-XMNH1 ph1 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
-XMPH1 ph1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
-XMNH2 ph2 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
-XMPH2 ph2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
-XMNH3 ph3 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
-XMPH3 ph3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
-XMNH4 ph4 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
-XMPH4 ph4 en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ hold: 2x MNH0, as MNH0
-XMNH5 ph5 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
-XMPH5 ph5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
-XMNH6 ph6 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
-XMPH6 ph6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
-XMNH7 ph7 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.84 as=1.84 pd=4.92 ps=4.92  $ off dummy of MNH0 (equal load)
-XMPH7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=3.68 as=3.68 pd=8.92 ps=8.92  $ off dummy of MPH4 (equal load)
+XMNH0 ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ hold, 2 x 2 um on a shared drain (4 um): sinks the whole rail current; at w 1 the ring ran on while held at ss 125 C
+XMPH0 ph0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ off dummy of MPH4 (equal load)
+XMNH1 ph1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ off dummy of MNH0 (equal load)
+XMPH1 ph1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ off dummy of MPH4 (equal load)
+XMNH2 ph2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ off dummy of MNH0 (equal load)
+XMPH2 ph2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ off dummy of MPH4 (equal load)
+XMNH3 ph3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ off dummy of MNH0 (equal load)
+XMPH3 ph3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ off dummy of MPH4 (equal load)
+XMNH4 ph4 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ off dummy of MNH0 (equal load)
+XMPH4 ph4 en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ hold, 2 x 4 um on a shared drain (8 um): 2x MNH0, as MNH0
+XMNH5 ph5 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ off dummy of MNH0 (equal load)
+XMPH5 ph5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ off dummy of MPH4 (equal load)
+XMNH6 ph6 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ off dummy of MNH0 (equal load)
+XMPH6 ph6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ off dummy of MPH4 (equal load)
+XMNH7 ph7 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.92 pd=0.29 ps=2.92 m=2 mult=2  $ off dummy of MNH0 (equal load)
+XMPH7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.84 pd=0.29 ps=4.92 m=2 mult=2  $ off dummy of MPH4 (equal load)
 
 * ---- injection, edge k: injp_k low -> MPS_k pushes ph_k up through the limit MPJ_k;
 * injn_k high -> MNS_k pulls ph_(k+4) down through MNJ_k. The switch sits on the ring node so
