@@ -96,7 +96,9 @@ crossings: layout
 # ring layout in batch Magic: GDS, Magic views, the full DRC count, the bounding box and
 # the extracted netlist in build/layout, Netgen LVS against the schematic, then the flat
 # merged extraction with capacitance (tiavo_ring_merged.spice) and its LVS with the
-# capacitors left out, as Netgen would count them as devices. The
+# capacitors left out, as Netgen would count them as devices. The '#' that ends Magic's
+# names of unlabelled nets is dropped, as ngspice's wrnodev leaves such nodes out of the
+# loop bench's starting state. The
 # schematic's inline $$ comments are stripped first, as Netgen reads them as device
 # properties, and so are the cw_ wire estimates, which the extraction replaces.
 layout:
@@ -110,6 +112,7 @@ layout:
 	@grep -A1 "^Final result" build/layout/lvs.out
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tiavo_ring_merged.tcl \
 	  < /dev/null > merged.log 2>&1
+	sed -i -e 's/#\([ )]\|$$\)/\1/g' build/layout/tiavo_ring_merged.spice
 	sed -e '/^C/d' build/layout/tiavo_ring_merged.spice > build/layout/tiavo_ring_merged_nocap.sp
 	cd build/layout && netgen -batch lvs "tiavo_ring_merged_nocap.sp tiavo_ring" \
 	  "tiavo_ring_ref.sp tiavo_ring" $(NETGEN_SETUP) lvs_merged.out > netgen_merged.log 2>&1

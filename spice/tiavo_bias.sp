@@ -10,7 +10,7 @@
 * Core: beta multiplier (MN1 32 U diode, MN2 128 U with RB in its source, K = 4;
 * PMOS mirror MP3 diode / MP4, 32 Up each). Ib = 2 (1 - 1/sqrt(K))^2 / (un Cox (W/L)1 RB^2)
 * in strong inversion; the cells run in moderate inversion, so RB is set by simulation
-* for about 1.6 uA a unit cell at typical (Ib near 52 uA; bias_settle.sp prints the unit-leg
+* for about 1.9 uA a unit cell at typical (Ib near 60 uA; bias_settle.sp prints the unit-leg
 * currents and the supply current). 32 units in the diodes keep 1/gm low: the ring's start
 * kicks vbn/vbp through its mirror Cgd (doc/notes/bias-ring-kick.md).
 * Start-up: st = en AND (vbnc low) turns MNST on, which pulls the PMOS gate x low until
@@ -35,7 +35,7 @@ XMPI2 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.3864 as
 * beta-multiplier core
 XMN1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.08234 pd=0.29 ps=0.3606 m=32 mult=32  $ 32 U diode: vbnc is the ring's NMOS unit bias; 32 U keeps 1/gm low for the ring's kicks
 XMN2 x vbnc s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.07496 pd=0.29 ps=0.3077 m=128 mult=128  $ 128 U: K = 4 sets the gm ratio
-XRB s2 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.2  $ sets Ib near 52 uA (about 3.0 squares)
+XRB s2 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.6  $ about 2.6 squares: legs 16 % above 3.0 squares, so the drawn ring reaches 665 MHz at ss
 XMP3 x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ 32 Up diode: x is the ring's PMOS unit bias
 XMP4 vbnc x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.2175 as=0.247 pd=0.29 ps=0.4231 m=32 mult=32  $ 32 Up mirror into MN1
 * off state (en = 0): PMOS gates high, NMOS gates low, outputs clamped

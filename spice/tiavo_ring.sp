@@ -7,7 +7,7 @@
 * ph6 = b2, ph7 = a3, and ph_(k+4) is the complement of ph_k.
 * The sixteen LVT inverters run between two starved rails, vtop fed by PMOS legs (gate vbp)
 * and vbot drained by NMOS legs (gate vbn). The legs are units U (nfet w=0.5 l=0.5) and Up
-* (pfet w=1.5 l=0.5) of about 1.6 uA each from tiavo_bias: a 120-unit base, band bits b0 b1
+* (pfet w=1.5 l=0.5) of about 1.9 uA each from tiavo_bias: a 120-unit base, band bits b0 b1
 * b2 of 64, 128 and 256 units (half the DAC span a step) and the DAC d9..d0 of 64 units down
 * to U/8, 696 units at full scale. An off DAC leg is steered into a dump, and LVT inverters
 * leave the legs about 0.3 V each side (doc/notes/ring-headroom.md).
