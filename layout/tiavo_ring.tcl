@@ -2,9 +2,10 @@
 # tiavo_ring.tcl : ring oscillator layout, compact core
 # ==============================================================================
 # ph wiring budget: every capacitor on a ph node in the flattened, merged extraction
-# (build/layout/tiavo_ring_merged.spice) sums to at most 17 fF, of which the routing
-# between cells (channel tracks and their verticals) is at most 4 fF; the node-to-node
-# spread stays under 1 fF. Run from the repository root in batch Magic (make layout).
+# (build/layout/tiavo_ring_merged.spice, to ground and coupling) sums to at most 17 fF,
+# and the node-to-node spread stays under 1 fF. Most of it lies inside the cells (the
+# devices' own strips, pads and straps); the channel tracks add about 4 fF.
+# Run from the repository root in batch Magic (make layout).
 
 set outdir build/layout
 file mkdir $outdir

@@ -1,3 +1,5 @@
+Replaced by the compact layout, doc/notes/layout-ring-compact.md; this note describes the first pass only.
+
 # ring: first pass of the layout
 
 The layout of tiavo_ring is drawn by one Magic script, `layout/tiavo_ring.tcl`. It places
