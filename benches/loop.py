@@ -15,7 +15,7 @@ Steps, all simulated in this run:
  1. tune: the analog core with injection off and the bias filter bypassed, the ring's band
     and code stepped in time through the logic-interface buffers, each run in a folder of
     its own and the three in sequence. A coarse pass reads every band at code 256 and keeps
-    the highest below 600 MHz; two codes 96 apart (side by side, read 110 ns after the
+    the one below the first over 600 MHz; two codes 96 apart (side by side, read 110 ns after the
     ring's start, when the bias has shed the start's kick) give the fine LSB K (MHz per
     code) and the code for 600 MHz; the third run, at that code (moved one band where it
     falls outside 256 to 767), has REF running and fast falling as calibration leaves the
@@ -442,15 +442,20 @@ def fine_read(d, hdr, net, vdd, band, code, tag, low):
 
 
 def choose_code(d, hdr, net, vdd):
-    # band: the highest whose frequency at code 256 is below 600 MHz, so the code lands in
-    # the DAC's middle half; one band is half the DAC's span
+    # band: the one below the first whose frequency at code 256 exceeds 600 MHz, so the code
+    # lands in the DAC's middle half; one band is half the DAC's span. The first band above
+    # is taken, not the last below: a read just after the 3 -> 4 carry can fall short (the
+    # drawn ring at ff_n40C_1v89 read 591.7 MHz at band 4 where band 3 read 653.0).
     coarse = [(b, BAND_CODE) for b in range(BANDS)]
     res = tune(d, hdr, net, vdd, coarse, 12, "coarse")
-    below = [b for b, _, f in res if 0 < f < F_TARGET]
-    if not below or below[-1] == BANDS - 1:
+    above = [b for b, _, f in res if f >= F_TARGET]
+    if not above or above[0] == 0 or res[above[0] - 1][2] <= 0:
         raise BenchError("tune: no band brackets 600 MHz at code 256: " +
                          ", ".join(f"{f/1e6:.1f}" for _, _, f in res))
-    b = below[-1]
+    if any(f1 <= f0 for (_, _, f0), (_, _, f1) in zip(res, res[1:])):
+        log("tune coarse: the readings do not rise with the band; band "
+            f"{above[0] - 1} is the one below the first over 600 MHz")
+    b = above[0] - 1
     f_lo, f_hi = res[b][2], res[b + 1][2]
     c_est = BAND_CODE + (F_TARGET - f_lo) / ((f_hi - f_lo) / 512)
     # Two codes 96 apart about the coarse estimate, each in a run of its own and read
