@@ -231,12 +231,13 @@ KICK_CODES = 24                 # each step of the kick deck, downwards
 KICK_WINDOW_NS = 80             # the tail is read from the windows centred after this
 
 
-def kick_tail(fig, step, deck):
+def kick_tail(fig, step, deck, flat_tau=None):
     """(share at the step in MHz, time constant in ns, K in MHz a code) of one step of the
     kick deck. With the filter settled the step is worth exactly its codes times the
     fast = 1 K, so what the windows read beyond that decays to zero: a line through
     log|df - dc K| against the window centres, from 80 ns on, past the ring's own few-ns step
-    response."""
+    response. A share that does not fall over the windows is taken as their mean with the
+    time constant flat_tau, when one is given."""
     k_mhz, = need(fig, ["group_k_mhz" if step == "group_down" else "carry_k_mhz"], deck)
     pts = []
     for name, value in fig.items():
@@ -252,6 +253,8 @@ def kick_tail(fig, step, deck):
     if np.any(y * y[0] <= 0):
         raise BenchError(f"{deck}: {step}'s share changes sign within its windows")
     slope, icpt = np.polyfit(t, np.log(np.abs(y)), 1)
+    if slope >= 0 and flat_tau:
+        return float(np.mean(y)), flat_tau, k_mhz
     if slope >= 0:
         raise BenchError(f"{deck}: {step}'s share does not decay")
     return math.copysign(math.exp(icpt), y[0]), -1.0 / slope, k_mhz
@@ -263,9 +266,13 @@ def kick_figures(fig, deck, carry=None):
     m): the group step's figures from fig, the carry step's from carry, or from fig as well
     when the deck ran both. The group step gives the dumped bits' share; the carry step adds
     40 dumped codes and takes 64 codes off the high bits, which gives theirs. Both decay
-    through the same bias filter, so the model takes the mean of the two time constants."""
+    through the same bias filter, so the model takes the mean of the two time constants.
+    The drawn ring's carry step at ss_125C_1v71 holds its share flat over the windows (0.13
+    to 0.14 MHz from 85 to 335 ns), so a carry share that does not fall takes the group
+    step's time constant."""
     share_g, tau_g, k_g = kick_tail(fig, "group_down", deck)
-    share_c, tau_c, k_c = kick_tail(fig if carry is None else carry, "carry_down", deck)
+    share_c, tau_c, k_c = kick_tail(fig if carry is None else carry, "carry_down", deck,
+                                    flat_tau=tau_g)
     dump = share_g / (KICK_CODES * k_g)
     return {"dump_kick": dump, "carry_kick": -(share_c / k_c + 40.0 * dump) / 64.0,
             "kick_tau_ns": 0.5 * (tau_g + tau_c)}

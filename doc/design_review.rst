@@ -441,7 +441,8 @@ and R40 belong to the work that closes the rows and stand open.
 The loop bench's time, the first drawing of the ring and its extraction were read before
 the ring is drawn again (R42 to R45), and the revised plan once more by a reviewer with no
 part in it (R46 to R50). R51 was found on the model with the real logic afterwards. R43 to
-R45 and R50 belong to the ring's drawing and stand open with it.
+R45 and R50 belong to the ring's drawing; R43, R44 and R50 are closed with it, and R45
+stands open at fs and in margin.
 
 .. list-table::
    :header-rows: 1
@@ -466,21 +467,29 @@ R45 and R50 belong to the ring's drawing and stand open with it.
      - The first drawing runs at 619 MHz (tt) and 548 MHz (ss) at band 7 code 1023.
      - high
      - A compact core sized for its drawn load.
-     - Open, with the ring's drawing (``layout`` in ``signoff/pending``).
+     - The compact drawing (``doc/notes/layout-ring-compact.md``: 15.8 to 16.4 fF a ph
+       node, 109.07 x 554.07 um) read 631.6 MHz at ss; the bias resistor at 2.6 squares
+       (``doc/notes/ring-drawn-load.md``) brings run A1 (``signoff/tiavo_ring.toml``,
+       extracted) to fmax 686.9 MHz at ss, fmin 301.0 MHz at ff, edges 4.12 ps. Closed.
    * - R44
      - Magic's extraction holds one transistor a finger and simulates about fifteen times
        slower.
      - high
      - A flattened, merged extraction through the cell's ``extracted`` key.
-     - Open, with the ring's drawing.
+     - ``make layout`` writes it (259 devices, 1765 capacitors) and both configurations
+       sign off on it; ``signoff extract`` writes 4307. CPU in
+       ``doc/notes/ring-drawn-load.md``. Closed.
    * - R45
      - det_align rests on thin margins (19.43 ps at ff, 31.07 ps at fs) that the drawn ring
        will move.
      - medium
      - The PG stage of attempt S3 and a ref_det path that tracks the PGs', refit on the
        extracted ring.
-     - Open, with the ring's drawing (``pg_skew``, ``det_align_ff_margin``,
-       ``crossing_det_align_fs``).
+     - S3 adopted and the copy re-set (run T3, ``doc/notes/refbuf-det-tracking.md``):
+       7.44, 20.81, 21.78, 8.33 and 26.72 ps at tt, ss, ff, sf and fs on the schematic
+       ring; the spread over tt, ss and ff is the ring's zero, 35.7 ps. The extracted
+       ring's figures are the model bench's in CI. Open at fs and in margin
+       (``pg_skew``, ``det_align_ff_margin``, ``crossing_det_align_fs``).
    * - R46
      - A run started in lock would wait for the logic's writes, with band 2, code 512 and
        ``fast`` high on the core meanwhile.
@@ -515,7 +524,9 @@ R45 and R50 belong to the ring's drawing and stand open with it.
      - Drawing the ring silences ``ring_stage2_half``.
      - high
      - A layout fault, and the second circuit fault moved to a block that stays schematic.
-     - Open, with the ring's drawing (``layout_fault``).
+     - ``layout_ring_a2_half`` (ph2's main NMOS with two fingers, a patch of
+       ``layout/tiavo_ring.tcl``, caught by LVS in 36 s) and ``bias_rb_short`` (the bias
+       resistor at half length: ring_fmin_corners 512 MHz at ff). Closed.
    * - R51
      - With REF stopped, ``locked`` stays 1 and no loss is counted.
      - high

@@ -930,7 +930,43 @@ def ring_sources(folder):
     return white, flick, ef, names, kinds
 
 
-def leg_sources(folder, kvbn, kvbp):
+def extracted_legs(net_text):
+    """Instance names (lower case) of the current legs in an extracted tiavo_ring, whose
+    devices carry no schematic names: the switches between a rail (vbot, vtop) and a leg,
+    gated by a code or band line, then every device gated by vbn or vbp whose channel
+    reaches such a switch, directly or through a stack. The injection reference copies
+    drain into vpi and vni, not a rail, and the dumps into vdd and vss, so neither is a leg."""
+    fets, inside = [], False
+    for raw in net_text.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "tiavo_ring"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "xX" and len(words) > 5 and "fet" in words[5]:
+            fets.append([w.lower() for w in words[:5]])
+    rails = {"vbot", "vtop"}
+    legs, inner = set(), set()
+    for name, d, g, src, _ in fets:
+        if (d in rails or src in rails) and not g.startswith("ph"):
+            legs.add(name)
+            inner |= {d, src} - rails
+    grown = True
+    while grown:
+        grown = False
+        for name, d, g, src, _ in fets:
+            if name not in legs and g in ("vbn", "vbp") and ({d, src} & inner):
+                legs.add(name)
+                inner |= {d, src} - {"vdd", "vss"}
+                grown = True
+    return legs
+
+
+def leg_sources(folder, kvbn, kvbp, extracted=frozenset()):
     """The current legs: their frequency-noise PSD (Hz^2/Hz) at (F_FLICKER_LOW,
     F_FLICKER_REF), white and flicker, referred to vbn or vbp through the held rail's gain,
     and the legs' total transconductance (gm_n, gm_p) at the held rails."""
@@ -943,7 +979,9 @@ def leg_sources(folder, kvbn, kvbp):
             h2 = (raw["onoise_spectrum"] / raw["inoise_spectrum"]) ** 2
             gms.append(math.sqrt(h2[1]) / ROBS)
             legs = {d: v for d, v in device_noise(raw).items()
-                    if re.search(r"\.xm[np][lw]_", d)}
+                    if re.search(r"\.xm[np][lw]_", d)
+                    or re.search(r"\.xring\.([^.]+)\.", d) and
+                    re.search(r"\.xring\.([^.]+)\.", d).group(1) in extracted}
             if not legs:
                 raise BudgetError(f"ring_{rail}_{i}.raw: no current-leg devices (xm[np][lw]_*)")
             w = sum(v[0] for v in legs.values()) / h2
@@ -1031,7 +1069,8 @@ def main(argv=None):
                                     refbuf)
 
     white, flick, ef, _, kinds = ring_sources(folder)
-    legs = leg_sources(folder, ring["gains"]["vbn"], ring["gains"]["vbp"])
+    legs = leg_sources(folder, ring["gains"]["vbn"], ring["gains"]["vbp"],
+                       extracted_legs(net_text))
     with open(os.path.join(folder, "ring_noise_refbuf.log")) as fh:
         log_text = fh.read()
     var_ref = 0.0

@@ -223,6 +223,19 @@ def test_kick_tail_reads_a_known_decay():
     assert tau == pytest.approx(800.0, rel=1e-6)
 
 
+def test_kick_tail_flat_share_takes_the_given_time_constant():
+    fig = kick_deck()
+    for t in range(85, 336, 50):
+        fig[f"carry_down_df_{t}ns_mhz"] = -24 * 0.12 + 0.14 + 0.00004 * t
+    with pytest.raises(mb.BenchError):
+        mb.kick_tail(fig, "carry_down", "d")
+    share, tau, k = mb.kick_tail(fig, "carry_down", "d", flat_tau=700.0)
+    assert share == pytest.approx(0.14 + 0.00004 * 210, rel=1e-6)
+    assert tau == 700.0
+    p = mb.kick_figures(fig, "d")
+    assert p["kick_tau_ns"] == pytest.approx(900.0, rel=1e-6)
+
+
 def test_kick_figures_split_dumped_and_high_bits():
     p = mb.kick_figures(kick_deck(), "d")
     dump = 0.4 / (24 * 0.12)

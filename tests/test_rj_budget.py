@@ -339,3 +339,30 @@ def test_command_line_refuses_bad_arguments(tmp_path):
         rb.main(["--dir", str(tmp_path), "--header", str(tmp_path / "nokit.spice"),
                  "--netlist", str(tmp_path / "none.spice"), "--band", "2", "--code", "600",
                  "--beta", "0.4"])
+
+
+# ---------------------------------------------------------------------------
+# Current legs of an extracted ring, found by their wiring
+# ---------------------------------------------------------------------------
+EXTRACTED = """* extracted
+.subckt tiavo_ring vdd vss en vbn vbp d3 d3_b ph0 ph3
+X0 vbot d3 a_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X1 a_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+X2 vdd d3_b a_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X3 a_2 vbn a_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+X4 a_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+X5 vbot d3 a_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X6 vpi vdd a_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X7 a_4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+X8 ph0 ph3 vbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3
+X9 vtop vbot sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends
+"""
+
+
+def test_extracted_legs_are_the_switches_and_mirrors_on_a_rail():
+    assert rb.extracted_legs(EXTRACTED) == {"x0", "x1", "x3", "x4", "x5"}
+
+
+def test_extracted_legs_of_a_netlist_without_the_ring_are_none():
+    assert rb.extracted_legs(EXTRACTED.replace("tiavo_ring", "other")) == set()

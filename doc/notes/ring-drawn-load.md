@@ -32,13 +32,26 @@ The frequency grows at about half the rate of the leg current, as the starved ra
 headroom. bias_settle.sp at tt_025C_1v80 reads 707 against 608 uA in the legs and 138.5
 against 119.7 uA in the core, and the bias generator's own power goes from 0.215 to 0.249 mW.
 
-The ring's own configuration then read (`signoff run signoff/tiavo_ring.toml`, extracted,
-before the layout fault was added) fmin 252.1 to 301.0 MHz (301.0 at ff_n40C_1v89), fmax
-686.9 MHz at ss_125C_1v71 and 904.4 at ff, edge error at most 4.12 ps, and the 600 MHz code
-at band 4 code 409 (tt), band 5 code 725 (ss) and band 3 code 275 (ff). DRC, LVS and pex
-passed.
+The ring's own configuration then passed whole (run A2, `signoff run
+signoff/tiavo_ring.toml` on commit c81c34d: SIGNOFF PASS in 99 s, extracted). The table
+gives its figures.
 
-## 2. Failures met
+| corner | fmin (MHz) | fmax (MHz) | edge error (ps) | 600 MHz code | ring power (mW) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 271.2 | 787.9 | 3.64 | band 4, code 409 | 2.226 |
+| ss_125C_1v71 | 252.1 | 686.9 | 2.03 | band 5, code 725 | 2.340 |
+| ff_n40C_1v89 | 301.0 | 904.4 | 4.12 | band 3, code 275 | 2.180 |
+
+DRC (KLayout and Magic), LVS and pex passed, and the layout fault was caught by LVS.
+
+## 2. CPU
+
+The 40 ns deck took 24.2 s of CPU on the merged extraction against 21.4 s on the schematic
+at tt_025C_1v80, both with the kit's 12 s load and run side by side (1.13 times, within the
+twice allowed). The loop bench at tt on the extracted ring (run e1) took 1353 s of CPU and
+726 s of wall time, against 1231 and 1034 s on the schematic in CI run C14.
+
+## 3. Failures met
 
 **Ideal elements in the schematic.** signoff's LVS refused spice/tiavo_ring.sp while it held
 the cw_ wire estimates. They left the schematic, which is now only what is drawn.
