@@ -23,16 +23,17 @@ logic @DIV8: Gray counter · REF-loss watchdog ─► locked
 
 ## 1. Results
 
-Every figure below is from a simulation of the schematic (the ring's layout has a first pass,
-`doc/notes/layout-ring-first-pass.md`, that no bench simulates yet) or of the
-model, as its source column says. The runs are named in section 2. Random jitter is an
+The ring is drawn (`layout/tiavo_ring.tcl`, `doc/notes/layout-ring-compact.md`) and every
+bench simulates its flattened, merged extraction ("extracted" below); the other blocks are
+simulated from their schematics, and the model as its source column says. The runs are named in section 2. Random jitter is an
 estimate from .noise and the ring's impulse sensitivity function, not from a transient.
 
 | row | limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run | source |
 |---|---|---|---|---|---|---|
-| free-running f, band 0 code 0 | ≤ 450 MHz | 291.4 | 267.0 | 326.2 | C13 | schematic |
-| free-running f, band 7 code 1023 | ≥ 650 MHz | 851.8 | 739.6 | 983.3 | C13 | schematic |
-| edge spacing error at the 600 MHz code | ≤ 20 ps | 0.53 | 0.50 | 0.57 | C13 | schematic |
+| free-running f, band 0 code 0 | ≤ 450 MHz | 271.2 | 252.1 | 301.0 | A2 | extracted |
+| free-running f, band 7 code 1023 | ≥ 650 MHz (665 to 790 at ss, R43) | 787.9 | 686.9 | 904.4 | A2 | extracted |
+| edge spacing error at the 600 MHz code | ≤ 20 ps | 3.64 | 2.03 | 4.12 | A2 | extracted |
+| ring area (`tiavo_ring.area_um2`) | | 60 432 µm² (109.07 x 554.07 µm) | | | A2 | layout |
 | fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C13 | schematic |
 | supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C13 | schematic (not met) |
 | ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C13 | schematic |
@@ -163,6 +164,9 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | s23 | `benches/loop.py --tag s23` at ss after C12, the first pulse aimed a quarter edge past LOCK_Z + d / LOCK_BETA: band 5, code 299, lock estimate 0.146 edge against a lock point of 0.007, first pulse 0.330 edge from it, correction -0.200 edge, locked = 1, spur -35.43 dBc, step_err_pct 36.9 %, 1371 s of CPU (`doc/notes/loop-start-in-lock.md`) | schematic, model |
 | C13 | `bash .ci/run` in a fresh clone with an empty HOME, commit 00cc38e (run s23's aim): exit 0, `SIGNOFF OPEN`, 2053 s for `make test` (spec 1267 s, faults 724 s), 11863 s of CPU summed over its processes; loop bench locked = 1 at tt, ss and ff (transistors and model), bands and codes as in C12, first pulse +0.181, +0.290 and +0.071 edge from the lock point, spur -34.34, -35.52 and -31.79 dBc, step_err_pct 19.0, 25.5 and 57.6 %, loop_tr_cycles 30, loop_run_s 1205, 1136 and 1223 s, loop_cpu_s 1449, 1326 and 1475 s; model bench 833 to 849 s of wall time a corner, every model row as in C12; the three faults caught | schematic, model |
 | C14 | `bash .ci/run` in a fresh clone with an empty HOME, commit 91d33a0 (the review's mends: the tune's code range and the held enables checked): exit 0, `SIGNOFF OPEN`, 1831 s for `make test` (spec 1126 s, faults 647 s), 10398 s of CPU summed; every loop and model figure as in C13, loop_tr_cycles 30, loop_run_s 1034, 960 and 1083 s, loop_cpu_s 1231, 1147 and 1296 s; model bench 725 to 743 s of wall time a corner; the three faults caught | schematic, model |
+| T3 | `benches/blocks/det_align.sp`, `pg_width.sp` and `pg_idle.sp` at tt, ss, ff, sf_n40C_1v89 and fs_125C_1v71 with the PG's stage S3 and the reference buffer's copy re-set (`doc/notes/refbuf-det-tracking.md`): det_align 7.44, 20.81, 21.78, 8.33 and 26.72 ps, pg_skew 4.62 ps worst | schematic |
+| A2 | `signoff run signoff/tiavo_ring.toml` on commit c81c34d: `SIGNOFF PASS` in 99 s (DRC, LVS, pex, the three drawn rows at tt, ss and ff, the layout fault caught) | extracted |
+| e1 | `benches/loop.py` at tt, ss and ff on the extracted ring (commit c81c34d), three side by side: at tt locked = 1 (transistors and model), band 4 code 281, first pulse +0.073 edge from the lock point with a correction of -0.062, spur -33.55 dBc, power 3.376 mW, duty 51.36 %, step_err_pct 106.0 %, loop_run_s 726, loop_cpu_s 1353; at ss and ff the comparison's kick deck stopped on a carry share that did not fall (mended in caceaf2) | extracted, model |
 | m1 | `benches/loop.py --tag m1 --stop-cycle 9` at tt with the hand-over check of the enables: the logic drove every held level and both enables at 1.8 V; the bench then stopped on its integer window, past the 9 cycles simulated, as it must | schematic |
 
 ## 3. Commands
@@ -181,10 +185,13 @@ loop bench (model run and transistor run) at a corner, `make bias-step` the bias
 through a 50 mV supply step at typical, `python3 benches/loop.py --bench model --corner C` the whole
 model bench, `make crossings` each block's shortest deck at the six corner crossings
 (outside CI, results in `doc/crossings.md`), and `make layout` the ring's layout with Magic's
-DRC and Netgen's LVS (outside CI, output in build/layout/; Magic and Netgen are needed too).
+DRC, Netgen's LVS and the merged extraction that every bench simulates (output in
+build/layout/; `make test` runs it first).
 
 The project needs these tools on PATH: ngspice 45 (with d_cosim), Verilator, Icarus Verilog,
-Python 3, and `signoff`, the project's sign-off command. `signoff` judges every row of the
+Magic, Netgen, KLayout, Python 3, and `signoff`, the project's sign-off command. Two
+configurations are signed off side by side: `signoff/tiavo.toml` (every row of the
+specification) and `signoff/tiavo_ring.toml` (the drawn ring alone, kind analog). `signoff` judges every row of the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
