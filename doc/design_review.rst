@@ -441,8 +441,8 @@ and R40 belong to the work that closes the rows and stand open.
 The loop bench's time, the first drawing of the ring and its extraction were read before
 the ring is drawn again (R42 to R45), and the revised plan once more by a reviewer with no
 part in it (R46 to R50). R51 was found on the model with the real logic afterwards. R43 to
-R45 and R50 belong to the ring's drawing; R43, R44 and R50 are closed with it, and R45
-stands open at fs and in margin.
+R45 and R50 belong to the ring's drawing; R44 and R50 are closed with it, R43 stands open
+on beta at ss, and R45 at ss, fs and in margin.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +470,9 @@ stands open at fs and in margin.
      - The compact drawing (``doc/notes/layout-ring-compact.md``: 15.8 to 16.4 fF a ph
        node, 109.07 x 554.07 um) read 631.6 MHz at ss; the bias resistor at 2.6 squares
        (``doc/notes/ring-drawn-load.md``) brings run A1 (``signoff/tiavo_ring.toml``,
-       extracted) to fmax 686.9 MHz at ss, fmin 301.0 MHz at ff, edges 4.12 ps. Closed.
+       extracted) to fmax 686.9 MHz at ss, fmin 301.0 MHz at ff, edges 4.12 ps. Open:
+       beta at ss reads 0.389 on the extraction in CI run C15, against 0.45, and the loop
+       lost lock there (``doc/notes/loop-drawn-ring.md``).
    * - R44
      - Magic's extraction holds one transistor a finger and simulates about fifteen times
        slower.
