@@ -167,6 +167,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | T3 | `benches/blocks/det_align.sp`, `pg_width.sp` and `pg_idle.sp` at tt, ss, ff, sf_n40C_1v89 and fs_125C_1v71 with the PG's stage S3 and the reference buffer's copy re-set (`doc/notes/refbuf-det-tracking.md`): det_align 7.44, 20.81, 21.78, 8.33 and 26.72 ps, pg_skew 4.62 ps worst | schematic |
 | A2 | `signoff run signoff/tiavo_ring.toml` on commit c81c34d: `SIGNOFF PASS` in 99 s (DRC, LVS, pex, the three drawn rows at tt, ss and ff, the layout fault caught) | extracted |
 | e1 | `benches/loop.py` at tt, ss and ff on the extracted ring (commit c81c34d), three side by side: at tt locked = 1 (transistors and model), band 4 code 281, first pulse +0.073 edge from the lock point with a correction of -0.062, spur -33.55 dBc, power 3.376 mW, duty 51.36 %, step_err_pct 106.0 %, loop_run_s 726, loop_cpu_s 1353; at ss and ff the comparison's kick deck stopped on a carry share that did not fall (mended in caceaf2) | extracted, model |
+| C15 | `bash .ci/run` in a fresh clone with an empty HOME, commit caceaf2 (the extracted ring in every bench): `SIGNOFF FAIL` for tiavo (about 43 minutes from start to verdict; spec 1420 s, faults 769 s), `SIGNOFF PASS` for tiavo_ring. Loop locked at tt and ff, lost at ss (spur -21.59 dBc); model beta 0.489, 0.389 and 0.509, det_align 25.37 ps at ss; the model bench stopped at tt on its spread window; faults bias_rb_short and regs_wtrim_reset caught, refbuf_lead_unit unjudged as det_align fails without it (`doc/notes/loop-drawn-ring.md`) | extracted, model |
 | m1 | `benches/loop.py --tag m1 --stop-cycle 9` at tt with the hand-over check of the enables: the logic drove every held level and both enables at 1.8 V; the bench then stopped on its integer window, past the 9 cycles simulated, as it must | schematic |
 
 ## 3. Commands

@@ -227,3 +227,12 @@ The model bench took 725 to 743 s of wall time a corner. Over C12, C13 and C14, 
 simulations, `make test` took 2743, 2053 and 1831 s and the fault phase 836, 724 and 647 s,
 so the machine's load alone moves them by half. C14 meets every budget of the plan; the fault
 phase meets its 700 s in C14 only, and stays in signoff/pending.
+
+## C15: the extracted ring
+
+CI run C15 (commit caceaf2) ran both configurations side by side, the extracted ring in every
+bench. The main configuration's spec check took 1420 s and its faults 769 s, and the ring's
+own configuration ended in about two minutes beside it, so `make test` took about 43 minutes
+from start to the last verdict. `.ci/run` stopped on the failed verdict before it printed its
+time and summed CPU. Loop bench: loop_cpu_s 1553, 1403 and 1585 s, loop_run_s 1338, 1131 and
+1272 s at tt, ss and ff, against 1231, 1147 and 1296 s of CPU in C14.
