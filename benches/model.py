@@ -254,6 +254,9 @@ def kick_tail(fig, step, deck, flat_tau=None):
         raise BenchError(f"{deck}: {step}'s share changes sign within its windows")
     slope, icpt = np.polyfit(t, np.log(np.abs(y)), 1)
     if slope >= 0 and flat_tau:
+        log(f"{deck}: {step}'s share does not fall from {KICK_WINDOW_NS} ns on "
+            f"({y[0]:.4f} to {y[-1]:.4f} MHz): taken flat, with a time constant of "
+            f"{flat_tau:.0f} ns")
         return float(np.mean(y)), flat_tau, k_mhz
     if slope >= 0:
         raise BenchError(f"{deck}: {step}'s share does not decay")
