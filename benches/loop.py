@@ -116,6 +116,9 @@ T_ALIGN = 7.75               # REF cycles: the run stops here to place the first
 FINE_SETTLE_NS = 110
 FINE_WIN_NS = 14
 FINE_LOW_NS = (130, 150)
+# a fourth fine run where the third misses 600 MHz by more than this many of the pair's LSB
+# (the tt run of CI run C15 started 10 LSB off and held lock, the ss run 64 LSB off did not)
+TUNE_TOL_LSB = 24
 # The third run's state is the transistor run's start: its node voltages are written at
 # SNAP_GAP_NS after a fall of REF (REF low and the PGs idle), and the transistor run puts
 # REF's first rise REF_LEAD_NS after its start, where the third run's next rise would be.
@@ -491,6 +494,35 @@ def choose_code(d, hdr, net, vdd):
     fc, fc_low, snap = fine_read(d, hdr, net, vdd, b, cc, "fine_c", True)
     readings = {"coarse": [(bb, c, f) for bb, c, f in res],
                 "fine": [(b_pair, ca, fa), (b_pair, cb, fb)], "third": (b, cc, fc, fc_low)}
+    # The drawn ring's gain falls with the code at ss_125C_1v71 (0.079 MHz a code over the
+    # pair at band 4 codes 705 and 801, 0.057 from there to the third run), so the pair's
+    # slope carried 283 codes left the third run 6.2 MHz under 600 and the loop 64 LSB off
+    # (CI run C15). Where the third run, fast low as the loop starts, misses 600 MHz by more
+    # than TUNE_TOL_LSB, a fourth run at the secant's code through the third reading and the
+    # nearer of the pair (in the third run's band) takes its place, aimed so that its fast-low
+    # reading lands on 600 MHz, and the loop's K is the slope between the third and fourth
+    # readings, the two nearest the loop's code (doc/notes/loop-tune-fourth-run.md).
+    miss = (F_TARGET - fc_low) / k_hz
+    if abs(miss) > TUNE_TOL_LSB:
+        near = min(((c + (b_pair - b) * BAND_CODES, f) for c, f in ((ca, fa), (cb, fb))),
+                   key=lambda cf: abs(cf[0] - cc))
+        k2 = (fc - near[1]) / (cc - near[0]) if cc != near[0] else 0.0
+        if k2 <= 0:
+            raise BenchError(f"tune: the third reading does not rise with code from the "
+                             f"pair's ({near[1]/1e6:.3f} MHz at {near[0]}, {fc/1e6:.3f} at {cc})")
+        cd = int(round(cc + (F_TARGET - fc_low) / k2))
+        if not CODE_LO <= cd <= CODE_HI:
+            raise BenchError(f"tune: the fourth run's code {cd} lies outside the DAC's "
+                             f"middle half ({CODE_LO} to {CODE_HI})")
+        log(f"tune fine_c: {miss:+.1f} LSB from 600 MHz at the pair's K, fast low; secant "
+            f"{k2/1e6:.4f} MHz a code gives code {cd}")
+        fd, fd_low, snap = fine_read(d, hdr, net, vdd, b, cd, "fine_d", True)
+        k3 = (fd - fc) / (cd - cc) if cd != cc else 0.0
+        readings["third_first"] = readings["third"]
+        readings["third"] = (b, cd, fd, fd_low)
+        cc, fc_low, k_hz = cd, fd_low, (k3 if k3 > 0 else k2)
+        log(f"tune fine_d: K {k_hz/1e6:.4f} MHz a code between the third and fourth runs")
+    readings["k_hz"] = k_hz
     return b, cc, k_hz, fc_low, readings, snap
 
 
@@ -764,7 +796,7 @@ def loop_model_params(tune, band, prc):
     b3, cc, fc, fc_low = tune["third"]
     if b3 != band:
         raise BenchError("tune: the third reading is not in the loop's band")
-    k_mhz = (fb - fa) / (cb - ca) / 1e6
+    k_mhz = tune.get("k_hz", (fb - fa) / (cb - ca)) / 1e6
     f_tab = {}
     for b, c, f in tune["coarse"]:
         if f > 0:
@@ -814,7 +846,7 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
     p.update(kick)
     params = os.path.join(md, "model_params.txt")
     model.write_params(params, p, vdd, f"written by benches/loop.py, loop bench run at "
-                                       f"{corner} ({vdd} V), schematic: f_tab and "
+                                       f"{corner} ({vdd} V), {model.ring_source(net)}: f_tab and "
                                        f"fast_step_mhz from the tune, prc "
                                        f"from ring_inject.sp in this run, the rest fixed "
                                        f"(FIXED_PARAMS)")

@@ -489,6 +489,20 @@ def read_log(path):
     return {c: a[:, i] for i, c in enumerate(cols)}, marks, asserts
 
 
+def ring_source(net):
+    """'extracted ring' when the netlist's tiavo_ring is an extraction (its body carries
+    the extracted capacitors, lines C<n>, which the hand-written subcircuit has none of),
+    else 'schematic ring'; a missing netlist or ring fails."""
+    if not os.path.isfile(net):
+        raise BenchError(f"no netlist {net}")
+    with open(net) as f:
+        text = f.read()
+    m = re.search(r"^\.subckt\s+tiavo_ring\b.*?^\.ends", text, re.M | re.I | re.S)
+    if not m:
+        raise BenchError(f"{net}: no tiavo_ring subcircuit")
+    return "extracted ring" if re.search(r"^C\d+\s", m.group(0), re.M) else "schematic ring"
+
+
 def run_model(run_dir, params_path, script, seed):
     run_dir, params_path = os.path.abspath(run_dir), os.path.abspath(params_path)
     # make is a no-op when the build is current; the lock keeps corners run side by side
@@ -604,7 +618,7 @@ def run(run_dir, header_path, netlist_path, corner, vdd, temp, seed):
     params = os.path.join(run_dir, "model_params.txt")
     write_params(params, p, vdd, f"written by benches/model.py, model bench run at {corner} "
                                  f"({temp} C, {vdd} V, seed {seed}, "
-                                 f"{time.strftime('%Y-%m-%d %H:%M')}), schematic")
+                                 f"{time.strftime('%Y-%m-%d %H:%M')}), {ring_source(netlist_path)}")
     (rec, marks, asserts), cpu["model"] = run_model(
         run_dir, params, script_auto(p, rj_model, DRIFT_LSB * p["lsb_mhz"]), seed)
 
@@ -724,7 +738,8 @@ def main():
         p, _, _ = measure_blocks(d, hdr, net, args.corner, with_rj=False)
         source = (f"written by benches/model.py --params-only{' --reuse' if args.reuse else ''}"
                   f" from its block decks at {args.corner} (run folder "
-                  f"build/model/{args.corner}, {time.strftime('%Y-%m-%d %H:%M')}), schematic")
+                  f"build/model/{args.corner}, {time.strftime('%Y-%m-%d %H:%M')}), "
+                  f"{ring_source(net)}")
         write_params(args.params_only, p, vdd, source)
         log(f"{args.params_only}: {child_cpu() - cpu0:.0f} s CPU")
         return 0

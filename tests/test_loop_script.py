@@ -244,3 +244,63 @@ def test_loop_deck_hands_over_every_held_line(tmp_path):
     assert "v(xcore.ph0)=0.1" in deck and "v(xcore.vbn)=0.6" in deck
     # the lines not held go straight to the core
     assert " l_ppi_en " in deck and "g_ppi_en" not in deck
+
+
+# ---------------------------------------------------------------------------------------
+# choose_code: the fourth fine run where the third misses 600 MHz
+
+def _fake_ring(monkeypatch, f_of, coarse_gain=1.0):
+    """tune() and fine_read() on a ring whose f (Hz) is f_of(band, code), the coarse pass
+    reading coarse_gain times it (a band step's kick); records the fine runs."""
+    runs = []
+
+    def tune(d, hdr, net, vdd, steps, seg, tag, win_ns=None):
+        return [(b, c, coarse_gain * f_of(b, c)) for b, c in steps]
+
+    def fine_read(d, hdr, net, vdd, band, code, tag, low):
+        runs.append((tag, band, code))
+        f = f_of(band, code)
+        return (f, f - 0.2e6, f"/tmp/{tag}.ic") if low else (f, None, None)
+    monkeypatch.setattr(loop, "tune", tune)
+    monkeypatch.setattr(loop, "fine_read", fine_read)
+    return runs
+
+
+def test_choose_code_linear_ring_needs_no_fourth_run(monkeypatch):
+    # 0.1 MHz a code, 600 MHz at band 4 code 400
+    runs = _fake_ring(monkeypatch, lambda b, c: 600e6 + 0.1e6 * (512 * (b - 4) + c - 400))
+    b, c, k, _, rd, snap = loop.choose_code("d", "h", "n", 1.8)
+    assert (b, c) == (4, 400) and abs(k - 0.1e6) < 1e-3
+    assert [t for t, _, _ in runs] == ["fine_a", "fine_b", "fine_c"]
+    assert "third_first" not in rd and snap == "/tmp/fine_c.ic"
+
+
+def test_choose_code_falling_gain_takes_a_fourth_run(monkeypatch):
+    # the gain falls with the current, as the drawn ring's at ss: f = 640 MHz - a (u0 - u)^2
+    # in units u of 1/512 band, and the coarse pass reads 2 % low, so the pair sits far
+    # below 600 MHz and its slope overshoots; the secant lands within TUNE_TOL_LSB
+    def f_of(b, c):
+        u = 512 * b + c
+        return 640e6 - 40e6 * ((3500 - u) / 1000.0) ** 2
+    runs = _fake_ring(monkeypatch, f_of, coarse_gain=0.98)
+    b, c, k, _, rd, snap = loop.choose_code("d", "h", "n", 1.8)
+    assert [t for t, _, _ in runs] == ["fine_a", "fine_b", "fine_c", "fine_d"]
+    assert rd["third_first"][:2] != rd["third"][:2] and rd["third"][:2] == (b, c)
+    assert snap == "/tmp/fine_d.ic" and rd["k_hz"] == k
+    assert abs(f_of(b, c) - 600e6) / k < abs(rd["third_first"][2] - 600e6) / k
+    assert abs(f_of(b, c) - 600e6) / k < loop.TUNE_TOL_LSB
+    # K is the slope between the third and the fourth readings
+    _, c3, f3, _ = rd["third_first"]
+    assert abs(k - (f_of(b, c) - f3) / (c - c3)) < 1.0
+
+
+def test_choose_code_third_reading_below_pair_fails(monkeypatch):
+    # a linear ring with a dead spot at the third run's code (band 4 code 400): the third
+    # reading falls below the pair's, so the secant has no positive slope
+    def f_of(b, c):
+        u = 512 * b + c
+        return 580e6 if 2440 <= u <= 2456 else 600e6 + 0.1e6 * (u - 2448)
+    runs = _fake_ring(monkeypatch, f_of)
+    with pytest.raises(loop.BenchError, match="does not rise with code from the pair"):
+        loop.choose_code("d", "h", "n", 1.8)
+    assert [t for t, _, _ in runs] == ["fine_a", "fine_b", "fine_c"]

@@ -265,3 +265,35 @@ def test_a_bad_kick_deck_stops_the_bench(spoil):
         fig = kick_deck(tau_g=-900.0)
     with pytest.raises(mb.BenchError):
         mb.kick_figures(fig, "d")
+
+
+# ---------------------------------------------------------------------------------------
+# ring_source: what the bench's figures say they come from
+
+def _ring_file(tmp_path, body):
+    p = tmp_path / "cells.spice"
+    p.write_text("* cells\n.subckt tiavo_bias vdd vss\nC1 vdd vss 1f\n.ends\n"
+                 ".subckt tiavo_ring vdd vss ph0\n" + body + ".ends tiavo_ring\n")
+    return str(p)
+
+
+def test_ring_source_extracted(tmp_path):
+    net = _ring_file(tmp_path, "X0 ph0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                               "C0 ph0 vss 1.2f\n")
+    assert mb.ring_source(net) == "extracted ring"
+
+
+def test_ring_source_schematic(tmp_path):
+    # a capacitor in another subcircuit does not make the ring extracted
+    net = _ring_file(tmp_path, "XMNA0 ph0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                               "XCR vdd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16\n")
+    assert mb.ring_source(net) == "schematic ring"
+
+
+def test_ring_source_missing_or_garbled(tmp_path):
+    with pytest.raises(mb.BenchError):
+        mb.ring_source(str(tmp_path / "none.spice"))
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt tiavo_bias vdd vss\n.ends\n")
+    with pytest.raises(mb.BenchError):
+        mb.ring_source(str(p))

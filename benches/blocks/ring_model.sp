@@ -9,15 +9,23 @@ Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in t
 * pulses on edge 0 come through one sky130_fd_sc_hd__inv_4 per polarity; the other seven
 * injection inputs idle.
 *
-* Run 1 (map, fast high): band 0 code 256 for 24 ns from the start, band 0 code 512 for
-* 100 ns, then every 12 ns the next of codes 256, 512 and 768 of bands 0..7 (each step
-* moves f by 25 to 50 MHz upward). Each setting is read over the whole periods from 4 ns
-* after its step to the next (12 to 24 ns for the first, 4 to 16 ns for the second, whose
-* periods are long at ss). A code step with fast high leaves
-* a slow part behind it: the 100 ns hold gives its size at the read (map_slow_frac, of the
-* step) and its time constant (map_slow_tau_ns) from three 26 ns windows, and every reading
-* is corrected for its own step's part and the decayed parts of the earlier ones
-* (fread_* are the raw readings, f_b<band>_c<code>_mhz the corrected ones). band600 is the
+* Run 1 (map, fast high): band 0 code 256 for 24 ns from the start, band 0 code 768 for
+* 100 ns, then band 0 code 512 and the codes 256, 768 and 512 of bands 1..7 in turn, so that
+* a code step within a band moves one DAC bit (d9 on, then d8 off) and never the d9/d8
+* carry, whose slow part differs: 12 ns for a code step, 90 ns for a band's code 256. Each code step's
+* setting is read over the whole periods from 4 ns after its step to the next (12 to 24 ns
+* for the first, 4 to 16 ns for the second, whose periods are long at ss). A code step with
+* fast high leaves a slow part behind it: the 100 ns hold gives its size at the read
+* (map_slow_frac, of the step) and its time constant (map_slow_tau_ns) from three 26 ns
+* windows, and every reading is corrected for its own step's part and the decayed parts of
+* the earlier ones (fread_* are the raw readings, f_b<band>_c<code>_mhz the corrected ones).
+* A band step kicks the drawn ring far harder than its f step: at tt the extracted ring dips
+* to 433 MHz for about 8 ns after band 3 code 768 -> band 4 code 256, swings 22 MHz over its
+* settled f and decays over about 40 ns (doc/notes/ring-model-band-kick.md). A band's code 256
+* is therefore read in three windows of about 18 ns from 30 ns after the step, and its settled
+* f fitted as for the hold (f_b<band>_c256_mhz; fread_ is the last window, kick_b<band>_tau_ns
+* and kick_b<band>_left_mhz the fit); what is left of the kick at that window, decaying at the
+* fitted time constant, is the slow part carried into the band's next readings. band600 is the
 * largest band whose code 256 is not above 600 MHz (the SAR's rule), code600 the code
 * interpolated in that band, lsb_mhz the mean step over codes 256..768.
 *
@@ -53,11 +61,19 @@ Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in t
 .csparam prun={prc_run}
 .param mode=1 band=0 code=256 t1=1 t2=2 t3=3 t4=4 s1=256 s2=256 s3=256 s4=256
 .param tfall=1 dstep=0 tdrop=1 tpulse=1
-.param mpre=24n mlong=100n mdw=12n
+.param mpre=24n mlong=100n mdw=12n mband=90n
+* start of map setting k: k = 3, 6, .. 21 (a band's code 256) hold mband, the others mdw
+.func maptk(k) {k < 1 ? 0 : k < 2 ? mpre : mpre + mlong + (k - 2)*mdw + floor((k - 1)/3)*(mband - mdw)}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
-.func mapk(t) {t < mpre ? 0 : t < mpre + mlong ? 1 : min(floor((t - mpre - mlong)/mdw) + 2, 23)}
+.func mapk(t) {(t >= maptk(1)) + (t >= maptk(2)) + (t >= maptk(3)) + (t >= maptk(4)) + (t >= maptk(5)) + (t >= maptk(6))
++ + (t >= maptk(7)) + (t >= maptk(8)) + (t >= maptk(9)) + (t >= maptk(10)) + (t >= maptk(11)) + (t >= maptk(12))
++ + (t >= maptk(13)) + (t >= maptk(14)) + (t >= maptk(15)) + (t >= maptk(16)) + (t >= maptk(17)) + (t >= maptk(18))
++ + (t >= maptk(19)) + (t >= maptk(20)) + (t >= maptk(21)) + (t >= maptk(22)) + (t >= maptk(23))}
 .func mapband(t) {floor(mapk(t)/3)}
-.func mapcode(t) {256*(1 + mapk(t) - 3*floor(mapk(t)/3))}
+* a band's codes in the order 256, 768, 512: each code step within a band moves one bit
+* (d9 on, then d8 off), never the d9/d8 carry
+.func mapj(t) {mapk(t) - 3*floor(mapk(t)/3)}
+.func mapcode(t) {256*(1 + 3.5*mapj(t) - 1.5*mapj(t)*mapj(t))}
 
 * ---- supplies; the ring and bias drop by dstep for 10 ns at tdrop
 Vsup vdd_s 0 {vdd}
@@ -127,6 +143,8 @@ set num_threads=1
 let vh = 0.9
 let fail = 0
 let fmap = vector(24)
+let fc = vector(24)
+let q = 0
 let fread = vector(24)
 let trd = vector(24)
 let sacc = 0
@@ -186,13 +204,21 @@ let wl = 0
 * ===========================================================================
 alterparam mode = 1
 reset
-tran 25p 388n 0 25p
+* to 6 ns past the last setting's 934 ns, so that a crossing follows its last read period
+tran 25p 940n 0 25p
+* the schedule of maptk: a code step's setting from tk0 for 12 ns, a band's code 256 for 90 ns
 let k = 0
+let nbk = 0
+let fbk = vector(24)
+let tbk = vector(24)
+let rbk = vector(24)
 while k < 24
   let b = floor(k/3)
-  let c = 256*(1 + k - 3*b)
-  let ts = 124n + (k - 2)*12n + 4n
-  let te = ts + 8n
+  let j = k - 3*b
+  let c = 256*(1 + 3.5*j - 1.5*j*j)
+  let tk0 = 124n + (k - 2)*12n + floor((k - 1)/3)*78n
+  let ts = tk0 + 4n
+  let te = tk0 + 12n
   if k = 0
     let ts = 12n
     let te = 24n
@@ -202,21 +228,67 @@ while k < 24
     let te = 40n
   end
   let trd[k] = (ts + te)/2
-  let ta = -1
-  meas tran ta when v(ph0)=$&vh rise=1 td=$&ts > /dev/null
-  * every whole period from ts to the last crossing before te
   let fnow = -1
-  let n = 1
-  let tn = -1
-  let tn1 = ta
-  while (tn1 > 0) & (tn1 < te)
-    let tn = tn1
-    let n = n + 1
-    let tn1 = -1
-    meas tran tn1 when v(ph0)=$&vh rise=$&n td=$&ts > /dev/null
-  end
-  if (n > 3) & (ta > 0)
-    let fnow = (n - 2)/(tn - ta)
+  if (k > 2) & (k - 3*b = 0)
+    * a band's code 256: three 20 ns windows from 30 ns after the step, a settled f fitted
+    let tk = tk0 + 30n
+    let j = 0
+    while j < 3
+      let ta = -1
+      let tb = -1
+      meas tran ta when v(ph0)=$&vh rise=1 td=$&tk > /dev/null
+      let n = floor(18n*fread[k-1]) + 1
+      meas tran tb when v(ph0)=$&vh rise=$&n td=$&tk > /dev/null
+      if (ta < 0) | (tb <= ta) | (tb > tk0 + 90n)
+        echo "ring_model: band $&b code 256 window $&j failed"
+        quit 1
+      end
+      let w[j] = (n - 1)/(tb - ta)
+      let ws = tb - ta
+      let tk = tb - 0.1n
+      let j = j + 1
+    end
+    let d1 = w[1] - w[0]
+    let d2 = w[2] - w[1]
+    let fset = w[2]
+    let tauk = 1
+    if (d1*d2 > 0) & (abs(d2) < abs(d1))
+      let r = d2/d1
+      let tauk = -ws/ln(r)
+      let fset = w[2] + d2*r/(1 - r)
+    else
+      if abs(d1) > 2e5
+        echo "ring_model: the kick of band $&b is not a decay at its code 256"
+        quit 1
+      end
+    end
+    let fnow = w[2]
+    let fbk[k] = fset
+    let tbk[k] = tauk
+    let rbk[k] = w[2] - fset
+    let trd[k] = tb - ws/2
+    let tbn = tauk*1e9
+    let rbn = rbk[k]/1e6
+    echo kick_b{$&b}_tau_ns = $&tbn
+    echo kick_b{$&b}_left_mhz = $&rbn
+  else
+    let ta = -1
+    meas tran ta when v(ph0)=$&vh rise=1 td=$&ts > /dev/null
+    * every whole period from ts to the last crossing before te
+    let n = 1
+    let tn = -1
+    let tn1 = ta
+    while (tn1 > 0) & (tn1 < te)
+      let tn = tn1
+      let n = n + 1
+      let tn1 = -1
+      meas tran tn1 when v(ph0)=$&vh rise=$&n td=$&ts > /dev/null
+    end
+    * one whole period at least: at ss band 0 code 768 runs near 365 MHz, under three
+    * periods in the 8 ns
+    if (n > 2) & (ta > 0)
+      let fnow = (n - 2)/(tn - ta)
+    end
   end
   if fnow < 0
     echo "ring_model: no frequency in band $&b code $&c"
@@ -226,7 +298,7 @@ while k < 24
   let k = k + 1
 end
 
-* the slow part of a step, from the 100 ns hold of band 0 code 512: three 26 ns windows
+* the slow part of a step, from the 100 ns hold of band 0 code 768: three 26 ns windows
 let j = 0
 let tk = 40n
 while j < 3
@@ -269,18 +341,32 @@ echo map_slow_tau_ns = $&tauk_ns
 let fmap[0] = fread[0]
 let fmap[1] = fset
 let sacc = 0
+* a band's code 256 is its fitted settled f; the kick left at its last window, decaying at
+* its fitted time constant, is the slow part at the band's next reading
 let k = 2
 while k < 24
-  let sacc = (sacc + alpha*(fmap[k-1] - fmap[k-2]))*exp(-(trd[k] - trd[k-1])/tauk)
-  let fmap[k] = (fread[k] - sacc + alpha*fmap[k-1])/(1 + alpha)
+  let b = floor(k/3)
+  if (k > 2) & (k - 3*b = 0)
+    let fmap[k] = fbk[k]
+  else
+    if (k > 3) & (k - 1 - 3*floor((k - 1)/3) = 0)
+      let sacc = rbk[k-1]*exp(-(trd[k] - trd[k-1])/tbk[k-1])
+    else
+      let sacc = (sacc + alpha*(fmap[k-1] - fmap[k-2]))*exp(-(trd[k] - trd[k-1])/tauk)
+    end
+    let fmap[k] = (fread[k] - sacc + alpha*fmap[k-1])/(1 + alpha)
+  end
   let k = k + 1
 end
+* fc: the corrected map in code order (fc[3 band + code/256 - 1]), in MHz
 let k = 0
 while k < 24
   let b = floor(k/3)
-  let c = 256*(1 + k - 3*b)
+  let j = k - 3*b
+  let c = 256*(1 + 3.5*j - 1.5*j*j)
   let fnow = fmap[k]/1e6
-  let fmap[k] = fnow
+  let q = 3*b + c/256 - 1
+  let fc[q] = fnow
   let fq = fread[k]/1e6
   echo f_b{$&b}_c{$&c}_mhz = $&fnow
   echo fread_b{$&b}_c{$&c}_mhz = $&fq
@@ -290,7 +376,7 @@ end
 * band by the SAR's rule at code 256, code by interpolation in that band
 let b = 0
 while b < 8
-  if fmap[3*b] <= 600
+  if fc[3*b] <= 600
     let bsel = b
   end
   let b = b + 1
@@ -298,17 +384,17 @@ end
 if bsel < 0
   let bsel = 0
 end
-let fa = fmap[3*bsel]
-let fb = fmap[3*bsel + 2]
+let fa = fc[3*bsel]
+let fb = fc[3*bsel + 2]
 let lsb = (fb - fa)/512
 if lsb <= 0
   echo "ring_model: f does not rise with code in band $&bsel"
   quit 1
 end
-if 600 <= fmap[3*bsel + 1]
-  let c600 = 256 + 256*(600 - fa)/(fmap[3*bsel + 1] - fa)
+if 600 <= fc[3*bsel + 1]
+  let c600 = 256 + 256*(600 - fa)/(fc[3*bsel + 1] - fa)
 else
-  let c600 = 512 + 256*(600 - fmap[3*bsel + 1])/(fb - fmap[3*bsel + 1])
+  let c600 = 512 + 256*(600 - fc[3*bsel + 1])/(fb - fc[3*bsel + 1])
 end
 let c600 = floor(c600 + 0.5)
 if (c600 < 0) | (c600 > 1023)
