@@ -119,6 +119,10 @@ FINE_LOW_NS = (130, 150)
 # a fourth fine run where the third misses 600 MHz by more than this many of the pair's LSB
 # (the tt run of CI run C15 started 10 LSB off and held lock, the ss run 64 LSB off did not)
 TUNE_TOL_LSB = 24
+# the transistor run starts this far above the third run's fast-low reading, from the preset
+# and REF's first edges: 0.712, 0.688 MHz at tt and ff (C15), 0.748 and 0.726 at ss (runs s1,
+# s2, doc/notes/loop-tune-fourth-run.md); the fourth run aims at 600 MHz less this
+START_SHIFT_HZ = 0.72e6
 # The third run's state is the transistor run's start: its node voltages are written at
 # SNAP_GAP_NS after a fall of REF (REF low and the PGs idle), and the transistor run puts
 # REF's first rise REF_LEAD_NS after its start, where the third run's next rise would be.
@@ -497,12 +501,13 @@ def choose_code(d, hdr, net, vdd):
     # The drawn ring's gain falls with the code at ss_125C_1v71 (0.079 MHz a code over the
     # pair at band 4 codes 705 and 801, 0.057 from there to the third run), so the pair's
     # slope carried 283 codes left the third run 6.2 MHz under 600 and the loop 64 LSB off
-    # (CI run C15). Where the third run, fast low as the loop starts, misses 600 MHz by more
-    # than TUNE_TOL_LSB, a fourth run at the secant's code through the third reading and the
-    # nearer of the pair (in the third run's band) takes its place, aimed so that its fast-low
-    # reading lands on 600 MHz, and the loop's K is the slope between the third and fourth
-    # readings, the two nearest the loop's code (doc/notes/loop-tune-fourth-run.md).
-    miss = (F_TARGET - fc_low) / k_hz
+    # (CI run C15). Where the third run, fast low and START_SHIFT_HZ on as the loop starts,
+    # misses 600 MHz by more than TUNE_TOL_LSB, a fourth run at the secant's code through the
+    # third reading and the nearer of the pair (in the third run's band) takes its place,
+    # aimed so that the loop starts on 600 MHz, and the loop's K is the slope between the
+    # third and fourth readings, the two nearest the loop's code
+    # (doc/notes/loop-tune-fourth-run.md).
+    miss = (F_TARGET - START_SHIFT_HZ - fc_low) / k_hz
     if abs(miss) > TUNE_TOL_LSB:
         near = min(((c + (b_pair - b) * BAND_CODES, f) for c, f in ((ca, fa), (cb, fb))),
                    key=lambda cf: abs(cf[0] - cc))
@@ -510,7 +515,7 @@ def choose_code(d, hdr, net, vdd):
         if k2 <= 0:
             raise BenchError(f"tune: the third reading does not rise with code from the "
                              f"pair's ({near[1]/1e6:.3f} MHz at {near[0]}, {fc/1e6:.3f} at {cc})")
-        cd = int(round(cc + (F_TARGET - fc_low) / k2))
+        cd = int(round(cc + (F_TARGET - START_SHIFT_HZ - fc_low) / k2))
         if not CODE_LO <= cd <= CODE_HI:
             raise BenchError(f"tune: the fourth run's code {cd} lies outside the DAC's "
                              f"middle half ({CODE_LO} to {CODE_HI})")

@@ -277,18 +277,21 @@ def test_choose_code_linear_ring_needs_no_fourth_run(monkeypatch):
 
 def test_choose_code_falling_gain_takes_a_fourth_run(monkeypatch):
     # the gain falls with the current, as the drawn ring's at ss: f = 640 MHz - a (u0 - u)^2
-    # in units u of 1/512 band, and the coarse pass reads 2 % low, so the pair sits far
-    # below 600 MHz and its slope overshoots; the secant lands within TUNE_TOL_LSB
+    # in units u of 1/512 band, and the coarse pass reads 3 % low, so the pair sits far
+    # below 600 MHz and its slope overshoots; the secant starts the loop within TUNE_TOL_LSB
     def f_of(b, c):
         u = 512 * b + c
         return 640e6 - 40e6 * ((3500 - u) / 1000.0) ** 2
-    runs = _fake_ring(monkeypatch, f_of, coarse_gain=0.98)
+    runs = _fake_ring(monkeypatch, f_of, coarse_gain=0.97)
     b, c, k, _, rd, snap = loop.choose_code("d", "h", "n", 1.8)
     assert [t for t, _, _ in runs] == ["fine_a", "fine_b", "fine_c", "fine_d"]
     assert rd["third_first"][:2] != rd["third"][:2] and rd["third"][:2] == (b, c)
     assert snap == "/tmp/fine_d.ic" and rd["k_hz"] == k
-    assert abs(f_of(b, c) - 600e6) / k < abs(rd["third_first"][2] - 600e6) / k
-    assert abs(f_of(b, c) - 600e6) / k < loop.TUNE_TOL_LSB
+    # the loop starts START_SHIFT_HZ above the fast-low reading (the fake's: 0.2 MHz low)
+    start = f_of(b, c) - 0.2e6 + loop.START_SHIFT_HZ
+    first = rd["third_first"][3] + loop.START_SHIFT_HZ
+    assert abs(start - 600e6) < abs(first - 600e6)
+    assert abs(start - 600e6) / k < loop.TUNE_TOL_LSB
     # K is the slope between the third and the fourth readings
     _, c3, f3, _ = rd["third_first"]
     assert abs(k - (f_of(b, c) - f3) / (c - c3)) < 1.0

@@ -31,5 +31,20 @@ found band 2 code 689); the fitted kick time constant is 31 ns at tt and 22 ns a
 At ss band 0 code 768 runs near 365 MHz, under three periods in the 8 ns window, so a
 code step's reading now needs one whole period, not two.
 
+At ss the codes within a band still read out of order (band 5: code 256 581.5, code 512
+566.5, code 768 670.7 MHz): the step from code 256 to 512 moves d9 and d8 at once (the
+carry), whose slow part the 100 ns hold measured (map_slow_frac -0.63 at ss), while the step
+to 768 moves d8 alone, and the one correction fitted both. The map now runs each band's
+codes as 256, 768, 512, so that every code step within a band moves one bit (d9 on, then d8
+off), and the hold is the one-bit step from code 256 to 768. The map then agrees across the
+band steps at every corner (band 3 code 768 against band 4 code 256: 603.1 and 603.2 MHz at
+tt, 534.6 and 538.3 at ss, 683.3 and 684.2 at ff) and rises with the code in every band;
+band600 and code600 read 3/739, 5/490 and 2/637 at tt, ss and ff (extracted ring,
+benches/blocks/run.sh). With this map the model bench holds lock in its spread window at
+tt, ss and ff (hand runs: jitter_spread 37.6, 42.35 and 36.65 ps; 52.57 ps at ff in C15).
+
+The map's rings run 7 to 11 MHz faster than the loop's tuned core at the same band and
+code at all three corners (the core's real loads against tiavo_ring_load), as R33 records.
+
 The loop bench's coarse tune still reads each band 12 ns after its step: see
 doc/notes/loop-tune-fourth-run.md for how the tune lands on 600 MHz regardless.
