@@ -120,8 +120,8 @@ FINE_LOW_NS = (130, 150)
 # (the tt run of CI run C15 started 10 LSB off and held lock, the ss run 64 LSB off did not)
 TUNE_TOL_LSB = 24
 # the transistor run starts this far above the third run's fast-low reading, from the preset
-# and REF's first edges: 0.712, 0.688 MHz at tt and ff (C15), 0.748 and 0.726 at ss (runs s1,
-# s2, doc/notes/loop-tune-fourth-run.md); the fourth run aims at 600 MHz less this
+# and REF's first edges: 0.712, 0.688 MHz at tt and ff (C15), 0.748 and 0.726 at ss (runs q1,
+# q2, doc/notes/loop-tune-fourth-run.md); the fourth run aims at 600 MHz less this
 START_SHIFT_HZ = 0.72e6
 # The third run's state is the transistor run's start: its node voltages are written at
 # SNAP_GAP_NS after a fall of REF (REF low and the PGs idle), and the transistor run puts

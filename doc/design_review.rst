@@ -433,7 +433,9 @@ and R40 belong to the work that closes the rows and stand open.
      - The reference copies d9 to d6 as it copies the bands, with dumps; the limits have
        four times their fingers.
      - ``ring_inject.sp`` in the model bench prints beta at the corner's code and at codes
-       256 and 767 of its band (``doc/notes/ring-inject-dac.md``).
+       256 and 767 of its band (``doc/notes/ring-inject-dac.md``). Met on the schematic;
+       on the extracted ring beta is 0.378 at ss (run j1), open with R43 as
+       ``ring_beta_ss``.
 
 7. Faults before the ring is drawn (R42 to R51)
 -----------------------------------------------
@@ -471,8 +473,12 @@ on beta at ss, and R45 at ss, fs and in margin.
        node, 109.07 x 554.07 um) read 631.6 MHz at ss; the bias resistor at 2.6 squares
        (``doc/notes/ring-drawn-load.md``) brings run A1 (``signoff/tiavo_ring.toml``,
        extracted) to fmax 686.9 MHz at ss, fmin 301.0 MHz at ff, edges 4.12 ps. Open:
-       beta at ss reads 0.389 on the extraction in CI run C15, against 0.45, and the loop
-       lost lock there (``doc/notes/loop-drawn-ring.md``).
+       beta at ss reads 0.378 on the extraction (run j1, 0.389 in the model bench of CI
+       run C15), against 0.45; three attempts in ``doc/notes/ring-inject-drawn-ss.md``
+       (the one that reaches 0.449 takes fmax at ss under 665 MHz), pending as
+       ``ring_beta_ss``. The loop at ss, after the tune's fourth run (runs q1 to q3,
+       ``doc/notes/loop-tune-fourth-run.md``), holds its integer window but not the step
+       window, pending under ``lock_corners`` and ``ref_spur``.
    * - R44
      - Magic's extraction holds one transistor a finger and simulates about fifteen times
        slower.
@@ -489,9 +495,10 @@ on beta at ss, and R45 at ss, fs and in margin.
        extracted ring.
      - S3 adopted and the copy re-set (run T3, ``doc/notes/refbuf-det-tracking.md``):
        7.44, 20.81, 21.78, 8.33 and 26.72 ps at tt, ss, ff, sf and fs on the schematic
-       ring; the spread over tt, ss and ff is the ring's zero, 35.7 ps. The extracted
-       ring's figures are the model bench's in CI. Open at fs and in margin
-       (``pg_skew``, ``det_align_ff_margin``, ``crossing_det_align_fs``).
+       ring; the spread over tt, ss and ff is the ring's zero, 35.7 ps. On the extracted
+       ring (run m10, model bench): 6.54, 30.82 and 24.51 ps at tt, ss and ff, the zero at
+       ss moved by the weaker injection there. Open at ss, fs and in margin
+       (``det_align``, ``pg_skew``, ``det_align_ff_margin``, ``crossing_det_align_fs``).
    * - R46
      - A run started in lock would wait for the logic's writes, with band 2, code 512 and
        ``fast`` high on the core meanwhile.

@@ -169,6 +169,9 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | e1 | `benches/loop.py` at tt, ss and ff on the extracted ring (commit c81c34d), three side by side: at tt locked = 1 (transistors and model), band 4 code 281, first pulse +0.073 edge from the lock point with a correction of -0.062, spur -33.55 dBc, power 3.376 mW, duty 51.36 %, step_err_pct 106.0 %, loop_run_s 726, loop_cpu_s 1353; at ss and ff the comparison's kick deck stopped on a carry share that did not fall (mended in caceaf2) | extracted, model |
 | C15 | `bash .ci/run` in a fresh clone with an empty HOME, commit caceaf2 (the extracted ring in every bench): `SIGNOFF FAIL` for tiavo (about 43 minutes from start to verdict; spec 1420 s, faults 769 s), `SIGNOFF PASS` for tiavo_ring. Loop locked at tt and ff, lost at ss (spur -21.59 dBc); model beta 0.489, 0.389 and 0.509, det_align 25.37 ps at ss; the model bench stopped at tt on its spread window; faults bias_rb_short and regs_wtrim_reset caught, refbuf_lead_unit unjudged as det_align fails without it (`doc/notes/loop-drawn-ring.md`) | extracted, model |
 | m1 | `benches/loop.py --tag m1 --stop-cycle 9` at tt with the hand-over check of the enables: the logic drove every held level and both enables at 1.8 V; the bench then stopped on its integer window, past the 9 cycles simulated, as it must | schematic |
+| j1 | `benches/blocks/ring_inject.sp` (17 PRC points, no edge map) at ss_125C_1v71, band 5 code 570, on copies of the extraction with the injector's devices scaled: beta 0.378 as drawn, 0.390 with the band 0 copy 2x, 0.389 with the limits 1.5x, 0.430 with the switches 2x (ring 3.6 % slower), 0.449 with both; 0.518 at tt and 0.508 at ff as drawn (`doc/notes/ring-inject-drawn-ss.md`) | extracted |
+| m10 | `benches/model.py` at tt, ss and ff (commit 9fd66a5: the f map past each band step's kick, codes 256, 768, 512 a band): lock in the spread window at every corner, jitter_spread 37.6, 42.35 and 36.65 ps, det_align 6.54, 30.82 and 24.51 ps, beta 0.489, 0.388 and 0.508, rj_integer 11.65, 10.28 and 13.92 ps (estimate), 2061, 2159 and 2052 s of CPU (`doc/notes/ring-model-band-kick.md`) | extracted, model |
+| q1 to q3 | `benches/loop.py` at ss_125C_1v71 with the tune's fourth fine run (commits 9fd66a5 and c504f0f): start 51.4, 32.6 and 19.6 LSB over 600 MHz; integer window held, model locked, transistors not locked (the step window's first period 1.35, 1.41 and 1.28 edges short); spur -21.48, -22.90 and -25.82 dBc (`doc/notes/loop-tune-fourth-run.md`) | extracted, model |
 
 ## 3. Commands
 

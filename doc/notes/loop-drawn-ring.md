@@ -38,11 +38,19 @@ held lock. det_align at ss (25.37 ps) moved with the PRC zero of the weaker inje
 At ff the spread-mode jitter (52.57 ps) and at tt the model's spread window are the model's
 fits from the extracted ring's decks. They were not separated before the end of the run.
 
-## 3. Next
+## 3. What was done next
 
-- Take beta at ss back to 0.45 on the extraction: more headroom for the limits at ss (a
-  longer, wider MPJ and MNJ) or a larger reference copy at the high band legs, checked with
-  ring_inject.sp at the three corners on the extraction.
-- Refit LOCK_Z and LOCK_BETA of the transistor run's aim on the extracted ring.
-- Read the model's spread window at tt and the spread jitter at ff on the extracted ring's
-  fits.
+- The model's spread window at tt and the spread jitter at ff came from the f map of
+  benches/blocks/ring_model.sp, which read each band's code 256 inside the band step's kick
+  (doc/notes/ring-model-band-kick.md). With the map mended the model bench holds lock at
+  every corner (run m10: jitter_spread 37.6, 42.35 and 36.65 ps).
+- The transistor run at ss started 64 LSB off because the tune's pair extrapolated along a
+  falling gain; a fourth fine run now takes the third's place where it misses by over 24 LSB
+  (runs q1 to q3, doc/notes/loop-tune-fourth-run.md). The integer window then holds at ss,
+  the step window does not: lock_corners and ref_spur at ss stay pending with q3's figures.
+- Beta at ss: three attempts on copies of the extraction (run j1,
+  doc/notes/ring-inject-drawn-ss.md); none kept, pending as ring_beta_ss.
+- det_align at ss reads 30.82 ps on the extracted ring (run m10), pending.
+- LOCK_Z and LOCK_BETA were not refitted on the extracted ring: at ss the first pulse met
+  the ring 0.29 edge from its lock point in q3 (init_offset_edges), near the quarter edge
+  aimed at, once the ring started near 600 MHz.
