@@ -236,3 +236,23 @@ own configuration ended in about two minutes beside it, so `make test` took abou
 from start to the last verdict. `.ci/run` stopped on the failed verdict before it printed its
 time and summed CPU. Loop bench: loop_cpu_s 1553, 1403 and 1585 s, loop_run_s 1338, 1131 and
 1272 s at tt, ss and ff, against 1231, 1147 and 1296 s of CPU in C14.
+
+## C16: the mended f map and the tune's fourth run
+
+CI run C16 (commit c504f0f, fresh clone, empty HOME) exited 0: `SIGNOFF OPEN` for tiavo,
+`SIGNOFF PASS` for tiavo_ring. `make test` took 4565 s (76 minutes) and 24872 s of CPU
+summed over its processes, against 45 minutes: spec 2438 s, faults 2027 s. The model bench
+took 1983 to 2095 s of wall time and 2844 to 3080 s of CPU a corner (1729 to 2159 s of CPU
+in the hand runs m10, alone on the machine with one loop bench), the loop bench 2058 to 2302
+s of wall time and 2269 to 2535 s of CPU. Two changes grew the work: the f map of
+ring_model.sp runs 940 ns of ring where it ran 388 (the band steps' 90 ns holds), and the
+loop at ss takes a fourth fine run (about 110 s). The rest is the load: three model benches
+of four deck threads each and three loop benches of two run together on eight cores, so
+each deck runs slower than alone. The fault phase reruns the model bench at three corners
+for refbuf_lead_unit, which signoff cannot judge while det_align misses at ss.
+
+The cuts not yet made, in order of the time they would save: the map's band holds could
+read two windows and take the time constant of the 100 ns hold (about 7 x 30 ns of ring);
+the refbuf_lead_unit fault could run det_align's deck alone; and the model bench's decks
+could run two at a time when the loop benches run beside it. The row stands in
+signoff/pending as ci_time.
