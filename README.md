@@ -34,31 +34,31 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | free-running f, band 7 code 1023 | ≥ 650 MHz (665 to 790 at ss, R43) | 787.9 | 686.9 | 904.4 | A2 | extracted |
 | edge spacing error at the 600 MHz code | ≤ 20 ps | 3.64 | 2.03 | 4.12 | A2 | extracted |
 | ring area (`tiavo_ring.area_um2`) | | 60 432 µm² (109.07 x 554.07 µm) | | | A2 | layout |
-| fine LSB near 600 MHz | ≤ 0.2 MHz (plan) | 0.118 | 0.089 | 0.153 | C13 | schematic |
+| fine LSB near 600 MHz (the loop's tune) | ≤ 0.2 MHz (plan) | 0.1005 | 0.0704 | 0.1444 | C16 | extracted |
 | supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C13 | schematic (not met) |
 | ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C13 | schematic |
-| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.486 (0.471, 0.503) | 0.461 (0.437, 0.464) | 0.486 (0.476, 0.497) | C13 | schematic |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 4.80 | 12.83 | 14.72 | C13 | schematic |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 13.15 | 10.03 | 15.99 | C13 | estimate (not met) |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 35.58 | 37.11 | 36.11 | C13 | model |
-| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.5001 | 0.5000 | C13 | model |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.95 | 11.92 | C13 | model |
-| lock from reset | ≤ 150 µs | 105.1 | 105.5 | 105.1 | C13 | model |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.20 | 0.15 | 0.30 | C13 | model |
+| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.489 (0.449, 0.494) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C16 | extracted (not met at ss: `ring_beta_ss`) |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 6.28 | 25.37 | 20.58 | C16 | extracted (not met at ss) |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 11.65 | 10.39 | 13.79 | C16 | estimate from .noise and the ISF, extracted (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 37.5 | 42.29 | 36.7 | C16 | model of the extracted ring |
+| spread deviation | 0.45 to 0.55 % down | 0.4999 | 0.4996 | 0.4998 | C16 | model of the extracted ring |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.87 | 11.86 | C16 | model of the extracted ring |
+| lock from reset | ≤ 150 µs | 105.1 | 104.8 | 105.1 | C16 | model of the extracted ring |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.18 | 0.22 | 0.26 | C16 | model of the extracted ring |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C13 | model and logic |
 | unknown outputs after reset | 0 | 0 | | | C13 | Icarus |
-| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C13 | schematic |
-| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C13 | model |
-| loop: first pulse from the lock point, its correction | right sign | +0.181, -0.103 edge | +0.290, -0.171 edge | +0.071, -0.044 edge | C13 | schematic |
-| loop: reference spur, integer mode | ≤ -30 dBc | -34.34 | -35.52 | -31.79 | C13 | schematic |
-| loop: analog power | ≤ 12 mW (typical) | 2.645 | 3.200 | 2.649 | C13 | schematic |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.05 | 50.75 | 51.06 | C13 | schematic |
+| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 0 | 1 | C16 | extracted (not met at ss) |
+| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C16 | model of the extracted ring |
+| loop: first pulse from the lock point, its correction | right sign | +0.078, -0.067 edge | +0.260, -0.242 edge | +0.009, -0.015 edge | C16 | extracted |
+| loop: reference spur, integer mode | ≤ -30 dBc | -33.66 | -26.27 | -35.02 | C16 | extracted (not met at ss) |
+| loop: analog power | ≤ 12 mW (typical) | 3.377 | 3.373 | 2.827 | C16 | extracted |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.08 | 51.15 | 50.96 | C16 | extracted |
 | loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.020 edge | 0.020 edge | C10 (C12's ten integer cycles hold no tracking step) | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 19.0 | 25.5 | 57.6 | C13 | model and schematic (not met at ss and ff) |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 105.3 | 126.8 | 31.4 | C16 | model and extracted (not met; 19.0, 25.5, 57.6 on the schematic in C13) |
 | the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff, the 59-cycle run); 17.0 at tt in C12 | model and schematic |
-| loop bench CPU time | ≤ 25 min (plan), 30 at most | 20.5 | 19.1 | 21.6 | C14 (24.2, 22.1, 24.6 in C13; 32.5, 29.7, 34.6 in C12; 61.8, 57.0, 66.6 in C10) | schematic, model |
-| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C13 | schematic |
-| `make test` in a fresh clone, 8 cores | ≤ 45 min | 30.5 min (spec 1126 s, faults 647 s) | | | C14 (34.2 min in C13, 45.7 in C12) | |
+| loop bench CPU time | ≤ 25 min (plan), 30 at most | 41.3 | 37.8 | 42.3 | C16, the machine shared by six benches (20.5, 19.1, 21.6 in C14 on the schematic ring) | extracted, model (not met) |
+| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C16 | extracted |
+| `make test` in a fresh clone, 8 cores | ≤ 45 min | 76.1 min (spec 2438 s, faults 2027 s; not met, `ci_time`) | | | C16 (43 min in C15, 30.5 in C14) | |
 
 The loop bench runs the specification's two-run form: a transistor run of the whole core
 with the logic in d_cosim, started in lock, and beside it the model on the same register
@@ -172,6 +172,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | j1 | `benches/blocks/ring_inject.sp` (17 PRC points, no edge map) at ss_125C_1v71, band 5 code 570, on copies of the extraction with the injector's devices scaled: beta 0.378 as drawn, 0.390 with the band 0 copy 2x, 0.389 with the limits 1.5x, 0.430 with the switches 2x (ring 3.6 % slower), 0.449 with both; 0.518 at tt and 0.508 at ff as drawn (`doc/notes/ring-inject-drawn-ss.md`) | extracted |
 | m10 | `benches/model.py` at tt, ss and ff (commit 9fd66a5: the f map past each band step's kick, codes 256, 768, 512 a band): lock in the spread window at every corner, jitter_spread 37.6, 42.35 and 36.65 ps, det_align 6.54, 30.82 and 24.51 ps, beta 0.489, 0.388 and 0.508, rj_integer 11.65, 10.28 and 13.92 ps (estimate), 2061, 2159 and 2052 s of CPU (`doc/notes/ring-model-band-kick.md`) | extracted, model |
 | q1 to q3 | `benches/loop.py` at ss_125C_1v71 with the tune's fourth fine run (commits 9fd66a5 and c504f0f): start 51.4, 32.6 and 19.6 LSB over 600 MHz; integer window held, model locked, transistors not locked (the step window's first period 1.35, 1.41 and 1.28 edges short); spur -21.48, -22.90 and -25.82 dBc (`doc/notes/loop-tune-fourth-run.md`) | extracted, model |
+| C16 | `bash .ci/run` in a fresh clone with an empty HOME, commit c504f0f (the f map past each band step's kick, the tune's fourth fine run): exit 0, `SIGNOFF OPEN` for tiavo, `SIGNOFF PASS` for tiavo_ring, 4565 s for `make test` (spec 2438 s, faults 2027 s, 24872 s of CPU). Loop locked at tt and ff, not at ss (step window; spur -26.27 dBc); the model bench holds lock at every corner; faults bias_rb_short, regs_wtrim_reset and layout_ring_a2_half caught, refbuf_lead_unit unjudged (`doc/notes/loop-tune-fourth-run.md`, `doc/notes/ci-runtime.md`) | extracted, model |
 
 ## 3. Commands
 
