@@ -208,7 +208,6 @@ reset
 tran 25p 940n 0 25p
 * the schedule of maptk: a code step's setting from tk0 for 12 ns, a band's code 256 for 90 ns
 let k = 0
-let nbk = 0
 let fbk = vector(24)
 let tbk = vector(24)
 let rbk = vector(24)
@@ -230,7 +229,7 @@ while k < 24
   let trd[k] = (ts + te)/2
   let fnow = -1
   if (k > 2) & (k - 3*b = 0)
-    * a band's code 256: three 20 ns windows from 30 ns after the step, a settled f fitted
+    * a band's code 256: three windows of about 18 ns from 30 ns after the step, a settled f fitted
     let tk = tk0 + 30n
     let j = 0
     while j < 3
