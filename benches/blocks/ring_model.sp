@@ -65,10 +65,13 @@ Tiavo ring for the model: f map, code steps, fast fall, supply step and PRC in t
 * start of map setting k: k = 3, 6, .. 21 (a band's code 256) hold mband, the others mdw
 .func maptk(k) {k < 1 ? 0 : k < 2 ? mpre : mpre + mlong + (k - 2)*mdw + floor((k - 1)/3)*(mband - mdw)}
 .func bit(c,i) {floor(c/pow(2,i)) - 2*floor(c/pow(2,i+1))}
-.func mapk(t) {(t >= maptk(1)) + (t >= maptk(2)) + (t >= maptk(3)) + (t >= maptk(4)) + (t >= maptk(5)) + (t >= maptk(6))
-+ + (t >= maptk(7)) + (t >= maptk(8)) + (t >= maptk(9)) + (t >= maptk(10)) + (t >= maptk(11)) + (t >= maptk(12))
-+ + (t >= maptk(13)) + (t >= maptk(14)) + (t >= maptk(15)) + (t >= maptk(16)) + (t >= maptk(17)) + (t >= maptk(18))
-+ + (t >= maptk(19)) + (t >= maptk(20)) + (t >= maptk(21)) + (t >= maptk(22)) + (t >= maptk(23))}
+* setting k at time t: 0, 1 and 2 first, then groups of a band's code 256 (mband) and two
+* code steps (mdw each) from mpre + mlong + mdw; the same schedule as maptk, in closed form
+* (the deck took 1072 to 1170 s of CPU in CI run C16 with a sum of 23 comparisons here)
+.func mapg(t) {floor((t - mpre - mlong - mdw)/(mband + 2*mdw))}
+.func mapr(t) {t - mpre - mlong - mdw - mapg(t)*(mband + 2*mdw)}
+.func mapk(t) {t < mpre ? 0 : t < mpre + mlong ? 1 : t < mpre + mlong + mdw ? 2 :
++ min(3 + 3*mapg(t) + (mapr(t) >= mband) + (mapr(t) >= mband + mdw), 23)}
 .func mapband(t) {floor(mapk(t)/3)}
 * a band's codes in the order 256, 768, 512: each code step within a band moves one bit
 * (d9 on, then d8 off), never the d9/d8 carry

@@ -251,8 +251,13 @@ of four deck threads each and three loop benches of two run together on eight co
 each deck runs slower than alone. The fault phase reruns the model bench at three corners
 for refbuf_lead_unit, which signoff cannot judge while det_align misses at ss.
 
-The cuts not yet made, in order of the time they would save: the map's band holds could
-read two windows and take the time constant of the 100 ns hold (about 7 x 30 ns of ring);
-the refbuf_lead_unit fault could run det_align's deck alone; and the model bench's decks
-could run two at a time when the loop benches run beside it. The row stands in
-signoff/pending as ci_time.
+The model bench's logs name the largest part: ring_model.sp took 1072 to 1170 s of CPU a
+corner in C16 against 177 s at tt in C15, far more than its 940 ns of ring against 388
+explain. Its map's setting came from a sum of 23 comparisons, each through a nested
+function, in fourteen B sources at every time point. A closed form of the same schedule
+(checked equal to the sum every 0.1 ns over the run) gives the same figures to the last
+digit at tt (every f_b, band600, code600, lsb_mhz and the run-2 step figures) in 290 s of
+CPU for the whole deck, against about 1100 s. That change came after C16 and has not been
+through CI yet. Further cuts not made: the refbuf_lead_unit fault could run det_align's deck
+alone, and the model bench's decks could run two at a time when the loop benches run beside
+it. The row stands in signoff/pending as ci_time.
