@@ -257,7 +257,8 @@ explain. Its map's setting came from a sum of 23 comparisons, each through a nes
 function, in fourteen B sources at every time point. A closed form of the same schedule
 (checked equal to the sum every 0.1 ns over the run) gives the same figures to the last
 digit at tt (every f_b, band600, code600, lsb_mhz and the run-2 step figures) in 290 s of
-CPU for the whole deck, against about 1100 s. That change came after C16 and has not been
+CPU for the whole deck, against about 1100 s, and at ss_125C_1v71 in 317 s with the same
+figures as before. That change came after C16 and has not been
 through CI yet. Further cuts not made: the refbuf_lead_unit fault could run det_align's deck
 alone, and the model bench's decks could run two at a time when the loop benches run beside
 it. The row stands in signoff/pending as ci_time.
