@@ -523,6 +523,11 @@ def choose_code(d, hdr, net, vdd):
             f"{k2/1e6:.4f} MHz a code gives code {cd}")
         fd, fd_low, snap = fine_read(d, hdr, net, vdd, b, cd, "fine_d", True)
         k3 = (fd - fc) / (cd - cc) if cd != cc else 0.0
+        if k3 <= 0:
+            log(f"tune fine_d: no rise from the third run ({fc/1e6:.3f} MHz at {cc}, "
+                f"{fd/1e6:.3f} at {cd}); K stays the secant's {k2/1e6:.4f} MHz a code")
+        log(f"tune fine_d: {(F_TARGET - START_SHIFT_HZ - fd_low) / (k3 if k3 > 0 else k2):+.1f} "
+            f"LSB from 600 MHz at the start")
         readings["third_first"] = readings["third"]
         readings["third"] = (b, cd, fd, fd_low)
         cc, fc_low, k_hz = cd, fd_low, (k3 if k3 > 0 else k2)

@@ -148,6 +148,7 @@ let fail = 0
 let fmap = vector(24)
 let fc = vector(24)
 let q = 0
+let d1m = 0
 let fread = vector(24)
 let trd = vector(24)
 let sacc = 0
@@ -263,6 +264,9 @@ while k < 24
         echo "ring_model: the kick of band $&b is not a decay at its code 256"
         quit 1
       end
+      * within 0.2 MHz between windows: the last window is taken as settled, and said so
+      let d1m = d1/1e6
+      echo "ring_model: band $&b code 256: no decay resolved ($&d1m MHz), last window taken"
     end
     let fnow = w[2]
     let fbk[k] = fset
