@@ -243,8 +243,8 @@ CI run C16 (commit c504f0f, fresh clone, empty HOME) exited 0: `SIGNOFF OPEN` fo
 `SIGNOFF PASS` for tiavo_ring. `make test` took 4565 s (76 minutes) and 24872 s of CPU
 summed over its processes, against 45 minutes: spec 2438 s, faults 2027 s. The model bench
 took 1983 to 2095 s of wall time and 2844 to 3080 s of CPU a corner (1729 to 2159 s of CPU
-in the hand runs m10, alone on the machine with one loop bench), the loop bench 2058 to 2302
-s of wall time and 2269 to 2535 s of CPU. Two changes grew the work: the f map of
+in the hand runs m10, alone on the machine with one loop bench), the loop bench loop_run_s
+2302, 2058 and 2203 s and loop_cpu_s 2478, 2269 and 2535 s at tt, ss and ff. Two changes grew the work: the f map of
 ring_model.sp runs 940 ns of ring where it ran 388 (the band steps' 90 ns holds), and the
 loop at ss takes a fourth fine run (about 110 s). The rest is the load: three model benches
 of four deck threads each and three loop benches of two run together on eight cores, so
