@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
 .PHONY: all setup run model cosim icarus reset-test logic loop supply-step bias-step test \
-        measure-tests signoff pending crossings layout clean
+        measure-tests signoff pending crossings layout det-check clean
 
 all: cosim model
 
@@ -60,6 +60,11 @@ supply-step: setup cosim layout
 bias-step: layout
 	@printf '%s\n' tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89 | \
 	  xargs -P 2 -I{} bash benches/blocks/run.sh benches/blocks/bias_step.sp {}
+
+# the detector's alignment at typical, det_align.sp alone against the specification's limit
+# (about a minute); the own test that judges the refbuf_lead_unit fault
+det-check:
+	python3 benches/det_check.py --corner tt_025C_1v80
 
 measure-tests:
 	python3 -m pytest -q tests

@@ -10,10 +10,11 @@ det_align: detector decision instant against the injection's PRC zero, every PG 
 *                 edge crosses this long before the pulse centre at the injn pin)
 *   bbpd_flip_ps  bbpd_sign.sp bbpd_flip_ps (decision = early for a crossing earlier than
 *                 ref_det's edge plus this)
-* The defaults are the tt_025C_1v80 figures (ring_inject.sp 2.52 edges of a 1662.5 ps period,
-* bbpd_sign.sp -2.5 ps), so a run at another corner through run.sh alone is judged against
-* typical's zero and typical's detector. prc_zero_ps is used as printed: the ring's period
-* in that run is within 0.3% of 600 MHz, about 1 ps here.
+* The defaults are the tt_025C_1v80 figures on the extracted ring (ring_inject.sp 528.413 ps,
+* bbpd_sign.sp -2.5 ps, in CI run C17's model bench), so a run at another corner through
+* run.sh alone is judged against typical's zero and typical's detector. prc_zero_ps is used
+* as printed: the ring's period in that run is within 0.3% of 600 MHz, about 1 ps here.
+* benches/det_check.py (make det-check) runs the deck so, at typical, alone.
 *
 * The detector senses the pair p + 2, two edges (T/4 at 600 MHz) after the pushed edge p:
 *   det_align_wNN_ps = (ref_det rise + bbpd_flip_ps) - (injn0 centre - prc_zero_ps + T/4)
@@ -22,7 +23,7 @@ det_align: detector decision instant against the injection's PRC zero, every PG 
 * ref_det rise minus the injn0 pulse centre, pg_width_wNN_ps the injn0 width (vdd/2).
 
 .option method=trap
-.param prc_zero_ps = 523.9
+.param prc_zero_ps = 528.413
 .param bbpd_flip_ps = -2.5
 .param w0v = 0
 .param w1v = 1
