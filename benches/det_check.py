@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
-"""The detector's alignment at one corner, alone: benches/blocks/det_align.sp through
-benches/blocks/run.sh, judged against the specification's det_align limit.
+# ===========================================================================
+# det_check.py: detector alignment alone, against its limit
+# ===========================================================================
+"""det_align.sp through benches/blocks/run.sh at one corner, judged against the max of the
+det_align row in signoff/tiavo.limits.toml.
 
-This is the short own test that judges the refbuf_lead_unit fault (signoff/tiavo.toml): the
-fault patches tiavo_refbuf only, and det_align.sp is the one deck of the model bench that
-simulates it. The deck's PRC zero and detector offset are its .param defaults (the
-extracted ring's figures at typical, from the model bench; see the deck's header), so at
-another corner the figure is judged against typical's zero and is not the row's figure.
+The refbuf_lead_unit fault is judged by this check (make det-check). The fault patches
+tiavo_refbuf only, and det_align.sp is the one model-bench deck that simulates it. The deck's
+PRC zero and detector offset are its .param defaults, typical's figures on the extracted
+ring, so at another corner the figure is not the row's figure.
 
-Exit 0 with 'det_align within the limit' when |det_align_ps| <= N; exit 1 with 'det_align
-over the limit' when it is over, or with the reason when the deck fails, prints no figure or
-prints it twice (a failure that signoff does not take as the fault's catch). N is the max of the [[spec]] row named det_align in
-signoff/tiavo.limits.toml (a locked copy of the specification).
+A failed deck, a missing or doubled figure or an unreadable limit exits 1 with its reason,
+which signoff does not take as the fault's catch.
 """
 import argparse
 import os
