@@ -45,6 +45,17 @@ def block_file(block):
     return path
 
 
+def spiceinit(folder):
+    """Put the project's ngspice settings in a hand run's folder. Under signoff (SIGNOFF_DIR
+    set) its own init is read instead, so nothing is written."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return
+    with open(os.path.join(ROOT, "spice", "spiceinit")) as f:
+        text = f.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(text)
+
+
 def header(corner, seed=1):
     if corner not in CORNERS:
         raise SystemExit(f"corner_header: unknown corner {corner!r}; known: {', '.join(CORNERS)}")

@@ -35,6 +35,7 @@ if [ "${1:-}" = --one ]; then
   { head -n 1 "$root/$deck"; echo ".include header.spice"; tail -n +2 "$root/$deck"; } > "$dir/deck.sp"
 
   # the exit code goes to a file, so that xargs carries on after a failed run
+  cp "$root/spice/spiceinit" "$dir/.spiceinit"
   cd "$dir"
   rc=0
   ROOT=$root OMP_NUM_THREADS=1 /usr/bin/time -f "%U %S %e" -o time.txt \

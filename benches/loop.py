@@ -233,6 +233,8 @@ def run_ngspice(d, deck_name, text, timeout_s=None):
     with open(path, "w") as f:
         f.write(text)
     logf = path.replace(".sp", ".log")
+    import corner_header as ch
+    ch.spiceinit(d)
     t0 = time.time()
     with open(logf, "w") as lf:
         rc = subprocess.call(["ngspice", "-b", deck_name], cwd=d, stdout=lf,

@@ -127,6 +127,9 @@ def run_deck(run_dir, deck, hdr, net, params=None, name=None):
         f.write("\n".join([text[0], ".include header.spice"] + body) + "\n")
 
     # the process's own rusage, so that decks run side by side each get their CPU time
+    sys.path.insert(0, HERE)
+    import corner_header as ch
+    ch.spiceinit(d)
     env = dict(os.environ, ROOT=ROOT)
     with open(os.path.join(d, "run.log"), "w") as lf:
         proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=lf,

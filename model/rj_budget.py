@@ -304,6 +304,8 @@ def offset_grid(points_per_decade=40):
 def run_ngspice(folder, deck):
     """Run one deck in folder; returns CPU seconds of ngspice. Raises on any failure."""
     log = os.path.join(folder, deck.replace(".sp", ".log"))
+    import corner_header as ch
+    ch.spiceinit(folder)
     start = os.times()
     with open(log, "w") as lf:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=lf,

@@ -21,6 +21,7 @@ python3 "$root/benches/corner_header.py" --block ring pg refbuf ppi bbpd div8 ou
 echo ".include $root/spice/tiavo_ring_load.sp" >> "$dir/header.spice"
 # the deck names no models or blocks itself (as signoff wants): the header goes in after its title line
 { head -n 1 "$deck"; echo ".include header.spice"; tail -n +2 "$deck"; } > "$dir/deck.sp"
+cp "$root/spice/spiceinit" "$dir/.spiceinit"
 cd "$dir"
 rc=0
 ngspice -b deck.sp > run.log 2>&1 || rc=$?
