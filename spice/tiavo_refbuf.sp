@@ -58,7 +58,7 @@ XRP1 rq  rd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XRP2 rq  vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=2 ad=0.435  as=0.435  pd=3.87 ps=3.87  $ PG NAND3 db pull-up, held off
 XRP3 rq  vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ PG NAND3 s pull-up, held off
 * lead trim: two units on rq set the fixed lead and move ref_det about 1.5 times as far at ss as at tt
-XRCL vss rq vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=1.2 nf=1 m=2 mult=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5  $ lead trim unit: w 0.46 sets ss against ff
+XRCL vss rq vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=1.26 nf=1 m=2 mult=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5  $ lead trim unit: l 1.26 centres ss against ff on the drawn ring
 * q buffer
 XRQ1N rqb rq  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ PG q buffer
 XRQ1P rqb rq  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ PG q buffer
