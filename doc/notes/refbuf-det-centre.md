@@ -31,3 +31,18 @@ The kept units leave 2.3 ps of margin at ss and 3.1 ps at ff. The centre moved a
 did not shrink (45.95 to 44.58 ps), so the row rests on margins of about 2 ps at both ends.
 The refbuf_lead_unit fault reads 127.74 ps at tt with the kept units (`make det-check` on a
 patched copy).
+
+**Run u2: the skewed corners.** `benches/model.py --params-only` at sf_n40C_1v89 and
+fs_125C_1v71 with the kept units (commit 29d5d0f, the extracted ring, the kit's ngspice init)
+ran every block deck of the model bench, det_align.sp on its own zero and detector offset.
+
+The table gives the inputs and the result (ps).
+
+| corner       | band, code600 | prc_zero_ps | beta  | bbpd_flip_ps | trims                        | det_align_ps |
+|--------------|---------------|-------------|-------|--------------|------------------------------|--------------|
+| sf_n40C_1v89 | 4, 471        | 529.143     | 0.539 | 2.5          | -1.87, -1.62, 0.02, -0.06    | 1.87         |
+| fs_125C_1v71 | 4, 735        | 517.199     | 0.439 | 7.5          | 21.86, 20.90, 20.38, 19.48   | 21.86        |
+
+Both crossings meet 25 ps on the extracted ring. fs read 26.72 ps on the schematic ring in
+run T3, where its zero sat later. beta at fs, 0.439, is under the 0.45 aimed at in R41, as
+at ss (doc/notes/ring-inject-drawn-ss.md).
