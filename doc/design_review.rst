@@ -443,8 +443,8 @@ and R40 belong to the work that closes the rows and stand open.
 The loop bench's time, the first drawing of the ring and its extraction were read before
 the ring is drawn again (R42 to R45), and the revised plan once more by a reviewer with no
 part in it (R46 to R50). R51 was found on the model with the real logic afterwards. R43 to
-R45 and R50 belong to the ring's drawing; R44 and R50 are closed with it, R43 stands open
-on beta at ss, and R45 at ss, fs and in margin.
+R45 and R50 belong to the ring's drawing; R44, R45 and R50 are closed with it, and R43
+stands open on beta at ss.
 
 .. list-table::
    :header-rows: 1
@@ -463,8 +463,8 @@ on beta at ss, and R45 at ss, fs and in margin.
      - Loop bench ``loop_tr_cycles`` (30 at every corner), runs s20 and s21 at tt and CI
        runs C12, C13 and C14: ``make test`` 2743, 2053 and 1831 s
        (``doc/notes/loop-start-in-lock.md``,
-       ``doc/notes/ci-runtime.md``). Closed; the fault phase's budget stands in
-       ``signoff/pending`` as ``fault_phase``.
+       ``doc/notes/ci-runtime.md``). Closed; the fault phase took 139 s in CI run C18,
+       within its 700 s, and ``make test`` 2320 s.
    * - R43
      - The first drawing runs at 619 MHz (tt) and 548 MHz (ss) at band 7 code 1023.
      - high
@@ -496,9 +496,13 @@ on beta at ss, and R45 at ss, fs and in margin.
      - S3 adopted and the copy re-set (run T3, ``doc/notes/refbuf-det-tracking.md``):
        7.44, 20.81, 21.78, 8.33 and 26.72 ps at tt, ss, ff, sf and fs on the schematic
        ring; the spread over tt, ss and ff is the ring's zero, 35.7 ps. On the extracted
-       ring (run m10, model bench): 6.54, 30.82 and 24.51 ps at tt, ss and ff, the zero at
-       ss moved by the weaker injection there. Open at ss, fs and in margin
-       (``det_align``, ``pg_skew``, ``det_align_ff_margin``, ``crossing_det_align_fs``).
+       ring CI run C16 read 6.28, 25.37 and 20.58 ps at tt, ss and ff, the zero at ss moved
+       by the weaker injection there (run m10's 30.82 ps at ss was a hand run without the
+       kit's ngspice init, ``doc/notes/ngspice-init.md``). The lead trim units at l 1.26 um
+       centre the spread (run u1, ``doc/notes/refbuf-det-centre.md``): CI run C18 reads 8.06,
+       22.72 and 21.86 ps, and run u2 1.87 and 21.86 ps at sf and fs, all four trims. Closed;
+       the margins of about 2 ps stand as ``det_align_margin`` and the PG's skew at sf and fs
+       as ``pg_skew``.
    * - R46
      - A run started in lock would wait for the logic's writes, with band 2, code 512 and
        ``fast`` high on the core meanwhile.
@@ -522,7 +526,7 @@ on beta at ss, and R45 at ss, fs and in margin.
        loop bench's comparison, beside the PRC deck.
      - Runs k1 and k2 (``doc/notes/ring-kick-split.md``); CI runs C12 to C14, phases
        against the budget (``doc/notes/ci-runtime.md``): faults 836, 724 and 647 s against
-       700 s, so ``fault_phase`` stays open.
+       700 s; 139 s in C18 once ``refbuf_lead_unit`` was judged by ``make det-check``. Closed.
    * - R49
      - A tune of two runs leaves no settled state at the loop's code.
      - high
@@ -535,7 +539,9 @@ on beta at ss, and R45 at ss, fs and in margin.
      - A layout fault, and the second circuit fault moved to a block that stays schematic.
      - ``layout_ring_a2_half`` (ph2's main NMOS with two fingers, a patch of
        ``layout/tiavo_ring.tcl``, caught by LVS in 36 s) and ``bias_rb_short`` (the bias
-       resistor at half length: ring_fmin_corners 512 MHz at ff). Closed.
+       resistor at half length: ring_fmin_corners 512 MHz at ff). With
+       ``refbuf_lead_unit`` (judged by ``make det-check``, the det_align deck at typical
+       against 25 ps) and ``regs_wtrim_reset``, all four were caught in CI run C18. Closed.
    * - R51
      - With REF stopped, ``locked`` stays 1 and no loss is counted.
      - high

@@ -37,28 +37,28 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | fine LSB near 600 MHz (the loop's tune) | ≤ 0.2 MHz (plan) | 0.1005 | 0.0704 | 0.1444 | C16 | extracted |
 | supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C13 | schematic (not met) |
 | ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C13 | schematic |
-| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.489 (0.449, 0.494) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C16 | extracted (not met at ss: `ring_beta_ss`) |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 6.28 | 25.37 | 20.58 | C16 | extracted (not met at ss) |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 11.65 | 10.39 | 13.79 | C16 | estimate from .noise and the ISF, extracted (not met) |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 37.5 | 42.29 | 36.7 | C16 | model of the extracted ring |
-| spread deviation | 0.45 to 0.55 % down | 0.4999 | 0.4996 | 0.4998 | C16 | model of the extracted ring |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.88 | 11.87 | 11.86 | C16 | model of the extracted ring |
-| lock from reset | ≤ 150 µs | 105.1 | 104.8 | 105.1 | C16 | model of the extracted ring |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.18 | 0.22 | 0.26 | C16 | model of the extracted ring |
+| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.489 (0.449, 0.494) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C16, C18 | extracted (not met at ss: `ring_beta_ss`) |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 8.06 | 22.72 | 21.86 | C18 (1.87 at sf_n40C_1v89, 21.86 at fs_125C_1v71 in run u2) | extracted |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 11.65 | 10.39 | 13.79 | C18 | estimate from .noise and the ISF, extracted (not met) |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 37.24 | 42.76 | 36.43 | C18 | model of the extracted ring |
+| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.4996 | 0.4999 | C18 | model of the extracted ring |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.83 | 11.86 | 11.90 | C18 | model of the extracted ring |
+| lock from reset | ≤ 150 µs | 105.1 | 104.8 | 105.1 | C18 | model of the extracted ring |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.18 | 0.26 | 0.19 | C18 | model of the extracted ring |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C13 | model and logic |
 | unknown outputs after reset | 0 | 0 | | | C13 | Icarus |
-| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 0 | 1 | C16 | extracted (not met at ss) |
-| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C16 | model of the extracted ring |
-| loop: first pulse from the lock point, its correction | right sign | +0.078, -0.067 edge | +0.260, -0.242 edge | +0.009, -0.015 edge | C16 | extracted |
-| loop: reference spur, integer mode | ≤ -30 dBc | -33.66 | -26.27 | -35.02 | C16 | extracted (not met at ss) |
-| loop: analog power | ≤ 12 mW (typical) | 3.377 | 3.373 | 2.827 | C16 | extracted |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.08 | 51.15 | 50.96 | C16 | extracted |
+| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 0 | 1 | C18 | extracted (not met at ss) |
+| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C18 | model of the extracted ring |
+| loop: first pulse from the lock point, its correction | right sign | +0.061, -0.058 edge | +0.246, -0.228 edge | +0.012, -0.016 edge | C18 | extracted |
+| loop: reference spur, integer mode | ≤ -30 dBc | -33.59 | -26.31 | -34.97 | C18 | extracted (not met at ss) |
+| loop: analog power | ≤ 12 mW (typical) | 3.377 | 3.373 | 2.827 | C18 | extracted |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.08 | 51.14 | 50.96 | C18 | extracted |
 | loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.020 edge | 0.020 edge | C10 (C12's ten integer cycles hold no tracking step) | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 105.3 | 126.8 | 31.4 | C16 | model and extracted (not met; 19.0, 25.5, 57.6 on the schematic in C13) |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 104.8 | 126.8 | 32.8 | C18 | model and extracted (not met; 19.0, 25.5, 57.6 on the schematic in C13) |
 | the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff, the 59-cycle run); 17.0 at tt in C12 | model and schematic |
-| loop bench CPU time | ≤ 25 min (plan), 30 at most | 41.3 | 37.8 | 42.3 | C16, the machine shared by six benches (20.5, 19.1, 21.6 in C14 on the schematic ring) | extracted, model (not met) |
-| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C16 | extracted |
-| `make test` in a fresh clone, 8 cores | ≤ 45 min | 76.1 min (spec 2438 s, faults 2027 s; not met, `ci_time`) | | | C16 (43 min in C15, 30.5 in C14) | |
+| loop bench CPU time | ≤ 25 min (plan), 30 at most | 36.9 | 32.3 | 37.1 | C18, the machine shared by six benches (20.5, 19.1, 21.6 in C14 on the schematic ring) | extracted, model (not met) |
+| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C18 | extracted |
+| `make test` in a fresh clone, 8 cores | ≤ 45 min | 38.7 min (spec 2052 s, faults 139 s, 14040 s of CPU) | | | C18 (76.1 min in C16, 30.5 in C14) | |
 
 The loop bench runs the specification's two-run form: a transistor run of the whole core
 with the logic in d_cosim, started in lock, and beside it the model on the same register
@@ -112,6 +112,15 @@ that drops `locked`, sets STATUS.ref_lost and counts the outage (R51,
 (spec check 1126 s, faults 647 s, against budgets of 1800 and 700 s), and C13 and C12, on
 the same simulations under more load, 2053 and 2743 s (`doc/notes/ci-runtime.md`). The
 loop figures in the table are C13's, which C14 read again to the last digit.
+
+**Since CI run C16.** Runs outside signoff now read the kit's ngspice init (HSPICE
+compatibility, which sets how BSIM4 reads w against nf) from `spice/spiceinit`; without it
+the model bench by hand had read det_align 5.45 ps apart from CI at ss
+(`doc/notes/ngspice-init.md`). The reference buffer's lead trim units were lengthened to
+centre det_align on the drawn ring, which now meets 25 ps at tt, ss, ff, sf and fs
+(`doc/notes/refbuf-det-centre.md`). The refbuf_lead_unit fault is judged by `make
+det-check`, the det_align deck alone at typical against the row's 25 ps, in place of three
+model benches; `make test` took 2320 s in C18 with all four faults caught.
 
 ![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
 ![phase noise by source](doc/plots/phase_noise_by_source.png)
@@ -173,6 +182,10 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | m10 | `benches/model.py` at tt, ss and ff (commit 9fd66a5: the f map past each band step's kick, codes 256, 768, 512 a band): lock in the spread window at every corner, jitter_spread 37.6, 42.35 and 36.65 ps, det_align 6.54, 30.82 and 24.51 ps, beta 0.489, 0.388 and 0.508, rj_integer 11.65, 10.28 and 13.92 ps (estimate), 2061, 2159 and 2052 s of CPU (`doc/notes/ring-model-band-kick.md`) | extracted, model |
 | q1 to q3 | `benches/loop.py` at ss_125C_1v71 with the tune's fourth fine run (commits 9fd66a5 and c504f0f): start 51.4, 32.6 and 19.6 LSB over 600 MHz; integer window held, model locked, transistors not locked (the step window's first period 1.35, 1.41 and 1.28 edges short); spur -21.48, -22.90 and -25.82 dBc (`doc/notes/loop-tune-fourth-run.md`) | extracted, model |
 | C16 | `bash .ci/run` in a fresh clone with an empty HOME, commit c504f0f (the f map past each band step's kick, the tune's fourth fine run): exit 0, `SIGNOFF OPEN` for tiavo, `SIGNOFF PASS` for tiavo_ring, 4565 s for `make test` (spec 2438 s, faults 2027 s, 24872 s of CPU). Loop locked at tt and ff, not at ss (step window; spur -26.27 dBc); the model bench holds lock at every corner; faults bias_rb_short, regs_wtrim_reset and layout_ring_a2_half caught, refbuf_lead_unit unjudged (`doc/notes/loop-tune-fourth-run.md`, `doc/notes/ci-runtime.md`) | extracted, model |
+| C17 | `bash .ci/run` in a fresh clone with an empty HOME, commit 040af7d (the f map in closed form): spec check about 2150 s, every spec figure as in C16; stopped by hand in its fault phase, where refbuf_lead_unit reran the model bench at three corners, once `make det-check` had replaced that rerun | extracted, model |
+| u1 | `benches/blocks/det_align.sp` at tt, ss and ff with C17's zeros and detector offsets, the lead trim units at l 1.20, 1.26 and 1.32 um in copies: det_align 6.28, 25.37, 20.58 / 8.06, 22.72, 21.86 / 9.83, 20.04, 23.15 ps; 1.26 kept (`doc/notes/refbuf-det-centre.md`) | extracted |
+| u2 | `benches/model.py --params-only` at sf_n40C_1v89 and fs_125C_1v71 with the kept lead units: det_align 1.87 and 21.86 ps, beta 0.539 and 0.439 (`doc/notes/refbuf-det-centre.md`) | extracted |
+| C18 | `bash .ci/run` in a fresh clone with an empty HOME, commit fa22db9 (the kit's ngspice init in hand runs, the centred lead units, the refbuf fault judged by `make det-check`): exit 0, `SIGNOFF OPEN` for tiavo, `SIGNOFF PASS` for tiavo_ring, 2320 s for `make test` (spec 2052 s, faults 139 s, 14040 s of CPU). det_align 8.06, 22.72 and 21.86 ps; loop locked at tt and ff, not at ss (spur -26.31 dBc), loop_run_s 1955, 1698 and 1812 s; all four faults caught (`doc/notes/ci-runtime.md`) | extracted, model |
 
 ## 3. Commands
 

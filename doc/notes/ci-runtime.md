@@ -262,3 +262,34 @@ figures as before. That change came after C16 and has not been
 through CI yet. Further cuts not made: the refbuf_lead_unit fault could run det_align's deck
 alone, and the model bench's decks could run two at a time when the loop benches run beside
 it. The row stands in signoff/pending as ci_time.
+
+## C17 and C18: the closed-form map and the fault's own test
+
+CI run C17 (commit 040af7d) took the f map in closed form. Its spec check ended after about
+2150 s, every spec figure as in C16, with the model benches' ring_model.sp no longer the
+longest deck. Its fault phase then reran the model bench at three corners for
+refbuf_lead_unit and was stopped by hand, since that rerun had been replaced by then.
+
+The refbuf_lead_unit fault patches tiavo_refbuf alone, and of the model bench's decks only
+det_align.sp simulates it. The fault is now judged by `make det-check` (benches/det_check.py):
+det_align.sp at typical on typical's zero and detector offset, against the row's 25 ps. On a
+clean copy it reads 8.06 ps and with the patch 127.74 ps, in about 40 s of CPU, where the
+model bench took 2000 s of wall time a corner in C16's fault phase. signoff takes the
+command's failure and its printed line as the catch.
+
+CI run C18 (commit fa22db9, fresh clone, empty HOME) exited 0: `SIGNOFF OPEN` for tiavo,
+`SIGNOFF PASS` for tiavo_ring, 2320 s for `make test` and 14040 s of CPU summed over its
+processes, within 45 minutes. The table gives the phases.
+
+| phase           | C16, s | C18, s | budget, s |
+|-----------------|--------|--------|-----------|
+| spec check      | 2438   | 2052   | 1800      |
+| faults          | 2027   | 139    | 700       |
+| `make test`     | 4565   | 2320   | 2700      |
+
+The loop bench is now the spec check's longest path: loop_run_s 1955, 1698 and 1812 s and
+loop_cpu_s 2216, 1940 and 2228 s at tt, ss and ff. At tt two of the tune's decks
+(tune_coarse and tune_fine_a) stopped under KLU on an overflow in the kit's xhigh_po
+resistor expression and ran again without it, as in C17, which cost about 600 s of that
+corner's path; not mended. On a machine with two cores the 14040 s of CPU would take about
+7000 s, under CI's 120 minutes with little room.
