@@ -627,25 +627,36 @@ module tiavo_logic_tb;
   // -------------------------------------------------------------------------
   // Run
   // -------------------------------------------------------------------------
+  // +vcd=FILE runs the lock and spread cases alone and dumps the logic's activity for the
+  // flow's power report (a build with --trace writes it)
+  string vcd;
+
   initial begin
     if (!$value$plusargs("cases=%s", dir)) dir = "tests/cases";
-    case_cold_start("cold_start_typical", "model_tt.txt");
-    case_cold_start("cold_start_slow", "model_ss.txt");
-    case_unreachable();
-    case_ring_dead();
-    case_sar_threshold();
-    case_counter_phases();
-    case_slip(1'b0);
-    case_slip(1'b1);
-    case_spread_on_off();
-    case_loss_recovery();
-    case_refused();
-    case_supply_step();
-    case_ppi_bubbles();
-    case_manual();
-    case_slip_moved();
-    case_ref_loss(1'b0);
-    case_ref_loss(1'b1);
+    if ($value$plusargs("vcd=%s", vcd)) begin
+      $dumpfile(vcd);
+      $dumpvars(0, u_model.u_ctrl);
+      case_cold_start("cold_start_typical", "model_tt.txt");
+      case_spread_on_off();
+    end else begin
+      case_cold_start("cold_start_typical", "model_tt.txt");
+      case_cold_start("cold_start_slow", "model_ss.txt");
+      case_unreachable();
+      case_ring_dead();
+      case_sar_threshold();
+      case_counter_phases();
+      case_slip(1'b0);
+      case_slip(1'b1);
+      case_spread_on_off();
+      case_loss_recovery();
+      case_refused();
+      case_supply_step();
+      case_ppi_bubbles();
+      case_manual();
+      case_slip_moved();
+      case_ref_loss(1'b0);
+      case_ref_loss(1'b1);
+    end
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish;

@@ -289,7 +289,8 @@ processes, within 45 minutes. The table gives the phases.
 
 The loop bench is now the spec check's longest path: loop_run_s 1955, 1698 and 1812 s and
 loop_cpu_s 2216, 1940 and 2228 s at tt, ss and ff. At tt two of the tune's decks
-(tune_coarse and tune_fine_a) stopped under KLU on an overflow in the kit's xhigh_po
-resistor expression and ran again without it, as in C17, which cost about 600 s of that
+(tune_coarse and tune_fine_a) stopped under KLU on an overflow in a power expression
+(in these decks only the kit's poly resistor models hold one, read from the models and not
+confirmed by a run) and ran again without it, as in C17, which cost about 600 s of that
 corner's path; not mended. On a machine with two cores the 14040 s of CPU would take about
 7000 s, under CI's 120 minutes with little room.
