@@ -6,11 +6,13 @@
 
 Each RUN is a loop-bench run folder (benches/loop.py --tag ...) holding phase_errors.csv:
 per reference cycle the pointer, its step, the ring edges in the period and the
-pre-injection phase error. Writes doc/plots/lock.png (generated; this script is its
-generator), titled with RUN_NAME.
+pre-injection phase error; its command.log gives locked_transistors and cells.spice tells
+an extracted ring from the schematic. Writes doc/plots/lock.png (generated; this script is
+its generator), titled with RUN_NAME.
 """
 import csv
 import os
+import re
 import sys
 
 import matplotlib
@@ -34,11 +36,28 @@ def read_run(run):
     return n, e, d, p
 
 
+def figure(run, key):
+    with open(os.path.join(run, "command.log")) as f:
+        for line in f:
+            if line.startswith(key + " ="):
+                return line.split("=")[1].strip()
+    return "?"
+
+
+def ring_source(run):
+    with open(os.path.join(run, "cells.spice")) as f:
+        text = f.read()
+    body = re.search(r"^\.subckt\s+tiavo_ring\b.*?^\.ends", text, re.M | re.I | re.S)
+    extracted = body and re.search(r"^C\d+\s", body.group(0), re.M)
+    return "extracted ring" if extracted else "schematic ring"
+
+
 def main(name, runs):
-    fig, ax = plt.subplots(3, 1, figsize=(6, 5.5), dpi=100, sharex=True)
+    fig, ax = plt.subplots(3, 1, figsize=(6, 5.5), dpi=90, sharex=True)
     for corner, run in zip(CORNERS, runs):
         n, e, d, p = read_run(run)
-        ax[0].plot(n, e, ".-", ms=3, label=corner)
+        label = f"{corner}, locked = {figure(run, 'locked_transistors')}"
+        ax[0].plot(n, e, ".-", ms=3, label=label)
         ax[1].plot(n, d, ".-", ms=3)
         ax[2].step(n, p, where="post")
     ax[0].set_ylabel("pre-injection\nerror (edges)")
@@ -46,7 +65,8 @@ def main(name, runs):
     ax[2].set_ylabel("pointer")
     ax[2].set_xlabel("reference cycle")
     ax[0].legend(fontsize=7)
-    ax[0].set_title(f"Transistor loop with the logic in d_cosim, run {name}", fontsize=8)
+    ax[0].set_title(f"Run {name}: transistor loop on the {ring_source(runs[0])}, "
+                    "logic in d_cosim, started in lock", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "lock.png"))
 

@@ -5,9 +5,10 @@
 """Usage: python3 doc/plots/phase_noise_by_source.py RUN_NAME RUN_DIR [RUN_DIR ...]
 
 Reads phase_noise.txt and rj_budget.txt that model/rj_budget.py leaves in each run folder
-(the model bench's rj/ folder at one corner) and writes doc/plots/phase_noise_by_source.png
-(generated; this script is its generator), one panel a folder, each titled with RUN_NAME and
-the corner, the name of the folder above rj/.
+(the model bench's rj/ folder at one corner), and model_params.txt in the folder above, whose
+first line names the ring. Writes doc/plots/phase_noise_by_source.png (generated; this
+script is its generator), one panel a folder, each titled with RUN_NAME and the corner, the
+name of the folder above rj/.
 """
 import os
 import sys
@@ -28,6 +29,12 @@ def figures(path):
                 key, value = (w.strip() for w in line.split("=", 1))
                 out[key] = value
     return out
+
+
+def ring_source(run):
+    with open(os.path.join(run, os.pardir, "model_params.txt")) as f:
+        head = f.readline()
+    return "extracted ring" if "extracted ring" in head else "schematic ring"
 
 
 def main(name, runs):
@@ -61,8 +68,9 @@ def main(name, runs):
                      fontsize=9)
         ax.grid(True, which="both", lw=0.3)
         ax.legend(fontsize=6.5, loc="upper right")
-    fig.suptitle("Integer-mode phase noise by source: model estimate from schematic ISF "
-                 "and .noise (model/rj_budget.py)", fontsize=8.5)
+    fig.suptitle(f"Integer-mode phase noise by source: estimate from the ISF and .noise of "
+                 f"the {ring_source(runs[0])} (model/rj_budget.py), not a transient",
+                 fontsize=8.5)
     fig.tight_layout()
     out = os.path.join(HERE, "phase_noise_by_source.png")
     fig.savefig(out)

@@ -7,8 +7,8 @@
 Each RUN is a model-bench run folder (benches/loop.py --bench model --tag ...) whose
 blocks/ring_model/run.log holds f_b<band>_c<code>_mhz: the ring's frequency at codes 256,
 512 and 768 of every band, each reading corrected for the slow part that a code step leaves
-(benches/blocks/ring_model.sp, run 1). Writes doc/plots/tuning.png (generated; this script
-is its generator).
+(benches/blocks/ring_model.sp, run 1), and model_params.txt, whose first line names the ring.
+Writes doc/plots/tuning.png (generated; this script is its generator).
 """
 import os
 import re
@@ -35,8 +35,14 @@ def read_map(run):
     return pts
 
 
+def ring_source(run):
+    with open(os.path.join(run, "model_params.txt")) as f:
+        head = f.readline()
+    return "extracted ring" if "extracted ring" in head else "schematic ring"
+
+
 def main(name, runs):
-    fig, axes = plt.subplots(1, 3, figsize=(9, 3.2), dpi=100, sharey=True)
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3.5), dpi=100, sharey=True)
     for ax, corner, run in zip(axes, CORNERS, runs):
         for band, p in sorted(read_map(run).items()):
             p.sort()
@@ -45,10 +51,11 @@ def main(name, runs):
         ax.set_title(corner, fontsize=9)
         ax.set_xlabel("DAC code")
     axes[0].set_ylabel("settled ring frequency (MHz)")
-    axes[-1].legend(fontsize=6, ncol=2)
-    fig.suptitle(f"Ring tuning with the core's load, schematic (model bench run {name}, "
-                 "ring_model.sp map)", fontsize=9)
-    fig.tight_layout()
+    handles, labels = axes[0].get_legend_handles_labels()
+    fig.legend(handles, labels, loc="lower center", ncol=8, fontsize=7, frameon=False)
+    fig.suptitle(f"Run {name}: settled ring tuning with the core's load, "
+                 f"{ring_source(runs[0])} (model bench, ring_model.sp)", fontsize=9)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(os.path.join(HERE, "tuning.png"))
 
 
