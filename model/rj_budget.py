@@ -1120,8 +1120,8 @@ def main(argv=None):
             raise BudgetError(f"{k} is not finite")
     fig["rj_cpu_s"] = sum(cpu.values())
     lines = [f"# cpu {k}: {v:.1f} s" for k, v in cpu.items()]
-    lines.append(f"# {args.corner}, ring load {ring['load']}: an estimate from the schematic's "
-                 "ISF and .noise at frozen bias points; the crystal reference is assumed")
+    lines.append(f"# {args.corner}, ring load {ring['load']}: an estimate from the simulated "
+                 "ring's ISF and .noise at frozen bias points; the crystal reference is assumed")
     lines += [f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}"
               for k, v in fig.items()]
     text = "\n".join(lines) + "\n"

@@ -35,7 +35,7 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | edge spacing error at the 600 MHz code | ≤ 20 ps | 3.64 | 2.03 | 4.12 | A2 | extracted |
 | ring area (`tiavo_ring.area_um2`) | | 60 432 µm² (109.07 x 554.07 µm) | | | A2 | layout |
 | fine LSB near 600 MHz (the loop's tune) | ≤ 0.2 MHz (plan) | 0.1005 | 0.0704 | 0.1444 | C16 | extracted |
-| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 144.8 | 138.4 | 163.7 | C13 | schematic (not met) |
+| supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 256.3 | 232.1 | 294.4 | C18 (144.8, 138.4, 163.7 on the schematic in C9) | extracted (not met) |
 | ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C13 | schematic |
 | injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.489 (0.449, 0.494) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C16, C18 | extracted (not met at ss: `ring_beta_ss`) |
 | detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 8.06 | 22.72 | 21.86 | C18 (1.87 at sf_n40C_1v89, 21.86 at fs_125C_1v71 in run u2) | extracted |
@@ -82,8 +82,7 @@ random-jitter estimate misses its limit at every corner (three attempts in
 step slips it; three cascode attempts did
 not come near the 24 MHz/V needed (`doc/notes/ring-supply-sensitivity.md`), and
 `make supply-step` on transistors at typical shows -50 mV slipping one ring period in 14
-cycles while +50 mV holds. The lock plot below is from run l6, the bench before the two-run
-form.
+cycles while +50 mV holds.
 
 **Since CI run C8.** The ring's DAC bits d6 to d9 now steer into dumps (R38), the injection
 reference follows the DAC's high bits (R41), the PG buffers q and ref_det comes from a copy of
@@ -100,9 +99,8 @@ measured again: locked = 1, spur -33.19 and -34.04 dBc, power 3.10 and 2.81 mW, 
 and ff and 31.07 ps at fs (run D1, `doc/notes/refbuf-det-lead-r41.md`); pg_idle.sp returns
 every PG at all five corners (run P1); bias_step.sp within 1.23 LSB
 (`doc/notes/ring-dac-carry-kick.md`). C10 took 4930 s for `make test`.
-The tuning and phase-noise plots are from C9's model bench (whose figures C10 repeats), the
-lock plot from run i1 measured again (schematic); each generator in `doc/plots/` takes the
-run's name and folders and needs matplotlib, which CI does not install.
+Each generator in `doc/plots/` takes the run's name and folders and needs matplotlib, which
+CI does not install.
 
 **Since CI run C10.** The transistor run starts in lock (R42, R46, R47, R49), `spur_dbc` takes
 ten reference periods at least, `ring_kick.sp` runs its two steps as two decks side by side
@@ -122,7 +120,12 @@ centre det_align on the drawn ring, which now meets 25 ps at tt, ss, ff, sf and 
 det-check`, the det_align deck alone at typical against the row's 25 ps, in place of three
 model benches; `make test` took 2320 s in C18 with all four faults caught.
 
-![lock](doc/plots/lock.png) ![tuning](doc/plots/tuning.png)
+The plots below are from CI run C18 on the extracted ring: the transistor loop's lock at
+each corner, the model's lock from reset at typical, the settled tuning map of every band at
+each corner, and the random-jitter estimate by source (`doc/datasheet.md` section 9).
+
+![lock](doc/plots/lock.png) ![lock from reset, model](doc/plots/lock_model.png)
+![tuning](doc/plots/tuning.png)
 ![phase noise by source](doc/plots/phase_noise_by_source.png)
 
 ## 2. Runs

@@ -74,8 +74,8 @@ channel verticals added 3.6 fF, so most of the figure lies in the devices' own s
 and straps. The largest couplings are to the node's own input (2.3 fF, the main device's drain
 to its gate) and to its complement (1.7 fF).
 
-The ring at band 7, code 1023 (`/work/helper/fq/run.sh`, which takes the bias block and the
-ring's load from the main tree) gives the frequencies below. The first set was run with the
+The ring at band 7, code 1023 (a scratch deck outside the repository, not kept, which took
+the bias block and the ring's load from the main tree) gives the frequencies below. The first set was run with the
 committed bias block. From 12:06 on the main tree held an uncommitted edit of
 spice/tiavo_bias.sp, and the second set, run after it, reflects that edit.
 
