@@ -243,11 +243,21 @@ module tiavo_ctrl (
   assign track_load      = auto_on ? (load | (preset_wr & in_bias)) : preset_wr;
   assign track_load_code = (auto_on & load) ? load_code : preset[9:0];
 
+  // The feed-forward takes m one REF cycle late. The modulator registers its step on the
+  // rising edge after m moves and the pointer takes it on the next REF low, where the code
+  // would otherwise move too: the ring then slowed half a period before the pulse that
+  // carries the step, and lost the edge in the period before it (doc/notes/loop-ff-timing.md).
+  logic signed [16:0] m16_ff;
+
+  always_ff @(posedge ref_clk or negedge rst_i)
+    if (!rst_i) m16_ff <= '0;
+    else        m16_ff <= m16;
+
   tiavo_track u_track (
     .clk(ref_clk), .rst_n(rst_i), .track(track_e), .ff(ff_e), .boost(auto_on),
     .bb_early(bb_early), .pulse_p(pulse_p), .pulse_on(pulse_on), .p_det(p_det), .thr(thr),
     .load(track_load), .load_code(track_load_code),
-    .m16(m16), .kff(auto_on ? kff_live : kff), .track_code(track_code), .dac(dac_track),
+    .m16(m16_ff), .kff(auto_on ? kff_live : kff), .track_code(track_code), .dac(dac_track),
     .step_up(step_up), .step_down(step_down));
 
   always_ff @(posedge ref_clk or negedge rst_i)

@@ -12,8 +12,9 @@
 // meanwhile. bias_fast falls on entry to ACQ. A DAC step with the filter in use would kick
 // the filtered bias for as long as the filter takes to settle (R37).
 // A loss in spread restores the code saved at m = 0 and the profile's halt drops the
-// feed-forward term to zero, both in one DAC step. The bypass is raised with the load and
-// held for three cycles, so it falls only once the DAC carries the restored code.
+// feed-forward term to zero, the term one cycle after the code as the feed-forward follows
+// the modulator. The bypass is raised with the load and held for four cycles, so it falls
+// only once the DAC carries the restored code without the term.
 // A REF outage from the watchdog counts in LOSS and sets ref_lost_flag from ACQ to STOP. It
 // is a loss in LOCKED and STOP, and in ACQ and TRACK acquisition starts again. Outages are
 // ignored in BIAS and CAL. There the ring starts, stops or runs on a search code, and DIV8
@@ -68,7 +69,8 @@ module tiavo_seq (
   logic [11:0] hold;
   logic [4:0]  track_wins;
   logic        in_lock, in_loop, lost, fail_attempt;
-  logic [1:0]  handover, restore;
+  logic [1:0]  handover;
+  logic [2:0]  restore;
 
   assign in_lock      = (state == S_LOCKED) || (state == S_STOP);
   assign in_loop      = in_lock || (state == S_ACQ) || (state == S_TRACK);
@@ -92,7 +94,7 @@ module tiavo_seq (
       prof_halt  <= 1'b0;
       acq_drop   <= 1'b0;
       prof_was   <= prof_active;
-      if (restore != 2'd0) restore <= restore + 2'd1;
+      if (restore != 3'd0) restore <= (restore == 3'd4) ? 3'd0 : restore + 3'd1;
 
       if (!auto_on) begin
         state <= S_IDLE; cal_abort <= 1'b1; prof_halt <= 1'b1; handover <= '0; restore <= '0;
@@ -108,7 +110,7 @@ module tiavo_seq (
         loss_inc  <= lost;
         prof_halt <= 1'b1;
         if (lost && prof_active) begin
-          load <= 1'b1; load_src <= 2'd2; restore <= 2'd1;
+          load <= 1'b1; load_src <= 2'd2; restore <= 3'd1;
         end
         lost_once <= 1'b1;
         hold      <= '0;
@@ -196,7 +198,7 @@ module tiavo_seq (
   // outputs
   assign ring_en   = !(state == S_BIAS && restart && timer < 16'd16);
   assign cal_hold  = (state == S_CAL);
-  assign bias_fast = (state == S_BIAS) || (state == S_CAL) || (restore != 2'd0);
+  assign bias_fast = (state == S_BIAS) || (state == S_CAL) || (restore != 3'd0);
   assign inj       = (state == S_ACQ) || (state == S_TRACK) || in_lock;
   assign acq       = inj && !acq_drop;
   assign track     = (state == S_TRACK) || in_lock;

@@ -303,7 +303,7 @@ module tiavo_ctrl_smoke_tb;
     // ---------------- feed-forward: dac = track_code + round(m * K_ff)
     wr(1, 16'h0400 | 16'd500);
     wr(2, 16'(-1966)); wr(3, 16'h0050);             // K_ff = 5 codes per edge: -2.4 -> -2
-    wr(0, 16'(RUN | INJ | ACQ | FF | SPR)); cycles(2);
+    wr(0, 16'(RUN | INJ | ACQ | FF | SPR)); cycles(3);   // the term follows m by a cycle
     check(dac == 10'd498, $sformatf("feed-forward: dac = 500 + round(-0.48 * 5) = %0d", dac));
     wr(3, 16'h0068);                                // 6.5 codes per edge: -3.12 -> -3
     cycles(2);
