@@ -477,8 +477,9 @@ stands open on beta at ss.
        run C15), against 0.45; three attempts in ``doc/notes/ring-inject-drawn-ss.md``
        (the one that reaches 0.449 takes fmax at ss under 665 MHz), pending as
        ``ring_beta_ss``. The loop at ss, after the tune's fourth run (runs q1 to q3,
-       ``doc/notes/loop-tune-fourth-run.md``), holds its integer window but not the step
-       window, pending under ``lock_corners`` and ``ref_spur``.
+       ``doc/notes/loop-tune-fourth-run.md``), held its integer window but not the step
+       window; with the feed-forward a cycle late it locks at every corner (run f1,
+       ``doc/notes/loop-ff-timing.md``). The spur at ss stays pending as ``ref_spur``.
    * - R44
      - Magic's extraction holds one transistor a finger and simulates about fifteen times
        slower.

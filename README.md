@@ -118,7 +118,9 @@ the model bench by hand had read det_align 5.45 ps apart from CI at ss
 centre det_align on the drawn ring, which now meets 25 ps at tt, ss, ff, sf and fs
 (`doc/notes/refbuf-det-centre.md`). The refbuf_lead_unit fault is judged by `make
 det-check`, the det_align deck alone at typical against the row's 25 ps, in place of three
-model benches; `make test` took 2320 s in C18 with all four faults caught.
+model benches; `make test` took 2320 s in C18 with all four faults caught. After C18 the logic's feed-forward takes the profile one REF cycle
+late, so the code moves after the pulse that carries the pointer's step; by hand (run f1)
+the loop then locks at tt, ss and ff on the extracted ring (`doc/notes/loop-ff-timing.md`).
 
 The plots below are from CI run C18 on the extracted ring: the transistor loop's lock at
 each corner, the model's lock from reset at typical, the settled tuning map of every band at
@@ -189,6 +191,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | u1 | `benches/blocks/det_align.sp` at tt, ss and ff with C17's zeros and detector offsets, the lead trim units at l 1.20, 1.26 and 1.32 um in copies: det_align 6.28, 25.37, 20.58 / 8.06, 22.72, 21.86 / 9.83, 20.04, 23.15 ps; 1.26 kept (`doc/notes/refbuf-det-centre.md`) | extracted |
 | u2 | `benches/model.py --params-only` at sf_n40C_1v89 and fs_125C_1v71 with the kept lead units: det_align 1.87 and 21.86 ps, beta 0.539 and 0.439 (`doc/notes/refbuf-det-centre.md`) | extracted |
 | C18 | `bash .ci/run` in a fresh clone with an empty HOME, commit fa22db9 (the kit's ngspice init in hand runs, the centred lead units, the refbuf fault judged by `make det-check`): exit 0, `SIGNOFF OPEN` for tiavo, `SIGNOFF PASS` for tiavo_ring, 2320 s for `make test` (spec 2052 s, faults 139 s, 14040 s of CPU). det_align 8.06, 22.72 and 21.86 ps; loop locked at tt and ff, not at ss (spur -26.31 dBc), loop_run_s 1955, 1698 and 1812 s; all four faults caught (`doc/notes/ci-runtime.md`) | extracted, model |
+| f1 | `benches/loop.py --tag f1` at tt, ss and ff with the feed-forward a cycle late: locked = 1 at every corner (transistors and model), step_epc_dev 0.56, 0.66 and 0.47, spur -33.59, -26.32 and -35.02 dBc, step_err_pct 126.2, 117.7 and 31.7 %, loop_run_s 989, 807 and 843 s (`doc/notes/loop-ff-timing.md`) | extracted, model |
 
 ## 3. Commands
 
