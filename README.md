@@ -47,7 +47,7 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | drift-tracking bandwidth | ≤ 5 MHz | 0.18 | 0.26 | 0.19 | C18 | model of the extracted ring |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C13 | model and logic |
 | unknown outputs after reset | 0 | 0 | | | C13 | Icarus |
-| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 0 | 1 | C18 | extracted (not met at ss) |
+| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | f1 (0 at ss in C18, before the feed-forward's timing mend) | extracted |
 | loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C18 | model of the extracted ring |
 | loop: first pulse from the lock point, its correction | right sign | +0.061, -0.058 edge | +0.246, -0.228 edge | +0.012, -0.016 edge | C18 | extracted |
 | loop: reference spur, integer mode | ≤ -30 dBc | -33.59 | -26.31 | -34.97 | C18 | extracted (not met at ss) |
