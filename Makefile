@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
 .PHONY: all setup run model cosim icarus reset-test logic loop supply-step bias-step test \
-        measure-tests signoff pending crossings layout det-check clean
+        measure-tests signoff pending crossings layout det-check flow clean
 
 all: cosim model
 
@@ -65,6 +65,11 @@ bias-step: layout
 # (about a minute); the own test that judges the refbuf_lead_unit fault
 det-check:
 	python3 benches/det_check.py --corner tt_025C_1v80
+
+# tiavo_ctrl through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners,
+# with its power at typical on the logic bench's lock and spread cases (two cores)
+flow:
+	bash flow/run.sh
 
 measure-tests:
 	python3 -m pytest -q tests
