@@ -1,10 +1,10 @@
 # ============================================================================
-# figures.py : the flow's figures, read from its reports
+# figures.py: the flow's figures, read from its reports
 # ============================================================================
-"""Reads the figures of the logic's flow from its route log, timing and power reports.
+"""The flow's figures from its route log, timing report and power report.
 
-Every figure must be found: a missing file or a report that does not parse raises
-FigureError, and the command line exits 1 without printing a figure.
+A missing file or a report that does not parse raises FigureError, and the command line then
+exits 1 without printing any figure.
 """
 import argparse
 import re
@@ -18,7 +18,8 @@ FIGURE_ORDER = ["route_violations", "antenna_violations",
 DRT_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.?\s*$")
 CORNER = re.compile(r"^corner (\S+)\s*$")
-GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group \S+\s*$")
+GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group \S.*$")
+PATH_START = re.compile(r"^Startpoint: ")
 ENDPOINT = re.compile(r"^\S.*\s(-?\d+\.\d+)\s+\((MET|VIOLATED)\)\s*$")
 POWER_TOTAL = re.compile(r"^Total(\s+[-+0-9.eE]+){4}\s+[0-9.]+%\s*$")
 
@@ -55,8 +56,8 @@ def worst_slacks(text):
     """Worst setup and hold slack of each corner, over every path group.
 
     The report holds one 'corner NAME' line per corner, each followed by OpenSTA's
-    report_checks -format end tables for max and min delay. Recovery and removal count
-    with setup and hold.
+    report_checks -format end tables for max and min delay, and then full paths, which are
+    not read. Recovery and removal count with setup and hold.
     """
     slacks = {}
     corner = check = None
@@ -70,6 +71,8 @@ def worst_slacks(text):
             if corner is None:
                 raise FigureError("a path group before any corner line")
             check = m.group(2)
+        elif PATH_START.match(line):
+            check = None
         elif check and (m := ENDPOINT.match(line)):
             slack = float(m.group(1))
             if (slack < 0) != (m.group(2) == "VIOLATED"):

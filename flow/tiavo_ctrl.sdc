@@ -18,7 +18,8 @@ set_clock_uncertainty -setup 0.20 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 
 # DIV8 comes from the ring and REF from outside, so no phase relation holds between them.
-# Every path from one to the other ends on a synchroniser below.
+# Every path from one to the other ends on a synchroniser below, but for the watchdog
+# flag's path to locked.
 set_clock_groups -asynchronous -group ref_clk -group div8_clk
 
 # ----------------------------------------------------------------------------
@@ -50,7 +51,7 @@ set_false_path -hold -from [get_ports rst_n]
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-# The PPI, detector, divider and register host sit beside the logic on REF, and the ring's
+# The PPI, the detector and the register host sit beside the logic on REF, and the ring's
 # controls go to blocks a short wire away.
 set inputs  [all_inputs -no_clocks]
 set outputs [all_outputs]
@@ -64,6 +65,7 @@ set_input_delay  -clock ref_clk -min $port_hold $inputs
 # The PPI samples the ring at the REF rising edge, and its result (under 0.8 ns after the
 # edge at every corner crossing) is decoded before REF falls.
 set_input_delay  -clock ref_clk -max $ppi_delay [get_ports {ppi[*]}]
+
 set_output_delay -clock ref_clk -max [expr {$ref_period * $port_share}] $outputs
 set_output_delay -clock ref_clk -min 0.0 $outputs
 
