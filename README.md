@@ -47,7 +47,7 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | drift-tracking bandwidth | ≤ 5 MHz | 0.18 | 0.26 | 0.19 | C18 | model of the extracted ring |
 | logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C13 | model and logic |
 | unknown outputs after reset | 0 | 0 | | | C13 | Icarus |
-| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | f1 (0 at ss in C18, before the feed-forward's timing mend) | extracted |
+| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C19 and f1 (0 at ss in C18, before the feed-forward's timing mend) | extracted |
 | loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C18 | model of the extracted ring |
 | loop: first pulse from the lock point, its correction | right sign | +0.061, -0.058 edge | +0.246, -0.228 edge | +0.012, -0.016 edge | C18 | extracted |
 | loop: reference spur, integer mode | ≤ -30 dBc | -33.59 | -26.31 | -34.97 | C18 | extracted (not met at ss) |
@@ -192,6 +192,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | u2 | `benches/model.py --params-only` at sf_n40C_1v89 and fs_125C_1v71 with the kept lead units: det_align 1.87 and 21.86 ps, beta 0.539 and 0.439 (`doc/notes/refbuf-det-centre.md`) | extracted |
 | C18 | `bash .ci/run` in a fresh clone with an empty HOME, commit fa22db9 (the kit's ngspice init in hand runs, the centred lead units, the refbuf fault judged by `make det-check`): exit 0, `SIGNOFF OPEN` for tiavo, `SIGNOFF PASS` for tiavo_ring, 2320 s for `make test` (spec 2052 s, faults 139 s, 14040 s of CPU). det_align 8.06, 22.72 and 21.86 ps; loop locked at tt and ff, not at ss (spur -26.31 dBc), loop_run_s 1955, 1698 and 1812 s; all four faults caught (`doc/notes/ci-runtime.md`) | extracted, model |
 | f1 | `benches/loop.py --tag f1` at tt, ss and ff with the feed-forward a cycle late: locked = 1 at every corner (transistors and model), step_epc_dev 0.56, 0.66 and 0.47, spur -33.59, -26.32 and -35.02 dBc, step_err_pct 126.2, 117.7 and 31.7 %, loop_run_s 989, 807 and 843 s (`doc/notes/loop-ff-timing.md`) | extracted, model |
+| C19 | `bash .ci/run` in a fresh clone with an empty HOME, commit dbec56d (run f1's logic): exit 0, `SIGNOFF OPEN` for tiavo (19 of 30 spec items), `SIGNOFF PASS` for tiavo_ring, 2529 s for `make test` (spec 2280 s, faults 134 s, 13311 s of CPU; the flow's first runs on two cores beside it). The loop locked at tt, ss and ff (transistors and model), loop_run_s 2065, 1943 and 2159 s; spur -26.32 dBc at ss; all four faults caught | extracted, model |
 
 ## 3. Commands
 

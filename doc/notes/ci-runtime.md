@@ -294,3 +294,7 @@ loop_cpu_s 2216, 1940 and 2228 s at tt, ss and ff. At tt two of the tune's decks
 confirmed by a run) and ran again without it, as in C17, which cost about 600 s of that
 corner's path; not mended. On a machine with two cores the 14040 s of CPU would take about
 7000 s, under CI's 120 minutes with little room.
+
+CI run C19 (commit dbec56d, the feed-forward a cycle late) exited 0 after 2529 s for `make
+test` (spec 2280 s, faults 134 s, 13311 s of CPU), with the logic's flow running on two cores
+beside it by hand; loop_run_s 2065, 1943 and 2159 s.

@@ -47,3 +47,5 @@ The model's agreement with the transistors on the mean step does not improve: it
 after the first pointer move still differs by 0.9 to 1.1 edges at tt and ss (the
 transistors' ring loses more than the model's in the second and third cycles), which stays
 pending as the agreement row. loop_run_s 989, 807 and 843 s by hand, three runs side by side.
+
+CI run C19 (commit dbec56d) read the same: locked at tt, ss and ff, spur -26.32 dBc at ss.
