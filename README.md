@@ -296,18 +296,20 @@ supply-step run (`make supply-step`), the logic (`rtl/`:
 registers, sequencer, SAR, Gray counter, lock detector, REF-loss watchdog, profile with its
 stop sequence, MASH 1-1, pointer, tracking with feed-forward and LMS), its smoke and reset benches in Icarus, the
 real-number model (`model/`) with the self-checking logic bench (`tb/tiavo_logic_tb.sv`), the
-random-jitter budget (`model/rj_budget.py`), three planted faults (`tests/faults/`) and the
-corner-crossing run (`benches/crossings.sh`).
+random-jitter budget (`model/rj_budget.py`), the ring's layout (`layout/tiavo_ring.tcl`) with
+its configuration of kind analog, four planted faults (`tests/faults/`, one judged by
+`make det-check`), the logic's OpenROAD flow (`flow/run.sh`, `make flow`), the datasheet
+(`doc/datasheet.md`) and the corner-crossing run (`benches/crossings.sh`).
 
-Not built yet, each in `signoff/pending`: the logic's OpenROAD flow, the ring's layout with
-its configuration of kind analog and its fault, and the datasheet. Not met after three
-recorded attempts each, with their figures and reasons there: the model's agreement with the
-transistors on the mean step at ss and ff, the integer-mode random jitter, and the ring's
-supply sensitivity with the logic bench's supply-step case.
+Not met, each in `signoff/pending` with its figures and reasons: the logic's setup slack at
+the slow corner (first pass of the flow), the reference spur at ss, the model's agreement
+with the transistors on the mean step, the integer-mode random jitter, and the ring's supply
+sensitivity with the logic bench's supply-step case. The last three have three recorded
+attempts each; the integer-mode jitter's vbn filter (attempt 3) is not adopted yet.
 The misses found at the corner crossings are listed there too.
 
 Design failures met on the way, with cause and fix, are in `doc/notes/`. The design review's
-faults R1 to R29 and cases C1 to C3, with the test or run that covers each, are in
+faults R1 to R51 and cases C1 to C3, with the test or run that covers each, are in
 `doc/design_review.rst`.
 
 ## 6. Repository

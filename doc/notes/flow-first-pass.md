@@ -91,7 +91,7 @@ The figures below are from `signoff sim signoff/tiavo.toml flow --corner tt_025C
 2026-12-24, commit ba6dba1 (the same figures at fdcf852 on 2026-12-23). The script took
 793 s of wall time and 1392 s of CPU on two cores: 7 minutes 38 seconds in detailed routing,
 of which about two minutes are the second pass for the antenna diodes, 2 minutes 5 seconds
-in global routing, and 40 s for the bench, the two timing sessions and the power report.
+in global routing, and about 35 s for the rest. A fresh build of the bench adds about 40 s.
 
 | figure               | value     |
 |----------------------|-----------|
