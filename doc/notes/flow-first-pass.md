@@ -51,7 +51,7 @@ fifth of the period (4 ns), against its clock-to-output of 0.79 ns at most at th
 crossings.
 
 **Fix.** ADDER_MAP_FILE is left empty, so ABC maps the adders with the rest of the logic
-(the unplaced path went from 35 to 17.8 ns), and the PPI's input delay is 1.0 ns. The slack
+(the arrival at ppi_hit on the unplaced netlist went from 35.9 to 17.8 ns), and the PPI's input delay is 1.0 ns. The slack
 at slow is still negative, see section 3.
 
 ### 2.2 Detailed routing took more than thirteen minutes
@@ -103,14 +103,14 @@ in global routing, and about 35 s for the rest. A fresh build of the bench adds 
 | hold_slack_fast_ns   | 0.146     |
 | power_mw             | 4.359     |
 
-The setup slack at slow misses on 38 endpoints (TNS -94.4 ns). Each failing path runs
-between the two edges of REF, in 10 ns:
+The setup slack at slow misses on 38 endpoints (TNS -94.4 ns). The failing paths are listed
+below, and each runs between the two edges of REF, in half a period (10 ns).
 
-| path                                                        | worst slack at slow |
-|-------------------------------------------------------------|---------------------|
-| dec_q (REF low) to u_cal.best and u_cal.code (REF high)     | -3.16 ns            |
-| ppi inputs through the decode to u_ptr.sel, u_ptr.p, ppi_hit and dec_q (REF low) | -2.84 ns |
-| u_ptr.pulse_p (REF low) through the LMS trim to kff_live (REF high) | -0.78 ns    |
+| path                                                                  | worst slack at slow |
+|-----------------------------------------------------------------------|---------------------|
+| dec_q (REF low) to u_cal.best and u_cal.code (REF high)               | -3.16 ns            |
+| ppi inputs through the decode to u_ptr.sel, u_ptr.p, ppi_hit, dec_q   | -2.84 ns            |
+| u_ptr.pulse_p (REF low) through the LMS trim to kff_live (REF high)   | -0.78 ns            |
 
 These are not cleared by the flow's repair and need a change of the logic.
 
