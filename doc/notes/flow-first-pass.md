@@ -51,8 +51,8 @@ fifth of the period (4 ns), against its clock-to-output of 0.79 ns at most at th
 crossings.
 
 **Fix.** ADDER_MAP_FILE is left empty, so ABC maps the adders with the rest of the logic
-(the arrival at ppi_hit on the unplaced netlist went from 35.9 to 17.8 ns), and the PPI's input delay is 1.0 ns. The slack
-at slow is still negative, see section 3.
+(the arrival at ppi_hit on the unplaced netlist went from 35.9 to 17.8 ns), and the PPI's
+input delay is 1.0 ns. The slack at slow is still negative, see section 3.
 
 ### 2.2 Detailed routing took more than thirteen minutes
 
