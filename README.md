@@ -58,7 +58,7 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff, the 59-cycle run); 17.0 at tt in C12 | model and schematic |
 | loop bench CPU time | ≤ 25 min (plan), 30 at most | 36.9 | 32.3 | 37.1 | C18, the machine shared by six benches (20.5, 19.1, 21.6 in C14 on the schematic ring) | extracted, model (not met) |
 | loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C18 | extracted |
-| `make test` in a fresh clone, 8 cores | ≤ 45 min | 38.7 min (spec 2052 s, faults 139 s, 14040 s of CPU) | | | C18 (76.1 min in C16, 30.5 in C14) | |
+| `make test` in a fresh clone, 8 cores | ≤ 45 min | 37.4 min (spec 2018 s, faults 124 s, 14367 s of CPU, the flow included) | | | C20 (38.7 in C18, 76.1 in C16) | |
 
 The loop bench runs the specification's two-run form: a transistor run of the whole core
 with the logic in d_cosim, started in lock, and beside it the model on the same register
@@ -193,6 +193,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | C18 | `bash .ci/run` in a fresh clone with an empty HOME, commit fa22db9 (the kit's ngspice init in hand runs, the centred lead units, the refbuf fault judged by `make det-check`): exit 0, `SIGNOFF OPEN` for tiavo, `SIGNOFF PASS` for tiavo_ring, 2320 s for `make test` (spec 2052 s, faults 139 s, 14040 s of CPU). det_align 8.06, 22.72 and 21.86 ps; loop locked at tt and ff, not at ss (spur -26.31 dBc), loop_run_s 1955, 1698 and 1812 s; all four faults caught (`doc/notes/ci-runtime.md`) | extracted, model |
 | f1 | `benches/loop.py --tag f1` at tt, ss and ff with the feed-forward a cycle late: locked = 1 at every corner (transistors and model), step_epc_dev 0.56, 0.66 and 0.47, spur -33.59, -26.32 and -35.02 dBc, step_err_pct 126.2, 117.7 and 31.7 %, loop_run_s 989, 807 and 843 s (`doc/notes/loop-ff-timing.md`) | extracted, model |
 | C19 | `bash .ci/run` in a fresh clone with an empty HOME, commit dbec56d (run f1's logic): exit 0, `SIGNOFF OPEN` for tiavo (19 of 30 spec items), `SIGNOFF PASS` for tiavo_ring, 2529 s for `make test` (spec 2280 s, faults 134 s, 13311 s of CPU; the flow's first runs on two cores beside it). The loop locked at tt, ss and ff (transistors and model), loop_run_s 2065, 1943 and 2159 s; spur -26.32 dBc at ss; all four faults caught | extracted, model |
+| C20 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3d007c2 (the logic's flow bench in the sign-off): exit 0, `SIGNOFF OPEN` for tiavo (25 of 30 spec items, goals passed: power_total_mw 7.74 mW), `SIGNOFF PASS` for tiavo_ring, 2245 s for `make test` (spec 2018 s, faults 124 s, 14367 s of CPU). Flow: 0 route and antenna violations, setup slack -3.155 ns at slow and 4.178 ns at fast, hold 0.378 and 0.146 ns, logic 4.359 mW; loop locked at tt, ss and ff, loop_run_s 1812, 1731 and 1924 s; all four faults caught | extracted, model, flow |
 
 ## 3. Commands
 

@@ -298,3 +298,7 @@ corner's path; not mended. On a machine with two cores the 14040 s of CPU would 
 CI run C19 (commit dbec56d, the feed-forward a cycle late) exited 0 after 2529 s for `make
 test` (spec 2280 s, faults 134 s, 13311 s of CPU), with the logic's flow running on two cores
 beside it by hand; loop_run_s 2065, 1943 and 2159 s.
+
+CI run C20 (commit 3d007c2, the flow bench added) exited 0 after 2245 s for `make test` (spec
+2018 s, faults 124 s, 14367 s of CPU); the flow ran beside the loop benches inside the spec
+check. On two cores the summed CPU would take about 7200 s, at CI's 120 minutes.
