@@ -61,7 +61,7 @@ module tiavo_ctrl (
   logic [14:0] status;
 
   // status fields
-  logic [2:0]  p, pulse_p, load_p, dec, dec_q, ppi_gap, state;
+  logic [2:0]  p, pulse_p, load_p, dec, ppi_gap, state;
   logic signed [2:0] i, i_mash, i_walk;
   logic        acquired, acquiring, pulse_on, load_now, walking;
   logic [9:0]  track_code;
@@ -105,7 +105,7 @@ module tiavo_ctrl (
 
   tiavo_cal u_cal (
     .clk(ref_clk), .rst_n(rst_i), .start(cal_start), .abort(cal_abort), .n16(n16),
-    .count(count), .ppi_edge(dec_q), .done(cal_done), .fail(cal_failed),
+    .count(count), .ppi_edge(dec), .done(cal_done), .fail(cal_failed),
     .dead(cal_dead), .ppi_req(cal_ppi), .band(cal_band), .code(cal_code), .best(cal_best),
     .kmeas(kmeas));
 
@@ -211,15 +211,19 @@ module tiavo_ctrl (
     .load_now(load_now), .load_p(load_p), .p(p), .sel(sel), .acquired(acquired),
     .pulse_p(pulse_p), .pulse_on(pulse_on));
 
-  // PPI result of the last rising edge, and its check against the pointer
-  assign ppi_gap = dec - (p - ppi_off);
+  // PPI result of the rising edge before last, checked against the pointer of its pulse
+  logic [2:0] sample_p;
+  logic       sample_on;
 
-  always_ff @(negedge ref_clk or negedge rst_i)
+  assign ppi_gap = dec - (sample_p - ppi_off);
+
+  always_ff @(posedge ref_clk or negedge rst_i)
     if (!rst_i) begin
-      dec_q <= '0; ppi_check <= 1'b0; ppi_hit <= 1'b0;
+      sample_p <= '0; sample_on <= 1'b0; ppi_check <= 1'b0; ppi_hit <= 1'b0;
     end else begin
-      dec_q     <= dec;
-      ppi_check <= auto_on & lock_en & acquired & (sel != 8'd0);
+      sample_p  <= pulse_p;
+      sample_on <= pulse_on;
+      ppi_check <= auto_on & lock_en & acquired & sample_on;
       ppi_hit   <= (ppi_gap <= 3'd2) || (ppi_gap >= 3'd6);
     end
 
@@ -230,6 +234,7 @@ module tiavo_ctrl (
   logic [15:0] kff_live;
   logic [2:0]  band_hand, band_auto;
   logic        step_up, step_down;
+  logic        lms_step, lms_up;
 
   assign load_code = (load_src == 2'd0) ? cal_best :
                      (load_src == 2'd1) ? preset[9:0] : saved_code;
@@ -260,6 +265,17 @@ module tiavo_ctrl (
     .m16(m16_ff), .kff(auto_on ? kff_live : kff), .track_code(track_code), .dac(dac_track),
     .step_up(step_up), .step_down(step_down));
 
+  // The trim takes each tracking step a cycle late: the step comes from the detector's
+  // decision retimed on REF low, and the 16-bit count does not fit in the half period after it.
+  always_ff @(posedge ref_clk or negedge rst_i)
+    if (!rst_i) begin
+      lms_step <= 1'b0; lms_up <= 1'b0;
+    end else begin
+      lms_step <= auto_on && lms_on && prof_active && !load && (step_up || step_down);
+      // the tracking moving with the ramp means too little feed-forward
+      lms_up   <= (step_down == prof_desc);
+    end
+
   always_ff @(posedge ref_clk or negedge rst_i)
     if (!rst_i) begin
       saved_code <= 10'd512; kff_live <= '0; band_auto <= 3'd2; band_hand <= 3'd2;
@@ -271,9 +287,8 @@ module tiavo_ctrl (
         kff_live <= kmeas; band_auto <= cal_band;
       end else if (load && load_src == 2'd1) begin
         kff_live <= kff; band_auto <= preset[12:10];
-      end else if (auto_on && lms_on && prof_active && (step_up || step_down)) begin
-        // the tracking moving with the ramp means too little feed-forward
-        if (step_down == prof_desc) begin
+      end else if (lms_step) begin
+        if (lms_up) begin
           if (kff_live != 16'hffff) kff_live <= kff_live + 16'd1;
         end else begin
           if (kff_live != 16'h0000) kff_live <= kff_live - 16'd1;
