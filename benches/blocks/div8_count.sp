@@ -6,7 +6,8 @@ div8_count -- tiavo_div8: division ratio at 300, 600, 950 and 1200 MHz, clk-to-o
 * Printed (names = numbers; a figure whose .meas failed is not printed):
 *   div8_ratio_F     output period (mean of two) / input period (mean of 16), both measured
 *   div8_tco_ps_F    falling clk crossing 0.9 V to out crossing vdd/2 (rising), clk-to-out
-*   div8_ratio_startK   600 MHz copies started with every internal node at 0 (K=1), vdd (2), vdd/2 (3)
+*   div8_ratio_startK   600 MHz copies started with every internal node at 0 (K=1), vdd (2), vdd/2
+*                    (3), over the output's fourth to sixth rise
 *   div8_power_uw_600   mean supply power of the 600 MHz divider (buf_1 not included)
 *   div8_cin_ff      charge drawn through the 5 kohm per input cycle / (2 x swing), 600 MHz
 * Raw .meas results go to meas.log in the run folder; each is preset to -1 and checked.
@@ -80,12 +81,14 @@ foreach f 300 600 950 1200
     echo div8 at $f MHz: output edges missing, no figure
   end
 end
-* start-state copies (1: all internal nodes low, 2: all high, 3: all at vdd/2)
+* start-state copies (1: all internal nodes low, 2: all high, 3: all at vdd/2), read from the
+* fourth to the sixth rise: resolving a forced state can put out short pulses that cross vdd/2
+* in the first two output periods (ff at 125 C)
 foreach s 1 2 3
   let to1 = -1
   let to2 = -1
-  meas tran to1 when v(o$s)=$&vh rise=2 >> meas.log
-  meas tran to2 when v(o$s)=$&vh rise=4 >> meas.log
+  meas tran to1 when v(o$s)=$&vh rise=4 >> meas.log
+  meas tran to2 when v(o$s)=$&vh rise=6 >> meas.log
   if to1 > 0 and to2 > 0
     let ratio = (to2 - to1)/2*600e6
     echo div8_ratio_start$s = $&ratio

@@ -1,4 +1,4 @@
-# div8: start figure 7.06 at ff_125C_1v71, counted over start-up pulses (crossing)
+# div8: start figure 7.06 at ff_125C_1v71, counted over start-up pulses (crossing, mended)
 
 **Failure.** In `make crossings`, benches/blocks/div8_count.sp printed div8_ratio_start2 =
 7.056 at ff_125C_1v71 (ff transistors, typical passives, 125 °C, 1.71 V). The copy started
@@ -16,6 +16,7 @@ averages holds the start.
 within the first clock cycles, as tiavo_div8.sp states, and the start only adds short
 output pulses, which at ff and 125 °C are fast enough to cross vdd/2.
 
-**Fix (not made).** The deck reads the start copies from a later pair of output edges (the
-fourth to the sixth rise, for example). That is a change to the deck's measurement and was
-left to the deck's owner.
+**Fix.** The deck reads the start copies from the output's fourth to sixth rise, after the
+forced state is resolved. `bash benches/crossings.sh --one benches/blocks/div8_count.sp
+CORNER` then printed div8_ratio_start1, 2 and 3 = 8 at ff_125C_1v71 and at tt_025C_1v80
+(schematic), with every other ratio at 8 within 0.00001.
