@@ -302,3 +302,13 @@ beside it by hand; loop_run_s 2065, 1943 and 2159 s.
 CI run C20 (commit 3d007c2, the flow bench added) exited 0 after 2245 s for `make test` (spec
 2018 s, faults 124 s, 14367 s of CPU); the flow ran beside the loop benches inside the spec
 check. On two cores the summed CPU would take about 7200 s, at CI's 120 minutes.
+
+## C21: the flow's time-out
+
+CI run C21 (commit 3129ae1, fresh clone, empty HOME) ran beside two hand loop benches and
+model benches of other work, with a load average near 20 on eight cores. The flow bench had
+not finished detailed routing after signoff's default 30 minutes, so its seven rows gave no
+value, the sign-off gave `SIGNOFF FAIL` and `make test` exited 2 after a spec check of
+2846 s. Every other row read as in C20, and the fault phase passed. The flow alone takes
+about 13.5 minutes on two cores, and a landing CI of C20's tree failed in the same way after
+2625 s. The flow bench now carries `minutes = 100`, as the loop bench does.
