@@ -310,5 +310,6 @@ model benches of other work, with a load average near 20 on eight cores. The flo
 not finished detailed routing after signoff's default 30 minutes, so its seven rows gave no
 value, the sign-off gave `SIGNOFF FAIL` and `make test` exited 2 after a spec check of
 2846 s. Every other row read as in C20, and the fault phase passed. The flow alone takes
-about 13.5 minutes on two cores, and a landing CI of C20's tree failed in the same way after
-2625 s. The flow bench now carries `minutes = 100`, as the loop bench does.
+about 13.5 minutes on two cores. The CI that took the tree after C20 also ended with the
+sign-off target's error, after 2625 s; the part of its output that was read does not name
+the failing check, and the flow's time-out is the one failure C21 shows that fits it. The flow bench now carries `minutes = 100`, as the loop bench does.
