@@ -350,8 +350,11 @@ tt column.
 ## 7. Area
 
 The ring is drawn and measures 109.07 × 554.07 µm, 60 432 µm² (signoff's
-`tiavo_ring.area_um2`, run A2, read again in C18). The logic's area comes from the OpenROAD
-flow, which has not finished a run yet, so it is not measured.
+`tiavo_ring.area_um2`, run A2, read again in C18). The logic (`tiavo_ctrl`) comes from the
+kit's stock OpenROAD flow on sky130hd (`make flow`, run r2, doc/notes/flow-setup-retime.md).
+Its die is 420.23 × 420.23 µm (176 593 µm²), set by the flow's 40 % starting utilisation,
+and its placed cells take 78 085 µm² (45 % of the core) after the clock tree and the
+flow's repairs. The die is not shrunk yet, so the cell area is the figure to plan with.
 
 The other blocks are not drawn, and their area below is an estimate. Each block's sum of
 W × L over its transistors (m counted) is multiplied by 15. The kit's own cells set that
@@ -378,8 +381,9 @@ counted at their kit size.
 | interface cells (36 buf_1, 2 buf_2, 1 inv_1) | | | | 150 | 150 |
 | total, not drawn | | | | 4 570 | 10 550 |
 
-The analog core is therefore about 65 000 µm², or 71 000 µm² at the ring's own factor,
-before the logic.
+The analog core is therefore about 65 000 µm², or 71 000 µm² at the ring's own factor.
+With the logic's placed cells the IP is about 143 000 µm², and about 242 000 µm² with the
+logic's die as the flow draws it.
 
 ## 8. Power
 
@@ -391,8 +395,17 @@ The analog core draws the mean supply power below in the locked transistor loop.
 | of it, the bias core's own current | | 0.249 mW | 0.242 mW | 0.263 mW | C18 | schematic |
 
 The bias figure is the core current of `tiavo_bias` in `bias_settle.sp` (138.5 µA at tt),
-which loads it with a replica of the ring's legs. The logic's power comes from the OpenROAD
-flow, which has not finished a run yet, so the total is not known.
+which loads it with a replica of the ring's legs.
+
+The logic's power is the OpenROAD flow's figure at typical (tt_025C_1v80) on the routed
+design with the switching activity of the logic bench's cold_start_typical and
+spread_on_off cases (`make flow`, run r2). The clock tree and the registers' internal power
+on each REF and DIV8 edge are most of it.
+
+| parameter | value | run | source |
+|---|---|---|---|
+| logic power, tt | 4.376 mW | r2 | routed flow, simulated activity |
+| total, analog (tt, C18) and logic | 7.75 mW | C18, r2 | goal `power_total_mw` |
 
 ## 9. Plots
 
@@ -451,5 +464,6 @@ The runs named in this datasheet are listed below.
 |---|---|
 | C18 | `bash .ci/run` in a fresh clone, commit fa22db9: `SIGNOFF OPEN` for tiavo and `SIGNOFF PASS` for tiavo_ring, every bench on the extracted ring |
 | A2 | `signoff run signoff/tiavo_ring.toml` on commit c81c34d: DRC, LVS, extraction and the drawn ring's rows, `SIGNOFF PASS` |
+| r2 | `make flow` on the logic of commit 034b2f2 (the half-period REF paths retimed): timing at ss_100C_1v60 and ff_n40C_1v95, power at typical |
 | u2 | `benches/model.py --params-only` at `sf_n40C_1v89` and `fs_125C_1v71` on the extracted ring |
 | C9 | `bash .ci/run` in a fresh clone, commit 549a507, the ring bench on the schematic |
