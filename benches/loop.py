@@ -61,6 +61,7 @@ import csv
 import json
 import math
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -228,6 +229,29 @@ def stale(path):
         os.remove(path)
 
 
+def ngspice_failures(txt):
+    """Lines of an ngspice log that void the run.
+
+    An "out of range for ^" error from a B source (the kit's poly resistors hold x^2 terms)
+    is dropped when gmin stepping completed: with KLU a Newton iterate of the operating point
+    can overflow it, and the point is then found by gmin stepping (the tune decks at
+    tt_025C_1v80 gave the same frequencies to the last digit with and without KLU). Any later
+    failure of the transient still shows as an abort or a time step too small."""
+    lines = txt.splitlines()
+    rescued = "gmin stepping completed" in txt.lower()
+    bad = []
+    for ln in lines:
+        low = ln.lower()
+        if low.startswith("error"):
+            if rescued and re.fullmatch(r"error: \S+, \S+ out of range for \^", low.strip()):
+                continue
+            bad.append(ln)
+        elif ("fatal" in low or "timestep too small" in low
+              or "simulation(s) aborted" in low):
+            bad.append(ln)
+    return bad
+
+
 def run_ngspice(d, deck_name, text, timeout_s=None):
     path = os.path.join(d, deck_name)
     with open(path, "w") as f:
@@ -242,12 +266,12 @@ def run_ngspice(d, deck_name, text, timeout_s=None):
     dt = time.time() - t0
     with open(logf) as lf:
         txt = lf.read()
-    bad = [ln for ln in txt.splitlines()
-           if ln.lower().startswith("error") or "fatal" in ln.lower()
-           or "timestep too small" in ln.lower() or "simulation(s) aborted" in ln.lower()]
+    bad = ngspice_failures(txt)
+    if rc == 0 and not bad and "out of range for ^" in txt:
+        log(f"{deck_name}: an operating-point iterate overflowed a model expression, and "
+            "gmin stepping found the point")
+    # any other failure under KLU: once more with the default solver
     if (rc != 0 or bad) and ".option klu" in text:
-        # KLU once stopped a tune pass at ss_125C_1v71 on an overflow inside a device model
-        # ("out of range for ^"); the deck is run once more with the default solver
         log(f"{deck_name}: ngspice failed with KLU ({bad[:1]}), run again without it")
         return dt + run_ngspice(d, deck_name, text.replace(".option klu\n", ""), timeout_s)
     if rc != 0 or bad:

@@ -307,3 +307,30 @@ def test_choose_code_third_reading_below_pair_fails(monkeypatch):
     with pytest.raises(loop.BenchError, match="does not rise with code from the pair"):
         loop.choose_code("d", "h", "n", 1.8)
     assert [t for t, _, _ in runs] == ["fine_a", "fine_b", "fine_c"]
+
+
+_OP_LOG = """Error: 6.90908e+221, 2 out of range for ^
+    in line b.xcore.xpg2.xr1.brbody
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+No. of Data Rows : 3953
+"""
+
+
+def test_ngspice_failures_rescued_operating_point():
+    assert loop.ngspice_failures(_OP_LOG) == []
+    assert loop.ngspice_failures("Note: Simulation executed\n") == []
+
+
+def test_ngspice_failures_kept():
+    # the same overflow without gmin stepping to rescue it voids the run
+    no_rescue = _OP_LOG.replace("Note: Dynamic gmin stepping completed\n", "")
+    assert loop.ngspice_failures(no_rescue) == ["Error: 6.90908e+221, 2 out of range for ^"]
+    # any other error, an abort or a time step too small voids it even after the rescue
+    for extra in ["Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small",
+                  "simulation(s) aborted", "Fatal error in model"]:
+        assert loop.ngspice_failures(_OP_LOG + extra + "\n") == [extra]
+    # an overflow of another operator is not the known one
+    other = _OP_LOG.replace("out of range for ^", "out of range for exp")
+    assert len(loop.ngspice_failures(other)) == 1
