@@ -225,3 +225,14 @@ The latched start at ff_025C_1v80_rchigh printed no figure because the ring, nea
 there, had not risen a fourth time after 20 ns when the 36 ns run ended. The same deck with a
 48 ns run read a first rise at 6.7 ns and latch_start_mhz 243.6, so the ring starts. The
 deck's latched run now lasts 48 ns.
+
+## 9. Three misses taken up again
+
+Three of the misses of section 8 were run again by deck, one crossing at a time, with
+`bash benches/crossings.sh --one DECK CORNER` (schematic).
+
+| deck | crossing | figures | verdict |
+|---|---|---|---|
+| div8_count.sp | ff_125C_1v71 | every ratio 8.000 within 0.00001, starts 8, 8, 8 | met: the start copies are read from the fourth to sixth rise (doc/notes/crossing-div8.md) |
+| bbpd_sign.sp with a 2 ps maximum step | ff_125C_1v71 | bbpd_monotonic 1, flips 6.5 and 6.5 ps (3.5 ps and 0 with the deck's 20 ps) | the miss is the deck's time step; the deck is not changed (doc/notes/crossing-bbpd.md) |
+| outbuf_duty.sp, four sizings | ss_n40C_1v71 | rail to rail 55.6 to 66.8 %, the base 61.8 % | not met: no sizing of the input stage holds every case (doc/notes/crossing-outbuf.md) |
