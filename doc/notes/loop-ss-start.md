@@ -29,8 +29,9 @@ check, on the integer window's edges per cycle (int_epc_dev 0.888 at cycle 17). 
 tracking took its first step, 640 to 639 on the REF low near 356 ns, and the ring lost 0.89
 edge in that period and gained 0.48 and 0.26 back in the next two. The same step from 658 to
 657 in C21 moved nothing. 640 to 639 is a carry across 128 codes (d7 off, d0 to d6 on), so
-a single fine step switches 255 units against each other, and on the drawn ring at ss the
-net current lands off by roughly 128 LSB for about 13 ns before it settles. The steered bits
+a single fine step switches 255 units against each other. 0.89 edge in one period is what
+128 LSB of error would give over about 13 ns (an estimate from the LSB of 0.0685 MHz, not a
+reading of the DAC's current). The steered bits
 of doc/notes/ring-dac-carry-kick.md hold the bias's slow share of such a step within about
 1.2 LSB, but bias_step.sp reads from 1 us on and does not see a transient this short.
 
