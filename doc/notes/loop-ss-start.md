@@ -31,13 +31,15 @@ edge in that period and gained 0.48 and 0.26 back in the next two. The same step
 657 in C21 moved nothing. 640 to 639 is a carry across 128 codes (d7 off, d0 to d6 on), so
 a single fine step switches 255 units against each other. 0.89 edge in one period is what
 128 LSB of error would give over about 13 ns (an estimate from the LSB of 0.0685 MHz, not a
-reading of the DAC's current). The steered bits
-of doc/notes/ring-dac-carry-kick.md hold the bias's slow share of such a step within about
-1.2 LSB, but bias_step.sp reads from 1 us on and does not see a transient this short.
+reading of the DAC's current). The loop bench's own kick deck
+saw the same carry. ring_kick.sp at the loop's code (carry_code 640, 648 to 624) read
+-3.58 MHz over the first 30 ns against -1.81 MHz for 24 codes at K (0.0754 MHz a code),
+-1.34 MHz at its end (gain_end 0.74), and lag_edges 0.92. The model takes the slow share
+of that step (carry -0.281 of K a code) but not the first 30 ns.
 
 **What follows.** The tune's tolerance stays at 24 LSB, so CI's loop at ss keeps its start
 at code 658, where no carry lies within the window's tracking steps, and its spur misses.
 That start does not hide the fault: the carry is a property of the ring's DAC, which the
 tracking will cross in lock wherever it lands. It stands in signoff/pending as
-`dac_carry_ss`, to be taken up with a deck that steps the DAC by one code across each carry
-on the extracted ring and reads the ring's phase over the next 50 ns.
+`dac_carry_ss`: the carry's first 30 ns must come down to the size of a code step, on the
+extracted ring at ss, before the tune's tolerance can be cut.
