@@ -10,7 +10,8 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
-.PHONY: all setup run model cosim icarus reset-test logic loop supply-step bias-step test \
+.PHONY: all setup run model cosim icarus reset-test logic loop supply-step bias-step \
+        bias-kick-long test \
         measure-tests signoff pending crossings layout det-check flow clean
 
 all: cosim model
@@ -60,6 +61,12 @@ supply-step: setup cosim layout
 bias-step: layout
 	@printf '%s\n' tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89 | \
 	  xargs -P 2 -I{} bash benches/blocks/run.sh benches/blocks/bias_step.sp {}
+
+# the model's two-state bias kick against one 40 us ring-and-bias run of the carry step at
+# typical (about three hours of CPU, outside CI), on the kick figures of the model bench's
+# last run at typical (build/model/tt_025C_1v80); the figures go to build/kick_long.out
+bias-kick-long: layout
+	@mkdir -p build; python3 benches/kick_long.py --corner tt_025C_1v80 | tee build/kick_long.out
 
 # the detector's alignment at typical, det_align.sp alone against the specification's limit
 # (about a minute); the own test that judges the refbuf_lead_unit fault

@@ -850,9 +850,10 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
     prc = model.prc_figures(fig, deck, min_points=PRC_POINTS)
     log(f"PRC at band {band} code {code}: zero {prc['prc_zero_edges']:.3f} edges, "
         f"beta {prc['beta']:.3f}, peak {prc['prc_peak_edges']:.3f} edge ({cpu_prc:.0f} s)")
-    log(f"bias share of a code step: dump {kick['dump_kick']:.3f}, carry "
-        f"{kick['carry_kick']:.3f} of K a code, {kick['kick_tau_ns']:.0f} ns ({cpu_kick:.0f} s, "
-        f"two decks)")
+    log(f"bias share of a code step: vbn dump {kick['dump_kick_n']:.3f}, carry "
+        f"{kick['carry_kick_n']:.3f} of K a code, {kick['kick_tau_n_ns']:.0f} ns; vbp dump "
+        f"{kick['dump_kick_p']:.3f}, carry {kick['carry_kick_p']:.3f}, "
+        f"{kick['kick_tau_p_ns']:.0f} ns ({cpu_kick:.0f} s, three decks)")
     cpu_prc += cpu_kick
     p = loop_model_params(tune, band, prc)
     p.update(kick)

@@ -234,13 +234,14 @@ KICK_CODES = 24                 # each step of the kick deck, downwards
 KICK_WINDOW_NS = 80             # the tail is read from the windows centred after this
 
 
-def kick_tail(fig, step, deck, flat_tau=None):
-    """(share at the step in MHz, time constant in ns, K in MHz a code) of one step of the
-    kick deck. With the filter settled the step is worth exactly its codes times the
-    fast = 1 K, so what the windows read beyond that decays to zero: a line through
-    log|df - dc K| against the window centres, from 80 ns on, past the ring's own few-ns step
-    response. A share that does not fall over the windows is taken as their mean with the
-    time constant flat_tau, when one is given."""
+def kick_shares(fig, step, deck, tau_n_ns, tau_p_ns):
+    """(vbn part, vbp part, both in MHz at the step, K in MHz a code) of one step of the kick
+    deck. With the filter settled the step is worth exactly its codes times the fast = 1 K,
+    so what the windows read beyond that is the two filtered nodes decaying, each with its
+    own time constant from the bias deck: a least-squares fit of
+    y = a_n exp(-t/tau_n) + a_p exp(-t/tau_p) to the windows from 80 ns on, past the ring's
+    own few-ns step response. The 21 us vbn part is nearly flat over the windows, the vbp
+    part falls by about half."""
     k_mhz, = need(fig, ["group_k_mhz" if step == "group_down" else "carry_k_mhz"], deck)
     pts = []
     for name, value in fig.items():
@@ -251,37 +252,45 @@ def kick_tail(fig, step, deck, flat_tau=None):
     if len(pts) < 4 or k_mhz <= 0:
         raise BenchError(f"{deck}: {len(pts)} windows of {step} after {KICK_WINDOW_NS} ns, "
                          f"K {k_mhz} MHz")
+    if not 0 < tau_p_ns < tau_n_ns:
+        raise BenchError(f"{deck}: time constants {tau_n_ns} ns (vbn) and {tau_p_ns} ns (vbp) "
+                         "are not in order")
     t = np.array([x for x, _ in pts])
     y = np.array([v for _, v in pts])
-    if np.any(y * y[0] <= 0):
-        raise BenchError(f"{deck}: {step}'s share changes sign within its windows")
-    slope, icpt = np.polyfit(t, np.log(np.abs(y)), 1)
-    if slope >= 0 and flat_tau:
-        log(f"{deck}: {step}'s share does not fall from {KICK_WINDOW_NS} ns on "
-            f"({y[0]:.4f} to {y[-1]:.4f} MHz): taken flat, with a time constant of "
-            f"{flat_tau:.0f} ns")
-        return float(np.mean(y)), flat_tau, k_mhz
-    if slope >= 0:
-        raise BenchError(f"{deck}: {step}'s share does not decay")
-    return math.copysign(math.exp(icpt), y[0]), -1.0 / slope, k_mhz
+    basis = np.column_stack([np.exp(-t / tau_n_ns), np.exp(-t / tau_p_ns)])
+    (a_n, a_p), *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return float(a_n), float(a_p), k_mhz
 
 
-def kick_figures(fig, deck, carry=None):
-    """The filtered bias's share of a code step, as fractions of K a code, from the kick
-    deck's two steps of -24 codes (m+32 -> m+8 inside a group, m+8 -> m-16 across the carry
-    m): the group step's figures from fig, the carry step's from carry, or from fig as well
-    when the deck ran both. The group step gives the dumped bits' share; the carry step adds
-    40 dumped codes and takes 64 codes off the high bits, which gives theirs. Both decay
-    through the same bias filter, so the model takes the mean of the two time constants.
-    The drawn ring's carry step at ss_125C_1v71 holds its share flat over the windows (0.13
-    to 0.14 MHz from 85 to 335 ns), so a carry share that does not fall takes the group
-    step's time constant."""
-    share_g, tau_g, k_g = kick_tail(fig, "group_down", deck)
-    share_c, tau_c, k_c = kick_tail(fig if carry is None else carry, "carry_down", deck,
-                                    flat_tau=tau_g)
-    dump = share_g / (KICK_CODES * k_g)
-    return {"dump_kick": dump, "carry_kick": -(share_c / k_c + 40.0 * dump) / 64.0,
-            "kick_tau_ns": 0.5 * (tau_g + tau_c)}
+def kick_figures(fig, deck, carry, taus):
+    """The filtered bias's share of a code step, as fractions of K a code for each of the
+    two RC states (vbn, vbp), from the kick deck's two steps of -24 codes (m+32 -> m+8 inside
+    a group, m+8 -> m-16 across the carry m): the group step's figures from fig, the carry
+    step's from carry, and the time constants from the bias deck (taus). The group step
+    gives the low bits' share; the carry step adds 40 codes of low bits and takes 64 codes
+    off the high bits, which gives theirs. The deck's steps are downwards, and the model takes
+    an upward step's share with the opposite sign."""
+    tau_n, tau_p = need(taus, ["kick_tau_n_ns", "kick_tau_p_ns"], BIAS_TAU_DECK)
+    g_n, g_p, k_g = kick_shares(fig, "group_down", deck, tau_n, tau_p)
+    c_n, c_p, k_c = kick_shares(carry, "carry_down", deck, tau_n, tau_p)
+    p = {"kick_tau_n_ns": tau_n, "kick_tau_p_ns": tau_p}
+    for node, share_g, share_c in (("n", g_n, c_n), ("p", g_p, c_p)):
+        dump = share_g / (KICK_CODES * k_g)
+        p[f"dump_kick_{node}"] = dump
+        p[f"carry_kick_{node}"] = -(share_c / k_c + 40.0 * dump) / 64.0
+    return p
+
+
+BIAS_TAU_DECK = "benches/blocks/bias_tau.sp"
+
+
+def bias_taus(run_dir, hdr, net, band, code):
+    """The filtered vbn's and vbp's time constants in ns from the bias deck with the legs'
+    replica at band and code; returns (figures, CPU seconds)."""
+    fig, cpu = run_deck(run_dir, BIAS_TAU_DECK, hdr, net,
+                        {"band": str(int(band)), "code": str(int(code))})
+    tau_n, tau_p = need(fig, ["tau_vbn_us", "tau_vbp_us"], BIAS_TAU_DECK)
+    return {"kick_tau_n_ns": 1e3 * tau_n, "kick_tau_p_ns": 1e3 * tau_p}, cpu
 
 
 # the kick deck's two steps, each a deck in its own folder
@@ -289,13 +298,25 @@ KICK_STEPS = [("ring_kick_group", {"kick_step": "0"}), ("ring_kick_carry", {"kic
 
 
 def run_kick(run_dir, hdr, net, params=None):
-    """The kick deck's two steps side by side, with params added to each; returns
-    (kick_figures, CPU seconds of both)."""
+    """The kick deck's two steps side by side, with params added to each, then the bias deck
+    at the same band and code; returns (kick_figures, CPU seconds of the three)."""
     with ThreadPoolExecutor(max_workers=len(KICK_STEPS)) as pool:
         jobs = [pool.submit(run_deck, run_dir, KICK_DECK, hdr, net, dict(params or {}, **step),
                             name) for name, step in KICK_STEPS]
         (group, cpu_g), (carry, cpu_c) = [job.result() for job in jobs]
-    return kick_figures(group, KICK_DECK, carry), cpu_g + cpu_c
+    taus, cpu_t = kick_taus(run_dir, hdr, net, group, params)
+    return kick_figures(group, KICK_DECK, carry, taus), cpu_g + cpu_c + cpu_t
+
+
+def kick_taus(run_dir, hdr, net, group, params=None):
+    """bias_taus at the kick deck's band and code: the caller's, or the 600 MHz code that
+    the deck found."""
+    params = params or {}
+    if int(params.get("code_in", -1)) >= 0:
+        band, code = int(params["band_in"]), int(params["code_in"])
+    else:
+        band, code = need(group, ["band600", "code600"], KICK_DECK)
+    return bias_taus(run_dir, hdr, net, band, code)
 
 
 # Decks that need no other deck's figures: the kick pair, then the others longest first. They
@@ -332,7 +353,8 @@ def measure_blocks(run_dir, hdr, net, corner, with_rj=True):
             rj, cpu["rj_budget"] = rj_budget(run_dir, hdr, net, corner, p)
         for name in kick:
             figs[name], cpu[name] = jobs[name].result()
-    p.update(kick_figures(figs["ring_kick_group"], KICK_DECK, figs["ring_kick_carry"]))
+    taus, cpu["bias_tau"] = kick_taus(run_dir, hdr, net, figs["ring_kick_group"])
+    p.update(kick_figures(figs["ring_kick_group"], KICK_DECK, figs["ring_kick_carry"], taus))
     return p, cpu, rj
 
 
@@ -437,8 +459,11 @@ def write_params(path, p, vdd, source):
     # without a resolved tail the model takes the fall at the down step's time constant
     if p.get("fast_tau_ns") is not None:
         lines.append(f"fast_tau_ns {p['fast_tau_ns']:.1f}")
-    dump, carry, tau = need(p, ["dump_kick", "carry_kick", "kick_tau_ns"], KICK_DECK)
-    lines += [f"dump_kick {dump:.4f}", f"carry_kick {carry:.4f}", f"kick_tau_ns {tau:.1f}"]
+    for node in ("n", "p"):
+        dump, carry, tau = need(p, [f"dump_kick_{node}", f"carry_kick_{node}",
+                                    f"kick_tau_{node}_ns"], KICK_DECK)
+        lines += [f"dump_kick_{node} {dump:.5f}", f"carry_kick_{node} {carry:.5f}",
+                  f"kick_tau_{node}_ns {tau:.1f}"]
     lines.append("end")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
@@ -712,6 +737,7 @@ def setup(corner, wipe=True):
 
 
 def main():
+    global DECK_WORKERS
     ap = argparse.ArgumentParser(description="Tiavo model bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80"))
     ap.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
@@ -721,12 +747,18 @@ def main():
     ap.add_argument("--reuse", action="store_true",
                     help="with --params-only: take each deck's log from an earlier run in the "
                          "same folder where there is one")
+    ap.add_argument("--workers", type=int, default=DECK_WORKERS,
+                    help="decks run side by side by hand (never under signoff)")
     ap.add_argument("--params", metavar="FILE",
                     help="bring-up: run the model on this parameter file, no decks (never "
                          "under signoff; rj_integer_ps and det_align_ps are then not printed)")
     ap.add_argument("--rj", type=float, default=RJ_STAND_IN_PS,
                     help="with --params: random jitter in ps rms added in the model")
     args = ap.parse_args()
+    if args.workers != DECK_WORKERS:
+        if os.environ.get("SIGNOFF_DIR") or args.workers < 1:
+            raise BenchError("--workers is for hand runs only, and at least 1")
+        DECK_WORKERS = args.workers
     if args.params:
         if os.environ.get("SIGNOFF_DIR") or args.params_only:
             raise BenchError("--params is for bring-up only, never under signoff")

@@ -46,7 +46,8 @@ module tiavo_ring_model (
   real tau_up_ns, tau_dn_ns, kick_up_edges, kick_dn_edges, kick1_up_edges, kick1_dn_edges;
   real kick_codes;
   real bias_tau_ns, fast_step_mhz, fast_tau_ns;
-  real dump_kick, carry_kick, kick_tau_ns;
+  real dump_kick_n, carry_kick_n, kick_tau_n_ns;   // filtered vbn
+  real dump_kick_p, carry_kick_p, kick_tau_p_ns;   // filtered vbp
   real t_pulse_ns, det_offset_edges, det_aperture_edges, det_latency_ns, det_pair;
   real ppi_lag_edges, ppi_aperture_edges, ppi_tcq_ns, div8_tco_ns;
   int  ring_dead, params_ok;
@@ -87,9 +88,12 @@ module tiavo_ring_model (
     det_pair = 2.0;
     fast_tau_ns = -1.0;
     // the kick deck's figures are required: a file without them stops the model
-    dump_kick = 0.0;
-    carry_kick = 0.0;
-    kick_tau_ns = -1.0;
+    dump_kick_n = 0.0;
+    carry_kick_n = 0.0;
+    kick_tau_n_ns = -1.0;
+    dump_kick_p = 0.0;
+    carry_kick_p = 0.0;
+    kick_tau_p_ns = -1.0;
     det_aperture_edges = 0.0;
     ppi_aperture_edges = 0.0;
     fd = $fopen(path, "r");
@@ -137,9 +141,16 @@ module tiavo_ring_model (
         else if (key == "bias_settle_us")  bias_tau_ns = v * 1e3 / $ln(2000.0);
         else if (key == "fast_step_mhz")   fast_step_mhz = v;
         else if (key == "fast_tau_ns")     fast_tau_ns = v;
-        else if (key == "dump_kick")       dump_kick = v;
-        else if (key == "carry_kick")      carry_kick = v;
-        else if (key == "kick_tau_ns")     kick_tau_ns = v;
+        else if (key == "dump_kick_n")     dump_kick_n = v;
+        else if (key == "carry_kick_n")    carry_kick_n = v;
+        else if (key == "kick_tau_n_ns")   kick_tau_n_ns = v;
+        else if (key == "dump_kick_p")     dump_kick_p = v;
+        else if (key == "carry_kick_p")    carry_kick_p = v;
+        else if (key == "kick_tau_p_ns")   kick_tau_p_ns = v;
+        // a file of the one-state fit (the 300 kHz vbn filter) fills the vbp state alone
+        else if (key == "dump_kick")       dump_kick_p = v;
+        else if (key == "carry_kick")      carry_kick_p = v;
+        else if (key == "kick_tau_ns")     begin kick_tau_p_ns = v; kick_tau_n_ns = v; end
         else if (key == "t_pulse_ps")      t_pulse_ns = v * 1e-3;
         else if (key == "det_offset_ps")   det_offset_edges = v * 1e-3 / T_EDGE_NS;
         else if (key == "det_aperture_ps") det_aperture_edges = v * 1e-3 / T_EDGE_NS;
@@ -161,7 +172,7 @@ module tiavo_ring_model (
     if (fast_tau_ns < 0.0) fast_tau_ns = tau_dn_ns;
     if (unknown != 0) params_ok = 0;
     if (tau_up_ns <= 0.0 || tau_dn_ns <= 0.0 || bias_tau_ns <= 0.0 || kick_codes < 2.0 ||
-        kick_tau_ns <= 0.0 ||
+        kick_tau_n_ns <= 0.0 || kick_tau_p_ns <= 0.0 ||
         vdd_nom <= 0.0 || t_pulse_ns <= 0.0 || t_det_ns[0] <= 0.0 || t_det_ns[3] <= 0.0)
       params_ok = 0;
 
@@ -246,7 +257,8 @@ module tiavo_ring_model (
   real    f_code_mhz;        // the code's frequency after the ring's step response
   real    t_bias_on, t_fast_off;
   real    tau_now;           // ns, time constant of the last code step
-  real    f_kick_mhz;        // the filtered bias's share of the code steps, decaying
+  real    f_kick_n_mhz;      // the filtered vbn's share of the code steps, decaying
+  real    f_kick_p_mhz;      // the same for vbp
   longint div8_count;
   int     dac_prev;
 
@@ -263,11 +275,12 @@ module tiavo_ring_model (
 
     target = f_table(int'(band), real'(dac));
     f_code_mhz = target + (f_code_mhz - target) * $exp(-dt / tau_now);
-    f_kick_mhz = f_kick_mhz * $exp(-dt / kick_tau_ns);
+    f_kick_n_mhz = f_kick_n_mhz * $exp(-dt / kick_tau_n_ns);
+    f_kick_p_mhz = f_kick_p_mhz * $exp(-dt / kick_tau_p_ns);
 
     bias = bias_en ? 1.0 - $exp(-(t - t_bias_on) / bias_tau_ns) : 0.0;
     fast = bias_fast ? 0.0 : fast_step_mhz * (1.0 - $exp(-(t - t_fast_off) / fast_tau_ns));
-    f_mhz = bias * (f_code_mhz + f_kick_mhz) + fast + dfdv_mhz_per_v * (vdd - vdd_nom) +
+    f_mhz = bias * (f_code_mhz + f_kick_n_mhz + f_kick_p_mhz) + fast + dfdv_mhz_per_v * (vdd - vdd_nom) +
             drift_mhz;
 
     if (!ring_en || !bias_en || ring_dead != 0 || f_mhz < 50.0) f_now = 0.0;
@@ -276,6 +289,13 @@ module tiavo_ring_model (
 
   // bias start and the filter's bypass
   always @(posedge bias_en) t_bias_on = $realtime;
+
+  // the bypass ties both filtered nodes to the core, which takes their kicks in ns
+  always @(posedge bias_fast) begin
+    update($realtime);
+    f_kick_n_mhz = 0.0;
+    f_kick_p_mhz = 0.0;
+  end
   always @(negedge bias_fast) begin
     update($realtime);
     t_fast_off = $realtime;
@@ -296,8 +316,9 @@ module tiavo_ring_model (
 
   // With the filter in use a code step also moves the filtered bias through the legs'
   // drains: a dumped bit's drain swings between the rail and the dump and opposes its own
-  // step, a high bit's leg collapses or recovers and adds to it. The share is a fraction of
-  // the step's own frequency change per code of each group, decaying with the filter.
+  // step, a high bit's leg collapses or recovers and adds to it. The bias is two RC states,
+  // vbn and vbp, each with its own time constant, and each takes a fraction of the step's
+  // own frequency change per code of each group.
   always @(dac or band or ring_en or bias_en or bias_fast) begin
     real f_set, k_mhz;
     int  d_low, d_high;
@@ -310,7 +331,10 @@ module tiavo_ring_model (
         k_mhz = (f_set - f_table(int'(band), real'(dac_prev))) / real'(int'(dac) - dac_prev);
         d_low = (int'(dac) % (1 << DUMP_BITS)) - (dac_prev % (1 << DUMP_BITS));
         d_high = ((int'(dac) >> DUMP_BITS) - (dac_prev >> DUMP_BITS)) << DUMP_BITS;
-        f_kick_mhz = f_kick_mhz + k_mhz * (carry_kick * real'(d_high) - dump_kick * real'(d_low));
+        f_kick_n_mhz = f_kick_n_mhz +
+                       k_mhz * (carry_kick_n * real'(d_high) - dump_kick_n * real'(d_low));
+        f_kick_p_mhz = f_kick_p_mhz +
+                       k_mhz * (carry_kick_p * real'(d_high) - dump_kick_p * real'(d_low));
       end
       if (int'(dac) > dac_prev) begin
         tau_now = tau_up_ns;
@@ -339,7 +363,8 @@ module tiavo_ring_model (
     t_last = $realtime;
     f_now = 0.0;
     f_code_mhz = 0.0;
-    f_kick_mhz = 0.0;
+    f_kick_n_mhz = 0.0;
+    f_kick_p_mhz = 0.0;
     t_bias_on = $realtime;
     t_fast_off = $realtime;
     div8_count = 0;

@@ -87,7 +87,8 @@ def test_parameter_file_names_its_source_first(tmp_path):
          "kick1_up_edges": 0.004, "kick1_dn_edges": -0.005, "bias_settle_us": 2.0,
          "fast_step_mhz": 0.11, "fast_tau_ns": 480.0, "lsb_mhz": 0.11, "bbpd_flip_ps": -2.5, "det_latency_ps": 150.0,
          "ppi_lag_edges": 1.5, "ppi_tcq_ps": 200.0, "div8_tco_ps": 150.0,
-         "dump_kick": 0.16, "carry_kick": 0.23, "kick_tau_ns": 850.0}
+         "dump_kick_n": 0.12, "carry_kick_n": 0.18, "kick_tau_n_ns": 23000.0,
+         "dump_kick_p": 0.04, "carry_kick_p": 0.05, "kick_tau_p_ns": 690.0}
     path = str(tmp_path / "p.txt")
     mb.write_params(path, p, 1.8, "written by a test")
     lines = open(path).read().splitlines()
@@ -97,8 +98,9 @@ def test_parameter_file_names_its_source_first(tmp_path):
     assert "edge_err_ps 1 0.600" in lines and "edge_err_ps 0 0.000" in lines
     assert "fast_step_mhz 0.11000" in lines and "fast_tau_ns 480.0" in lines
     assert "kick_dn_edges -0.03000" in lines and "kick_codes 24" in lines
-    assert "dump_kick 0.1600" in lines and "carry_kick 0.2300" in lines
-    assert "kick_tau_ns 850.0" in lines
+    assert "dump_kick_n 0.12000" in lines and "carry_kick_n 0.18000" in lines
+    assert "dump_kick_p 0.04000" in lines and "carry_kick_p 0.05000" in lines
+    assert "kick_tau_n_ns 23000.0" in lines and "kick_tau_p_ns 690.0" in lines
 
 
 def plain_params(**changes):
@@ -109,7 +111,9 @@ def plain_params(**changes):
          "kick1_up_edges": 0.004, "kick1_dn_edges": -0.005, "bias_settle_us": 2.0,
          "fast_step_mhz": -0.05, "fast_tau_ns": None, "lsb_mhz": 0.11, "bbpd_flip_ps": -2.5,
          "det_latency_ps": 150.0, "ppi_lag_edges": 1.5, "ppi_tcq_ps": 200.0,
-         "div8_tco_ps": 150.0, "dump_kick": 0.16, "carry_kick": 0.23, "kick_tau_ns": 850.0}
+         "div8_tco_ps": 150.0, "dump_kick_n": 0.12, "carry_kick_n": 0.18,
+         "kick_tau_n_ns": 23000.0, "dump_kick_p": 0.04, "carry_kick_p": 0.05,
+         "kick_tau_p_ns": 690.0}
     p.update(changes)
     return p
 
@@ -124,8 +128,8 @@ def test_an_unresolved_fall_leaves_its_time_constant_to_the_model(tmp_path):
 
 def test_a_parameter_set_without_the_kick_figures_is_refused(tmp_path):
     p = plain_params()
-    del p["kick_tau_ns"]
-    with pytest.raises(mb.BenchError, match="kick_tau_ns"):
+    del p["kick_tau_p_ns"]
+    with pytest.raises(mb.BenchError, match="kick_tau_p_ns"):
         mb.write_params(str(tmp_path / "p.txt"), p, 1.8, "written by a test")
 
 
@@ -205,66 +209,67 @@ def test_a_missing_ring_figure_stops_the_bench(name):
 # ---------------------------------------------------------------------------
 # Kick deck: the filtered bias's share of a code step
 # ---------------------------------------------------------------------------
-def kick_deck(k=0.12, share_g=0.4, tau_g=900.0, share_c=-2.5, tau_c=800.0):
-    fig = {"group_k_mhz": k, "carry_k_mhz": k,
+TAUS = {"kick_tau_n_ns": 23000.0, "kick_tau_p_ns": 690.0}
+
+
+def kick_deck(k=0.12, group=(0.3, 0.1), carry=(-2.0, -0.5), k_carry=None):
+    """Windows of the two steps: -24 K plus a vbn and a vbp part, each decaying with TAUS."""
+    k_carry = k if k_carry is None else k_carry
+    fig = {"group_k_mhz": k, "carry_k_mhz": k_carry,
            "group_down_df_30ns_mhz": 5.0, "carry_down_df_30ns_mhz": -50.0}
     for t in range(85, 336, 50):
-        fig[f"group_down_df_{t}ns_mhz"] = -24 * k + share_g * mb.math.exp(-t / tau_g)
-        fig[f"carry_down_df_{t}ns_mhz"] = -24 * k + share_c * mb.math.exp(-t / tau_c)
+        decay = (mb.math.exp(-t / TAUS["kick_tau_n_ns"]), mb.math.exp(-t / TAUS["kick_tau_p_ns"]))
+        fig[f"group_down_df_{t}ns_mhz"] = -24 * k + group[0] * decay[0] + group[1] * decay[1]
+        fig[f"carry_down_df_{t}ns_mhz"] = (-24 * k_carry + carry[0] * decay[0] +
+                                           carry[1] * decay[1])
     return fig
 
 
-def test_kick_tail_reads_a_known_decay():
-    share, tau, k = mb.kick_tail(kick_deck(), "group_down", "d")
-    assert share == pytest.approx(0.4, rel=1e-6)
-    assert tau == pytest.approx(900.0, rel=1e-6)
-    share, tau, k = mb.kick_tail(kick_deck(), "carry_down", "d")
-    assert share == pytest.approx(-2.5, rel=1e-6)
-    assert tau == pytest.approx(800.0, rel=1e-6)
+def test_kick_shares_read_a_known_pair_of_decays():
+    n, p, k = mb.kick_shares(kick_deck(), "group_down", "d", 23000.0, 690.0)
+    assert (n, p, k) == pytest.approx((0.3, 0.1, 0.12), rel=1e-6)
+    n, p, k = mb.kick_shares(kick_deck(), "carry_down", "d", 23000.0, 690.0)
+    assert (n, p) == pytest.approx((-2.0, -0.5), rel=1e-6)
 
 
-def test_kick_tail_flat_share_takes_the_given_time_constant():
-    fig = kick_deck()
-    for t in range(85, 336, 50):
-        fig[f"carry_down_df_{t}ns_mhz"] = -24 * 0.12 + 0.14 + 0.00004 * t
-    with pytest.raises(mb.BenchError):
-        mb.kick_tail(fig, "carry_down", "d")
-    share, tau, k = mb.kick_tail(fig, "carry_down", "d", flat_tau=700.0)
-    assert share == pytest.approx(0.14 + 0.00004 * 210, rel=1e-6)
-    assert tau == 700.0
-    p = mb.kick_figures(fig, "d")
-    assert p["kick_tau_ns"] == pytest.approx(900.0, rel=1e-6)
+def test_kick_shares_tell_the_nodes_apart_in_both_orders():
+    n, p, _ = mb.kick_shares(kick_deck(group=(0.05, 0.4)), "group_down", "d", 23000.0, 690.0)
+    assert (n, p) == pytest.approx((0.05, 0.4), rel=1e-6)
+    n, p, _ = mb.kick_shares(kick_deck(group=(0.4, 0.05)), "group_down", "d", 23000.0, 690.0)
+    assert (n, p) == pytest.approx((0.4, 0.05), rel=1e-6)
 
 
-def test_kick_figures_split_dumped_and_high_bits():
-    p = mb.kick_figures(kick_deck(), "d")
-    dump = 0.4 / (24 * 0.12)
-    assert p["dump_kick"] == pytest.approx(dump, rel=1e-6)
-    assert p["carry_kick"] == pytest.approx((2.5 / 0.12 - 40 * dump) / 64, rel=1e-6)
-    assert p["kick_tau_ns"] == pytest.approx(850.0, rel=1e-6)
+def test_kick_figures_split_low_and_high_bits_for_each_node():
+    p = mb.kick_figures(kick_deck(), "d", kick_deck(), TAUS)
+    for node, g, c in (("n", 0.3, -2.0), ("p", 0.1, -0.5)):
+        dump = g / (24 * 0.12)
+        assert p[f"dump_kick_{node}"] == pytest.approx(dump, rel=1e-6)
+        assert p[f"carry_kick_{node}"] == pytest.approx((-c / 0.12 - 40 * dump) / 64, rel=1e-6)
+    assert p["kick_tau_n_ns"] == 23000.0 and p["kick_tau_p_ns"] == 690.0
 
 
-def test_kick_figures_tell_the_two_steps_apart():
-    p = mb.kick_figures(kick_deck(share_g=0.2, share_c=-3.0, tau_g=600.0, tau_c=1200.0), "d")
-    q = mb.kick_figures(kick_deck(share_g=-3.0, share_c=0.2, tau_g=1200.0, tau_c=600.0), "d")
-    assert p["dump_kick"] > 0 > q["dump_kick"]
-    assert p["carry_kick"] != pytest.approx(q["carry_kick"], rel=0.1)
+def test_kick_figures_take_each_step_from_its_own_deck():
+    fig = kick_deck(group=(0.3, 0.1), carry=(0.0, 0.0))
+    carry = kick_deck(group=(0.0, 0.0), carry=(-2.0, -0.5), k_carry=0.24)
+    p = mb.kick_figures(fig, "d", carry, TAUS)
+    dump = 0.3 / (24 * 0.12)
+    assert p["carry_kick_n"] == pytest.approx((2.0 / 0.24 - 40 * dump) / 64, rel=1e-6)
 
 
-@pytest.mark.parametrize("spoil", ["few", "no_k", "sign", "growing"])
+@pytest.mark.parametrize("spoil", ["few", "no_k", "taus", "no_tau"])
 def test_a_bad_kick_deck_stops_the_bench(spoil):
-    fig = kick_deck()
+    fig, taus = kick_deck(), dict(TAUS)
     if spoil == "few":
         for t in (85, 135, 185):
             del fig[f"group_down_df_{t}ns_mhz"]
     elif spoil == "no_k":
         del fig["group_k_mhz"]
-    elif spoil == "sign":
-        fig["group_down_df_335ns_mhz"] = -24 * 0.12 - 0.1
+    elif spoil == "taus":
+        taus = {"kick_tau_n_ns": 690.0, "kick_tau_p_ns": 23000.0}
     else:
-        fig = kick_deck(tau_g=-900.0)
+        del taus["kick_tau_n_ns"]
     with pytest.raises(mb.BenchError):
-        mb.kick_figures(fig, "d")
+        mb.kick_figures(fig, "d", kick_deck(), taus)
 
 
 # ---------------------------------------------------------------------------------------
