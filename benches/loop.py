@@ -825,6 +825,9 @@ def loop_model_params(tune, band, prc):
     return p
 
 
+SIDE_DECKS = 2          # the comparison's decks at once (--serial-decks: one)
+
+
 def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
     """The settling run of the two-run form: the model from reset through the loop's own
     register writes (band, code and feed-forward gain as the transistor run has them), with
@@ -840,11 +843,11 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
     deck = "benches/blocks/ring_inject.sp"
     at_code = {"band_in": str(band), "code_in": str(code)}
     # the PRC deck and the kick deck's two steps side by side, a thread each
-    with ThreadPoolExecutor(max_workers=2) as decks:
+    with ThreadPoolExecutor(max_workers=SIDE_DECKS) as decks:
         prc_job = decks.submit(model.run_deck, md, deck, hdr, net,
                                {"prc_pts": str(PRC_POINTS), "edge_map": "0",
                                 "beta_codes": "0", **at_code})
-        kick_job = decks.submit(model.run_kick, md, hdr, net, at_code)
+        kick_job = decks.submit(model.run_kick, md, hdr, net, at_code, SIDE_DECKS)
         fig, cpu_prc = prc_job.result()
         kick, cpu_kick = kick_job.result()
     prc = model.prc_figures(fig, deck, min_points=PRC_POINTS)
@@ -933,10 +936,18 @@ def main():
     ap.add_argument("--tag", default="", help="bring-up only: a suffix for the run folder")
     ap.add_argument("--remeasure", action="store_true",
                     help="bring-up only: measure the last run's waveforms again, no simulation")
+    ap.add_argument("--serial-decks", action="store_true",
+                    help="hand runs on a shared machine: the comparison's decks one after "
+                         "another beside the transistor run, two ngspice runs at most")
     ap.add_argument("--supply-step", type=float, default=0.0, metavar="VOLTS",
                     help="make supply-step only: no model run and no mean step; both supplies "
                          "step by VOLTS (1 ns edge) where the mean step would begin")
     args = ap.parse_args()
+    global SIDE_DECKS
+    if args.serial_decks:
+        if os.environ.get("SIGNOFF_DIR"):
+            raise BenchError("--serial-decks is for hand runs only, never under signoff")
+        SIDE_DECKS = 1
     t_start = time.time()
     if args.remeasure:
         if os.environ.get("SIGNOFF_DIR"):

@@ -297,10 +297,11 @@ def bias_taus(run_dir, hdr, net, band, code):
 KICK_STEPS = [("ring_kick_group", {"kick_step": "0"}), ("ring_kick_carry", {"kick_step": "1"})]
 
 
-def run_kick(run_dir, hdr, net, params=None):
-    """The kick deck's two steps side by side, with params added to each, then the bias deck
-    at the same band and code; returns (kick_figures, CPU seconds of the three)."""
-    with ThreadPoolExecutor(max_workers=len(KICK_STEPS)) as pool:
+def run_kick(run_dir, hdr, net, params=None, workers=len(KICK_STEPS)):
+    """The kick deck's two steps side by side (workers at once), with params added to each,
+    then the bias deck at the same band and code; returns (kick_figures, CPU seconds of the
+    three)."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(run_deck, run_dir, KICK_DECK, hdr, net, dict(params or {}, **step),
                             name) for name, step in KICK_STEPS]
         (group, cpu_g), (carry, cpu_c) = [job.result() for job in jobs]
