@@ -72,7 +72,7 @@ def main(argv=None):
           f"vbp dump {dump_p:.4f} carry {carry_p:.4f} tau {tau_p:.0f} ns")
     print("# t_ns  deck_lsb  model_lsb  diff_lsb  dvbn_uv  dvbp_uv")
     worst = 0.0
-    times = sorted(int(n[3:-7]) for n in fig if n.startswith("df_") and n.endswith("ns_mhz"))
+    times = sorted(int(n[3:-6]) for n in fig if n.startswith("df_") and n.endswith("ns_mhz"))
     if not times:
         raise mb.BenchError(f"{DECK} printed no read windows")
     for t in times:
