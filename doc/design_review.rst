@@ -424,8 +424,11 @@ and R40 belong to the work that closes the rows and stand open.
    * - R40
      - A 21 us bias kick is not in any deck's window.
      - high
-     - The model's two bias states with the vbn filter of the row-closing work.
-     - Open, with that work.
+     - The model carries vbn and vbp as two RC states, each time constant from
+       ``bias_tau.sp`` and each share from the kick deck's windows; ``make bias-kick-long``
+       compares the model with one 40 us ring-and-bias run at tt.
+     - Model and loop benches of run rj4 with the vbn filter of attempt 4; open until the
+       40 us comparison is recorded (``doc/notes/rj-bias-noise.md``).
    * - R41
      - The injection reference did not follow the DAC, so beta fell with the code (0.399
        at ss).

@@ -306,16 +306,17 @@ pulse, 10 in integer mode, 10 after a mean step of -0.48 edge and 2 spare.
 | first pulse from the lock point, then its correction | right sign | +0.061, -0.058 edge | +0.246, -0.228 edge | +0.012, -0.016 edge | C18 | extracted |
 | reference spur at 550 and 650 MHz | ≤ -30 dBc | -33.59 | -26.31 | -34.97 | C18 | extracted |
 | CLK_OUT duty cycle into 200 fF | 45 to 55 % | 51.08 | 51.14 | 50.96 | C18 | extracted |
-| random jitter, 10 kHz to 25 MHz | ≤ 10 ps rms | 11.65 | 10.39 | 13.79 | C18 | estimate |
-| of it, bias and DAC | | 11.63 | 10.36 | 13.77 | C18 | estimate |
-| of it, ring | | 0.60 | 0.63 | 0.66 | C18 | estimate |
-| of it, reference buffer | | 0.41 | 0.37 | 0.42 | C18 | estimate |
+| random jitter, 10 kHz to 25 MHz | ≤ 10 ps rms | 5.41 | 5.02 | 6.36 | rj4 | estimate |
+| of it, bias and DAC | | 5.36 | 4.97 | 6.31 | rj4 | estimate |
+| of it, ring | | 0.59 | 0.63 | 0.66 | rj4 | estimate |
+| of it, reference buffer | | 0.41 | 0.37 | 0.42 | rj4 | estimate |
 | drift-tracking bandwidth | ≤ 5 MHz | 0.179 | 0.261 | 0.187 | C18 | model |
 | model against transistors on the mean step | ≤ 20 % | 104.8 | 126.8 | 32.8 | C18 | model and extracted |
 
 The random jitter is an estimate and assumes a crystal reference. Nearly all of it is the
-bias generator's noise through its 300 kHz filter (`doc/notes/rj-bias-noise.md`). The
-stretch aim of 7 ps rms is not met either.
+bias generator's noise, with the vbn filter near 7 kHz and the vbp filter near 300 kHz
+(`doc/notes/rj-bias-noise.md`, hand run rj4 on the extracted ring; 10.39 to 13.79 ps rms
+with the 300 kHz filter on vbn in run C18). The stretch aim of 7 ps rms is met as well.
 
 ### 6.4 Spread mode
 
@@ -434,7 +435,6 @@ given, with its figures, attempts and reasons.
 | `tiavo:spec:lock_corners` | the transistor loop does not hold lock at `ss_125C_1v71` (run C18), where the step window's first period runs short |
 | `tiavo:spec:ref_spur` | -26.31 dBc at `ss_125C_1v71` against -30 (run C18), with the loss of lock above |
 | `tiavo:spec:agreement` | model and transistors differ by 104.8, 126.8 and 32.8 % on the mean step (run C18) against 20 |
-| `tiavo:spec:rj_integer` | the random-jitter estimate reads 10.39 to 13.79 ps rms (run C18) against 10 |
 | `tiavo:spec:logic_failures` | the logic bench's supply_step case loses lock on a 50 mV supply step |
 | `supply_step` | the ring moves 138 to 164 MHz/V at its 600 MHz code (schematic) against about 24 |
 | `ring_beta_ss` | beta reads 0.389 at `ss_125C_1v71` (run C18) against 0.45 to 0.5 |
@@ -452,4 +452,5 @@ The runs named in this datasheet are listed below.
 | C18 | `bash .ci/run` in a fresh clone, commit fa22db9: `SIGNOFF OPEN` for tiavo and `SIGNOFF PASS` for tiavo_ring, every bench on the extracted ring |
 | A2 | `signoff run signoff/tiavo_ring.toml` on commit c81c34d: DRC, LVS, extraction and the drawn ring's rows, `SIGNOFF PASS` |
 | u2 | `benches/model.py --params-only` at `sf_n40C_1v89` and `fs_125C_1v71` on the extracted ring |
+| rj4 | `benches/model.py` at tt, ss and ff by hand on the extracted ring, with the vbn filter near 7 kHz (`doc/notes/rj-bias-noise.md`, attempt 4) |
 | C9 | `bash .ci/run` in a fresh clone, commit 549a507, the ring bench on the schematic |
