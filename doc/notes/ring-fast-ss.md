@@ -1,4 +1,4 @@
-# ring: the drawn ring moves 9 LSB at ss_125C_1v71 when fast falls (open)
+# ring_fast.sp: the drawn ring reads 9 LSB at ss_125C_1v71 when fast falls 0.3 us after its start (open)
 
 **Failure.** benches/blocks/ring_fast.sp through run.sh on the extracted ring reads a step of
 +8.94 fine LSBs at ss_125C_1v71 with the bias of commit 3129ae1 (the 300 kHz filter), against
@@ -15,13 +15,16 @@ The schematic ring read -0.86 LSB at ss_125C_1v71 once the clamps were made long
 (doc/notes/bias-fast-fall.md), so the miss came with the drawn ring and its later changes,
 and it was not seen because ring_fast.sp is not among the model bench's decks.
 
-**Cause (not separated).** Nearly all of the step is vbp, which sits 0.63 mV lower 3 us after
-the fall. It is not leakage through RFP: an operating point of tiavo_bias with the legs'
-replica at band 5 code 724 (build/rj4/dcfast) gives the same vbp with `fast` high and low
-(within 0.2 uV), while vbn falls by 120 uV there. The shift is therefore dynamic, from the
-ring's switching or from the start kick, which is still clearing 0.18 us after the start
-where the deck reads f with `fast` high (616.7 MHz at tt against 600.0 over 20 to 23 ns).
+**Cause.** The deck lets `fast` fall 0.3 us after the ring's start, and at ss_125C_1v71 the
+bypassed bias has not recovered from the start kick by then: with `fast` high the ring runs
+at 612.15 MHz over 0.18 to 0.29 us and at 612.86 MHz over 1.88 to 1.99 us. The step that the
+deck reads is that recovery. An operating point of tiavo_bias with the legs' replica at band
+5 code 724 (build/rj4/dcfast) gives the same vbp with `fast` high and low (within 0.2 uV), so
+no leakage through RFP is involved. A copy of the deck with `fast` falling 2 us after the
+start and read 3 us later (build/rj4/rf_late.sp, attempt 4's bias) gives -0.15 LSB at
+ss_125C_1v71 (vbn +0.002 mV, vbp +0.024 mV), within the limit. This is the slow recovery
+of doc/notes/bias-start-recovery.md, now on the drawn ring with its steered DAC.
 
-**Fix (not done).** The next step is ring_fast.sp with `fast` falling 2 us after the ring's
-start (as doc/notes/bias-start-recovery.md did at ss) to tell the start kick from a steady
-shift of the switching ring.
+**Fix (not done).** The sequencer lets `fast` fall only after BWAIT (10 us at reset) and
+calibration, so the product is not affected. ring_fast.sp should let the bias settle for
+about 2 us before `fast` falls, as the copy does; its limit stays 2 LSB.
