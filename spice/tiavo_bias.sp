@@ -21,8 +21,8 @@
 * 114 kohm with 1 pF + about 3.7 pF of PMOS gates, corner near 300 kHz. Transmission gates
 * bypass RFP while fast = 1 and RFN while fast = 1 or en = 0.
 * vbn carries most of the bias's noise into the ring, so only its corner sits below the
-* 10 kHz edge of the jitter band. Its bypass leaves vbn by the same capacitance as before,
-* so the ring's start and the recovery from its kick are as with the 300 kHz filter.
+* 10 kHz edge of the jitter band. No MIM is added, so the bypassed core carries the same
+* capacitance as with a 300 kHz filter and the ring's start and its kick's recovery stand.
 *
 * Devices: w is the finger width; a k-finger device is written nf=1 m=k mult=k (mult scales
 * the kit's mismatch to the whole area). Junction areas from the finger count: k+1 diffusion
