@@ -39,7 +39,7 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C13 | schematic |
 | injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.489 (0.449, 0.494) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C16, C18 | extracted (not met at ss: `ring_beta_ss`) |
 | detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 8.06 | 22.72 | 21.86 | C18 (1.87 at sf_n40C_1v89, 21.86 at fs_125C_1v71 in run u2) | extracted |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 11.65 | 10.39 | 13.79 | C18 | estimate from .noise and the ISF, extracted (not met) |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 5.41 | 5.02 | 6.36 | rj4 (11.65, 10.39, 13.79 with the 300 kHz filter in C18) | estimate from .noise and the ISF, extracted |
 | jitter, spread mode, profile removed | ≤ 50 ps rms | 37.24 | 42.76 | 36.43 | C18 | model of the extracted ring |
 | spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.4996 | 0.4999 | C18 | model of the extracted ring |
 | peak reduction, 100 kHz RBW | ≥ 10 dB | 11.83 | 11.86 | 11.90 | C18 | model of the extracted ring |
@@ -194,6 +194,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | f1 | `benches/loop.py --tag f1` at tt, ss and ff with the feed-forward a cycle late: locked = 1 at every corner (transistors and model), step_epc_dev 0.56, 0.66 and 0.47, spur -33.59, -26.32 and -35.02 dBc, step_err_pct 126.2, 117.7 and 31.7 %, loop_run_s 989, 807 and 843 s (`doc/notes/loop-ff-timing.md`) | extracted, model |
 | C19 | `bash .ci/run` in a fresh clone with an empty HOME, commit dbec56d (run f1's logic): exit 0, `SIGNOFF OPEN` for tiavo (19 of 30 spec items), `SIGNOFF PASS` for tiavo_ring, 2529 s for `make test` (spec 2280 s, faults 134 s, 13311 s of CPU; the flow's first runs on two cores beside it). The loop locked at tt, ss and ff (transistors and model), loop_run_s 2065, 1943 and 2159 s; spur -26.32 dBc at ss; all four faults caught | extracted, model |
 | C20 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3d007c2 (the logic's flow bench in the sign-off): exit 0, `SIGNOFF OPEN` for tiavo (25 of 30 spec items, goals passed: power_total_mw 7.74 mW), `SIGNOFF PASS` for tiavo_ring, 2245 s for `make test` (spec 2018 s, faults 124 s, 14367 s of CPU). Flow: 0 route and antenna violations, setup slack -3.155 ns at slow and 4.178 ns at fast, hold 0.378 and 0.146 ns, logic 4.359 mW; loop locked at tt, ss and ff, loop_run_s 1812, 1731 and 1924 s; all four faults caught | extracted, model, flow |
+| rj4 | the vbn filter near 7 kHz (attempt 4) and the model's two bias states, by hand on the extracted ring: `benches/model.py` at tt, ss and ff (rj_integer 5.41, 5.02 and 6.36 ps, estimate; lock_us 104.8, 104.8 and 105.1; jitter_spread 38.25, 46.52 and 34.91 ps), `benches/loop.py --tag rj4` at tt, ss and ff (locked = 1 at every corner, spur -34.66, -26.60 and -32.80 dBc, step_err_pct 135.7, 121.6 and 38.8 %), ring bench and ring_fast.sp through run.sh (`doc/notes/rj-bias-noise.md`) | extracted, model |
 
 ## 3. Commands
 
@@ -304,9 +305,12 @@ its configuration of kind analog, four planted faults (`tests/faults/`, one judg
 
 Not met, each in `signoff/pending` with its figures and reasons: the logic's setup slack at
 the slow corner (first pass of the flow), the reference spur at ss, the model's agreement
-with the transistors on the mean step, the integer-mode random jitter, and the ring's supply
-sensitivity with the logic bench's supply-step case. The last three have three recorded
-attempts each; the integer-mode jitter's vbn filter (attempt 3) is not adopted yet.
+with the transistors on the mean step, and the ring's supply sensitivity with the logic
+bench's supply-step case. The last two have three recorded attempts each. The integer-mode
+random jitter meets its row in hand run rj4 with the vbn filter near 7 kHz (attempt 4 in
+`doc/notes/rj-bias-noise.md`), not yet in CI. ring_fast.sp misses its 2 LSB at ss on the
+extracted ring with either filter, because it lets `fast` fall before the bias has recovered
+from the ring's start (`doc/notes/ring-fast-ss.md`).
 The misses found at the corner crossings are listed there too.
 
 Design failures met on the way, with cause and fix, are in `doc/notes/`. The design review's

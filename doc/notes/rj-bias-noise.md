@@ -1,4 +1,4 @@
-# rj: the bias's noise sets the integer-mode jitter, 10 to 20 ps against 10 (open; candidate fix in attempt 3)
+# rj: the bias's noise set the integer-mode jitter at 10 to 20 ps against 10 (met with the vbn filter of attempt 4)
 
 **Failure.** model/rj_budget.py at each corner's own 600 MHz code and beta from ring_inject.sp,
 the bias filter in (`fast` low, as in lock), schematic, ring loaded by tiavo_ring_load, gave
@@ -156,3 +156,127 @@ with it to check the spread depth and the lock time against the slower kicks. Un
 row stays open. If the leakage offset at ss_125C_1v71 is judged too large, RFN of 4 x 220 um
 (about 6.5 Mohm) halves it and gave about 6.9, 6.5 and 8.9 ps (bias and legs,
 build/rj3/explore/b1_*, m3 ring gains, not a full rj_budget run).
+
+**Attempt 4 (adopted, runs rj4).** The vbn filter of attempt 3 is in spice/tiavo_bias.sp as
+that attempt describes it: RFN as six 220 um segments of xhigh_po (w 0.35), the vbn bypass
+closed while en is low (bypn = fast OR enb, from a NOR2 and an inverter), the half-size
+dummies on vbn, MNOFO removed, and vbp, the core and the start-up unchanged. The sequencer
+already held `fast` high through S_CAL as well as S_BIAS (rtl/tiavo_seq.sv since R37), so it
+was not changed. The logic bench fails only its listed miss, supply_step (1 failure in 20
+cases, Verilator).
+
+The model carries the bias as two RC states (R40). benches/blocks/bias_tau.sp, the bias with
+the legs' replica of bias_step.sp at the kick deck's band and code, gives each time
+constant from a 5 fC pulse into vbn or vbp read against a run without it (about 20 s of CPU).
+The table gives them with the single-pole fit's largest error.
+
+| corner       | tau vbn, us | tau vbp, us | fit error, % |
+|--------------|-------------|-------------|--------------|
+| tt_025C_1v80 | 22.3        | 0.650       | 0.009        |
+| ss_125C_1v71 | 26.7        | 0.728       | 0.036        |
+| ff_n40C_1v89 | 18.4        | 0.567       | 0.091        |
+
+The share of each class of code step in each state is a least-squares fit of the two decays
+to ring_kick.sp's windows (group step for the low bits, carry step for the high bits, both
+downwards; an upward step takes the opposite sign). At tt_025C_1v80 the vbn state takes
+0.099 of K a code for the low bits and the vbp state 0.060, and the vbn state's part of the
+group step, 0.24 MHz, agrees with the deck's own vbn reading at its end window (97 uV, about
+0.26 MHz through the ring's gain). `make bias-kick-long` runs benches/blocks/ring_kick_long.sp,
+the carry step read for 40 us of ring and bias at tt, and prints its share beside the
+model's. It costs about three hours of CPU and has not been run, so the 40 us comparison is
+not recorded yet. A copy of the deck cut to 1.2 us (build/rj4/kl_smoke.sp, tt_025C_1v80,
+298 s of CPU) read the step's share within 0.33 fine LSB of the model from 100 to 580 ns
+after the step (6.79 against 6.64 LSB at 100 ns, 5.30 against 5.60 at 580 ns), which checks
+the vbp state and the start of the vbn one only.
+
+Every figure below comes from the extracted ring (the merged extraction of build/layout), by
+hand runs with the kit's ngspice init. The model bench ran whole at each corner
+(`benches/model.py --corner CORNER`, folders build/rj4/m4_CORNER). At tt and ss it ran with
+the one-state kick fit, and the two-state figures come from its deck logs again
+(`--params-only --reuse`, which adds bias_tau.sp) and the model on that file with the run's
+rj_integer (build/rj4/params2_CORNER.txt); the ff run had the two-state model. The ring
+bench and ring_fast.sp ran through run.sh (folders build/blocks/ring_CORNER and
+ring_fast_CORNER), and the loop bench as `benches/loop.py --corner CORNER --tag rj4
+--serial-decks` (folders build/loop/CORNER_rj4).
+
+The random jitter is an estimate of model/rj_budget.py from .noise and the ring's ISF, at
+the 600 MHz band and code of the model bench's ring deck and the beta of its ring_inject.sp,
+in ps rms over 10 kHz to 25 MHz. The last column is CI run C18 with the former filter.
+
+| corner       | band, code | beta   | ring | reference | bias and DAC | of which the DAC legs | total | C18   |
+|--------------|------------|--------|------|-----------|--------------|-----------------------|-------|-------|
+| tt_025C_1v80 | 3, 739     | 0.4889 | 0.59 | 0.41      | 5.36         | 1.65                  | 5.41  | 11.65 |
+| ss_125C_1v71 | 5, 489     | 0.3889 | 0.63 | 0.37      | 4.97         | 1.22                  | 5.02  | 10.39 |
+| ff_n40C_1v89 | 2, 634     | 0.5089 | 0.66 | 0.42      | 6.31         | 2.23                  | 6.36  | 13.79 |
+
+rj_integer meets 10 ps at the three corners, with 3.6 ps of margin at ff_n40C_1v89. The
+stretch row (7 ps) is met as well.
+
+The next table holds the ring bench's rows and the other block figures against CI run C18
+(extracted ring, former filter). The start-up figures are ring_start.sp's in the model bench.
+
+| corner       | fmin, MHz (C18) | fmax, MHz (C18) | edge_err, ps (C18) | latch_start, MHz (C18) | ramp_start, MHz (C18) | bias_settle_us | bias_mw |
+|--------------|-----------------|-----------------|--------------------|------------------------|-----------------------|----------------|---------|
+| tt_025C_1v80 | 271.22 (271.21) | 787.95 (787.94) | 3.65 (3.66)        | 267.3 (268.1)          | 262.9 (265.0)         | 2.21           | 0.243   |
+| ss_125C_1v71 | 252.13 (252.12) | 686.91 (686.90) | 2.05 (2.04)        | 250.2 (250.4)          | 200.5 (200.7)         | 1.83           | 0.243   |
+| ff_n40C_1v89 | 301.04 (301.03) | 904.36 (904.35) | 4.17 (4.15)        | 293.7 (294.4)          | 306.9 (306.9)         | 2.59           | 0.251   |
+
+The step of ring_fast.sp when `fast` falls (limit 2 fine LSBs) was also run with the bias of
+commit 3129ae1, before the change, on the same extracted ring (build/rj4/base).
+
+| corner       | band, code | fast step, LSB | before the change | vbn step, mV | vbp step, mV |
+|--------------|------------|----------------|-------------------|--------------|--------------|
+| tt_025C_1v80 | 4, 409     | +1.19          | +0.47             | +0.022       | -0.069       |
+| ss_125C_1v71 | 5, 724     | +9.38          | +8.94             | +0.124       | -0.631       |
+| ff_n40C_1v89 | 3, 269     | +1.14          | -0.02             | +0.028       | -0.011       |
+
+The fast step misses its limit at ss_125C_1v71 with 9.38 LSB, and it missed it before the
+change as well (8.94 LSB): vbp, which this attempt leaves as it was, moves by -0.63 mV in
+both. The deck lets `fast` fall 0.3 us after the ring's start, before the bypassed bias has
+recovered from the start kick at ss. A copy with the fall 2 us after the start reads -0.15
+LSB there with this attempt's bias (build/rj4/rf_late.sp). The miss is therefore the deck's
+timing and not this attempt's, and it is kept in doc/notes/ring-fast-ss.md. At tt and ff the
+new filter adds 0.72 and 1.16 LSB to the step, within the limit.
+
+The model bench's rows are given next, with the two-state kick (C18 in parentheses).
+
+| corner       | lock_us       | spread_pct      | peak_reduction_db | jitter_spread_ps | track_bw_mhz  |
+|--------------|---------------|-----------------|-------------------|------------------|---------------|
+| tt_025C_1v80 | 104.8 (105.1) | 0.5001 (0.4998) | 11.92 (11.83)     | 38.25 (37.24)    | 0.164 (0.179) |
+| ss_125C_1v71 | 104.8 (104.8) | 0.4995 (0.4996) | 11.83 (11.86)     | 46.52 (42.76)    | 0.218 (0.261) |
+| ff_n40C_1v89 | 105.1 (105.1) | 0.5000 (0.4999) | 11.95 (11.90)     | 34.91 (36.43)    | 0.207 (0.187) |
+
+With the one-state fit the tt and ss runs read jitter_spread_ps 35.86 and 43.10. The two-state
+kick adds 2.4 and 3.4 ps there, and every row stays within its limit.
+
+The loop bench on transistors gave the figures below against hand run f1 (the former filter).
+
+| corner       | tune band, code (f1) | fast_step_lsb (f1) | locked (f1) | spur_dbc (f1)   | step_err_pct (f1) | loop_run_s |
+|--------------|----------------------|--------------------|-------------|-----------------|-------------------|------------|
+| tt_025C_1v80 | 4, 281 (4, 281)      | +3.12 (-0.08)      | 1 (1)       | -34.66 (-33.59) | 135.7 (126.2)     | 1069       |
+| ss_125C_1v71 | 5, 656 (5, 658)      | +9.40 (+7.83)      | 1 (1)       | -26.60 (-26.32) | 121.6 (117.7)     | 1363       |
+| ff_n40C_1v89 | 2, 689 (2, 689)      | +1.15 (-2.79)      | 1 (1)       | -32.80 (-35.02) | 38.8 (31.7)       | 1689       |
+
+The loop locks at every corner on transistors and in the model run, with a correction of the
+right sign. The spur at ss_125C_1v71 still misses -30 dBc, as it did with the former filter
+(tiavo:spec:ref_spur). At ff_n40C_1v89 the spur rose by 2.2 dB and still meets. step_err_pct
+still misses 20 % (tiavo:spec:agreement). Its model run now carries the two-state kick, and
+the figure moved by 9.5, 3.9 and 7.1 points.
+fast_step_lsb is the tune's own reading of the fall with REF running, which tracking takes
+up. It grew by 3.2 LSB at tt and 1.6 LSB at ss, where ring_fast.sp gives 0.72 and 0.44 LSB
+more than the former bias.
+
+The slower vbn filter also turns the leakage of its bypass into an offset, as attempt 3
+found: an operating point of the bias with the legs' replica at ss_125C_1v71 (band 5 code
+724, build/rj4/dcfast) puts vbn 120 uV lower with `fast` low than with it high, while vbp
+does not move. It builds up over about 27 us after the fall, outside every deck's window,
+and the loop tracks it as a slow drift of about 0.2 MHz (3 fine LSBs through the ring's
+1.64 GHz/V at ss).
+
+**Verdict.** No row that met before misses with this filter: the loop locks at every corner,
+the ring's range, edge spacing and both starts are within 2.1 MHz and 0.02 ps of C18, the
+spread depth and lock time hold, and the fast step meets at tt and ff and misses at ss by
+the deck's timing, with either filter. The filter is adopted, and rj_integer meets 10 ps at
+every corner in the model bench's figures (5.41, 5.02 and 6.36 ps, run rj4), so its row
+leaves signoff/pending until CI confirms it. R40 stays open until the 40 us comparison of
+`make bias-kick-long` is recorded.
