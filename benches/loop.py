@@ -81,6 +81,7 @@ import measure as ms  # noqa: E402
 BLOCKS = ["ring", "pg", "refbuf", "ppi", "bbpd", "div8", "outbuf", "bias"]
 F_REF = 50e6
 T_REF = 1.0 / F_REF
+REF_DUTY = 0.5               # REF's duty; --ref-duty moves it in hand runs only
 N_DIV = 12
 F_TARGET = N_DIV * F_REF
 EDGES = 8 * N_DIV            # ring edges per reference period in integer mode
@@ -175,9 +176,9 @@ def log(msg):
 def setup(args):
     """Return (run folder, header path, netlist path, vdd)."""
     if os.environ.get("SIGNOFF_DIR"):
-        if args.tag or args.stop_cycle or args.supply_step:
-            raise BenchError("--tag, --stop-cycle and --supply-step are for bring-up and make "
-                             "targets only, never under signoff")
+        if args.tag or args.stop_cycle or args.supply_step or args.ref_duty != 50:
+            raise BenchError("--tag, --stop-cycle, --supply-step and --ref-duty are for "
+                             "bring-up and make targets only, never under signoff")
         d = os.environ["SIGNOFF_DIR"]
         hdr = os.environ["SIGNOFF_HEADER"]
         net = os.environ["SIGNOFF_NETLIST"]
@@ -306,10 +307,15 @@ def seg_bounds(steps, seg_ns):
     return [(e - ln, e) for e, ln in zip(ends, lens)]
 
 
+def ref_width():
+    """REF's high time in seconds, between the midpoints of its 200 ps edges."""
+    return REF_DUTY * T_REF - 200e-12
+
+
 def ref_source(vdd, t0):
     """REF: 50 MHz, 200 ps edges, through 50 ohm and a 1 pF pad."""
     return (f"Vrefsrc refsrc 0 PULSE(0 {vdd} {max(t0 - 0.1e-9, 0):.6e} 200p 200p "
-            f"{T_REF/2 - 200e-12:.6e} {T_REF:.6e})\nRref refsrc ref_in 50\nCpad ref_in 0 1p")
+            f"{ref_width():.6e} {T_REF:.6e})\nRref refsrc ref_in 50\nCpad ref_in 0 1p")
 
 
 def tune_deck(hdr, net, vdd, steps, seg_ns, out, start=None, snap=None):
@@ -415,7 +421,7 @@ def window_freq(x, a_ns, b_ns, what):
 def snap_time_ns(t_end_ns):
     """The first instant SNAP_GAP_NS after a fall of the third run's REF, at or after
     t_end_ns: REF falls half a period after each rise at TUNE_T0 + n T_REF."""
-    t_ref_ns, t_fall = T_REF * 1e9, TUNE_T0 * 1e9 + 0.5 * T_REF * 1e9
+    t_ref_ns, t_fall = T_REF * 1e9, TUNE_T0 * 1e9 + REF_DUTY * T_REF * 1e9
     n = math.ceil((t_end_ns - t_fall - SNAP_GAP_NS) / t_ref_ns - 1e-9)
     return t_fall + max(n, 0) * t_ref_ns + SNAP_GAP_NS
 
@@ -641,7 +647,7 @@ def align_script(vdd, t0):
     the ring, its bias and the logic run on as they are. The stop comes after sel and the
     PPI have switched on: with the stop before them the first pulse met the ring 0.155 edge
     later than aimed at tt (run s20), and 0.064 edge with it after them (run s21)."""
-    t_per0 = t0 + 0.5 * T_REF
+    t_per0 = t0 + REF_DUTY * T_REF
     td = max(t0 - 0.1e-9, 0)
     return (
         "let dph = v(xcore.ph0) - v(xcore.ph4)\n"
@@ -657,7 +663,7 @@ def align_script(vdd, t0):
         f"let al_td = {td:.6e} + al_delta\n"
         "echo \"align: period $&al_per ref_det $&al_tr edge0 $&al_ta delay $&al_delta "
         "lock $&al_lock\"\n"
-        f"alter @vrefsrc[pulse] = [ 0 {vdd} $&al_td 200p 200p {T_REF / 2 - 200e-12:.6e} "
+        f"alter @vrefsrc[pulse] = [ 0 {vdd} $&al_td 200p 200p {ref_width():.6e} "
         f"{T_REF:.6e} ]\n")
 
 
@@ -844,15 +850,17 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
         prc_job = decks.submit(model.run_deck, md, deck, hdr, net,
                                {"prc_pts": str(PRC_POINTS), "edge_map": "0",
                                 "beta_codes": "0", **at_code})
-        kick_job = decks.submit(model.run_kick, md, hdr, net, at_code)
+        kick_job = decks.submit(model.run_kick, md, hdr, net, at_code,
+                                FIXED_PARAMS["tau_dn_ns"])
         fig, cpu_prc = prc_job.result()
         kick, cpu_kick = kick_job.result()
     prc = model.prc_figures(fig, deck, min_points=PRC_POINTS)
     log(f"PRC at band {band} code {code}: zero {prc['prc_zero_edges']:.3f} edges, "
         f"beta {prc['beta']:.3f}, peak {prc['prc_peak_edges']:.3f} edge ({cpu_prc:.0f} s)")
     log(f"bias share of a code step: dump {kick['dump_kick']:.3f}, carry "
-        f"{kick['carry_kick']:.3f} of K a code, {kick['kick_tau_ns']:.0f} ns ({cpu_kick:.0f} s, "
-        f"two decks)")
+        f"{kick['carry_kick']:.3f} of K a code, {kick['kick_tau_ns']:.0f} ns; phase "
+        f"{kick['dump_phase_edges']:.4f} and {kick['carry_phase_edges']:.4f} edge a code "
+        f"({cpu_kick:.0f} s, two decks)")
     cpu_prc += cpu_kick
     p = loop_model_params(tune, band, prc)
     p.update(kick)
@@ -887,12 +895,13 @@ def model_passes(md, params, p, band, code, kff_q4):
     # Unshifted, the pulse once met the ring near the PRC's unstable point and the model took
     # 18 cycles to settle (run r3 at tt)
     arm = 2 + next(i for i, (c, _, _) in enumerate(writes) if c == N_ARM)
-    (rec, _, _), cpu_model = model.run_model(md, params, lines, 1)
+    ref_high = [f"+ref_high_ns={REF_DUTY * T_REF * 1e9:.4f}"]
+    (rec, _, _), cpu_model = model.run_model(md, params, lines, 1, ref_high)
     e0 = model_rows(rec)[2][0]
     target = p["prc_zero_edges"] + PRESET_ERR
     shift = (target - e0 + 4.0) % 8.0 - 4.0
     lines = lines[:arm + 1] + [f"0 phase {shift:.6f}"] + lines[arm + 1:]
-    (rec, marks, asserts), cpu2 = model.run_model(md, params, lines, 1)
+    (rec, marks, asserts), cpu2 = model.run_model(md, params, lines, 1, ref_high)
     cpu_model += cpu2
     if asserts:
         raise BenchError(f"{asserts} model assertions failed (see {md}/model_run.log)")
@@ -930,6 +939,9 @@ def main():
     ap.add_argument("--stop-cycle", type=int, default=0,
                     help="bring-up only: end the loop run after this many reference cycles")
     ap.add_argument("--tag", default="", help="bring-up only: a suffix for the run folder")
+    ap.add_argument("--ref-duty", type=float, default=50.0, metavar="PCT",
+                    help="hand runs only: REF's duty cycle in percent, for the tune, the "
+                         "transistor run and the model run alike")
     ap.add_argument("--remeasure", action="store_true",
                     help="bring-up only: measure the last run's waveforms again, no simulation")
     ap.add_argument("--supply-step", type=float, default=0.0, metavar="VOLTS",
@@ -937,6 +949,10 @@ def main():
                          "step by VOLTS (1 ns edge) where the mean step would begin")
     args = ap.parse_args()
     t_start = time.time()
+    global REF_DUTY
+    if not 20.0 <= args.ref_duty <= 80.0:
+        raise BenchError(f"--ref-duty {args.ref_duty}: 20 to 80 % only")
+    REF_DUTY = args.ref_duty / 100.0
     if args.remeasure:
         if os.environ.get("SIGNOFF_DIR"):
             raise BenchError("--remeasure is for bring-up only, never under signoff")

@@ -284,18 +284,51 @@ def kick_figures(fig, deck, carry=None):
             "kick_tau_ns": 0.5 * (tau_g + tau_c)}
 
 
+KICK_FIRST_PERIODS = 36         # periods in the kick deck's first window (df_30ns)
+KICK_RING_MHZ = 600.0           # the kick deck's ring, at the 600 MHz code
+
+
+def kick_phase(fig, deck, carry, tau_dn_ns):
+    """The ring's own phase share of a code step with the filter in use, in edges a code of
+    each group (+ = ahead for a step up), from the first window of the kick deck's two steps:
+    the phase lost there beyond the settled step, the bias share of kick_tail and a
+    first-order response of tau_dn_ns, the time constant that the model gives the step.
+    The group step gives the dumped bits' share and the carry step, with its 40 dumped codes
+    up and 64 high codes down, the high bits'. The drawn ring dips 50 to 60 MHz for about
+    3 ns just after a carry step (0.9 edge at tt across the 256 carry, run f1), where the
+    ring deck's kick, read on the schematic, was 0.14 edge."""
+    window_ns = 1e3 * KICK_FIRST_PERIODS / KICK_RING_MHZ
+    share_g, tau_g, _ = kick_tail(fig, "group_down", deck)
+    lost = {}
+    for step, figures in (("group_down", fig), ("carry_down", carry)):
+        share, tau, k_mhz = kick_tail(figures, step, deck, flat_tau=tau_g)
+        df_first, = need(figures, [f"{step}_df_30ns_mhz"], deck)
+        step_mhz = -KICK_CODES * k_mhz
+        share_mean = share * tau / window_ns * (1.0 - math.exp(-window_ns / tau))
+        # MHz x ns is a thousandth of a period
+        periods = 1e-3 * (window_ns * (df_first - step_mhz - share_mean) + step_mhz * tau_dn_ns)
+        lost[step] = 8.0 * periods
+    dump = lost["group_down"] / -KICK_CODES
+    return {"dump_phase_edges": dump,
+            "carry_phase_edges": (40.0 * dump - lost["carry_down"]) / 64.0}
+
+
 # the kick deck's two steps, each a deck in its own folder
 KICK_STEPS = [("ring_kick_group", {"kick_step": "0"}), ("ring_kick_carry", {"kick_step": "1"})]
 
 
-def run_kick(run_dir, hdr, net, params=None):
+def run_kick(run_dir, hdr, net, params=None, tau_dn_ns=None):
     """The kick deck's two steps side by side, with params added to each; returns
-    (kick_figures, CPU seconds of both)."""
+    (kick_figures, CPU seconds of both), with kick_phase's figures added when the model's
+    down-step time constant tau_dn_ns is given."""
     with ThreadPoolExecutor(max_workers=len(KICK_STEPS)) as pool:
         jobs = [pool.submit(run_deck, run_dir, KICK_DECK, hdr, net, dict(params or {}, **step),
                             name) for name, step in KICK_STEPS]
         (group, cpu_g), (carry, cpu_c) = [job.result() for job in jobs]
-    return kick_figures(group, KICK_DECK, carry), cpu_g + cpu_c
+    figures = kick_figures(group, KICK_DECK, carry)
+    if tau_dn_ns is not None:
+        figures.update(kick_phase(group, KICK_DECK, carry, tau_dn_ns))
+    return figures, cpu_g + cpu_c
 
 
 # Decks that need no other deck's figures: the kick pair, then the others longest first. They
@@ -439,6 +472,9 @@ def write_params(path, p, vdd, source):
         lines.append(f"fast_tau_ns {p['fast_tau_ns']:.1f}")
     dump, carry, tau = need(p, ["dump_kick", "carry_kick", "kick_tau_ns"], KICK_DECK)
     lines += [f"dump_kick {dump:.4f}", f"carry_kick {carry:.4f}", f"kick_tau_ns {tau:.1f}"]
+    if "dump_phase_edges" in p:
+        lines += [f"dump_phase_edges {p['dump_phase_edges']:.5f}",
+                  f"carry_phase_edges {p['carry_phase_edges']:.5f}"]
     lines.append("end")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
@@ -506,7 +542,7 @@ def ring_source(net):
     return "extracted ring" if re.search(r"^C\d+\s", m.group(0), re.M) else "schematic ring"
 
 
-def run_model(run_dir, params_path, script, seed):
+def run_model(run_dir, params_path, script, seed, plusargs=()):
     run_dir, params_path = os.path.abspath(run_dir), os.path.abspath(params_path)
     # make is a no-op when the build is current; the lock keeps corners run side by side
     # from building the same binary at once
@@ -522,8 +558,8 @@ def run_model(run_dir, params_path, script, seed):
     cpu0 = child_cpu()
     with open(os.path.join(run_dir, "model_run.log"), "w") as lf:
         rc = subprocess.call([MODEL_BIN, f"+params={params_path}", f"+script={spath}",
-                              f"+log={lpath}", f"+seed={seed}"], cwd=run_dir, stdout=lf,
-                             stderr=subprocess.STDOUT)
+                              f"+log={lpath}", f"+seed={seed}", *plusargs], cwd=run_dir,
+                             stdout=lf, stderr=subprocess.STDOUT)
     cpu = child_cpu() - cpu0
     with open(os.path.join(run_dir, "model_run.log")) as lf:
         out = lf.read()

@@ -16,8 +16,19 @@ module tiavo_model_run;
 
   tiavo_model u_model (.*);
 
-  // 50 MHz reference
-  always #10 ref_clk = ~ref_clk;
+  // 50 MHz reference, rising at 10 ns and every 20 ns after
+  real ref_high_ns;
+
+  initial begin
+    if (!$value$plusargs("ref_high_ns=%f", ref_high_ns)) ref_high_ns = 10.0;
+    #10;
+    forever begin
+      ref_clk = 1'b1;
+      #(ref_high_ns);
+      ref_clk = 1'b0;
+      #(20.0 - ref_high_ns);
+    end
+  end
 
   // -------------------------------------------------------------------------
   // Per-cycle record

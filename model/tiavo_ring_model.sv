@@ -47,6 +47,8 @@ module tiavo_ring_model (
   real kick_codes;
   real bias_tau_ns, fast_step_mhz, fast_tau_ns;
   real dump_kick, carry_kick, kick_tau_ns;
+  real dump_phase_edges, carry_phase_edges;
+  int  phase_share;
   real t_pulse_ns, det_offset_edges, det_aperture_edges, det_latency_ns, det_pair;
   real ppi_lag_edges, ppi_aperture_edges, ppi_tcq_ns, div8_tco_ns;
   int  ring_dead, params_ok;
@@ -90,6 +92,7 @@ module tiavo_ring_model (
     dump_kick = 0.0;
     carry_kick = 0.0;
     kick_tau_ns = -1.0;
+    phase_share = 0;
     det_aperture_edges = 0.0;
     ppi_aperture_edges = 0.0;
     fd = $fopen(path, "r");
@@ -140,6 +143,8 @@ module tiavo_ring_model (
         else if (key == "dump_kick")       dump_kick = v;
         else if (key == "carry_kick")      carry_kick = v;
         else if (key == "kick_tau_ns")     kick_tau_ns = v;
+        else if (key == "dump_phase_edges") begin dump_phase_edges = v; phase_share++; end
+        else if (key == "carry_phase_edges") begin carry_phase_edges = v; phase_share++; end
         else if (key == "t_pulse_ps")      t_pulse_ns = v * 1e-3;
         else if (key == "det_offset_ps")   det_offset_edges = v * 1e-3 / T_EDGE_NS;
         else if (key == "det_aperture_ps") det_aperture_edges = v * 1e-3 / T_EDGE_NS;
@@ -159,7 +164,7 @@ module tiavo_ring_model (
     end
     $fclose(fd);
     if (fast_tau_ns < 0.0) fast_tau_ns = tau_dn_ns;
-    if (unknown != 0) params_ok = 0;
+    if (unknown != 0 || (phase_share != 0 && phase_share != 2)) params_ok = 0;
     if (tau_up_ns <= 0.0 || tau_dn_ns <= 0.0 || bias_tau_ns <= 0.0 || kick_codes < 2.0 ||
         kick_tau_ns <= 0.0 ||
         vdd_nom <= 0.0 || t_pulse_ns <= 0.0 || t_det_ns[0] <= 0.0 || t_det_ns[3] <= 0.0)
@@ -298,6 +303,10 @@ module tiavo_ring_model (
   // drains: a dumped bit's drain swings between the rail and the dump and opposes its own
   // step, a high bit's leg collapses or recovers and adds to it. The share is a fraction of
   // the step's own frequency change per code of each group, decaying with the filter.
+  // Where the kick deck's first window is given (dump_phase_edges, carry_phase_edges), the
+  // ring's phase moves at once by a share of each group's change, in place of the ring
+  // deck's carry kick: that deck read its kick on the schematic at its own code, and the
+  // drawn ring's dip after a carry is several times larger and differs from carry to carry.
   always @(dac or band or ring_en or bias_en or bias_fast) begin
     real f_set, k_mhz;
     int  d_low, d_high;
@@ -306,19 +315,21 @@ module tiavo_ring_model (
     f_set = f_table(int'(band), real'(dac));
     if (params_ok && dac_prev >= 0 && int'(dac) != dac_prev) begin
       carry = (int'(dac) >> DUMP_BITS) != (dac_prev >> DUMP_BITS);
+      d_low = (int'(dac) % (1 << DUMP_BITS)) - (dac_prev % (1 << DUMP_BITS));
+      d_high = ((int'(dac) >> DUMP_BITS) - (dac_prev >> DUMP_BITS)) << DUMP_BITS;
+      tau_now = (int'(dac) > dac_prev) ? tau_up_ns : tau_dn_ns;
+
       if (!bias_fast) begin
         k_mhz = (f_set - f_table(int'(band), real'(dac_prev))) / real'(int'(dac) - dac_prev);
-        d_low = (int'(dac) % (1 << DUMP_BITS)) - (dac_prev % (1 << DUMP_BITS));
-        d_high = ((int'(dac) >> DUMP_BITS) - (dac_prev >> DUMP_BITS)) << DUMP_BITS;
         f_kick_mhz = f_kick_mhz + k_mhz * (carry_kick * real'(d_high) - dump_kick * real'(d_low));
       end
-      if (int'(dac) > dac_prev) begin
-        tau_now = tau_up_ns;
-        if (carry) phi = phi + kick(kick1_up_edges, kick_up_edges, int'(dac) - dac_prev);
-      end else begin
-        tau_now = tau_dn_ns;
-        if (carry) phi = phi + kick(kick1_dn_edges, kick_dn_edges, dac_prev - int'(dac));
-      end
+
+      if (!bias_fast && phase_share != 0)
+        phi = phi + dump_phase_edges * real'(d_low) + carry_phase_edges * real'(d_high);
+      else if (carry && int'(dac) > dac_prev)
+        phi = phi + kick(kick1_up_edges, kick_up_edges, int'(dac) - dac_prev);
+      else if (carry)
+        phi = phi + kick(kick1_dn_edges, kick_dn_edges, dac_prev - int'(dac));
     end else if (params_ok && dac_prev < 0) begin
       f_code_mhz = f_set;
     end

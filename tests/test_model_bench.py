@@ -267,6 +267,48 @@ def test_a_bad_kick_deck_stops_the_bench(spoil):
         mb.kick_figures(fig, "d")
 
 
+def first_window(fig, step, share, tau, loss_mhz, k=0.12):
+    mean = share * tau / 60.0 * (1.0 - mb.math.exp(-60.0 / tau))
+    fig[f"{step}_df_30ns_mhz"] = -24 * k + mean - loss_mhz
+
+
+def test_kick_phase_reads_a_known_dip():
+    fig = kick_deck()
+    first_window(fig, "group_down", 0.4, 900.0, 0.2)
+    first_window(fig, "carry_down", -2.5, 800.0, 1.8)
+    p = mb.kick_phase(fig, "d", fig, 0.0)
+    assert p["dump_phase_edges"] == pytest.approx(0.096 / 24, rel=1e-6)
+    assert p["carry_phase_edges"] == pytest.approx((40 * 0.004 + 0.864) / 64, rel=1e-6)
+
+
+def test_kick_phase_takes_the_model_own_response_off():
+    fig = kick_deck()
+    first_window(fig, "group_down", 0.4, 900.0, 0.2)
+    first_window(fig, "carry_down", -2.5, 800.0, 1.8)
+    p = mb.kick_phase(fig, "d", fig, 3.0)
+    # a model that follows a down step 3 ns late loses less by itself, so the share grows
+    assert p["dump_phase_edges"] == pytest.approx(0.004 + 8e-3 * 24 * 0.12 * 3.0 / 24, rel=1e-6)
+
+
+def test_kick_phase_tells_the_two_steps_apart():
+    p_fig, q_fig = kick_deck(), kick_deck()
+    first_window(p_fig, "group_down", 0.4, 900.0, 0.1)
+    first_window(p_fig, "carry_down", -2.5, 800.0, 2.0)
+    first_window(q_fig, "group_down", 0.4, 900.0, 2.0)
+    first_window(q_fig, "carry_down", -2.5, 800.0, 0.1)
+    p = mb.kick_phase(p_fig, "d", p_fig, 0.0)
+    q = mb.kick_phase(q_fig, "d", q_fig, 0.0)
+    assert p["carry_phase_edges"] > 3 * p["dump_phase_edges"] > 0
+    assert q["dump_phase_edges"] > q["carry_phase_edges"] > 0
+
+
+def test_kick_phase_without_the_first_window_stops_the_bench():
+    fig = kick_deck()
+    del fig["carry_down_df_30ns_mhz"]
+    with pytest.raises(mb.BenchError, match="df_30ns"):
+        mb.kick_phase(fig, "d", fig, 3.0)
+
+
 # ---------------------------------------------------------------------------------------
 # ring_source: what the bench's figures say they come from
 
