@@ -23,7 +23,8 @@ Steps, all simulated in this run:
     as the transistor run's start. The loop keeps the third run's band and code.
     This stands in for the SAR calibration, which the transistor run cannot afford.
  2. model (run M): benches/blocks/ring_inject.sp gives the PRC at the loop's band and code,
-    and benches/blocks/ring_kick.sp the filtered bias's share of a code step there; the model
+    and benches/blocks/ring_kick.sp the filtered bias's share of a code step there and the
+    ring's own phase share from its first window; the model
     (benches/model.py) takes them with the tune's frequencies and the fall of fast's step,
     and the model bench's other figures at fixed typical values (FIXED_PARAMS), and
     runs the real logic from reset through the loop's own register writes: 12 cycles to
@@ -837,7 +838,9 @@ def model_compare(d, hdr, net, vdd, corner, tune, band, code, kff_q4):
     the plan's full windows (M_SETTLE, M_INT, M_STEP) and no random jitter. Its ring is this
     run's tune with the step of fast's fall; its PRC comes from benches/blocks/ring_inject.sp
     at the loop's band and code, run here, and its code steps take the filtered bias's share
-    from benches/blocks/ring_kick.sp about the same code, its two steps as two decks beside
+    and the ring's own phase share from benches/blocks/ring_kick.sp about the same code (the
+    drawn ring dips far more after a carry than FIXED_PARAMS' schematic kick), its two
+    steps as two decks beside
     the PRC deck. Writes model_run.json: its lock verdict and its error against the
     commanded mean phase after the mean step."""
     import model

@@ -294,8 +294,8 @@ def kick_phase(fig, deck, carry, tau_dn_ns):
     the phase lost there beyond the settled step, the bias share of kick_tail and a
     first-order response of tau_dn_ns, the time constant that the model gives the step.
     The group step gives the dumped bits' share and the carry step, with its 40 dumped codes
-    up and 64 high codes down, the high bits'. The drawn ring dips 50 to 60 MHz for about
-    3 ns just after a carry step (0.9 edge at tt across the 256 carry, run f1), where the
+    up and 64 high codes down, the high bits'. The drawn ring dips 60 to 75 MHz for 2 to
+    4 ns just after a carry step (0.9 edge at tt across the 256 carry, run f1), where the
     ring deck's kick, read on the schematic, was 0.14 edge."""
     window_ns = 1e3 * KICK_FIRST_PERIODS / KICK_RING_MHZ
     share_g, tau_g, _ = kick_tail(fig, "group_down", deck)
