@@ -154,8 +154,10 @@ The table lists the cases found by reading the plan again.
        117.0 and 69.6 % at tt, ss and ff (run l8), 83.8, 93.2 and 37.3 % (run l10, the
        model on the loop's own tune), 11.0, 14.0 and 28.5 % (run x2, the model with the
        filtered bias's share of each code step from ``ring_kick.sp``) and 8.4, 84.5 and
-       48.8 % (CI run C4), against 20: met at tt, not at ss and ff
-       (``doc/notes/agreement-step.md``, three attempts). Open (``tiavo:spec:agreement``).
+       48.8 % (CI run C4), against 20: met at tt, not at ss and ff; on the extracted ring
+       19.5, 45.1 and 22.8 % (run a1, with the ring's phase share of each code step from
+       ``ring_kick.sp``'s first window) (``doc/notes/agreement-step.md``, four attempts).
+       Open (``tiavo:spec:agreement``).
 
 4. Faults of the first transistor loop (R13 to R21, R27 to R29)
 ---------------------------------------------------------------
@@ -379,8 +381,12 @@ and R40 belong to the work that closes the rows and stand open.
    * - R34
      - ``step_err_pct`` reads 8.4 % at 50 % REF duty and 72.5 % at 40 %.
      - high
-     - Not yet mended; the agreement's fourth attempt.
-     - Open (``tiavo:spec:agreement``).
+     - The model takes the ring's phase share of each code step from ``ring_kick.sp``'s
+       first window at the loop's code, and the loop bench's ``--ref-duty`` sets the
+       duty of the tune, the transistor run and the model's REF alike.
+     - Runs a1, d40 and d60 on the extracted ring: 17.4, 19.5 and 13.2 % at tt at 40,
+       50 and 60 % duty; 45.1 and 22.8 % at ss and ff (``doc/notes/agreement-step.md``,
+       attempt 4). Open at ss and ff (``tiavo:spec:agreement``).
    * - R35
      - The ring bench read fmin from four crossings in 20 to 36 ns, nothing below 200 MHz.
      - medium

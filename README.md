@@ -54,7 +54,7 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | loop: analog power | ≤ 12 mW (typical) | 3.377 | 3.373 | 2.827 | C18 | extracted |
 | loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.08 | 51.14 | 50.96 | C18 | extracted |
 | loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.020 edge | 0.020 edge | C10 (C12's ten integer cycles hold no tracking step) | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 104.8 | 126.8 | 32.8 | C18 | model and extracted (not met; 19.0, 25.5, 57.6 on the schematic in C13) |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 19.5 | 45.1 | 22.8 | a1 (104.8, 126.8 and 32.8 in C18, before the ring's phase share of a code step) | model and extracted (not met at ss and ff; 19.0, 25.5, 57.6 on the schematic in C13) |
 | the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff, the 59-cycle run); 17.0 at tt in C12 | model and schematic |
 | loop bench CPU time | ≤ 25 min (plan), 30 at most | 36.9 | 32.3 | 37.1 | C18, the machine shared by six benches (20.5, 19.1, 21.6 in C14 on the schematic ring) | extracted, model (not met) |
 | loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C18 | extracted |
@@ -63,7 +63,8 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 The loop bench runs the specification's two-run form: a transistor run of the whole core
 with the logic in d_cosim, started in lock, and beside it the model on the same register
 writes, its ring taken from the same run's tune, its PRC from `ring_inject.sp` and the
-filtered bias's share of a code step from `ring_kick.sp`, both at the loop's band and code
+filtered bias's and the ring's own shares of a code step from `ring_kick.sp`, both at the
+loop's band and code
 (the model bench's other figures enter it as fixed typical values). The model settles from
 a phase error over the full windows (12 cycles, 20 in integer mode, 24 after the mean step).
 The transistor run starts from every node voltage at the end of the tune's third run (REF
@@ -73,10 +74,12 @@ cycles: 8 before the first pulse, 10 in integer mode, 10 after the mean step and
 (`doc/notes/loop-start-in-lock.md`). Both runs locked at every corner in CI run C13, and the
 first pulse, aimed a quarter edge past the lock point that the ring's drift gives, met the
 ring 0.07 to 0.29 edge from it, with a correction of the right sign at each. On the mean
-step the model and the transistors agree at tt (19.0 %) and differ by more than the 20 %
-allowed at ss (25.5 %) and ff (57.6 %): at ff the transistors' error falls 0.08 to 0.14 edge
-below its lock point in the first two cycles of the step window, where the model's barely
-moves, a difference not separated yet (`doc/notes/agreement-step.md` holds the earlier three attempts). The
+step the model and the extracted ring's transistors agree at tt (19.5 % in run a1) and differ
+by more than the 20 % allowed at ss (45.1 %) and ff (22.8 %). The drawn ring dips 60 to 75 MHz
+for a few ns after the feed-forward's code step crosses a carry of the DAC, which the model now
+takes from the kick deck at the loop's code. At ss the transistors then recover from it faster
+than the model's PRC allows, a difference not separated yet (`doc/notes/agreement-step.md`
+holds the four attempts). The
 random-jitter estimate misses its limit at every corner (three attempts in
 `doc/notes/rj-bias-noise.md`). The ring moves 138 to 164 MHz/V with its supply, so a 50 mV
 step slips it; three cascode attempts did
@@ -194,6 +197,10 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | f1 | `benches/loop.py --tag f1` at tt, ss and ff with the feed-forward a cycle late: locked = 1 at every corner (transistors and model), step_epc_dev 0.56, 0.66 and 0.47, spur -33.59, -26.32 and -35.02 dBc, step_err_pct 126.2, 117.7 and 31.7 %, loop_run_s 989, 807 and 843 s (`doc/notes/loop-ff-timing.md`) | extracted, model |
 | C19 | `bash .ci/run` in a fresh clone with an empty HOME, commit dbec56d (run f1's logic): exit 0, `SIGNOFF OPEN` for tiavo (19 of 30 spec items), `SIGNOFF PASS` for tiavo_ring, 2529 s for `make test` (spec 2280 s, faults 134 s, 13311 s of CPU; the flow's first runs on two cores beside it). The loop locked at tt, ss and ff (transistors and model), loop_run_s 2065, 1943 and 2159 s; spur -26.32 dBc at ss; all four faults caught | extracted, model |
 | C20 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3d007c2 (the logic's flow bench in the sign-off): exit 0, `SIGNOFF OPEN` for tiavo (25 of 30 spec items, goals passed: power_total_mw 7.74 mW), `SIGNOFF PASS` for tiavo_ring, 2245 s for `make test` (spec 2018 s, faults 124 s, 14367 s of CPU). Flow: 0 route and antenna violations, setup slack -3.155 ns at slow and 4.178 ns at fast, hold 0.378 and 0.146 ns, logic 4.359 mW; loop locked at tt, ss and ff, loop_run_s 1812, 1731 and 1924 s; all four faults caught | extracted, model, flow |
+| a1 | `benches/loop.py --tag a1` at tt, ss and ff, one at a time, with the ring's phase share of each code step from the kick deck's first window in the model: locked = 1 at every corner (transistors and model), spur -33.58, -26.31 and -34.99 dBc, power 3.377, 3.373 and 2.827 mW, duty 51.08, 51.14 and 50.96 %, step_err_pct 19.5, 45.1 and 22.8 %, loop_run_s 1042, 996 and 1167 s (`doc/notes/agreement-step.md`, attempt 4) | extracted, model |
+| d40, d60 | `benches/loop.py --ref-duty 40` and `--ref-duty 60` at tt, the tune, transistor run and model at that REF duty: locked = 1 and 1, spur -31.81 and -36.14 dBc, step_err_pct 17.4 and 13.2 %, loop_run_s 1252 and 1311 s | extracted, model |
+| y1 | the model of run f1's comparison run again on that run's tune, PRC and kick decks, with the phase shares and the variants of attempt 4 (a faster ring, a 17-point PRC, a stronger PRC): step_err_pct 20.2, 45.3 and 23.0 % with the shares alone | extracted, model |
+| p17 | `benches/blocks/ring_inject.sp` with 17 PRC points at run f1's band and code at tt (4, 281) and ss (5, 658): beta 0.518 and 0.377, the 9-point PRC's values at the shared offsets | extracted |
 
 ## 3. Commands
 

@@ -433,7 +433,7 @@ given, with its figures, attempts and reasons.
 |---|---|
 | `tiavo:spec:lock_corners` | the transistor loop does not hold lock at `ss_125C_1v71` (run C18), where the step window's first period runs short |
 | `tiavo:spec:ref_spur` | -26.31 dBc at `ss_125C_1v71` against -30 (run C18), with the loss of lock above |
-| `tiavo:spec:agreement` | model and transistors differ by 104.8, 126.8 and 32.8 % on the mean step (run C18) against 20 |
+| `tiavo:spec:agreement` | model and transistors differ by 19.5, 45.1 and 22.8 % on the mean step (run a1, extracted) against 20, met at tt only |
 | `tiavo:spec:rj_integer` | the random-jitter estimate reads 10.39 to 13.79 ps rms (run C18) against 10 |
 | `tiavo:spec:logic_failures` | the logic bench's supply_step case loses lock on a 50 mV supply step |
 | `supply_step` | the ring moves 138 to 164 MHz/V at its 600 MHz code (schematic) against about 24 |

@@ -152,3 +152,104 @@ than the tune's third run read 20 to 40 ns after `fast` fell (600.80 against 600
 the bias was still recovering from the fall through the run, which the model's step of fast
 does not carry. This is the likeliest cause, but no run separated it. The figures are not an
 attempt at the row, which stays open.
+
+**Attempt 4 (runs a1, d40, d60, y1 and p17, extracted ring).**
+
+*What differs.* In run f1 the two sides agree within 0.08 edge up to the period that carries the
+feed-forward's code step, and the transistors lose 0.92 edge (tt) and 1.12 edges (ss) more
+than the model in that period, which the injection then works off over the next three. The
+first table compares that period and the ones around it, cycle by cycle from the mean step
+(edges a period, 96 plus the pointer's move when they agree). The model's own tracking parks
+it a few codes from the transistors' (284 to 254 at tt, 656 to 614 at ss).
+
+| corner, cycle after the step | pointer | DAC code, transistors | edges, transistors | edges, model in f1 | edges, model now (a1) |
+|------------------------------|---------|-----------------------|--------------------|--------------------|-----------------------|
+| tt, 1                        | 0       | 282                   | 95.991             | 96.003             | 96.003                |
+| tt, 2 (code step)            | 7       | 282 to 252            | 94.455             | 95.371             | 94.531                |
+| tt, 3                        | 7       | 252                   | 96.033             | 95.687             | 95.911                |
+| tt, 4                        | 7       | 252                   | 96.016             | 95.777             | 95.924                |
+| ss, 1                        | 0       | 657                   | 95.713             | 96.000             | 96.000                |
+| ss, 2 (code step)            | 7       | 657 to 614            | 94.335             | 95.219             | 94.048                |
+| ss, 3                        | 7       | 614                   | 96.168             | 95.561             | 95.962                |
+| ss, 4                        | 7       | 614                   | 96.141             | 95.787             | 95.966                |
+
+Read edge by edge (run f1 at tt), the ring holds its period for about 1 ns after the DAC
+lines move (282 to 252 at 416.7 ns), falls to 539 MHz and stays under 570 MHz for about
+2.5 ns, and is back within 5 MHz of its new frequency about 5 ns after the step. Every bit
+moves within the same picosecond at the core's pins, so this is the ring's own response to
+the carry, where legs d6 and d7 turn on and d8 turns off. At ss (657 to 614, across the
+640 carry) the dip is the same in kind and reaches 527 MHz. At ff the step (688 to 667)
+stays inside a group of 64 codes and shows none. The kick deck, which the loop bench
+already runs at its own band and code, sees the same dip: its carry step at tt (264 to
+240, the same 256 carry) reads 2.74 MHz below the held run over its first 60 ns and
+0.96 MHz from 60 ns on. The model took its own kick at a carry from the
+ring deck's figures on the schematic at tt (FIXED_PARAMS, -0.136 edge for 24 codes down), a
+seventh of the drawn ring's dip.
+
+*Change.* `model.kick_phase` reads the phase that each of the kick deck's two steps loses
+over its first window (36 periods, 60 ns) beyond the settled step, the bias share that
+`kick_tail` fits from 80 ns on, and the model's own first-order response at `tau_dn_ns`.
+The group step gives `dump_phase_edges` and the carry step `carry_phase_edges`, edges a code
+of each group, in the same split as the bias share. With the filter in use the model moves
+the ring's phase by them at every code step, in place of the ring deck's carry kick. An up
+step takes the same shares with the other sign, because the deck measures steps down only.
+The loop bench passes them, and the model bench, which does not, is unchanged. At tt the
+shares are 0.0045 and 0.0177 edge a code, which give the feed-forward's step (34 dumped codes
+up, 64 high codes down) -0.98 edge. The loop bench also takes `--ref-duty PCT` (hand runs
+only), which sets REF's duty in the tune, the transistor run and the model's REF alike. The
+logic moves the DAC on REF's fall, so a model on a 50 % REF would step at another instant.
+
+*Candidates removed.* Each was tried on run f1's transistor waveforms with the model of the
+comparison run again on that run's own tune, PRC and kick decks (run y1, no new transistor
+run, extracted ring), the phase shares in. The second table gives step_err_pct.
+
+| model                                                             | tt   | ss   | ff   |
+|-------------------------------------------------------------------|------|------|------|
+| as in run f1                                                      | 126.2 | 117.7 | 31.7 |
+| with the phase shares (this change)                               | 20.2 | 45.3 | 23.0 |
+| and the loop's band 0.72 MHz faster (the tune's start shift, R32, R33) | 27.0 | 39.7 | 36.0 |
+| and the loop's band 1.4 MHz faster                                | 26.6 | 29.0 | 30.4 |
+| and the PRC from 17 points in place of 9 (ring_inject.sp at the loop's code, run p17) | 20.5 | 56.1 | not run |
+| and the PRC 1.4 times as strong everywhere                        | 46.3 | 38.2 | 46.0 |
+
+A faster ring (the transistor run starts 0.7 MHz above the tune's reading) helps at ss and
+harms at tt and ff, so the start transient and the K that the tune reads do not account for
+what is left. The 17-point PRC holds the 9-point one's values at the shared offsets and
+bends little between them, so the PRC's resolution is not the cause either.
+
+*What is left.* At ss the transistors recover 0.19 edge a period faster than the model in the
+two periods after the dip (96.17 and 96.14 edges against 95.96 and 95.97), about 0.95 edge
+behind the lock point. Between pulses (8 to 19 ns after each) their ring runs 2.1 MHz below its
+frequency before the step, as the model's does (within 0.1 MHz), so the difference is the
+injection's pull at that offset. The loop pulls harder on the retarded side than
+`ring_inject.sp`'s PRC gives (bias filter bypassed, an ideal pulse through an inv_4, read
+5 ns after the pulse), while a PRC made stronger everywhere makes the pointer's moves retard
+too far. The difference therefore depends on the offset, and it was not separated. At tt the
+same shows as 0.09 and 0.12 edge in the two periods after the dip. At ff, where the step
+stays inside a group, the largest difference is 0.105 edge, in the tenth cycle.
+
+*Runs.* The loop bench by hand with the kit's ngspice init, one run at a time, extracted ring.
+The third table gives the figures that the runs printed.
+
+| run | corner       | REF duty | locked (T, M) | spur_dbc | power_mw | duty_pct | step_err_pct |
+|-----|--------------|----------|---------------|----------|----------|----------|--------------|
+| a1  | tt_025C_1v80 | 50 %     | 1, 1          | -33.58   | 3.377    | 51.08    | 19.5         |
+| a1  | ss_125C_1v71 | 50 %     | 1, 1          | -26.31   | 3.373    | 51.14    | 45.1         |
+| a1  | ff_n40C_1v89 | 50 %     | 1, 1          | -34.99   | 2.827    | 50.96    | 22.8         |
+| d40 | tt_025C_1v80 | 40 %     | 1, 1          | -31.81   | 3.377    | 51.07    | 17.4         |
+| d60 | tt_025C_1v80 | 60 %     | 1, 1          | -36.14   | 3.378    | 51.10    | 13.2         |
+
+The row meets at tt at all three REF duties and stays open at ss and ff, where 45.1 and
+22.8 % remain. Lock at every corner, the spur at tt and ff, the power and the CLK_OUT duty
+meet as before (the spur at ss is the integer-mode figure of `ref_spur`, -26.31 dBc, which
+this change does not touch). At ff the first pulse met the ring at its lock point (0.000
+edge), so the bench could not read the sign of its correction (`correction_sign_ok` 0,
++0.012 edge off in CI run C18). Nothing on the transistor side changed from run f1.
+
+On the extracted ring the duty moves the figure by up to 6 % (17.4, 19.5 and 13.2 % at
+40, 50 and 60 %). Run again on run d40's transistor run, the model reads 15.1 % with its REF
+left at 50 % and 122.4 % at 40 % without the phase shares, so the carry's dip outweighs the
+duty by far. The model keeps the bench's duty because the logic steps the DAC on REF's fall
+on both sides, not for its figure. R34's move on the schematic (8.4 to 72.5 %) was not run
+again. The row stays open after four attempts. loop_run_s was 1042, 996 and 1167 s for a1
+at tt, ss and ff, 1252 s for d40 and 1311 s for d60, with no other loop bench on the machine.
