@@ -98,6 +98,8 @@ module tiavo_ctrl_smoke_tb;
     @(negedge ref_clk); reg_we = 1'b0; #2;
     check(acqd === 1'b0, {what, ": not acquired on the REF low after the write edge"});
     @(negedge ref_clk); #2;                 // REF low after edge W+1, where the PPI sampled
+    check(acqd === 1'b0, {what, ": not acquired on the REF low after the sampling edge"});
+    @(negedge ref_clk); #2;                 // REF low after edge W+2, which registered the decode
     check(acqd === 1'b1 && ptr == 3'(want) && sel === 8'(1 << want) && ppi_en === 1'b0,
           $sformatf("%s: decode q=%b -> pointer %0d (want %0d), sel %b", what, q, ptr, want, sel));
   endtask

@@ -33,6 +33,11 @@ within 0.4 µs of CI run C20. The cosim smoke test acquires one cycle later (acq
 against 12) on the same edge (acq_ptr 3). The transistor loop bench starts from a preset
 pointer and does not use the decode.
 
+The Icarus smoke testbench (tb/tiavo_ctrl_smoke_tb.sv) was not run with the change, and CI
+run C22 stopped on it: 18 of its acquisition checks read the pointer on the REF low after
+the sampling edge, one cycle before the new load. The testbench now checks that the pointer
+is not loaded there and is loaded on the next REF low (126 checks pass).
+
 `make flow` at this change gave the figures below (run r2, 814 s of wall time and 1264 s of
 CPU on two cores).
 
