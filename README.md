@@ -229,6 +229,12 @@ specification) and `signoff/tiavo_ring.toml` (the drawn ring alone, kind analog)
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
+`signoff run signoff/tiavo.toml --release`, whose bars let no item stay open, was tried once,
+on commit 034b2f2 with `-j 3` (run rel, 4356 s for its spec check). It gave `SIGNOFF FAIL
+tiavo`: the spec check passed 26 of 30 items and failed the four then pending (ref_spur at
+ss, agreement, rj_integer and logic_failures), the goal power_total_mw passed at 7.75 mW and
+the three faults were caught. The IP is therefore not signed off.
+
 ## 4. Registers
 
 The register bus is clocked by REF. A write is taken on a rising edge of REF and a read is
@@ -310,14 +316,16 @@ its configuration of kind analog, four planted faults (`tests/faults/`, one judg
 `make det-check`), the logic's OpenROAD flow (`flow/run.sh`, `make flow`), the datasheet
 (`doc/datasheet.md`) and the corner-crossing run (`benches/crossings.sh`).
 
-Not met, each in `signoff/pending` with its figures and reasons: the logic's setup slack at
-the slow corner (first pass of the flow), the reference spur at ss, the model's agreement
-with the transistors on the mean step, and the ring's supply sensitivity with the logic
-bench's supply-step case. The last two have three recorded attempts each. The integer-mode
-random jitter meets its row in hand run rj4 with the vbn filter near 7 kHz (attempt 4 in
-`doc/notes/rj-bias-noise.md`), not yet in CI. ring_fast.sp misses its 2 LSB at ss on the
-extracted ring with either filter, because it lets `fast` fall before the bias has recovered
-from the ring's start (`doc/notes/ring-fast-ss.md`).
+Not met, each in `signoff/pending` with its figures and reasons: the reference spur at ss,
+the model's agreement with the transistors on the mean step at ss and ff (met at tt in hand
+run a1, attempt 4 in `doc/notes/agreement-step.md`), and the ring's supply sensitivity with
+the logic bench's supply-step case, which has three recorded attempts and waits for a
+regulated ring supply. The spur at ss follows the transistor run's start offset with beta
+near 0.39. A start within 1 LSB met it (run s1, -32.71 dBc) but a one-code tracking step
+across the 128-code carry then slipped the ring (`doc/notes/loop-ss-start.md`, row
+`dac_carry_ss`). ring_fast.sp misses its 2 LSB at ss on the extracted ring with either bias
+filter, because it lets `fast` fall before the bias has recovered from the ring's start
+(`doc/notes/ring-fast-ss.md`).
 The misses found at the corner crossings are listed there too.
 
 Design failures met on the way, with cause and fix, are in `doc/notes/`. The design review's

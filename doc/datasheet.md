@@ -445,16 +445,16 @@ given, with its figures, attempts and reasons.
 
 | key | state |
 |---|---|
-| `tiavo:spec:lock_corners` | the transistor loop does not hold lock at `ss_125C_1v71` (run C18), where the step window's first period runs short |
-| `tiavo:spec:ref_spur` | -26.31 dBc at `ss_125C_1v71` against -30 (run C18), with the loss of lock above |
+| `tiavo:spec:ref_spur` | -26.60 dBc at `ss_125C_1v71` against -30 (run rj4, extracted), from the transistor run's start 18 LSB off with beta near 0.39; -32.71 dBc with the start within 1 LSB (run s1), where a carry then slipped the ring (`dac_carry_ss`) |
 | `tiavo:spec:agreement` | model and transistors differ by 19.5, 45.1 and 22.8 % on the mean step (run a1, extracted) against 20, met at tt only |
 | `tiavo:spec:logic_failures` | the logic bench's supply_step case loses lock on a 50 mV supply step |
-| `supply_step` | the ring moves 138 to 164 MHz/V at its 600 MHz code (schematic) against about 24 |
+| `supply_step` | the ring moves 256 to 294 MHz/V at its 600 MHz code (extracted, C18) against about 24 |
 | `ring_beta_ss` | beta reads 0.389 at `ss_125C_1v71` (run C18) against 0.45 to 0.5 |
 | `det_align_margin` | det_align has about 2 ps of margin at ss and 3 ps at ff |
 | `pg_skew` | the PG's output skew reads 4.48 and 4.62 ps at the skewed corners against 4 ps |
-| `crossing_ring_ramp`, `crossing_pg_width`, `crossing_outbuf_duty`, `crossing_bbpd_sign`, `crossing_div8_deck` | misses at the corner crossings (`doc/crossings.md`) |
-| `flow`, `tiavo:spec:flow_route`, `tiavo:spec:flow_antenna`, `tiavo:spec:setup_slow`, `tiavo:spec:hold_slow`, `tiavo:spec:setup_fast`, `tiavo:spec:hold_fast`, `tiavo:spec:logic_power`, `tiavo:goals:power_total_mw` | the logic's OpenROAD flow has no finished run, so the logic's timing, area and power are not measured |
+| `dac_carry_ss` | a one-code step across the 128-code carry at `ss_125C_1v71` lost 0.89 edge in one reference period (run s1, extracted) |
+| `ring_fast_ss` | ring_fast.sp reads +9.38 fine LSBs at `ss_125C_1v71` (run rj4) against 2, as it lets `fast` fall before the bias recovers from the ring's start |
+| `crossing_ring_ramp`, `crossing_pg_width`, `crossing_outbuf_duty`, `crossing_bbpd_sign` | misses at the corner crossings (`doc/crossings.md`) |
 
 ## 11. Runs
 
