@@ -448,7 +448,7 @@ given, with its figures, attempts and reasons.
 | `tiavo:spec:ref_spur` | -26.60 dBc at `ss_125C_1v71` against -30 (run rj4, extracted), from the transistor run's start 18 LSB off with beta near 0.39; -32.71 dBc with the start within 1 LSB (run s1), where a carry then slipped the ring (`dac_carry_ss`) |
 | `tiavo:spec:agreement` | model and transistors differ by 19.5, 45.1 and 22.8 % on the mean step (run a1, extracted) against 20, met at tt only |
 | `tiavo:spec:logic_failures` | the logic bench's supply_step case loses lock on a 50 mV supply step |
-| `supply_step` | the ring moves 256 to 294 MHz/V at its 600 MHz code (extracted, C18) against about 24 |
+| `supply_step` | the ring moves 232 to 294 MHz/V at its 600 MHz code (extracted, C18) against about 24 |
 | `ring_beta_ss` | beta reads 0.389 at `ss_125C_1v71` (run C18) against 0.45 to 0.5 |
 | `det_align_margin` | det_align has about 2 ps of margin at ss and 3 ps at ff |
 | `pg_skew` | the PG's output skew reads 4.48 and 4.62 ps at the skewed corners against 4 ps |
