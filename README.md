@@ -197,6 +197,11 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | f1 | `benches/loop.py --tag f1` at tt, ss and ff with the feed-forward a cycle late: locked = 1 at every corner (transistors and model), step_epc_dev 0.56, 0.66 and 0.47, spur -33.59, -26.32 and -35.02 dBc, step_err_pct 126.2, 117.7 and 31.7 %, loop_run_s 989, 807 and 843 s (`doc/notes/loop-ff-timing.md`) | extracted, model |
 | C19 | `bash .ci/run` in a fresh clone with an empty HOME, commit dbec56d (run f1's logic): exit 0, `SIGNOFF OPEN` for tiavo (19 of 30 spec items), `SIGNOFF PASS` for tiavo_ring, 2529 s for `make test` (spec 2280 s, faults 134 s, 13311 s of CPU; the flow's first runs on two cores beside it). The loop locked at tt, ss and ff (transistors and model), loop_run_s 2065, 1943 and 2159 s; spur -26.32 dBc at ss; all four faults caught | extracted, model |
 | C20 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3d007c2 (the logic's flow bench in the sign-off): exit 0, `SIGNOFF OPEN` for tiavo (25 of 30 spec items, goals passed: power_total_mw 7.74 mW), `SIGNOFF PASS` for tiavo_ring, 2245 s for `make test` (spec 2018 s, faults 124 s, 14367 s of CPU). Flow: 0 route and antenna violations, setup slack -3.155 ns at slow and 4.178 ns at fast, hold 0.378 and 0.146 ns, logic 4.359 mW; loop locked at tt, ss and ff, loop_run_s 1812, 1731 and 1924 s; all four faults caught | extracted, model, flow |
+| C21 | `bash .ci/run` in a fresh clone with an empty HOME, commit 3129ae1, beside two helpers' hand benches (load average near 20 on eight cores): `SIGNOFF FAIL` for tiavo, exit 2. The flow bench had not finished after signoff's default 30 minutes, so the seven flow rows gave no value; every other row as in C20 (`doc/notes/ci-runtime.md`) | extracted, model, flow |
+| r2 | `make flow` on the retimed logic (commit 034b2f2): route and antenna violations 0, setup slack 0.862 ns at slow and 4.183 ns at fast, hold 0.259 and 0.106 ns, logic 4.376 mW; 814 s of wall time, 1264 s of CPU (`doc/notes/flow-setup-retime.md`) | flow |
+| rel | `signoff run signoff/tiavo.toml --release -j 3` on commit 034b2f2 in a fresh clone: `SIGNOFF FAIL`, spec 26 of 30 items (ref_spur -26.35 dBc at ss, agreement 127.2 %, rj_integer 13.79 ps, logic_failures 1), goals passed (power_total_mw 7.75), faults 3 of 3 | extracted, model, flow |
+| s1 | `benches/loop.py --tag s1` at ss with the tune brought within 6 LSB by a fifth secant run (not kept): start 0.18 LSB off, spur -32.71 dBc, but locked = 0 after a one-code tracking step across the 128-code carry at 640 (`doc/notes/loop-ss-start.md`) | extracted, model |
+| C22 | `bash .ci/run` in a fresh clone with an empty HOME, commit bbe6db7 (run rj4's bias merged): exit 2 in `make test` before the sign-off, at the Icarus smoke testbench, whose acquisition checks read the pointer one cycle before the registered decode loads it (`doc/notes/flow-setup-retime.md`) | logic |
 | rj4 | the vbn filter near 7 kHz (attempt 4) and the model's two bias states, by hand on the extracted ring: `benches/model.py` at tt, ss and ff (rj_integer 5.41, 5.02 and 6.36 ps, estimate; lock_us 104.8, 104.8 and 105.1; jitter_spread 38.25, 46.52 and 34.91 ps), `benches/loop.py --tag rj4` at tt, ss and ff (locked = 1 at every corner, spur -34.66, -26.60 and -32.80 dBc, step_err_pct 135.7, 121.6 and 38.8 %), ring bench and ring_fast.sp through run.sh (`doc/notes/rj-bias-noise.md`) | extracted, model |
 | a1 | `benches/loop.py --tag a1` at tt, ss and ff, one at a time, with the ring's phase share of each code step from the kick deck's first window in the model: locked = 1 at every corner (transistors and model), spur -33.58, -26.31 and -34.99 dBc, power 3.377, 3.373 and 2.827 mW, duty 51.08, 51.14 and 50.96 %, step_err_pct 19.5, 45.1 and 22.8 %, loop_run_s 1042, 996 and 1167 s (`doc/notes/agreement-step.md`, attempt 4) | extracted, model |
 | d40, d60 | `benches/loop.py --ref-duty 40` and `--ref-duty 60` at tt, the tune, transistor run and model at that REF duty: locked = 1 and 1, spur -31.81 and -36.14 dBc, step_err_pct 17.4 and 13.2 %, loop_run_s 1252 and 1311 s | extracted, model |
