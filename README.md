@@ -34,31 +34,36 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | free-running f, band 7 code 1023 | ≥ 650 MHz (665 to 790 at ss, R43) | 787.9 | 686.9 | 904.4 | A2 | extracted |
 | edge spacing error at the 600 MHz code | ≤ 20 ps | 3.64 | 2.03 | 4.12 | A2 | extracted |
 | ring area (`tiavo_ring.area_um2`) | | 60 432 µm² (109.07 x 554.07 µm) | | | A2 | layout |
-| fine LSB near 600 MHz (the loop's tune) | ≤ 0.2 MHz (plan) | 0.1005 | 0.0704 | 0.1444 | C16 | extracted |
+| fine LSB near 600 MHz (the loop's tune) | ≤ 0.2 MHz (plan) | 0.1006 | 0.0709 | 0.1444 | C23 | extracted |
 | supply sensitivity at the 600 MHz code | ≤ about 24 MHz/V (R27) | 256.3 | 232.1 | 294.4 | C18 (144.8, 138.4, 163.7 on the schematic in C9) | extracted (not met) |
 | ring start from the latched state, supply ramp | oscillates | 278.5, 286.3 MHz | 257.6, 224.9 MHz | 310.3, 324.8 MHz | C13 | schematic |
-| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.489 (0.449, 0.494) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C16, C18 | extracted (not met at ss: `ring_beta_ss`) |
-| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 8.06 | 22.72 | 21.86 | C18 (1.87 at sf_n40C_1v89, 21.86 at fs_125C_1v71 in run u2) | extracted |
-| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 5.41 | 5.02 | 6.36 | rj4 (11.65, 10.39, 13.79 with the 300 kHz filter in C18) | estimate from .noise and the ISF, extracted |
-| jitter, spread mode, profile removed | ≤ 50 ps rms | 37.24 | 42.76 | 36.43 | C18 | model of the extracted ring |
-| spread deviation | 0.45 to 0.55 % down | 0.4998 | 0.4996 | 0.4999 | C18 | model of the extracted ring |
-| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.83 | 11.86 | 11.90 | C18 | model of the extracted ring |
-| lock from reset | ≤ 150 µs | 105.1 | 104.8 | 105.1 | C18 | model of the extracted ring |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.18 | 0.26 | 0.19 | C18 | model of the extracted ring |
-| logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C13 | model and logic |
-| unknown outputs after reset | 0 | 0 | | | C13 | Icarus |
-| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C19 and f1 (0 at ss in C18, before the feed-forward's timing mend) | extracted |
-| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C18 | model of the extracted ring |
-| loop: first pulse from the lock point, its correction | right sign | +0.061, -0.058 edge | +0.246, -0.228 edge | +0.012, -0.016 edge | C18 | extracted |
-| loop: reference spur, integer mode | ≤ -30 dBc | -33.59 | -26.31 | -34.97 | C18 | extracted (not met at ss) |
-| loop: analog power | ≤ 12 mW (typical) | 3.377 | 3.373 | 2.827 | C18 | extracted |
-| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.08 | 51.14 | 50.96 | C18 | extracted |
+| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 (R41) | 0.489 (0.449, 0.494) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C23 (codes 256 and 767: C16, C18) | extracted (not met at ss: `ring_beta_ss`) |
+| detector against the PRC zero, worst trim (det_align) | ≤ 25 ps | 8.03 | 22.79 | 21.85 | C23 (1.87 at sf_n40C_1v89, 21.86 at fs_125C_1v71 in run u2) | extracted |
+| random jitter, integer mode, 10 kHz to 25 MHz | ≤ 10 ps rms | 5.41 | 5.02 | 6.36 | C23 and rj4 (11.65, 10.39, 13.79 with the 300 kHz filter in C18) | estimate from .noise and the ISF, extracted |
+| jitter, spread mode, profile removed | ≤ 50 ps rms | 38.10 | 46.52 | 34.61 | C23 | model of the extracted ring |
+| spread deviation | 0.45 to 0.55 % down | 0.5001 | 0.4995 | 0.4999 | C23 | model of the extracted ring |
+| peak reduction, 100 kHz RBW | ≥ 10 dB | 11.94 | 11.83 | 11.92 | C23 | model of the extracted ring |
+| lock from reset | ≤ 150 µs | 104.8 | 104.8 | 105.2 | C23 | model of the extracted ring |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.18 | 0.28 | 0.21 | C23 | model of the extracted ring |
+| logic bench | 0 failures, ≥ 8 cases | 1 of 20 fails (supply_step) | | | C23 | model and logic |
+| unknown outputs after reset | 0 | 0 | | | C23 | Icarus |
+| loop: lock, transistor run started in lock (10 integer, 10 after the mean step) | 1 | 1 | 1 | 1 | C23 (0 at ss in C18, before the feed-forward's timing mend) | extracted |
+| loop: lock, model run (12 to settle, 20 integer, 24 after the mean step) | 1 | 1 | 1 | 1 | C23 | model of the extracted ring |
+| loop: first pulse from the lock point, its correction | right sign | +0.089, -0.069 edge | +0.254, -0.220 edge | +0.050, -0.034 edge | C23 | extracted |
+| loop: reference spur, integer mode | ≤ -30 dBc | -34.68 | -26.62 | -32.82 | C23 (-32.71 at ss in run s1, not kept) | extracted (not met at ss) |
+| loop: analog power | ≤ 12 mW (typical) | 3.378 | 3.374 | 2.829 | C23 | extracted |
+| loop: CLK_OUT duty into 200 fF | 45 to 55 % | 51.12 | 51.15 | 51.04 | C23 | extracted |
 | loop: largest phase kick at a tracking step | (R18) | 0.026 edge | 0.020 edge | 0.020 edge | C10 (C12's ten integer cycles hold no tracking step) | schematic |
-| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 19.5 | 45.1 | 22.8 | a1 (104.8, 126.8 and 32.8 in C18, before the ring's phase share of a code step) | model and extracted (not met at ss and ff; 19.0, 25.5, 57.6 on the schematic in C13) |
+| model against transistors on the mean step (step_err_pct) | ≤ 20 % | 13.8 | 62.5 | 26.1 | C23 (19.5, 45.1, 22.8 in run a1 before the vbn filter; 104.8, 126.8, 32.8 in C18 before the ring's phase share of a code step) | model and extracted (not met at ss and ff) |
 | the same, best reading | ≤ 20 % | 11.0 | 14.0 | 10.9 | x2 (tt, ss: the model on loop run b1's transistor run), C10 (ff, the 59-cycle run); 17.0 at tt in C12 | model and schematic |
-| loop bench CPU time | ≤ 25 min (plan), 30 at most | 36.9 | 32.3 | 37.1 | C18, the machine shared by six benches (20.5, 19.1, 21.6 in C14 on the schematic ring) | extracted, model (not met) |
-| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C18 | extracted |
-| `make test` in a fresh clone, 8 cores | ≤ 45 min | 37.4 min (spec 2018 s, faults 124 s, 14367 s of CPU, the flow included) | | | C20 (38.7 in C18, 76.1 in C16) | |
+| loop bench CPU time | ≤ 25 min (plan), 30 at most | 37.7 | 35.2 | 39.3 | C23, the machine shared by seven benches (20.5, 19.1, 21.6 in C14 on the schematic ring) | extracted, model (not met) |
+| loop bench, reference cycles on transistors (loop_tr_cycles) | ≤ 30 | 30 | 30 | 30 | C23 | extracted |
+| logic flow: route and antenna violations | 0 | 0, 0 | | | C23 | routed flow, sky130hd |
+| logic flow: setup and hold slack at slow (ss_100C_1v60), 5 % derate | ≥ 0 | 0.862, 0.259 ns | | | C23 | routed flow, sky130hd |
+| logic flow: setup and hold slack at fast (ff_n40C_1v95), 5 % derate | ≥ 0 | 4.183, 0.106 ns | | | C23 | routed flow, sky130hd |
+| logic power at typical, simulated activity | ≤ 12 mW | 4.376 mW | | | C23 | routed flow, sky130hd |
+| total power, analog and logic (goal) | | 7.75 mW | | | C23 | extracted and flow |
+| `make test` in a fresh clone, 8 cores | ≤ 45 min | 46.0 min (spec 2496 s, faults 154 s, 17101 s of CPU) | | | C23 (37.4 in C20, 38.7 in C18), not met | |
 
 The loop bench runs the specification's two-run form: a transistor run of the whole core
 with the logic in d_cosim, started in lock, and beside it the model on the same register
