@@ -130,7 +130,19 @@ model benches; `make test` took 2320 s in C18 with all four faults caught. After
 late, so the code moves after the pulse that carries the pointer's step; by hand (run f1)
 the loop then locks at tt, ss and ff on the extracted ring (`doc/notes/loop-ff-timing.md`).
 
-The plots below are from CI run C18 on the extracted ring: the transistor loop's lock at
+**Since CI run C20.** The flow bench's time-out is 100 minutes (CI run C21 stopped it at
+signoff's default 30 on a loaded machine). The logic registers the PPI decode a full period
+after its sample, so the flow meets setup at its slow corner (0.862 ns,
+`doc/notes/flow-setup-retime.md`). The bias's vbn filter sits near 7 kHz, and the model
+carries the bias as two RC states, so the random-jitter estimate meets 10 ps at every corner
+(attempt 4 in `doc/notes/rj-bias-noise.md`). The model takes the drawn ring's own phase dip
+after a code step from the kick deck, which brings the agreement within 20 % at typical
+(attempt 4 in `doc/notes/agreement-step.md`). The loop bench no longer reruns a KLU deck whose
+operating point gmin stepping rescued (`doc/notes/loop-klu-overflow.md`). A tune that started
+the ss loop within 1 LSB met the spur but showed a slip at a 128-code carry
+(`doc/notes/loop-ss-start.md`), so that tune was not kept.
+
+The plots below are from CI run C23 on the extracted ring: the transistor loop's lock at
 each corner, the model's lock from reset at typical, the settled tuning map of every band at
 each corner, and the random-jitter estimate by source (`doc/datasheet.md` section 9).
 
@@ -207,6 +219,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | rel | `signoff run signoff/tiavo.toml --release -j 3` on commit 034b2f2 in a fresh clone: `SIGNOFF FAIL`, spec 26 of 30 items (ref_spur -26.35 dBc at ss, agreement 127.2 %, rj_integer 13.79 ps, logic_failures 1), goals passed (power_total_mw 7.75), faults 3 of 3 | extracted, model, flow |
 | s1 | `benches/loop.py --tag s1` at ss with the tune brought within 6 LSB by a fifth secant run (not kept): start 0.18 LSB off, spur -32.71 dBc, but locked = 0 after a one-code tracking step across the 128-code carry at 640 (`doc/notes/loop-ss-start.md`) | extracted, model |
 | C22 | `bash .ci/run` in a fresh clone with an empty HOME, commit bbe6db7 (run rj4's bias merged): exit 2 in `make test` before the sign-off, at the Icarus smoke testbench, whose acquisition checks read the pointer one cycle before the registered decode loads it (`doc/notes/flow-setup-retime.md`) | logic |
+| C23 | `bash .ci/run` in a fresh clone with an empty HOME, commit 104e856 (the vbn filter, the model's two bias states and phase share, the retimed logic, the KLU log check), with a hand loop bench beside it for its first 30 minutes: exit 0, `SIGNOFF OPEN` for tiavo (27 of 30 spec items; rj_integer 5.41, 5.02 and 6.36 ps, estimate; setup slack at slow 0.862 ns), `SIGNOFF PASS` for tiavo_ring, 2761 s for `make test` (spec 2496 s, faults 154 s, 17101 s of CPU). Loop locked at tt, ss and ff, spur -34.68, -26.62 and -32.82 dBc, step_err_pct 13.8, 62.5 and 26.1 %, loop_run_s 2287, 2261 and 2376 s; model bench 2351 to 2491 s of CPU a corner; all four faults caught | extracted, model, flow |
 | rj4 | the vbn filter near 7 kHz (attempt 4) and the model's two bias states, by hand on the extracted ring: `benches/model.py` at tt, ss and ff (rj_integer 5.41, 5.02 and 6.36 ps, estimate; lock_us 104.8, 104.8 and 105.1; jitter_spread 38.25, 46.52 and 34.91 ps), `benches/loop.py --tag rj4` at tt, ss and ff (locked = 1 at every corner, spur -34.66, -26.60 and -32.80 dBc, step_err_pct 135.7, 121.6 and 38.8 %), ring bench and ring_fast.sp through run.sh (`doc/notes/rj-bias-noise.md`) | extracted, model |
 | a1 | `benches/loop.py --tag a1` at tt, ss and ff, one at a time, with the ring's phase share of each code step from the kick deck's first window in the model: locked = 1 at every corner (transistors and model), spur -33.58, -26.31 and -34.99 dBc, power 3.377, 3.373 and 2.827 mW, duty 51.08, 51.14 and 50.96 %, step_err_pct 19.5, 45.1 and 22.8 %, loop_run_s 1042, 996 and 1167 s (`doc/notes/agreement-step.md`, attempt 4) | extracted, model |
 | d40, d60 | `benches/loop.py --ref-duty 40` and `--ref-duty 60` at tt, the tune, transistor run and model at that REF duty: locked = 1 and 1, spur -31.81 and -36.14 dBc, step_err_pct 17.4 and 13.2 %, loop_run_s 1252 and 1311 s | extracted, model |

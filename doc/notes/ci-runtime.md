@@ -313,3 +313,22 @@ value, the sign-off gave `SIGNOFF FAIL` and `make test` exited 2 after a spec ch
 about 13.5 minutes on two cores. The CI that took the tree after C20 also ended with the
 sign-off target's error, after 2625 s; the part of its output that was read does not name
 the failing check, and the flow's time-out is the one failure C21 shows that fits it. The flow bench now carries `minutes = 100`, as the loop bench does.
+
+## C22 and C23: the Icarus testbench, then 46 minutes
+
+CI run C22 (commit bbe6db7) stopped in `make test` before the sign-off, at the Icarus smoke
+testbench, which still read the pointer one REF cycle before the registered decode loads it
+(doc/notes/flow-setup-retime.md). CI run C23 (commit 104e856, the testbench mended, the vbn
+filter and the model's two bias states and phase share merged) exited 0 after 2761 s for
+`make test` (spec 2496 s, faults 154 s) and 17101 s of CPU, with a hand loop bench of two
+threads beside it for its first 30 minutes. That is one minute over the 45-minute aim.
+
+The CPU grew by 2700 s over C20. The model bench took 2351 to 2491 s a corner against 1730 to
+1869 s in C21, and each of its decks took about a fifth more (ring_inject.sp 460 s against
+380 s in C18, ring_kick.sp 514 and 522 s against about 420 s, ring_model.sp 546 s against
+462 s), with the new bias deck adding 20 s. The loop bench took 2109 to 2357 s against 1806 to
+2104 s. The cause is not separated: the bias now holds six resistor segments and four more
+transistors, and the load average stood near 22 on eight cores. KLU was tried on ring_kick.sp
+alone at typical, outside CI: 291 s of CPU against 330 s, too little to take without a run of
+the model bench. On a machine with two cores the 17101 s would take about 8550 s, over CI's
+120 minutes.
