@@ -181,7 +181,7 @@ in manual mode.
 REF must run while `rst_n` is low. Reset asserts at once and is released on the second
 rising edge of REF after `rst_n` rises. CTRL then holds 0x581 (run, fast, auto and lms), so
 the sequencer starts by itself and needs one write, the PPI offset in PTR. The offset
-follows the PPI's own lag. The model bench of run C18 wrote 5 at tt and ss and 6 (the reset
+follows the PPI's own lag. The model bench of run C23 wrote 5 at tt and ss and 6 (the reset
 value) at ff, from the lag that `benches/blocks/ppi_decode.sp` measured at each corner. The
 other registers can keep their reset values. PRESET and BWAIT act only when written during
 BIAS, and a new N written after BIAS starts calibration again. The sequencer then moves
@@ -202,9 +202,9 @@ ring off for 16 cycles and runs BIAS again. A calibration that cannot reach the 
 `cal_fail`, returns N to 12 and calibrates again. The ring's top frequency (section 6.2) is
 below 800 MHz at tt and ss, so N = 16 is not supported with this ring.
 
-In the model of the extracted ring (run C18, `tt_025C_1v80`) BIAS ends 10 µs after reset
+In the model of the extracted ring (run C23, `tt_025C_1v80`) BIAS ends 10 µs after reset
 release, CAL takes about 74 µs and the first injection pulse comes at 84 µs. The lock flag
-rises at 105.1 µs (section 6.5 and the plot in section 9).
+rises at 104.8 µs (section 6.5 and the plot in section 9).
 
 ### 5.2 Integer mode
 
@@ -245,9 +245,9 @@ with the bias filter bypassed until the DAC carries the restored code.
 
 A watchdog in the DIV8 domain drops `locked` when REF stops, while the REF logic is frozen.
 The outage is counted once in LOSS and sets STATUS.ref_lost, and on REF's return the
-sequencer acquires again. In run C18's logic bench (model and logic) `locked` fell 62 to
-73 ns after the first missing REF edge (5 to 6 DIV8 cycles), and lock returned 20.6 to
-21.3 µs after REF came back.
+sequencer acquires again. In run C23's logic bench (model and logic) `locked` fell 61.5 to
+71.3 ns after the first missing REF edge (5 to 6 DIV8 cycles), and lock returned 20.7 µs
+after REF came back.
 
 ### 5.5 Manual mode
 
@@ -277,20 +277,22 @@ The ring's tuning and its injection figures are listed below.
 
 | parameter | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| free-running f, band 0, code 0 | ≤ 450 MHz | 271.2 | 252.1 | 301.0 | A2, C18 | extracted |
-| free-running f, band 7, code 1023 | ≥ 650 MHz (665 at ss) | 787.9 | 686.9 | 904.4 | A2, C18 | extracted |
-| edge spacing error at the 600 MHz code | ≤ 20 ps | 3.66 | 2.04 | 4.15 | C18 | extracted |
-| 600 MHz point of the model bench's map, band / code | | 3 / 739 | 5 / 489 | 2 / 634 | C18 | extracted |
-| fine LSB near 600 MHz, the loop's tune | ≤ 0.2 MHz | 0.1005 | 0.0704 | 0.1445 | C18 | extracted |
-| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 | 0.489 (0.449, 0.494) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C18 | extracted |
-| detector against the PRC zero, worst trim | ≤ 25 ps | 8.06 | 22.72 | 21.86 | C18 | extracted |
-| ring start from the latched state, from a supply ramp | oscillates | 268.1, 265.0 MHz | 250.4, 200.7 MHz | 294.4, 306.9 MHz | C18 | extracted |
+| free-running f, band 0, code 0 | ≤ 450 MHz | 271.2 | 252.1 | 301.0 | A2; C23 at ss and ff, C18 at tt | extracted |
+| free-running f, band 7, code 1023 | ≥ 650 MHz (665 at ss) | 787.9 | 686.9 | 904.4 | A2; C23 at ss and ff, C18 at tt | extracted |
+| edge spacing error at the 600 MHz code | ≤ 20 ps | 3.66 | 2.05 | 4.17 | C23 at ss and ff, C18 at tt | extracted |
+| 600 MHz point of the model bench's map, band / code | | 3 / 739 | 5 / 489 | 2 / 634 | C23 | extracted |
+| fine LSB near 600 MHz, the loop's tune | ≤ 0.2 MHz | 0.1006 | 0.0709 | 0.1444 | C23 | extracted |
+| injection strength beta at the 600 MHz code (codes 256, 767) | 0.45 to 0.5 | 0.489 (0.449, 0.493) | 0.389 (0.382, 0.400) | 0.509 (0.473, 0.512) | C23 | extracted |
+| detector against the PRC zero, worst trim | ≤ 25 ps | 8.03 | 22.79 | 21.85 | C23 | extracted |
+| ring start from the latched state, from a supply ramp | oscillates | 267.3, 262.9 MHz | 250.2, 200.5 MHz | 293.7, 306.9 MHz | C23 | extracted |
 | supply sensitivity at the 600 MHz code (`benches/ring.sp`) | ≤ 24 MHz/V | 144.8 | 138.4 | 163.7 | C9 | schematic |
-| the same, 50 mV drop of ring and bias supply for 10 ns (`ring_model.sp`) | | 245.2 | 226.9 | 276.6 | C18 | extracted |
+| the same, 50 mV drop of ring and bias supply for 10 ns (`ring_model.sp`) | | 243.9 | 225.3 | 277.6 | C23 | extracted |
 
-Over signoff's ten random samples at tt (run C18, extracted) the free-running frequency
-reads 210.7 to 314.3 MHz at the lowest code and 737.3 to 870.3 MHz at the highest, and the
-edge spacing error reaches 17.02 ps. The detector reads 1.87 ps at `sf_n40C_1v89` and
+Signoff reports the ring bench at each corner as its worst value and range, so run C23 gives
+the first three rows at ss and ff only, and their tt figures are run C18's. Over signoff's
+ten random samples at tt (run C23, extracted) the free-running frequency reads 192.6 to
+305.3 MHz at the lowest code and 736.5 to 844.0 MHz at the highest, and the edge spacing
+error reaches 11.82 ps. The detector reads 1.87 ps at `sf_n40C_1v89` and
 21.86 ps at `fs_125C_1v71` (run u2, extracted).
 
 ### 6.3 Integer mode
@@ -301,22 +303,26 @@ pulse, 10 in integer mode, 10 after a mean step of -0.48 edge and 2 spare.
 
 | parameter | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| lock held on transistors | 1 | 1 | 0 | 1 | C18 | extracted |
-| lock held in the model run on the same writes | 1 | 1 | 1 | 1 | C18 | model |
-| first pulse from the lock point, then its correction | right sign | +0.061, -0.058 edge | +0.246, -0.228 edge | +0.012, -0.016 edge | C18 | extracted |
-| reference spur at 550 and 650 MHz | ≤ -30 dBc | -33.59 | -26.31 | -34.97 | C18 | extracted |
-| CLK_OUT duty cycle into 200 fF | 45 to 55 % | 51.08 | 51.14 | 50.96 | C18 | extracted |
-| random jitter, 10 kHz to 25 MHz | ≤ 10 ps rms | 5.41 | 5.02 | 6.36 | rj4 | estimate |
-| of it, bias and DAC | | 5.36 | 4.97 | 6.31 | rj4 | estimate |
-| of it, ring | | 0.59 | 0.63 | 0.66 | rj4 | estimate |
-| of it, reference buffer | | 0.41 | 0.37 | 0.42 | rj4 | estimate |
-| drift-tracking bandwidth | ≤ 5 MHz | 0.179 | 0.261 | 0.187 | C18 | model |
-| model against transistors on the mean step | ≤ 20 % | 104.8 | 126.8 | 32.8 | C18 | model and extracted |
+| lock held on transistors | 1 | 1 | 1 | 1 | C23 | extracted |
+| lock held in the model run on the same writes | 1 | 1 | 1 | 1 | C23 | model |
+| first pulse from the lock point, then its correction | right sign | +0.089, -0.069 edge | +0.254, -0.220 edge | +0.050, -0.034 edge | C23 | extracted |
+| reference spur at 550 and 650 MHz | ≤ -30 dBc | -34.68 | -26.62 | -32.82 | C23 | extracted |
+| CLK_OUT duty cycle into 200 fF | 45 to 55 % | 51.12 | 51.15 | 51.04 | C23 | extracted |
+| random jitter, 10 kHz to 25 MHz | ≤ 10 ps rms | 5.41 | 5.02 | 6.36 | C23 | estimate |
+| of it, bias and DAC | | 5.36 | 4.97 | 6.31 | C23 | estimate |
+| of it, ring | | 0.59 | 0.63 | 0.66 | C23 | estimate |
+| of it, reference buffer | | 0.41 | 0.37 | 0.42 | C23 | estimate |
+| drift-tracking bandwidth | ≤ 5 MHz | 0.179 | 0.279 | 0.207 | C23 | model |
+| model against transistors on the mean step | ≤ 20 % | 13.8 | 62.5 | 26.1 | C23 | model and extracted |
 
-The random jitter is an estimate and assumes a crystal reference. Nearly all of it is the
-bias generator's noise, with the vbn filter near 7 kHz and the vbp filter near 300 kHz
-(`doc/notes/rj-bias-noise.md`, hand run rj4 on the extracted ring; 10.39 to 13.79 ps rms
-with the 300 kHz filter on vbn in run C18). The stretch aim of 7 ps rms is met as well.
+The random jitter is an estimate from .noise and the ISF, not a transient, and it assumes a
+crystal reference. It meets 10 ps rms at every corner. Nearly all of it is the bias
+generator's noise, with the vbn filter near 7 kHz and the vbp filter near 300 kHz
+(`doc/notes/rj-bias-noise.md`, attempt 4). Run C18 estimated 10.39 to 13.79 ps rms with
+the 300 kHz filter on vbn. The stretch aim of 7 ps rms is met as well.
+
+The reference spur is not met at `ss_125C_1v71` (section 10), and the model and the
+transistors differ by more than 20 % on the mean step at ss and ff.
 
 ### 6.4 Spread mode
 
@@ -325,13 +331,13 @@ The figures of spread mode (0.5 % down-spread, 31.25 kHz triangle, DEPTH 1966 an
 
 | parameter | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| spread deviation below 600 MHz | 0.45 to 0.55 % | 0.4998 | 0.4996 | 0.4999 | C18 | model |
-| spectral peak reduction in 100 kHz RBW against integer mode | ≥ 10 dB | 11.83 | 11.86 | 11.90 | C18 | model |
-| jitter with the profile removed, 10 kHz to 25 MHz | ≤ 50 ps rms | 37.24 | 42.76 | 36.43 | C18 | model, with the random-jitter estimate |
-| lock held through the spread window | 1 | 1 | 1 | 1 | C18 | model |
+| spread deviation below 600 MHz | 0.45 to 0.55 % | 0.5001 | 0.4995 | 0.4999 | C23 | model |
+| spectral peak reduction in 100 kHz RBW against integer mode | ≥ 10 dB | 11.94 | 11.83 | 11.92 | C23 | model |
+| jitter with the profile removed, 10 kHz to 25 MHz | ≤ 50 ps rms | 38.10 | 46.52 | 34.61 | C23 | model, with the random-jitter estimate |
+| lock held through the spread window | 1 | 1 | 1 | 1 | C23 | model |
 
 The stretch aim of 40 ps rms for the spread jitter is met at tt and ff and missed at ss. In
-the logic's smoke test (run C18, Icarus) the modulator's steps run from -2 to 1 with a mean
+the logic's smoke test (run C23, Icarus) the modulator's steps run from -2 to 1 with a mean
 of -0.48000 edge, with and without dither.
 
 ### 6.5 Start-up and lock
@@ -340,10 +346,10 @@ The start-up figures are listed below.
 
 | parameter | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| lock from reset release | ≤ 150 µs | 105.1 | 104.8 | 105.1 | C18 | model |
-| bias settling to 0.05 % of the leg current | | 2.74 µs | 2.10 µs | 3.20 µs | C18 | schematic |
-| logic bench, failed cases | 0 | 1 of 20 (supply_step) | | | C18 | model and logic |
-| unknown outputs after reset | 0 | 0 | | | C18 | logic |
+| lock from reset release | ≤ 150 µs | 104.8 | 104.8 | 105.2 | C23 | model |
+| bias settling to 0.05 % of the leg current | | 2.21 µs | 1.83 µs | 2.59 µs | C23 | schematic |
+| logic bench, failed cases | 0 | 1 of 20 (supply_step) | | | C23 | model and logic |
+| unknown outputs after reset | 0 | 0 | | | C23 | logic |
 
 The logic bench runs its corners as the model's parameter sets, so its figure stands in the
 tt column.
@@ -351,11 +357,16 @@ tt column.
 ## 7. Area
 
 The ring is drawn and measures 109.07 × 554.07 µm, 60 432 µm² (signoff's
-`tiavo_ring.area_um2`, run A2, read again in C18). The logic (`tiavo_ctrl`) comes from the
+`tiavo_ring.area_um2`, run A2, read again in C23). The logic (`tiavo_ctrl`) comes from the
 kit's stock OpenROAD flow on sky130hd (`make flow`, run r2, doc/notes/flow-setup-retime.md).
 Its die is 420.23 × 420.23 µm (176 593 µm²), set by the flow's 40 % starting utilisation,
 and its placed cells take 78 085 µm² (45 % of the core) after the clock tree and the
 flow's repairs. The die is not shrunk yet, so the cell area is the figure to plan with.
+The flow bench of run C23 does not report area.
+
+The routed logic meets timing with a 5 % derate. In run C23 the setup and hold slacks read
+0.862 and 0.259 ns at ss_100C_1v60 and 4.183 and 0.106 ns at ff_n40C_1v95, with no route or
+antenna violations.
 
 The other blocks are not drawn, and their area below is an estimate. Each block's sum of
 W × L over its transistors (m counted) is multiplied by 15. The kit's own cells set that
@@ -392,44 +403,44 @@ The analog core draws the mean supply power below in the locked transistor loop.
 
 | parameter | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| analog power, locked, integer mode | ≤ 12 mW (at tt) | 3.377 mW | 3.373 mW | 2.827 mW | C18 | extracted |
-| of it, the bias core's own current | | 0.249 mW | 0.242 mW | 0.263 mW | C18 | schematic |
+| analog power, locked, integer mode | ≤ 12 mW (at tt) | 3.378 mW | 3.374 mW | 2.829 mW | C23 | extracted |
+| of it, the bias core's own current | | 0.243 mW | 0.243 mW | 0.251 mW | C23 | schematic |
 
-The bias figure is the core current of `tiavo_bias` in `bias_settle.sp` (138.5 µA at tt),
+The bias figure is the core current of `tiavo_bias` in `bias_settle.sp` (135.1 µA at tt),
 which loads it with a replica of the ring's legs.
 
 The logic's power is the OpenROAD flow's figure at typical (tt_025C_1v80) on the routed
 design with the switching activity of the logic bench's cold_start_typical and
-spread_on_off cases (`make flow`, run r2). The clock tree and the registers' internal power
+spread_on_off cases (the flow bench of run C23). The clock tree and the registers' internal power
 on each REF and DIV8 edge are most of it.
 
 | parameter | value | run | source |
 |---|---|---|---|
-| logic power, tt | 4.376 mW | r2 | routed flow, simulated activity |
-| total, analog (tt, C18) and logic | 7.75 mW | C18, r2 | goal `power_total_mw` |
+| logic power, tt | 4.3757 mW | C23 | routed flow, simulated activity |
+| total, analog (tt) and logic | 7.7537 mW | C23 | goal `power_total_mw` |
 
 ## 9. Plots
 
 The ring's settled tuning curves, every band at three codes, come from the model bench's
-`ring_model.sp` map of the extracted ring at each corner in run C18.
+`ring_model.sp` map of the extracted ring at each corner in run C23.
 
 ![tuning](plots/tuning.png)
 
-The lock transient from reset at `tt_025C_1v80` comes from run C18's model bench, the model
+The lock transient from reset at `tt_025C_1v80` comes from run C23's model bench, the model
 of the extracted ring. It shows BIAS, the SAR steps of CAL, ACQ and TRACK to the lock flag
-at 105.1 µs, the spread window with its 31.25 kHz triangle, the return to integer mode and
+at 104.8 µs, the spread window with its 31.25 kHz triangle, the return to integer mode and
 the drift step that measures the tracking bandwidth.
 
 ![lock in the model](plots/lock_model.png)
 
-The transistor loop at each corner comes from run C18's loop bench (extracted): the
+The transistor loop at each corner comes from run C23's loop bench (extracted): the
 pre-injection phase error, the ring edges in each period less 96 + i, and the pointer. The
-pointer's steps after cycle 19 are the mean step of -0.48 edge. The run at `ss_125C_1v71`
-did not hold lock in the step window.
+pointer's steps from cycle 20 are the mean step of -0.48 edge. The loop holds lock at all
+three corners.
 
 ![lock on transistors](plots/lock.png)
 
-The integer-mode phase noise by source is run C18's estimate from .noise and the ISF of
+The integer-mode phase noise by source is run C23's estimate from .noise and the ISF of
 the extracted ring, one panel a corner. It is an estimate and not a transient.
 
 ![phase noise by source](plots/phase_noise_by_source.png)
@@ -445,11 +456,11 @@ given, with its figures, attempts and reasons.
 
 | key | state |
 |---|---|
-| `tiavo:spec:ref_spur` | -26.60 dBc at `ss_125C_1v71` against -30 (run rj4, extracted), from the transistor run's start 18 LSB off with beta near 0.39; -32.71 dBc with the start within 1 LSB (run s1), where a carry then slipped the ring (`dac_carry_ss`) |
-| `tiavo:spec:agreement` | model and transistors differ by 19.5, 45.1 and 22.8 % on the mean step (run a1, extracted) against 20, met at tt only |
+| `tiavo:spec:ref_spur` | -26.62 dBc at `ss_125C_1v71` against -30 (run C23, extracted), from the transistor run's start 17 LSB off with beta near 0.39; -32.71 dBc with the start within 1 LSB (run s1), where a carry then slipped the ring (`dac_carry_ss`) |
+| `tiavo:spec:agreement` | model and transistors differ by 13.8, 62.5 and 26.1 % on the mean step (run C23, model and extracted) against 20, met at tt only |
 | `tiavo:spec:logic_failures` | the logic bench's supply_step case loses lock on a 50 mV supply step |
 | `supply_step` | the ring moves 232 to 294 MHz/V at its 600 MHz code (extracted, C18) against about 24 |
-| `ring_beta_ss` | beta reads 0.389 at `ss_125C_1v71` (run C18) against 0.45 to 0.5 |
+| `ring_beta_ss` | beta reads 0.389 at `ss_125C_1v71` (run C23, extracted) against 0.45 to 0.5 |
 | `det_align_margin` | det_align has about 2 ps of margin at ss and 3 ps at ff |
 | `pg_skew` | the PG's output skew reads 4.48 and 4.62 ps at the skewed corners against 4 ps |
 | `dac_carry_ss` | a one-code step across the 128-code carry at `ss_125C_1v71` lost 0.89 edge in one reference period (run s1, extracted) |
@@ -462,9 +473,11 @@ The runs named in this datasheet are listed below.
 
 | run | what |
 |---|---|
+| C23 | `bash .ci/run` in a fresh clone, commit 104e856, with the vbn filter near 7 kHz, the model's two bias states and its phase share of a code step, and the retimed logic: `SIGNOFF OPEN` for tiavo (27 of 30 spec items) and `SIGNOFF PASS` for tiavo_ring, every bench on the extracted ring, 2761 s for `make test` |
 | C18 | `bash .ci/run` in a fresh clone, commit fa22db9: `SIGNOFF OPEN` for tiavo and `SIGNOFF PASS` for tiavo_ring, every bench on the extracted ring |
 | A2 | `signoff run signoff/tiavo_ring.toml` on commit c81c34d: DRC, LVS, extraction and the drawn ring's rows, `SIGNOFF PASS` |
-| r2 | `make flow` on the logic of commit 034b2f2 (the half-period REF paths retimed): timing at ss_100C_1v60 and ff_n40C_1v95, power at typical |
+| r2 | `make flow` on the logic of commit 034b2f2 (the half-period REF paths retimed), the logic's area |
+| s1 | the loop bench at `ss_125C_1v71` by hand on the extracted ring, its tune taken to within 6 LSB by a fifth secant run (code 640) |
 | u2 | `benches/model.py --params-only` at `sf_n40C_1v89` and `fs_125C_1v71` on the extracted ring |
 | rj4 | `benches/model.py` at tt, ss and ff by hand on the extracted ring, with the vbn filter near 7 kHz (`doc/notes/rj-bias-noise.md`, attempt 4) |
 | C9 | `bash .ci/run` in a fresh clone, commit 549a507, the ring bench on the schematic |
