@@ -376,7 +376,9 @@ and R40 belong to the work that closes the rows and stand open.
      - medium
      - Not yet mended. Settled, the ring with ``tiavo_ring_load`` still runs 8 MHz faster
        than in the core at tt (``doc/notes/loop-settled-start.md``), so the start's kick is
-       not the whole cause.
+       not the whole cause. The agreement's fourth attempt showed that the tune's K and a
+       faster ring do not explain the mean-step error (run y1,
+       ``doc/notes/agreement-step.md``), so the code offset was not taken further.
      - Open, with the row-closing work.
    * - R34
      - ``step_err_pct`` reads 8.4 % at 50 % REF duty and 72.5 % at 40 %.
@@ -386,7 +388,8 @@ and R40 belong to the work that closes the rows and stand open.
        duty of the tune, the transistor run and the model's REF alike.
      - Runs a1, d40 and d60 on the extracted ring: 17.4, 19.5 and 13.2 % at tt at 40,
        50 and 60 % duty; 45.1 and 22.8 % at ss and ff (``doc/notes/agreement-step.md``,
-       attempt 4). Open at ss and ff (``tiavo:spec:agreement``).
+       attempt 4); 13.8, 62.5 and 26.1 % at tt, ss and ff in CI run C23 with the vbn
+       filter. Open at ss and ff (``tiavo:spec:agreement``).
    * - R35
      - The ring bench read fmin from four crossings in 20 to 36 ns, nothing below 200 MHz.
      - medium
@@ -396,9 +399,9 @@ and R40 belong to the work that closes the rows and stand open.
    * - R36
      - The phase-noise and lock plots were older than the figures beside them.
      - low
-     - The phase-noise and tuning plots regenerated from CI run C9's model bench folders,
-       the lock plot from run i1 measured again (the run the table's step_err_pct names),
-       each titled with its run, with their generators in ``doc/plots/``.
+     - The phase-noise, tuning and lock plots regenerated from the run whose figures stand
+       beside them (now CI run C23's model and loop bench folders, with the model's lock
+       from reset), each titled with its run, with their generators in ``doc/plots/``.
      - ``doc/plots/lock.py``, ``doc/plots/phase_noise_by_source.py``,
        ``doc/plots/tuning.py`` (matplotlib, outside CI). Closed.
    * - R37
