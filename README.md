@@ -348,7 +348,9 @@ near 0.39. A start within 1 LSB met it (run s1, -32.71 dBc) but a one-code track
 across the 128-code carry then slipped the ring (`doc/notes/loop-ss-start.md`, row
 `dac_carry_ss`). ring_fast.sp misses its 2 LSB at ss on the extracted ring with either bias
 filter, because it lets `fast` fall before the bias has recovered from the ring's start
-(`doc/notes/ring-fast-ss.md`).
+(`doc/notes/ring-fast-ss.md`). `make test` took 46.0 minutes in CI run C23 against the
+45-minute aim, and its 17101 s of CPU would take about 142 minutes on two cores (`ci_time`);
+the loop bench takes 35 to 39 minutes of CPU a corner against 30 (`loop_runtime`).
 The misses found at the corner crossings are listed there too.
 
 Design failures met on the way, with cause and fix, are in `doc/notes/`. The design review's
