@@ -63,7 +63,7 @@ estimate from .noise and the ring's impulse sensitivity function, not from a tra
 | logic flow: setup and hold slack at fast (ff_n40C_1v95), 5 % derate | ≥ 0 | 4.183, 0.106 ns | | | C23 | routed flow, sky130hd |
 | logic power at typical, simulated activity | ≤ 12 mW | 4.376 mW | | | C23 | routed flow, sky130hd |
 | total power, analog and logic (goal) | | 7.75 mW | | | C23 | extracted and flow |
-| `make test` in a fresh clone, 8 cores | ≤ 45 min | 46.0 min (spec 2496 s, faults 154 s, 17101 s of CPU) | | | C23 (37.4 in C20, 38.7 in C18), not met | |
+| `make test` in a fresh clone, 8 cores | ≤ 45 min | 43.9 min (spec 2348 s, faults 162 s, 17233 s of CPU) | | | C24, alone on the machine (46.0 in C23 with a hand bench beside it, 37.4 in C20) | |
 
 The loop bench runs the specification's two-run form: a transistor run of the whole core
 with the logic in d_cosim, started in lock, and beside it the model on the same register
@@ -220,6 +220,7 @@ The table lists the runs behind the figures. CPU seconds are of one core.
 | s1 | `benches/loop.py --tag s1` at ss with the tune brought within 6 LSB by a fifth secant run (not kept): start 0.18 LSB off, spur -32.71 dBc, but locked = 0 after a one-code tracking step across the 128-code carry at 640 (`doc/notes/loop-ss-start.md`) | extracted, model |
 | C22 | `bash .ci/run` in a fresh clone with an empty HOME, commit bbe6db7 (run rj4's bias merged): exit 2 in `make test` before the sign-off, at the Icarus smoke testbench, whose acquisition checks read the pointer one cycle before the registered decode loads it (`doc/notes/flow-setup-retime.md`) | logic |
 | C23 | `bash .ci/run` in a fresh clone with an empty HOME, commit 104e856 (the vbn filter, the model's two bias states and phase share, the retimed logic, the KLU log check), with a hand loop bench beside it for its first 30 minutes: exit 0, `SIGNOFF OPEN` for tiavo (27 of 30 spec items; rj_integer 5.41, 5.02 and 6.36 ps, estimate; setup slack at slow 0.862 ns), `SIGNOFF PASS` for tiavo_ring, 2761 s for `make test` (spec 2496 s, faults 154 s, 17101 s of CPU). Loop locked at tt, ss and ff, spur -34.68, -26.62 and -32.82 dBc, step_err_pct 13.8, 62.5 and 26.1 %, loop_run_s 2287, 2261 and 2376 s; model bench 2351 to 2491 s of CPU a corner; all four faults caught | extracted, model, flow |
+| C24 | `bash .ci/run` in a fresh clone with an empty HOME, commit 0848ac7 (C23's code with docs), alone on the machine: exit 0, `SIGNOFF OPEN` for tiavo (27 of 30 spec items), `SIGNOFF PASS` for tiavo_ring, 2636 s for `make test` (spec 2348 s, faults 162 s, 17233 s of CPU). Loop locked at tt, ss and ff, spur -34.70, -26.70 and -32.83 dBc, step_err_pct 14.5, 61.2 and 25.5 %, loop_run_s 2161, 2136 and 2223 s; rj_integer as in C23; all four faults caught | extracted, model, flow |
 | rj4 | the vbn filter near 7 kHz (attempt 4) and the model's two bias states, by hand on the extracted ring: `benches/model.py` at tt, ss and ff (rj_integer 5.41, 5.02 and 6.36 ps, estimate; lock_us 104.8, 104.8 and 105.1; jitter_spread 38.25, 46.52 and 34.91 ps), `benches/loop.py --tag rj4` at tt, ss and ff (locked = 1 at every corner, spur -34.66, -26.60 and -32.80 dBc, step_err_pct 135.7, 121.6 and 38.8 %), ring bench and ring_fast.sp through run.sh (`doc/notes/rj-bias-noise.md`) | extracted, model |
 | a1 | `benches/loop.py --tag a1` at tt, ss and ff, one at a time, with the ring's phase share of each code step from the kick deck's first window in the model: locked = 1 at every corner (transistors and model), spur -33.58, -26.31 and -34.99 dBc, power 3.377, 3.373 and 2.827 mW, duty 51.08, 51.14 and 50.96 %, step_err_pct 19.5, 45.1 and 22.8 %, loop_run_s 1042, 996 and 1167 s (`doc/notes/agreement-step.md`, attempt 4) | extracted, model |
 | d40, d60 | `benches/loop.py --ref-duty 40` and `--ref-duty 60` at tt, the tune, transistor run and model at that REF duty: locked = 1 and 1, spur -31.81 and -36.14 dBc, step_err_pct 17.4 and 13.2 %, loop_run_s 1252 and 1311 s | extracted, model |
@@ -348,8 +349,9 @@ near 0.39. A start within 1 LSB met it (run s1, -32.71 dBc) but a one-code track
 across the 128-code carry then slipped the ring (`doc/notes/loop-ss-start.md`, row
 `dac_carry_ss`). ring_fast.sp misses its 2 LSB at ss on the extracted ring with either bias
 filter, because it lets `fast` fall before the bias has recovered from the ring's start
-(`doc/notes/ring-fast-ss.md`). `make test` took 46.0 minutes in CI run C23 against the
-45-minute aim, and its 17101 s of CPU would take about 142 minutes on two cores (`ci_time`);
+(`doc/notes/ring-fast-ss.md`). `make test` took 43.9 minutes in CI run C24 (46.0 in C23 with a
+hand bench beside it), within the 45-minute aim, but its 17233 s of CPU would take about
+144 minutes on two cores (`ci_time`);
 the loop bench takes 35 to 39 minutes of CPU a corner against 30 (`loop_runtime`).
 The misses found at the corner crossings are listed there too.
 

@@ -332,3 +332,9 @@ transistors, and the load average stood near 22 on eight cores. KLU was tried on
 alone at typical, outside CI: 291 s of CPU against 330 s, too little to take without a run of
 the model bench. On a machine with two cores the 17101 s would take about 8550 s, over CI's
 120 minutes.
+
+CI run C24 (commit 0848ac7, C23's code with docs) ran alone on the machine and exited 0
+after 2636 s for `make test` (spec 2348 s, faults 162 s) and 17233 s of CPU, within the
+45-minute aim. Its loop figures differ from C23's in the last digits at every corner (spur
+-26.70 against -26.62 dBc at ss, step_err_pct 14.5, 61.2 and 25.5 % against 13.8, 62.5 and
+26.1 %) on the same code; the source of that spread between runs is not separated.
