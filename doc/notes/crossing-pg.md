@@ -24,3 +24,20 @@ both misses.
 i3 sized so that it trips nearer mid-rail at ss and cold, or a line whose delay falls where
 the trip drops. Trim 01 (491.8 ps) fits at ss_n40C_1v71, but the trim is set once
 and cannot follow the temperature.
+
+**Attempts (not adopted).** i3 was resized in two copies to raise its trip, and
+benches/blocks/pg_width.sp was run at ss_n40C_1v71, ff_125C_1v71 and tt_025C_1v80 with
+`bash benches/crossings.sh --one` (schematic PG, the present design beside them). The table
+gives the widths at trims 00 and 11 in ps, against 300.0 and 533.3 (0.18 and 0.32 T).
+
+| i3                     | ss_n40C_1v71, trim 00 / 11 | ff_125C_1v71, trim 00 / 11 | tt_025C_1v80, trim 00 / 11 |
+|------------------------|----------------------------|----------------------------|----------------------------|
+| N 1, P 2 (as built)    | 448.3 / 577.7              | 315.5 / 414.1              | 354.1 / 464.0              |
+| N 1, P 3               | 437.6 / 564.0              | 302.3 / 394.1              | 342.1 / 447.2              |
+| N 0.7, P 2             | 439.4 / 568.5              | 304.3 / 399.3              | 344.4 / 451.9              |
+
+Both move every width down by 11 to 20 ps and leave the spread between the crossings as it
+was, so trim 11 at ss_n40C_1v71 stays 31 to 35 ps over while trim 00 at ff_125C_1v71 comes
+within 2.3 ps of its floor. The spread comes from the line's RC against a trip that follows
+the PMOS threshold, and i3's ratio alone cannot take it out. The same runs read pg_skew
+14.61 ps at ss_n40C_1v71 (4.20 at ff_125C_1v71, 3.63 at tt), which the row pg_skew now names.
