@@ -63,8 +63,8 @@ bias-step: layout
 	  xargs -P 2 -I{} bash benches/blocks/run.sh benches/blocks/bias_step.sp {}
 
 # the model's two-state bias kick against one 40 us ring-and-bias run of the carry step at
-# typical (about three hours of CPU, outside CI), on the kick figures of the model bench's
-# last run at typical (build/model/tt_025C_1v80); the figures go to build/kick_long.out
+# typical (about three hours of CPU, outside CI), beside the kick and bias decks run in the
+# same folder for the model's share; the figures go to build/kick_long.out
 bias-kick-long: layout
 	@mkdir -p build; python3 benches/kick_long.py --corner tt_025C_1v80 | tee build/kick_long.out
 

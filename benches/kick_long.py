@@ -2,10 +2,11 @@
 # ===========================================================================
 # kick_long.py: the model's two-state bias kick against 40 us of ring
 # ===========================================================================
-"""make bias-kick-long: benches/blocks/ring_kick_long.sp at tt_025C_1v80 takes the carry step
-of the kick deck (m+8 -> m-16) on the band, code and K that a model-bench run at the same
-corner found, and its share of the step (df + 24 K) is printed beside the model's, read from
-that run's parameter file. Outside CI: the deck costs about three hours of CPU."""
+"""make bias-kick-long: the kick deck's two steps and the bias deck at the corner, run here
+as the model bench runs them, give the model's two-state share of a code step; then
+benches/blocks/ring_kick_long.sp takes the kick deck's carry step (m+8 -> m-16) on the same
+band, code and K, and its share of the step (df + 24 K) is printed beside the model's.
+Outside CI: the long deck costs about three hours of CPU."""
 import argparse
 import math
 import os
@@ -20,19 +21,6 @@ import model as mb  # noqa: E402
 DECK = "benches/blocks/ring_kick_long.sp"
 
 
-def read_params(path):
-    """The two-state kick figures of a model-bench parameter file."""
-    keys = [f"{k}_{n}" for n in ("n", "p") for k in ("dump_kick", "carry_kick")] + \
-           ["kick_tau_n_ns", "kick_tau_p_ns"]
-    found = {}
-    with open(path) as f:
-        for ln in f:
-            w = ln.split()
-            if len(w) == 2 and w[0] in keys:
-                found[w[0]] = float(w[1])
-    return mb.need(found, keys, path)
-
-
 def model_share(params, k_mhz, low, high, t_ns):
     """The model's f share in MHz t_ns after a step of low codes in the dumped bits and high
     codes in the high bits, as tiavo_ring_model.sv adds and decays it."""
@@ -44,14 +32,7 @@ def model_share(params, k_mhz, low, high, t_ns):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the bias kick over 40 us against the model")
     ap.add_argument("--corner", default="tt_025C_1v80")
-    ap.add_argument("--run", default=None,
-                    help="a model-bench run folder at the corner (build/model/CORNER)")
     args = ap.parse_args(argv)
-    run = args.run or os.path.join(ROOT, "build", "model", args.corner)
-    group = mb.read_deck_log(mb.KICK_DECK, os.path.join(run, "blocks", "ring_kick_group"), 0)
-    band, m, k_mhz = mb.need(group, ["band600", "carry_code", "carry_k_mhz"], mb.KICK_DECK)
-    params = read_params(os.path.join(run, "model_params.txt"))
-    dump_n, carry_n, dump_p, carry_p, tau_n, tau_p = params
 
     d = os.path.join(ROOT, "build", "kick_long", args.corner)
     os.makedirs(d, exist_ok=True)
@@ -63,6 +44,15 @@ def main(argv=None):
         for b in mb.BLOCKS:
             with open(ch.block_file(b)) as g:
                 f.write(g.read() + "\n")
+
+    # the model's share, from the short decks of this run
+    kick, cpu_kick = mb.run_kick(d, hdr, net)
+    group = mb.read_deck_log(mb.KICK_DECK, os.path.join(d, "blocks", "ring_kick_group"), 0)
+    band, m, k_mhz = mb.need(group, ["band600", "carry_code", "carry_k_mhz"], mb.KICK_DECK)
+    params = mb.need(kick, ["dump_kick_n", "carry_kick_n", "dump_kick_p", "carry_kick_p",
+                            "kick_tau_n_ns", "kick_tau_p_ns"], mb.KICK_DECK)
+    dump_n, carry_n, dump_p, carry_p, tau_n, tau_p = params
+
     fig, cpu = mb.run_deck(d, DECK, hdr, net, {"band": str(int(band)),
                                                "cstart": str(int(m) + 8),
                                                "cend": str(int(m) - 16)})
@@ -85,7 +75,7 @@ def main(argv=None):
         print(f"share_{t}ns_lsb = {deck:.4f}")
         print(f"model_{t}ns_lsb = {model:.4f}")
     print(f"kick_long_worst_lsb = {worst:.4f}")
-    print(f"kick_long_cpu_s = {cpu:.0f}")
+    print(f"kick_long_cpu_s = {cpu + cpu_kick:.0f}")
     return 0
 
 

@@ -181,9 +181,11 @@ to ring_kick.sp's windows (group step for the low bits, carry step for the high 
 downwards; an upward step takes the opposite sign). At tt_025C_1v80 the vbn state takes
 0.099 of K a code for the low bits and the vbp state 0.060, and the vbn state's part of the
 group step, 0.24 MHz, agrees with the deck's own vbn reading at its end window (97 uV, about
-0.26 MHz through the ring's gain). `make bias-kick-long` runs benches/blocks/ring_kick_long.sp,
-the carry step read for 40 us of ring and bias at tt, and prints its share beside the
-model's. It costs about three hours of CPU and has not been run, so the 40 us comparison is
+0.26 MHz through the ring's gain). `make bias-kick-long` runs the kick and bias decks at tt for the
+model's share, then benches/blocks/ring_kick_long.sp, the carry step read for 40 us of ring
+and bias, and prints the two side by side. It ran the long deck on the figures a model-bench
+run had left in build/model at first, one bench reading another's output, and now runs its
+own short decks in its folder. It costs about three hours of CPU and has not been run, so the 40 us comparison is
 not recorded yet. A copy of the deck cut to 1.2 us (build/rj4/kl_smoke.sp, tt_025C_1v80,
 298 s of CPU) read the step's share within 0.33 fine LSB of the model from 100 to 580 ns
 after the step (6.79 against 6.64 LSB at 100 ns, 5.30 against 5.60 at 580 ns), which checks
