@@ -334,7 +334,7 @@ The figures of spread mode (0.5 % down-spread, 31.25 kHz triangle, DEPTH 1966 an
 | spread deviation below 600 MHz | 0.45 to 0.55 % | 0.5001 | 0.4995 | 0.4999 | C23 | model |
 | spectral peak reduction in 100 kHz RBW against integer mode | ≥ 10 dB | 11.94 | 11.83 | 11.92 | C23 | model |
 | jitter with the profile removed, 10 kHz to 25 MHz | ≤ 50 ps rms | 38.10 | 46.52 | 34.61 | C23 | model, with the random-jitter estimate |
-| lock held through the spread window | 1 | 1 | 1 | 1 | C23 | model |
+| lock held through the spread window | 1 | 1 | 1 | 1 | C23, labelled by reading each corner's model log (the lock flag rises once and does not fall, no assertion fails); the bench prints no figure for it | model |
 
 The stretch aim of 40 ps rms for the spread jitter is met at tt and ff and missed at ss. In
 the logic's smoke test (run C23, Icarus) the modulator's steps run from -2 to 1 with a mean
