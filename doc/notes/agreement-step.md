@@ -189,6 +189,10 @@ seventh of the drawn ring's dip.
 *Change.* `model.kick_phase` reads the phase that each of the kick deck's two steps loses
 over its first window (36 periods, 60 ns) beyond the settled step, the bias share that
 `kick_tail` fits from 80 ns on, and the model's own first-order response at `tau_dn_ns`.
+With the vbn filter near 7 kHz (attempt 4 in doc/notes/rj-bias-noise.md) the bias share is
+the two RC states of `kick_shares`, each averaged over the first window with its own time
+constant; runs a1, d40 and d60 below used the one-state fit, and CI runs C23 and C24 the
+two-state one.
 The group step gives `dump_phase_edges` and the carry step `carry_phase_edges`, edges a code
 of each group, in the same split as the bias share. With the filter in use the model moves
 the ring's phase by them at every code step, in place of the ring deck's carry kick. An up
